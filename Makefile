@@ -1,0 +1,30 @@
+# ASKEW
+
+PYTHON ?= python3.11
+VENV ?= .venv
+CORNER ?= typ_1p20V_25C
+ASKEW := $(VENV)/bin/askew
+
+.PHONY: all test libs signoff clean
+
+all: $(VENV)/.installed
+	$(ASKEW) run --corner $(CORNER)
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+test: $(VENV)/.installed
+	$(VENV)/bin/pytest
+
+# Copy a fresh build over the committed libraries
+libs:
+	mkdir -p libs/$(CORNER)
+	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+
+signoff:
+	signoff run signoff/askew.toml
+
+clean:
+	rm -rf build

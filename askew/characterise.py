@@ -1,0 +1,235 @@
+# NLDM characterisation
+
+import hashlib
+from dataclasses import dataclass, field
+from importlib.resources import files
+from string import Template
+
+from .logic import Function, sensitising_states, when_string
+from .refine import Refiner
+
+DECK = Template(files("askew").joinpath("decks/nldm.sp").read_text())
+
+# Tight tolerances, because ngspice's defaults put inv_2's delay 35% off at slow input ramps. With these
+# and a maximum step of half the ramp, 16 points of inv_2 stayed within 0.2% of runs at 1/400 of the ramp;
+# abstol=1e-15 stopped one point with "timestep too small" at the ramp's start.
+OPTIONS = "reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17"
+STEPS_PER_RAMP = 2
+RAMP_DELAY = 0.1e-9
+SETTLE_FLOOR = 2e-9
+SETTLE_AT_MAX_LOAD = 30e-9
+SETTLE_SHARE = 0.01
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass
+class TableSet:
+    slews: list
+    loads: list
+    delay: list
+    transition: list
+    checks: int = 0
+    unresolved: dict = field(default_factory=dict)
+
+
+@dataclass
+class ArcModel:
+    pin: str
+    sense: str
+    when: str | None
+    states: list
+    tables: dict
+
+
+@dataclass
+class CellModel:
+    cell: object
+    corner: object
+    header: object
+    arcs: list
+    capacitance: dict
+    points: int = 0
+
+
+def edges(sense, out_edge):
+    if sense == "positive_unate":
+        return out_edge
+    if sense == "negative_unate":
+        return "fall" if out_edge == "rise" else "rise"
+    raise CharacterisationError(f"sense {sense} needs a state to fix its input edge")
+
+
+def slowest(candidates):
+    """The candidate (state, delay, transition) with the greatest delay; the first of equals."""
+    if not candidates:
+        raise CharacterisationError("no state to choose from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[1] > best[1]:
+            best = candidate
+    return best
+
+
+def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load):
+    from .ngspice import Job
+
+    in_edge = edges(sense, out_edge)
+    vdd = corner.vdd
+    time_scale = header.time_scale
+    tramp = header.ramp_time(slew, in_edge) * time_scale
+    cload = load * header.cap_scale
+    vstart, vend = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    tstop = RAMP_DELAY + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * load / cell.max_capacitance
+    tmax = tramp / STEPS_PER_RAMP
+
+    thresholds = header.thresholds
+    v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
+    v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
+    v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
+    v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
+    out = cell.output
+    control = [
+        "set num_threads=1",
+        f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
+        f"meas tran tin when v({pin})={v_in:.6g} {in_edge}=1",
+        f"meas tran tout when v({out})={v_out:.6g} {out_edge}=1",
+        f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
+        f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
+        f"meas tran qin integ i(vin) from=0 to={tstop:.6g}",
+        f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
+    ]
+
+    sides = sorted(state.items())
+    params = {"vstart": vstart, "vend": vend, "tramp": tramp}
+    params.update({f"vside_{name}": vdd * level for name, level in sides})
+    text = DECK.substitute(
+        title=f"NLDM of {cell.name} from {pin} at {corner.name}",
+        vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
+        side_params="".join(f" vside_{name}={vdd * level!r}" for name, level in sides),
+        section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
+        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name}}}\n" for name, _ in sides),
+        ports=" ".join(cell.ports), cell=cell.name, output=out, cload=repr(cload),
+        control="\n".join(control),
+    )
+    readback = {
+        "@cload[capacitance]": cload,
+        "@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend],
+    }
+    readback.update({f"@vside_{name}[dc]": vdd * level for name, level in sides})
+    family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {OPTIONS} {sorted(state)}".encode()).hexdigest()[:16]
+    state_text = when_string(state) or "none"
+    return Job(
+        deck=f"nldm {cell.name}", corner=corner.name,
+        point=f"{pin}->{out} {out_edge} when {state_text} slew {slew:g} load {load:g}",
+        family=family, text=text, params=params, alters={"cload": cload},
+        readback=readback, settle={"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)},
+    )
+
+
+def measure(job_result, header, corner, in_edge, out_edge, label):
+    values = job_result["measures"]
+    scale = header.time_scale
+    delay = (values["tout"] - values["tin"]) / scale
+    span = values["tupper"] - values["tlower"] if out_edge == "rise" else values["tlower"] - values["tupper"]
+    if span <= 0:
+        raise CharacterisationError(f"{label}: slew thresholds crossed out of order")
+    transition = span / header.slew_derate / scale
+    charge = -values["qin"] if in_edge == "rise" else values["qin"]
+    if charge <= 0:
+        raise CharacterisationError(f"{label}: input charge {charge:.3g} C has the wrong sign")
+    capacitance = charge / corner.vdd / header.cap_scale
+    return delay, transition, capacitance
+
+
+class _Table:
+    def __init__(self, cell, arc, pin, sense, states, out_edge, grid):
+        self.cell, self.arc, self.pin, self.sense = cell, arc, pin, sense
+        self.states = states
+        self.out_edge = out_edge
+        self.in_edge = edges(sense, out_edge)
+        self.kit_slews, self.kit_loads = grid
+        self.refiner = Refiner(grid[0], grid[1])
+        self.generator = self.refiner.run()
+        self.capacitance = {}
+        self.chosen = {}
+
+
+def characterise(kit, corner_name, cell_names, runner, progress=print):
+    corner = kit.corner(corner_name)
+    header = kit.header(corner_name)
+    models = {}
+    tables = []
+    for name in cell_names:
+        cell = kit.cell(corner_name, name)
+        function = Function(cell.function)
+        arcs = []
+        for arc in cell.arcs:
+            if arc.timing_sense not in ("positive_unate", "negative_unate"):
+                raise CharacterisationError(f"{name}: {arc.timing_sense} arc from {arc.related_pin} is not built yet")
+            states = [state for state, sense in sensitising_states(function, arc.related_pin, cell.inputs, arc.when)
+                      if sense == arc.timing_sense]
+            if not states:
+                raise CharacterisationError(f"{name}: no side state sensitises {arc.related_pin} as {arc.timing_sense}")
+            model = ArcModel(pin=arc.related_pin, sense=arc.timing_sense, when=arc.when, states=states, tables={})
+            for out_edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                if arc.grids[kind] != arc.grids[f"{out_edge}_transition"]:
+                    raise CharacterisationError(f"{name}: delay and transition grids of {out_edge} differ")
+                table = _Table(cell, model, arc.related_pin, arc.timing_sense, states, out_edge, arc.grids[kind])
+                tables.append(table)
+            arcs.append(model)
+        models[name] = CellModel(cell=cell, corner=corner, header=header, arcs=arcs, capacitance={})
+
+    # Run every table's refinement in lock step, so each batch fills the pool
+    wanted = {}
+    for table in tables:
+        wanted[id(table)] = next(table.generator)
+    round_number = 0
+    while wanted:
+        round_number += 1
+        jobs, owners = [], []
+        for table in tables:
+            if id(table) not in wanted:
+                continue
+            for point in wanted[id(table)]:
+                for state in table.states:
+                    jobs.append(nldm_job(kit, corner, header, table.cell, table.pin, state, table.sense,
+                                         table.out_edge, *point))
+                    owners.append((table, point, state))
+        results = runner.run(jobs)
+
+        collected = {}
+        for (table, point, state), job, result in zip(owners, jobs, results):
+            delay, transition, capacitance = measure(result, header, corner, table.in_edge, table.out_edge, job.label)
+            collected.setdefault((id(table), point), []).append((state, delay, transition, capacitance))
+        for table in tables:
+            if id(table) not in wanted:
+                continue
+            for point in wanted[id(table)]:
+                state, delay, transition, capacitance = slowest(collected[(id(table), point)])
+                table.refiner.values[point] = (delay, transition)
+                table.chosen[point] = state
+                table.capacitance[point] = max(entry[3] for entry in collected[(id(table), point)])
+            try:
+                wanted[id(table)] = next(table.generator)
+            except StopIteration:
+                del wanted[id(table)]
+        progress(f"  round {round_number}: {len(jobs)} points, {len(wanted)} tables still refining")
+
+    # Gather tables and input capacitance per cell
+    for table in tables:
+        delay, transition = table.refiner.tables()
+        table.arc.tables[table.out_edge] = TableSet(
+            slews=list(table.refiner.slews), loads=list(table.refiner.loads), delay=delay, transition=transition,
+            checks=table.refiner.checks, unresolved=dict(table.refiner.unresolved))
+        model = models[table.cell.name]
+        model.points += len(table.refiner.values) * len(table.states)
+        samples = [table.capacitance[(s, l)] for s in table.kit_slews for l in table.kit_loads]
+        model.capacitance.setdefault(table.pin, {}).setdefault(table.in_edge, []).extend(samples)
+    for model in models.values():
+        for pin in model.cell.inputs:
+            if set(model.capacitance.get(pin, {})) != {"rise", "fall"}:
+                raise CharacterisationError(f"{model.cell.name}: pin {pin} lacks a rise or fall capacitance")
+    return models

@@ -1,0 +1,158 @@
+# askew command
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from .characterise import CharacterisationError
+from .kit import DEFAULT_CORNER, Kit, KitError
+from .ngspice import SpiceError
+
+FIRST_CELLS = ["sg13g2_inv_2", "sg13g2_buf_8"]
+BENCH_SLEWS = [0.0186, 0.174, 0.6408, 2.5074]
+BENCH_LOADS = [0.001, 0.078, 0.36]
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def _write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def characterise_corner(corner, cells, out, run, cache, workers, summary):
+    from .characterise import characterise
+    from .liberty import write_cell
+    from .runner import Runner
+
+    kit = Kit()
+    command = f"askew characterise --corner {corner} --cells {' '.join(cells)}"
+    print(f"characterising {', '.join(cells)} at {corner}")
+    start = time.perf_counter()
+    with Runner(kit, folder=run, cache_folder=cache, workers=workers) as runner:
+        models = characterise(kit, corner, cells, runner)
+        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
+                 "workers": runner.workers, "ngspice": runner.version}
+    stats["wall_seconds"] = time.perf_counter() - start
+
+    written = {}
+    for name, model in models.items():
+        path = write_cell(model, Path(out) / corner, command)
+        tables = {}
+        for arc in model.arcs:
+            for edge, table in arc.tables.items():
+                tables[f"{arc.pin} {edge}"] = {
+                    "grid": [len(table.slews), len(table.loads)],
+                    "checks": table.checks,
+                    "unresolved": [{"cell": list(key), "ratio": ratio} for key, ratio in table.unresolved.items()],
+                }
+        written[name] = {"liberty": str(path), "points": model.points, "tables": tables}
+        print(f"  wrote {path}")
+    _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written, **stats})
+    print(f"{stats['simulated']} points simulated, {stats['cache_hits']} from the cache, "
+          f"{stats['wall_seconds']:.1f} s")
+
+
+def bench(corner, cell, run, summary):
+    from .bench import session_against_batch
+
+    print(f"session against ngspice -b on {cell} at {corner}")
+    result = session_against_batch(Kit(), corner, cell, BENCH_SLEWS, BENCH_LOADS, Path(run).resolve() / "bench")
+    result["command"] = f"askew bench --corner {corner} --cell {cell}"
+    result["commit"] = commit()
+    _write_json(summary, result)
+
+
+def report(characterisation, bench_summary, out):
+    from .report import characterisation_report
+
+    text = characterisation_report(json.loads(Path(characterisation).read_text()),
+                                   json.loads(Path(bench_summary).read_text()))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    print(f"wrote {out}")
+
+
+def cmd_characterise(args):
+    characterise_corner(args.corner, args.cells, args.out, args.run, None if args.no_cache else args.cache,
+                        args.workers, args.summary)
+
+
+def cmd_bench(args):
+    bench(args.corner, args.cell, args.run, args.summary)
+
+
+def cmd_report(args):
+    report(args.characterisation, args.bench, args.out)
+
+
+def cmd_run(args):
+    characterise_corner(args.corner, FIRST_CELLS, args.out, args.run, None if args.no_cache else args.cache,
+                        args.workers, args.summary)
+    bench(args.corner, FIRST_CELLS[0], args.run, args.bench)
+    report(args.summary, args.bench, args.report)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="askew", description="IHP SG13G2 cells driving resistive wires")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--corner", default=DEFAULT_CORNER)
+        sub.add_argument("--run", default="build/run", help="folder for the run folders of the workers")
+        return sub
+
+    sub = common(commands.add_parser("characterise", help="NLDM Liberty of cells at one corner"))
+    sub.add_argument("--cells", nargs="+", default=FIRST_CELLS)
+    sub.add_argument("--out", default="build/lib")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.add_argument("--summary", default="build/reports/characterisation.json")
+    sub.set_defaults(handler=cmd_characterise)
+
+    sub = common(commands.add_parser("bench", help="one session against one ngspice -b process per point"))
+    sub.add_argument("--cell", default=FIRST_CELLS[0])
+    sub.add_argument("--summary", default="build/reports/session_batch.json")
+    sub.set_defaults(handler=cmd_bench)
+
+    sub = commands.add_parser("report", help="write reports/characterisation.md")
+    sub.add_argument("--characterisation", default="build/reports/characterisation.json")
+    sub.add_argument("--bench", default="build/reports/session_batch.json")
+    sub.add_argument("--out", default="reports/characterisation.md")
+    sub.set_defaults(handler=cmd_report)
+
+    sub = common(commands.add_parser("run", help="characterise, bench and report on the default corner"))
+    sub.add_argument("--out", default="build/lib")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.add_argument("--summary", default="build/reports/characterisation.json")
+    sub.add_argument("--bench", default="build/reports/session_batch.json")
+    sub.add_argument("--report", default="reports/characterisation.md")
+    sub.set_defaults(handler=cmd_run)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (KitError, SpiceError, CharacterisationError) as error:
+        print(f"askew: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

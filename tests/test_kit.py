@@ -1,0 +1,87 @@
+# Kit, corners and Liberty header
+
+import re
+
+import pytest
+
+from askew.kit import Kit, KitError, parse_header
+
+
+@pytest.fixture(scope="module")
+def header_text(kit):
+    text = kit.corner("typ_1p20V_25C").liberty.read_text()
+    return text[: re.search(r"^\s*cell\s*\(", text, re.M).start()] + "}\n"
+
+
+def test_corner_table(kit):
+    print("the three corners of the project")
+    typ = kit.corner("typ_1p20V_25C")
+    assert (typ.section, typ.vdd, typ.temp) == ("mos_tt", 1.2, 25.0)
+    slow = kit.corner("slow_1p08V_125C")
+    assert (slow.section, slow.vdd, slow.temp) == ("mos_ss", 1.08, 125.0)
+    fast = kit.corner("fast_1p32V_m40C")
+    assert (fast.section, fast.vdd, fast.temp) == ("mos_ff", 1.32, -40.0)
+
+
+def test_header_values(kit):
+    header = kit.header("typ_1p20V_25C")
+    assert header.thresholds["slew_lower_threshold_pct_rise"] == 20
+    assert header.thresholds["slew_upper_threshold_pct_fall"] == 80
+    assert header.slew_derate == 1
+    assert header.time_scale == 1e-9 and header.cap_scale == 1e-12
+    assert header.ramp_time(0.0186, "rise") == pytest.approx(0.031)
+
+
+def test_kit_grid_of_inv_2(kit):
+    cell = kit.cell("typ_1p20V_25C", "sg13g2_inv_2")
+    slews, loads = cell.arcs[0].grids["cell_rise"]
+    assert slews[0] == 0.0186 and slews[-1] == 2.5074 and len(slews) == 7
+    assert loads[0] == 0.001 and loads[-1] == 0.6 and len(loads) == 7
+    assert cell.ports == ("Y", "A", "VDD", "VSS")
+
+
+def test_unknown_kit_fails():
+    print("kit nokit")
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_unknown_corner_fails(kit):
+    with pytest.raises(KitError):
+        kit.corner("typ_9p99V_25C")
+    with pytest.raises(KitError):
+        kit.corner("warm_1p20V_25C")
+
+
+@pytest.mark.parametrize("key", ["slew_lower_threshold_pct_rise", "input_threshold_pct_fall",
+                                 "slew_derate_from_library", "nom_voltage"])
+def test_missing_value_fails(header_text, key):
+    print(f"header without {key}")
+    text = re.sub(rf"^\s*{key}\s*:.*$", "", header_text, flags=re.M)
+    with pytest.raises(KitError, match=key):
+        parse_header(text, "cut")
+
+
+@pytest.mark.parametrize("key,value", [
+    ("slew_lower_threshold_pct_rise", '"twenty"'),
+    ("slew_upper_threshold_pct_fall", "180"),
+    ("slew_lower_threshold_pct_fall", "85"),
+    ("slew_derate_from_library", "0"),
+    ("output_threshold_pct_rise", "-50"),
+])
+def test_garbled_value_fails(header_text, key, value):
+    print(f"header with {key} : {value}")
+    text = re.sub(rf"^(\s*{key}\s*:).*$", rf"\g<1> {value};", header_text, flags=re.M)
+    with pytest.raises(KitError):
+        parse_header(text, "cut")
+
+
+def test_garbled_load_unit_fails(header_text):
+    text = header_text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,furlong);")
+    with pytest.raises(KitError, match="capacitive_load_unit"):
+        parse_header(text, "cut")
+
+
+def test_model_files_are_found(kit):
+    names = {path.name for path in kit.model_files()}
+    assert {"cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "psp103.osdi"} <= names

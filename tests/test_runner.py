@@ -1,0 +1,36 @@
+# Pool of sessions through the cache
+
+import pytest
+
+from askew.ngspice import SpiceError
+from askew.runner import Runner
+
+from conftest import rc_job
+
+
+@pytest.fixture(scope="module")
+def runner(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("runner")
+    with Runner(kit, folder=folder / "run", cache_folder=folder / "cache", workers=2) as pool:
+        yield pool
+
+
+def test_failed_points_are_never_cached(runner):
+    print("an error line, a failed measure and an unsettled output, through the pool")
+    broken = [rc_job(point="broken", subcircuit="nosuchcell"), rc_job(level=5.0, point="unreachable"),
+              rc_job(rval=1e6, level=0.01, point="slow")]
+    for job in broken:
+        with pytest.raises(SpiceError):
+            runner.run([job])
+        assert runner.cache.get(job.text) is None
+
+
+def test_second_run_comes_from_the_cache(runner):
+    print("the same points twice")
+    jobs = [rc_job(cval=value * 1e-12, point=f"c{value}") for value in (1, 2, 3)]
+    first = runner.run(jobs)
+    simulated = runner.simulated
+    second = runner.run(jobs)
+    assert runner.simulated == simulated
+    assert [result["measures"] for result in first] == [result["measures"] for result in second]
+    assert first[0]["measures"]["tout"] < first[1]["measures"]["tout"] < first[2]["measures"]["tout"]

@@ -1,0 +1,78 @@
+# ngspice session
+
+import time
+
+import pytest
+
+from askew.ngspice import SpiceError
+
+from conftest import rc_job
+
+
+def test_error_line_ends_the_point(session):
+    print("deck with an unknown subcircuit")
+    job = rc_job(point="broken", subcircuit="nosuchcell")
+    with pytest.raises(SpiceError) as error:
+        session.run(job)
+    assert "deck rc, corner none, point broken" in str(error.value)
+
+
+def test_failed_measure_ends_the_point(session):
+    print("measure of a level the output never reaches")
+    with pytest.raises(SpiceError, match="measure failed"):
+        session.run(rc_job(level=5.0, point="unreachable"))
+
+
+def test_unsettled_output_ends_the_point(session):
+    print("time constant of 1 us against a 20 ns run")
+    with pytest.raises(SpiceError, match="not settled"):
+        session.run(rc_job(rval=1e6, level=0.01, point="slow"))
+
+
+def test_points_differing_in_one_alter(session):
+    print("two points that differ in the alter field only")
+    first = session.run(rc_job(cval=1e-12))
+    second = session.run(rc_job(cval=2e-12))
+    assert first["readback"]["@c1[capacitance]"] == pytest.approx(1e-12, rel=1e-12)
+    assert second["readback"]["@c1[capacitance]"] == pytest.approx(2e-12, rel=1e-12)
+    assert second["measures"]["tout"] - 1.5e-9 > 1.5 * (first["measures"]["tout"] - 1.5e-9)
+
+
+def test_points_differing_in_one_param(session):
+    print("two points that differ in the alterparam field only")
+    first = session.run(rc_job(rval=1e3))
+    second = session.run(rc_job(rval=3e3))
+    assert first["readback"]["@r1[resistance]"] == pytest.approx(1e3, rel=1e-12)
+    assert second["readback"]["@r1[resistance]"] == pytest.approx(3e3, rel=1e-12)
+    assert second["measures"]["tout"] > first["measures"]["tout"]
+
+
+def test_alter_survives_a_later_param_change(session):
+    print("alter on the first point, alterparam on the next: the capacitor must stay at its new value")
+    session.run(rc_job(rval=1e3, cval=1e-12))
+    changed = session.run(rc_job(rval=2e3, cval=1.5e-12))
+    assert changed["readback"]["@c1[capacitance]"] == pytest.approx(1.5e-12, rel=1e-12)
+
+
+def test_one_thread_and_cpu_within_wall(session):
+    print("thread count and CPU time of the session")
+    for cval in (1e-12, 2e-12, 4e-12):
+        session.run(rc_job(cval=cval))
+    usage = session.usage()
+    assert usage["threads"] == 1
+    assert usage["cpu"] <= usage["wall"]
+    assert session.command("echo $num_threads")[-1].strip() == "1"
+
+
+def test_readback_mismatch_is_refused(session):
+    print("a read-back that does not match the point")
+    job = rc_job(cval=1e-12)
+    job.readback["@c1[capacitance]"] = 5e-12
+    with pytest.raises(SpiceError, match="reads back"):
+        session.run(job)
+
+
+def test_second_session_is_refused(session, kit, tmp_path):
+    from askew.ngspice import Session
+    with pytest.raises(SpiceError, match="one ngspice session"):
+        Session(tmp_path, kit)
