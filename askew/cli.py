@@ -61,7 +61,14 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary):
                 }
         written[name] = {"liberty": str(path), "points": model.points, "tables": tables}
         print(f"  wrote {path}")
-    _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written, **stats})
+    # Keep the run before this one, so a report can set a cold cache beside a warm one
+    runs = [stats]
+    if Path(summary).is_file():
+        earlier = json.loads(Path(summary).read_text())
+        if earlier.get("command") == command:
+            runs = earlier["runs"][-1:] + runs
+    _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written,
+                          "ngspice": stats["ngspice"], "runs": runs})
     print(f"{stats['simulated']} points simulated, {stats['cache_hits']} from the cache, "
           f"{stats['wall_seconds']:.1f} s")
 

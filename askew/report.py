@@ -16,13 +16,17 @@ def characterisation_report(run, bench):
         "",
         "## Points and cache",
         "",
-        "Every point is one transient run of the kit's transistor netlist into an ideal capacitor. "
-        "A point whose deck hash is in the cache is not simulated again.",
+        f"Every point is one transient run of the kit's transistor netlist into an ideal capacitor at "
+        f"{run['corner']}. A point whose deck hash is in the cache is not simulated again. The table holds "
+        "the last runs of the same command, oldest first.",
         "",
-        _row(["corner", "points simulated", "cache hits", "workers", "wall (s)", "simulator core-seconds"]),
+        _row(["run", "points simulated", "cache hits", "workers", "wall (s)", "simulator core-seconds"]),
         _row(["---"] * 6),
-        _row([run["corner"], run["simulated"], run["cache_hits"], run["workers"], f"{run['wall_seconds']:.1f}",
-              f"{run['sim_seconds']:.1f}"]),
+    ]
+    for number, stats in enumerate(run["runs"], start=1):
+        lines.append(_row([number, stats["simulated"], stats["cache_hits"], stats["workers"],
+                           f"{stats['wall_seconds']:.1f}", f"{stats['sim_seconds']:.1f}"]))
+    lines += [
         "",
         "## Grids",
         "",
@@ -31,13 +35,17 @@ def characterisation_report(run, bench):
         "for each kit interval. The last column counts the table cells that still miss after three halvings, "
         "with the worst error as a multiple of the allowed one.",
         "",
-        _row(["cell", "arc", "points", "grid (slew x load)", "centre checks", "cells still missing"]),
+        _row(["cell", "arc", "points of the cell", "grid (slew x load)", "centre checks", "cells still missing"]),
         _row(["---"] * 6),
     ]
     for cell, data in run["cells"].items():
         for arc, table in data["tables"].items():
             missing = table["unresolved"]
-            worst = f"{len(missing)} (worst {max(entry['ratio'] for entry in missing):.2f})" if missing else "0"
+            worst = "0"
+            if missing:
+                spans = sorted({f"{entry['cell'][2]:g} to {entry['cell'][3]:g} pF" for entry in missing})
+                worst = (f"{len(missing)}, worst {max(entry['ratio'] for entry in missing):.2f}, "
+                         f"at loads {' and '.join(spans)}")
             lines.append(_row([cell, arc, data["points"], f"{table['grid'][0]} x {table['grid'][1]}",
                                table["checks"], worst]))
 
@@ -60,8 +68,7 @@ def characterisation_report(run, bench):
         _row(["median wall per point (ms)", f"{median(session_ms):.0f}", f"{median(batch_ms):.0f}"]),
         _row(["total wall (s)", f"{sum(session_ms) / 1e3:.2f}", f"{sum(batch_ms) / 1e3:.2f}"]),
         "",
-        f"The largest delay difference between the two was {worst_delay:.4f} ps, because ngspice -b prints "
-        "measures to six digits. The session reported "
+        f"The largest delay difference between the two was {worst_delay:.4f} ps. The session reported "
         f"{bench['usage']['threads']} thread and used {bench['usage']['cpu']:.2f} s of CPU in "
         f"{bench['usage']['wall']:.2f} s of wall time.",
         "",
