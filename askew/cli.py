@@ -45,7 +45,8 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary):
     start = time.perf_counter()
     with Runner(kit, folder=run, cache_folder=cache, workers=workers) as runner:
         models = characterise(kit, corner, cells, runner)
-        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
+        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "loads": runner.loads,
+                 "sim_seconds": runner.sim_seconds,
                  "workers": runner.workers, "ngspice": runner.version}
     stats["wall_seconds"] = time.perf_counter() - start
 

@@ -189,6 +189,7 @@ class Session:
     # Points
 
     def load(self, job):
+        """Replace the loaded deck; alterparam only reaches the deck that was sourced last."""
         deck = self.folder / "deck.sp"
         deck.write_text(job.netlist)
         if self.family is not None:

@@ -18,13 +18,15 @@ def characterisation_report(run, bench):
         "",
         f"Every point is one transient run of the kit's transistor netlist into an ideal capacitor at "
         f"{run['corner']}. A point whose deck hash is in the cache is not simulated again. The table holds "
-        "the last runs of the same command, oldest first.",
+        "the last runs of the same command, oldest first. A deck load parses the kit's models; a session "
+        "reloads only when its next point belongs to another cell, pin or corner.",
         "",
-        _row(["run", "points simulated", "cache hits", "workers", "wall (s)", "simulator core-seconds"]),
-        _row(["---"] * 6),
+        _row(["run", "points simulated", "cache hits", "deck loads", "workers", "wall (s)",
+              "simulator core-seconds"]),
+        _row(["---"] * 7),
     ]
     for number, stats in enumerate(run["runs"], start=1):
-        lines.append(_row([number, stats["simulated"], stats["cache_hits"], stats["workers"],
+        lines.append(_row([number, stats["simulated"], stats["cache_hits"], stats["loads"], stats["workers"],
                            f"{stats['wall_seconds']:.1f}", f"{stats['sim_seconds']:.1f}"]))
     lines += [
         "",

@@ -25,15 +25,21 @@ def _ensure_session(root, kit_name, pdk_root):
 
 
 def _run(task):
-    job, root, kit_name, pdk_root = task
+    """Run a list of jobs of one deck family in this process's session."""
+    jobs, root, kit_name, pdk_root = task
     session = _ensure_session(root, kit_name, pdk_root)
-    start = time.perf_counter()
-    try:
-        result = session.run(job)
-    except SpiceError as error:
-        return {"error": str(error), "seconds": time.perf_counter() - start}
-    result["seconds"] = time.perf_counter() - start
-    return result
+    results = []
+    for job in jobs:
+        start = time.perf_counter()
+        loads = session.loads
+        try:
+            result = session.run(job)
+        except SpiceError as error:
+            result = {"error": str(error)}
+        result["seconds"] = time.perf_counter() - start
+        result["loads"] = session.loads - loads
+        results.append(result)
+    return results
 
 
 def _version(task):
@@ -44,29 +50,97 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
+def plan(sizes, workers, held):
+    """Workers for each family, in proportion to its points, keeping a worker on the family it holds."""
+    total = sum(sizes.values())
+    families = sorted(sizes, key=lambda family: (-sizes[family], family))
+    if len(families) >= workers:
+        # Fewer workers than families: fill the least loaded worker, preferring the one that holds the family
+        load = [0] * workers
+        owners = {}
+        for family in families:
+            mean = (sum(load) + sizes[family]) / workers
+            holders = [worker for worker in range(workers) if held[worker] == family and load[worker] < mean]
+            worker = holders[0] if holders else min(range(workers), key=lambda index: (load[index], index))
+            owners[family] = [worker]
+            load[worker] += sizes[family]
+        return owners
+
+    shares = {family: max(1, int(sizes[family] * workers / total)) for family in families}
+    while sum(shares.values()) > workers:
+        family = min((name for name in families if shares[name] > 1), key=lambda name: sizes[name] / shares[name])
+        shares[family] -= 1
+    while sum(shares.values()) < workers:
+        family = max(families, key=lambda name: sizes[name] / shares[name])
+        shares[family] += 1
+    owners = {family: [] for family in families}
+    free = list(range(workers))
+    for family in families:
+        for worker in [worker for worker in free if held[worker] == family][: shares[family]]:
+            owners[family].append(worker)
+            free.remove(worker)
+    for family in families:
+        while len(owners[family]) < shares[family]:
+            owners[family].append(free.pop(0))
+    return owners
+
+
 class Runner:
     def __init__(self, kit, folder="build/run", cache_folder="build/cache", workers=None, executor=None):
         self.kit = kit
         self.folder = str(Path(folder).resolve())
         self.workers = workers or default_workers()
-        self._own_executor = executor is None
-        self.executor = executor or ProcessPoolExecutor(max_workers=self.workers, mp_context=get_context("spawn"))
-        version = self.executor.submit(_version, (self.folder, kit.name, str(kit.path.parent))).result()
-        self.version = version
-        self.cache = Cache(cache_folder, version, kit.model_digest()) if cache_folder else None
+        self.executor = executor
+
+        # One single-process pool for each worker, so a worker keeps the deck family it holds
+        self.pools = None if executor else [
+            ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn")) for _ in range(self.workers)]
+        self.held = [None] * self.workers
+        first = executor or self.pools[0]
+        self.version = first.submit(_version, (self.folder, kit.name, str(kit.path.parent))).result()
+        self.cache = Cache(cache_folder, self.version, kit.model_digest()) if cache_folder else None
         self.simulated = 0
+        self.loads = 0
         self.sim_seconds = 0.0
         self.wall_seconds = 0.0
 
     def close(self):
-        if self._own_executor:
-            self.executor.shutdown()
+        for pool in self.pools or []:
+            pool.shutdown()
 
     def __enter__(self):
         return self
 
     def __exit__(self, *exc):
         self.close()
+
+    def _dispatch(self, jobs, todo):
+        """Chunks of one family each, as (indices, future)."""
+        if not todo:
+            return []
+        groups = {}
+        for index in todo:
+            groups.setdefault(jobs[index].family, []).append(index)
+        context = (self.folder, self.kit.name, str(self.kit.path.parent))
+        if self.pools is None:
+            chunks = []
+            for indices in groups.values():
+                size = max(1, math.ceil(len(indices) / self.workers))
+                chunks += [indices[start:start + size] for start in range(0, len(indices), size)]
+            return [(chunk, self.executor.submit(_run, ([jobs[i] for i in chunk], *context))) for chunk in chunks]
+
+        dispatched = []
+        owners = plan({family: len(indices) for family, indices in groups.items()}, self.workers, self.held)
+        for family, indices in groups.items():
+            workers = owners[family]
+            size = math.ceil(len(indices) / len(workers))
+            for number, worker in enumerate(workers):
+                chunk = indices[number * size:(number + 1) * size]
+                if chunk:
+                    future = self.pools[worker].submit(_run, ([jobs[i] for i in chunk], *context))
+                    dispatched.append((chunk, future))
+                    self.held[worker] = family
+        return dispatched
 
     def run(self, jobs):
         start = time.perf_counter()
@@ -79,20 +153,18 @@ class Runner:
             else:
                 results[index] = cached
 
-        # Keep one deck family together, so a session reloads rarely
-        todo.sort(key=lambda index: jobs[index].family)
-        tasks = [(jobs[index], self.folder, self.kit.name, str(self.kit.path.parent)) for index in todo]
-        chunk = max(1, math.ceil(len(tasks) / (4 * self.workers)))
         errors = []
-        for index, result in zip(todo, self.executor.map(_run, tasks, chunksize=chunk)):
-            self.simulated += 1
-            self.sim_seconds += result.get("seconds", 0.0)
-            if "error" in result:
-                errors.append(result["error"])
-                continue
-            if self.cache:
-                self.cache.put(jobs[index].text, result)
-            results[index] = result
+        for chunk, future in self._dispatch(jobs, todo):
+            for index, result in zip(chunk, future.result()):
+                self.simulated += 1
+                self.loads += result["loads"]
+                self.sim_seconds += result["seconds"]
+                if "error" in result:
+                    errors.append(result["error"])
+                    continue
+                if self.cache:
+                    self.cache.put(jobs[index].text, result)
+                results[index] = result
         self.wall_seconds += time.perf_counter() - start
         if errors:
             raise SpiceError(f"{len(errors)} of {len(jobs)} points failed:\n" + "\n".join(errors))

@@ -34,3 +34,21 @@ def test_second_run_comes_from_the_cache(runner):
     assert runner.simulated == simulated
     assert [result["measures"] for result in first] == [result["measures"] for result in second]
     assert first[0]["measures"]["tout"] < first[1]["measures"]["tout"] < first[2]["measures"]["tout"]
+
+
+def test_plan_keeps_workers_on_their_family():
+    from askew.runner import plan
+    print("two families on four workers, then the same again")
+    owners = plan({"a": 30, "b": 10}, 4, [None] * 4)
+    assert sorted(len(workers) for workers in owners.values()) == [1, 3]
+    held = [None] * 4
+    for family, workers in owners.items():
+        for worker in workers:
+            held[worker] = family
+    assert plan({"a": 30, "b": 10}, 4, held) == owners
+    print("more families than workers, and a share that would overflow")
+    owners = plan({"a": 5, "b": 4, "c": 3}, 2, [None, None])
+    assert sorted(worker for workers in owners.values() for worker in workers) in ([0, 0, 1], [0, 1, 1])
+    owners = plan({"a": 100, "b": 1, "c": 1}, 4, [None] * 4)
+    assert sum(len(workers) for workers in owners.values()) == 4
+    assert all(workers for workers in owners.values())

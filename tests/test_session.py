@@ -76,3 +76,18 @@ def test_second_session_is_refused(session, kit, tmp_path):
     from askew.ngspice import Session
     with pytest.raises(SpiceError, match="one ngspice session"):
         Session(tmp_path, kit)
+
+
+def test_family_change_reloads(session):
+    print("two deck families, visited in turns")
+    one = session.run(rc_job(cval=1e-12))
+    other = rc_job(cval=1e-12, point="other family")
+    other.family = "rc second"
+    other.text = other.text.replace("R1 in out", "R2 in out 1e9\nR1 in out")
+    loads = session.loads
+    two = session.run(other)
+    again = session.run(rc_job(cval=2e-12))
+    back = session.run(other)
+    assert session.loads - loads == 3
+    assert again["measures"]["tout"] > one["measures"]["tout"]
+    assert back["measures"] == two["measures"]

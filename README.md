@@ -39,7 +39,7 @@ Where a side input can take several states that sensitise an arc, each point tak
 
 ngspice runs through libngspice, one session for each worker process. The number of workers is the number of cores that the process may use (`os.sched_getaffinity`). Each worker has a run folder of its own that holds the kit's `.spiceinit`, and `PDK=ihp-sg13g2` is set before the library is initialised, because the machine's default `PDK` names another kit. `set num_threads=1` is given before any circuit is loaded, because ngspice ignores `OMP_NUM_THREADS` and would use two threads per session.
 
-A session loads a cell's deck once and reaches every further point with `alterparam`, then `reset`, then `alter`, because `reset` undoes earlier `alter` commands. Every altered value is read back and compared before `tran`. An error line from ngspice, a failed measure or an output that has not settled within 1% of its rail ends the point with an error that names the deck, the corner and the point.
+A session loads a cell's deck and reaches every further point of it with `alterparam`, then `reset`, then `alter`, because `reset` undoes earlier `alter` commands. `alterparam` only reaches the deck that was loaded last, so a session reloads when its next point belongs to another cell, pin or corner. The runner sorts the points by deck to keep this rare, and the report counts the loads. Every altered value is read back and compared before `tran`. An error line from ngspice, a failed measure or an output that has not settled within 1% of its rail ends the point with an error that names the deck, the corner and the point.
 
 Results are cached in `build/cache`, one JSON file per key. The key is the SHA-256 of the rendered deck, the ngspice version, every model file that the deck includes and a schema number. Files are written beside their target and renamed, and a failed run is never cached.
 
