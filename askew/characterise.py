@@ -154,7 +154,6 @@ class _Table:
         self.refiner = Refiner(grid[0], grid[1])
         self.generator = self.refiner.run()
         self.capacitance = {}
-        self.chosen = {}
 
 
 def characterise(kit, corner_name, cell_names, runner, progress=print):
@@ -208,9 +207,8 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
             if id(table) not in wanted:
                 continue
             for point in wanted[id(table)]:
-                state, delay, transition, capacitance = slowest(collected[(id(table), point)])
+                _, delay, transition, _ = slowest(collected[(id(table), point)])
                 table.refiner.values[point] = (delay, transition)
-                table.chosen[point] = state
                 table.capacitance[point] = max(entry[3] for entry in collected[(id(table), point)])
             try:
                 wanted[id(table)] = next(table.generator)

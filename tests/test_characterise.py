@@ -82,3 +82,62 @@ def test_deck_of_one_point(kit, corner):
     assert "meas tran tupper when v(Y)=0.96 rise=1" in job.commands
     assert job.measures == ["tin", "tout", "tlower", "tupper", "qin", "vsettle"]
     assert job.settle == {"vsettle": (1.2, pytest.approx(0.012))}
+
+
+class _FakeRunner:
+    """Answers NLDM jobs from formulas in which side state A1 is slower at light loads and A2 at heavy ones."""
+
+    def __init__(self):
+        self.points = 0
+
+    @staticmethod
+    def figures(state, slew, load):
+        if state.get("A1") == 1:
+            return 0.05 + 0.2 * slew + 0.8 * load, 0.04 + 1.0 * load, 0.0070
+        if state.get("A2") == 1:
+            return 0.03 + 0.2 * slew + 1.2 * load, 0.05 + 0.9 * load, 0.0062
+        return 0.02 + 0.1 * slew + 0.5 * load, 0.03 + 0.5 * load, 0.0050
+
+    def run(self, jobs):
+        results = []
+        for job in jobs:
+            self.points += 1
+            state = {name[len("vside_"):]: int(value > 0) for name, value in job.params.items()
+                     if name.startswith("vside_")}
+            slew = float(job.point.split(" slew ")[1].split()[0])
+            load = float(job.point.split(" load ")[1])
+            delay, transition, capacitance = self.figures(state, slew, load)
+            rising_in = job.params["vstart"] == 0.0
+            rising_out = " rise " in job.point
+            tin = 1e-10 + job.params["tramp"] / 2
+            tout = tin + delay * 1e-9
+            early, late = tout - transition * 0.5e-9, tout + transition * 0.5e-9
+            results.append({"measures": {
+                "tin": tin, "tout": tout,
+                "tlower": early if rising_out else late, "tupper": late if rising_out else early,
+                "qin": (-1 if rising_in else 1) * capacitance * 1e-12 * 1.2}})
+        return results
+
+
+def test_tables_hold_the_slowest_state(kit, corner):
+    from askew.characterise import characterise
+    print("a21oi_2 B1 with three side states on formulas whose slowest state changes with load")
+    model = characterise(kit, corner, ["sg13g2_a21oi_2"], _FakeRunner(), progress=lambda text: None)[
+        "sg13g2_a21oi_2"]
+    free = [arc for arc in model.arcs if arc.pin == "B1" and arc.when is None][0]
+    assert len(free.states) == 3
+    table = free.tables["rise"]
+    for i, slew in enumerate(table.slews):
+        for j, load in enumerate(table.loads):
+            candidates = [_FakeRunner.figures(state, slew, load) for state in free.states]
+            assert table.delay[i][j] == pytest.approx(max(delay for delay, _, _ in candidates))
+    light, heavy = table.loads.index(0.001), table.loads.index(0.6)
+    assert table.delay[0][light] == pytest.approx(0.05 + 0.2 * 0.0186 + 0.8 * 0.001)
+    assert table.delay[0][heavy] == pytest.approx(0.03 + 0.2 * 0.0186 + 1.2 * 0.6)
+    assert table.transition[0][heavy] == pytest.approx(0.05 + 0.9 * 0.6)
+
+    one_state = [arc for arc in model.arcs if arc.pin == "B1" and arc.when == "(A1 * !A2)"][0]
+    assert one_state.states == [{"A1": 1, "A2": 0}]
+    assert one_state.tables["fall"].delay[2][3] == pytest.approx(
+        _FakeRunner.figures({"A1": 1}, one_state.tables["fall"].slews[2], one_state.tables["fall"].loads[3])[0])
+    assert max(model.capacitance["B1"]["rise"]) == pytest.approx(0.0070)

@@ -85,3 +85,19 @@ def test_garbled_load_unit_fails(header_text):
 def test_model_files_are_found(kit):
     names = {path.name for path in kit.model_files()}
     assert {"cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "psp103.osdi"} <= names
+
+
+def test_garbled_index_grid_fails(kit):
+    from askew.kit import parse_cell
+    print("inv_2 whose first index_1 falls")
+    text = kit.corner("typ_1p20V_25C").liberty.read_text()
+    start = text.index("cell (sg13g2_inv_2)")
+    body = text[start:]
+    body = body.replace('index_1 ("0.0186, 0.0966,', 'index_1 ("0.0966, 0.0186,', 1)
+    with pytest.raises(KitError, match="index_1"):
+        parse_cell(text[:start] + body, "sg13g2_inv_2", "cut", ("Y", "A", "VDD", "VSS"), 7.2576)
+
+
+def test_missing_cell_fails(kit):
+    with pytest.raises(KitError, match="nocell"):
+        kit.cell("typ_1p20V_25C", "sg13g2_nocell")

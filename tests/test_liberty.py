@@ -16,8 +16,9 @@ def _model(kit, corner):
     slews, loads = [0.0186, 0.1, 2.5074], [0.001, 0.2, 0.6]
     rise = TableSet(slews, loads, [[0.01 + s + l for l in loads] for s in slews],
                     [[0.02 + s * l for l in loads] for s in slews])
-    fall = TableSet(slews, loads[:2], [[0.03 + s for _ in loads[:2]] for s in slews],
-                    [[0.04 + l for l in loads[:2]] for _ in slews])
+    short = [0.0186, 0.1, 1.0]
+    fall = TableSet(short, loads[:2], [[0.03 + s for _ in loads[:2]] for s in short],
+                    [[0.04 + l for l in loads[:2]] for _ in short])
     arc = ArcModel(pin="A", sense="negative_unate", when=None, states=[{}], tables={"rise": rise, "fall": fall})
     return CellModel(cell=cell, corner=kit.corner(corner), header=kit.header(corner), arcs=[arc],
                      capacitance={"A": {"rise": [0.0060, 0.0062], "fall": [0.0058, 0.0059]}})
@@ -47,7 +48,18 @@ def test_written_cell_reads_back(kit, corner, tmp_path):
     assert values[2][1] == pytest.approx(0.01 + 2.5074 + 0.2)
     fall = timing.get_group("fall_transition")
     assert fall.get_array("values").shape == (3, 2)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_limits_take_the_tightest_table(kit, corner, tmp_path, swap):
+    print("max_capacitance is the least last load, max_transition the greatest last slew, in both orders")
+    model = _model(kit, corner)
+    tables = model.arcs[0].tables
+    if swap:
+        tables["rise"], tables["fall"] = tables["fall"], tables["rise"]
+    cell = parse_liberty(write_cell(model, tmp_path).read_text()).get_group("cell", "sg13g2_inv_2")
     assert cell.get_group("pin", "Y")["max_capacitance"] == pytest.approx(0.2)
+    assert cell.get_group("pin", "A")["max_transition"] == pytest.approx(2.5074)
 
 
 @pytest.mark.parametrize("name", ["sg13g2_inv_2", "sg13g2_buf_8"])

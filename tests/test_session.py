@@ -91,3 +91,27 @@ def test_family_change_reloads(session):
     assert session.loads - loads == 3
     assert again["measures"]["tout"] > one["measures"]["tout"]
     assert back["measures"] == two["measures"]
+
+
+@pytest.mark.parametrize("offset,passes", [(0.0095, True), (0.0105, False)])
+def test_settle_limit(session, offset, passes):
+    print(f"settled output 1 V judged against {1 + offset} V within 10 mV")
+    job = rc_job(point=f"settle {offset}")
+    job.settle = {"vsettle": (1.0 + offset, 0.01)}
+    if passes:
+        session.run(job)
+    else:
+        with pytest.raises(SpiceError, match="not settled"):
+            session.run(job)
+
+
+@pytest.mark.parametrize("scale,passes", [(1 + 0.5e-9, True), (1 + 2e-9, False)])
+def test_readback_limit(session, scale, passes):
+    print(f"read-back of 1 pF against {scale!r} pF")
+    job = rc_job(cval=1e-12, point=f"readback {scale}")
+    job.readback["@c1[capacitance]"] = 1e-12 * scale
+    if passes:
+        session.run(job)
+    else:
+        with pytest.raises(SpiceError, match="reads back"):
+            session.run(job)
