@@ -55,7 +55,7 @@ def plan(sizes, workers, held):
     total = sum(sizes.values())
     families = sorted(sizes, key=lambda family: (-sizes[family], family))
     if len(families) >= workers:
-        # Fewer workers than families: fill the least loaded worker, preferring the one that holds the family
+        # No more workers than families: fill the least loaded worker, preferring the one that holds the family
         load = [0] * workers
         owners = {}
         for family in families:
