@@ -162,8 +162,9 @@ class Runner:
                 if "error" in result:
                     errors.append(result["error"])
                     continue
+                # Cache what the deck gave, not how long this run took
                 if self.cache:
-                    self.cache.put(jobs[index].text, result)
+                    self.cache.put(jobs[index].text, {key: result[key] for key in ("measures", "readback")})
                 results[index] = result
         self.wall_seconds += time.perf_counter() - start
         if errors:

@@ -52,3 +52,10 @@ def test_plan_keeps_workers_on_their_family():
     owners = plan({"a": 100, "b": 1, "c": 1}, 4, [None] * 4)
     assert sum(len(workers) for workers in owners.values()) == 4
     assert all(workers for workers in owners.values())
+
+
+def test_cache_holds_only_what_the_deck_gave(runner):
+    job = rc_job(cval=1.5e-12, point="c1.5")
+    fresh = runner.run([job])[0]
+    assert {"seconds", "loads"} <= set(fresh)
+    assert set(runner.cache.get(job.text)) == {"measures", "readback"}
