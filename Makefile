@@ -5,7 +5,7 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test libs signoff clean
+.PHONY: all test libs cases studies signoff clean
 
 all: $(VENV)/.installed
 	$(ASKEW) run --corner $(CORNER)
@@ -22,6 +22,14 @@ test: $(VENV)/.installed
 libs:
 	mkdir -p libs/$(CORNER)
 	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+
+cases: $(VENV)/.installed
+	$(VENV)/bin/python -m askew.cases
+
+studies: $(VENV)/.installed
+	$(VENV)/bin/python -m askew.studies.pvl_awe
+	$(VENV)/bin/python -m askew.studies.pvl_scaling
+	$(VENV)/bin/python -m askew.studies.second_review
 
 signoff:
 	signoff run signoff/askew.toml

@@ -7,9 +7,13 @@ import sys
 import time
 from pathlib import Path
 
+from .cases import CaseError
 from .characterise import CharacterisationError
 from .kit import DEFAULT_CORNER, Kit, KitError
+from .lanczos import Breakdown, SingularMatrix
+from .mna import MnaError
 from .ngspice import SpiceError
+from .spef import SpefError
 
 FIRST_CELLS = ["sg13g2_inv_2", "sg13g2_buf_8"]
 BENCH_SLEWS = [0.0186, 0.174, 0.6408, 2.5074]
@@ -95,6 +99,39 @@ def report(characterisation, bench_summary, out):
     print(f"wrote {out}")
 
 
+def reduce_case(case, order, expansion_hz, exact, outputs=None):
+    import math
+    from fractions import Fraction
+
+    from . import cases, lanczos
+
+    net, termination = cases.load(case)
+    system = cases.assemble_case(net, termination)
+    source = "a Norton source" if termination else "a voltage source"
+    s0 = Fraction(2 * math.pi * expansion_hz) if expansion_hz else Fraction(0)
+    print(f"{case}: net {net.name}, {len(net.nodes)} nodes, {system.size} unknowns, driven by {source} "
+          f"at {net.driver}, {'exact' if exact else 'float'} arithmetic, s0 = {float(s0):.6g}")
+    flagged = False
+    for output in outputs or net.receivers:
+        model = lanczos.reduce(system, output, order, s0 if exact else float(s0), exact=exact)
+        poles, residues, direct = model.poles_residues()
+        print(f"\n{output}: {model.ending}")
+        print("  moments: " + " ".join(f"{float(value):.6e}" for value in model.moments(2 * model.order)))
+        print("  pole                                   residue")
+        for pole, residue in sorted(zip(poles, residues), key=lambda pair: abs(pair[0])):
+            print(f"  {pole.real:+.6e} {pole.imag:+.6e}j  {residue.real:+.6e} {residue.imag:+.6e}j")
+        if abs(direct) > 0:
+            print(f"  direct term {direct.real:+.6e}")
+        for flag in model.flags:
+            print(f"  flag: {flag}")
+        flagged = flagged or bool(model.flags)
+    return flagged
+
+
+def cmd_reduce(args):
+    reduce_case(args.case, args.order, args.expand_at, args.exact, args.output)
+
+
 def cmd_characterise(args):
     characterise_corner(args.corner, args.cells, args.out, args.run, None if args.no_cache else args.cache,
                         args.workers, args.summary)
@@ -144,6 +181,15 @@ def main(argv=None):
     sub.add_argument("--out", default="reports/characterisation.md")
     sub.set_defaults(handler=cmd_report)
 
+    sub = commands.add_parser("reduce", help="reduce a case by Pade via Lanczos and print its model")
+    sub.add_argument("case", help="a case name in tests/cases or a SPEF file")
+    sub.add_argument("--order", type=int, default=8, help="Lanczos steps q (default 8)")
+    sub.add_argument("--expand-at", type=float, default=0.0, metavar="HZ",
+                     help="real expansion point s0 = 2 pi HZ (default 0)")
+    sub.add_argument("--exact", action="store_true", help="rational arithmetic instead of float64")
+    sub.add_argument("--output", action="append", help="receiver pin (default: every receiver)")
+    sub.set_defaults(handler=cmd_reduce)
+
     sub = common(commands.add_parser("run", help="characterise, bench and report on the default corner"))
     sub.add_argument("--out", default="build/lib")
     sub.add_argument("--cache", default="build/cache")
@@ -157,7 +203,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (KitError, SpiceError, CharacterisationError) as error:
+    except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
+            SingularMatrix) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
     return 0

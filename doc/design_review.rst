@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work began, by review that saw only the
-requirements and the plan and reported only faults that it could show with a failing case. The table
-below keeps each finding, the fix that the plan now carries, and the test or run that covers it. Where
-the part is not built yet, the row of ``signoff/pending`` that holds it is named instead, and the finding
-stays open until that part lands with its test.
+The plan was reviewed before any design work began. Each review saw only the requirements and the plan,
+and reported only faults that it could show with a failing case. Rows 1 to 12 come from the first review,
+rows 13 to 18 from a second review of the same plan, and rows 19 to 27 from a review of the revised Ceff
+plan and a further one of its current-source driver. The table keeps each finding, the fix that the plan now
+carries, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending``
+that holds it is named instead, and the finding stays open until that part lands with its test.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +103,131 @@ stays open until that part lands with its test.
        that ``.ci/run`` prints. The sample of this release is sg13g2_inv_2 and sg13g2_buf_8 at
        typ_1p20V_25C; sg13g2_nor3_1 and the slow and fast corners stand in pending rows
        ``cell:sg13g2_nor3_1``, ``corner:slow_1p08V_125C`` and ``corner:fast_1p32V_m40C``.
+   * - 13
+     - A step behind 1 kohm into a uniform line of 1 kohm and 100 fF (pi model 16.7 fF, 480 ohm, 83.3 fF)
+       reaches 50% at the pin at 51.2 ps, as a single 73.9 fF does. The old iteration, a voltage ramp at
+       the pin with its ramp time taken from the slew, settled at 60.7 fF. On the cells, inv_2 falling into
+       1.5 kohm and 280 fF at 0.1 ns came out 20.2% low.
+     - critical
+     - Ceff is the charge balance up to 50% with a current source fitted to the table delay and slew at
+       each trial capacitor. A line as resistive as its driver (inv_2 into 2 kohm) is placed on the Ceff
+       gate list.
+     - The study *Second review cases* (``reports/second_review.md``) runs the linear case in ngspice
+       and finds 73.87 fF against 60.71 fF from the ramp rule (-17.8%). The error quoted for a line five
+       times the driver's resistance (about 4%) does not reproduce. The study finds +27.1% there, and
+       -2.8% with the ratio reversed. Not built. Pending rows ``part:ceff`` and
+       ``review:ceff_resistance_ratio``.
+   * - 14
+     - Gate rows named no corner, input pin or side-input state, so a list holding one pin at typ met every
+       row.
+     - major
+     - Every gate row names corner, driver, input pin, ``when``, output edge, input slew and case. A gate
+       fails when a written arc or corner is missing from its list.
+     - Not built. Pending rows ``part:direct_runs`` and ``review:gate_rows``.
+   * - 15
+     - A pending row for a cell excused every crashed run of that cell, and a gate with no judged point
+       passed.
+     - major
+     - A pending row excuses only its own point and the modelling failure recorded with it. A failed
+       ngspice run always fails its gate, and each gate must judge at least one point of every written
+       driver.
+     - Not built. Pending rows ``part:direct_runs`` and ``review:pending_excuses``.
+   * - 16
+     - No limit applied to the path delays from the written SDF, so an SDF writer with rise and fall
+       swapped would pass.
+     - major
+     - The path delay from ASKEW's SDF and the one from its Liberty and SPEF must both lie within 10% of
+       ngspice, for a rising and for a falling launch.
+     - Not built. Pending rows ``part:sdf``, ``part:timed_paths`` and ``review:sdf_path_limit``.
+   * - 17
+     - The Thevenin driver has three unknowns and was fitted to delay and slew only. Rd = 0 with a ramp
+       of slew / 0.6 and a step behind Rd = slew / (1.386 Ceff) both meet them exactly, so the fit has no
+       single answer.
+     - major
+     - The driver is now a current source with two unknowns (level and start time), fitted exactly to the
+       table delay and slew, whose shape is the cell's own DC output current. A Thevenin ramp kept as a
+       candidate takes Rd from the slew slope.
+     - Not built. Pending rows ``part:thevenin_driver`` and ``review:driver_conditions``.
+   * - 18
+     - Joining the two receiver-capacitance responses at 50% without a shift left a jump in the load
+       waveform. inv_2 (about 2 kohm) into 6 fF of wire and an inv_2 (11 fF, then 14 fF) gave a slew of
+       40 ps against 36 ps for a waveform that continues from 50%.
+     - major
+     - The second response is shifted in time to meet the first at the receiver's 50% point, and the
+       slew crossing after that point is taken on the shifted response.
+     - The study *Second review cases* (``reports/second_review.md``) runs the lumped case in ngspice.
+       The splice of a plain 11 fF and a plain 14 fF gives 40.15 ps, and a capacitor that changes at 50%
+       gives 35.98 ps, on both edges. Not built. Pending rows ``part:receiver_capacitance``,
+       ``part:load_delay_slew`` and ``review:receiver_splice``.
+   * - 19
+     - With Rd taken as the delay slope over ln 2, the Thevenin fit has no solution. inv_2 into 1 mm at typ
+       with a 0.25 ns input gives Rd = 2.26 kohm, and a step behind it into 89.8 fF already takes 281 ps
+       against a table slew of 222 ps. inv_2 and nor3_1 fail in the same way at every length.
+     - critical
+     - Rd comes from the slope of the slew table, which has a solution wherever the slew grows linearly
+       with load from a positive intercept. A fit without a solution is a miss by name with its own test.
+     - Not built. Pending row ``part:thevenin_driver``.
+   * - 20
+     - The chosen Ceff driver model measured up to +6.8% on inv_2 and +8.4% on buf_8 against a 5% gate.
+       Even ngspice's own driver current gives -5.4% on buf_8 into 1.5 kohm, and +6.8% in Ceff is +3.5%
+       to +5.3% in inv_2 driver delay.
+     - critical
+     - No bound is widened. Points that miss stay on the gate lists and are printed by name with their
+       errors. The delay match is reported beside the charge balance at every point.
+     - Not built. Pending row ``part:ceff``.
+   * - 21
+     - Plain substitution for Ceff converges slowly. buf_8 into 2 mm at fast, falling, with a 0.9 ns
+       input shrinks the error by only 0.73 a step and needs 31 steps.
+     - major
+     - Ceff is found between near C and the total capacitance by Brent's method, in fF, to 0.01% and in
+       at most 30 evaluations. A bracket without a sign change, or no root in time, is a miss and never
+       the last value.
+     - Not built. Pending row ``part:ceff``.
+   * - 22
+     - On a falling edge the 80% crossing lies before the receiver's 50% point. Taking the upper crossing
+       from the second response put the larger capacitor on the first half (33.5 ps against 36.1 ps in
+       the inv_2 example).
+     - major
+     - Take from the shifted response the crossing that lies after the receiver's 50% point (80% on a
+       rising edge, 20% on a falling one).
+     - The study *Second review cases* (``reports/second_review.md``) runs the falling edge with the 80%
+       crossing on 11 fF and the 20% crossing on 14 fF, and finds 35.98 ps as on the rising edge. The
+       33.5 ps of the old rule was not run. Not built. Pending rows ``part:receiver_capacitance`` and
+       ``part:load_delay_slew``.
+   * - 23
+     - The plan described only the template's load grid, but inv_2, a21oi_2 and mux2_2 run to 0.6 pF and
+       buf_8 to 2.4 pF in their own tables.
+     - minor
+     - Use each cell's own load index, which the characterisation already reads.
+     - ``tests/test_kit.py::test_kit_grid_of_inv_2`` reads the inv_2 index up to 0.6 pF. Sign-off runs its
+       liberty and arcs checks on the committed libraries of inv_2 (to 0.6 pF) and buf_8 (to 2.4 pF).
+   * - 24
+     - Scaling the whole DC current curve by the fitted level weakened the tail of the waveform. inv_2
+       with a 0.9 ns input into 2 mm and 3 mm of Metal2 came out 9.2% and 9.5% slow in far-end slew.
+     - major
+     - The source delivers min(I, Idc(u)), with I found from the table slew by a one-variable root. The DC
+       curve is run for every arc, because the currents differ with the side-input state. The same lines
+       then gave +2.6% and +2.4%.
+     - Not built. Pending rows ``part:thevenin_driver`` and ``part:load_delay_slew``.
+   * - 25
+     - The shares of the 5% budget added up to exactly 5%. Interpolation alone took up to 4.1% in the first
+       load interval of inv_2, the charge balance cannot reach 5% on buf_8 at slow inputs, and choosing
+       at each point whichever Ceff passes would tune the result to the gate.
+     - critical
+     - Interpolation gets 1% or 0.5 ps with a centre check to match and up to five halvings, the driver
+       model 3%, and 0.5% is kept as margin. The written Ceff is the charge balance at every point,
+       changed only as a whole. Slow-input points of buf_8 are expected misses, listed by name.
+     - Not built. The characterisation still checks centres at 2% or 1 ps with three halvings, which
+       pending rows ``grid:sg13g2_inv_2:A/rise`` and ``grid:sg13g2_inv_2:A/fall`` hold. The Ceff rule stands in ``part:ceff``.
+   * - 26
+     - A lumped net (R = 0, far C = 0) gives a Ceff bracket of zero width and a division by zero.
+     - minor
+     - When R or far C is zero, Ceff is the total capacitance and no iteration runs.
+     - Not built. Pending row ``part:ceff``.
+   * - 27
+     - The driven RLC line drawn with R and L ahead of its first capacitor leaves the driver pin without
+       capacitance. The current source then lifts the pin to VDD at once, and it crosses 50% three times.
+     - major
+     - Cases are written in half-sections so the pin carries capacitance. A net without pin capacitance
+       is refused for this driver model, and a waveform with more than one 50% crossing is a miss.
+     - Not built. Pending rows ``part:cases`` and ``part:thevenin_driver``.

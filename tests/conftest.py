@@ -46,3 +46,22 @@ def corner():
 def session(kit, tmp_path_factory):
     # libngspice is global to a process, so every test shares this one
     return Session(tmp_path_factory.mktemp("session"), kit)
+
+
+def pending_rows():
+    rows = {}
+    for line in open("signoff/pending"):
+        if line.strip():
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def listed_miss(key, missed, detail):
+    """A case that misses must stand in signoff/pending by its key; once it passes, its row must go."""
+    rows = pending_rows()
+    print(f"{key}: {'missed' if missed else 'passed'} ({detail})")
+    if missed:
+        assert key in rows, f"{key} misses ({detail}) and is not listed in signoff/pending"
+    else:
+        assert key not in rows, f"{key} passes now ({detail}); remove its row from signoff/pending"

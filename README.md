@@ -1,6 +1,6 @@
 # ASKEW
 
-ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Its first part, built now, characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The net reduction (Padé via Lanczos), the pi model, Ceff and the load delays follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
+ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Two parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The pi model, Ceff and the load delays follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
 
 ## Set-up
 
@@ -23,7 +23,10 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew bench` | runs the same decks in one session and as one `ngspice -b` process each, and times both |
 | `askew report` | writes `reports/characterisation.md` from the last characterisation and bench |
 | `askew run` | all three on the default corner, for sg13g2_inv_2 and sg13g2_buf_8 |
+| `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
+| `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
+| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md` and `reports/second_review.md` |
 
 ## Characterisation
 
@@ -35,6 +38,34 @@ Input capacitance is the charge that the input source delivers over the full swi
 
 Where a side input can take several states that sensitise an arc, each point takes the state with the greatest delay.
 
+## Nets and reduction
+
+A case is one SPEF file in `tests/cases` with one `*D_NET`, a driver pin `drv:Z` and receiver pins `ldN:A`. The files are written by `askew/cases.py`, which their first line names, and are committed by force because `.gitignore` hides `.spef`. The reference lines of Padé via Lanczos (section Example) keep their terminations, which SPEF cannot hold, in a side file of the same name (`ref_rc_line.toml`): a 1 A Norton source with its resistance at the driver pin and a resistor at the far end.
+
+| case | content |
+|---|---|
+| `ref_rc_line` | 60 sections of 10 ohm and 10 fF, 50 ohm source, 1 Mohm load |
+| `ref_rlc_line` | 20 sections of 2 ohm, 1 nH and 1 pF, 25 ohm source, 50 ohm load |
+| `tree_balanced_2`, `_4`, `_8` | binary trees of 100 ohm segments, 1 fF at each branch point and 2 fF at each receiver |
+
+The reader follows IEEE 1481. It takes the four header units, `*NAME_MAP`, `*PORTS` and `*D_NET` with `*CONN`, `*CAP`, `*RES` and `*INDUC`, and keeps every value as an exact fraction in SI units. A coupling capacitor is grounded with a factor of 1, as OpenSTA does by default. A missing unit, an unknown node or keyword, a negative, zero (resistor or inductor) or non-numeric value, a net without a driver or with two, and a node that no resistor or inductor reaches from the driver each stop the read with the file and line.
+
+The MNA unknowns are the node voltages, the inductor currents and, with a voltage source at the driver pin, the source current. An inductor is stamped as G = [[N, E], [-E^T, 0]] and C = diag(Cn, L), so K = G + s0 C is unsymmetric wherever the net has an inductor. Without a side file a case is driven by an ideal voltage source at the driver pin, and each receiver's voltage is an output.
+
+PVL factors K once and reuses the factors for the solves with K^T. The exact back end works in fractions with a dense LU, and the float back end in float64 with SuperLU. Both vectors are rescaled by their largest entry at every step. The process ends early, and says so, where the model is already exact:
+
+| event | exact back end | float back end |
+|---|---|---|
+| breakdown | w^T v = 0 | abs(w^T v) at most 1e-12 norm(w) norm(v), and at most 1e-12 abs(w)^T abs(v) |
+| suspected breakdown | the same | abs(w^T v) at most 1e-8 norm(w) norm(v) |
+| invariant subspace | a zero new vector | a new vector whose largest entry is at most 1e-12 of the product it came from |
+
+At each of these the model before the step is compared with solves of G + sC at five points, s0 + c / tau with c = 0.01, 0.1, 1, 10 and 100 and tau = abs(m1 / m0) (real points in fractions, points s0 + jc / tau in float). Where the largest difference is at most 1e-9 of the largest value, the process ends there as exact. Otherwise a breakdown raises `Breakdown` with its step, and the other two events let the process go on. The second bound of the float breakdown is needed because on RC trees the cosine of w and v falls geometrically even in exact arithmetic (4e-13 at step 6 on a random tree of 120 nodes), and the first bound alone stopped such healthy runs. Note that plain Lanczos has no look-ahead, so a float run far past its accurate order can still lose its late moments without a breakdown (`signoff/pending` lists the case).
+
+Poles are s0 + 1/lambda for the nonzero eigenvalues lambda of T, with residues from its eigenvectors. A model with a pole in the right half plane is flagged, `askew reduce` prints the flag, and `require_stable` refuses it, so that no writer can use it. AWE takes the explicit moments by repeated solves with the same factors, without rescaling, and fits the Padé denominator from the Hankel system.
+
+The study `python -m askew.studies.pvl_awe` recomputes the reference's PVL and AWE error tables on both lines and writes `reports/pvl_awe.md`. Only figures that it reproduces are held by the tests. `python -m askew.studies.pvl_scaling` times one reduction on random RC trees of 1,000 to 100,000 nodes and writes `reports/pvl_scaling.md`.
+
 ## Simulation
 
 ngspice runs through libngspice, one session for each worker process. The number of workers is the number of cores that the process may use (`os.sched_getaffinity`). Each worker has a run folder of its own that holds the kit's `.spiceinit`, and `PDK=ihp-sg13g2` is set before the library is initialised, because the machine's default `PDK` names another kit. `set num_threads=1` is given before any circuit is loaded, because ngspice ignores `OMP_NUM_THREADS` and would use two threads per session.
@@ -45,4 +76,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 
 ## Sign-off and open items
 
-`signoff/askew.toml` names the committed libraries under `libs/`, and its `[[rebuilt]]` entry compares them with the fresh build in `build/lib`. `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises sg13g2_inv_2 and sg13g2_buf_8 afresh, runs `signoff run signoff/askew.toml`, fails when sign-off fails, and prints the pending list.
+`signoff/askew.toml` names the committed libraries under `libs/`, and its `[[rebuilt]]` entry compares them with the fresh build in `build/lib`. Its `[[fault]]` entries plant a deliberate bug in a copy of the project and run an own test that must fail there: `plain_solve` solves with K where K^T is needed, which the test of float against exact moments on the reference RLC line catches. `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises sg13g2_inv_2 and sg13g2_buf_8 afresh, runs `signoff run signoff/askew.toml`, fails when sign-off fails, and prints the pending list.
