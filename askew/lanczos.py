@@ -141,10 +141,7 @@ class FloatBackend:
         return -(self.C.T @ self.factors.solve(w, trans="T"))
 
     def breakdown(self, d, v, w):
-        # Both bounds must hold: on RC trees whose vectors live on different nodes the first alone is
-        # met by healthy steps, while the second is the rounding scale of the product itself
-        return (abs(d) <= FLOAT_BREAKDOWN * np.linalg.norm(v) * np.linalg.norm(w)
-                and abs(d) <= FLOAT_BREAKDOWN * np.dot(np.abs(w), np.abs(v)))
+        return abs(d) <= FLOAT_BREAKDOWN * np.linalg.norm(v) * np.linalg.norm(w)
 
     def suspect(self, d, v, w):
         return abs(d) <= FLOAT_SUSPECT * np.linalg.norm(v) * np.linalg.norm(w)
@@ -249,7 +246,9 @@ def _tridiagonal(alphas, lower, upper, exact):
 
 def _matches_system(backend, model):
     """The model against solves of G + sC at the five check points."""
-    tau = abs(model.T[0, 0]) if model.T[0, 0] else 1
+    # Take the time scale from m1 / m0, or from the largest entry of T where m1 is 0
+    scale = np.max(np.abs(model.T))
+    tau = abs(model.T[0, 0]) if model.T[0, 0] else scale if scale else 1
     if not backend.exact:
         tau = float(tau)
     points = backend.points(tau)

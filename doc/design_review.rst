@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work began. Each review saw only the requirements and the plan,
 and reported only faults that it could show with a failing case. Rows 1 to 12 come from the first review,
 rows 13 to 18 from a second review of the same plan, and rows 19 to 27 from a review of the revised Ceff
-plan and a further one of its current-source driver. The table keeps each finding, the fix that the plan now
+plan and a further one of its current-source driver. Rows 28 to 32 were found while the reducer was built,
+and in a review of its float breakdown rule that worked cases in its own numpy code. The table keeps each finding, the fix that the plan now
 carries, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending``
 that holds it is named instead, and the finding stays open until that part lands with its test.
 
@@ -56,7 +57,10 @@ that holds it is named instead, and the finding stays open until that part lands
      - major
      - At a breakdown at step k, compare the order k-1 model with sparse solves at five frequencies and
        end there as exact if they agree within 1e-9.
-     - Not built. Pending row ``part:pvl``.
+     - ``tests/test_lanczos.py::test_balanced_trees_end_exact_at_their_degree``, exact and float, against
+       the degree from the rank of the moment Hankel matrix. ASKEW's trees (100 ohm segments, 1 fF at
+       each branch point, 2 fF at each receiver) end exact at orders 2, 3 and 4, with breakdowns at steps
+       3, 4 and 5. The review's step 6 for 8 receivers came from another tree.
    * - 7
      - ``alterparam`` takes effect only at ``reset``, and ``reset`` undoes earlier ``alter`` commands.
        inv_2 gave 31.1 ps for 10 fF and again for 100 fF, and the wrong value was cached.
@@ -231,3 +235,53 @@ that holds it is named instead, and the finding stays open until that part lands
      - Cases are written in half-sections so the pin carries capacitance. A net without pin capacitance
        is refused for this driver model, and a waveform with more than one 50% crossing is a miss.
      - Not built. Pending rows ``part:cases`` and ``part:thevenin_driver``.
+   * - 28
+     - The float breakdown bound (cosine of w and v at most 1e-12) stops healthy RC trees. On a random
+       tree of 120 nodes (the scaling study's generator, seed 13, output at the last node grown) the float
+       run raises at step 5, while exact arithmetic runs on to the tree's degree 7 and the float models
+       stepped past the bound match the exact moments to 2.3e-15. The cosine falls geometrically in exact
+       arithmetic too (2e-13 at step 5). Of 39 random trees of 1000 nodes (seeds 1 to 39), 16 stop before
+       q = 12 with the output at the deepest node and 22 with it at the last node grown.
+     - major
+     - None in this release. The bound stays, because the only loosening tried let true breakdowns through
+       (row 29). Look-ahead Lanczos is the known cure and is not built.
+     - ``tests/test_lanczos.py::test_random_rc_tree_near_its_root``, a listed miss. Pending row
+       ``miss:pvl_float:random_tree_120_seed13``. The far end of the seed-17 tree reduces to q = 12
+       (``test_random_rc_tree_to_its_far_end``, and the PVL reduction time report).
+   * - 29
+     - A second, componentwise bound (abs(w^T v) at most 1e-12 abs(w)^T abs(v)), tried as the fix of row 28,
+       steps over true breakdowns where w and v share no entry. On a system of order 3 with
+       G = [[3, 1, 0], [1, 3, 1], [0, 1, 3]], C = [[7, 2, 3], [5, 7, 3], [1, 5, 6]], b = [3, 1, 0] and
+       l = e1, w^T v = 0 at step 2, but the componentwise ratio was 0.29, and the float run returned
+       order-2 models with the error of order 1 and a spurious pole.
+     - critical
+     - The componentwise bound was dropped before it landed.
+     - ``tests/test_lanczos.py::test_breakdown_on_vectors_of_disjoint_support``, at steps 2 and 3, in
+       exact and float arithmetic.
+   * - 30
+     - Rounding can keep the cosine above 1e-12 at a true breakdown. The 8-receiver tree had 2.4e-11 at
+       step 5 in float (0 in fractions), and the float run went on to end "exact at order 6" with two
+       spurious poles whose residues were 1e-15 of the others.
+     - major
+     - A cosine at most 1e-8 is a suspected breakdown, at which the model before the step is compared at
+       the five points. The float run of the 8-receiver tree now ends exact at order 4. On the 16-receiver
+       tree the order-5 model misses the comparison by about 2e-7 after rounding, and the float run still
+       ends at order 7.
+     - ``test_balanced_trees_end_exact_at_their_degree``; ``test_balanced_tree_of_16_receivers``, a
+       listed miss, with pending row ``miss:pvl_float:tree_balanced_16``.
+   * - 31
+     - Five comparison points close to the expansion point accept a model that is not exact. With
+       s0 + jc / tau for c from 0.1 to 10, the reference RLC line at s0 = 2 pi x 1 GHz ended "exact at
+       order 20", while its error over 0.1 to 3 GHz was 1.3e-7.
+     - major
+     - The points span c = 0.01 to 100, and the line now runs to order 24 (6.8e-12). The review still
+       found an RLC line of 40 sections (0.5 ohm, 1 nH, 1 pF, 25 and 50 ohm, s0 = 0) that ends "exact at
+       order 34" with an error of 4.2e-3 at 3 GHz, an order above the range that ASKEW runs. That case
+       was not run here.
+     - ``tests/test_pvl_awe.py::test_reference_bounds`` (RLC line, q = 30, below 1e-10) and the report
+       PVL against AWE.
+   * - 32
+     - The comparison points are undefined when m1 = 0, because tau = abs(m1 / m0) is 0.
+     - minor
+     - tau falls back to the largest entry of T.
+     - ``tests/test_lanczos.py::test_check_scale_without_a_first_moment``.

@@ -224,7 +224,7 @@ def test_balanced_trees_end_exact_at_their_degree(receivers):
 
 
 def test_exactness_check_limit():
-    print("the check at five points accepts 0.9e-9 and refuses 1.1e-9 of the largest value")
+    print("the check at five points accepts 0.9e-9 and refuses 1.1e-9 of the largest value, at either end")
 
     class Backend:
         exact = False
@@ -241,56 +241,100 @@ def test_exactness_check_limit():
     class Model:
         T = np.array([[1.0]])
 
-        def __init__(self, error):
-            self.error = error
+        def __init__(self, error, where):
+            self.error, self.where = error, where
 
         def __call__(self, s):
-            return 2.0 / (1 + s) + self.error * abs(2.0 / (1 + 1j))
+            bump = self.error * abs(2.0 / (1 + 1j)) if s == self.where else 0.0
+            return 2.0 / (1 + s) + bump
 
-    assert lanczos._matches_system(Backend(), Model(0.9e-9))
-    assert not lanczos._matches_system(Backend(), Model(1.1e-9))
+    for where in (1j, 5j):
+        assert lanczos._matches_system(Backend(), Model(0.9e-9, where))
+        assert not lanczos._matches_system(Backend(), Model(1.1e-9, where))
 
 
 def test_float_breakdown_limits():
     backend = FloatBackend(*as_float(*two_node()))
-    print("both bounds just met and just missed, with either sign of w^T v")
+    print("the breakdown and suspect bounds just met and just missed, with either sign of w^T v")
     v, w = np.array([1.0, 1.0]), np.array([1.0, -1.0])
     assert backend.breakdown(1.9e-12, v, w) and not backend.breakdown(2.1e-12, v, w)
     assert backend.breakdown(-1.9e-12, v, w) and not backend.breakdown(-2.1e-12, v, w)
     assert backend.suspect(1.9e-8, v, w) and not backend.suspect(2.1e-8, v, w)
-    print("vectors on different nodes: the norm bound alone is no breakdown")
-    v, w = np.array([1.0, 1e-6]), np.array([1e-6, 1.0])
-    assert not backend.breakdown(1e-13, v, w) and backend.breakdown(1e-18, v, w)
+    print("a new vector at 1e-12 of its product is a suspected invariant subspace")
+    assert backend.cancelled(np.array([0.9e-12, 0.0]), np.array([1.0, -1.0]))
+    assert not backend.cancelled(np.array([1.1e-12, 0.0]), np.array([1.0, -1.0]))
 
 
-@lru_cache(maxsize=None)
-def random_tree_system():
-    from askew import mna
-    from askew.studies.pvl_scaling import random_tree
-
-    system = mna.assemble(random_tree(120))
-    return system, awe.moments(ExactBackend(*system.exact("ld1:A")), 24)
-
-
-def random_tree_moment_error(q):
-    system, wanted = random_tree_system()
+def float_moment_error(system, q):
+    wanted = awe.moments(ExactBackend(*system.exact("ld1:A")), 2 * q)
     model = pvl(FloatBackend(*system.sparse("ld1:A")), q)
     return model, max(abs(float(got) - float(value)) / abs(float(value))
                       for got, value in zip(model.moments(2 * q), wanted))
 
 
-def test_random_rc_tree_has_no_false_breakdown():
-    print("120-node random RC tree: |w^T v| / (|w| |v|) falls to 4e-13 at step 6 in exact arithmetic too")
-    model, worst = random_tree_moment_error(10)
-    print(f"worst relative moment error {worst:.1e}")
-    assert model.ending == "order 10 reached" and worst <= 1e-8
+def test_random_rc_tree_to_its_far_end():
+    from askew import mna
+    from askew.studies.pvl_scaling import random_tree
+
+    print("120-node random RC tree, output at the deepest node, q = 12")
+    model, worst = float_moment_error(mna.assemble(random_tree(120)), 12)
+    print(f"{model.ending}, worst relative moment error {worst:.1e}")
+    assert model.ending == "order 12 reached" and worst <= 1e-8
 
 
-def test_random_rc_tree_past_its_accurate_order():
-    print("the same tree at q = 12, where the exact cosine is near 1e-25: float rounding takes the late moments")
-    model, worst = random_tree_moment_error(12)
-    listed_miss("miss:pvl_float:random_tree_120/q12", not (model.ending == "order 12 reached" and worst <= 1e-8),
-                f"{model.ending}, worst relative moment error {worst:.1e}")
+def test_random_rc_tree_near_its_root():
+    from askew import mna
+    from askew.studies.pvl_scaling import random_tree
+
+    print("seed 13, output at the last node grown: exact arithmetic has no breakdown up to its degree 7")
+    system = mna.assemble(random_tree(120, seed=13, receiver="last"))
+    assert pvl(ExactBackend(*system.exact("ld1:A")), 8).ending == "exact at order 7, invariant subspace at step 8"
+    try:
+        model, worst = float_moment_error(system, 8)
+        missed, detail = worst > 1e-8, f"{model.ending}, worst relative moment error {worst:.1e}"
+    except Breakdown as error:
+        missed, detail = True, str(error)
+    listed_miss("miss:pvl_float:random_tree_120_seed13", missed, detail)
+
+
+def test_balanced_tree_of_16_receivers():
+    print("16 receivers: the float run should end exact at the degree that exact arithmetic finds")
+    from askew import mna
+
+    net = cases.balanced_tree(16)
+    system = mna.assemble(net)
+    exact = pvl(ExactBackend(*system.exact("ld1:A")), 12)
+    close = pvl(FloatBackend(*system.sparse("ld1:A")), 12)
+    assert exact.ending == "exact at order 5, breakdown at step 6"
+    listed_miss("miss:pvl_float:tree_balanced_16", close.order != exact.order,
+                f"exact run {exact.ending}; float run {close.ending}")
+
+
+@pytest.mark.parametrize("system, step", [
+    (([[3, 1, 0], [1, 3, 1], [0, 1, 3]], [[7, 2, 3], [5, 7, 3], [1, 5, 6]], [3, 1, 0], [1, 0, 0]), 2),
+    (([[4, 1, 0, 0], [1, 4, 1, 0], [0, 1, 4, 1], [0, 0, 1, 4]],
+      [[13, 7, 0, 1], [7, 14, 3, 5], [1, 7, 13, 8], [0, 1, 7, 13]], [4, 1, 0, 0], [1, 0, 0, 0]), 3),
+], ids=["step 2", "step 3"])
+def test_breakdown_on_vectors_of_disjoint_support(system, step):
+    print("w and v share no entry in exact arithmetic, so rounding alone fills their product")
+    exact = (exact_array(system[0]), exact_array(system[1]), exact_vector(system[2]), exact_vector(system[3]))
+    for backend in (ExactBackend(*exact), FloatBackend(*as_float(*exact))):
+        with pytest.raises(Breakdown) as caught:
+            pvl(backend, 6)
+        assert caught.value.step == step
+
+
+def test_check_scale_without_a_first_moment():
+    print("m1 = 0: the check takes its time scale from T")
+    system = (exact_array([[1, 0, 0], [0, 1, 0], [0, 0, 1]]), exact_array([[0, 0, 1], [1, 0, 0], [0, 1, 0]]),
+              exact_vector([3, 1, 0]), exact_vector([1, 0, 0]))
+    for backend in (ExactBackend(*system), FloatBackend(*as_float(*system))):
+        try:
+            model = pvl(backend, 3)
+        except Breakdown as error:
+            print(f"{type(backend).__name__}: {error}")
+            continue
+        assert model.T[0, 0] == 0
 
 
 # Right-half-plane poles

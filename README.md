@@ -56,11 +56,13 @@ PVL factors K once and reuses the factors for the solves with K^T. The exact bac
 
 | event | exact back end | float back end |
 |---|---|---|
-| breakdown | w^T v = 0 | abs(w^T v) at most 1e-12 norm(w) norm(v), and at most 1e-12 abs(w)^T abs(v) |
+| breakdown | w^T v = 0 | abs(w^T v) at most 1e-12 norm(w) norm(v) |
 | suspected breakdown | the same | abs(w^T v) at most 1e-8 norm(w) norm(v) |
 | invariant subspace | a zero new vector | a new vector whose largest entry is at most 1e-12 of the product it came from |
 
-At each of these the model before the step is compared with solves of G + sC at five points, s0 + c / tau with c = 0.01, 0.1, 1, 10 and 100 and tau = abs(m1 / m0) (real points in fractions, points s0 + jc / tau in float). Where the largest difference is at most 1e-9 of the largest value, the process ends there as exact. Otherwise a breakdown raises `Breakdown` with its step, and the other two events let the process go on. The second bound of the float breakdown is needed because on RC trees the cosine of w and v falls geometrically even in exact arithmetic (4e-13 at step 6 on a random tree of 120 nodes), and the first bound alone stopped such healthy runs. Note that plain Lanczos has no look-ahead, so a float run far past its accurate order can still lose its late moments without a breakdown (`signoff/pending` lists the case).
+At each of these the model before the step is compared with solves of G + sC at five points, s0 + c / tau with c = 0.01, 0.1, 1, 10 and 100 and tau = abs(m1 / m0) (real points in fractions, points s0 + jc / tau in float). Where the largest difference is at most 1e-9 of the largest value, the process ends there as exact. Otherwise a breakdown raises `Breakdown` with its step, and the other two events let the process go on. The suspected breakdown is there because rounding can keep the cosine of w and v above 1e-12 at a true breakdown (2.4e-11 at step 5 of the 8-receiver tree).
+
+Note that plain Lanczos has no look-ahead. On random RC trees the cosine of w and v falls geometrically even in exact arithmetic, so a float run to a node near the root can stop with a breakdown that exact arithmetic does not have, and a float run can miss the exact end of a balanced tree of 16 receivers by two orders. Both stand in `signoff/pending` with their cases.
 
 Poles are s0 + 1/lambda for the nonzero eigenvalues lambda of T, with residues from its eigenvectors. A model with a pole in the right half plane is flagged, `askew reduce` prints the flag, and `require_stable` refuses it, so that no writer can use it. AWE takes the explicit moments by repeated solves with the same factors, without rescaling, and fits the Padé denominator from the Hankel system.
 
