@@ -6,7 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.sparse.linalg import splu
 
 from .. import awe, cases
 from ..lanczos import Breakdown, FloatBackend, SingularMatrix, pvl
@@ -69,7 +68,8 @@ def errors(line):
     G, C, b, l = system_of(line.case)
     s0 = 2 * math.pi * line.expansion_hz
     points = [2j * math.pi * f for f in line.frequencies]
-    exact = np.array([l @ splu((G + s * C).tocsc()).solve(b.astype(complex)) for s in points])
+    reference = FloatBackend(G, C, b, l, s0)
+    exact = np.array([reference.transfer(s) for s in points])
     peak = np.max(np.abs(exact))
 
     def worst(model):
