@@ -30,6 +30,7 @@ studies: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.studies.pvl_awe
 	$(VENV)/bin/python -m askew.studies.pvl_scaling
 	$(VENV)/bin/python -m askew.studies.second_review
+	$(VENV)/bin/python -m askew.studies.pi_models
 
 signoff:
 	signoff run signoff/askew.toml

@@ -11,8 +11,10 @@ from .cases import CaseError
 from .characterise import CharacterisationError
 from .kit import DEFAULT_CORNER, Kit, KitError
 from .lanczos import Breakdown, SingularMatrix
+from .liberty import LibertyError
 from .mna import MnaError
 from .ngspice import SpiceError
+from .reduced import ReducedError
 from .spef import SpefError
 
 FIRST_CELLS = ["sg13g2_inv_2", "sg13g2_buf_8"]
@@ -128,8 +130,36 @@ def reduce_case(case, order, expansion_hz, exact, outputs=None):
     return flagged
 
 
+def write_reduced(case, driver, corner, out, exact):
+    from . import reduced
+
+    prepared = reduced.prepare(case, driver, corner=corner, out=out, exact=exact)
+    reduction = prepared.reduction
+    femto, pico = 1e-15, 1e-12
+    print(f"{prepared.case} driven by {driver} at {corner}: {len(prepared.net.nodes)} nodes, "
+          f"receivers {', '.join(f'{pin} ({cell.name})' for pin, cell in prepared.receivers.items())}")
+    y = [float(value) for value in reduction.admittance]
+    print(f"  y0 {y[0]:.6g} S, y1 {y[1] / femto:.6g} fF, y2 {y[2] / (femto * pico):.6g} fF ps, "
+          f"y3 {y[3] / (femto * pico**2):.6g} fF ps^2, y4 {y[4] / (femto * pico**3):.6g} fF ps^3 ({reduction.ending})")
+    for pin, delay in reduction.elmore.items():
+        print(f"  Elmore delay to {pin}: {float(delay) / pico:.6g} ps")
+    print(f"  wrote {prepared.full_spef} and {prepared.netlist}")
+    if reduction.pi is None:
+        print(f"miss: {prepared.case}: pi model invalid, {reduction.invalid}; no *R_NET written", file=sys.stderr)
+        return 1
+    pi = reduction.pi
+    kind = "lumped, " if pi.lumped else ""
+    print(f"  pi model ({kind}near C, R, far C): {float(pi.near) / femto:.6g} fF, {float(pi.resistance):.6g} ohm, "
+          f"{float(pi.far) / femto:.6g} fF")
+    print(f"  wrote {prepared.reduced_spef}")
+    return 0
+
+
 def cmd_reduce(args):
+    if args.driver:
+        return write_reduced(args.case, args.driver, args.corner, args.out, args.exact)
     reduce_case(args.case, args.order, args.expand_at, args.exact, args.output)
+    return 0
 
 
 def cmd_characterise(args):
@@ -188,6 +218,9 @@ def main(argv=None):
                      help="real expansion point s0 = 2 pi HZ (default 0)")
     sub.add_argument("--exact", action="store_true", help="rational arithmetic instead of float64")
     sub.add_argument("--output", action="append", help="receiver pin (default: every receiver)")
+    sub.add_argument("--driver", help="write the case's reduced SPEF, its net and a netlist for this driver cell")
+    sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner of the Liberty that gives pin capacitance")
+    sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
     sub.set_defaults(handler=cmd_reduce)
 
     sub = common(commands.add_parser("run", help="characterise, bench and report on the default corner"))
@@ -202,12 +235,11 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.handler(args)
+        return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix) as error:
+            SingularMatrix, ReducedError, LibertyError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import hashlib
 import os
 import re
 from dataclasses import dataclass, field
+from fractions import Fraction
 from functools import lru_cache
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from liberty.parser import parse_liberty
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 DEFAULT_CORNER = "typ_1p20V_25C"
+TECH_LEF = "sg13g2_tech"
 
 # Corner names start with the kit's word for the process corner
 PROCESS_WORDS = {"typ": "tt", "slow": "ss", "fast": "ff"}
@@ -76,6 +78,24 @@ class Header:
         lower = self.thresholds[f"slew_lower_threshold_pct_{edge}"]
         upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"]
         return slew * self.slew_derate / ((upper - lower) / 100.0)
+
+
+@dataclass(frozen=True)
+class WireLayer:
+    """A routing layer at its minimum width, as exact SI values."""
+    name: str
+    width: Fraction
+    sheet_resistance: Fraction
+    area_capacitance: Fraction
+    edge_capacitance: Fraction
+
+    @property
+    def resistance_per_metre(self):
+        return self.sheet_resistance / self.width
+
+    @property
+    def capacitance_per_metre(self):
+        return self.area_capacitance * self.width + 2 * self.edge_capacitance
 
 
 @dataclass(frozen=True)
@@ -256,6 +276,7 @@ class Kit:
         self.cell_spice = self.path / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
         self.cell_lef = self.path / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
         self.liberty_dir = self.path / "libs.ref" / LIBRARY / "lib"
+        self.tech_lef = self.path / "libs.ref" / LIBRARY / "lef" / f"{TECH_LEF}.lef"
         for path in (self.spiceinit, self.corner_lib, self.cell_spice, self.cell_lef):
             if not path.is_file():
                 raise KitError(f"kit {name}: {path} is missing")
@@ -326,6 +347,33 @@ class Kit:
         if not size:
             raise KitError(f"macro {name} has no SIZE")
         return round(float(size.group(1)) * float(size.group(2)), 6)
+
+    def wire_layer(self, name):
+        """Minimum width, sheet resistance and capacitance of a routing layer from the tech LEF."""
+        if not self.tech_lef.is_file():
+            raise KitError(f"kit {self.name}: {self.tech_lef} is missing")
+        text = self.tech_lef.read_text()
+        match = re.search(rf"^LAYER\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}", text, re.M | re.S)
+        if not match:
+            raise KitError(f"layer {name} not found in {self.tech_lef}")
+        body = match.group(1)
+        if not re.search(r"^\s*TYPE\s+ROUTING\s*;", body, re.M):
+            raise KitError(f"layer {name} in {self.tech_lef} is not a routing layer")
+
+        def value(keywords):
+            found = re.search(rf"^\s*{keywords}\s+([-+0-9.eE]+)\s*;", body, re.M)
+            if not found:
+                raise KitError(f"layer {name} in {self.tech_lef} has no {' '.join(keywords.split())}")
+            return Fraction(found.group(1))
+
+        # LEF gives um, ohm per square, pF per um^2 and pF per um
+        return WireLayer(
+            name=name,
+            width=value("WIDTH") / 10**6,
+            sheet_resistance=value(r"RESISTANCE\s+RPERSQ"),
+            area_capacitance=value(r"CAPACITANCE\s+CPERSQDIST"),
+            edge_capacitance=value("EDGECAPACITANCE") / 10**6,
+        )
 
     def model_files(self):
         """Every file that a deck pulls in: .spiceinit, OSDI models, corner library, includes, cells."""

@@ -18,6 +18,7 @@ HEADER_TEXT = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "
 HEADER_CHARACTERS = ("*DIVIDER", "*DELIMITER", "*BUS_DELIMITER")
 SUPPLY_NETS = ("*POWER_NETS", "*GROUND_NETS")
 NET_SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
+REDUCED_KEYWORDS = ("*DRIVER", "*CELL", "*C2_R1_C1", "*LOADS", "*RC")
 DIRECTIONS = ("I", "O", "B")
 
 _TOKEN = re.compile(r'"[^"]*"|\S+')
@@ -87,6 +88,20 @@ class Net:
 
 
 @dataclass
+class ReducedNet:
+    """An *R_NET: one driver's pi model (near C, R, far C) and the Elmore delay to each load, in SI units."""
+    name: str
+    total: Fraction
+    line: int
+    driver: str | None = None
+    cell: str | None = None
+    near: Fraction | None = None
+    resistance: Fraction | None = None
+    far: Fraction | None = None
+    loads: dict = field(default_factory=dict)
+
+
+@dataclass
 class Spef:
     source: str
     design: str
@@ -94,6 +109,7 @@ class Spef:
     delimiter: str
     nets: dict
     ports: dict
+    reduced: dict = field(default_factory=dict)
 
     def net(self, name=None):
         if name is None:
@@ -127,6 +143,8 @@ class _Reader:
         self.names = {}
         self.ports = {}
         self.nets = {}
+        self.reduced = {}
+        self.reduction = None
         self.design = ""
         self.delimiter = ":"
         self.section = None
@@ -141,11 +159,13 @@ class _Reader:
             tokens = _TOKEN.findall(raw.split("//", 1)[0])
             if tokens:
                 self.statement(tokens)
-        if self.net is not None:
-            self.fail(f"net {self.net.name} has no *END")
-        if not self.nets:
-            self.fail("no *D_NET in the file")
-        return Spef(self.source, self.design, dict(self.units), self.delimiter, self.nets, self.ports)
+        if self.net is not None or self.reduction is not None:
+            name = (self.net or self.reduction).name
+            self.fail(f"net {name} has no *END")
+        if not self.nets and not self.reduced:
+            self.fail("no *D_NET or *R_NET in the file")
+        return Spef(self.source, self.design, dict(self.units), self.delimiter, self.nets, self.ports,
+                    self.reduced)
 
     def statement(self, tokens):
         keyword = tokens[0]
@@ -171,6 +191,10 @@ class _Reader:
             self.section = keyword
         elif keyword == "*D_NET":
             self.start_net(tokens)
+        elif keyword == "*R_NET":
+            self.start_reduced(tokens)
+        elif keyword in REDUCED_KEYWORDS:
+            self.reduced_entry(tokens)
         elif keyword in NET_SECTIONS:
             if self.net is None:
                 self.fail(f"{keyword} outside a *D_NET")
@@ -181,8 +205,9 @@ class _Reader:
             self.fail(f"unknown keyword {keyword}")
 
     def expect_outside_net(self, keyword):
-        if self.net is not None:
-            self.fail(f"{keyword} inside net {self.net.name}")
+        inside = self.net or self.reduction
+        if inside is not None:
+            self.fail(f"{keyword} inside net {inside.name}")
 
     # Header
 
@@ -336,7 +361,74 @@ class _Reader:
             self.fail(f"{kind} {ident} connects {first} to itself")
         elements.append(Element(ident, (first, second), value, self.line))
 
+    # Reduced nets
+
+    def start_reduced(self, tokens):
+        self.expect_outside_net("*R_NET")
+        if len(tokens) != 3:
+            self.fail("*R_NET needs a net name and its total capacitance")
+        name = self.expand(tokens[1])
+        if name in self.reduced or name in self.nets:
+            self.fail(f"net {name} is given twice")
+        total = self.number(tokens[2], "total capacitance") * self.scale("capacitance")
+        self.reduction = ReducedNet(name=name, total=total, line=self.line)
+        self.section = "*R_NET"
+
+    def reduced_entry(self, tokens):
+        keyword = tokens[0]
+        net = self.reduction
+        if net is None:
+            self.fail(f"{keyword} outside an *R_NET")
+        # Each keyword in its turn: driver, cell, pi model, loads, then one *RC a load
+        order = {"*DRIVER": "*R_NET", "*CELL": "*DRIVER", "*C2_R1_C1": "*CELL", "*LOADS": "*C2_R1_C1",
+                 "*RC": "*LOADS"}
+        if self.section != order[keyword] and not (keyword == "*RC" and self.section == "*RC"):
+            self.fail(f"{keyword} after {self.section}; an *R_NET holds one *DRIVER, *CELL, *C2_R1_C1 "
+                      "and *LOADS in that order")
+        if keyword == "*DRIVER":
+            if len(tokens) != 2:
+                self.fail("*DRIVER needs one pin")
+            net.driver = self.instance_pin(tokens[1])
+        elif keyword == "*CELL":
+            if len(tokens) != 2:
+                self.fail("*CELL needs one cell name")
+            net.cell = tokens[1]
+        elif keyword == "*C2_R1_C1":
+            if len(tokens) != 4:
+                self.fail("*C2_R1_C1 needs near C, R and far C")
+            capacitance, resistance = self.scale("capacitance"), self.scale("resistance")
+            net.near = self.number(tokens[1], "*C2_R1_C1 C2") * capacitance
+            net.resistance = self.number(tokens[2], "*C2_R1_C1 R1") * resistance
+            net.far = self.number(tokens[3], "*C2_R1_C1 C1") * capacitance
+        elif keyword == "*LOADS":
+            if len(tokens) != 1:
+                self.fail("*LOADS takes no values")
+        else:
+            if len(tokens) != 3:
+                self.fail("*RC needs a load pin and its Elmore delay (pole-residue forms are not read)")
+            pin = self.instance_pin(tokens[1])
+            if pin in net.loads:
+                self.fail(f"load {pin} is given twice")
+            net.loads[pin] = self.number(tokens[2], "*RC") * self.scale("time")
+        self.section = keyword
+
+    def instance_pin(self, token):
+        name = self.expand(token)
+        if self.delimiter not in name:
+            self.fail(f"pin {name} has no '{self.delimiter}'")
+        return name
+
+    def end_reduced(self):
+        net = self.reduction
+        if not net.loads:
+            self.fail(f"*R_NET {net.name} ends before its *LOADS and *RC entries")
+        self.reduced[net.name] = net
+        self.reduction = None
+        self.section = None
+
     def end_net(self):
+        if self.reduction is not None:
+            return self.end_reduced()
         if self.net is None:
             self.fail("*END without a *D_NET")
         net = self.net
@@ -413,6 +505,39 @@ def format_header(design, program, comment=None):
         "",
     ]
     return "\n".join(lines) + "\n"
+
+
+def format_rnet(name, driver, cell, pi, elmore):
+    """An *R_NET with the pi model (near C, R, far C) and each load's Elmore delay, in format_header's units."""
+    femto, nano = Fraction(1, 10**15), Fraction(1, 10**9)
+    lines = [f"*R_NET {name} {_value(pi.near + pi.far, femto)}",
+             f"*DRIVER {driver}",
+             f"*CELL {cell}",
+             f"*C2_R1_C1 {_value(pi.near, femto)} {_value(pi.resistance, 1)} {_value(pi.far, femto)}",
+             "*LOADS"]
+    lines += [f"*RC {pin} {_value(delay, nano)}" for pin, delay in elmore.items()]
+    lines += ["*END", ""]
+    return "\n".join(lines) + "\n"
+
+
+def renamed_driver(net, pin, cell):
+    """The net with its driver pin renamed (drv:Z to the driver cell's output, drv:Y) and given its cell."""
+    old = net.driver
+
+    def rename(node):
+        return pin if node == old else node
+
+    def renamed(elements):
+        return [Element(e.ident, tuple(rename(node) for node in e.nodes), e.value, e.line) for e in elements]
+
+    pins = {}
+    for name, value in net.pins.items():
+        if name == old:
+            value = Pin(pin, value.direction, value.port, cell, value.line)
+        pins[value.name] = value
+    return Net(name=net.name, total=net.total, line=net.line, pins=pins, capacitors=renamed(net.capacitors),
+               resistors=renamed(net.resistors), inductors=renamed(net.inductors),
+               couplings=[(rename(own), other, value, line) for own, other, value, line in net.couplings])
 
 
 def format_dnet(net):

@@ -23,7 +23,10 @@ that holds it is named instead, and the finding stays open until that part lands
        step (exactly 0 on a three-node tree with admittance moments 0, 5, -33, 221, -1481).
      - critical
      - Reduce Y(s)/s at s0 = 0 with the input b' = -C G^-1 b, so m0 = y1 and q = 2 matches y1 to y4.
-     - Not built. Pending row ``part:pi_model``.
+     - ``tests/test_pimodel.py``: ``test_three_node_tree_exact_moments`` (0, 5, -33, 221, -1481 in
+       fractions, and the order-2 model of Y(s)/s matches y1 to y4),
+       ``test_pvl_on_the_admittance_itself_breaks_down_at_once`` (step 1, exact on the tree and float on
+       ``metal2_1mm``) and ``test_float_moments_match_exact_on_the_1mm_line``.
    * - 2
      - The Ceff formula was fed the 20% to 80% slew as its ramp time. sg13g2_buf_8 into 3 mm of Metal2
        gave 59.3 fF against 67.2 fF.
@@ -38,7 +41,11 @@ that holds it is named instead, and the finding stays open until that part lands
      - major
      - Read the written ``*R_NET`` back on a rising output at ``-max``; every other comparison uses the
        case's ``*D_NET``.
-     - Not built. Pending rows ``part:reduced_spef`` and ``part:opensta_comparison``.
+     - ``tests/test_sta.py::test_opensta_reads_every_written_spef`` reads every case back on the rising
+       output at ``-max`` for sg13g2_inv_2 and sg13g2_buf_8, and the faults ``swapped_caps`` and ``kohm``
+       are caught by it. The calculator comparison on the ``*D_NET`` is not built: pending row
+       ``part:opensta_comparison``. Reading the written file showed that OpenSTA 3.1.0 drops a ``*D_NET``
+       with ``*INDUC``: pending row ``find:opensta_induc``.
    * - 4
      - ABC cannot map with the six drivers alone, which have no two-input NAND or NOR.
      - major
@@ -50,7 +57,9 @@ that holds it is named instead, and the finding stays open until that part lands
        crash instead of being caught.
      - major
      - Write all four units.
-     - Not built. Pending row ``part:reduced_spef``.
+     - ``tests/test_pimodel.py::test_written_rnet_reads_back`` checks the four units, and
+       ``tests/test_sta.py::test_opensta_reads_every_written_spef`` fails on any warning or error of
+       ``sta``. Both faults are caught by a read-back that differs, never by a crash.
    * - 6
      - Balanced trees of 2, 4 and 8 receivers break down at steps 3, 4 and 6 although the model before
        the breakdown is already exact.
@@ -75,7 +84,9 @@ that holds it is named instead, and the finding stays open until that part lands
      - major
      - Each gate judges a fixed committed list; a point without a figure fails unless it stands in
        ``signoff/pending`` by name; an empty gate fails; a driven RLC case is added.
-     - Not built. Pending rows ``part:direct_runs`` and ``part:cases``.
+     - The driven RLC case ``rlc_metal2_1mm`` is written (``tests/test_cases.py``), and its pi model is
+       valid (9.0 fF, 222 ohm, 90.7 fF with an inv_2 receiver, report Pi models of the cases). The gate
+       lists are not built: pending row ``part:direct_runs``.
    * - 9
      - A ramp at the driver pin missed the far-end figures on resistive nets (buf_8 into 3 mm: load
        delay -13.6%, load slew -26%).

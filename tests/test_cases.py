@@ -45,3 +45,17 @@ def test_side_file_is_checked(tmp_path):
 def test_missing_case_fails():
     with pytest.raises(cases.CaseError):
         cases.load("nosuch")
+
+
+def test_random_tree_is_fixed_by_its_seed(kit):
+    layer = kit.wire_layer(cases.LAYER)
+    first, again, other = (cases.random_tree(layer, 5, seed) for seed in (2, 2, 3))
+    assert len(first.receivers) == 5
+    assert cases.format_dnet(first) == cases.format_dnet(again) != cases.format_dnet(other)
+
+
+def test_driven_rlc_line_has_capacitance_at_the_driver_pin():
+    net, _ = cases.load("rlc_metal2_1mm")
+    at_pin = sum(e.value for e in net.capacitors if e.nodes[0] == net.driver)
+    assert at_pin == net.capacitance / 20 and len(net.inductors) == 10
+    assert sum(e.value for e in net.inductors) == Fraction(1, 10**9)

@@ -101,3 +101,17 @@ def test_garbled_index_grid_fails(kit):
 def test_missing_cell_fails(kit):
     with pytest.raises(KitError, match="nocell"):
         kit.cell("typ_1p20V_25C", "sg13g2_nocell")
+
+
+def test_metal2_from_the_tech_lef(kit):
+    layer = kit.wire_layer("Metal2")
+    print(layer)
+    assert float(layer.resistance_per_metre) * 1e-6 == pytest.approx(0.103 / 0.2)
+    assert float(layer.capacitance_per_metre) * 1e-6 == pytest.approx((1.81e-5 * 0.2 + 2 * 4.47e-5) * 1e-12)
+
+
+def test_missing_or_wrong_layer_fails(kit):
+    with pytest.raises(KitError, match="not found"):
+        kit.wire_layer("Metal9")
+    with pytest.raises(KitError, match="not a routing layer"):
+        kit.wire_layer("Via1")

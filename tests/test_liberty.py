@@ -6,6 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from askew.characterise import ArcModel, CellModel, TableSet
+from askew import liberty
 from askew.liberty import GENERATOR, lookup, write_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,3 +78,23 @@ def test_committed_grid_holds_every_kit_point(kit, corner, name):
         assert set(kit_loads) <= set(loads)
         values = table.get_array("values")
         assert lookup(slews, loads, values.tolist(), slews[0], loads[0]) == pytest.approx(values[0][0])
+
+
+def test_read_pins_of_a_written_cell():
+    pins = liberty.read_pins("libs/typ_1p20V_25C/sg13g2_buf_8.lib", "sg13g2_buf_8")
+    assert pins.output == "X" and list(pins.inputs) == ["A"]
+    assert 1e-15 < pins.inputs["A"] < 50e-15
+
+
+def test_read_pins_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(liberty.LibertyError):
+        liberty.read_pins(tmp_path / "none.lib", "sg13g2_inv_2")
+    text = open("libs/typ_1p20V_25C/sg13g2_inv_2.lib").read()
+    for bad in (text.replace("capacitive_load_unit (1,pf);", ""), text.replace("capacitance : ", "cap : "),
+                text[: len(text) // 2]):
+        (tmp_path / "bad.lib").write_text(bad)
+        with pytest.raises(liberty.LibertyError) as caught:
+            liberty.read_pins(tmp_path / "bad.lib", "sg13g2_inv_2")
+        print(caught.value)
+    with pytest.raises(liberty.LibertyError, match="not in the file"):
+        liberty.read_pins("libs/typ_1p20V_25C/sg13g2_inv_2.lib", "sg13g2_buf_8")

@@ -99,8 +99,8 @@ def test_reference_cases_read():
 
 
 def test_writer_reads_back():
-    for name, net, _ in cases.cases():
-        again = spef.parse(cases.spef_text(name, net)).net()
+    for name, about, net, _ in cases.cases():
+        again = spef.parse(cases.spef_text(name, about, net)).net()
         assert elements(again) == elements(net)
         assert again.receivers == net.receivers and again.driver == net.driver
 

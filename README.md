@@ -1,6 +1,6 @@
 # ASKEW
 
-ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Two parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The pi model, Ceff and the load delays follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
+ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Three parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The third fits a pi model to each net's driving-point admittance and writes it as a reduced SPEF that OpenSTA reads. Ceff and the load delays follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
 
 ## Set-up
 
@@ -24,9 +24,10 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew report` | writes `reports/characterisation.md` from the last characterisation and bench |
 | `askew run` | all three on the default corner, for sg13g2_inv_2 and sg13g2_buf_8 |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
+| `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
-| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md` and `reports/second_review.md` |
+| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md` and `reports/pi_models.md` |
 
 ## Characterisation
 
@@ -40,13 +41,17 @@ Where a side input can take several states that sensitise an arc, each point tak
 
 ## Nets and reduction
 
-A case is one SPEF file in `tests/cases` with one `*D_NET`, a driver pin `drv:Z` and receiver pins `ldN:A`. The files are written by `askew/cases.py`, which their first line names, and are committed by force because `.gitignore` hides `.spef`. The reference lines of Padé via Lanczos (section Example) keep their terminations, which SPEF cannot hold, in a side file of the same name (`ref_rc_line.toml`): a 1 A Norton source with its resistance at the driver pin and a resistor at the far end.
+A case is one SPEF file in `tests/cases` with one `*D_NET` named `net1`, a driver pin `drv:Z` and receiver pins `ldN:A`, each of which is pin A of an sg13g2_inv_2 (`*D sg13g2_inv_2`). The files are written by `askew/cases.py`, which their first line names, and are committed by force because `.gitignore` hides `.spef`. Metal2 is taken at its minimum width of 0.2 um, with the sheet resistance and the area and edge capacitance of the kit's tech LEF (0.515 ohm and 0.09302 fF per um). A pi section puts half its capacitance at each end. The reference lines of Padé via Lanczos (section Example) keep their terminations, which SPEF cannot hold, in a side file of the same name (`ref_rc_line.toml`): a 1 A Norton source with its resistance at the driver pin and a resistor at the far end.
 
 | case | content |
 |---|---|
+| `metal2_100um`, `_300um`, `_1mm`, `_2mm`, `_3mm` | uniform Metal2 lines in 10, 10, 20, 20 and 30 pi sections |
+| `tree_random_2_seed1`, `tree_random_5_seed2`, `tree_random_8_seed3` | Metal2 trees: each receiver ends a segment of 30 to 500 um grown from a random point of the tree, in sections of 50 um and the rest |
+| `tree_balanced_2`, `_4`, `_8` | binary trees of 100 ohm segments, 1 fF at each branch point and 2 fF at each receiver |
+| `line_2kohm` | 2 kohm and 100 fF in 20 pi sections, a line as resistive as the inv_2 driving it |
+| `rlc_metal2_1mm` | 1 mm of Metal2 with 1 nH in 10 half-sections (C/2, R, L, C/2), so the driver pin carries capacitance |
 | `ref_rc_line` | 60 sections of 10 ohm and 10 fF, 50 ohm source, 1 Mohm load |
 | `ref_rlc_line` | 20 sections of 2 ohm, 1 nH and 1 pF, 25 ohm source, 50 ohm load |
-| `tree_balanced_2`, `_4`, `_8` | binary trees of 100 ohm segments, 1 fF at each branch point and 2 fF at each receiver |
 
 The reader follows IEEE 1481. It takes the four header units, `*NAME_MAP`, `*PORTS` and `*D_NET` with `*CONN`, `*CAP`, `*RES` and `*INDUC`, and keeps every value as an exact fraction in SI units. A coupling capacitor is grounded with a factor of 1, as OpenSTA does by default. A missing unit, an unknown node or keyword, a negative, zero (resistor or inductor) or non-numeric value, a net without a driver or with two, and a node that no resistor or inductor reaches from the driver each stop the read with the file and line.
 
@@ -68,6 +73,24 @@ Poles are s0 + 1/lambda for the nonzero eigenvalues lambda of T, with residues f
 
 The study `python -m askew.studies.pvl_awe` recomputes the reference's PVL and AWE error tables on both lines and writes `reports/pvl_awe.md`. Only figures that it reproduces are held by the tests. `python -m askew.studies.pvl_scaling` times one reduction on random RC trees of 1,000 to 100,000 nodes and writes `reports/pvl_scaling.md`.
 
+## Pi model and reduced SPEF
+
+With a driver cell, each receiver becomes a capacitor of the `capacitance` that ASKEW's own Liberty gives its pin at the corner, and the driver pin is renamed after the cell's output (`drv:Y` for sg13g2_inv_2, `drv:X` for sg13g2_buf_8). The driving-point admittance Y(s) = y0 + y1 s + y2 s^2 + ... is the current that a voltage source at the driver pin delivers into the net, so y1 is the total capacitance. An RC net has no path to ground, so y0 = 0, and PVL on Y(s) itself breaks down at its first step. ASKEW therefore reduces Y(s)/s at s0 = 0, whose input is b' = -C G^-1 b, with the source current as output. Its m0 is y1, and order 2 matches y1 to y4. The pi model of O'Brien and Savarino follows from the first three:
+
+| element | value |
+|---|---|
+| near C (at the driver pin) | y1 - y2^2 / y3 |
+| R | -y3^2 / y2^3 |
+| far C | y2^2 / y3 |
+
+A pi model with a negative element, or with y3 = 0, is invalid. It is not written, `askew reduce` prints it as a miss and exits with 1, and the case stands in `signoff/pending` (the reference RLC line has a far C of -35.2 pF). A net is lumped, and written with R = 0 and far C = 0, where y2 = 0 or abs(y2) is below 1e-9 of y1 times the net's time constant, which is the sum of its resistances times its total capacitance, a bound on every Elmore delay in it. Because -y2 / y1 is the mean Elmore delay over the net's capacitance, this lumps only a net that has no capacitance behind its resistance. The Elmore delay to each receiver is -m1 of the transfer function from the driver pin, from explicit moments.
+
+The reduced SPEF holds one `*R_NET` with `*DRIVER`, `*CELL`, `*C2_R1_C1` (near C, R and far C, in that order), `*LOADS` and one `*RC` with the Elmore delay for each receiver. Its total capacitance is y1, receivers included, which is how OpenSTA reads it. The header declares `*T_UNIT 1 NS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM` and `*L_UNIT 1 HENRY`, because OpenSTA refuses a header without `*L_UNIT`. ASKEW's reader takes `*R_NET` too, so that a written file can be read back.
+
+Note that OpenSTA keeps an `*R_NET` for a rising output at `-max` only. `report_dcalc -max` prints the pi model there and uses the pin capacitance alone on a falling output and at `-min`. The design review of the plan (finding 3) also found that its arnoldi and prima calculators ignore the pi model. Every other OpenSTA figure is therefore taken on the case's full `*D_NET`, which OpenSTA reduces for each edge. Note also that OpenSTA 3.1.0 reads a `*D_NET` with `*INDUC` without a warning but drops its parasitics, so on the RLC cases it sees only the receiver's pin.
+
+The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must read the Verilog netlist that ASKEW writes, the full net and the reduced SPEF with no warning or error and annotate the driver's net, and `report_dcalc -max -digits 6` on the rising output must print C2, Rpi and C1 equal to ASKEW's near C, R and far C within half the last digit and OpenSTA's 32-bit rounding. `python -m askew.studies.pi_models` writes `reports/pi_models.md`, which sets each case's moments, pi model and farthest Elmore delay beside the pi model that OpenSTA read back and OpenSTA's own reduction of the full net.
+
 ## Simulation
 
 ngspice runs through libngspice, one session for each worker process. The number of workers is the number of cores that the process may use (`os.sched_getaffinity`). Each worker has a run folder of its own that holds the kit's `.spiceinit`, and `PDK=ihp-sg13g2` is set before the library is initialised, because the machine's default `PDK` names another kit. `set num_threads=1` is given before any circuit is loaded, because ngspice ignores `OMP_NUM_THREADS` and would use two threads per session.
@@ -78,4 +101,11 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 
 ## Sign-off and open items
 
-`signoff/askew.toml` names the committed libraries under `libs/`, and its `[[rebuilt]]` entry compares them with the fresh build in `build/lib`. Its `[[fault]]` entries plant a deliberate bug in a copy of the project and run an own test that must fail there: `plain_solve` solves with K where K^T is needed, which the test of float against exact moments on the reference RLC line catches. `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises sg13g2_inv_2 and sg13g2_buf_8 afresh, runs `signoff run signoff/askew.toml`, fails when sign-off fails, and prints the pending list.
+`signoff/askew.toml` names the committed libraries under `libs/`, and its `[[rebuilt]]` entry compares them with the fresh build in `build/lib`. Its `[[fault]]` entries plant a deliberate bug in a copy of the project and run an own test that must fail there:
+
+| fault | tried on | caught by |
+|---|---|---|
+| `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
+| `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
+| `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises sg13g2_inv_2 and sg13g2_buf_8 afresh, runs `signoff run signoff/askew.toml`, fails when sign-off fails, and prints the pending list.
