@@ -5,7 +5,7 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test libs cases studies signoff clean
+.PHONY: all test libs reports cases studies signoff clean
 
 all: $(VENV)/.installed
 	$(ASKEW) run --corner $(CORNER)
@@ -22,6 +22,10 @@ test: $(VENV)/.installed
 libs:
 	mkdir -p libs/$(CORNER)
 	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+
+# Refresh the committed report from the last run, which it names with its commit
+reports: $(VENV)/.installed
+	$(ASKEW) report --out reports/characterisation.md
 
 cases: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.cases

@@ -33,6 +33,7 @@ class TableSet:
     transition: list
     checks: int = 0
     unresolved: dict = field(default_factory=dict)
+    kit_grid: tuple = ()
 
 
 @dataclass
@@ -221,7 +222,8 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
         delay, transition = table.refiner.tables()
         table.arc.tables[table.out_edge] = TableSet(
             slews=list(table.refiner.slews), loads=list(table.refiner.loads), delay=delay, transition=transition,
-            checks=table.refiner.checks, unresolved=dict(table.refiner.unresolved))
+            checks=table.refiner.checks, unresolved=dict(table.refiner.unresolved),
+            kit_grid=(len(table.kit_slews), len(table.kit_loads)))
         model = models[table.cell.name]
         model.points += len(table.refiner.values) * len(table.states)
         samples = [table.capacitance[(s, l)] for s in table.kit_slews for l in table.kit_loads]

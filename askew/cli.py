@@ -14,6 +14,7 @@ from .lanczos import Breakdown, SingularMatrix
 from .liberty import LibertyError
 from .mna import MnaError
 from .ngspice import SpiceError
+from .pending import PendingError
 from .reduced import ReducedError
 from .spef import SpefError
 
@@ -32,6 +33,12 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "no commit"
     return f"{head} with uncommitted changes" if dirty else head
+
+
+def limits():
+    from .refine import HALVINGS, LIMIT_ABS, LIMIT_PCT
+
+    return {"pct": LIMIT_PCT, "abs_ps": LIMIT_ABS * 1e3, "halvings": HALVINGS}
 
 
 def _write_json(path, data):
@@ -53,7 +60,7 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary):
         models = characterise(kit, corner, cells, runner)
         stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "loads": runner.loads,
                  "sim_seconds": runner.sim_seconds,
-                 "workers": runner.workers, "ngspice": runner.version}
+                 "workers": runner.workers, "ngspice": runner.version, "limits": limits()}
     stats["wall_seconds"] = time.perf_counter() - start
 
     written = {}
@@ -64,19 +71,26 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary):
             for edge, table in arc.tables.items():
                 tables[f"{arc.pin} {edge}"] = {
                     "grid": [len(table.slews), len(table.loads)],
+                    "kit_grid": list(table.kit_grid),
                     "checks": table.checks,
                     "unresolved": [{"cell": list(key), "ratio": ratio} for key, ratio in table.unresolved.items()],
                 }
         written[name] = {"liberty": str(path), "points": model.points, "tables": tables}
         print(f"  wrote {path}")
-    # Keep the run before this one, so a report can set a cold cache beside a warm one
-    runs = [stats]
+    # Keep the run before this one, so a report can set a cold cache beside a warm one, and the grids of a
+    # run under other limits, so it can show what the change of check cost
+    runs, previous = [stats], None
     if Path(summary).is_file():
         earlier = json.loads(Path(summary).read_text())
         if earlier.get("command") == command:
             runs = earlier["runs"][-1:] + runs
+            previous = earlier.get("previous")
+            if earlier.get("limits") != limits():
+                previous = {"commit": earlier["commit"], "limits": earlier.get("limits"),
+                            "grids": {cell: {name: table["grid"] for name, table in data["tables"].items()}
+                                      for cell, data in earlier["cells"].items()}}
     _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written,
-                          "ngspice": stats["ngspice"], "runs": runs})
+                          "ngspice": stats["ngspice"], "runs": runs, "limits": limits(), "previous": previous})
     print(f"{stats['simulated']} points simulated, {stats['cache_hits']} from the cache, "
           f"{stats['wall_seconds']:.1f} s")
 
@@ -162,6 +176,12 @@ def cmd_reduce(args):
     return 0
 
 
+def cmd_pending_grid(args):
+    from .pending import main_grid
+
+    return main_grid(args.summary, args.pending)
+
+
 def cmd_characterise(args):
     characterise_corner(args.corner, args.cells, args.out, args.run, None if args.no_cache else args.cache,
                         args.workers, args.summary)
@@ -205,10 +225,10 @@ def main(argv=None):
     sub.add_argument("--summary", default="build/reports/session_batch.json")
     sub.set_defaults(handler=cmd_bench)
 
-    sub = commands.add_parser("report", help="write reports/characterisation.md")
+    sub = commands.add_parser("report", help="write the characterisation report (make reports refreshes reports/)")
     sub.add_argument("--characterisation", default="build/reports/characterisation.json")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
-    sub.add_argument("--out", default="reports/characterisation.md")
+    sub.add_argument("--out", default="build/reports/characterisation.md")
     sub.set_defaults(handler=cmd_report)
 
     sub = commands.add_parser("reduce", help="reduce a case by Pade via Lanczos and print its model")
@@ -223,6 +243,11 @@ def main(argv=None):
     sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
     sub.set_defaults(handler=cmd_reduce)
 
+    sub = commands.add_parser("pending-grid", help="check the grid rows of signoff/pending against a run")
+    sub.add_argument("--summary", default="build/reports/characterisation.json")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(handler=cmd_pending_grid)
+
     sub = common(commands.add_parser("run", help="characterise, bench and report on the default corner"))
     sub.add_argument("--out", default="build/lib")
     sub.add_argument("--cache", default="build/cache")
@@ -230,14 +255,14 @@ def main(argv=None):
     sub.add_argument("--workers", type=int)
     sub.add_argument("--summary", default="build/reports/characterisation.json")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
-    sub.add_argument("--report", default="reports/characterisation.md")
+    sub.add_argument("--report", default="build/reports/characterisation.md")
     sub.set_defaults(handler=cmd_run)
 
     args = parser.parse_args(argv)
     try:
         return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, LibertyError) as error:
+            SingularMatrix, ReducedError, LibertyError, PendingError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

@@ -2,9 +2,10 @@
 
 from .liberty import bilinear
 
-LIMIT_PCT = 2.0
-LIMIT_ABS = 1e-3
-HALVINGS = 3
+# Interpolation's share of the budget: 1% or 0.5 ps (ns here), five halvings of a kit interval at most
+LIMIT_PCT = 1.0
+LIMIT_ABS = 0.5e-3
+HALVINGS = 5
 
 
 def _round(value):

@@ -7,6 +7,12 @@ def _row(cells):
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
 
 
+def _limits(limits):
+    if not limits:
+        return "not recorded"
+    return f"{limits['pct']:g}% or {limits['abs_ps']:g} ps, {limits['halvings']} halvings"
+
+
 def characterisation_report(run, bench):
     lines = [
         "# Characterisation",
@@ -21,35 +27,51 @@ def characterisation_report(run, bench):
         "the last runs of the same command, oldest first. A deck load parses the kit's models; a session "
         "reloads only when its next point belongs to another cell, pin or corner.",
         "",
-        _row(["run", "points simulated", "cache hits", "deck loads", "workers", "wall (s)",
+        _row(["run", "centre check", "points simulated", "cache hits", "deck loads", "workers", "wall (s)",
               "simulator core-seconds"]),
-        _row(["---"] * 7),
+        _row(["---"] * 8),
     ]
     for number, stats in enumerate(run["runs"], start=1):
-        lines.append(_row([number, stats["simulated"], stats["cache_hits"], stats["loads"], stats["workers"],
-                           f"{stats['wall_seconds']:.1f}", f"{stats['sim_seconds']:.1f}"]))
+        lines.append(_row([number, _limits(stats.get("limits")), stats["simulated"], stats["cache_hits"],
+                           stats["loads"], stats["workers"], f"{stats['wall_seconds']:.1f}",
+                           f"{stats['sim_seconds']:.1f}"]))
+    limits = run["limits"]
+    previous = run.get("previous")
     lines += [
         "",
         "## Grids",
         "",
-        "Each table starts on the kit's 7x7 grid. Where bilinear interpolation at the centre of a table cell "
-        "misses the simulated value by more than 2% or 1 ps, the bending axis is halved, at most three times "
-        "for each kit interval. The last column counts the table cells that still miss after three halvings, "
-        "with the worst error as a multiple of the allowed one.",
+        "Each table starts on the kit's grid of the same table. Where bilinear interpolation at the centre of a table cell "
+        f"misses the simulated value by more than {limits['pct']:g}% or {limits['abs_ps']:g} ps, the bending "
+        f"axis is halved, at most {limits['halvings']} times for each kit interval. The last column counts the "
+        "table cells that still miss after that, with the worst error as a multiple of the allowed one. Each "
+        "of them stands in signoff/pending as a grid row, which CI checks against its own run.",
         "",
-        _row(["cell", "arc", "points of the cell", "grid (slew x load)", "centre checks", "cells still missing"]),
-        _row(["---"] * 6),
     ]
+    header = ["cell", "table", "points of the cell", "kit grid", "grid (slew x load)", "table points",
+              "over the kit grid"]
+    if previous:
+        lines += [f"The column before the last but one is the grid of an earlier run of the same command at "
+                  f"commit {previous['commit']}, whose centre check was {_limits(previous.get('limits'))}.", ""]
+        header += [f"grid at {previous['commit']}", "gained"]
+    header += ["centre checks", "cells still missing"]
+    lines += [_row(header), _row(["---"] * len(header))]
     for cell, data in run["cells"].items():
-        for arc, table in data["tables"].items():
+        for name, table in data["tables"].items():
             missing = table["unresolved"]
             worst = "0"
             if missing:
                 spans = sorted({f"{entry['cell'][2]:g} to {entry['cell'][3]:g} pF" for entry in missing})
                 worst = (f"{len(missing)}, worst {max(entry['ratio'] for entry in missing):.2f}, "
                          f"at loads {' and '.join(spans)}")
-            lines.append(_row([cell, arc, data["points"], f"{table['grid'][0]} x {table['grid'][1]}",
-                               table["checks"], worst]))
+            slews, loads = table["grid"]
+            kit_slews, kit_loads = table["kit_grid"]
+            row = [cell, name, data["points"], f"{kit_slews} x {kit_loads}", f"{slews} x {loads}", slews * loads,
+                   slews * loads - kit_slews * kit_loads]
+            if previous:
+                before = previous["grids"].get(cell, {}).get(name)
+                row += [f"{before[0]} x {before[1]}", slews * loads - before[0] * before[1]] if before else ["", ""]
+            lines.append(_row(row + [table["checks"], worst]))
 
     rows = bench["rows"]
     session_ms = [row["session_s"] * 1e3 for row in rows]

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs `askew run` on the default corner (typ_1p20V_25C). The second runs the tests.
+The first command installs ASKEW into `.venv` and runs `askew run` on the default corner (typ_1p20V_25C), which writes its Liberty under `build/lib` and its reports under `build/reports`. The second runs the tests. Neither changes a committed file. `make libs` and `make reports` copy a run's Liberty and report over the committed ones, which name the command and commit of that run.
 
 Sign-off needs the command `signoff`, which is installed on the project's machines and is not part of this repository. Run it as `signoff run signoff/askew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the project is not signed off until that list is empty.
 
@@ -21,11 +21,13 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 |---|---|
 | `askew characterise --corner C --cells A B` | characterises the cells at corner C and writes `build/lib/C/CELL.lib` |
 | `askew bench` | runs the same decks in one session and as one `ngspice -b` process each, and times both |
-| `askew report` | writes `reports/characterisation.md` from the last characterisation and bench |
+| `askew report` | writes `build/reports/characterisation.md` from the last characterisation and bench |
+| `askew pending-grid` | checks the grid rows of `signoff/pending` against the last characterisation |
 | `askew run` | all three on the default corner, for sg13g2_inv_2 and sg13g2_buf_8 |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
+| `make reports` | writes `reports/characterisation.md` from the last run in `build/reports` |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md` and `reports/pi_models.md` |
 
@@ -33,7 +35,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 
 Each point is one transient run of the cell's subcircuit from the kit's SPICE library, with a straight input ramp and an ideal capacitor at the output. The slew thresholds, the slew derate, the delay thresholds, the units and the index grids come from the kit Liberty of the same corner. An index slew s is a full ramp of s x derate / (upper - lower threshold), so 20% to 80% of the input takes s x derate. Delays are measured from the input's to the output's 50% crossing, and slews between 20% and 80%, divided by the derate.
 
-Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 2% or 1 ps, the axis that bends is halved, at most three times for each kit interval. The table cells that still miss after three halvings are listed in `reports/characterisation.md`.
+Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. A table cell that still misses after five halvings is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `grid:CELL:PIN/EDGE` with its count and worst ratio. `askew pending-grid`, which CI runs after its characterisation, fails where a row is missing, stale or states other figures than the run.
 
 Input capacitance is the charge that the input source delivers over the full swing, divided by VDD, at every kit index point. Because that charge only depends on the start and end states, it hardly changes across the table. `rise_capacitance` comes from the rising input and `fall_capacitance` from the falling one, and `capacitance` is their mean.
 
