@@ -2,6 +2,8 @@
 
 from statistics import median
 
+from .pending import WORDS
+
 
 def _row(cells):
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
@@ -43,7 +45,7 @@ def characterisation_report(run, bench):
         "",
         "Each table starts on the kit's grid of the same table. Where bilinear interpolation at the centre of a table cell "
         f"misses the simulated value by more than {limits['pct']:g}% or {limits['abs_ps']:g} ps, the bending "
-        f"axis is halved, at most {limits['halvings']} times for each kit interval. The last column counts the "
+        f"axis is halved, at most {WORDS.get(limits['halvings'], limits['halvings'])} times for each kit interval. The last column counts the "
         "table cells that still miss after that, with the worst error as a multiple of the allowed one. Each "
         "of them stands in signoff/pending as a grid row, which CI checks against its own run.",
         "",
@@ -51,8 +53,9 @@ def characterisation_report(run, bench):
     header = ["cell", "table", "points of the cell", "kit grid", "grid (slew x load)", "table points",
               "over the kit grid"]
     if previous:
-        lines += [f"The column before the last but one is the grid of an earlier run of the same command at "
-                  f"commit {previous['commit']}, whose centre check was {_limits(previous.get('limits'))}.", ""]
+        lines += [f"The columns grid at {previous['commit']} and gained compare each table with an earlier run "
+                  f"of the same command at that commit, whose centre check was {_limits(previous.get('limits'))}.",
+                  ""]
         header += [f"grid at {previous['commit']}", "gained"]
     header += ["centre checks", "cells still missing"]
     lines += [_row(header), _row(["---"] * len(header))]

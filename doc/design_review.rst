@@ -5,7 +5,8 @@ The plan was reviewed before any design work began. Each review saw only the req
 and reported only faults that it could show with a failing case. Rows 1 to 12 come from the first review,
 rows 13 to 18 from a second review of the same plan, and rows 19 to 27 from a review of the revised Ceff
 plan and a further one of its current-source driver. Rows 28 to 32 were found while the reducer was built,
-and in a review of its float breakdown rule that worked cases in its own numpy code. The table keeps each finding, the fix that the plan now
+and in a review of its float breakdown rule that worked cases in its own numpy code. Row 33 is the grid finding of the
+first characterisation. The table keeps each finding, the fix that the plan now
 carries, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending``
 that holds it is named instead, and the finding stays open until that part lands with its test.
 
@@ -296,3 +297,16 @@ that holds it is named instead, and the finding stays open until that part lands
      - minor
      - tau falls back to the largest entry of T.
      - ``tests/test_lanczos.py::test_check_scale_without_a_first_moment``.
+   * - 33
+     - On sg13g2_inv_2 at typ_1p20V_25C, 23 table cells between 0.001 and 0.006725 pF still missed the 2%
+       or 1 ps centre check after three halvings, and a probe found the delay tables 1.8 to 4.2 ps under
+       ngspice there, most of the budget that the Ceff step needs. The misses stood in the report but not
+       in ``signoff/pending``.
+     - major
+     - The centre check is 1% or 0.5 ps with at most five halvings of a kit interval. A table cell that
+       still misses stands in ``signoff/pending`` as a grid row with its count and worst ratio, and CI
+       runs ``askew pending-grid`` against its own characterisation.
+     - ``tests/test_refine.py``: ``test_sharp_first_interval_needs_three_halvings``,
+       ``test_interval_that_needs_six_halvings_is_listed`` and ``test_limits_of_the_centre_check``;
+       ``tests/test_pending.py``. The rebuilt libraries of sg13g2_inv_2 and sg13g2_buf_8 have no table
+       cell left missing (report Characterisation, run at commit 648ff87).
