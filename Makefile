@@ -8,7 +8,7 @@ ASKEW := $(VENV)/bin/askew
 .PHONY: all test libs reports cases studies signoff clean
 
 all: $(VENV)/.installed
-	$(ASKEW) run --corner $(CORNER)
+	$(ASKEW) run
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,10 +18,9 @@ $(VENV)/.installed: pyproject.toml
 test: $(VENV)/.installed
 	$(VENV)/bin/pytest
 
-# Copy a fresh build over the committed libraries
+# Copy a fresh build of every corner over the committed libraries
 libs:
-	mkdir -p libs/$(CORNER)
-	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+	for folder in build/lib/*_*C; do mkdir -p libs/$$(basename $$folder) && cp $$folder/*.lib libs/$$(basename $$folder)/; done
 
 # Refresh the committed report from the last run, which it names with its commit
 reports: $(VENV)/.installed

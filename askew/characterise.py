@@ -53,6 +53,9 @@ class CellModel:
     arcs: list
     capacitance: dict
     points: int = 0
+    receiver: dict = field(default_factory=dict)
+    simulated: int = 0
+    sim_seconds: float = 0.0
 
 
 def edges(sense, out_edge):
@@ -88,6 +91,7 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
 
     thresholds = header.thresholds
     v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
+    t_in = RAMP_DELAY + tramp * thresholds[f"input_threshold_pct_{in_edge}"] / 100
     v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
     v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
     v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
@@ -100,6 +104,7 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
         f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
         f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
         f"meas tran qin integ i(vin) from=0 to={tstop:.6g}",
+        f"meas tran qhalf integ i(vin) from=0 to={t_in:.9g}",
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
     ]
 
@@ -128,6 +133,19 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
         family=family, text=text, params=params, alters={"cload": cload},
         readback=readback, settle={"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)},
     )
+
+
+def receiver_halves(job_result, header, corner, in_edge, label):
+    """Charge into the input up to its 50% point and after it, each over half the swing, in capacitance units."""
+    values = job_result["measures"]
+    sign = -1 if in_edge == "rise" else 1
+    first = sign * values["qhalf"]
+    second = sign * (values["qin"] - values["qhalf"])
+    if first <= 0 or second <= 0:
+        raise CharacterisationError(f"{label}: input charge before or after the 50% point has the wrong sign "
+                                    f"({first:.3g} C, {second:.3g} C)")
+    half = corner.vdd / 2 * header.cap_scale
+    return first / half, second / half
 
 
 def measure(job_result, header, corner, in_edge, out_edge, label):
@@ -167,6 +185,14 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
         function = Function(cell.function)
         arcs = []
         for arc in cell.arcs:
+            # A non-unate pin is written as one group for each sense, each with the kit's when
+            if arc.timing_sense == "non_unate":
+                senses = {other.timing_sense for other in cell.arcs
+                          if other.related_pin == arc.related_pin and other.when}
+                if not {"positive_unate", "negative_unate"} <= senses:
+                    raise CharacterisationError(f"{name}: non-unate arc from {arc.related_pin} has no conditional "
+                                                "arc for each sense in the kit")
+                continue
             if arc.timing_sense not in ("positive_unate", "negative_unate"):
                 raise CharacterisationError(f"{name}: {arc.timing_sense} arc from {arc.related_pin} is not built yet")
             states = [state for state, sense in sensitising_states(function, arc.related_pin, cell.inputs, arc.when)
@@ -204,6 +230,17 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
         for (table, point, state), job, result in zip(owners, jobs, results):
             delay, transition, capacitance = measure(result, header, corner, table.in_edge, table.out_edge, job.label)
             collected.setdefault((id(table), point), []).append((state, delay, transition, capacitance))
+            model = models[table.cell.name]
+            if "seconds" in result:
+                model.simulated += 1
+                model.sim_seconds += result["seconds"]
+
+            # Receiver capacitance at the kit's slews into the smallest kit load, the largest over side states
+            slew, load = point
+            if load == table.kit_loads[0] and slew in table.kit_slews:
+                halves = receiver_halves(result, header, corner, table.in_edge, job.label)
+                entry = model.receiver.setdefault(table.pin, {}).setdefault(table.in_edge, {})
+                entry[slew] = tuple(max(old, new) for old, new in zip(entry.get(slew, halves), halves))
         for table in tables:
             if id(table) not in wanted:
                 continue
@@ -228,8 +265,15 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
         model.points += len(table.refiner.values) * len(table.states)
         samples = [table.capacitance[(s, l)] for s in table.kit_slews for l in table.kit_loads]
         model.capacitance.setdefault(table.pin, {}).setdefault(table.in_edge, []).extend(samples)
+    kit_slews = {(table.cell.name, table.pin): table.kit_slews for table in tables}
     for model in models.values():
         for pin in model.cell.inputs:
             if set(model.capacitance.get(pin, {})) != {"rise", "fall"}:
                 raise CharacterisationError(f"{model.cell.name}: pin {pin} lacks a rise or fall capacitance")
+            for edge, entry in model.receiver.get(pin, {}).items():
+                if sorted(entry) != sorted(kit_slews[(model.cell.name, pin)]):
+                    raise CharacterisationError(f"{model.cell.name}: pin {pin} {edge} has receiver capacitance at "
+                                                f"{len(entry)} of the kit's input slews")
+            if set(model.receiver.get(pin, {})) != {"rise", "fall"}:
+                raise CharacterisationError(f"{model.cell.name}: pin {pin} lacks a rise or fall receiver capacitance")
     return models

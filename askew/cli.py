@@ -18,7 +18,15 @@ from .pending import PendingError
 from .reduced import ReducedError
 from .spef import SpefError
 
-FIRST_CELLS = ["sg13g2_inv_2", "sg13g2_buf_8"]
+DRIVERS = ["sg13g2_buf_8", "sg13g2_inv_2", "sg13g2_a21oi_2", "sg13g2_nor3_1", "sg13g2_mux2_2", "sg13g2_xnor2_1"]
+MAPPING_CELLS = ["sg13g2_nand2_1", "sg13g2_nor2_1"]
+CELLS = DRIVERS + MAPPING_CELLS
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+REPORTS = Path("build/reports")
+
+
+def summary_path(corner, folder=REPORTS):
+    return Path(folder) / f"characterisation_{corner}.json"
 BENCH_SLEWS = [0.0186, 0.174, 0.6408, 2.5074]
 BENCH_LOADS = [0.001, 0.078, 0.36]
 
@@ -35,6 +43,12 @@ def commit():
     return f"{head} with uncommitted changes" if dirty else head
 
 
+def table_label(pin, when, edge):
+    """A table by pin, compact when and output edge (B1[A1&!A2] rise)."""
+    condition = f"[{when.replace(' ', '').replace('*', '&').strip('()')}]" if when else ""
+    return f"{pin}{condition} {edge}"
+
+
 def limits():
     from .refine import HALVINGS, LIMIT_ABS, LIMIT_PCT
 
@@ -47,7 +61,8 @@ def _write_json(path, data):
     path.write_text(json.dumps(data, indent=1) + "\n")
 
 
-def characterise_corner(corner, cells, out, run, cache, workers, summary):
+def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
+    summary = summary or summary_path(corner)
     from .characterise import characterise
     from .liberty import write_cell
     from .runner import Runner
@@ -69,13 +84,14 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary):
         tables = {}
         for arc in model.arcs:
             for edge, table in arc.tables.items():
-                tables[f"{arc.pin} {edge}"] = {
+                tables[table_label(arc.pin, arc.when, edge)] = {
                     "grid": [len(table.slews), len(table.loads)],
                     "kit_grid": list(table.kit_grid),
                     "checks": table.checks,
                     "unresolved": [{"cell": list(key), "ratio": ratio} for key, ratio in table.unresolved.items()],
                 }
-        written[name] = {"liberty": str(path), "points": model.points, "tables": tables}
+        written[name] = {"liberty": str(path), "points": model.points, "tables": tables,
+                         "simulated": model.simulated, "sim_seconds": model.sim_seconds}
         print(f"  wrote {path}")
     # Keep the run before this one, so a report can set a cold cache beside a warm one, and the grids of a
     # run under other limits, so it can show what the change of check cost
@@ -105,11 +121,14 @@ def bench(corner, cell, run, summary):
     _write_json(summary, result)
 
 
-def report(characterisation, bench_summary, out):
+def report(summaries, bench_summary, out, ci=None):
     from .report import characterisation_report
 
-    text = characterisation_report(json.loads(Path(characterisation).read_text()),
-                                   json.loads(Path(bench_summary).read_text()))
+    runs = [json.loads(Path(path).read_text()) for path in summaries]
+    if not runs:
+        raise CharacterisationError("no characterisation summary to report; characterise first")
+    text = characterisation_report(runs, json.loads(Path(bench_summary).read_text()),
+                                   json.loads(Path(ci).read_text()) if ci else None)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(f"wrote {out}")
@@ -179,7 +198,7 @@ def cmd_reduce(args):
 def cmd_pending_grid(args):
     from .pending import main_grid
 
-    return main_grid(args.summary, args.pending)
+    return main_grid(args.summary or sorted(REPORTS.glob("characterisation_*.json")), args.pending)
 
 
 def cmd_characterise(args):
@@ -192,14 +211,15 @@ def cmd_bench(args):
 
 
 def cmd_report(args):
-    report(args.characterisation, args.bench, args.out)
+    report(args.characterisation or sorted(REPORTS.glob("characterisation_*.json")), args.bench, args.out, args.ci)
 
 
 def cmd_run(args):
-    characterise_corner(args.corner, FIRST_CELLS, args.out, args.run, None if args.no_cache else args.cache,
-                        args.workers, args.summary)
-    bench(args.corner, FIRST_CELLS[0], args.run, args.bench)
-    report(args.summary, args.bench, args.report)
+    for corner in args.corners:
+        characterise_corner(corner, args.cells, args.out, args.run, None if args.no_cache else args.cache,
+                            args.workers)
+    bench(DEFAULT_CORNER, "sg13g2_inv_2", args.run, args.bench)
+    report([summary_path(corner) for corner in args.corners], args.bench, args.report)
 
 
 def main(argv=None):
@@ -212,21 +232,22 @@ def main(argv=None):
         return sub
 
     sub = common(commands.add_parser("characterise", help="NLDM Liberty of cells at one corner"))
-    sub.add_argument("--cells", nargs="+", default=FIRST_CELLS)
+    sub.add_argument("--cells", nargs="+", default=CELLS)
     sub.add_argument("--out", default="build/lib")
     sub.add_argument("--cache", default="build/cache")
     sub.add_argument("--no-cache", action="store_true")
     sub.add_argument("--workers", type=int)
-    sub.add_argument("--summary", default="build/reports/characterisation.json")
+    sub.add_argument("--summary", help="default build/reports/characterisation_CORNER.json")
     sub.set_defaults(handler=cmd_characterise)
 
     sub = common(commands.add_parser("bench", help="one session against one ngspice -b process per point"))
-    sub.add_argument("--cell", default=FIRST_CELLS[0])
+    sub.add_argument("--cell", default="sg13g2_inv_2")
     sub.add_argument("--summary", default="build/reports/session_batch.json")
     sub.set_defaults(handler=cmd_bench)
 
     sub = commands.add_parser("report", help="write the characterisation report (make reports refreshes reports/)")
-    sub.add_argument("--characterisation", default="build/reports/characterisation.json")
+    sub.add_argument("--characterisation", nargs="+", help="default: every build/reports/characterisation_*.json")
+    sub.add_argument("--ci", help="CI's timing, as .ci/run writes it (build/reports/ci.json)")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
     sub.add_argument("--out", default="build/reports/characterisation.md")
     sub.set_defaults(handler=cmd_report)
@@ -244,16 +265,18 @@ def main(argv=None):
     sub.set_defaults(handler=cmd_reduce)
 
     sub = commands.add_parser("pending-grid", help="check the grid rows of signoff/pending against a run")
-    sub.add_argument("--summary", default="build/reports/characterisation.json")
+    sub.add_argument("--summary", nargs="+", help="default: every build/reports/characterisation_*.json")
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(handler=cmd_pending_grid)
 
-    sub = common(commands.add_parser("run", help="characterise, bench and report on the default corner"))
+    sub = commands.add_parser("run", help="characterise every cell at every corner, bench and report")
+    sub.add_argument("--run", default="build/run", help="folder for the run folders of the workers")
+    sub.add_argument("--corners", nargs="+", default=CORNERS)
+    sub.add_argument("--cells", nargs="+", default=CELLS)
     sub.add_argument("--out", default="build/lib")
     sub.add_argument("--cache", default="build/cache")
     sub.add_argument("--no-cache", action="store_true")
     sub.add_argument("--workers", type=int)
-    sub.add_argument("--summary", default="build/reports/characterisation.json")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
     sub.add_argument("--report", default="build/reports/characterisation.md")
     sub.set_defaults(handler=cmd_run)

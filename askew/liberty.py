@@ -57,6 +57,10 @@ def _table(kind, template, table, values, indent):
             f"{pad}}}\n")
 
 
+def _receiver_template(entry):
+    return f"receiver_template_{len(entry)}"
+
+
 def _template_name(table):
     return f"delay_template_{len(table.slews)}x{len(table.loads)}"
 
@@ -105,6 +109,17 @@ def write_cell(model, folder, command="askew characterise"):
             f'    index_2 ("{_list(table.loads)}");',
             "  }",
         ]
+    receiver_slews = {}
+    for pin, edges in model.receiver.items():
+        for entry in edges.values():
+            receiver_slews.setdefault(_receiver_template(entry), sorted(entry))
+    for name, slews in sorted(receiver_slews.items()):
+        lines += [
+            f"  lu_table_template ({name}) {{",
+            "    variable_1 : input_net_transition;",
+            f'    index_1 ("{_list(slews)}");',
+            "  }",
+        ]
 
     lines += [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
     max_transition = max(table.slews[-1] for arc in model.arcs for table in arc.tables.values())
@@ -120,8 +135,20 @@ def write_cell(model, folder, command="askew characterise"):
             f"      fall_capacitance : {_number(fall)};",
             f"      fall_capacitance_range ({_number(min(samples['fall']))}, {_number(max(samples['fall']))});",
             f"      max_transition : {_number(max_transition)};",
-            "    }",
         ]
+        for edge in ("rise", "fall"):
+            entry = model.receiver.get(pin, {}).get(edge)
+            if not entry:
+                continue
+            slews = sorted(entry)
+            for number in (1, 2):
+                lines += [
+                    f"      receiver_capacitance{number}_{edge} ({_receiver_template(entry)}) {{",
+                    f'        index_1 ("{_list(slews)}");',
+                    f'        values ("{_list(entry[slew][number - 1] for slew in slews)}");',
+                    "      }",
+                ]
+        lines += ["    }"]
     max_capacitance = min(table.loads[-1] for arc in model.arcs for table in arc.tables.values())
     lines += [
         f"    pin ({cell.output}) {{",

@@ -28,9 +28,9 @@ def read_rows(path=PENDING):
     return rows
 
 
-def grid_key(cell, table):
+def grid_key(corner, cell, table):
     pin, edge = table.split()
-    return f"grid:{cell}:{pin}/{edge}"
+    return f"grid:{corner}:{cell}:{pin}/{edge}"
 
 
 def grid_misses(summary):
@@ -43,7 +43,8 @@ def grid_misses(summary):
                 missing = figures["unresolved"]
                 if missing:
                     loads = (min(entry["cell"][2] for entry in missing), max(entry["cell"][3] for entry in missing))
-                    found[grid_key(cell, table)] = (len(missing), max(entry["ratio"] for entry in missing), loads)
+                    found[grid_key(summary["corner"], cell, table)] = (
+                        len(missing), max(entry["ratio"] for entry in missing), loads)
         return found
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise PendingError(f"characterisation summary is garbled: {error!r}") from error
@@ -60,7 +61,7 @@ def check_grid(summary, rows):
     misses = grid_misses(summary)
     try:
         limits = summary["limits"]
-        cells = set(summary["cells"])
+        cells = {(summary["corner"], cell) for cell in summary["cells"]}
     except (KeyError, TypeError) as error:
         raise PendingError(f"characterisation summary is garbled: {error!r}") from error
     problems = []
@@ -71,22 +72,30 @@ def check_grid(summary, rows):
         elif rows[key] != wanted:
             problems.append(f"{key} says '{rows[key]}' where the run says '{wanted}'")
     for key in sorted(rows):
-        if key.startswith("grid:") and key.split(":")[1] in cells and key not in misses:
+        if key.startswith("grid:") and tuple(key.split(":")[1:3]) in cells and key not in misses:
             problems.append(f"{key} stands in the pending list, but every table cell passes now; remove it")
     return problems
 
 
-def main_grid(summary_path, pending_path=PENDING):
-    path = Path(summary_path)
-    if not path.is_file():
-        raise PendingError(f"{path} is missing; characterise first")
-    try:
-        summary = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise PendingError(f"{path} does not parse: {error}") from error
-    problems = check_grid(summary, read_rows(pending_path))
+def main_grid(summary_paths, pending_path=PENDING):
+    """Check the grid rows against every summary given; none given is a failure."""
+    if isinstance(summary_paths, (str, Path)):
+        summary_paths = [summary_paths]
+    if not summary_paths:
+        raise PendingError("no characterisation summary to check; characterise first")
+    rows = read_rows(pending_path)
+    problems, misses = [], 0
+    for path in map(Path, summary_paths):
+        if not path.is_file():
+            raise PendingError(f"{path} is missing; characterise first")
+        try:
+            summary = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PendingError(f"{path} does not parse: {error}") from error
+        problems += check_grid(summary, rows)
+        misses += len(grid_misses(summary))
     for problem in problems:
         print(f"pending: {problem}")
-    misses = grid_misses(summary)
-    print(f"{len(misses)} tables still miss the centre check, {len(problems)} problems with their rows")
+    print(f"{len(summary_paths)} runs read, {misses} tables still miss the centre check, "
+          f"{len(problems)} problems with their rows")
     return 1 if problems else 0

@@ -2,7 +2,9 @@
 
 import pytest
 
-from askew.characterise import CharacterisationError, measure, nldm_job, slowest
+import itertools
+
+from askew.characterise import CharacterisationError, measure, nldm_job, receiver_halves, slowest
 
 
 def test_slowest_state_in_both_orders():
@@ -14,6 +16,13 @@ def test_slowest_state_in_both_orders():
     third = ({"A2": 1}, 0.110, 0.090)
     assert slowest([third, fast, slow]) is slow
     assert slowest([slow, third, fast]) is slow
+
+
+def test_slowest_of_three_side_states_in_every_order():
+    print("a21oi_2 B1 has three side states; every order of three unequal delays picks the same one")
+    states = [({"A1": 0, "A2": 0}, 0.081, 0.05), ({"A1": 0, "A2": 1}, 0.094, 0.04), ({"A1": 1, "A2": 0}, 0.087, 0.06)]
+    for order in itertools.permutations(states):
+        assert slowest(list(order)) is states[1]
 
 
 def test_slowest_of_equals_is_the_first():
@@ -29,6 +38,21 @@ def test_slowest_of_nothing_fails():
 
 def _result(tin, tout, tlower, tupper, qin):
     return {"measures": {"tin": tin, "tout": tout, "tlower": tlower, "tupper": tupper, "qin": qin}}
+
+
+def test_receiver_halves_against_hand_values(kit, corner):
+    header, typ = kit.header(corner), kit.corner(corner)
+    half = typ.vdd / 2 * 1e-12
+    print("2.9 fC before the 50% point and 4.8 fC after it, at 1.2 V: 4.83 fF and 8.0 fF")
+    rising = {"measures": {"qhalf": -2.9e-15, "qin": -7.7e-15}}
+    falling = {"measures": {"qhalf": 2.9e-15, "qin": 7.7e-15}}
+    for result, edge in ((rising, "rise"), (falling, "fall")):
+        first, second = receiver_halves(result, header, typ, edge, "hand")
+        assert first == pytest.approx(2.9e-15 / half) and second == pytest.approx(4.8e-15 / half)
+    with pytest.raises(CharacterisationError, match="wrong sign"):
+        receiver_halves(rising, header, typ, "fall", "swapped edge")
+    with pytest.raises(CharacterisationError, match="wrong sign"):
+        receiver_halves({"measures": {"qhalf": -8e-15, "qin": -7.7e-15}}, header, typ, "rise", "second negative")
 
 
 def test_measure_against_hand_values(kit, corner):
@@ -80,7 +104,9 @@ def test_deck_of_one_point(kit, corner):
     assert job.readback["@vin[pwl]"][4] == pytest.approx(131e-12)
     assert "meas tran tin when v(A)=0.6 fall=1" in job.commands
     assert "meas tran tupper when v(Y)=0.96 rise=1" in job.commands
-    assert job.measures == ["tin", "tout", "tlower", "tupper", "qin", "vsettle"]
+    # The input's 50% point is half way along the ramp, which starts at 100 ps
+    assert "meas tran qhalf integ i(vin) from=0 to=1.155e-10" in job.commands
+    assert job.measures == ["tin", "tout", "tlower", "tupper", "qin", "qhalf", "vsettle"]
     assert job.settle == {"vsettle": (1.2, pytest.approx(0.012))}
 
 
@@ -115,7 +141,8 @@ class _FakeRunner:
             results.append({"measures": {
                 "tin": tin, "tout": tout,
                 "tlower": early if rising_out else late, "tupper": late if rising_out else early,
-                "qin": (-1 if rising_in else 1) * capacitance * 1e-12 * 1.2}})
+                "qin": (-1 if rising_in else 1) * capacitance * 1e-12 * 1.2,
+                "qhalf": (-1 if rising_in else 1) * capacitance * 1e-12 * 0.5}})
         return results
 
 
@@ -141,3 +168,9 @@ def test_tables_hold_the_slowest_state(kit, corner):
     assert one_state.tables["fall"].delay[2][3] == pytest.approx(
         _FakeRunner.figures({"A1": 1}, one_state.tables["fall"].slews[2], one_state.tables["fall"].loads[3])[0])
     assert max(model.capacitance["B1"]["rise"]) == pytest.approx(0.0070)
+
+    # Receiver capacitance: 0.5 and 0.7 of 1.2 V of charge, each over 0.6 V, the largest side state at each slew
+    receiver = model.receiver["B1"]["rise"]
+    assert sorted(receiver) == sorted(kit.cell(corner, "sg13g2_a21oi_2").arcs[0].grids["cell_rise"][0])
+    for first, second in receiver.values():
+        assert first == pytest.approx(0.0070 * 0.5 / 0.6) and second == pytest.approx(0.0070 * 0.7 / 0.6)

@@ -51,6 +51,25 @@ def test_written_cell_reads_back(kit, corner, tmp_path):
     assert fall.get_array("values").shape == (3, 2)
 
 
+def test_receiver_capacitance_tables(kit, corner, tmp_path):
+    print("receiver_capacitance1 and 2 of each edge over input slew, read back by liberty-parser and by sta")
+    model = _model(kit, corner)
+    model.receiver = {"A": {"rise": {0.0186: (0.0047, 0.0081), 0.1: (0.0050, 0.0080), 2.5074: (0.0056, 0.0079)},
+                            "fall": {0.0186: (0.0049, 0.0085), 0.1: (0.0051, 0.0084), 2.5074: (0.0055, 0.0083)}}}
+    path = write_cell(model, tmp_path)
+    pin = parse_liberty(path.read_text()).get_group("cell", "sg13g2_inv_2").get_group("pin", "A")
+    for number, edge, column, want in ((1, "rise", 0, 0.0047), (2, "rise", 2, 0.0079), (1, "fall", 1, 0.0051),
+                                       (2, "fall", 0, 0.0085)):
+        table = pin.get_group(f"receiver_capacitance{number}_{edge}")
+        assert list(table.get_array("index_1")[0]) == [0.0186, 0.1, 2.5074]
+        assert table.get_array("values")[0][column] == pytest.approx(want)
+
+    # OpenSTA reads the tables without a warning
+    from askew import sta
+    output = sta.run(f"read_liberty {path}\nexit\n", tmp_path, "read_lib")
+    print(output or "no output")
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_limits_take_the_tightest_table(kit, corner, tmp_path, swap):
     print("max_capacitance is the least last load, max_transition the greatest last slew, in both orders")

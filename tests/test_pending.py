@@ -28,33 +28,33 @@ def row(data, key):
 
 def test_rows_that_match_pass():
     data = summary(ratios_rise=(1.2, 1.5))
-    rows = {"grid:sg13g2_inv_2:A/rise": row(data, "grid:sg13g2_inv_2:A/rise"), "part:other": "not built"}
+    rows = {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(data, "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"), "part:other": "not built"}
     print(rows)
     assert pending.check_grid(data, rows) == []
-    assert "2 table cells at loads 0.001 to 0.003 pF" in rows["grid:sg13g2_inv_2:A/rise"]
-    assert "1% or 0.5 ps centre check after five halvings (worst 1.50 times" in rows["grid:sg13g2_inv_2:A/rise"]
+    assert "2 table cells at loads 0.001 to 0.003 pF" in rows["grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"]
+    assert "1% or 0.5 ps centre check after five halvings (worst 1.50 times" in rows["grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"]
 
 
 def test_worst_in_both_orders():
     for ratios in ((1.2, 1.5), (1.5, 1.2)):
-        count, worst, _ = pending.grid_misses(summary(ratios_fall=ratios))["grid:sg13g2_inv_2:A/fall"]
+        count, worst, _ = pending.grid_misses(summary(ratios_fall=ratios))["grid:typ_1p20V_25C:sg13g2_inv_2:A/fall"]
         assert (count, worst) == (2, 1.5)
 
 
 def test_missing_stale_and_wrong_rows_fail():
     data = summary(ratios_rise=(1.2,))
     missing = pending.check_grid(data, {})
-    stale = pending.check_grid(data, {"grid:sg13g2_inv_2:A/rise": row(data, "grid:sg13g2_inv_2:A/rise"),
-                                      "grid:sg13g2_inv_2:A/fall": "old text"})
-    wrong = pending.check_grid(data, {"grid:sg13g2_inv_2:A/rise": row(summary(ratios_rise=(1.3,)),
-                                                                       "grid:sg13g2_inv_2:A/rise")})
+    stale = pending.check_grid(data, {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(data, "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"),
+                                      "grid:typ_1p20V_25C:sg13g2_inv_2:A/fall": "old text"})
+    wrong = pending.check_grid(data, {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(summary(ratios_rise=(1.3,)),
+                                                                       "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise")})
     print(missing, stale, wrong, sep="\n")
     assert len(missing) == 1 and "has no row" in missing[0]
     assert len(stale) == 1 and "remove it" in stale[0]
     assert len(wrong) == 1 and "where the run says" in wrong[0]
 
     # A row of a cell that this run did not characterise is left alone
-    assert pending.check_grid(summary(), {"grid:sg13g2_nor3_1:A/rise": "not this run"}) == []
+    assert pending.check_grid(summary(), {"grid:typ_1p20V_25C:sg13g2_nor3_1:A/rise": "not this run"}) == []
 
 
 def test_garbled_or_missing_inputs_fail(tmp_path):
@@ -76,7 +76,7 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
 def test_main_grid_exit_codes(tmp_path):
     data = summary(ratios_rise=(1.2,))
     (tmp_path / "run.json").write_text(json.dumps(data))
-    (tmp_path / "pending").write_text(f"grid:sg13g2_inv_2:A/rise  {row(data, 'grid:sg13g2_inv_2:A/rise')}\n")
+    (tmp_path / "pending").write_text(f"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise  {row(data, 'grid:typ_1p20V_25C:sg13g2_inv_2:A/rise')}\n")
     assert pending.main_grid(tmp_path / "run.json", tmp_path / "pending") == 0
     (tmp_path / "pending").write_text("part:x  reason\n")
     assert pending.main_grid(tmp_path / "run.json", tmp_path / "pending") == 1
@@ -92,8 +92,9 @@ def test_report_sets_the_earlier_grid_beside():
              "open_s": 0.01, "rows": [{"session_s": 0.05, "batch_s": 0.25, "delay_session": 1.0,
                                        "delay_batch": 1.0}],
              "usage": {"threads": 1, "cpu": 1.0, "wall": 2.0}}
-    text = characterisation_report(data, bench)
+    text = characterisation_report([data], bench)
     print(text)
-    assert "| sg13g2_inv_2 | A rise | 500 | 7 x 7 | 9 x 12 | 108 | 59 | 8 x 9 | 36 | 100 | 2, worst 1.50" in text
-    assert "| sg13g2_inv_2 | A fall | 500 | 7 x 7 | 9 x 12 | 108 | 59 | 7 x 7 | 59 | 100 | 0 |" in text
+    assert "| sg13g2_inv_2 | A rise | 7 x 7 | 9 x 12 | 108 | 59 | 8 x 9 | 36 | 100 | 2, worst 1.50" in text
+    assert "| sg13g2_inv_2 | A fall | 7 x 7 | 9 x 12 | 108 | 59 | 7 x 7 | 59 | 100 | 0 |" in text
+    assert "| typ_1p20V_25C | sg13g2_inv_2 | 500 | not recorded | not recorded |" in text
     assert "1% or 0.5 ps, 5 halvings" in text
