@@ -110,13 +110,14 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
 
     sides = sorted(state.items())
     params = {"vstart": vstart, "vend": vend, "tramp": tramp}
-    params.update({f"vside_{name}": vdd * level for name, level in sides})
+    # ngspice keeps parameter names in lower case, and alterparam does not fold the case of its argument
+    params.update({f"vside_{name.lower()}": vdd * level for name, level in sides})
     text = DECK.substitute(
         title=f"NLDM of {cell.name} from {pin} at {corner.name}",
         vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
-        side_params="".join(f" vside_{name}={vdd * level!r}" for name, level in sides),
+        side_params="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
         section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
-        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name}}}\n" for name, _ in sides),
+        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
         ports=" ".join(cell.ports), cell=cell.name, output=out, cload=repr(cload),
         control="\n".join(control),
     )
@@ -124,7 +125,7 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
         "@cload[capacitance]": cload,
         "@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend],
     }
-    readback.update({f"@vside_{name}[dc]": vdd * level for name, level in sides})
+    readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
     family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {OPTIONS} {sorted(state)}".encode()).hexdigest()[:16]
     state_text = when_string(state) or "none"
     return Job(

@@ -128,7 +128,7 @@ class _FakeRunner:
         results = []
         for job in jobs:
             self.points += 1
-            state = {name[len("vside_"):]: int(value > 0) for name, value in job.params.items()
+            state = {name[len("vside_"):].upper(): int(value > 0) for name, value in job.params.items()
                      if name.startswith("vside_")}
             slew = float(job.point.split(" slew ")[1].split()[0])
             load = float(job.point.split(" load ")[1])

@@ -115,3 +115,19 @@ def test_readback_limit(session, scale, passes):
     else:
         with pytest.raises(SpiceError, match="reads back"):
             session.run(job)
+
+
+def test_side_inputs_of_a_three_input_cell(session, kit, corner):
+    from askew.characterise import measure, nldm_job
+
+    print("a21oi_2 B1 in two side states, one after the other in one session")
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_a21oi_2")
+    delays = {}
+    for state in ({"A1": 0, "A2": 0}, {"A1": 1, "A2": 0}):
+        job = nldm_job(kit, typ, header, cell, "B1", state, "negative_unate", "fall", 0.174, 0.0468)
+        result = session.run(job)
+        assert result["readback"]["@vside_a1[dc]"] == pytest.approx(typ.vdd * state["A1"])
+        delays[tuple(state.values())] = measure(result, header, typ, "rise", "fall", job.label)[0]
+    print(f"  delays {delays}")
+    assert len(set(delays.values())) == 2
