@@ -22,9 +22,11 @@ test: $(VENV)/.installed
 libs:
 	for folder in build/lib/*_*C; do mkdir -p libs/$$(basename $$folder) && cp $$folder/*.lib libs/$$(basename $$folder)/; done
 
-# Refresh the committed report from the last run, which it names with its commit
+# Refresh the committed report and run summaries from the last run, which they name with its commit
 reports: $(VENV)/.installed
-	$(ASKEW) report --out reports/characterisation.md
+	cp build/reports/characterisation_*.json reports/
+	$(ASKEW) report --characterisation reports/characterisation_*.json --out reports/characterisation.md \
+	    $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
 
 cases: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.cases

@@ -1,7 +1,7 @@
 # NLDM characterisation
 
 import hashlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from importlib.resources import files
 from string import Template
 
@@ -14,6 +14,10 @@ DECK = Template(files("askew").joinpath("decks/nldm.sp").read_text())
 # and a maximum step of half the ramp, 16 points of inv_2 stayed within 0.2% of runs at 1/400 of the ramp;
 # abstol=1e-15 stopped one point with "timestep too small" at the ramp's start.
 OPTIONS = "reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17"
+# Trapezoidal integration stopped one point of inv_2 at the slow corner with a time step too small at the
+# ramp's start. Such a point runs once more with Gear integration, which agreed with the trapezoidal runs
+# within 0.06% in delay and slew on 12 points of inv_2 and buf_8.
+RETRY_OPTIONS = f"method=gear {OPTIONS}"
 STEPS_PER_RAMP = 2
 RAMP_DELAY = 0.1e-9
 SETTLE_FLOOR = 2e-9
@@ -128,12 +132,17 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
     readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
     family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {OPTIONS} {sorted(state)}".encode()).hexdigest()[:16]
     state_text = when_string(state) or "none"
-    return Job(
+    job = Job(
         deck=f"nldm {cell.name}", corner=corner.name,
         point=f"{pin}->{out} {out_edge} when {state_text} slew {slew:g} load {load:g}",
         family=family, text=text, params=params, alters={"cload": cload},
         readback=readback, settle={"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)},
     )
+    retry_text = text.replace(f".options {OPTIONS}", f".options {RETRY_OPTIONS}")
+    if retry_text == text:
+        raise CharacterisationError(f"{job.label}: the deck has no options line to change for its second deck")
+    job.retry = replace(job, deck=f"nldm {cell.name} gear", family=f"{family} gear", text=retry_text)
+    return job
 
 
 def receiver_halves(job_result, header, corner, in_edge, label):

@@ -13,6 +13,7 @@ from .kit import DEFAULT_CORNER, Kit, KitError
 from .lanczos import Breakdown, SingularMatrix
 from .liberty import LibertyError
 from .mna import MnaError
+from .mapping import MappingError
 from .ngspice import SpiceError
 from .pending import PendingError
 from .reduced import ReducedError
@@ -73,7 +74,8 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
     start = time.perf_counter()
     with Runner(kit, folder=run, cache_folder=cache, workers=workers) as runner:
         models = characterise(kit, corner, cells, runner)
-        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "loads": runner.loads,
+        stats = {"simulated": runner.simulated, "retried": runner.retried, "cache_hits": runner.hits,
+                 "loads": runner.loads,
                  "sim_seconds": runner.sim_seconds,
                  "workers": runner.workers, "ngspice": runner.version, "limits": limits()}
     stats["wall_seconds"] = time.perf_counter() - start
@@ -107,7 +109,8 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
                                       for cell, data in earlier["cells"].items()}}
     _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written,
                           "ngspice": stats["ngspice"], "runs": runs, "limits": limits(), "previous": previous})
-    print(f"{stats['simulated']} points simulated, {stats['cache_hits']} from the cache, "
+    print(f"{stats['simulated']} points simulated ({stats['retried']} on their second deck), "
+          f"{stats['cache_hits']} from the cache, "
           f"{stats['wall_seconds']:.1f} s")
 
 
@@ -201,6 +204,17 @@ def cmd_pending_grid(args):
     return main_grid(args.summary or sorted(REPORTS.glob("characterisation_*.json")), args.pending)
 
 
+def cmd_map(args):
+    from .mapping import check_corner
+
+    for corner in args.corners:
+        used = check_corner(corner, libraries=args.libs)
+        for top, counts in used.items():
+            cells = ", ".join(f"{count} {name}" for name, count in sorted(counts.items()))
+            print(f"{corner} {top}: {cells}")
+    return 0
+
+
 def cmd_characterise(args):
     characterise_corner(args.corner, args.cells, args.out, args.run, None if args.no_cache else args.cache,
                         args.workers, args.summary)
@@ -264,6 +278,11 @@ def main(argv=None):
     sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
     sub.set_defaults(handler=cmd_reduce)
 
+    sub = commands.add_parser("map", help="merge each corner's Liberty and map a small design with Yosys")
+    sub.add_argument("--corners", nargs="+", default=CORNERS)
+    sub.add_argument("--libs", default="libs", help="folder that holds CORNER/CELL.lib")
+    sub.set_defaults(handler=cmd_map)
+
     sub = commands.add_parser("pending-grid", help="check the grid rows of signoff/pending against a run")
     sub.add_argument("--summary", nargs="+", help="default: every build/reports/characterisation_*.json")
     sub.add_argument("--pending", default="signoff/pending")
@@ -285,7 +304,7 @@ def main(argv=None):
     try:
         return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, LibertyError, PendingError) as error:
+            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

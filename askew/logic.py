@@ -130,3 +130,31 @@ def sensitising_states(function, pin, inputs, when=None):
 
 def when_string(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def check_group(function, inputs, pin, sense, when=None):
+    """Problems of a timing group: its when must allow only states that sensitise the pin with its sense."""
+    problems = []
+    sides = [name for name in inputs if name != pin]
+    condition = Function(when) if when else None
+    if condition is not None and pin in condition.pins:
+        problems.append(f"when {when} names the switching pin {pin}")
+        return problems
+    allowed = sensitising = 0
+    for levels in itertools.product((0, 1), repeat=len(sides)):
+        state = dict(zip(sides, levels))
+        if condition is not None and not condition({**state, pin: 0}):
+            continue
+        allowed += 1
+        low, high = function({**state, pin: 0}), function({**state, pin: 1})
+        if low == high:
+            if condition is not None:
+                problems.append(f"{when_string(state)} is allowed by when {when} but does not sensitise {pin}")
+            continue
+        sensitising += 1
+        found = "positive_unate" if high else "negative_unate"
+        if found != sense:
+            problems.append(f"{when_string(state) or 'no side input'} makes {pin} {found}, not {sense}")
+    if not sensitising:
+        problems.append(f"no state {'allowed by ' + when if when else ''} sensitises {pin}".replace("  ", " "))
+    return problems

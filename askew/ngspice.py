@@ -26,6 +26,8 @@ class Job:
     alters: dict = field(default_factory=dict)
     readback: dict = field(default_factory=dict)
     settle: dict = field(default_factory=dict)
+    # A second deck for a point that stops with a time step too small
+    retry: "Job | None" = None
 
     @property
     def label(self):

@@ -57,7 +57,10 @@ def grid_reason(count, worst, loads, limits):
 
 
 def check_grid(summary, rows):
-    """Every table that still misses stands in the pending list with its count and worst ratio, and no other."""
+    """Every table that still misses stands in the pending list with its count and worst ratio, and no other.
+
+    A row may go on after the figures with its cause.
+    """
     misses = grid_misses(summary)
     try:
         limits = summary["limits"]
@@ -69,7 +72,7 @@ def check_grid(summary, rows):
         wanted = grid_reason(count, worst, loads, limits)
         if key not in rows:
             problems.append(f"{key} misses and has no row; add: {key}  {wanted}")
-        elif rows[key] != wanted:
+        elif not rows[key].startswith(wanted):
             problems.append(f"{key} says '{rows[key]}' where the run says '{wanted}'")
     for key in sorted(rows):
         if key.startswith("grid:") and tuple(key.split(":")[1:3]) in cells and key not in misses:

@@ -36,6 +36,13 @@ def _run(task):
             result = session.run(job)
         except SpiceError as error:
             result = {"error": str(error)}
+            # Run the point's second deck once, where the first stopped on its time step
+            if job.retry is not None and "too small" in str(error).lower():
+                try:
+                    result = session.run(job.retry)
+                    result["retried"] = str(error)
+                except SpiceError as second:
+                    result = {"error": f"{error}; its second deck: {second}"}
         result["seconds"] = time.perf_counter() - start
         result["loads"] = session.loads - loads
         results.append(result)
@@ -100,6 +107,7 @@ class Runner:
         self.version = first.submit(_version, (self.folder, kit.name, str(kit.path.parent))).result()
         self.cache = Cache(cache_folder, self.version, kit.model_digest()) if cache_folder else None
         self.simulated = 0
+        self.retried = 0
         self.loads = 0
         self.sim_seconds = 0.0
         self.wall_seconds = 0.0
@@ -148,6 +156,8 @@ class Runner:
         todo = []
         for index, job in enumerate(jobs):
             cached = self.cache.get(job.text) if self.cache else None
+            if cached is None and self.cache and job.retry is not None:
+                cached = self.cache.get(job.retry.text)
             if cached is None:
                 todo.append(index)
             else:
@@ -162,9 +172,13 @@ class Runner:
                 if "error" in result:
                     errors.append(result["error"])
                     continue
-                # Cache what the deck gave, not how long this run took
+                # Cache what the deck gave, under the deck that gave it, not how long this run took
+                deck = jobs[index].text
+                if "retried" in result:
+                    self.retried += 1
+                    deck = jobs[index].retry.text
                 if self.cache:
-                    self.cache.put(jobs[index].text, {key: result[key] for key in ("measures", "readback")})
+                    self.cache.put(deck, {key: result[key] for key in ("measures", "readback")})
                 results[index] = result
         self.wall_seconds += time.perf_counter() - start
         if errors:

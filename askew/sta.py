@@ -168,10 +168,11 @@ def parse_pi(output, digits):
         raise StaError("report_dcalc printed no arc with a rising output")
     if len(found) != arcs:
         raise StaError(f"report_dcalc printed a pi model on {len(found)} of {arcs} rising arcs")
-    printed = {values for _, values in found}
+    # Ceff differs from arc to arc, the pi model must not
+    printed = {values[:3] for _, values in found}
     if len(printed) != 1:
         raise StaError(f"report_dcalc printed {len(printed)} different pi models on one net")
-    values = printed.pop()
+    values = found[0][1]
     try:
         near, resistance, far, ceff = (float(value) for value in values)
     except ValueError as error:

@@ -51,8 +51,9 @@ that holds it is named instead, and the finding stays open until that part lands
      - ABC cannot map with the six drivers alone, which have no two-input NAND or NOR.
      - major
      - Characterise sg13g2_nand2_1 and sg13g2_nor2_1, and map with a merged library for each corner.
-     - Not built. Pending rows ``cell:sg13g2_nand2_1``, ``cell:sg13g2_nor2_1`` and
-       ``part:yosys_mapping``.
+     - ``tests/test_mapping.py``: ``test_designs_map_at_every_corner`` maps the 4-bit adder and the 8:1
+       multiplexer tree at all three corners, and ``test_a_library_without_two_input_gates_fails_to_map``
+       shows the failure with sg13g2_inv_2 and sg13g2_buf_8 alone.
    * - 5
      - A reduced SPEF without ``*L_UNIT`` stops OpenSTA with a syntax error, so both SPEF faults would
        crash instead of being caught.
@@ -100,7 +101,10 @@ that holds it is named instead, and the finding stays open until that part lands
        100 um into an inv_2).
      - major
      - Model each receiver by ``receiver_capacitance1`` and ``receiver_capacitance2``, per pin and edge.
-     - Not built. Pending row ``part:receiver_capacitance``.
+     - The tables are written for every input pin and edge. ``tests/test_capacitance.py::
+       test_receiver_capacitance_against_an_integrator`` compares both halves on both edges of inv_2 with
+       a second simulation within 0.2%. Their use in Ceff and the load waveforms is not built: pending rows
+       ``part:ceff`` and ``part:load_delay_slew``.
    * - 11
      - ngspice takes its thread count from ``num_threads`` (default 2), not ``OMP_NUM_THREADS``, and
        two such sessions on two cores did not finish in 100 s.
@@ -115,10 +119,9 @@ that holds it is named instead, and the finding stays open until that part lands
      - major
      - CI characterises a fixed sample and sign-off compares the committed rest with ``[[rebuilt]]``;
        adaptive time steps; the budget is kept in counts of simulations.
-     - ``reports/characterisation.md`` (points simulated, core-seconds, time per point) and the time
-       that ``.ci/run`` prints. The sample of this release is sg13g2_inv_2 and sg13g2_buf_8 at
-       typ_1p20V_25C; sg13g2_nor3_1 and the slow and fast corners stand in pending rows
-       ``cell:sg13g2_nor3_1``, ``corner:slow_1p08V_125C`` and ``corner:fast_1p32V_m40C``.
+     - The report Characterisation (points and core-seconds of each cell and corner, and CI's wall time
+       on two cores). The sample is sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C and sg13g2_inv_2 at
+       the slow and fast corners, with four ``[[rebuilt]]`` entries.
    * - 13
      - A step behind 1 kohm into a uniform line of 1 kohm and 100 fF (pi model 16.7 fF, 480 ohm, 83.3 fF)
        reaches 50% at the pin at 51.2 ps, as a single 73.9 fF does. The old iteration, a voltage ramp at

@@ -174,3 +174,16 @@ def test_tables_hold_the_slowest_state(kit, corner):
     assert sorted(receiver) == sorted(kit.cell(corner, "sg13g2_a21oi_2").arcs[0].grids["cell_rise"][0])
     for first, second in receiver.values():
         assert first == pytest.approx(0.0070 * 0.5 / 0.6) and second == pytest.approx(0.0070 * 0.7 / 0.6)
+
+
+def test_non_unate_pins_take_one_group_for_each_sense(kit, corner):
+    from askew.characterise import characterise
+
+    print("xnor2_1: A and B each written as a positive and a negative group with the kit's when")
+    model = characterise(kit, corner, ["sg13g2_xnor2_1"], _FakeRunner(), progress=lambda text: None)[
+        "sg13g2_xnor2_1"]
+    groups = sorted((arc.pin, arc.sense, arc.when) for arc in model.arcs)
+    assert groups == [("A", "negative_unate", "!B"), ("A", "positive_unate", "B"),
+                      ("B", "negative_unate", "!A"), ("B", "positive_unate", "A")]
+    for arc in model.arcs:
+        assert len(arc.states) == 1

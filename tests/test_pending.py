@@ -98,3 +98,12 @@ def test_report_sets_the_earlier_grid_beside():
     assert "| sg13g2_inv_2 | A fall | 7 x 7 | 9 x 12 | 108 | 59 | 7 x 7 | 59 | 100 | 0 |" in text
     assert "| typ_1p20V_25C | sg13g2_inv_2 | 500 | not recorded | not recorded |" in text
     assert "1% or 0.5 ps, 5 halvings" in text
+
+
+def test_committed_summaries_match_the_pending_list():
+    from pathlib import Path
+
+    summaries = sorted(Path("reports").glob("characterisation_*.json"))
+    print(f"{len(summaries)} committed run summaries")
+    assert len(summaries) == 3
+    assert pending.main_grid(summaries) == 0

@@ -59,3 +59,37 @@ def test_cache_holds_only_what_the_deck_gave(runner):
     fresh = runner.run([job])[0]
     assert {"seconds", "loads"} <= set(fresh)
     assert set(runner.cache.get(job.text)) == {"measures", "readback"}
+
+
+def test_time_step_failure_runs_the_second_deck_once(runner, kit):
+    from askew.characterise import measure, nldm_job
+
+    print("inv_2 at the slow corner, 0.02835 ns into 2.43 fF: the trapezoidal deck stops, the Gear deck runs")
+    corner, header = kit.corner("slow_1p08V_125C"), kit.header("slow_1p08V_125C")
+    cell = kit.cell("slow_1p08V_125C", "sg13g2_inv_2")
+    job = nldm_job(kit, corner, header, cell, "A", {}, "negative_unate", "rise", 0.02835, 0.00243125)
+    retried = runner.retried
+    result = runner.run([job])[0]
+    delay = measure(result, header, corner, "fall", "rise", job.label)[0]
+    print(f"  delay {delay * 1e3:.3f} ps")
+    assert runner.retried == retried + 1 and 0.02 < delay < 0.04
+    assert runner.cache.get(job.text) is None and runner.cache.get(job.retry.text) is not None
+
+    # A point whose second deck fails too is an error, never a default
+    hopeless = nldm_job(kit, corner, header, cell, "A", {}, "negative_unate", "rise", 0.02835, 0.00243125)
+    hopeless.retry = rc_job(subcircuit="nosuchcell", point="hopeless")
+    with pytest.raises(SpiceError, match="second deck"):
+        runner.run([hopeless])
+
+
+def test_second_deck_agrees_with_the_first(session, kit, corner):
+    from askew.characterise import measure, nldm_job
+
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    job = nldm_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.0966, 0.0468)
+    first = measure(session.run(job), header, typ, "rise", "fall", job.label)
+    second = measure(session.run(job.retry), header, typ, "rise", "fall", job.label)
+    print(f"  trapezoidal {first[:2]}, Gear {second[:2]}")
+    assert "method=gear" in job.retry.text and "method=gear" not in job.text
+    assert second[0] == pytest.approx(first[0], rel=1e-3) and second[1] == pytest.approx(first[1], rel=1e-3)

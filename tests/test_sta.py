@@ -11,7 +11,7 @@ from askew.pimodel import PiModel
 from conftest import listed_miss
 
 CASES = sorted(path.stem for path in cases.FOLDER.glob("*.spef"))
-DRIVERS = ["sg13g2_inv_2", "sg13g2_buf_8"]
+DRIVERS = ["sg13g2_buf_8", "sg13g2_inv_2", "sg13g2_a21oi_2", "sg13g2_nor3_1", "sg13g2_mux2_2", "sg13g2_xnor2_1"]
 
 
 @pytest.fixture(scope="module")

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs `askew run` on the default corner (typ_1p20V_25C), which writes its Liberty under `build/lib` and its reports under `build/reports`. The second runs the tests. Neither changes a committed file. `make libs` and `make reports` copy a run's Liberty and report over the committed ones, which name the command and commit of that run.
+The first command installs ASKEW into `.venv` and runs `askew run`, which characterises every cell at every corner with all cores and the cache, and writes its Liberty under `build/lib` and its reports under `build/reports`. The second runs the tests. Neither changes a committed file. `make libs` and `make reports` copy a run's Liberty and report over the committed ones, which name the command and commit of that run.
 
 Sign-off needs the command `signoff`, which is installed on the project's machines and is not part of this repository. Run it as `signoff run signoff/askew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the project is not signed off until that list is empty.
 
@@ -23,23 +23,38 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew bench` | runs the same decks in one session and as one `ngspice -b` process each, and times both |
 | `askew report` | writes `build/reports/characterisation.md` from the last characterisation and bench |
 | `askew pending-grid` | checks the grid rows of `signoff/pending` against the last characterisation |
-| `askew run` | all three on the default corner, for sg13g2_inv_2 and sg13g2_buf_8 |
+| `askew run` | characterises all eight cells at the three corners, benches and reports |
+| `askew map` | merges each corner's committed Liberty into `build/lib/merged/CORNER.lib` and maps a 4-bit adder and an 8:1 multiplexer tree onto it with Yosys |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
-| `make reports` | writes `reports/characterisation.md` from the last run in `build/reports` |
+| `make reports` | copies the run summaries of `build/reports` into `reports/` and writes `reports/characterisation.md` from them |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md` and `reports/pi_models.md` |
 
 ## Characterisation
 
+ASKEW characterises the six drivers (sg13g2_buf_8, sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_nor3_1, sg13g2_mux2_2 and sg13g2_xnor2_1) and two cells that Yosys needs to map a design (sg13g2_nand2_1 and sg13g2_nor2_1) at three corners. Each Liberty file holds one cell and is committed under `libs/CORNER/`, with its generator and command in its first line.
+
+| corner | process section | VDD (V) | temperature (C) |
+|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.20 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
+
 Each point is one transient run of the cell's subcircuit from the kit's SPICE library, with a straight input ramp and an ideal capacitor at the output. The slew thresholds, the slew derate, the delay thresholds, the units and the index grids come from the kit Liberty of the same corner. An index slew s is a full ramp of s x derate / (upper - lower threshold), so 20% to 80% of the input takes s x derate. Delays are measured from the input's to the output's 50% crossing, and slews between 20% and 80%, divided by the derate.
 
-Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. A table cell that still misses after five halvings is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `grid:CELL:PIN/EDGE` with its count and worst ratio. `askew pending-grid`, which CI runs after its characterisation, fails where a row is missing, stale or states other figures than the run.
+Every timing group of the kit's cell is written with its `related_pin`, `timing_sense` and `when`. A side input takes every assignment that makes the output follow the switching pin with the group's sense and that its `when` allows, and each table point holds the slowest of those states (sg13g2_a21oi_2 B1 has three in its group without `when`). A non-unate pin (sg13g2_xnor2_1 A and B, sg13g2_mux2_2 S) is written as one group for each sense, each with the `when` that the kit's Liberty gives it. The kit's own non-unate group without `when` is not written.
+
+Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. A table cell that still misses after five halvings is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `grid:CORNER:CELL:PIN/EDGE` (with the `when` in brackets after the pin) with its count and worst ratio. `askew pending-grid`, which CI runs after its characterisation and a test runs on the committed run summaries, fails where a row is missing, stale or states other figures than the run.
 
 Input capacitance is the charge that the input source delivers over the full swing, divided by VDD, at every kit index point. Because that charge only depends on the start and end states, it hardly changes across the table. `rise_capacitance` comes from the rising input and `fall_capacitance` from the falling one, and `capacitance` is their mean.
 
-Where a side input can take several states that sensitise an arc, each point takes the state with the greatest delay.
+Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, the largest over the side states that sensitise the pin. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
+
+ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
+
+A full characterisation of the eight cells at three corners takes about an hour of eight cores (the report Characterisation gives each cell's cost). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
 
 ## Nets and reduction
 
@@ -103,11 +118,11 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 
 ## Sign-off and open items
 
-`signoff/askew.toml` names the committed libraries under `libs/`, and its `[[rebuilt]]` entry compares them with the fresh build in `build/lib`. Its `[[fault]]` entries plant a deliberate bug in a copy of the project and run an own test that must fail there:
+`signoff/askew.toml` names the committed libraries of every corner under `libs/`, and its `[[rebuilt]]` entries compare the fixed sample with CI's fresh build in `build/lib`. Its `[[fault]]` entries plant a deliberate bug in a copy of the project and run an own test that must fail there:
 
 | fault | tried on | caught by |
 |---|---|---|
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises sg13g2_inv_2 and sg13g2_buf_8 afresh, runs `signoff run signoff/askew.toml`, fails when sign-off fails, and prints the pending list.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, fails when sign-off fails, prints the pending list, and writes its own timing to `build/reports/ci.json`.
