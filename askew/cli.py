@@ -70,6 +70,8 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
 
     kit = Kit()
     command = f"askew characterise --corner {corner} --cells {' '.join(cells)}"
+    # The commit that runs, taken before the run, as a long run outlasts edits to the tree
+    revision = commit()
     print(f"characterising {', '.join(cells)} at {corner}")
     start = time.perf_counter()
     with Runner(kit, folder=run, cache_folder=cache, workers=workers) as runner:
@@ -107,7 +109,7 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
                 previous = {"commit": earlier["commit"], "limits": earlier.get("limits"),
                             "grids": {cell: {name: table["grid"] for name, table in data["tables"].items()}
                                       for cell, data in earlier["cells"].items()}}
-    _write_json(summary, {"command": command, "commit": commit(), "corner": corner, "cells": written,
+    _write_json(summary, {"command": command, "commit": revision, "corner": corner, "cells": written,
                           "ngspice": stats["ngspice"], "runs": runs, "limits": limits(), "previous": previous})
     print(f"{stats['simulated']} points simulated ({stats['retried']} on their second deck), "
           f"{stats['cache_hits']} from the cache, "

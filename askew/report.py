@@ -15,7 +15,16 @@ def _limits(limits):
     return f"{limits['pct']:g}% or {limits['abs_ps']:g} ps, {limits['halvings']} halvings"
 
 
+CORNER_ORDER = ("typ", "slow", "fast")
+
+
+def _corner_order(run):
+    word = run["corner"].split("_")[0]
+    return (CORNER_ORDER.index(word) if word in CORNER_ORDER else len(CORNER_ORDER), run["corner"])
+
+
 def characterisation_report(runs, bench, ci=None):
+    runs = sorted(runs, key=_corner_order)
     ngspice = sorted({run["ngspice"] for run in runs})
     lines = [
         "# Characterisation",
@@ -26,7 +35,8 @@ def characterisation_report(runs, bench, ci=None):
         "## Cost of each cell",
         "",
         "Every point is one transient run of the kit's transistor netlist into an ideal capacitor. A point "
-        "whose deck hash is in the cache is not simulated again, and its time is not counted. Core-seconds are "
+        "whose deck hash is in the cache is not simulated again, and its time is not counted, so where a cell "
+        "simulated fewer points than it holds, the rest came from the cache of an earlier run. Core-seconds are "
         "the simulator's own time in the workers, summed.",
         "",
         _row(["corner", "cell", "points of the cell", "simulated", "simulator core-seconds"]),

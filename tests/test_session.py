@@ -131,3 +131,22 @@ def test_side_inputs_of_a_three_input_cell(session, kit, corner):
         delays[tuple(state.values())] = measure(result, header, typ, "rise", "fall", job.label)[0]
     print(f"  delays {delays}")
     assert len(set(delays.values())) == 2
+
+
+def test_slowest_state_changes_inside_a_table(session, kit, corner):
+    from askew.characterise import measure, nldm_job
+
+    print("a21oi_2 B1, falling output at 1.9 ns: A1 low and A1 high swap as the slowest state between 2 and 4 fF")
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_a21oi_2")
+    figures = {}
+    for load in (0.002, 0.004):
+        for a1 in (0, 1):
+            job = nldm_job(kit, typ, header, cell, "B1", {"A1": a1, "A2": 0}, "negative_unate", "fall", 1.9, load)
+            figures[(load, a1)] = measure(session.run(job), header, typ, "rise", "fall", job.label)[:2]
+    for key, (delay, transition) in sorted(figures.items()):
+        print(f"  load {key[0]} pF, A1 {key[1]}: delay {delay * 1e3:.2f} ps, transition {transition * 1e3:.2f} ps")
+    assert figures[(0.002, 1)][0] > figures[(0.002, 0)][0] and figures[(0.004, 0)][0] > figures[(0.004, 1)][0]
+    for load in (0.002, 0.004):
+        assert abs(figures[(load, 1)][0] - figures[(load, 0)][0]) < 0.0005
+        assert figures[(load, 1)][1] > 1.2 * figures[(load, 0)][1]

@@ -48,13 +48,15 @@ Every timing group of the kit's cell is written with its `related_pin`, `timing_
 
 Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. A table cell that still misses after five halvings is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `grid:CORNER:CELL:PIN/EDGE` (with the `when` in brackets after the pin) with its count and worst ratio. `askew pending-grid`, which CI runs after its characterisation and a test runs on the committed run summaries, fails where a row is missing, stale or states other figures than the run.
 
+Note that the slowest side state can change inside a table, and the transition table follows the state whose delay it holds, so it steps there. On sg13g2_a21oi_2 B1 with a falling output at 1.9 ns and typ_1p20V_25C, the states A1 low and A1 high (A2 low) swap as the slowest between 2 and 4 fF at delays within 0.4 ps of each other, while their transitions are 186 ps and 243 ps at 2 fF (`tests/test_session.py::test_slowest_state_changes_inside_a_table`). No halving resolves such a step, and the table cells around it stand in `signoff/pending`.
+
 Input capacitance is the charge that the input source delivers over the full swing, divided by VDD, at every kit index point. Because that charge only depends on the start and end states, it hardly changes across the table. `rise_capacitance` comes from the rising input and `fall_capacitance` from the falling one, and `capacitance` is their mean.
 
 Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, the largest over the side states that sensitise the pin. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
 
 ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
 
-A full characterisation of the eight cells at three corners takes about an hour of eight cores (the report Characterisation gives each cell's cost). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
+A full characterisation is long: at typ_1p20V_25C the eight cells took 59,714 points and 8,809 simulator core-seconds, 41 minutes on eight cores, of which sg13g2_mux2_2 and sg13g2_a21oi_2 took three quarters (report Characterisation, run at commit dfc94f1). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
 
 ## Nets and reduction
 
