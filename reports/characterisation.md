@@ -43,6 +43,10 @@ Each corner's summary keeps the run before its last one of the same command, so 
 | slow_1p08V_125C | `askew characterise --corner slow_1p08V_125C --cells sg13g2_buf_8 sg13g2_inv_2 sg13g2_a21oi_2 sg13g2_nor3_1 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_nand2_1 sg13g2_nor2_1` | 24e7fe9e8c2e with uncommitted changes | 1% or 0.5 ps, 5 halvings | 8401 | 37565 | 24 | 8 | 339.8 | 1812.1 |
 | fast_1p32V_m40C | `askew characterise --corner fast_1p32V_m40C --cells sg13g2_buf_8 sg13g2_inv_2 sg13g2_a21oi_2 sg13g2_nor3_1 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_nand2_1 sg13g2_nor2_1` | 24e7fe9e8c2e with uncommitted changes | 1% or 0.5 ps, 5 halvings | 55981 | 29967 | 94 | 8 | 2569.8 | 9558.6 |
 
+## CI
+
+`.ci/run` on a clean clone of commit 27e4c9eeca98 took 674 s of wall time on 2 cores of this machine, 435 s of it in the characterisation of the fixed sample.
+
 ## Grids
 
 ### typ_1p20V_25C
