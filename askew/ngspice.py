@@ -26,6 +26,8 @@ class Job:
     alters: dict = field(default_factory=dict)
     readback: dict = field(default_factory=dict)
     settle: dict = field(default_factory=dict)
+    # Vectors returned whole, such as a DC sweep's output current
+    vectors: tuple = ()
     # A second deck for a point that stops with a time step too small
     retry: "Job | None" = None
 
@@ -225,10 +227,14 @@ class Session:
 
         try:
             results = self._simulate(job)
+            vectors = self._vectors(job)
         finally:
             self.command("destroy all", job.label)
         self.points += 1
-        return {"measures": results, "readback": readback}
+        result = {"measures": results, "readback": readback}
+        if job.vectors:
+            result["vectors"] = vectors
+        return result
 
     def _simulate(self, job):
         for command in job.commands:
@@ -250,6 +256,15 @@ class Session:
                 raise SpiceError(f"{job.label}: output not settled, {name} = {results[name]:.6g} "
                                  f"against {expected:.6g}")
         return results
+
+    def _vectors(self, job):
+        vectors = {}
+        for name in job.vectors:
+            values = self.vector(name)
+            if values is None:
+                raise SpiceError(f"{job.label}: vector {name} is missing")
+            vectors[name] = values
+        return vectors
 
     def usage(self):
         return {

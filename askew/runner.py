@@ -178,7 +178,8 @@ class Runner:
                     self.retried += 1
                     deck = jobs[index].retry.text
                 if self.cache:
-                    self.cache.put(deck, {key: result[key] for key in ("measures", "readback")})
+                    self.cache.put(deck, {key: result[key] for key in ("measures", "readback", "vectors")
+                                          if key in result})
                 results[index] = result
         self.wall_seconds += time.perf_counter() - start
         if errors:

@@ -1,0 +1,209 @@
+# Direct runs of a driver into the full net
+
+import hashlib
+from dataclasses import dataclass
+from importlib.resources import files
+from string import Template
+
+from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
+from .characterise import edges, measure, nldm_job
+from .logic import when_string
+from .ngspice import Job
+
+DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
+DEFAULT_RECEIVER = ("sg13g2_inv_2", "A")
+# The secant search on a lumped load stops at 0.05% of the full net's delay, within 20 steps
+MATCH_SHARE = 5e-4
+MOST_STEPS = 20
+# Allowance for each receiving cell's input, for the stop time only
+RECEIVER_ALLOWANCE = 10e-15
+
+
+class DirectError(RuntimeError):
+    pass
+
+
+@dataclass
+class Receiver:
+    pin: str
+    cell: object
+    input: str
+
+
+def receivers_of(kit, corner_name, net):
+    """Each load pin of the net as the kit cell that receives it (by its *D, else sg13g2_inv_2 pin A)."""
+    found = []
+    for name in net.receivers:
+        cell_name = net.pins[name].cell or DEFAULT_RECEIVER[0]
+        cell = kit.cell(corner_name, cell_name)
+        _, _, pin = name.rpartition(":")
+        if pin not in cell.inputs:
+            raise DirectError(f"load {name}: {cell_name} has no input {pin}")
+        found.append(Receiver(pin=name, cell=cell, input=pin))
+    return found
+
+
+def _nodes(net, driver_output, receivers):
+    names = {net.driver: driver_output}
+    for number, receiver in enumerate(receivers, start=1):
+        names[receiver.pin] = f"load{number}"
+    for number, node in enumerate(node for node in net.nodes if node not in names):
+        names[node] = f"n{number + 1}"
+    return names
+
+
+def net_lines(net, names):
+    lines = []
+    for element in net.resistors:
+        first, second = element.nodes
+        lines.append(f"R{element.ident} {names[first]} {names[second]} {float(element.value)!r}")
+    for element in net.capacitors:
+        first, second = element.nodes
+        lines.append(f"C{element.ident} {names[first]} {names[second] if second else 0} {float(element.value)!r}")
+    for element in net.inductors:
+        first, second = element.nodes
+        lines.append(f"L{element.ident} {names[first]} {names[second]} {float(element.value)!r}")
+    return lines
+
+
+def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, receivers, case):
+    """The driver's transistor netlist into the full net, every receiver a transistor netlist too."""
+    in_edge = edges(sense, out_edge)
+    vdd = corner.vdd
+    tramp = header.ramp_time(slew, in_edge) * header.time_scale
+    vstart, vend = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    names = _nodes(net, cell.output, receivers)
+
+    # Receivers, each with its smallest table load at its output
+    receiver_lines = []
+    total = float(net.capacitance)
+    for number, receiver in enumerate(receivers, start=1):
+        ports = {port: port for port in receiver.cell.ports}
+        ports[receiver.input] = names[receiver.pin]
+        ports[receiver.cell.output] = f"out{number}"
+        for other in receiver.cell.inputs:
+            if other != receiver.input:
+                ports[other] = "VSS"
+        load = receiver.cell.arcs[0].grids["cell_rise"][1][0] * header.cap_scale
+        receiver_lines += [f"X{number + 1} {' '.join(ports[port] for port in receiver.cell.ports)} "
+                           f"{receiver.cell.name}", f"Cout{number} out{number} 0 {load!r}"]
+        total += RECEIVER_ALLOWANCE
+
+    # Stop time from the net's total capacitance against the driver's largest table load
+    tstop = RAMP_DELAY + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * total / (cell.max_capacitance * header.cap_scale)
+    tmax = tramp / STEPS_PER_RAMP
+    thresholds = header.thresholds
+    v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
+    v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
+    v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
+    v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
+    out = cell.output
+    control = [
+        "set num_threads=1",
+        f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
+        f"meas tran tin when v({pin})={v_in:.6g} {in_edge}=1",
+        f"meas tran tout when v({out})={v_out:.6g} {out_edge}=1",
+        f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
+        f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
+        f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
+    ]
+    settle = {"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)}
+    for number, receiver in enumerate(receivers, start=1):
+        node = names[receiver.pin]
+        control += [
+            f"meas tran tload{number} when v({node})={v_out:.6g} {out_edge}=1",
+            f"meas tran tlower{number} when v({node})={v_lower:.6g} {out_edge}=1",
+            f"meas tran tupper{number} when v({node})={v_upper:.6g} {out_edge}=1",
+            f"meas tran vsettle{number} find v({node}) at={tstop * 0.9999:.6g}",
+        ]
+        settle[f"vsettle{number}"] = settle["vsettle"]
+
+    sides = sorted(state.items())
+    params = {"vstart": vstart, "vend": vend, "tramp": tramp}
+    params.update({f"vside_{name.lower()}": vdd * level for name, level in sides})
+    text = DECK.substitute(
+        title=f"{cell.name} from {pin} into {case} at {corner.name}",
+        vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
+        side_params="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
+        section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
+        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
+        ports=" ".join(cell.ports), cell=cell.name, net="\n".join(net_lines(net, names)),
+        receivers="\n".join(receiver_lines), control="\n".join(control),
+    )
+    readback = {"@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend]}
+    readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
+    family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {case} {sorted(state.items())} {text}"
+                            .encode()).hexdigest()[:16]
+    return Job(deck=f"net {cell.name} {case}", corner=corner.name,
+               point=f"{pin}->{out} {out_edge} when {when_string(state) or 'none'} slew {slew:g} into {case}",
+               family=family, text=text, params=params, readback=readback, settle=settle)
+
+
+def net_figures(result, header, out_edge, loads):
+    """Driver delay and slew, then each load's delay and slew, in the Liberty's time unit."""
+    values = result["measures"]
+    scale = header.time_scale
+
+    def slew(lower, upper):
+        span = values[upper] - values[lower] if out_edge == "rise" else values[lower] - values[upper]
+        if span <= 0:
+            raise DirectError(f"slew thresholds crossed out of order ({lower}, {upper})")
+        return span / header.slew_derate / scale
+
+    driver = ((values["tout"] - values["tin"]) / scale, slew("tlower", "tupper"))
+    load_figures = [((values[f"tload{number}"] - values["tin"]) / scale, slew(f"tlower{number}", f"tupper{number}"))
+                    for number in range(1, loads + 1)]
+    return driver, load_figures
+
+
+class EquivalentSearch:
+    """Secant steps on a lumped load until the driver's 50% delay matches the full net's."""
+
+    def __init__(self, target, first, second, steps=MOST_STEPS, share=MATCH_SHARE):
+        if target <= 0 or first <= 0 or second <= 0 or first == second:
+            raise DirectError(f"equivalent search needs a positive target and two distinct positive loads, "
+                              f"not {target}, {first}, {second}")
+        self.target, self.first, self.second = target, first, second
+        self.steps, self.share = steps, share
+        self.tried = []
+
+    def run(self):
+        """Generator: yields a load in pF and takes back its delay in ns; returns the load that matches."""
+        loads = [self.first, self.second]
+        errors = []
+        for load in loads:
+            delay = yield load
+            self.tried.append((load, delay))
+            errors.append(delay - self.target)
+            if abs(errors[-1]) <= self.share * self.target:
+                return load
+        while len(self.tried) < self.steps:
+            (low, error_low), (high, error_high) = zip(loads[-2:], errors[-2:])
+            if error_high == error_low:
+                raise DirectError(f"equivalent search stalled at {high:.6g} pF: two loads give one delay")
+            load = high - error_high * (high - low) / (error_high - error_low)
+            if load <= 0:
+                raise DirectError(f"equivalent search stepped to a load of {load:.6g} pF")
+            delay = yield load
+            self.tried.append((load, delay))
+            loads.append(load)
+            errors.append(delay - self.target)
+            if abs(errors[-1]) <= self.share * self.target:
+                return load
+        raise DirectError(f"equivalent search did not match {self.target * 1e3:.4f} ps within 0.05% in "
+                          f"{self.steps} steps (last {loads[-1]:.6g} pF, off by {errors[-1] * 1e3:.4f} ps)")
+
+
+def equivalent_capacitor(run, kit, corner, header, cell, pin, state, sense, out_edge, slew, target, total, near):
+    """The lumped load (pF) with the full net's driver delay, by one job at a time through `run`."""
+    in_edge = edges(sense, out_edge)
+    search = EquivalentSearch(target, total, near if near > 0 else total / 2)
+    steps = search.run()
+    load = next(steps)
+    try:
+        while True:
+            job = nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
+            delay = measure(run(job), header, corner, in_edge, out_edge, job.label)[0]
+            load = steps.send(delay)
+    except StopIteration as done:
+        return done.value, search.tried

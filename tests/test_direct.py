@@ -1,0 +1,92 @@
+# Direct runs into the full net and the equivalent capacitor
+
+import pytest
+
+from askew import cases, direct
+from askew.cases import DRIVER, Builder
+from askew.characterise import measure, nldm_job
+from askew.spef import renamed_driver
+
+
+def search(function, first, second, **limits):
+    steps = direct.EquivalentSearch(function.target, first, second, **limits)
+    run = steps.run()
+    load = next(run)
+    try:
+        while True:
+            load = run.send(function(load))
+    except StopIteration as done:
+        return done.value, steps.tried
+
+
+class Linear:
+    target = 0.1
+
+    def __call__(self, load):
+        return 0.02 + 2.0 * load
+
+
+def test_secant_on_a_straight_delay_takes_three_steps():
+    load, tried = search(Linear(), 0.08, 0.01)
+    print(f"found {load:.6g} pF in {len(tried)} steps")
+    assert load == pytest.approx(0.04) and len(tried) == 3
+
+
+def test_secant_limits():
+    class Flat(Linear):
+        def __call__(self, load):
+            return 0.05
+
+    with pytest.raises(direct.DirectError, match="two loads give one delay"):
+        search(Flat(), 0.08, 0.01)
+
+    # A delay flat at its target (a triple root) takes the secant eight steps: the limit at 8 passes, at 7 not
+    class Cubic(Linear):
+        def __call__(self, load):
+            return self.target * (1 + 20000 * (load - 0.04) ** 3)
+
+    load, tried = search(Cubic(), 0.08, 0.01, steps=8)
+    print(f"cubic: {load:.6g} pF in {len(tried)} steps")
+    assert len(tried) == 8
+    with pytest.raises(direct.DirectError, match="in 7 steps"):
+        search(Cubic(), 0.08, 0.01, steps=7)
+    with pytest.raises(direct.DirectError, match="two distinct"):
+        direct.EquivalentSearch(0.1, 0.05, 0.05)
+
+
+def test_net_of_one_capacitor_equals_the_lumped_run(session, kit, corner):
+    print("inv_2 into a net that is one 20 fF capacitor at its pin, against the characterisation deck")
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    builder = Builder([])
+    builder.capacitor(DRIVER, "20e-15")
+    net = renamed_driver(builder.done(), "drv:Y", cell.name)
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, [], "one_capacitor")
+    (delay, slew), _ = direct.net_figures(session.run(job), header, "fall", 0)
+    lumped = nldm_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, 0.020)
+    reference = measure(session.run(lumped), header, typ, "rise", "fall", lumped.label)
+    print(f"  net {delay * 1e3:.4f} ps, {slew * 1e3:.4f} ps; lumped {reference[0] * 1e3:.4f} ps, "
+          f"{reference[1] * 1e3:.4f} ps")
+    assert delay == pytest.approx(reference[0], rel=1e-4) and slew == pytest.approx(reference[1], rel=1e-4)
+
+
+def test_equivalent_capacitor_of_the_1mm_line(session, kit, corner):
+    print("inv_2 at 0.25 ns, falling, into 1 mm of Metal2 and an inv_2: secant search, then a second run")
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    net, _ = cases.load("metal2_1mm")
+    net = renamed_driver(net, "drv:Y", cell.name)
+    receivers = direct.receivers_of(kit, corner, net)
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers,
+                         "metal2_1mm")
+    (target, _), loads = direct.net_figures(session.run(job), header, "fall", len(receivers))
+    assert len(loads) == 1 and loads[0][0] > target
+    total = float(net.capacitance) / header.cap_scale + 0.0067
+    load, tried = direct.equivalent_capacitor(session.run, kit, typ, header, cell, "A", {}, "negative_unate",
+                                              "fall", 0.25, target, total, total / 5)
+    print(f"  full net {target * 1e3:.4f} ps, equivalent {load * 1e3:.3f} fF after {len(tried)} steps "
+          f"(total {total * 1e3:.3f} fF)")
+    assert len(tried) <= direct.MOST_STEPS and 0 < load < total
+    again = nldm_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, load)
+    second = measure(session.run(again), header, typ, "rise", "fall", again.label)[0]
+    assert second == pytest.approx(target, rel=direct.MATCH_SHARE)
