@@ -134,8 +134,10 @@ that holds it is named instead, and the finding stays open until that part lands
      - The study *Second review cases* (``reports/second_review.md``) runs the linear case in ngspice
        and finds 73.87 fF against 60.71 fF from the ramp rule (-17.8%). The error quoted for a line five
        times the driver's resistance (about 4%) does not reproduce. The study finds +27.1% there, and
-       -2.8% with the ratio reversed. Not built. Pending rows ``part:ceff`` and
-       ``review:ceff_resistance_ratio``.
+       -2.8% with the ratio reversed. The charge balance is built (``tests/test_ceff.py`` checks one Ceff
+       against a hand calculation), and the study *Ceff of sg13g2_inv_2 against direct runs*
+       (``reports/ceff_inv2.md``) measures it on 24 points at typ, line_2kohm among them, within -3.01% to
+       +3.52%. The Ceff gate is not built: pending rows ``part:ceff`` and ``review:ceff_resistance_ratio``.
    * - 14
      - Gate rows named no corner, input pin or side-input state, so a list holding one pin at typ met every
        row.

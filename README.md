@@ -110,6 +110,12 @@ Note that OpenSTA keeps an `*R_NET` for a rising output at `-max` only. `report_
 
 The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must read the Verilog netlist that ASKEW writes, the full net and the reduced SPEF with no warning or error and annotate the driver's net, and `report_dcalc -max -digits 6` on the rising output must print C2, Rpi and C1 equal to ASKEW's near C, R and far C within half the last digit and OpenSTA's 32-bit rounding. `python -m askew.studies.pi_models` writes `reports/pi_models.md`, which sets each case's moments, pi model and farthest Elmore delay beside the pi model that OpenSTA read back and OpenSTA's own reduction of the full net.
 
+## Ceff and direct runs
+
+These parts are built and measured on one driver so far, and the Ceff gate is not built yet. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`, one DC sweep for each arc, side state, edge and corner, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge the source delivers into the pi model until the pin reaches 50% and C x VDD / 2, found by Brent's method to 0.01% in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. A delay match with the same source is reported beside it. A missed fit, bracket, limit or crossing is an error that says which, never a default.
+
+Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level with its output into its smallest table load. The equivalent capacitor is found by secant steps on a lumped load, at most 20, until the driver's 50% delay matches within 0.05%. `python -m askew.studies.ceff_inv2` sets the two side by side for sg13g2_inv_2 at typ_1p20V_25C and writes `reports/ceff_inv2.md`.
+
 ## Simulation
 
 ngspice runs through libngspice, one session for each worker process. The number of workers is the number of cores that the process may use (`os.sched_getaffinity`). Each worker has a run folder of its own that holds the kit's `.spiceinit`, and `PDK=ihp-sg13g2` is set before the library is initialised, because the machine's default `PDK` names another kit. `set num_threads=1` is given before any circuit is loaded, because ngspice ignores `OMP_NUM_THREADS` and would use two threads per session.
