@@ -81,6 +81,23 @@ def slowest(candidates):
     return best
 
 
+def edge_commands(header, vdd, pin, out, in_edge, out_edge, tmax, tstop):
+    """The transient and the crossings of the input's and the output's thresholds."""
+    thresholds = header.thresholds
+    v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
+    v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
+    v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
+    v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
+    return [
+        "set num_threads=1",
+        f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
+        f"meas tran tin when v({pin})={v_in:.6g} {in_edge}=1",
+        f"meas tran tout when v({out})={v_out:.6g} {out_edge}=1",
+        f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
+        f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
+    ]
+
+
 def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load):
     from .ngspice import Job
 
@@ -93,20 +110,9 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
     tstop = RAMP_DELAY + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * load / cell.max_capacitance
     tmax = tramp / STEPS_PER_RAMP
 
-    thresholds = header.thresholds
-    v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
-    t_in = RAMP_DELAY + tramp * thresholds[f"input_threshold_pct_{in_edge}"] / 100
-    v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
-    v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
-    v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
+    t_in = RAMP_DELAY + tramp * header.thresholds[f"input_threshold_pct_{in_edge}"] / 100
     out = cell.output
-    control = [
-        "set num_threads=1",
-        f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
-        f"meas tran tin when v({pin})={v_in:.6g} {in_edge}=1",
-        f"meas tran tout when v({out})={v_out:.6g} {out_edge}=1",
-        f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
-        f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
+    control = edge_commands(header, vdd, pin, out, in_edge, out_edge, tmax, tstop) + [
         f"meas tran qin integ i(vin) from=0 to={tstop:.6g}",
         f"meas tran qhalf integ i(vin) from=0 to={t_in:.9g}",
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",

@@ -6,7 +6,7 @@ from importlib.resources import files
 from string import Template
 
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
-from .characterise import edges, measure, nldm_job
+from .characterise import edge_commands, edges, measure, nldm_job
 from .logic import when_string
 from .ngspice import Job
 
@@ -93,18 +93,11 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
     tstop = RAMP_DELAY + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * total / (cell.max_capacitance * header.cap_scale)
     tmax = tramp / STEPS_PER_RAMP
     thresholds = header.thresholds
-    v_in = vdd * thresholds[f"input_threshold_pct_{in_edge}"] / 100
     v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
     v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
     v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
     out = cell.output
-    control = [
-        "set num_threads=1",
-        f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
-        f"meas tran tin when v({pin})={v_in:.6g} {in_edge}=1",
-        f"meas tran tout when v({out})={v_out:.6g} {out_edge}=1",
-        f"meas tran tlower when v({out})={v_lower:.6g} {out_edge}=1",
-        f"meas tran tupper when v({out})={v_upper:.6g} {out_edge}=1",
+    control = edge_commands(header, vdd, pin, out, in_edge, out_edge, tmax, tstop) + [
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
     ]
     settle = {"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)}
