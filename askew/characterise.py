@@ -81,6 +81,50 @@ def slowest(candidates):
     return best
 
 
+@dataclass(frozen=True)
+class SideInputs:
+    """Side inputs of a deck: parameters, their .param text, their sources and their read-back."""
+    params: dict
+    param_text: str
+    sources: str
+    readback: dict
+
+
+def side_inputs(state, vdd):
+    # ngspice keeps parameter and device names in lower case, and alterparam and read-back do not fold case
+    sides = sorted(state.items())
+    return SideInputs(
+        params={f"vside_{name.lower()}": vdd * level for name, level in sides},
+        param_text="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
+        sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
+        readback={f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides},
+    )
+
+
+def timing_arcs(cell):
+    """Each kit arc that is written, with the side states that sensitise it with its sense and its when.
+
+    A non-unate pin is written as one group for each sense, each with the kit's when, so its own group is left
+    out once the conditional groups are found.
+    """
+    function = Function(cell.function)
+    for arc in cell.arcs:
+        if arc.timing_sense == "non_unate":
+            senses = {other.timing_sense for other in cell.arcs if other.related_pin == arc.related_pin and other.when}
+            if not {"positive_unate", "negative_unate"} <= senses:
+                raise CharacterisationError(f"{cell.name}: non-unate arc from {arc.related_pin} has no conditional "
+                                            "arc for each sense in the kit")
+            continue
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise CharacterisationError(f"{cell.name}: {arc.timing_sense} arc from {arc.related_pin} is not built yet")
+        states = [state for state, sense in sensitising_states(function, arc.related_pin, cell.inputs, arc.when)
+                  if sense == arc.timing_sense]
+        if not states:
+            raise CharacterisationError(f"{cell.name}: no side state sensitises {arc.related_pin} as "
+                                        f"{arc.timing_sense}")
+        yield arc, states
+
+
 def edge_commands(header, vdd, pin, out, in_edge, out_edge, tmax, tstop):
     """The transient and the crossings of the input's and the output's thresholds."""
     thresholds = header.thresholds
@@ -118,16 +162,14 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
     ]
 
-    sides = sorted(state.items())
-    params = {"vstart": vstart, "vend": vend, "tramp": tramp}
-    # ngspice keeps parameter names in lower case, and alterparam does not fold the case of its argument
-    params.update({f"vside_{name.lower()}": vdd * level for name, level in sides})
+    sides = side_inputs(state, vdd)
+    params = {"vstart": vstart, "vend": vend, "tramp": tramp} | sides.params
     text = DECK.substitute(
         title=f"NLDM of {cell.name} from {pin} at {corner.name}",
         vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
-        side_params="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
+        side_params=sides.param_text,
         section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
-        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
+        side_sources=sides.sources,
         ports=" ".join(cell.ports), cell=cell.name, output=out, cload=repr(cload),
         control="\n".join(control),
     )
@@ -135,7 +177,7 @@ def nldm_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, load)
         "@cload[capacitance]": cload,
         "@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend],
     }
-    readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
+    readback.update(sides.readback)
     family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {OPTIONS} {sorted(state)}".encode()).hexdigest()[:16]
     state_text = when_string(state) or "none"
     job = Job(
@@ -198,23 +240,8 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
     tables = []
     for name in cell_names:
         cell = kit.cell(corner_name, name)
-        function = Function(cell.function)
         arcs = []
-        for arc in cell.arcs:
-            # A non-unate pin is written as one group for each sense, each with the kit's when
-            if arc.timing_sense == "non_unate":
-                senses = {other.timing_sense for other in cell.arcs
-                          if other.related_pin == arc.related_pin and other.when}
-                if not {"positive_unate", "negative_unate"} <= senses:
-                    raise CharacterisationError(f"{name}: non-unate arc from {arc.related_pin} has no conditional "
-                                                "arc for each sense in the kit")
-                continue
-            if arc.timing_sense not in ("positive_unate", "negative_unate"):
-                raise CharacterisationError(f"{name}: {arc.timing_sense} arc from {arc.related_pin} is not built yet")
-            states = [state for state, sense in sensitising_states(function, arc.related_pin, cell.inputs, arc.when)
-                      if sense == arc.timing_sense]
-            if not states:
-                raise CharacterisationError(f"{name}: no side state sensitises {arc.related_pin} as {arc.timing_sense}")
+        for arc, states in timing_arcs(cell):
             model = ArcModel(pin=arc.related_pin, sense=arc.timing_sense, when=arc.when, states=states, tables={})
             for out_edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
                 if arc.grids[kind] != arc.grids[f"{out_edge}_transition"]:

@@ -7,8 +7,8 @@ from string import Template
 
 import numpy as np
 
-from .characterise import OPTIONS, CharacterisationError, edges
-from .logic import Function, sensitising_states, when_string
+from .characterise import OPTIONS, CharacterisationError, edges, side_inputs, timing_arcs
+from .logic import when_string
 from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/dc.sp").read_text())
@@ -58,21 +58,19 @@ def characteristic_job(kit, corner, header, cell, pin, state, sense, out_edge):
         f"dc vout {vstart!r} {vend!r} {step!r}",
     ]
 
-    # Give side parameters lower-case names, which alterparam and read-back need
-    sides = sorted(state.items())
-    params = {"vhold": vhold}
-    params.update({f"vside_{name.lower()}": vdd * level for name, level in sides})
+    sides = side_inputs(state, vdd)
+    params = {"vhold": vhold} | sides.params
     text = DECK.substitute(
         title=f"DC output characteristic of {cell.name} from {pin} at {corner.name}",
         vdd=f"{vdd:.6g}", vhold=repr(vhold),
-        side_params="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
+        side_params=sides.param_text,
         section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
-        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
+        side_sources=sides.sources,
         ports=" ".join(cell.ports), cell=cell.name, output=cell.output,
         control="\n".join(control),
     )
     readback = {"@vin[dc]": vhold}
-    readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
+    readback.update(sides.readback)
     family = hashlib.sha256(f"dc {cell.name} {pin} {corner.name} {OPTIONS} {sorted(state)}".encode()).hexdigest()[:16]
     return Job(
         deck=f"dc {cell.name}", corner=corner.name,
@@ -133,24 +131,6 @@ def check_positive(characteristic, header):
     return float(current[weakest])
 
 
-def driver_arcs(cell):
-    """Each arc of a cell with its side states; a non-unate pin comes through its conditional arcs."""
-    function = Function(cell.function)
-    for arc in cell.arcs:
-        if arc.timing_sense == "non_unate":
-            senses = {other.timing_sense for other in cell.arcs if other.related_pin == arc.related_pin and other.when}
-            if not {"positive_unate", "negative_unate"} <= senses:
-                raise CharacterisationError(f"{cell.name}: non-unate arc from {arc.related_pin} has no conditional "
-                                            "arc for each sense in the kit")
-            continue
-        states = [state for state, sense in sensitising_states(function, arc.related_pin, cell.inputs, arc.when)
-                  if sense == arc.timing_sense]
-        if not states:
-            raise CharacterisationError(f"{cell.name}: no side state sensitises {arc.related_pin} as "
-                                        f"{arc.timing_sense}")
-        yield arc, states
-
-
 def cell_characteristics(kit, corner_name, cell_name, runner):
     """Every arc, side state and output edge of a cell, each checked over the slew span."""
     corner = kit.corner(corner_name)
@@ -159,7 +139,7 @@ def cell_characteristics(kit, corner_name, cell_name, runner):
 
     # Build one DC job for each arc, state and edge
     jobs, owners = [], []
-    for arc, states in driver_arcs(cell):
+    for arc, states in timing_arcs(cell):
         for state in states:
             for out_edge in ("rise", "fall"):
                 jobs.append(characteristic_job(kit, corner, header, cell, arc.related_pin, state, arc.timing_sense,

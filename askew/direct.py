@@ -6,7 +6,7 @@ from importlib.resources import files
 from string import Template
 
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
-from .characterise import edge_commands, edges, measure, nldm_job
+from .characterise import edge_commands, edges, measure, nldm_job, side_inputs
 from .logic import when_string
 from .ngspice import Job
 
@@ -111,20 +111,19 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         ]
         settle[f"vsettle{number}"] = settle["vsettle"]
 
-    sides = sorted(state.items())
-    params = {"vstart": vstart, "vend": vend, "tramp": tramp}
-    params.update({f"vside_{name.lower()}": vdd * level for name, level in sides})
+    sides = side_inputs(state, vdd)
+    params = {"vstart": vstart, "vend": vend, "tramp": tramp} | sides.params
     text = DECK.substitute(
         title=f"{cell.name} from {pin} into {case} at {corner.name}",
         vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
-        side_params="".join(f" vside_{name.lower()}={vdd * level!r}" for name, level in sides),
+        side_params=sides.param_text,
         section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
-        side_sources="".join(f"Vside_{name} {name} 0 {{vside_{name.lower()}}}\n" for name, _ in sides),
+        side_sources=sides.sources,
         ports=" ".join(cell.ports), cell=cell.name, net="\n".join(net_lines(net, names)),
         receivers="\n".join(receiver_lines), control="\n".join(control),
     )
     readback = {"@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend]}
-    readback.update({f"@vside_{name.lower()}[dc]": vdd * level for name, level in sides})
+    readback.update(sides.readback)
     family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {case} {sorted(state.items())} {text}"
                             .encode()).hexdigest()[:16]
     return Job(deck=f"net {cell.name} {case}", corner=corner.name,
