@@ -5,7 +5,7 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test libs reports cases studies signoff clean
+.PHONY: all test libs reports cases studies gates signoff clean
 
 all: $(VENV)/.installed
 	$(ASKEW) run
@@ -25,6 +25,7 @@ libs:
 # Refresh the committed report and run summaries from the last run, which they name with its commit
 reports: $(VENV)/.installed
 	cp build/reports/characterisation_*.json reports/
+	cp build/reports/ceff.md reports/ceff.md
 	$(ASKEW) report --characterisation reports/characterisation_*.json --out reports/characterisation.md \
 	    $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
 
@@ -36,6 +37,11 @@ studies: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.studies.pvl_scaling
 	$(VENV)/bin/python -m askew.studies.second_review
 	$(VENV)/bin/python -m askew.studies.pi_models
+	$(VENV)/bin/python -m askew.studies.ceff_candidates
+
+# Judge Ceff against direct runs on the gate list, with the committed libraries
+gates: $(VENV)/.installed
+	$(VENV)/bin/askew gate ceff
 
 signoff:
 	signoff run signoff/askew.toml

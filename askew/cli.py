@@ -16,6 +16,8 @@ from .mna import MnaError
 from .mapping import MappingError
 from .ngspice import SpiceError
 from .pending import PendingError
+from .drive import GateError
+from .written import WrittenError
 from .reduced import ReducedError
 from .spef import SpefError
 
@@ -238,6 +240,72 @@ def cmd_run(args):
     report([summary_path(corner) for corner in args.corners], args.bench, args.report)
 
 
+def cmd_gate(args):
+    from . import gate
+    from .drive import read_points
+    from .pending import read_rows
+    from .runner import Runner
+    from .written import WrittenLibrary
+
+    kit = Kit()
+    revision = commit()
+    points = read_points(args.list)
+    library = WrittenLibrary(args.libs)
+    rows = read_rows(args.pending)
+    print(f"Ceff gate: {len(points)} points of {args.list}")
+    start = time.perf_counter()
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        outcomes = gate.run_points(kit, library, points, runner, workers=runner.workers)
+        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
+                 "workers": runner.workers, "ngspice": runner.version}
+    stats["wall_seconds"] = time.perf_counter() - start
+    verdict = gate.judge(outcomes, rows, library.arcs())
+    for outcome in outcomes:
+        ratio = outcome.ratio
+        figure = f"{ratio * 100:+.2f}%" if ratio is not None else (outcome.error or f"no Ceff ({outcome.model.rule})")
+        print(f"  {outcome.point.key}  {figure}")
+    gate.write_json(args.out, outcomes, verdict, {"command": f"askew gate ceff --list {args.list}",
+                                                  "commit": revision, "bound": gate.BOUND, **stats})
+    report = Path(args.out).with_suffix(".md")
+    report.write_text(gate.report_text(json.loads(Path(args.out).read_text())))
+    for problem in verdict.problems:
+        print(f"ceff gate: {problem}")
+    judged = sum(verdict.judged.values())
+    print(f"{judged} of {len(points)} points judged, {len(verdict.misses)} misses, "
+          f"{len(verdict.problems)} problems; {stats['simulated']} runs simulated, {stats['cache_hits']} from the "
+          f"cache, {stats['wall_seconds']:.1f} s; wrote {args.out} and {report}")
+    print("CEFF GATE PASS" if verdict.passed else "CEFF GATE FAIL")
+    return 0 if verdict.passed else 1
+
+
+def cmd_drive(args):
+    from . import drive, reduced
+    from .gate import SETUP_ERRORS, model_points
+    from .pending import read_rows
+    from .runner import Runner
+    from .written import WrittenLibrary
+
+    kit = Kit()
+    revision = commit()
+    prepared = reduced.prepare(args.case, args.driver, corner=args.corner, out=args.out, libraries=args.libs)
+    library = WrittenLibrary(args.libs)
+    points = drive.drive_points(library, args.corner, args.driver, prepared.case, args.slews)
+    try:
+        items = [drive.setting(kit, library, point) for point in points]
+    except SETUP_ERRORS as error:
+        raise GateError(str(error)) from error
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        models = model_points(kit, items, runner, runner.workers)
+    command = f"askew drive {prepared.case} --driver {args.driver} --corner {args.corner}"
+    path = prepared.folder / "ceff.txt"
+    path.write_text(drive.drive_table(points, models, read_rows(args.pending), command, revision))
+    print(path.read_text(), end="")
+    print(f"wrote {prepared.reduced_spef or 'no reduced SPEF'} and {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="askew", description="IHP SG13G2 cells driving resistive wires")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -290,6 +358,32 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(handler=cmd_pending_grid)
 
+    sub = commands.add_parser("gate", help="judge Ceff against direct runs on the fixed list of the Ceff gate")
+    sub.add_argument("name", choices=["ceff"])
+    sub.add_argument("--list", default="tests/gates/ceff.csv")
+    sub.add_argument("--libs", default="libs", help="folder of the written library (CORNER/CELL.lib)")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--run", default="build/run")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.add_argument("--out", default="build/reports/ceff.json")
+    sub.set_defaults(handler=cmd_gate)
+
+    sub = commands.add_parser("drive", help="Ceff and the driver's delay and slew of a case for every arc")
+    sub.add_argument("case", help="a case name in tests/cases or a SPEF file")
+    sub.add_argument("--driver", required=True)
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--slews", nargs="+", type=float, default=[0.05, 0.25, 0.9], help="input slews in ns")
+    sub.add_argument("--libs", default="libs")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--run", default="build/run")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
+    sub.set_defaults(handler=cmd_drive)
+
     sub = commands.add_parser("run", help="characterise every cell at every corner, bench and report")
     sub.add_argument("--run", default="build/run", help="folder for the run folders of the workers")
     sub.add_argument("--corners", nargs="+", default=CORNERS)
@@ -306,7 +400,7 @@ def main(argv=None):
     try:
         return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError) as error:
+            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError, GateError, WrittenError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

@@ -33,9 +33,13 @@ that holds it is named instead, and the finding stays open until that part lands
        gave 59.3 fF against 67.2 fF.
      - critical
      - Tr = slew x derate / (upper - lower slew threshold), for Ceff and every waveform.
-     - The characterisation ramps already use this rule (``tests/test_kit.py::test_header_values``,
-       ``tests/test_characterise.py::test_deck_of_one_point``). The Ceff part is not built: pending row
-       ``part:ceff``.
+     - The characterisation and direct-run ramps use this rule (``tests/test_kit.py::test_header_values``,
+       ``tests/test_characterise.py::test_deck_of_one_point``). Ceff no longer takes a voltage ramp at all:
+       its current source is fitted to the table delay and slew, and
+       ``tests/test_ceff.py::test_ceff_against_the_hand_calculation`` checks one Ceff on paper. The Ceff
+       gate holds sg13g2_buf_8 into 3 mm of Metal2 at typ_1p20V_25C on all three slews and both edges
+       (report Ceff against direct runs). Three of the six points miss 5% and stand in
+       ``signoff/pending`` by name with their errors.
    * - 3
      - OpenSTA keeps an ``*R_NET`` pi model for a rising output at max only, and its arnoldi and prima
        calculators ignore it.
@@ -87,8 +91,12 @@ that holds it is named instead, and the finding stays open until that part lands
      - Each gate judges a fixed committed list; a point without a figure fails unless it stands in
        ``signoff/pending`` by name; an empty gate fails; a driven RLC case is added.
      - The driven RLC case ``rlc_metal2_1mm`` is written (``tests/test_cases.py``), and its pi model is
-       valid (9.0 fF, 222 ohm, 90.7 fF with an inv_2 receiver, report Pi models of the cases). The gate
-       lists are not built: pending row ``part:direct_runs``.
+       valid (9.0 fF, 222 ohm, 90.7 fF with an inv_2 receiver, report Pi models of the cases). The Ceff
+       gate judges a fixed list, ``tests/gates/ceff.csv``, in which ``rlc_metal2_1mm`` appears. A point
+       without a figure, an empty list and a missing point fail it (``tests/test_gate.py``:
+       ``test_a_model_failure_needs_its_own_rule_in_its_row``, ``test_a_list_without_header_repeat_or_point_fails``
+       and ``test_a_missing_arc_or_corner_fails``). The unseen-point gate is not built: pending row
+       ``part:load_delay_slew``.
    * - 9
      - A ramp at the driver pin missed the far-end figures on resistive nets (buf_8 into 3 mm: load
        delay -13.6%, load slew -26%).
@@ -103,8 +111,10 @@ that holds it is named instead, and the finding stays open until that part lands
      - Model each receiver by ``receiver_capacitance1`` and ``receiver_capacitance2``, per pin and edge.
      - The tables are written for every input pin and edge. ``tests/test_capacitance.py::
        test_receiver_capacitance_against_an_integrator`` compares both halves on both edges of inv_2 with
-       a second simulation within 0.2%. Their use in Ceff and the load waveforms is not built: pending rows
-       ``part:ceff`` and ``part:load_delay_slew``.
+       a second simulation within 0.2%. Ceff takes ``receiver_capacitance1`` of every receiver for the
+       edge, and the Ceff gate holds sg13g2_inv_2 into 100 um into an inv_2 on all three slews and both
+       edges, all within 5% (report Ceff against direct runs). The load waveforms are not built: pending
+       row ``part:load_delay_slew``.
    * - 11
      - ngspice takes its thread count from ``num_threads`` (default 2), not ``OMP_NUM_THREADS``, and
        two such sessions on two cores did not finish in 100 s.
@@ -137,14 +147,20 @@ that holds it is named instead, and the finding stays open until that part lands
        -2.8% with the ratio reversed. The charge balance is built (``tests/test_ceff.py`` checks one Ceff
        against a hand calculation), and the study *Ceff of sg13g2_inv_2 against direct runs*
        (``reports/ceff_inv2.md``) measures it on 24 points at typ, line_2kohm among them, within -3.01% to
-       +3.52%. The Ceff gate is not built: pending rows ``part:ceff`` and ``review:ceff_resistance_ratio``.
+       +3.52%. The Ceff gate (``askew gate ceff``, run in CI) holds sg13g2_inv_2 into ``line_2kohm`` on
+       all three slews and both edges at typ_1p20V_25C and on one point at each other corner, all within
+       5% (worst +3.53%, report Ceff against direct runs).
    * - 14
      - Gate rows named no corner, input pin or side-input state, so a list holding one pin at typ met every
        row.
      - major
      - Every gate row names corner, driver, input pin, ``when``, output edge, input slew and case. A gate
        fails when a written arc or corner is missing from its list.
-     - Not built. Pending rows ``part:direct_runs`` and ``review:gate_rows``.
+     - ``tests/gates/ceff.csv`` names corner, driver, input pin, ``when``, output edge, input slew and
+       case in every row, and holds every written arc with both edges at every corner.
+       ``tests/test_gate.py::test_a_missing_arc_or_corner_fails`` drops one arc and then one corner, and
+       ``test_the_committed_list_covers_the_written_library`` checks the committed list against the
+       committed libraries.
    * - 15
      - A pending row for a cell excused every crashed run of that cell, and a gate with no judged point
        passed.
@@ -152,7 +168,11 @@ that holds it is named instead, and the finding stays open until that part lands
      - A pending row excuses only its own point and the modelling failure recorded with it. A failed
        ngspice run always fails its gate, and each gate must judge at least one point of every written
        driver.
-     - Not built. Pending rows ``part:direct_runs`` and ``review:pending_excuses``.
+     - ``tests/test_gate.py``: ``test_a_failed_run_fails_under_a_pending_row``,
+       ``test_a_model_failure_needs_its_own_rule_in_its_row`` (a row must name the point's own failure),
+       ``test_just_past_the_bound_fails_without_its_row`` (a row must state the measured error) and
+       ``test_no_judged_point_of_a_driver_fails``. ``tests/test_drive.py::test_a_failed_run_stops_the_gate``
+       shows that a failed ngspice run ends the gate.
    * - 16
      - No limit applied to the path delays from the written SDF, so an SDF writer with rise and fall
        swapped would pass.
@@ -178,8 +198,8 @@ that holds it is named instead, and the finding stays open until that part lands
        slew crossing after that point is taken on the shifted response.
      - The study *Second review cases* (``reports/second_review.md``) runs the lumped case in ngspice.
        The splice of a plain 11 fF and a plain 14 fF gives 40.15 ps, and a capacitor that changes at 50%
-       gives 35.98 ps, on both edges. Not built. Pending rows ``part:receiver_capacitance``,
-       ``part:load_delay_slew`` and ``review:receiver_splice``.
+       gives 35.98 ps, on both edges. The splice is not built: pending rows ``part:load_delay_slew`` and
+       ``review:receiver_splice``.
    * - 19
      - With Rd taken as the delay slope over ln 2, the Thevenin fit has no solution. inv_2 into 1 mm at typ
        with a 0.25 ns input gives Rd = 2.26 kohm, and a step behind it into 89.8 fF already takes 281 ps
@@ -203,7 +223,11 @@ that holds it is named instead, and the finding stays open until that part lands
      - Ceff is found between near C and the total capacitance by Brent's method, in fF, to 0.01% and in
        at most 30 evaluations. A bracket without a sign change, or no root in time, is a miss and never
        the last value.
-     - Not built. Pending row ``part:ceff``.
+     - ``tests/test_ceff.py::test_thirty_evaluations_pass_and_thirty_one_miss`` and
+       ``test_misses_and_refusals`` (a bracket without a sign change). The point buf_8 into 2 mm at
+       fast_1p32V_m40C, falling, 0.9 ns is on the Ceff gate list. Brent's method closes it in 8
+       evaluations, the most on the list, but its Ceff misses 5% at -6.97% and stands in
+       ``signoff/pending`` (report Ceff against direct runs).
    * - 22
      - On a falling edge the 80% crossing lies before the receiver's 50% point. Taking the upper crossing
        from the second response put the larger capacitor on the first half (33.5 ps against 36.1 ps in
@@ -238,20 +262,30 @@ that holds it is named instead, and the finding stays open until that part lands
      - Interpolation gets 1% or 0.5 ps with a centre check to match and up to five halvings, the driver
        model 3%, and 0.5% is kept as margin. The written Ceff is the charge balance at every point,
        changed only as a whole. Slow-input points of buf_8 are expected misses, listed by name.
-     - Not built. The characterisation still checks centres at 2% or 1 ps with three halvings, which
-       pending rows ``grid:sg13g2_inv_2:A/rise`` and ``grid:sg13g2_inv_2:A/fall`` hold. The Ceff rule stands in ``part:ceff``.
+     - The centre check runs at 1% or 0.5 ps with five halvings (``tests/test_refine.py``), and the
+       table cells that still miss stand in ``signoff/pending`` as grid rows. The written Ceff is the
+       charge balance at every point, by one rule in ``askew/drive.py``, with the delay match beside it.
+       The slow-input points of buf_8 that miss the Ceff gate stand in ``signoff/pending`` by name with
+       their errors, and ``askew drive`` leaves them out (``tests/test_drive.py::
+       test_drive_writes_every_edge_and_leaves_out_a_listed_miss``). The driver model's 3% share of the
+       unseen-point gate is not measured yet: pending row ``part:load_delay_slew``.
    * - 26
      - A lumped net (R = 0, far C = 0) gives a Ceff bracket of zero width and a division by zero.
      - minor
      - When R or far C is zero, Ceff is the total capacitance and no iteration runs.
-     - Not built. Pending row ``part:ceff``.
+     - ``tests/test_ceff.py::test_lumped_net`` (R = 0, far C = 0 and near C = 0 with R = 0, each in no
+       evaluation) and ``test_lumped_crossing``.
    * - 27
      - The driven RLC line drawn with R and L ahead of its first capacitor leaves the driver pin without
        capacitance. The current source then lifts the pin to VDD at once, and it crosses 50% three times.
      - major
      - Cases are written in half-sections so the pin carries capacitance. A net without pin capacitance
        is refused for this driver model, and a waveform with more than one 50% crossing is a miss.
-     - Not built. Pending rows ``part:cases`` and ``part:thevenin_driver``.
+     - ``rlc_metal2_1mm`` is written in half-sections (``tests/test_cases.py``), its pi model has a near C
+       of 9.0 fF, and it stands on the Ceff gate list, all within 5%. The Ceff step refuses a pi model
+       without near C (``tests/test_ceff.py::test_misses_and_refusals``). The load waveforms and their
+       count of 50% crossings are not built: pending rows ``part:thevenin_driver`` and
+       ``part:load_delay_slew``.
    * - 28
      - The float breakdown bound (cosine of w and v at most 1e-12) stops healthy RC trees. On a random
        tree of 120 nodes (the scaling study's generator, seed 13, output at the last node grown) the float

@@ -1,0 +1,328 @@
+# Ceff of a driver into a case, and the direct runs it is judged by
+
+import csv
+import re
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+from . import cases, ceff, characteristic, direct, pimodel
+from .characterise import CharacterisationError, edges, measure, nldm_job, slowest, timing_arcs
+from .logic import when_string
+from .pimodel import InvalidPiModel
+from .spef import renamed_driver
+from .written import WrittenError, compact_when
+
+COLUMNS = ("corner", "driver", "pin", "when", "edge", "slew", "case")
+GATE_SLEWS = (0.05, 0.25, 0.9)
+NAME = re.compile(r"^[A-Za-z0-9_]+$")
+WHEN = re.compile(r"^[A-Za-z0-9_!&]*$")
+FEMTO = 1e-15
+
+
+class GateError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    driver: str
+    pin: str
+    when: str
+    edge: str
+    slew: float
+    case: str
+
+    @property
+    def arc(self):
+        return f"{self.pin}[{self.when}]" if self.when else self.pin
+
+    @property
+    def key(self):
+        return f"{self.corner}:{self.driver}:{self.arc}/{self.edge}:{self.slew:g}:{self.case}"
+
+
+def parse_point(fields, where):
+    if len(fields) != len(COLUMNS):
+        raise GateError(f"{where}: {len(fields)} fields where {len(COLUMNS)} are wanted ({', '.join(COLUMNS)})")
+    corner, driver, pin, when, edge, slew, case = (field.strip() for field in fields)
+    for name, value in (("corner", corner), ("driver", driver), ("pin", pin), ("case", case)):
+        if not NAME.match(value):
+            raise GateError(f"{where}: {name} '{value}' is empty or garbled")
+    if not WHEN.match(when):
+        raise GateError(f"{where}: when '{when}' is garbled")
+    if edge not in ("rise", "fall"):
+        raise GateError(f"{where}: output edge '{edge}' is neither rise nor fall")
+    try:
+        number = float(slew)
+    except ValueError:
+        raise GateError(f"{where}: input slew '{slew}' is not a number") from None
+    if number not in GATE_SLEWS:
+        raise GateError(f"{where}: input slew {slew} ns is not one of {', '.join(map(str, GATE_SLEWS))}")
+    return Point(corner, driver, pin, when, edge, number, case)
+
+
+def read_points(path):
+    """The rows of a gate list, each checked; a comment line starts with #."""
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"gate list {path} is missing")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or tuple(field.strip() for field in lines[0][1].split(",")) != COLUMNS:
+        raise GateError(f"{path}: the first row must be the header {','.join(COLUMNS)}")
+    points, seen = [], {}
+    for number, fields in zip((number for number, _ in lines[1:]), csv.reader(line for _, line in lines[1:])):
+        point = parse_point(fields, f"{path}:{number}")
+        if point.key in seen:
+            raise GateError(f"{path}:{number}: {point.key} repeats line {seen[point.key]}")
+        seen[point.key] = number
+        points.append(point)
+    if not points:
+        raise GateError(f"{path}: the list holds no point")
+    return points
+
+
+def write_points(path, points, notice):
+    lines = [f"# {notice}", ",".join(COLUMNS)]
+    lines += [",".join((point.corner, point.driver, point.pin, point.when, point.edge, f"{point.slew:g}",
+                        point.case)) for point in points]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def kit_arc(kit_cell, pin, when):
+    """The kit arc written as pin and when, with the side states that sensitise it."""
+    found = [(arc, states) for arc, states in timing_arcs(kit_cell)
+             if arc.related_pin == pin and compact_when(arc.when) == when]
+    if len(found) != 1:
+        raise GateError(f"{kit_cell.name}: {len(found)} kit arcs from {pin} with when '{when}'")
+    return found[0]
+
+
+@dataclass
+class Setting:
+    """What a point needs from the kit, the written library and the case."""
+    point: Point
+    kit_cell: object
+    written: object
+    arc: object
+    sense: str
+    states: list
+    net: object
+    receivers: list
+    pin_capacitance: dict
+    receiver_cells: dict
+
+
+def setting(kit, library, point):
+    kit_cell = kit.cell(point.corner, point.driver)
+    written = library.cell(point.corner, point.driver)
+    arc, states = kit_arc(kit_cell, point.pin, point.when)
+    written_arc = written.arc(point.pin, point.when)
+    if written_arc.sense != arc.timing_sense:
+        raise GateError(f"{point.key}: written sense {written_arc.sense} is not the kit's {arc.timing_sense}")
+    net, _ = cases.load(point.case)
+    net = renamed_driver(net, f"drv:{kit_cell.output}", point.driver)
+    receivers = direct.receivers_of(kit, point.corner, net)
+    cells = {receiver.pin: library.cell(point.corner, receiver.cell.name) for receiver in receivers}
+    pins = {receiver.pin: cells[receiver.pin].capacitance[receiver.input] for receiver in receivers}
+    total = float(net.capacitance) / written.cap_unit + sum(pins.values())
+    if total > written.max_capacitance:
+        raise GateError(f"{point.key}: the case's {total:.6g} pF lies beyond the driver's max_capacitance "
+                        f"{written.max_capacitance:g} pF, so it is no point of this driver")
+    return Setting(point, kit_cell, written, written_arc, arc.timing_sense, states, net, receivers, pins, cells)
+
+
+# Model side
+
+def thresholds(header, edge):
+    values = header.thresholds
+    return ceff.Thresholds(lower=values[f"slew_lower_threshold_pct_{edge}"] / 100,
+                           upper=values[f"slew_upper_threshold_pct_{edge}"] / 100,
+                           middle=values[f"output_threshold_pct_{edge}"] / 100, derate=header.slew_derate)
+
+
+def characteristic_jobs(kit, settings):
+    """One DC job for every arc state and edge that the points need, with its state and kit cell."""
+    jobs = {}
+    for item in settings:
+        point = item.point
+        corner, header = kit.corner(point.corner), kit.header(point.corner)
+        for state in item.states:
+            key = (point.corner, point.driver, point.pin, when_string(state), point.edge)
+            if key not in jobs:
+                job = characteristic.characteristic_job(kit, corner, header, item.kit_cell, point.pin, state,
+                                                        item.sense, point.edge)
+                jobs[key] = (job, state, item.kit_cell)
+    return jobs
+
+
+def weakest(found):
+    """The characteristic with the least current at the start of the edge; the first of equals."""
+    best = found[0]
+    for candidate in found[1:]:
+        if candidate.current[0] < best.current[0]:
+            best = candidate
+    return best
+
+
+@dataclass
+class Model:
+    ceff: float | None = None
+    delay: float | None = None
+    slew: float | None = None
+    match: float | None = None
+    evaluations: int = 0
+    pi: tuple | None = None
+    state: str = ""
+    receiver_capacitance: list = field(default_factory=list)
+    rule: str | None = None
+    detail: str | None = None
+
+
+def model_point(item, header, vdd, output):
+    """Charge-balance Ceff of a point; a failure of the model is a rule and its detail, never a default."""
+    point, written = item.point, item.written
+    arc = item.arc
+    time, cap = written.time_unit, written.cap_unit
+    delays, transitions = arc.delay(point.edge), arc.transition(point.edge)
+    made = Model(state=when_string(output.state) or "none")
+
+    # Receivers at receiver_capacitance1 for the edge, at the driver's table slew into the whole net
+    total = float(item.net.capacitance) / cap + sum(item.pin_capacitance.values())
+    estimate = transitions.at(point.slew, total)
+    loads = {}
+    for receiver in item.receivers:
+        cell = item.receiver_cells[receiver.pin]
+        value = cell.receiver_capacitance(receiver.input, point.edge, estimate)
+        loads[receiver.pin] = Fraction(value * cap)
+        made.receiver_capacitance.append(value)
+
+    # Pi model of the net with its receivers
+    reduction = pimodel.reduce_net(item.net, loads)
+    if reduction.pi is None:
+        made.rule, made.detail = "invalid pi model", reduction.invalid
+        return made
+    pi = reduction.pi
+    made.pi = (float(pi.near), float(pi.resistance), float(pi.far))
+
+    def delay(load):
+        return delays.at(point.slew, load / cap) * time
+
+    def transition(load):
+        return transitions.at(point.slew, load / cap) * time
+
+    try:
+        result = ceff.effective_capacitance(output, pi, delay, transition, vdd,
+                                            thresholds(header, point.edge))
+    except (ceff.CeffMiss, InvalidPiModel) as miss:
+        made.rule = getattr(miss, "rule", "invalid pi model")
+        made.detail = getattr(miss, "detail", str(miss))
+        return made
+    made.ceff, made.delay, made.slew = result.ceff, result.delay, result.slew
+    made.match, made.evaluations = result.delay_match, result.evaluations
+    return made
+
+
+# Direct side
+
+@dataclass
+class Direct:
+    state: str = ""
+    delay: float | None = None
+    slew: float | None = None
+    loads: list = field(default_factory=list)
+    equivalent: float | None = None
+    steps: int = 0
+    states: dict = field(default_factory=dict)
+
+
+def net_jobs(kit, item):
+    point = item.point
+    corner, header = kit.corner(point.corner), kit.header(point.corner)
+    return [direct.net_job(kit, corner, header, item.kit_cell, point.pin, state, item.sense, point.edge, point.slew,
+                           item.net, item.receivers, point.case) for state in item.states]
+
+
+def read_net_runs(kit, item, results):
+    """Driver and load figures of every state; the slowest state is the one the table holds."""
+    header = kit.header(item.point.corner)
+    candidates = []
+    for state, result in zip(item.states, results):
+        (delay, slew), loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
+        candidates.append((state, delay, slew, loads))
+    state, delay, slew, loads = slowest(candidates)
+    return Direct(state=when_string(state) or "none", delay=delay, slew=slew, loads=loads,
+                  states={when_string(each[0]) or "none": each[1] for each in candidates}), state
+
+
+def search_equivalents(kit, runner, requests):
+    """Secant searches of many points at once, one batch of runs for each step; found loads in pF.
+
+    Each request is (item, state, target delay, total C in pF). A search that fails gives its error.
+    """
+    searches, loads = {}, {}
+    for index, (item, state, target, total) in enumerate(requests):
+        search = direct.EquivalentSearch(target, total, total / 2)
+        steps = search.run()
+        searches[index] = (search, steps)
+        loads[index] = next(steps)
+    found = {}
+    while loads:
+        jobs = []
+        for index, load in loads.items():
+            item, state = requests[index][0], requests[index][1]
+            point = item.point
+            corner, header = kit.corner(point.corner), kit.header(point.corner)
+            jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, state, item.sense, point.edge,
+                                 point.slew, load))
+        results = runner.run(jobs)
+        following = {}
+        for (index, _), job, result in zip(loads.items(), jobs, results):
+            item = requests[index][0]
+            point = item.point
+            header, corner = kit.header(point.corner), kit.corner(point.corner)
+            delay = measure(result, header, corner, edges(item.sense, point.edge), point.edge, job.label)[0]
+            search, steps = searches[index]
+            try:
+                following[index] = steps.send(delay)
+            except StopIteration as done:
+                found[index] = (done.value, len(search.tried))
+            except direct.DirectError as error:
+                found[index] = (error, len(search.tried))
+        loads = following
+    return [found[index] for index in range(len(requests))]
+
+
+
+# askew drive
+
+def drive_points(library, corner, driver, case, slews):
+    written = library.cell(corner, driver)
+    return [Point(corner, driver, arc.pin, arc.when, edge, slew, case)
+            for arc in written.arcs for edge in ("rise", "fall") for slew in slews]
+
+
+def drive_table(points, models, rows, command, revision, prefix="ceff"):
+    """Ceff, delay match and the driver at Ceff of every point; a listed miss or a model failure is left out."""
+    lines = [f"# Generated by askew.drive ({command}) at commit {revision}",
+             "# pi model with the receivers at receiver_capacitance1; capacitance in pF, resistance in ohm, "
+             "time in ns",
+             f"# {'pin':<4} {'when':<8} {'edge':<4} {'slew':>6} {'near_c':>10} {'r':>10} {'far_c':>10} "
+             f"{'ceff':>10} {'match':>10} {'delay':>10} {'transition':>10}"]
+    left = []
+    for point, model in zip(points, models):
+        key = f"{prefix}:{point.key}"
+        if key in rows:
+            left.append(f"# left out {point.key}: {rows[key]}")
+            continue
+        if model.ceff is None:
+            left.append(f"# left out {point.key}: no Ceff ({model.rule}): {model.detail}")
+            continue
+        near, resistance, far = model.pi
+        match = f"{model.match / 1e-12:10.6f}" if model.match is not None else f"{'miss':>10}"
+        lines.append(f"  {point.pin:<4} {point.when or '-':<8} {point.edge:<4} {point.slew:6g} {near / 1e-12:10.6f} "
+                     f"{resistance:10.3f} {far / 1e-12:10.6f} {model.ceff / 1e-12:10.6f} {match} "
+                     f"{model.delay / 1e-9:10.6f} {model.slew / 1e-9:10.6f}")
+    return "\n".join(lines + left) + "\n"

@@ -1,0 +1,205 @@
+# Written library as read back
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import liberty
+
+LIBS = Path("libs")
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
+CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class WrittenError(ValueError):
+    pass
+
+
+def compact_when(text):
+    """A when as the gate lists spell it (A1&!A2), or the empty string."""
+    if not text:
+        return ""
+    return str(text).strip('"').replace(" ", "").replace("*", "&").strip("()")
+
+
+@dataclass
+class Table:
+    """A two-axis table in library units: input slew, load, values."""
+    slews: list
+    loads: list
+    values: list
+
+    def at(self, slew, load):
+        return liberty.lookup(self.slews, self.loads, self.values, slew, load)
+
+
+@dataclass
+class WrittenArc:
+    pin: str
+    when: str
+    sense: str
+    tables: dict
+
+    def delay(self, edge):
+        return self.tables[f"cell_{edge}"]
+
+    def transition(self, edge):
+        return self.tables[f"{edge}_transition"]
+
+
+@dataclass
+class WrittenCell:
+    name: str
+    corner: str
+    output: str
+    max_capacitance: float
+    time_unit: float
+    cap_unit: float
+    capacitance: dict
+    arcs: list
+    receivers: dict = field(default_factory=dict)
+
+    def arc(self, pin, when):
+        found = [arc for arc in self.arcs if arc.pin == pin and arc.when == when]
+        if len(found) != 1:
+            raise WrittenError(f"{self.name} at {self.corner}: {len(found)} timing groups from {pin} "
+                               f"with when '{when}'")
+        return found[0]
+
+    def receiver_capacitance(self, pin, edge, slew, which=1):
+        """receiver_capacitanceN of a pin for its input edge at an input slew, in library units."""
+        key = (pin, edge, which)
+        if key not in self.receivers:
+            raise WrittenError(f"{self.name} at {self.corner}: pin {pin} has no receiver_capacitance{which}_{edge}")
+        slews, values = self.receivers[key]
+        index = liberty.interval(slews, slew)
+        share = (slew - slews[index]) / (slews[index + 1] - slews[index])
+        return values[index] + share * (values[index + 1] - values[index])
+
+
+def _numbers(group, name, where):
+    try:
+        return [float(value) for value in group.get_array(name)[0]]
+    except Exception as error:
+        raise WrittenError(f"{where}: {name} is missing or garbled ({error})") from error
+
+
+def _table(group, where):
+    slews, loads = _numbers(group, "index_1", where), _numbers(group, "index_2", where)
+    try:
+        values = [[float(value) for value in row] for row in group.get_array("values").tolist()]
+    except Exception as error:
+        raise WrittenError(f"{where}: values are missing or garbled ({error})") from error
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise WrittenError(f"{where}: the values do not match the indices")
+    return Table(slews, loads, values)
+
+
+def _unit(library, key, units, path):
+    value = library.get(key)
+    if key == "capacitive_load_unit":
+        if value is None or len(value) != 2 or str(value[1]).strip('"').lower() not in units:
+            raise WrittenError(f"{path}: {key} is missing or unknown")
+        return float(value[0]) * units[str(value[1]).strip('"').lower()]
+    text = str(value).strip('"').replace(" ", "").lower() if value is not None else ""
+    if text not in units:
+        raise WrittenError(f"{path}: {key} is missing or unknown")
+    return units[text]
+
+
+def read_cell(path, corner):
+    """The one cell of a written per-cell file, with every timing group and receiver table."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except OSError as error:
+        raise WrittenError(f"{path}: {error.strerror}") from error
+    except Exception as error:
+        raise WrittenError(f"{path} does not parse: {error}") from error
+    groups = library.get_groups("cell")
+    if len(groups) != 1:
+        raise WrittenError(f"{path}: holds {len(groups)} cells, not one")
+    group = groups[0]
+    name = str(group.args[0]).strip('"')
+    time_unit = _unit(library, "time_unit", TIME_UNITS, path)
+    cap_unit = _unit(library, "capacitive_load_unit", CAP_UNITS, path)
+
+    # Input pins and their receiver tables
+    capacitance, receivers, outputs = {}, {}, []
+    for pin in group.get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        direction = str(pin.get("direction", "")).strip('"')
+        if direction == "output":
+            outputs.append(pin)
+            continue
+        if "capacitance" not in pin:
+            raise WrittenError(f"{path}: {name}/{pin_name} has no capacitance")
+        capacitance[pin_name] = float(pin["capacitance"])
+        for which in (1, 2):
+            for edge in ("rise", "fall"):
+                for table in pin.get_groups(f"receiver_capacitance{which}_{edge}"):
+                    where = f"{path}: {name}/{pin_name} receiver_capacitance{which}_{edge}"
+                    values = _numbers(table, "values", where)
+                    slews = _numbers(table, "index_1", where)
+                    if len(values) != len(slews):
+                        raise WrittenError(f"{where}: the values do not match the index")
+                    receivers[(pin_name, edge, which)] = (slews, values)
+    if len(outputs) != 1:
+        raise WrittenError(f"{path}: {name} has {len(outputs)} outputs, not one")
+    output = outputs[0]
+
+    # Timing groups of the output
+    arcs = []
+    for timing in output.get_groups("timing"):
+        pin = str(timing.get("related_pin", "")).strip('"')
+        when = compact_when(timing.get("when"))
+        where = f"{path}: {name} timing from {pin}" + (f" when {when}" if when else "")
+        tables = {}
+        for kind in TABLES:
+            found = timing.get_groups(kind)
+            if len(found) != 1:
+                raise WrittenError(f"{where}: {len(found)} {kind} tables")
+            tables[kind] = _table(found[0], f"{where} {kind}")
+        arcs.append(WrittenArc(pin=pin, when=when, sense=str(timing.get("timing_sense", "")).strip('"'),
+                               tables=tables))
+    if "max_capacitance" not in output:
+        raise WrittenError(f"{path}: {name} has no max_capacitance")
+    return WrittenCell(name=name, corner=corner, output=str(output.args[0]).strip('"'),
+                       max_capacitance=float(output["max_capacitance"]), time_unit=time_unit, cap_unit=cap_unit,
+                       capacitance=capacitance, arcs=arcs, receivers=receivers)
+
+
+class WrittenLibrary:
+    """Every per-cell file under libs/CORNER/, read on first use."""
+
+    def __init__(self, folder=LIBS):
+        self.folder = Path(folder)
+        self.cells = {}
+
+    def corners(self):
+        if not self.folder.is_dir():
+            raise WrittenError(f"{self.folder} is missing")
+        return sorted(path.name for path in self.folder.iterdir() if path.is_dir())
+
+    def names(self, corner):
+        return sorted(path.stem for path in (self.folder / corner).glob("*.lib"))
+
+    def cell(self, corner, name):
+        key = (corner, name)
+        if key not in self.cells:
+            path = self.folder / corner / f"{name}.lib"
+            if not path.is_file():
+                raise WrittenError(f"{name} is not written at {corner} ({path} is missing)")
+            self.cells[key] = read_cell(path, corner)
+        return self.cells[key]
+
+    def arcs(self):
+        """Every written (corner, cell, pin, when)."""
+        found = []
+        for corner in self.corners():
+            for name in self.names(corner):
+                for arc in self.cell(corner, name).arcs:
+                    found.append((corner, name, arc.pin, arc.when))
+        return found

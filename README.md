@@ -1,6 +1,6 @@
 # ASKEW
 
-ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Three parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The third fits a pi model to each net's driving-point admittance and writes it as a reduced SPEF that OpenSTA reads. Ceff and the load delays follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
+ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Four parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The third fits a pi model to each net's driving-point admittance and writes it as a reduced SPEF that OpenSTA reads. The fourth finds Ceff for every driver arc and judges it against direct ngspice runs into the full net. The load delays and slews follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
 
 ## Set-up
 
@@ -28,9 +28,12 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
-| `make reports` | copies the run summaries of `build/reports` into `reports/` and writes `reports/characterisation.md` from them |
+| `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies `reports/ceff.md` from the last Ceff gate |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
-| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md` and `reports/pi_models.md` |
+| `askew drive CASE --driver CELL [--corner C]` | writes the reduced SPEF and `ceff.txt`, with Ceff and the driver's delay and slew for every arc, edge and input slew, under `build/out/C/CASE/CELL/` |
+| `askew gate ceff` | judges Ceff against direct runs on `tests/gates/ceff.csv` and writes `build/reports/ceff.json` and `ceff.md` |
+| `make gates` | runs `askew gate ceff` |
+| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last Ceff gate, `reports/ceff_candidates.md` |
 
 ## Characterisation
 
@@ -112,9 +115,33 @@ The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must rea
 
 ## Ceff and direct runs
 
-These parts are built and measured on one driver so far, and the Ceff gate is not built yet. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`, one DC sweep for each arc, side state, edge and corner, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge the source delivers into the pi model until the pin reaches 50% and C x VDD / 2, found by Brent's method to 0.01% in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. A delay match with the same source is reported beside it. A missed fit, bracket, limit or crossing is an error that says which, never a default.
+Ceff is the single capacitor that the driver sees in place of the net, up to its output's 50% point. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`: one DC sweep for each arc, side state, edge and corner, with the switching input at its final level and the side inputs at the state, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay there. The receivers enter the net's pi model at the `receiver_capacitance1` of their pin for the edge, looked up at the driver's table slew into the whole net. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge that the source, fitted at C, delivers into the pi model until the pin reaches 50% and C x VDD / 2. It is found by Brent's method on values in fF to 0.01%, in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. The driver delay and slew are the table values at Ceff. A delay match with the same source is reported beside the charge balance, and the charge balance is the value written, at every point. A missed fit, bracket, evaluation limit or crossing is a miss that says which rule missed, never a default.
 
-Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level with its output into its smallest table load. The equivalent capacitor is found by secant steps on a lumped load, at most 20, until the driver's 50% delay matches within 0.05%. `python -m askew.studies.ceff_inv2` sets the two side by side for sg13g2_inv_2 at typ_1p20V_25C and writes `reports/ceff_inv2.md`.
+An arc with several side states (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) takes the characteristic of the state with the least current at the start of the edge. Its table holds the slowest state at each point, so its direct runs run every state and keep the slowest.
+
+Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the arc's state. The equivalent capacitor is found by secant steps on a lumped load, from the total capacitance and half of it, at most 20 steps, until the driver's 50% delay matches the full net's within 0.05%.
+
+`askew drive CASE --driver CELL --corner C` writes the case's reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/`, with `ceff.txt`, which gives for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise) the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, and the driver's delay and slew at Ceff. A point that stands in `signoff/pending` as a Ceff miss, or whose model failed, is left out, with a comment line that gives the reason.
+
+### Ceff gate
+
+`askew gate ceff`, which CI runs, judges Ceff against the equivalent capacitor on the fixed list `tests/gates/ceff.csv`, written by `python -m askew.gatelist`. Each row is a point:
+
+| column | example |
+|---|---|
+| corner | slow_1p08V_125C |
+| driver | sg13g2_a21oi_2 |
+| pin | B1 |
+| when (compact, as the written group gives it) | A1&!A2 |
+| edge (of the output) | fall |
+| slew (input, ns) | 0.25 |
+| case | metal2_2mm |
+
+The list holds every written arc with both output edges at every corner, the slews and cases taken in turn within each driver's `max_capacitance`, and sg13g2_inv_2 and sg13g2_buf_8 on all three slews and both edges into seven cases at typ_1p20V_25C (and the reference RC line for buf_8) and into 1 mm and 3 mm at the other corners. It also holds the cases of the design reviews: buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um into an inv_2, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns.
+
+The gate fails where a point misses 5%, unless a row `ceff:CORNER:CELL:PIN[WHEN]/EDGE:SLEW:CASE` of `signoff/pending` states its measured error (`Ceff +11.04% against the equivalent capacitor`, to the last digit). A point whose model failed needs a row that names that failure (`no Ceff (bracket)`). A failed ngspice run, a point that cannot be set up (a garbled row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, a driver and corner with no judged point, and a row that no longer matches its point all fail it. It writes `build/reports/ceff.json` and `build/reports/ceff.md`, which `make reports` copies to `reports/ceff.md`.
+
+The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
 ## Simulation
 
@@ -133,4 +160,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, fails when sign-off fails, prints the pending list, and writes its own timing to `build/reports/ci.json`.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the Ceff gate, fails when sign-off or the gate fails, prints the pending list, and writes its own timing to `build/reports/ci.json`.
