@@ -25,7 +25,8 @@ libs:
 # Refresh the committed report and run summaries from the last run, which they name with its commit
 reports: $(VENV)/.installed
 	cp build/reports/characterisation_*.json reports/
-	cp build/reports/ceff.md reports/ceff.md
+	cp build/reports/ceff.md build/reports/loads.md reports/
+	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do cp build/reports/$$corner.md reports/; done
 	$(ASKEW) report --characterisation reports/characterisation_*.json --out reports/characterisation.md \
 	    $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
 
@@ -39,9 +40,10 @@ studies: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.studies.pi_models
 	$(VENV)/bin/python -m askew.studies.ceff_candidates
 
-# Judge Ceff against direct runs on the gate list, with the committed libraries
+# Judge Ceff and the load figures against direct runs on the gate lists, with the committed libraries
 gates: $(VENV)/.installed
-	$(VENV)/bin/askew gate ceff
+	$(VENV)/bin/askew gate ceff loads
+	$(VENV)/bin/askew report --gates
 
 signoff:
 	signoff run signoff/askew.toml

@@ -18,6 +18,7 @@ from .ngspice import SpiceError
 from .pending import PendingError
 from .drive import GateError
 from .written import WrittenError
+from .histograms import ReportError
 from .reduced import ReducedError
 from .spef import SpefError
 
@@ -229,7 +230,32 @@ def cmd_bench(args):
 
 
 def cmd_report(args):
+    if args.gates:
+        return gate_reports(args.gates_folder, args.reports)
     report(args.characterisation or sorted(REPORTS.glob("characterisation_*.json")), args.bench, args.out, args.ci)
+
+
+def gate_reports(folder, out):
+    from . import histograms
+
+    ceff = histograms.read_gate(Path(folder) / "ceff.json")
+    loads = histograms.read_gate(Path(folder) / "loads.json")
+    revision = commit()
+    corners = sorted({point["point"]["corner"] for point in ceff["points"] + loads["points"]})
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = Path(out) / f"{corner}.md"
+        path.write_text(histograms.corner_report(corner, ceff, loads, revision))
+        picture = histograms.plot(corner, ceff, loads, folder)
+        print(f"wrote {path} and {picture}")
+    print(histograms.misses_text([ceff, loads]))
+
+
+def cmd_misses(args):
+    from . import histograms
+
+    print(histograms.misses_text([histograms.read_gate(Path(args.folder) / f"{name}.json")
+                                  for name in ("ceff", "loads")]))
 
 
 def cmd_run(args):
@@ -249,34 +275,45 @@ def cmd_gate(args):
 
     kit = Kit()
     revision = commit()
-    points = read_points(args.list)
+    gates = {"ceff": (args.ceff_list, gate.assess_ceff, gate.report_text),
+             "loads": (args.loads_list, gate.assess_loads, gate.loads_report_text)}
+    lists = {name: read_points(gates[name][0]) for name in args.names}
+    union = {}
+    for points in lists.values():
+        for point in points:
+            union.setdefault(point.key, point)
     library = WrittenLibrary(args.libs)
     rows = read_rows(args.pending)
-    print(f"Ceff gate: {len(points)} points of {args.list}")
+    print(f"gates {', '.join(args.names)}: {len(union)} points")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
-        outcomes = gate.run_points(kit, library, points, runner, workers=runner.workers)
+        outcomes = gate.run_points(kit, library, list(union.values()), runner, workers=runner.workers)
         stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
                  "workers": runner.workers, "ngspice": runner.version}
     stats["wall_seconds"] = time.perf_counter() - start
-    verdict = gate.judge(outcomes, rows, library.arcs())
-    for outcome in outcomes:
-        ratio = outcome.ratio
-        figure = f"{ratio * 100:+.2f}%" if ratio is not None else (outcome.error or f"no Ceff ({outcome.model.rule})")
-        print(f"  {outcome.point.key}  {figure}")
-    gate.write_json(args.out, outcomes, verdict, {"command": f"askew gate ceff --list {args.list}",
-                                                  "commit": revision, "bound": gate.BOUND, **stats})
-    report = Path(args.out).with_suffix(".md")
-    report.write_text(gate.report_text(json.loads(Path(args.out).read_text())))
-    for problem in verdict.problems:
-        print(f"ceff gate: {problem}")
-    judged = sum(verdict.judged.values())
-    print(f"{judged} of {len(points)} points judged, {len(verdict.misses)} misses, "
-          f"{len(verdict.problems)} problems; {stats['simulated']} runs simulated, {stats['cache_hits']} from the "
-          f"cache, {stats['wall_seconds']:.1f} s; wrote {args.out} and {report}")
-    print("CEFF GATE PASS" if verdict.passed else "CEFF GATE FAIL")
-    return 0 if verdict.passed else 1
+    found = {outcome.point.key: outcome for outcome in outcomes}
+
+    # Judge each gate on its own list
+    failed = []
+    for name in args.names:
+        path, assess, report = gates[name]
+        chosen = [found[point.key] for point in lists[name]]
+        verdict = gate.judge(chosen, rows, library.arcs(), assess, prefix=name)
+        out = Path(args.out) / f"{name}.json"
+        facts = {"command": f"askew gate {' '.join(args.names)}", "gate": name, "list": str(path),
+                 "commit": revision, "bound": gate.BOUND, "points_run": len(union), **stats}
+        gate.write_json(out, chosen, verdict, facts)
+        out.with_suffix(".md").write_text(report(json.loads(out.read_text())))
+        for problem in verdict.problems:
+            print(f"{name} gate: {problem}")
+        print(f"{name} gate: {sum(verdict.judged.values())} of {len(chosen)} points judged, {len(verdict.misses)} "
+              f"misses, {len(verdict.problems)} problems; wrote {out} and {out.with_suffix('.md')}")
+        if not verdict.passed:
+            failed.append(name)
+    print(f"{stats['simulated']} runs simulated, {stats['cache_hits']} from the cache, {stats['wall_seconds']:.1f} s")
+    print(f"GATES FAIL ({', '.join(failed)})" if failed else "GATES PASS")
+    return 1 if failed else 0
 
 
 def cmd_drive(args):
@@ -334,7 +371,15 @@ def main(argv=None):
     sub.add_argument("--ci", help="CI's timing, as .ci/run writes it (build/reports/ci.json)")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
     sub.add_argument("--out", default="build/reports/characterisation.md")
+    sub.add_argument("--gates", action="store_true",
+                     help="write the error histograms of each corner from the last gate run instead")
+    sub.add_argument("--gates-folder", default="build/reports", help="where askew gate wrote its JSON")
+    sub.add_argument("--reports", default="build/reports", help="folder for CORNER.md")
     sub.set_defaults(handler=cmd_report)
+
+    sub = commands.add_parser("misses", help="print the misses of the last gate run by name, with their errors")
+    sub.add_argument("--folder", default="build/reports")
+    sub.set_defaults(handler=cmd_misses)
 
     sub = commands.add_parser("reduce", help="reduce a case by Pade via Lanczos and print its model")
     sub.add_argument("case", help="a case name in tests/cases or a SPEF file")
@@ -358,16 +403,17 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(handler=cmd_pending_grid)
 
-    sub = commands.add_parser("gate", help="judge Ceff against direct runs on the fixed list of the Ceff gate")
-    sub.add_argument("name", choices=["ceff"])
-    sub.add_argument("--list", default="tests/gates/ceff.csv")
+    sub = commands.add_parser("gate", help="judge Ceff, or the load figures, against direct runs on a fixed list")
+    sub.add_argument("names", nargs="+", choices=["ceff", "loads"])
+    sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
+    sub.add_argument("--loads-list", default="tests/gates/loads.csv")
     sub.add_argument("--libs", default="libs", help="folder of the written library (CORNER/CELL.lib)")
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("--run", default="build/run")
     sub.add_argument("--cache", default="build/cache")
     sub.add_argument("--no-cache", action="store_true")
     sub.add_argument("--workers", type=int)
-    sub.add_argument("--out", default="build/reports/ceff.json")
+    sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)
 
     sub = commands.add_parser("drive", help="Ceff and the driver's delay and slew of a case for every arc")
@@ -400,7 +446,7 @@ def main(argv=None):
     try:
         return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError, GateError, WrittenError) as error:
+            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError, GateError, WrittenError, ReportError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

@@ -7,6 +7,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from . import cases, ceff, characteristic, direct, pimodel
+from . import loads as waveforms
 from .characterise import CharacterisationError, edges, measure, nldm_job, slowest, timing_arcs
 from .logic import when_string
 from .pimodel import InvalidPiModel
@@ -137,10 +138,14 @@ def setting(kit, library, point):
 # Model side
 
 def thresholds(header, edge):
+    """The header's output thresholds as progress along the edge, which runs down from VDD on a fall."""
     values = header.thresholds
-    return ceff.Thresholds(lower=values[f"slew_lower_threshold_pct_{edge}"] / 100,
-                           upper=values[f"slew_upper_threshold_pct_{edge}"] / 100,
-                           middle=values[f"output_threshold_pct_{edge}"] / 100, derate=header.slew_derate)
+    lower = values[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = values[f"slew_upper_threshold_pct_{edge}"] / 100
+    middle = values[f"output_threshold_pct_{edge}"] / 100
+    if edge == "fall":
+        lower, upper, middle = 1 - upper, 1 - lower, 1 - middle
+    return ceff.Thresholds(lower=lower, upper=upper, middle=middle, derate=header.slew_derate)
 
 
 def characteristic_jobs(kit, settings):
@@ -179,28 +184,69 @@ class Model:
     receiver_capacitance: list = field(default_factory=list)
     rule: str | None = None
     detail: str | None = None
+    loads: list = field(default_factory=list)
+    load_rule: str | None = None
+    load_detail: str | None = None
+    own_delay: float | None = None
+    own_loads: list = field(default_factory=list)
+    own_miss: str | None = None
+
+
+def receiver_loads(item, estimate):
+    """Every receiver at receiver_capacitance1 and at receiver_capacitance2, in farads, at a slew."""
+    point, cap = item.point, item.written.cap_unit
+    first, second = {}, {}
+    for receiver in item.receivers:
+        cell = item.receiver_cells[receiver.pin]
+        first[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate) * cap)
+        second[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate, 2) * cap)
+    return first, second
+
+
+def setting_loads(item):
+    """The receivers' capacitances at the driver's table slew into the whole net, and the pi model with the first."""
+    point, written = item.point, item.written
+    transitions = item.arc.transition(point.edge)
+    total = float(item.net.capacitance) / written.cap_unit + sum(item.pin_capacitance.values())
+    first, second = receiver_loads(item, transitions.at(point.slew, total))
+    return first, second, pimodel.reduce_net(item.net, first)
+
+
+def load_waveforms(item, pi, first, second, output, capacitance, delay, slew, vdd, edges, second_pin=True):
+    """Delay and slew of every receiver from the source fitted to a delay and slew at a capacitor.
+
+    The source drives the pi model twice, with the receivers at receiver_capacitance1 (pi) and at
+    receiver_capacitance2, so that a receiver near the pin slows the pin's second half too. With second_pin
+    false the second response takes the first pin waveform, as the load candidates study measures.
+    """
+    source = ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
+    pins = []
+    for model in (pi, pimodel.reduce_net(item.net, second).pi if second_pin else pi):
+        if model is None:
+            raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at receiver_capacitance2")
+        rise = source.pi_crossing(model, edges.middle).time - source.start
+        pin = waveforms.pin_waveform(source, model, waveforms.PIN_SPAN * rise
+                                     + waveforms.POLE_SPAN * float(model.resistance * model.far))
+        pin.single(edges.middle, "driver pin")
+        pins.append(pin)
+    found = []
+    for receiver in item.receivers:
+        figures = waveforms.load_figures(item.net, first, second, receiver.pin, *pins, edges)
+        found.append({"pin": receiver.pin, "delay": figures.delay, "slew": figures.slew, "order": figures.order,
+                      "flags": figures.flags})
+    return found
 
 
 def model_point(item, header, vdd, output):
-    """Charge-balance Ceff of a point; a failure of the model is a rule and its detail, never a default."""
+    """Charge-balance Ceff of a point and its load figures; a failure of the model is a rule and its detail."""
     point, written = item.point, item.written
-    arc = item.arc
     time, cap = written.time_unit, written.cap_unit
-    delays, transitions = arc.delay(point.edge), arc.transition(point.edge)
+    delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
     made = Model(state=when_string(output.state) or "none")
 
-    # Receivers at receiver_capacitance1 for the edge, at the driver's table slew into the whole net
-    total = float(item.net.capacitance) / cap + sum(item.pin_capacitance.values())
-    estimate = transitions.at(point.slew, total)
-    loads = {}
-    for receiver in item.receivers:
-        cell = item.receiver_cells[receiver.pin]
-        value = cell.receiver_capacitance(receiver.input, point.edge, estimate)
-        loads[receiver.pin] = Fraction(value * cap)
-        made.receiver_capacitance.append(value)
-
-    # Pi model of the net with its receivers
-    reduction = pimodel.reduce_net(item.net, loads)
+    # Pi model with the receivers at receiver_capacitance1
+    first, second, reduction = setting_loads(item)
+    made.receiver_capacitance = [float(value) / cap for value in first.values()]
     if reduction.pi is None:
         made.rule, made.detail = "invalid pi model", reduction.invalid
         return made
@@ -213,16 +259,33 @@ def model_point(item, header, vdd, output):
     def transition(load):
         return transitions.at(point.slew, load / cap) * time
 
+    edges = thresholds(header, point.edge)
     try:
-        result = ceff.effective_capacitance(output, pi, delay, transition, vdd,
-                                            thresholds(header, point.edge))
+        result = ceff.effective_capacitance(output, pi, delay, transition, vdd, edges)
     except (ceff.CeffMiss, InvalidPiModel) as miss:
         made.rule = getattr(miss, "rule", "invalid pi model")
         made.detail = getattr(miss, "detail", str(miss))
         return made
     made.ceff, made.delay, made.slew = result.ceff, result.delay, result.slew
     made.match, made.evaluations = result.delay_match, result.evaluations
+
+    # Load waveforms from the source fitted at Ceff
+    try:
+        made.loads = load_waveforms(item, pi, first, second, output, result.ceff, result.delay, result.slew, vdd,
+                                    edges)
+    except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
+        made.load_rule, made.load_detail = miss.rule, miss.detail
     return made
+
+
+def own_point(item, header, vdd, output, capacitance, delay, slew):
+    """Load figures with the source fitted to ngspice's own delay and slew at Ceff, without the table."""
+    first, second, reduction = setting_loads(item)
+    try:
+        return load_waveforms(item, reduction.pi, first, second, output, capacitance, delay, slew, vdd,
+                              thresholds(header, item.point.edge)), None
+    except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
+        return [], f"{miss.rule}: {miss.detail}"
 
 
 # Direct side
@@ -304,16 +367,23 @@ def drive_points(library, corner, driver, case, slews):
             for arc in written.arcs for edge in ("rise", "fall") for slew in slews]
 
 
-def drive_table(points, models, rows, command, revision, prefix="ceff"):
-    """Ceff, delay match and the driver at Ceff of every point; a listed miss or a model failure is left out."""
+def drive_table(points, models, rows, command, revision):
+    """Ceff and the driver at Ceff, then every receiver's delay and slew, of every point.
+
+    A point that stands in the pending list as a Ceff miss is left out of both tables, and one that stands
+    there as a load miss is left out of the second, each with a comment line that gives the reason.
+    """
     lines = [f"# Generated by askew.drive ({command}) at commit {revision}",
              "# pi model with the receivers at receiver_capacitance1; capacitance in pF, resistance in ohm, "
              "time in ns",
              f"# {'pin':<4} {'when':<8} {'edge':<4} {'slew':>6} {'near_c':>10} {'r':>10} {'far_c':>10} "
              f"{'ceff':>10} {'match':>10} {'delay':>10} {'transition':>10}"]
+    receivers = ["# receivers: delay from the input's 50% point and slew, in ns, with the PVL order",
+                 f"# {'pin':<4} {'when':<8} {'edge':<4} {'slew':>6} {'receiver':<8} {'delay':>10} {'slew':>10} "
+                 f"{'order':>5}"]
     left = []
     for point, model in zip(points, models):
-        key = f"{prefix}:{point.key}"
+        key = f"ceff:{point.key}"
         if key in rows:
             left.append(f"# left out {point.key}: {rows[key]}")
             continue
@@ -322,7 +392,17 @@ def drive_table(points, models, rows, command, revision, prefix="ceff"):
             continue
         near, resistance, far = model.pi
         match = f"{model.match / 1e-12:10.6f}" if model.match is not None else f"{'miss':>10}"
-        lines.append(f"  {point.pin:<4} {point.when or '-':<8} {point.edge:<4} {point.slew:6g} {near / 1e-12:10.6f} "
-                     f"{resistance:10.3f} {far / 1e-12:10.6f} {model.ceff / 1e-12:10.6f} {match} "
-                     f"{model.delay / 1e-9:10.6f} {model.slew / 1e-9:10.6f}")
-    return "\n".join(lines + left) + "\n"
+        head = f"  {point.pin:<4} {point.when or '-':<8} {point.edge:<4} {point.slew:6g}"
+        lines.append(f"{head} {near / 1e-12:10.6f} {resistance:10.3f} {far / 1e-12:10.6f} "
+                     f"{model.ceff / 1e-12:10.6f} {match} {model.delay / 1e-9:10.6f} {model.slew / 1e-9:10.6f}")
+        if f"loads:{point.key}" in rows:
+            left.append(f"# left out the receivers of {point.key}: {rows[f'loads:{point.key}']}")
+            continue
+        if model.load_rule:
+            left.append(f"# left out the receivers of {point.key}: no load figures ({model.load_rule}): "
+                        f"{model.load_detail}")
+            continue
+        for load in model.loads:
+            receivers.append(f"{head} {load['pin']:<8} {load['delay'] / 1e-9:10.6f} {load['slew'] / 1e-9:10.6f} "
+                             f"{load['order']:5d}")
+    return "\n".join(lines + receivers + left) + "\n"

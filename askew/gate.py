@@ -10,7 +10,7 @@ from statistics import median
 
 from . import characteristic, drive
 from .cases import CaseError
-from .characterise import CharacterisationError
+from .characterise import CharacterisationError, edges, measure, nldm_job
 from .direct import DirectError
 from .drive import GateError, Point
 from .kit import KitError
@@ -18,11 +18,16 @@ from .logic import when_string
 from .written import WrittenError
 
 CEFF_LIST = Path("tests/gates/ceff.csv")
+LOADS_LIST = Path("tests/gates/loads.csv")
 BOUND = 0.05
+# The unseen-point gate holds each figure to 5% or 2 ps, whichever is larger
+LOAD_FLOOR = 2e-12
 PREFIX = "ceff"
+NANO = 1e-9
+PICO = 1e-12
 # A pending row states the error to two decimals, and a rerun on another host may move the last digit
 STATED_SLACK = 0.011
-STATED = re.compile(r"^Ceff ([+-]\d+\.\d+)% against the equivalent capacitor")
+STATED = re.compile(r"^(.+?) ([+-]\d+\.\d+)% against ")
 SETUP_ERRORS = (GateError, CaseError, CharacterisationError, DirectError, KitError, WrittenError, KeyError)
 
 
@@ -58,8 +63,11 @@ def miss_reason(outcome):
 # Running the points
 
 def _model(task):
-    item, header, vdd, output = task
-    return drive.model_point(item, header, vdd, output)
+    return drive.model_point(*task)
+
+
+def _own(task):
+    return drive.own_point(*task)
 
 
 def run_points(kit, library, points, runner, workers=1, progress=print):
@@ -73,7 +81,7 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
             outcomes[index].error = f"{type(error).__name__}: {error}"
 
     # Ceff of every point in a pool, while the direct runs go on
-    pool, futures = start_models(kit, items, runner, workers, progress)
+    pool, futures, tasks = start_models(kit, items, runner, workers, progress)
 
     # Direct runs into the full net, every state of a point at once
     progress(f"{sum(len(item.states) for item in items.values())} direct runs into the full nets")
@@ -85,9 +93,10 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
     results = {}
     for index, result in zip(owners, runner.run(net_jobs)):
         results.setdefault(index, []).append(result)
-    requests, request_owners = [], []
+    requests, request_owners, states = [], [], {}
     for index, item in items.items():
         made, state = drive.read_net_runs(kit, item, results[index])
+        states[index] = state
         outcomes[index].direct = made
         total = (float(item.net.capacitance) / item.written.cap_unit + sum(item.pin_capacitance.values()))
         requests.append((item, state, made.delay, total))
@@ -103,6 +112,28 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
             outcomes[index].direct.equivalent = load * items[index].written.cap_unit
     for index, future in futures.items():
         outcomes[index].model = future.result()
+
+    # The driver model on its own: ngspice's delay and slew into Ceff in place of the table's
+    own = [index for index in items if outcomes[index].model.ceff is not None and not outcomes[index].error]
+    progress(f"{len(own)} runs into Ceff for the driver model on its own")
+    jobs = []
+    for index in own:
+        item, point = items[index], items[index].point
+        corner, header = kit.corner(point.corner), kit.header(point.corner)
+        load = outcomes[index].model.ceff / item.written.cap_unit
+        jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, states[index], item.sense, point.edge,
+                             point.slew, load))
+    futures = {}
+    for index, job, result in zip(own, jobs, runner.run(jobs)):
+        point, header = items[index].point, kit.header(items[index].point.corner)
+        delay, slew, _ = measure(result, header, kit.corner(point.corner), edges(items[index].sense, point.edge),
+                                 point.edge, job.label)
+        outcomes[index].model.own_delay = delay * items[index].written.time_unit
+        task = tasks[index] + (outcomes[index].model.ceff, outcomes[index].model.own_delay,
+                               slew * items[index].written.time_unit)
+        futures[index] = pool.submit(_own, task)
+    for index, future in futures.items():
+        outcomes[index].model.own_loads, outcomes[index].model.own_miss = future.result()
     pool.shutdown()
     return outcomes
 
@@ -120,18 +151,18 @@ def start_models(kit, items, runner, workers, progress=print):
         found[key] = made
 
     pool = ProcessPoolExecutor(max_workers=max(1, workers), mp_context=get_context("spawn"))
-    futures = {}
+    futures, tasks = {}, {}
     for index, item in items.items():
         point = item.point
         outputs = [found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
                    for state in item.states]
-        task = (item, kit.header(point.corner), kit.corner(point.corner).vdd, drive.weakest(outputs))
-        futures[index] = pool.submit(_model, task)
-    return pool, futures
+        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, drive.weakest(outputs))
+        futures[index] = pool.submit(_model, tasks[index])
+    return pool, futures, tasks
 
 
 def model_points(kit, items, runner, workers):
-    pool, futures = start_models(kit, items, runner, workers)
+    pool, futures, _ = start_models(kit, items, runner, workers)
     try:
         return [futures[index].result() for index in range(len(items))]
     finally:
@@ -161,7 +192,66 @@ def worst(entries):
     return best
 
 
-def judge(outcomes, rows, written, bound=BOUND, prefix=PREFIX):
+@dataclass
+class Assessment:
+    """A point's figures against the direct runs: kind and signed error of each, and the worst as a row."""
+    figures: list
+    passed: bool
+    reason: str
+    name: str | None = None
+    value: float | None = None
+    failure: str | None = None
+
+
+def assess_ceff(outcome, bound=BOUND):
+    model = outcome.model
+    ratio = outcome.ratio
+    if ratio is None:
+        return Assessment(figures=[], passed=False, reason=miss_reason(outcome),
+                          failure=f"no Ceff ({model.rule})")
+    return Assessment(figures=[("Ceff", ratio)], passed=abs(ratio) <= bound, reason=miss_reason(outcome),
+                      name="Ceff", value=ratio)
+
+
+def load_figures(outcome):
+    """(name, model, direct) of the driver delay and of every receiver's delay and slew, in seconds."""
+    model, measured = outcome.model, outcome.direct
+    if len(model.loads) != len(measured.loads):
+        raise GateError(f"{outcome.point.key}: {len(model.loads)} modelled loads against {len(measured.loads)} "
+                        "in the direct run")
+    unit = NANO
+    found = [("driver delay", model.delay, measured.delay * unit)]
+    for load, (delay, slew) in zip(model.loads, measured.loads):
+        found.append((f"load delay of {load['pin']}", load["delay"], delay * unit))
+        found.append((f"load slew of {load['pin']}", load["slew"], slew * unit))
+    return found
+
+
+def assess_loads(outcome, share=BOUND, floor=LOAD_FLOOR):
+    """Worst of the driver delay and every load delay and slew, each within 5% or 2 ps of the direct run."""
+    model = outcome.model
+    rule = model.rule or model.load_rule
+    if rule:
+        detail = model.detail if model.rule else model.load_detail
+        return Assessment(figures=[], passed=False, reason=f"no load figures ({rule}): {detail}",
+                          failure=f"no load figures ({rule})")
+    figures, worst_entry = [], None
+    for name, value, reference in load_figures(outcome):
+        if not (reference > 0 and value == value):
+            raise GateError(f"{outcome.point.key}: {name} has no usable figure ({value} against {reference})")
+        ratio = value / reference - 1
+        excess = abs(value - reference) / max(share * reference, floor)
+        kind = name.split(" of ")[0]
+        figures.append((kind, ratio))
+        if worst_entry is None or excess > worst_entry[0]:
+            worst_entry = (excess, name, ratio, value, reference)
+    excess, name, ratio, value, reference = worst_entry
+    reason = (f"{name} {ratio * 100:+.2f}% against the direct run ({value / PICO:.2f} ps against "
+              f"{reference / PICO:.2f} ps)")
+    return Assessment(figures=figures, passed=excess <= 1, reason=reason, name=name, value=ratio)
+
+
+def judge(outcomes, rows, written, assess=assess_ceff, prefix=PREFIX):
     """Problems that fail the gate, with every miss and the groups' figures.
 
     written holds every written (corner, cell, pin, when); each must appear with both edges.
@@ -189,29 +279,33 @@ def judge(outcomes, rows, written, bound=BOUND, prefix=PREFIX):
         if outcome.model is None or outcome.direct is None:
             problems.append(f"{point.key}: no result")
             continue
-        ratio = outcome.ratio
-        if ratio is None:
-            reason = miss_reason(outcome)
-            misses.append((point.key, None, reason))
+        try:
+            found = assess(outcome)
+        except GateError as error:
+            problems.append(str(error))
+            continue
+        if found.failure:
+            misses.append((point.key, None, found.reason))
             if key not in rows:
-                problems.append(f"{point.key} has no Ceff and no pending row; add: {key}  {reason}")
-            elif not rows[key].startswith(f"no Ceff ({outcome.model.rule})"):
-                problems.append(f"{key} says '{rows[key]}' where the run says '{reason}'")
+                problems.append(f"{point.key} has no figure and no pending row; add: {key}  {found.reason}")
+            elif not rows[key].startswith(found.failure):
+                problems.append(f"{key} says '{rows[key]}' where the run says '{found.reason}'")
             continue
         judged[(point.corner, point.driver)] = judged.get((point.corner, point.driver), 0) + 1
-        groups.setdefault((point.driver, point.corner, point.edge), []).append((point.key, ratio))
-        if abs(ratio) <= bound:
+        for kind, ratio in found.figures:
+            groups.setdefault((kind, point.driver, point.corner, point.edge), []).append((point.key, ratio))
+        if found.passed:
             if key in rows:
                 problems.append(f"{key} stands in the pending list, but the point passes now "
-                                f"({ratio * 100:+.2f}%); remove it")
+                                f"({found.reason}); remove it")
             continue
-        reason = miss_reason(outcome)
-        misses.append((point.key, ratio, reason))
+        misses.append((point.key, found.value, found.reason))
         stated = STATED.match(rows.get(key, ""))
         if key not in rows:
-            problems.append(f"{point.key} misses {bound:.0%} and has no pending row; add: {key}  {reason}")
-        elif not stated or abs(float(stated.group(1)) - ratio * 100) > STATED_SLACK:
-            problems.append(f"{key} says '{rows[key]}' where the run says '{reason}'")
+            problems.append(f"{point.key} misses and has no pending row; add: {key}  {found.reason}")
+        elif (not stated or stated.group(1) != found.name
+              or abs(float(stated.group(2)) - found.value * 100) > STATED_SLACK):
+            problems.append(f"{key} says '{rows[key]}' where the run says '{found.reason}'")
 
     # Stale rows, and drivers without a judged point
     for key in sorted(rows):
@@ -244,8 +338,11 @@ def write_json(path, outcomes, verdict, facts):
     data["points"] = [outcome_record(outcome) for outcome in outcomes]
     data["problems"] = verdict.problems
     data["misses"] = [{"key": key, "ratio": ratio, "reason": reason} for key, ratio, reason in verdict.misses]
-    data["groups"] = [{"driver": driver, "corner": corner, "edge": edge, **figures}
-                      for (driver, corner, edge), figures in summary(verdict.groups).items()]
+    data["entries"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, "key": key, "ratio": ratio}
+                       for (kind, driver, corner, edge), entries in sorted(verdict.groups.items())
+                       for key, ratio in entries]
+    data["groups"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, **figures}
+                      for (kind, driver, corner, edge), figures in summary(verdict.groups).items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -295,7 +392,7 @@ def report_text(data):
         "| worst delay match error | worst driver delay error |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for group in data["groups"]:
+    for group in (group for group in data["groups"] if group["kind"] == "Ceff"):
         key = (group["driver"], group["corner"], group["edge"])
         match = worst(match_errors.get(key, []))
         delay = worst(delay_errors[key])
@@ -307,6 +404,57 @@ def report_text(data):
               "driver delay. It is not gated here.", "", "## Misses", ""]
     if data["misses"]:
         lines += ["| point | figure |", "|---|---|"]
+        lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]
+    else:
+        lines.append("No point misses.")
+    if data["problems"]:
+        lines += ["", "## Problems", ""] + [f"- {problem}" for problem in data["problems"]]
+    return "\n".join(lines) + "\n"
+
+
+def loads_report_text(data):
+    """The unseen-point gate's report from what askew gate loads wrote."""
+    points = data["points"]
+    judged = [point for point in points if point["model"] and point["model"]["loads"]]
+    receivers = sum(len(point["model"]["loads"]) for point in judged)
+    groups = {}
+    for group in data["groups"]:
+        groups.setdefault((group["driver"], group["corner"], group["edge"]), {})[group["kind"]] = group
+    lines = [
+        "# Driver and load figures against direct runs",
+        "",
+        f"Generated by `{data['command']}` at commit {data['commit']}.",
+        "",
+        "Each point of the unseen-point gate's list drives a case from one written arc of a driver at one "
+        "corner, at an input slew that is no index point. The driver delay is the written table at the input "
+        "slew and Ceff. The load waveforms come from the current source min(I, Idc(u)) fitted at Ceff, which "
+        "drives the pi model. Each receiver's waveform is the pin's waveform through the PVL model of the "
+        "voltage transfer to it, in closed form from its poles and residues, with the order grown from 2 until "
+        "two successive orders agree on the load delay within 0.1%. Each receiver takes its "
+        "`receiver_capacitance1` up to its 50% point and its `receiver_capacitance2` after it, the second "
+        "response shifted to meet the first there. Every figure is held to 5% or 2 ps, whichever is larger, "
+        "of the direct run into the full net with every receiver at transistor level.",
+        "",
+        f"The run judged {len(judged)} of {len(points)} points and {receivers} receivers, with "
+        f"{data['simulated']} ngspice runs ({data['points_run']} points shared with the other gates run "
+        f"beside it), {data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on "
+        f"{data['workers']} workers. {len(data['misses'])} points miss, and {len(data['problems'])} problems "
+        "were found.",
+        "",
+        "| driver | corner | edge | points | driver delay median, worst | load delay median, worst "
+        "| load slew median, worst |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for (driver, corner, edge), kinds in sorted(groups.items()):
+        cells = []
+        for kind in ("driver delay", "load delay", "load slew"):
+            group = kinds.get(kind)
+            cells.append(f"{_percent(group['median'])}, {_percent(group['worst'])}" if group else "none")
+        count = kinds["driver delay"]["points"] if "driver delay" in kinds else 0
+        lines.append(f"| {driver} | {corner} | {edge} | {count} | " + " | ".join(cells) + " |")
+    lines += ["", "## Misses", ""]
+    if data["misses"]:
+        lines += ["| point | worst figure |", "|---|---|"]
         lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]
     else:
         lines.append("No point misses.")

@@ -7,7 +7,7 @@ from .drive import GATE_SLEWS, Point, write_points
 from .written import WrittenLibrary
 
 GENERATOR = "python -m askew.gatelist"
-TARGET = "tests/gates/ceff.csv"
+TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 EDGES = ("rise", "fall")
 # Cases that every arc takes in turn, where the driver's max_capacitance holds them
@@ -69,9 +69,11 @@ def points(library):
 
 
 def main(argv=None):
+    # Both gates judge the same points, so one set of direct runs serves them
     found = points(WrittenLibrary())
-    write_points(TARGET, found, NOTICE)
-    print(f"wrote {len(found)} points to {TARGET}")
+    for target in TARGETS:
+        write_points(target, found, NOTICE)
+        print(f"wrote {len(found)} points to {target}")
 
 
 if __name__ == "__main__":

@@ -95,15 +95,20 @@ that holds it is named instead, and the finding stays open until that part lands
        gate judges a fixed list, ``tests/gates/ceff.csv``, in which ``rlc_metal2_1mm`` appears. A point
        without a figure, an empty list and a missing point fail it (``tests/test_gate.py``:
        ``test_a_model_failure_needs_its_own_rule_in_its_row``, ``test_a_list_without_header_repeat_or_point_fails``
-       and ``test_a_missing_arc_or_corner_fails``). The unseen-point gate is not built: pending row
-       ``part:load_delay_slew``.
+       and ``test_a_missing_arc_or_corner_fails``). The unseen-point gate judges the same points from
+       ``tests/gates/loads.csv`` by the same rules, and the driven RLC case is within 5% or 2 ps in
+       every figure of its 24 points (report Driver and load figures against direct runs).
    * - 9
      - A ramp at the driver pin missed the far-end figures on resistive nets (buf_8 into 3 mm: load
        delay -13.6%, load slew -26%).
      - critical
      - A Thevenin driver fitted at Ceff drives the reduced net, and the 5% is split into measured shares.
-     - Not built. Pending rows ``part:thevenin_driver`` and ``part:load_delay_slew``. The Thevenin
-       change gets its own review when it is built.
+     - The Thevenin driver was replaced before it was built by the current source min(I, Idc(u)) fitted at
+       Ceff, which drives the pi model, with each receiver's waveform from the PVL voltage transfer. Both
+       cases are on the unseen-point gate's list. buf_8 into 3 mm at typ_1p20V_25C lies within -0.92% to
+       +2.60% in load delay and slew on all six points, and nor3_1 into 2 mm at slow_1p08V_125C within
+       -0.81% to -0.18% on its six (report Driver and load figures against direct runs). The budget's
+       shares are measured in the reports of each corner (``reports/typ_1p20V_25C.md`` and the others).
    * - 10
      - No single linear receiver capacitance passes both delay and slew on short nets (inv_2 into
        100 um into an inv_2).
@@ -113,8 +118,11 @@ that holds it is named instead, and the finding stays open until that part lands
        test_receiver_capacitance_against_an_integrator`` compares both halves on both edges of inv_2 with
        a second simulation within 0.2%. Ceff takes ``receiver_capacitance1`` of every receiver for the
        edge, and the Ceff gate holds sg13g2_inv_2 into 100 um into an inv_2 on all three slews and both
-       edges, all within 5% (report Ceff against direct runs). The load waveforms are not built: pending
-       row ``part:load_delay_slew``.
+       edges, all within 5% (report Ceff against direct runs). The load waveforms take
+       ``receiver_capacitance1`` up to each receiver's 50% point and ``receiver_capacitance2`` after it.
+       On the 100 um case at typ_1p20V_25C sg13g2_inv_2 lies within 5% or 2 ps on five of six points.
+       The falling 0.05 ns point gives a load slew of +7.99% (2.32 ps) and stands in ``signoff/pending``,
+       as do six points of sg13g2_buf_8 into the same net (report Receiver models of the load waveforms).
    * - 11
      - ngspice takes its thread count from ``num_threads`` (default 2), not ``OMP_NUM_THREADS``, and
        two such sessions on two cores did not finish in 100 s.
@@ -188,7 +196,11 @@ that holds it is named instead, and the finding stays open until that part lands
      - The driver is now a current source with two unknowns (level and start time), fitted exactly to the
        table delay and slew, whose shape is the cell's own DC output current. A Thevenin ramp kept as a
        candidate takes Rd from the slew slope.
-     - Not built. Pending rows ``part:thevenin_driver`` and ``review:driver_conditions``.
+     - ``tests/test_ceff.py::test_fit_reproduces_the_table`` fits the two unknowns to the table delay and
+       slew and checks the closed form where the DC limit is inactive. No Thevenin candidate was built. The
+       study *Ceff driver candidates* (``reports/ceff_candidates.md``) tried a level that rises in time
+       with a third condition from the delay slope or the slew slope, and reports where such a fit has no
+       solution.
    * - 18
      - Joining the two receiver-capacitance responses at 50% without a shift left a jump in the load
        waveform. inv_2 (about 2 kohm) into 6 fF of wire and an inv_2 (11 fF, then 14 fF) gave a slew of
@@ -198,8 +210,9 @@ that holds it is named instead, and the finding stays open until that part lands
        slew crossing after that point is taken on the shifted response.
      - The study *Second review cases* (``reports/second_review.md``) runs the lumped case in ngspice.
        The splice of a plain 11 fF and a plain 14 fF gives 40.15 ps, and a capacitor that changes at 50%
-       gives 35.98 ps, on both edges. The splice is not built: pending rows ``part:load_delay_slew`` and
-       ``review:receiver_splice``.
+       gives 35.98 ps, on both edges. ``tests/test_loads.py::test_spliced_slew_against_the_hand_calculation``
+       checks the shifted splice of two first-order responses on paper, on a rising and on a falling edge,
+       with thresholds of 30% and 90% so that a swapped edge gives another slew.
    * - 19
      - With Rd taken as the delay slope over ln 2, the Thevenin fit has no solution. inv_2 into 1 mm at typ
        with a 0.25 ns input gives Rd = 2.26 kohm, and a step behind it into 89.8 fF already takes 281 ps
@@ -207,7 +220,7 @@ that holds it is named instead, and the finding stays open until that part lands
      - critical
      - Rd comes from the slope of the slew table, which has a solution wherever the slew grows linearly
        with load from a positive intercept. A fit without a solution is a miss by name with its own test.
-     - Not built. Pending row ``part:thevenin_driver``.
+     - No Thevenin fit was built, because the current source replaced it (row 17).
    * - 20
      - The chosen Ceff driver model measured up to +6.8% on inv_2 and +8.4% on buf_8 against a 5% gate.
        Even ngspice's own driver current gives -5.4% on buf_8 into 1.5 kohm, and +6.8% in Ceff is +3.5%
@@ -215,7 +228,13 @@ that holds it is named instead, and the finding stays open until that part lands
      - critical
      - No bound is widened. Points that miss stay on the gate lists and are printed by name with their
        errors. The delay match is reported beside the charge balance at every point.
-     - Not built. Pending row ``part:ceff``.
+     - The Ceff gate judges 275 points of every written arc at the three corners, and 259 lie within 5%
+       (report Ceff against direct runs). The 16 that miss stand in ``signoff/pending`` by name with their
+       errors: sg13g2_buf_8 at 0.25 ns and 0.9 ns inputs low (-5.05% to -7.38%), sg13g2_buf_8 at 0.05 ns
+       and 0.25 ns into 3 mm and the 2 kohm line high (+6.80% to +27.42%), and sg13g2_inv_2 at
+       fast_1p32V_m40C into 3 mm at 0.05 ns (-6.32% and -7.14%). The delay match lies within 0.33% of the
+       charge balance at every point, so it offers no better choice. The study *Ceff driver candidates*
+       (``reports/ceff_candidates.md``) tried the plan's level that rises in time on every point.
    * - 21
      - Plain substitution for Ceff converges slowly. buf_8 into 2 mm at fast, falling, with a 0.9 ns
        input shrinks the error by only 0.73 a step and needs 31 steps.
@@ -237,8 +256,10 @@ that holds it is named instead, and the finding stays open until that part lands
        rising edge, 20% on a falling one).
      - The study *Second review cases* (``reports/second_review.md``) runs the falling edge with the 80%
        crossing on 11 fF and the 20% crossing on 14 fF, and finds 35.98 ps as on the rising edge. The
-       33.5 ps of the old rule was not run. Not built. Pending rows ``part:receiver_capacitance`` and
-       ``part:load_delay_slew``.
+       33.5 ps of the old rule was not run. ASKEW works in progress along the edge, so the crossing after
+       50% is the upper progress threshold on both edges, and
+       ``tests/test_loads.py::test_spliced_slew_against_the_hand_calculation`` checks it on paper on a
+       falling edge with unequal thresholds.
    * - 23
      - The plan described only the template's load grid, but inv_2, a21oi_2 and mux2_2 run to 0.6 pF and
        buf_8 to 2.4 pF in their own tables.
@@ -253,7 +274,9 @@ that holds it is named instead, and the finding stays open until that part lands
      - The source delivers min(I, Idc(u)), with I found from the table slew by a one-variable root. The DC
        curve is run for every arc, because the currents differ with the side-input state. The same lines
        then gave +2.6% and +2.4%.
-     - Not built. Pending rows ``part:thevenin_driver`` and ``part:load_delay_slew``.
+     - The unseen-point gate holds sg13g2_inv_2 with a 0.9 ns input into 2 mm and 3 mm at typ_1p20V_25C.
+       Their far-end slews come out +2.32% and +2.28% on a rising output and +4.17% and +4.71% on a
+       falling one (report Driver and load figures against direct runs).
    * - 25
      - The shares of the 5% budget added up to exactly 5%. Interpolation alone took up to 4.1% in the first
        load interval of inv_2, the charge balance cannot reach 5% on buf_8 at slow inputs, and choosing
@@ -267,8 +290,11 @@ that holds it is named instead, and the finding stays open until that part lands
        charge balance at every point, by one rule in ``askew/drive.py``, with the delay match beside it.
        The slow-input points of buf_8 that miss the Ceff gate stand in ``signoff/pending`` by name with
        their errors, and ``askew drive`` leaves them out (``tests/test_drive.py::
-       test_drive_writes_every_edge_and_leaves_out_a_listed_miss``). The driver model's 3% share of the
-       unseen-point gate is not measured yet: pending row ``part:load_delay_slew``.
+       test_drive_writes_every_edge_and_leaves_out_a_listed_miss``). The reports of each corner measure the
+       shares on the 275 points of the unseen-point gate. The table's driver delay at Ceff lies within
+       0.56% of a fresh ngspice run into Ceff at every point. With ngspice's delay and slew in place of the
+       table's, the driver and receiver model keeps 270 of 275 driver delays and 500 of 503 load delays
+       within its 3%, but only 293 of 503 load slews, so load slews overrun the model's share.
    * - 26
      - A lumped net (R = 0, far C = 0) gives a Ceff bracket of zero width and a division by zero.
      - minor
@@ -283,9 +309,10 @@ that holds it is named instead, and the finding stays open until that part lands
        is refused for this driver model, and a waveform with more than one 50% crossing is a miss.
      - ``rlc_metal2_1mm`` is written in half-sections (``tests/test_cases.py``), its pi model has a near C
        of 9.0 fF, and it stands on the Ceff gate list, all within 5%. The Ceff step refuses a pi model
-       without near C (``tests/test_ceff.py::test_misses_and_refusals``). The load waveforms and their
-       count of 50% crossings are not built: pending rows ``part:thevenin_driver`` and
-       ``part:load_delay_slew``.
+       without near C (``tests/test_ceff.py::test_misses_and_refusals``), and so do the load waveforms
+       (``tests/test_loads.py::test_a_pin_without_capacitance_is_refused``). A pin or load waveform that
+       crosses 50% more than once is a miss (``test_two_crossings_are_a_miss``). The driven RLC case is on
+       the unseen-point gate's list at every corner, within 5% or 2 ps in every figure.
    * - 28
      - The float breakdown bound (cosine of w and v at most 1e-12) stops healthy RC trees. On a random
        tree of 120 nodes (the scaling study's generator, seed 13, output at the last node grown) the float

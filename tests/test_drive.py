@@ -38,8 +38,13 @@ def test_drive_writes_every_edge_and_leaves_out_a_listed_miss(tmp_path, library)
     print(text)
     assert status == 0 and (folder / "metal2_1mm_reduced.spef").is_file()
     rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
-    assert [row[2] for row in rows] == ["rise"]
+    loads = [row for row in rows if len(row) == 8]
+    rows = [row for row in rows if len(row) == 11]
+    assert [row[2] for row in rows] == ["rise"] and [row[:5] for row in loads] == [["A", "-", "rise", "0.25", "ld1:A"]]
     assert f"# left out {left}: Ceff +9.99%" in text
+
+    # The receiver comes after the driver, and its slew lies above the driver's
+    assert float(loads[0][5]) > float(rows[0][9]) and float(loads[0][6]) > float(rows[0][10])
 
     # Ceff lies between the near C and the total of the pi model
     near, far, value = float(rows[0][4]), float(rows[0][6]), float(rows[0][7])
@@ -52,13 +57,15 @@ def test_gate_on_a_small_library(tmp_path, library):
     pending = tmp_path / "pending"
     pending.write_text("part:other  not built\n")
     out = tmp_path / "ceff.json"
-    arguments = ["gate", "ceff", "--list", str(listed), "--pending", str(pending), "--out", str(out)]
+    arguments = ["gate", "ceff", "loads", "--ceff-list", str(listed), "--loads-list", str(listed), "--pending",
+                 str(pending), "--out", str(tmp_path)]
     assert main(arguments + options(tmp_path, library)) == 0
     data = json.loads(out.read_text())
     ratios = [point["ratio"] for point in data["points"]]
     print(ratios, data["simulated"])
     assert all(abs(ratio) < 0.05 for ratio in ratios)
     assert "## Misses" in out.with_suffix(".md").read_text()
+    assert "No point misses" in (tmp_path / "loads.md").read_text()
 
     # A row for a point that passes is stale, and fails the gate
     pending.write_text(f"ceff:{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm  Ceff +6.00% against the equivalent capacitor\n")
@@ -71,7 +78,7 @@ def test_a_point_beyond_max_capacitance_fails(tmp_path, library):
     out = tmp_path / "ceff.json"
     pending = tmp_path / "pending"
     pending.write_text("part:other  not built\n")
-    assert main(["gate", "ceff", "--list", str(listed), "--pending", str(pending), "--out", str(out)]
+    assert main(["gate", "ceff", "--ceff-list", str(listed), "--pending", str(pending), "--out", str(tmp_path)]
                 + options(tmp_path, library)) == 1
     problems = json.loads(out.read_text())["problems"]
     print(problems)

@@ -46,7 +46,7 @@ def test_just_past_the_bound_fails_without_its_row():
     outcomes[0] = outcome(TYP, "sg13g2_inv_2", "A", "rise", 0.0501)
     verdict = gate.judge(outcomes, {}, WRITTEN)
     print(verdict.problems)
-    assert not verdict.passed and "misses 5% and has no pending row" in verdict.problems[0]
+    assert not verdict.passed and "misses and has no pending row" in verdict.problems[0]
 
     # The row with the measured error excuses it, a row with another error does not
     key = gate.pending_key(outcomes[0].point)
@@ -107,7 +107,7 @@ def test_worst_in_both_orders():
     outcomes.append(outcome(TYP, "sg13g2_inv_2", "A", "rise", -0.04, case="metal2_3mm"))
     for order in (outcomes, outcomes[::-1]):
         groups = gate.summary(gate.judge(order, {}, WRITTEN).groups)
-        found = groups[("sg13g2_inv_2", TYP, "rise")]
+        found = groups[("Ceff", "sg13g2_inv_2", TYP, "rise")]
         assert found["worst"] == pytest.approx(-0.04) and found["worst_point"].endswith("metal2_3mm")
         assert found["median"] == pytest.approx(-0.005)
 

@@ -1,0 +1,54 @@
+# Error histograms and the misses list
+
+import json
+
+import pytest
+
+from askew import histograms
+from askew.histograms import ReportError
+
+TYP = "typ_1p20V_25C"
+
+
+def gate(name, entries, misses=()):
+    return {"command": f"askew gate {name}", "commit": "abc", "gate": name, "points": [],
+            "entries": [{"kind": kind, "driver": driver, "corner": TYP, "edge": "rise", "key": key, "ratio": ratio}
+                        for kind, driver, key, ratio in entries],
+            "misses": [{"key": key, "ratio": ratio, "reason": reason} for key, ratio, reason in misses]}
+
+
+def test_histogram_bins():
+    counts = histograms.histogram([-12.0, -10.0, -0.5, 0.0, 0.5, 4.99, 5.0, 10.0, 30.0])
+    labels = histograms.bin_labels()
+    print(list(zip(labels, counts)))
+    assert len(counts) == len(labels) == 12
+    assert counts[0] == 1 and counts[1] == 1 and counts[5] == 1 and counts[6] == 2 and counts[9] == 1
+    assert counts[10] == 1 and counts[11] == 2 and sum(counts) == 9
+
+
+def test_report_from_known_errors_in_both_orders():
+    first = [("load slew", "sg13g2_inv_2", "a", -0.062), ("load slew", "sg13g2_inv_2", "b", 0.041),
+             ("load slew", "sg13g2_inv_2", "c", 0.01)]
+    for entries in (first, first[::-1]):
+        loads = gate("loads", entries, [(f"{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm", -0.062,
+                                         "load slew of ld1:A -6.20% against the direct run")])
+        ceff = gate("ceff", [("Ceff", "sg13g2_inv_2", "a", 0.02), ("Ceff", "sg13g2_inv_2", "b", -0.03)])
+        text = histograms.corner_report(TYP, ceff, loads, "def")
+        print(text)
+        assert "| sg13g2_inv_2 | -0.50%, -3.00% | none | none | +1.00%, -6.20% |" in text
+        assert "| below -10% | 0 | 0 | 0 | 0 |" in text and "| -10% to -5% | 0 | 0 | 0 | 1 |" in text
+        assert "| loads | typ_1p20V_25C:sg13g2_inv_2:A/rise:0.25:metal2_1mm | load slew of ld1:A -6.20%" in text
+    printed = histograms.misses_text([ceff, loads])
+    assert printed.splitlines()[0].startswith("loads:typ_1p20V_25C:sg13g2_inv_2") and printed.endswith("1 misses")
+
+
+def test_a_missing_or_garbled_gate_result_fails(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        histograms.read_gate(tmp_path / "loads.json")
+    path = tmp_path / "loads.json"
+    path.write_text("{\"command\": \"askew gate loads\", \"points\": [")
+    with pytest.raises(ReportError, match="garbled"):
+        histograms.read_gate(path)
+    path.write_text(json.dumps({"command": "askew gate loads", "commit": "abc", "points": [], "misses": []}))
+    with pytest.raises(ReportError, match="garbled"):
+        histograms.read_gate(path)

@@ -1,0 +1,123 @@
+# Load waveforms
+
+import math
+from fractions import Fraction
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from askew import loads
+from askew.cases import DRIVER, Builder
+from askew.ceff import OutputCurrent, Source, Thresholds
+from askew.loads import LoadMiss, Waveform
+from askew.pimodel import PiModel
+
+FEMTO = 1e-15
+PICO = 1e-12
+VDD = 1.2
+RECEIVER = "ld1:A"
+
+
+def one_section(resistance, far):
+    """The driver pin, a resistor and one receiver node; its capacitance comes as the receiver's load."""
+    builder = Builder([RECEIVER])
+    builder.resistor(DRIVER, RECEIVER, Fraction(resistance))
+    return builder.net
+
+
+def test_constant_current_into_one_section():
+    near, resistance, far, current = 20 * FEMTO, 1e3, 80 * FEMTO, 0.3e-3
+    total, tau = near + far, resistance * near * far / (near + far)
+    source = Source(OutputCurrent([0.0, 1.0], [1.0, 1.0]), current, 3 * PICO, VDD)
+    pin = loads.pin_waveform(source, PiModel(near, resistance, far), 100 * PICO)
+
+    # Hand-derived node voltages of a pi driven from rest by a constant current
+    time = pin.time - source.start
+    ramp = current * time / total
+    settle = 1 - np.exp(-time / tau)
+    near_hand = (ramp + current * resistance * far ** 2 / total ** 2 * settle) / VDD
+    far_hand = (ramp - current * resistance * near * far / total ** 2 * settle) / VDD
+    inside = near_hand < 1
+    print(f"pin against hand: {np.max(np.abs(pin.progress - near_hand)[inside]):.2e}")
+    assert np.max(np.abs(pin.progress - near_hand)[inside]) < 1e-6
+
+    # The far node through the transfer of the one section, R against the receiver's C
+    net = one_section(resistance, far)
+    model = loads.transfer(net, {RECEIVER: Fraction(far)}, RECEIVER, 2)
+    poles, residues, direct = model.poles_residues()
+    assert model.order == 1 and poles[0] == pytest.approx(-1 / (resistance * far))
+    response = loads.respond(pin, poles, residues, direct)
+    compare = response.time - source.start < 100 * PICO
+    hand = np.interp(response.time[compare], pin.time, far_hand)
+    print(f"far node against hand: {np.max(np.abs(response.progress[compare] - hand)):.2e}")
+    assert pin.progress[-1] < 1 and np.max(np.abs(response.progress[compare] - hand)) < 1e-6
+
+
+def test_linear_characteristic_against_a_second_integration():
+    near, resistance, far, driver = 10 * FEMTO, 2e3, 90 * FEMTO, 1.5e3
+    output = OutputCurrent(np.linspace(0, 1, 11), VDD * (1 - np.linspace(0, 1, 11)) / driver)
+    source = Source(output, 2e-3, 0.0, VDD)
+    span = 2000 * PICO
+    pin = loads.pin_waveform(source, PiModel(near, resistance, far), span)
+    net = one_section(resistance, far)
+    model = loads.transfer(net, {RECEIVER: Fraction(far)}, RECEIVER, 4)
+    response = loads.respond(pin, *model.poles_residues())
+
+    # Integrate the two nodes with the source straight, Radau and tight tolerances
+    def rate(time, state):
+        pin_volts, far_volts = state
+        flow = (pin_volts - far_volts) / resistance
+        drive = min(2e-3, VDD * (1 - pin_volts / VDD) / driver)
+        return [(drive - flow) / near, flow / far]
+
+    second = solve_ivp(rate, (0, span), [0, 0], method="Radau", rtol=1e-10, atol=1e-14, dense_output=True)
+    times = np.linspace(0, span, 400)
+    pin_second, far_second = second.sol(times) / VDD
+    pin_first = np.interp(times, pin.time, pin.progress)
+    far_first = np.interp(times, response.time, response.progress)
+    print(f"pin {np.max(np.abs(pin_first - pin_second)):.2e}, far {np.max(np.abs(far_first - far_second)):.2e}")
+    assert np.max(np.abs(pin_first - pin_second)) < 1e-5 and np.max(np.abs(far_first - far_second)) < 1e-4
+    delay = response.single(0.5)
+    assert delay == pytest.approx(np.interp(0.5, far_second, times), rel=1e-4)
+
+
+def test_a_pin_without_capacitance_is_refused():
+    source = Source(OutputCurrent([0.0, 1.0], [1e-3, 1e-3]), 1e-3, 0.0, VDD)
+    with pytest.raises(LoadMiss, match="pin without capacitance"):
+        loads.pin_waveform(source, PiModel(0.0, 100.0, 80 * FEMTO), 100 * PICO)
+
+
+def test_two_crossings_are_a_miss():
+    ringing = Waveform(start=0.0, step=1 * PICO, progress=np.array([0.0, 0.3, 0.6, 0.45, 0.7, 1.0]))
+    assert ringing.crossings(0.5) == [pytest.approx(1.6667 * PICO, rel=1e-4), pytest.approx(3.2 * PICO)]
+    with pytest.raises(LoadMiss, match="crosses 0.5 of the swing 3 times"):
+        ringing.single(0.5)
+    plain = Waveform(start=0.0, step=1 * PICO, progress=np.array([0.0, 0.3, 0.6, 0.8, 1.0]))
+    assert plain.single(0.5) == pytest.approx(1.6667 * PICO, rel=1e-4)
+    with pytest.raises(LoadMiss, match="does not reach"):
+        Waveform(0.0, 1 * PICO, np.array([0.0, 0.2, 0.4])).single(0.5)
+
+
+def exponential(tau, span=400 * PICO, samples=40001):
+    step = span / (samples - 1)
+    return Waveform(start=0.0, step=step, progress=1 - np.exp(-step * np.arange(samples) / tau))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_spliced_slew_against_the_hand_calculation(edge):
+    first, second = 10 * PICO, 14 * PICO
+    # Unequal slew thresholds, 30% and 90% of VDD, so that a swapped edge gives another slew
+    lower, upper = 0.3, 0.9
+    if edge == "fall":
+        lower, upper = 1 - upper, 1 - lower
+    thresholds = Thresholds(lower=lower, upper=upper, middle=0.5)
+    delay, slew = loads.spliced(exponential(first), exponential(second), thresholds.lower, thresholds.middle,
+                                thresholds.upper)
+
+    # The first response up to 50%, then the second shifted to meet it there
+    meet = first * math.log(2)
+    hand = meet + second * (math.log(1 / (1 - upper)) - math.log(2)) - first * math.log(1 / (1 - lower))
+    print(f"{edge}: slew {slew / PICO:.4f} ps against {hand / PICO:.4f} ps on paper")
+    assert delay == pytest.approx(meet, rel=1e-6) and slew == pytest.approx(hand, rel=1e-5)
+    assert hand != pytest.approx(second * math.log((1 - lower) / (1 - upper)), rel=1e-2)

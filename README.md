@@ -1,6 +1,6 @@
 # ASKEW
 
-ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Four parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The third fits a pi model to each net's driving-point admittance and writes it as a reduced SPEF that OpenSTA reads. The fourth finds Ceff for every driver arc and judges it against direct ngspice runs into the full net. The load delays and slews follow. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
+ASKEW produces reference data on how the IHP SG13G2 standard cells drive resistive wires. Four parts are built now. The first characterises driver cells in ngspice at transistor level and writes NLDM Liberty that matches the kit's header. The second reads RC and RLC nets from SPEF and reduces them by Padé via Lanczos (PVL), with AWE beside it as the peer. The third fits a pi model to each net's driving-point admittance and writes it as a reduced SPEF that OpenSTA reads. The fourth finds Ceff and the load delays and slews for every driver arc, and judges them against direct ngspice runs into the full net. Every number comes from ASKEW's own ngspice runs of the kit's transistor netlists; no table is taken from the kit's Liberty, which is read only for its header, its index grids and the cells' functions.
 
 ## Set-up
 
@@ -31,8 +31,10 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies `reports/ceff.md` from the last Ceff gate |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
 | `askew drive CASE --driver CELL [--corner C]` | writes the reduced SPEF and `ceff.txt`, with Ceff and the driver's delay and slew for every arc, edge and input slew, under `build/out/C/CASE/CELL/` |
-| `askew gate ceff` | judges Ceff against direct runs on `tests/gates/ceff.csv` and writes `build/reports/ceff.json` and `ceff.md` |
-| `make gates` | runs `askew gate ceff` |
+| `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
+| `askew report --gates` | writes the error histograms and shares of each corner to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses |
+| `askew misses` | prints the misses of the last gate run by name, with their measured errors |
+| `make gates` | runs `askew gate ceff loads` and `askew report --gates` |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last Ceff gate, `reports/ceff_candidates.md` |
 
 ## Characterisation
@@ -121,11 +123,17 @@ An arc with several side states (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2
 
 Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the arc's state. The equivalent capacitor is found by secant steps on a lumped load, from the total capacitance and half of it, at most 20 steps, until the driver's 50% delay matches the full net's within 0.05%.
 
-`askew drive CASE --driver CELL --corner C` writes the case's reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/`, with `ceff.txt`, which gives for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise) the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, and the driver's delay and slew at Ceff. A point that stands in `signoff/pending` as a Ceff miss, or whose model failed, is left out, with a comment line that gives the reason.
+### Load delays and slews
 
-### Ceff gate
+The same current source, fitted at Ceff, drives the pi model of the net, which gives the driver pin's waveform. Each receiver's waveform is the pin's waveform through the PVL model of the voltage transfer from the pin to the receiver, in closed form from its poles and residues for a waveform that is linear between samples. Because the voltage transfer times the driving-point impedance is the transfer impedance, this is the source current through the transfer impedance. The order grows from 2 until two successive orders agree on the load delay within 0.1%, up to 12. A model with a right-half-plane pole is flagged and never used, and the order grows past it. A pi model without near C is refused, and a pin or load waveform that crosses 50% more than once is a miss.
 
-`askew gate ceff`, which CI runs, judges Ceff against the equivalent capacitor on the fixed list `tests/gates/ceff.csv`, written by `python -m askew.gatelist`. Each row is a point:
+Each receiver takes its `receiver_capacitance1` up to its own 50% point and its `receiver_capacitance2` after it. The second response comes from the pi model and the transfers with every receiver at `receiver_capacitance2`, and is shifted in time to meet the first at 50%. The slew's crossing before 50% is taken on the first response and the one after it on the shifted second, on either edge, because ASKEW works in progress along the edge. Driving the pin from the second pi model lets a receiver close to the pin slow the pin's second half too. The study `python -m askew.studies.load_candidates` sets this beside the model that drives both responses from the first pin waveform, and writes `reports/load_candidates.md`.
+
+`askew drive CASE --driver CELL --corner C` writes the case's reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/`, with `ceff.txt`, which gives for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise) the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, and the driver's delay and slew at Ceff, and then every receiver's delay and slew. A point that stands in `signoff/pending` as a Ceff miss, or whose model failed, is left out, and one that stands there as a load miss loses its receivers, each with a comment line that gives the reason.
+
+### Gates
+
+`askew gate ceff loads`, which CI runs, judges Ceff against the equivalent capacitor on the fixed list `tests/gates/ceff.csv`, and the driver delay and every receiver's delay and slew against the direct run on `tests/gates/loads.csv`. Both lists are written by `python -m askew.gatelist` and hold the same points, so one set of direct runs serves both gates. Each row is a point:
 
 | column | example |
 |---|---|
@@ -139,7 +147,7 @@ Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the
 
 The list holds every written arc with both output edges at every corner, the slews and cases taken in turn within each driver's `max_capacitance`, and sg13g2_inv_2 and sg13g2_buf_8 on all three slews and both edges into seven cases at typ_1p20V_25C (and the reference RC line for buf_8) and into 1 mm and 3 mm at the other corners. It also holds the cases of the design reviews: buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um into an inv_2, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns.
 
-The gate fails where a point misses 5%, unless a row `ceff:CORNER:CELL:PIN[WHEN]/EDGE:SLEW:CASE` of `signoff/pending` states its measured error (`Ceff +11.04% against the equivalent capacitor`, to the last digit). A point whose model failed needs a row that names that failure (`no Ceff (bracket)`). A failed ngspice run, a point that cannot be set up (a garbled row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, a driver and corner with no judged point, and a row that no longer matches its point all fail it. It writes `build/reports/ceff.json` and `build/reports/ceff.md`, which `make reports` copies to `reports/ceff.md`.
+The Ceff gate holds Ceff to 5% of the equivalent capacitor, and the unseen-point gate holds each figure to 5% or 2 ps of the direct run, whichever is larger. A gate fails where a point misses, unless a row `GATE:CORNER:CELL:PIN[WHEN]/EDGE:SLEW:CASE` of `signoff/pending` (GATE is `ceff` or `loads`) states its measured error, or for the unseen-point gate its worst figure, to the last digit (`Ceff +11.04% against the equivalent capacitor`, `load slew of ld1:A +7.99% against the direct run`). A point whose model failed needs a row that names that failure (`no Ceff (bracket)`, `no load figures (order)`). A failed ngspice run, a point that cannot be set up (a garbled row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, a driver and corner with no judged point, and a row that no longer matches its point all fail it. The gates write `build/reports/ceff.json`, `loads.json`, `ceff.md` and `loads.md`. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error and the budget's shares, to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses, which `askew misses` prints too. `make reports` copies the text reports to `reports/`.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
@@ -160,4 +168,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the Ceff gate, fails when sign-off or the gate fails, prints the pending list, and writes its own timing to `build/reports/ci.json`.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates and the report of each corner, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`.
