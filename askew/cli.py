@@ -316,6 +316,27 @@ def cmd_gate(args):
     return 1 if failed else 0
 
 
+def cmd_compare(args):
+    from . import compare
+    from .runner import default_workers
+
+    revision = commit()
+    command = "askew compare"
+    data, results, skipped = compare.run(args.gate, args.out, args.workers or default_workers())
+    failures = [failure for _, _, failure in results if failure]
+    path = Path(args.report)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(compare.report_text(data, results, skipped, command, revision))
+    path.with_suffix(".json").write_text(json.dumps(
+        {"command": command, "commit": revision, "gate": data["command"], "gate_commit": data["commit"],
+         "points": [{"key": record["key"], "figures": found, "failure": failure}
+                    for record, found, failure in results]}, indent=1) + "\n")
+    for failure in failures:
+        print(f"compare: {failure}")
+    print(f"{len(results) - len(failures)} of {len(results)} points compared; wrote {path}")
+    return 1 if failures else 0
+
+
 def cmd_drive(args):
     from . import drive, reduced
     from .gate import SETUP_ERRORS, model_points
@@ -415,6 +436,13 @@ def main(argv=None):
     sub.add_argument("--workers", type=int)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)
+
+    sub = commands.add_parser("compare", help="set OpenSTA's calculators beside ASKEW and the direct runs")
+    sub.add_argument("--gate", default="build/reports/loads.json", help="the unseen-point gate's run")
+    sub.add_argument("--out", default="build/out", help="folder for the netlists, SPEF and sta scripts")
+    sub.add_argument("--report", default="build/reports/opensta.md")
+    sub.add_argument("--workers", type=int)
+    sub.set_defaults(handler=cmd_compare)
 
     sub = commands.add_parser("drive", help="Ceff and the driver's delay and slew of a case for every arc")
     sub.add_argument("case", help="a case name in tests/cases or a SPEF file")

@@ -208,3 +208,145 @@ def compare_pi(written, read):
     if wrong:
         raise ReadBackError("the pi model read back by OpenSTA differs from the one ASKEW wrote: "
                             + "; ".join(wrong))
+
+
+# Calculators of report_dcalc against one gate point
+
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
+# The dmp calculators print the pi model and Ceff; arnoldi and prima reduce the net themselves
+CEFF_CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole")
+MARK = "calculator "
+_NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+_SENSE = re.compile(r"^Arc sense: (\S+)$")
+_ROW = re.compile(rf"^\s+(?:({_NUMBER})\s+)?({_NUMBER})\s+({_NUMBER})\s+({_NUMBER}) ([v^]) (\S+) \((.+)\)$")
+_DCALC_LINES = [re.compile(pattern) for pattern in (
+    r"^$", r"^Library: \S+$", r"^Cell: \S+$", r"^Arc sense: \S+$", r"^Arc type: \S+$", r"^\S+ [v^] -> \S+ [v^]$",
+    r"^Pi model C2=\S+ Rpi=\S+ C1=\S+, Ceff=\S+$", rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$",
+    rf"^------- input_net_transition = {_NUMBER}$", rf"^\|\s+total_output_net_capacitance = {_NUMBER}$",
+    rf"^\|(\s+{_NUMBER})+$", r"^v\s+-+$", rf"^{_NUMBER} \|(\s+{_NUMBER})+$", rf"^Table value = {_NUMBER}$",
+    rf"^PVT scale factor = {_NUMBER}$", rf"^Delay = {_NUMBER}$", rf"^Slew = {_NUMBER}$",
+    rf"^Driver waveform slew = {_NUMBER}$", r"^\.+$")]
+_PATH_LINES = [re.compile(pattern) for pattern in (
+    r"^$", r"^Startpoint: .+$", r"^Endpoint: .+$", r"^Path Group: \S+$", r"^Path Type: \S+$",
+    r"^\s+Cap\s+Slew\s+Delay\s+Time\s+Description$", r"^-+$", rf"^\s+{_NUMBER}\s+{_NUMBER} [v^] input external delay$",
+    rf"^\s+{_NUMBER}\s+data arrival time$", r"^\(Path is unconstrained\)$")]
+
+
+@dataclass
+class Calculated:
+    """What one calculator gives at one point, in SI units: driver delay and slew, and each receiver's."""
+    calculator: str
+    delay: float
+    slew: float
+    loads: list
+    ceff: float | None = None
+    pi: tuple | None = None
+
+
+def point_script(libraries, verilog_path, module, spef_path, pin, output, sides, slew, in_edge, receivers,
+                 calculators=CALCULATORS, load=None, net="net1"):
+    """Tcl for one gate point: each calculator's report_dcalc of the driver and a path to every receiver.
+
+    Without a SPEF, load (in the Liberty's unit) goes on the net as a lumped capacitor.
+    """
+    lines = [f"read_liberty {Path(path).resolve()}" for path in libraries]
+    lines += [f"read_verilog {Path(verilog_path).resolve()}", f"link_design {module}"]
+    lines.append(f"read_spef {Path(spef_path).resolve()}" if spef_path else f"set_load {load} [get_nets {net}]")
+    lines.append("report_units")
+    lines.append(f"set_input_transition {slew} [get_ports in_{pin}]")
+    for side, level in sorted(sides.items()):
+        lines.append(f"set_case_analysis {level} [get_ports in_{side}]")
+    for calculator in calculators:
+        lines += [f"set_delay_calculator {calculator}", f'puts "{MARK}{calculator}"',
+                  f"report_dcalc -from {DRIVER_INSTANCE}/{pin} -to {DRIVER_INSTANCE}/{output} -digits 6"]
+        for receiver in receivers:
+            lines.append(f"report_checks -unconstrained -{in_edge}_from [get_ports in_{pin}] "
+                         f"-through [get_pins {receiver}] -fields {{slew cap input_pins}} -digits 6")
+    return "\n".join(lines + ["exit", ""])
+
+
+def _sections(output, calculators):
+    sections, name = {}, None
+    for line in output.splitlines():
+        if line.startswith(MARK):
+            name = line[len(MARK):].strip()
+            sections[name] = []
+        elif name is not None:
+            sections[name].append(line)
+        elif not (_UNIT.match(line) or re.match(r"^ (voltage|current|power|distance) 1\S*$", line)):
+            raise StaError(f"sta printed a line that is not parsed: '{line}'")
+    missing = [calculator for calculator in calculators if calculator not in sections]
+    if missing:
+        raise StaError(f"sta printed no section for {', '.join(missing)}")
+    return sections
+
+
+def _arcs(lines, name):
+    """Every report_dcalc block: (sense, out edge, delay, slew, pi and Ceff or None)."""
+    blocks, sense, edge, values, pi = [], None, None, {}, None
+    for line in lines:
+        if not any(pattern.match(line) for pattern in _DCALC_LINES):
+            raise StaError(f"{name}: report_dcalc line is not parsed: '{line}'")
+        if match := _SENSE.match(line):
+            sense = match.group(1)
+        elif match := _ARC.match(line):
+            edge, values, pi = ("rise" if match.group(4) == "^" else "fall"), {}, None
+        elif match := _PI.match(line):
+            pi = tuple(float(value) for value in match.groups())
+        elif line.startswith(("Delay = ", "Slew = ")):
+            key, _, value = line.partition(" = ")
+            values[key] = float(value)
+        elif re.match(r"^\.+$", line):
+            if sense is None or edge is None or set(values) != {"Delay", "Slew"}:
+                raise StaError(f"{name}: a report_dcalc block ends without its arc, delay or slew")
+            blocks.append((sense, edge, values["Delay"], values["Slew"], pi))
+            edge = None
+    return blocks
+
+
+def _paths(lines, name, receivers, driver_pin):
+    """Arrival and slew at the driver output and at each receiver, one path per receiver."""
+    found = []
+    for line in lines:
+        if match := _ROW.match(line):
+            found.append((match.group(6), float(match.group(5) == "^"), float(match.group(3)), float(match.group(4)),
+                          float(match.group(2))))
+        elif not any(pattern.match(line) for pattern in _PATH_LINES):
+            raise StaError(f"{name}: report_checks line is not parsed: '{line}'")
+    driver = [row for row in found if row[0] == driver_pin]
+    if len(driver) != len(receivers):
+        raise StaError(f"{name}: {len(driver)} paths pass {driver_pin}, {len(receivers)} were asked for")
+    loads = []
+    for receiver in receivers:
+        rows = [row for row in found if row[0] == receiver]
+        if len(rows) != 1:
+            raise StaError(f"{name}: {len(rows)} path rows at {receiver}")
+        loads.append((rows[0][3], rows[0][4]))
+    return driver[0], loads
+
+
+def parse_point(output, calculators, sense, out_edge, position, receivers, output_pin="Y", parasitics=True):
+    """Each calculator's figures; position picks the arc among those of the same sense and edge.
+
+    With parasitics, a dmp calculator must print its pi model and Ceff.
+    """
+    units = parse_units(output)
+    time, capacitance, resistance = units["time"], units["capacitance"], units["resistance"]
+    found = {}
+    for calculator, lines in _sections(output, calculators).items():
+        dcalc = [line for line in lines if not (_ROW.match(line) or any(p.match(line) for p in _PATH_LINES[1:]))]
+        paths = [line for line in lines if line not in dcalc or line == ""]
+        blocks = [block for block in _arcs(dcalc, calculator) if block[0] == sense and block[1] == out_edge]
+        if len(blocks) <= position:
+            raise StaError(f"{calculator}: report_dcalc printed {len(blocks)} {sense} arcs with a {out_edge} output")
+        _, _, _, _, pi = blocks[position]
+        if calculator in CEFF_CALCULATORS and parasitics and pi is None:
+            raise StaError(f"{calculator}: the {sense} arc with a {out_edge} output prints no Ceff "
+                           "('Pi model ... Ceff=' line missing)")
+        driver, loads = _paths(paths, calculator, receivers, f"{DRIVER_INSTANCE}/{output_pin}")
+        found[calculator] = Calculated(
+            calculator=calculator, delay=driver[3] * time, slew=driver[4] * time,
+            loads=[(arrival * time, slew * time) for arrival, slew in loads],
+            ceff=pi[3] * capacitance if pi else None,
+            pi=(pi[0] * capacitance, pi[1] * resistance, pi[2] * capacitance) if pi else None)
+    return found

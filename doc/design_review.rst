@@ -48,8 +48,9 @@ that holds it is named instead, and the finding stays open until that part lands
        case's ``*D_NET``.
      - ``tests/test_sta.py::test_opensta_reads_every_written_spef`` reads every case back on the rising
        output at ``-max`` for sg13g2_inv_2 and sg13g2_buf_8, and the faults ``swapped_caps`` and ``kohm``
-       are caught by it. The calculator comparison on the ``*D_NET`` is not built: pending row
-       ``part:opensta_comparison``. Reading the written file showed that OpenSTA 3.1.0 drops a ``*D_NET``
+       are caught by it. ``askew compare`` runs the four calculators on the case's ``*D_NET`` at every
+       gate point (``tests/test_compare.py``, report ASKEW, OpenSTA and ngspice). Reading the written file
+       showed that OpenSTA 3.1.0 drops a ``*D_NET``
        with ``*INDUC``: pending row ``find:opensta_induc``.
    * - 4
      - ABC cannot map with the six drivers alone, which have no two-input NAND or NOR.

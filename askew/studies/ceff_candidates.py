@@ -25,6 +25,7 @@ from ..written import WrittenLibrary
 COMMAND = "python -m askew.studies.ceff_candidates"
 REPORT = Path("reports/ceff_candidates.md")
 GATE = Path("build/reports/ceff.json")
+RESULTS = Path("build/reports/ceff_candidates.json")
 # The delay slope is taken over +-5% of the load, on the table and on the source alike
 SLOPE_SPAN = 0.05
 RTOL = 1e-9
@@ -245,6 +246,21 @@ def study(workers):
     return gate, results
 
 
+def above_everywhere(results):
+    """Failed fits whose scan gave a misfit at every ramp time, and how many of them were all positive."""
+    above = scanned = 0
+    for result in results:
+        miss = result.get("miss", "")
+        if "(misfits " not in miss:
+            continue
+        values = miss.split("(misfits ")[1].split(" s/F)")[0].split(", ")
+        if "none" in values:
+            continue
+        scanned += 1
+        above += all(float(value) > 0 for value in values)
+    return above, scanned
+
+
 def text(gate, results, revision):
     figures = {"chosen": [record["ratio"] for record in gate["points"]]}
     misses = {}
@@ -293,11 +309,11 @@ def text(gate, results, revision):
     ]
     for (condition, rule), count in sorted(misses.items()):
         lines.append(f"With the {condition} slope, {count} points found no Ceff by the rule '{rule}'.")
+    for condition in CONDITIONS:
+        above, scanned = above_everywhere(results[condition])
+        lines.append(f"Of the {scanned} {condition}-slope fits that scanned every ramp time without a sign change, "
+                     f"{above} had the source's own slope above the table's at every ramp time.")
     lines += [
-        "",
-        "Where a fit fails, the source's own slope lies above the table's at every ramp time scanned. A source "
-        "whose level and shape are fixed in time gives a delay that grows with load as a current source does, "
-        "while the tables grow more slowly, as behind a resistance, so a rise in time cannot meet the slope.",
         "",
         "Points where any model misses 5% or finds no Ceff:",
         "",
@@ -316,8 +332,9 @@ def main(argv=None):
     from ..runner import default_workers
     revision = commit()
     gate, results = study(workers or default_workers())
+    RESULTS.write_text(json.dumps({"commit": revision, "results": results}, indent=1) + "\n")
     REPORT.write_text(text(gate, results, revision))
-    print(f"wrote {REPORT}")
+    print(f"wrote {REPORT} and {RESULTS}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,97 @@
+# OpenSTA's calculators at a gate point
+
+from fractions import Fraction
+
+import pytest
+
+from askew import compare, pimodel, reduced, sta
+from askew.written import WrittenLibrary
+
+TYP = "typ_1p20V_25C"
+RECEIVERS = ["ld1/A"]
+
+
+def point(tmp_path, case="metal2_1mm", driver="sg13g2_inv_2"):
+    return reduced.prepare(case, driver, corner=TYP, out=tmp_path)
+
+
+@pytest.mark.parametrize("edge, in_edge", [("rise", "fall"), ("fall", "rise")])
+def test_a_point_reads_back_on_both_edges(tmp_path, edge, in_edge):
+    prepared = point(tmp_path)
+    script = sta.point_script(prepared.libraries, prepared.netlist, prepared.module, prepared.full_spef, "A", "Y",
+                              {}, 0.25, in_edge, RECEIVERS)
+    output = sta.run(script, tmp_path, "point")
+    found = sta.parse_point(output, sta.CALCULATORS, "negative_unate", edge, 0, RECEIVERS)
+    print({name: (figures.delay, figures.ceff) for name, figures in found.items()})
+
+    # The dmp driver delay and slew at the pin are report_dcalc's delay and driver waveform slew of the block with
+    # the output edge
+    lines = output.split(f"{sta.MARK}dmp_ceff_elmore")[1].split(sta.MARK)[0].splitlines()
+    arrow = "^" if edge == "rise" else "v"
+    start = next(index for index, line in enumerate(lines) if line.endswith(f"-> Y {arrow}"))
+    block = lines[start:start + 40]
+    delay = float(next(line for line in block if line.startswith("Delay = ")).split("= ")[1])
+    slew = float(next(line for line in block if line.startswith("Driver waveform slew = ")).split("= ")[1])
+    elmore = found["dmp_ceff_elmore"]
+    assert elmore.delay == pytest.approx(delay * 1e-9, abs=1e-15) and elmore.slew == pytest.approx(slew * 1e-9)
+
+    # The pi model is ASKEW's reduction of the same net with the receiver at its Liberty capacitance
+    library = WrittenLibrary()
+    loads = {"ld1:A": Fraction(library.cell(TYP, "sg13g2_inv_2").capacitance["A"] * 1e-12)}
+    mine = pimodel.reduce_net(prepared.net, loads).pi
+    for got, want in zip(elmore.pi, (mine.near, mine.resistance, mine.far)):
+        assert got == pytest.approx(float(want), rel=1e-4)
+    assert float(mine.near) < elmore.ceff < float(mine.near + mine.far)
+    assert found["arnoldi"].ceff is None and len(found["prima"].loads) == 1
+    assert found["prima"].loads[0][0] > found["prima"].delay
+
+
+def test_lumped_load_against_the_table(tmp_path):
+    prepared = point(tmp_path)
+    library = WrittenLibrary()
+    cell = library.cell(TYP, "sg13g2_inv_2")
+    extra = 0.05
+    script = sta.point_script(prepared.libraries, prepared.netlist, prepared.module, None, "A", "Y", {}, 0.25,
+                              "rise", RECEIVERS, ("dmp_ceff_elmore",), load=extra)
+    found = sta.parse_point(sta.run(script, tmp_path, "lumped"), ("dmp_ceff_elmore",), "negative_unate", "fall",
+                            0, RECEIVERS, parasitics=False)["dmp_ceff_elmore"]
+    total = extra + cell.capacitance["A"]
+    table = cell.arc("A", "").delay("fall").at(0.25, total) * 1e-9
+    print(f"OpenSTA {found.delay / 1e-12:.4f} ps against the table's {table / 1e-12:.4f} ps at {total:.6f} pF")
+    assert found.delay == pytest.approx(table, rel=1e-3)
+    # The rising table is another figure by more than the tolerance, so a swapped edge fails
+    assert cell.arc("A", "").delay("rise").at(0.25, total) * 1e-9 != pytest.approx(found.delay, rel=1e-3)
+
+
+def test_the_parser_fails_with_the_line_named(tmp_path):
+    prepared = point(tmp_path)
+    script = sta.point_script(prepared.libraries, prepared.netlist, prepared.module, prepared.full_spef, "A", "Y",
+                              {}, 0.25, "rise", RECEIVERS)
+    output = sta.run(script, tmp_path, "parser")
+
+    garbled = output.replace("Table value = ", "Table velue = ", 1)
+    with pytest.raises(sta.StaError, match="line is not parsed: 'Table velue"):
+        sta.parse_point(garbled, sta.CALCULATORS, "negative_unate", "fall", 0, RECEIVERS)
+
+    missing = output.replace(f"{sta.MARK}prima", "calculation prima")
+    with pytest.raises(sta.StaError):
+        sta.parse_point(missing, sta.CALCULATORS, "negative_unate", "fall", 0, RECEIVERS)
+
+    section = output.split(f"{sta.MARK}dmp_ceff_two_pole")
+    without = section[0] + f"{sta.MARK}dmp_ceff_two_pole" + "\n".join(
+        line for line in section[1].splitlines() if not line.startswith("Pi model")) + "\n"
+    with pytest.raises(sta.StaError, match="dmp_ceff_two_pole: the negative_unate arc with a fall output prints "
+                                           "no Ceff"):
+        sta.parse_point(without, sta.CALCULATORS, "negative_unate", "fall", 0, RECEIVERS)
+
+
+def test_an_unknown_calculator_fails(tmp_path):
+    prepared = point(tmp_path)
+    script = sta.point_script(prepared.libraries, prepared.netlist, prepared.module, prepared.full_spef, "A", "Y",
+                              {}, 0.25, "rise", RECEIVERS, ("nokit_calculator",))
+    with pytest.raises(sta.StaError, match="nokit_calculator|Error"):
+        sta.run(script, tmp_path, "unknown")
+
+
+def test_side_states():
+    assert compare.side_state("none") == {} and compare.side_state("A2&!B1") == {"A2": 1, "B1": 0}

@@ -34,8 +34,9 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
 | `askew report --gates` | writes the error histograms and shares of each corner to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses |
 | `askew misses` | prints the misses of the last gate run by name, with their measured errors |
-| `make gates` | runs `askew gate ceff loads` and `askew report --gates` |
-| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last Ceff gate, `reports/ceff_candidates.md` |
+| `askew compare` | runs OpenSTA's four delay calculators on every point of the last gate run and writes `build/reports/opensta.md` |
+| `make gates` | runs `askew gate ceff loads`, `askew report --gates` and `askew compare` |
+| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
 
 ## Characterisation
 
@@ -149,6 +150,10 @@ The list holds every written arc with both output edges at every corner, the sle
 
 The Ceff gate holds Ceff to 5% of the equivalent capacitor, and the unseen-point gate holds each figure to 5% or 2 ps of the direct run, whichever is larger. A gate fails where a point misses, unless a row `GATE:CORNER:CELL:PIN[WHEN]/EDGE:SLEW:CASE` of `signoff/pending` (GATE is `ceff` or `loads`) states its measured error, or for the unseen-point gate its worst figure, to the last digit (`Ceff +11.04% against the equivalent capacitor`, `load slew of ld1:A +7.99% against the direct run`). A point whose model failed needs a row that names that failure (`no Ceff (bracket)`, `no load figures (order)`). A failed ngspice run, a point that cannot be set up (a garbled row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, a driver and corner with no judged point, and a row that no longer matches its point all fail it. The gates write `build/reports/ceff.json`, `loads.json`, `ceff.md` and `loads.md`. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error and the budget's shares, to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses, which `askew misses` prints too. `make reports` copies the text reports to `reports/`.
 
+### OpenSTA beside ASKEW
+
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last gate run. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run. For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
 ## Simulation
@@ -168,4 +173,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates and the report of each corner, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet. CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`.
