@@ -359,6 +359,7 @@ def report_text(data):
     judged = [point for point in points if point["ratio"] is not None]
     net_runs = sum(len(point["direct"]["states"]) for point in points if point["direct"])
     steps = sum(point["direct"]["steps"] for point in points if point["direct"])
+    own = sum(1 for point in points if point["model"] and point["model"].get("own_delay") is not None)
     delay_errors = {}
     match_errors = {}
     for point in judged:
@@ -384,7 +385,8 @@ def report_text(data):
         f"{data['bound']:.0%} of the equivalent capacitor.",
         "",
         f"The run judged {len(judged)} of {len(points)} points with {data['simulated']} ngspice runs "
-        f"({net_runs} into full nets and {steps} secant steps on lumped loads, the rest DC characteristics), "
+        f"({net_runs} into full nets, {steps} secant steps on lumped loads and {own} runs into Ceff for the "
+        "driver model on its own, the rest DC output characteristics), "
         f"{data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on {data['workers']} "
         f"workers. {len(data['misses'])} points miss, and {len(data['problems'])} problems were found.",
         "",

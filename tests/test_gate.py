@@ -168,3 +168,39 @@ def test_the_committed_list_covers_the_written_library():
                    f"{TYP}:sg13g2_inv_2:A/fall:0.05:metal2_100um", f"{TYP}:sg13g2_inv_2:A/rise:0.25:line_2kohm",
                    "fast_1p32V_m40C:sg13g2_buf_8:A/fall:0.9:metal2_2mm", f"{TYP}:sg13g2_inv_2:A/rise:0.9:rlc_metal2_1mm"):
         assert wanted in keys, wanted
+
+
+def loads_outcome(driver_delay, load_delay, load_slew, reference=(100e-12, 150e-12, 80e-12)):
+    point = Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.25, "metal2_1mm")
+    model = Model(ceff=90e-15, delay=driver_delay,
+                  loads=[{"pin": "ld1:A", "delay": load_delay, "slew": load_slew, "order": 3, "flags": []}])
+    measured = Direct(delay=reference[0] / 1e-9, equivalent=90e-15,
+                      loads=[(reference[1] / 1e-9, reference[2] / 1e-9)])
+    return gate.Outcome(point, model, measured)
+
+
+def test_loads_bound_is_five_percent_or_two_picoseconds():
+    # 5% of 150 ps is 7.5 ps: just inside and just past it
+    assert gate.assess_loads(loads_outcome(100e-12, 157.4e-12, 80e-12)).passed
+    found = gate.assess_loads(loads_outcome(100e-12, 157.6e-12, 80e-12))
+    assert not found.passed and found.name == "load delay of ld1:A"
+    # 2 ps is more than 5% of 30 ps: just inside and just past it
+    assert gate.assess_loads(loads_outcome(100e-12, 150e-12, 31.9e-12, (100e-12, 150e-12, 30e-12))).passed
+    assert not gate.assess_loads(loads_outcome(100e-12, 150e-12, 32.1e-12, (100e-12, 150e-12, 30e-12))).passed
+
+
+def test_loads_worst_figure_in_both_orders():
+    # The load slew misses by more of its bound than the driver delay, whichever is listed first
+    found = gate.assess_loads(loads_outcome(106e-12, 150e-12, 88e-12))
+    print(found.reason)
+    assert found.name == "load slew of ld1:A" and found.value == pytest.approx(0.1)
+    found = gate.assess_loads(loads_outcome(112e-12, 150e-12, 84.5e-12))
+    assert found.name == "driver delay" and found.value == pytest.approx(0.12)
+
+
+def test_a_garbled_direct_result_fails():
+    outcome = loads_outcome(100e-12, 150e-12, 80e-12)
+    outcome.direct.loads = []
+    problems = gate.judge([outcome], {}, [(TYP, "sg13g2_inv_2", "A", "")], gate.assess_loads, prefix="loads").problems
+    print(problems)
+    assert any("1 modelled loads against 0 in the direct run" in problem for problem in problems)

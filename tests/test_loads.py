@@ -121,3 +121,22 @@ def test_spliced_slew_against_the_hand_calculation(edge):
     print(f"{edge}: slew {slew / PICO:.4f} ps against {hand / PICO:.4f} ps on paper")
     assert delay == pytest.approx(meet, rel=1e-6) and slew == pytest.approx(hand, rel=1e-5)
     assert hand != pytest.approx(second * math.log((1 - lower) / (1 - upper)), rel=1e-2)
+
+
+def test_order_grows_until_two_orders_agree(monkeypatch):
+    from askew import cases
+
+    net, _ = cases.load("metal2_3mm")
+    loads_at = {pin: Fraction(5, 10**15) for pin in net.receivers}
+    source = Source(OutputCurrent([0.0, 1.0], [1e-3, 1e-3]), 0.5e-3, 0.0, VDD)
+    pin = loads.pin_waveform(source, PiModel(60 * FEMTO, 700.0, 220 * FEMTO), 3000 * PICO)
+    waveform, order, delays, flags = loads.grown_response(net, loads_at, "ld1:A", pin, 0.5)
+    print(f"order {order}, delays {[round(float(delay) / PICO, 4) for delay in delays]} ps, flags {flags}")
+    assert order == len(delays) + 1 and abs(delays[-1] / delays[-2] - 1) <= loads.ORDER_SHARE
+
+    # The last order allowed at the order found passes, one below it is a miss
+    monkeypatch.setattr(loads, "LAST_ORDER", order)
+    assert loads.grown_response(net, loads_at, "ld1:A", pin, 0.5)[1] == order
+    monkeypatch.setattr(loads, "LAST_ORDER", order - 1)
+    with pytest.raises(LoadMiss, match="order"):
+        loads.grown_response(net, loads_at, "ld1:A", pin, 0.5)
