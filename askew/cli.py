@@ -364,6 +364,16 @@ def cmd_drive(args):
     return 0
 
 
+def written_options(sub):
+    """Options of the commands that model points from the written library and run ngspice."""
+    sub.add_argument("--libs", default="libs", help="folder of the written library (CORNER/CELL.lib)")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--run", default="build/run")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="askew", description="IHP SG13G2 cells driving resistive wires")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -428,12 +438,7 @@ def main(argv=None):
     sub.add_argument("names", nargs="+", choices=["ceff", "loads"])
     sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
     sub.add_argument("--loads-list", default="tests/gates/loads.csv")
-    sub.add_argument("--libs", default="libs", help="folder of the written library (CORNER/CELL.lib)")
-    sub.add_argument("--pending", default="signoff/pending")
-    sub.add_argument("--run", default="build/run")
-    sub.add_argument("--cache", default="build/cache")
-    sub.add_argument("--no-cache", action="store_true")
-    sub.add_argument("--workers", type=int)
+    written_options(sub)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)
 
@@ -449,12 +454,7 @@ def main(argv=None):
     sub.add_argument("--driver", required=True)
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--slews", nargs="+", type=float, default=[0.05, 0.25, 0.9], help="input slews in ns")
-    sub.add_argument("--libs", default="libs")
-    sub.add_argument("--pending", default="signoff/pending")
-    sub.add_argument("--run", default="build/run")
-    sub.add_argument("--cache", default="build/cache")
-    sub.add_argument("--no-cache", action="store_true")
-    sub.add_argument("--workers", type=int)
+    written_options(sub)
     sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
     sub.set_defaults(handler=cmd_drive)
 

@@ -8,6 +8,7 @@ from statistics import median
 
 from . import reduced, sta
 from .characterise import edges
+from .gate import worst
 from .written import WrittenLibrary
 
 NANO = 1e-9
@@ -93,14 +94,6 @@ def run(gate_path, out, workers, calculators=sta.CALCULATORS):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, records))
     return data, results, skipped
-
-
-def worst(entries):
-    best = None
-    for entry in entries:
-        if best is None or abs(entry[1]) > abs(best[1]):
-            best = entry
-    return best
 
 
 def summarise(results):

@@ -403,15 +403,20 @@ def report_text(data):
                      f"{_percent(group['median'])} | {_percent(group['worst'])} | {worst_point} | "
                      f"{_percent(match[1]) if match else 'none'} | {_percent(delay[1])} |")
     lines += ["", "The driver delay is the written table at the input slew and Ceff, against the direct run's "
-              "driver delay. It is not gated here.", "", "## Misses", ""]
+              "driver delay. It is not gated here."]
+    return "\n".join(lines + _misses(data, "figure")) + "\n"
+
+
+def _misses(data, heading):
+    lines = ["", "## Misses", ""]
     if data["misses"]:
-        lines += ["| point | figure |", "|---|---|"]
+        lines += [f"| point | {heading} |", "|---|---|"]
         lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]
     else:
         lines.append("No point misses.")
     if data["problems"]:
         lines += ["", "## Problems", ""] + [f"- {problem}" for problem in data["problems"]]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def loads_report_text(data):
@@ -454,12 +459,4 @@ def loads_report_text(data):
             cells.append(f"{_percent(group['median'])}, {_percent(group['worst'])}" if group else "none")
         count = kinds["driver delay"]["points"] if "driver delay" in kinds else 0
         lines.append(f"| {driver} | {corner} | {edge} | {count} | " + " | ".join(cells) + " |")
-    lines += ["", "## Misses", ""]
-    if data["misses"]:
-        lines += ["| point | worst figure |", "|---|---|"]
-        lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]
-    else:
-        lines.append("No point misses.")
-    if data["problems"]:
-        lines += ["", "## Problems", ""] + [f"- {problem}" for problem in data["problems"]]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _misses(data, "worst figure")) + "\n"

@@ -4,6 +4,8 @@ import json
 from pathlib import Path
 from statistics import median
 
+from .gate import worst
+
 KINDS = ("Ceff", "driver delay", "load delay", "load slew")
 # Bin edges of the histograms in percent; the outer bins are open
 EDGES = (-10.0, -5.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 5.0, 10.0)
@@ -41,15 +43,6 @@ def bin_labels():
     labels = [f"below {EDGES[0]:+g}%"]
     labels += [f"{low:+g}% to {high:+g}%" for low, high in zip(EDGES, EDGES[1:])]
     return labels + [f"{EDGES[-1]:+g}% and above"]
-
-
-def worst(entries):
-    """The (key, value) of greatest absolute value; the first in list order of equals."""
-    best = None
-    for entry in entries:
-        if best is None or abs(entry[1]) > abs(best[1]):
-            best = entry
-    return best
 
 
 def entries_by(gates, corner):

@@ -7,6 +7,7 @@ from scipy.integrate import solve_ivp
 from scipy.signal import lfilter
 
 from . import lanczos
+from .ceff import CeffMiss
 from .lanczos import Breakdown
 from .mna import assemble
 
@@ -23,13 +24,8 @@ RTOL = 1e-9
 ATOL = 1e-12
 
 
-class LoadMiss(Exception):
+class LoadMiss(CeffMiss):
     """A load waveform that was not found; rule names the rule that missed."""
-
-    def __init__(self, rule, detail):
-        super().__init__(f"{rule}: {detail}")
-        self.rule = rule
-        self.detail = detail
 
 
 @dataclass
