@@ -443,7 +443,7 @@ def main(argv=None):
     sub.set_defaults(handler=cmd_gate)
 
     sub = commands.add_parser("compare", help="set OpenSTA's calculators beside ASKEW and the direct runs")
-    sub.add_argument("--gate", default="build/reports/loads.json", help="the unseen-point gate's run")
+    sub.add_argument("--gate", default="build/reports/ceff.json", help="a gate run whose points are compared")
     sub.add_argument("--out", default="build/out", help="folder for the netlists, SPEF and sta scripts")
     sub.add_argument("--report", default="build/reports/opensta.md")
     sub.add_argument("--workers", type=int)
