@@ -154,11 +154,10 @@ that holds it is named instead, and the finding stays open until that part lands
        and finds 73.87 fF against 60.71 fF from the ramp rule (-17.8%). The error quoted for a line five
        times the driver's resistance (about 4%) does not reproduce. The study finds +27.1% there, and
        -2.8% with the ratio reversed. The charge balance is built (``tests/test_ceff.py`` checks one Ceff
-       against a hand calculation), and the study *Ceff of sg13g2_inv_2 against direct runs*
-       (``reports/ceff_inv2.md``) measures it on 24 points at typ, line_2kohm among them, within -3.01% to
-       +3.52%. The Ceff gate (``askew gate ceff``, run in CI) holds sg13g2_inv_2 into ``line_2kohm`` on
-       all three slews and both edges at typ_1p20V_25C and on one point at each other corner, all within
-       5% (worst +3.53%, report Ceff against direct runs).
+       against a hand calculation). The Ceff gate (``askew gate ceff``, run in CI) holds sg13g2_inv_2 into
+       ``line_2kohm`` on all three slews and both edges at typ_1p20V_25C and on two points at
+       fast_1p32V_m40C, all within 5% (worst +3.53%, report Ceff against direct runs). No point of this
+       case is on the list at slow_1p08V_125C.
    * - 14
      - Gate rows named no corner, input pin or side-input state, so a list holding one pin at typ met every
        row.
