@@ -298,7 +298,9 @@ def text(gate, results, revision):
         "table's delay slope (the plan's candidate) or its slew slope, each taken over C +- 5% on the table "
         f"and on the source alike. The ramp time is scanned from 0 to {RAMP_SCAN[-1]:g} table slews for a sign "
         "change of the slope condition. Every Ceff is a charge balance up to the pin's 50% point, on the same "
-        "pi model and against the same equivalent capacitors from the direct runs.",
+        "pi model and against the same equivalent capacitors from the direct runs. The root's bracket is "
+        "tried first at its lower end, the pi model's near C, and a fit that fails there ends the point, so "
+        "the slopes below are those at near C.",
         "",
         "| driver model | points with Ceff | within 5% | range | median |",
         "|---|---|---|---|---|",
@@ -328,6 +330,15 @@ def text(gate, results, revision):
 
 
 def main(argv=None):
+    # Write the report again from the saved results of a run, with that run's commit
+    if argv and argv[0] == "--saved":
+        saved = json.loads(RESULTS.read_text())
+        written = text(json.loads(GATE.read_text()), saved["results"], saved["commit"]).split("\n", 3)
+        written.insert(3, f"The text was written again from the run's saved results by `{COMMAND} --saved` at "
+                          f"commit {commit()}.\n")
+        REPORT.write_text("\n".join(written))
+        print(f"wrote {REPORT} from {RESULTS}")
+        return
     workers = int(argv[0]) if argv else None
     from ..runner import default_workers
     revision = commit()
