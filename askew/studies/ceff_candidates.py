@@ -334,8 +334,8 @@ def main(argv=None):
     if argv and argv[0] == "--saved":
         saved = json.loads(RESULTS.read_text())
         written = text(json.loads(GATE.read_text()), saved["results"], saved["commit"]).split("\n", 3)
-        written.insert(3, f"The text was written again from the run's saved results by `{COMMAND} --saved` at "
-                          f"commit {commit()}.\n")
+        written[3:] = ["", f"The text was written again from the run's saved results by `{COMMAND} --saved` at "
+                           f"commit {commit()}.", "", written[3].lstrip("\n")]
         REPORT.write_text("\n".join(written))
         print(f"wrote {REPORT} from {RESULTS}")
         return
