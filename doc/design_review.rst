@@ -234,7 +234,10 @@ that holds it is named instead, and the finding stays open until that part lands
        and 0.25 ns into 3 mm and the 2 kohm line high (+6.80% to +27.42%), and sg13g2_inv_2 at
        fast_1p32V_m40C into 3 mm at 0.05 ns (-6.32% and -7.14%). The delay match lies within 0.33% of the
        charge balance at every point, so it offers no better choice. The study *Ceff driver candidates*
-       (``reports/ceff_candidates.md``) tried the plan's level that rises in time on every point.
+       (``reports/ceff_candidates.md``) tried the plan's level that rises in time on every point. Fitted to
+       the delay slope it found no Ceff at all, because the source's own delay slope lay above the table's
+       at every ramp time on all 275 points. Fitted to the slew slope it found Ceff at 80 points, 71 of
+       them within 5% (-5.39% to +33.44%), so neither replaces the chosen model.
    * - 21
      - Plain substitution for Ceff converges slowly. buf_8 into 2 mm at fast, falling, with a 0.9 ns
        input shrinks the error by only 0.73 a step and needs 31 steps.
