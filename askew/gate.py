@@ -138,9 +138,8 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
     return outcomes
 
 
-def start_models(kit, items, runner, workers, progress=print):
-    """Run the DC characteristics, then start the Ceff of every item in a pool; items is a dict or list."""
-    items = items if isinstance(items, dict) else dict(enumerate(items))
+def weakest_outputs(kit, items, runner, progress=print):
+    """The DC output characteristic that each item's model takes, by the item's key in items."""
     jobs = drive.characteristic_jobs(kit, items.values())
     progress(f"{len(jobs)} DC output characteristics")
     found = {}
@@ -149,14 +148,23 @@ def start_models(kit, items, runner, workers, progress=print):
         made = characteristic.read_characteristic(result, kit.corner(corner_name), cell, pin, state, edge)
         characteristic.check_positive(made, kit.header(corner_name))
         found[key] = made
+    chosen = {}
+    for index, item in items.items():
+        point = item.point
+        chosen[index] = drive.weakest([found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
+                                       for state in item.states])
+    return chosen
 
+
+def start_models(kit, items, runner, workers, progress=print):
+    """Run the DC characteristics, then start the Ceff of every item in a pool; items is a dict or list."""
+    items = items if isinstance(items, dict) else dict(enumerate(items))
+    outputs = weakest_outputs(kit, items, runner, progress)
     pool = ProcessPoolExecutor(max_workers=max(1, workers), mp_context=get_context("spawn"))
     futures, tasks = {}, {}
     for index, item in items.items():
         point = item.point
-        outputs = [found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
-                   for state in item.states]
-        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, drive.weakest(outputs))
+        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index])
         futures[index] = pool.submit(_model, tasks[index])
     return pool, futures, tasks
 

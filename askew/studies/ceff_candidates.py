@@ -16,8 +16,7 @@ from scipy.optimize import brentq
 from .. import ceff, drive
 from ..ceff import CeffMiss, OutputCurrent, PinCrossing
 from ..cli import commit
-from .. import characteristic
-from ..logic import when_string
+from ..gate import weakest_outputs
 from ..kit import Kit
 from ..runner import Runner
 from ..written import WrittenLibrary
@@ -228,16 +227,11 @@ def study(workers):
     points = [drive.Point(**record["point"]) for record in gate["points"]]
     items = [drive.setting(kit, library, point) for point in points]
     with Runner(kit, folder="build/run", cache_folder="build/cache", workers=workers) as runner:
-        jobs = drive.characteristic_jobs(kit, items)
-        found = {}
-        for (key, (_, state, cell)), result in zip(jobs.items(), runner.run([job for job, _, _ in jobs.values()])):
-            found[key] = characteristic.read_characteristic(result, kit.corner(key[0]), cell, key[2], state, key[4])
+        outputs = weakest_outputs(kit, dict(enumerate(items)), runner)
     tasks = []
-    for item in items:
+    for index, item in enumerate(items):
         point = item.point
-        outputs = [found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
-                   for state in item.states]
-        tasks.append((item, kit.header(point.corner), kit.corner(point.corner).vdd, drive.weakest(outputs)))
+        tasks.append((item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index]))
     results = {}
     with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
         for condition in CONDITIONS:

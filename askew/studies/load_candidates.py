@@ -6,11 +6,10 @@ from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
 from pathlib import Path
 
-from .. import characteristic, drive
+from .. import drive
 from ..cli import commit
-from ..gate import BOUND, LOAD_FLOOR
+from ..gate import BOUND, LOAD_FLOOR, weakest_outputs
 from ..kit import Kit
-from ..logic import when_string
 from ..runner import Runner, default_workers
 from ..written import WrittenLibrary
 
@@ -37,17 +36,12 @@ def study(workers):
     records = [record for record in gate["points"] if record["model"] and record["model"]["loads"]]
     items = [drive.setting(kit, library, drive.Point(**record["point"])) for record in records]
     with Runner(kit, folder="build/run", cache_folder="build/cache", workers=workers) as runner:
-        jobs = drive.characteristic_jobs(kit, items)
-        found = {}
-        for (key, (_, state, cell)), result in zip(jobs.items(), runner.run([job for job, _, _ in jobs.values()])):
-            found[key] = characteristic.read_characteristic(result, kit.corner(key[0]), cell, key[2], state, key[4])
+        outputs = weakest_outputs(kit, dict(enumerate(items)), runner)
     tasks = []
-    for item, record in zip(items, records):
+    for index, (item, record) in enumerate(zip(items, records)):
         point = item.point
-        outputs = [found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
-                   for state in item.states]
         model = record["model"]
-        tasks.append((item, kit.header(point.corner), kit.corner(point.corner).vdd, drive.weakest(outputs),
+        tasks.append((item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index],
                       model["ceff"], model["delay"], model["slew"]))
     with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
         results = list(pool.map(_transfer_only, tasks))
