@@ -46,9 +46,27 @@ def compare_point(record, library, prepared, calculators=sta.CALCULATORS):
     name = record["key"].replace(":", "_").replace("/", "_").replace("[", "_").replace("]", "").replace("&", "_")
     output = sta.run(script, prepared.folder / "opensta", name.replace("!", "n"))
     # OpenSTA drops a net that holds inductors, so its dmp calculators print no pi model there
-    found = sta.parse_point(output, calculators, arc.sense, edge, same.index(arc), receivers,
+    found = sta.parse_point(output, calculators, arc.sense, edge, chooser(same, arc, edge, point["slew"]), receivers,
                             output_pin=written.output, parasitics=not prepared.net.inductors)
     return {calculator: asdict(figures) for calculator, figures in found.items()}
+
+
+def chooser(same, arc, edge, slew):
+    """The report_dcalc block of an arc, among the written arcs of its pin and sense.
+
+    report_dcalc does not print the when, and its order of the groups is not the file's, so each block is given
+    to the written arc whose delay table at the block's Ceff is closest to the printed delay. Without Ceff the
+    blocks cannot be told apart and the first is taken.
+    """
+    def choose(blocks):
+        for index, (_, _, delay, _, pi) in enumerate(blocks):
+            if pi is None:
+                return 0 if blocks else -1
+            gaps = [abs(each.delay(edge).at(slew, pi[3]) - delay) for each in same]
+            if gaps[same.index(arc)] == min(gaps):
+                return index
+        return -1
+    return choose
 
 
 def errors(record, figures):

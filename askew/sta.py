@@ -328,7 +328,9 @@ def _paths(lines, name, receivers, driver_pin):
 def parse_point(output, calculators, sense, out_edge, position, receivers, output_pin="Y", parasitics=True):
     """Each calculator's figures; position picks the arc among those of the same sense and edge.
 
-    With parasitics, a dmp calculator must print its pi model and Ceff.
+    position is an index, or a function that takes the blocks (sense, edge, delay, slew, pi) of the same sense
+    and edge and gives the index of the point's own. With parasitics, a dmp calculator must print its pi
+    model and Ceff.
     """
     units = parse_units(output)
     time, capacitance, resistance = units["time"], units["capacitance"], units["resistance"]
@@ -337,9 +339,11 @@ def parse_point(output, calculators, sense, out_edge, position, receivers, outpu
         dcalc = [line for line in lines if not (_ROW.match(line) or any(p.match(line) for p in _PATH_LINES[1:]))]
         paths = [line for line in lines if line not in dcalc or line == ""]
         blocks = [block for block in _arcs(dcalc, calculator) if block[0] == sense and block[1] == out_edge]
-        if len(blocks) <= position:
-            raise StaError(f"{calculator}: report_dcalc printed {len(blocks)} {sense} arcs with a {out_edge} output")
-        _, _, _, _, pi = blocks[position]
+        index = position(blocks) if callable(position) else position
+        if not 0 <= index < len(blocks):
+            raise StaError(f"{calculator}: report_dcalc printed {len(blocks)} {sense} arcs with a {out_edge} output, "
+                           f"none of them the point's")
+        _, _, _, _, pi = blocks[index]
         if calculator in CEFF_CALCULATORS and parasitics and pi is None:
             raise StaError(f"{calculator}: the {sense} arc with a {out_edge} output prints no Ceff "
                            "('Pi model ... Ceff=' line missing)")

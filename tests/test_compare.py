@@ -95,3 +95,22 @@ def test_an_unknown_calculator_fails(tmp_path):
 
 def test_side_states():
     assert compare.side_state("none") == {} and compare.side_state("A2&!B1") == {"A2": 1, "B1": 0}
+
+
+def test_the_block_of_an_arc_in_both_orders():
+    # report_dcalc prints sg13g2_a21oi_2 B1's groups in another order than the file, and no when
+    cell = WrittenLibrary().cell(TYP, "sg13g2_a21oi_2")
+    same = [arc for arc in cell.arcs if arc.pin == "B1"]
+    first, second = same[1], same[2]
+    ceff = 0.05
+
+    def block(arc):
+        return ("negative_unate", "rise", arc.delay("rise").at(0.25, ceff), 0.1, (0.01, 0.2, 0.04, ceff))
+
+    for order in ([first, second], [second, first]):
+        blocks = [block(arc) for arc in order]
+        for arc in (first, second):
+            found = compare.chooser(same, arc, "rise", 0.25)(blocks)
+            print(f"{[each.when for each in order]}: {arc.when} is block {found}")
+            assert order[found] is arc
+    assert compare.chooser(same, first, "rise", 0.25)([block(second)]) == -1
