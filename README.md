@@ -152,7 +152,7 @@ The Ceff gate holds Ceff to 5% of the equivalent capacitor, and the unseen-point
 
 ### OpenSTA beside ASKEW
 
-`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run. For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run. For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so each printed block is given to the written group whose delay table at the block's Ceff is closest to the printed delay. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
