@@ -197,33 +197,15 @@ class LibertyError(ValueError):
 
 def read_pins(path, cell):
     """Input pins with their capacitance in farads, and the output pin, of one cell of a Liberty file."""
-    from liberty.parser import parse_liberty
+    from .written import WrittenError, read_cell
 
-    path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror}") from error
-    except Exception as error:
-        raise LibertyError(f"{path} does not parse: {error}") from error
-    unit = library.get("capacitive_load_unit")
-    scales = {"pf": 1e-12, "ff": 1e-15}
-    if unit is None or len(unit) != 2 or str(unit[1]).strip('"').lower() not in scales:
-        raise LibertyError(f"{path}: capacitive_load_unit is missing or unknown")
-    scale = float(unit[0]) * scales[str(unit[1]).strip('"').lower()]
-    found = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if len(found) != 1:
+        found = read_cell(path, "")
+    except WrittenError as error:
+        raise LibertyError(str(error)) from error
+    if found.name != cell:
         raise LibertyError(f"{path}: cell {cell} is not in the file")
-    inputs, outputs = {}, []
-    for pin in found[0].get_groups("pin"):
-        name = str(pin.args[0]).strip('"')
-        direction = str(pin.get("direction", "")).strip('"')
-        if direction == "input":
-            if "capacitance" not in pin:
-                raise LibertyError(f"{path}: {cell}/{name} has no capacitance")
-            inputs[name] = float(pin["capacitance"]) * scale
-        elif direction == "output":
-            outputs.append(name)
-    if len(outputs) != 1 or not inputs:
-        raise LibertyError(f"{path}: {cell} needs inputs and one output, it has {len(outputs)} outputs")
-    return CellPins(name=cell, inputs=inputs, output=outputs[0], capacitance_unit=scale)
+    inputs = {pin: value * found.cap_unit for pin, value in found.capacitance.items()}
+    if not inputs:
+        raise LibertyError(f"{path}: {cell} has no inputs")
+    return CellPins(name=cell, inputs=inputs, output=found.output, capacitance_unit=found.cap_unit)
