@@ -8,17 +8,16 @@ from pathlib import Path
 
 from . import cases, ceff, characteristic, direct, pimodel
 from . import loads as waveforms
-from .characterise import CharacterisationError, edges, measure, nldm_job, slowest, timing_arcs
+from .characterise import edges, measure, nldm_job, slowest, timing_arcs
 from .logic import when_string
 from .pimodel import InvalidPiModel
 from .spef import renamed_driver
-from .written import WrittenError, compact_when
+from .written import compact_when
 
 COLUMNS = ("corner", "driver", "pin", "when", "edge", "slew", "case")
 GATE_SLEWS = (0.05, 0.25, 0.9)
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
 WHEN = re.compile(r"^[A-Za-z0-9_!&]*$")
-FEMTO = 1e-15
 
 
 class GateError(ValueError):
@@ -114,6 +113,7 @@ class Setting:
     receivers: list
     pin_capacitance: dict
     receiver_cells: dict
+    total: float
 
 
 def setting(kit, library, point):
@@ -132,7 +132,8 @@ def setting(kit, library, point):
     if total > written.max_capacitance:
         raise GateError(f"{point.key}: the case's {total:.6g} pF lies beyond the driver's max_capacitance "
                         f"{written.max_capacitance:g} pF, so it is no point of this driver")
-    return Setting(point, kit_cell, written, written_arc, arc.timing_sense, states, net, receivers, pins, cells)
+    return Setting(point, kit_cell, written, written_arc, arc.timing_sense, states, net, receivers, pins, cells,
+                   total)
 
 
 # Model side
@@ -205,10 +206,8 @@ def receiver_loads(item, estimate):
 
 def setting_loads(item):
     """The receivers' capacitances at the driver's table slew into the whole net, and the pi model with the first."""
-    point, written = item.point, item.written
-    transitions = item.arc.transition(point.edge)
-    total = float(item.net.capacitance) / written.cap_unit + sum(item.pin_capacitance.values())
-    first, second = receiver_loads(item, transitions.at(point.slew, total))
+    transitions = item.arc.transition(item.point.edge)
+    first, second = receiver_loads(item, transitions.at(item.point.slew, item.total))
     return first, second, pimodel.reduce_net(item.net, first)
 
 

@@ -98,8 +98,7 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
         made, state = drive.read_net_runs(kit, item, results[index])
         states[index] = state
         outcomes[index].direct = made
-        total = (float(item.net.capacitance) / item.written.cap_unit + sum(item.pin_capacitance.values()))
-        requests.append((item, state, made.delay, total))
+        requests.append((item, state, made.delay, item.total))
         request_owners.append(index)
 
     # Equivalent capacitors by secant steps, all points a step at once

@@ -192,17 +192,10 @@ def ramp_ceff(output, pi, delay, slew, vdd, thresholds, condition="delay"):
 
 def _candidate(task):
     item, header, vdd, output, condition = task
-    point, arc = item.point, item.written.arc(item.point.pin, item.point.when)
-    from fractions import Fraction
-    from .. import pimodel
-
+    point, arc = item.point, item.arc
     time, cap = item.written.time_unit, item.written.cap_unit
     delays, transitions = arc.delay(point.edge), arc.transition(point.edge)
-    total = float(item.net.capacitance) / cap + sum(item.pin_capacitance.values())
-    estimate = transitions.at(point.slew, total)
-    loads = {receiver.pin: Fraction(item.receiver_cells[receiver.pin].receiver_capacitance(
-        receiver.input, point.edge, estimate) * cap) for receiver in item.receivers}
-    reduction = pimodel.reduce_net(item.net, loads)
+    _, _, reduction = drive.setting_loads(item)
     if reduction.pi is None:
         return {"key": point.key, "miss": f"invalid pi model: {reduction.invalid}"}
 
