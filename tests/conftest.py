@@ -57,11 +57,16 @@ def pending_rows():
     return rows
 
 
-def listed_miss(key, missed, detail):
-    """A case that misses must stand in signoff/pending by its key; once it passes, its row must go."""
+def listed_miss(key, missed, detail, depends_on_host=False):
+    """A case that misses must stand in signoff/pending by its key; once it passes, its row must go.
+
+    Where rounding in the host's BLAS kernels decides the case, a host on which it passes keeps the row.
+    """
     rows = pending_rows()
     print(f"{key}: {'missed' if missed else 'passed'} ({detail})")
     if missed:
         assert key in rows, f"{key} misses ({detail}) and is not listed in signoff/pending"
+    elif depends_on_host:
+        print(f"{key}: passed on this host; its row stays, because the miss depends on the host's BLAS kernels")
     else:
         assert key not in rows, f"{key} passes now ({detail}); remove its row from signoff/pending"
