@@ -215,6 +215,8 @@ def termination_text(source_resistance, load_resistance):
 
 METAL_LINES = ((100, 10), (300, 10), (1000, 20), (2000, 20), (3000, 30))
 RANDOM_TREES = ((2, 1), (5, 2), (8, 3))
+# Lines of 100 fF as resistive as the weaker drivers, in kohm
+RESISTIVE_LINES = (2, 5, 10)
 
 
 def _length_name(microns):
@@ -247,8 +249,9 @@ def cases(kit=None):
         found.append((f"tree_random_{receivers}_seed{seed}",
                       f"Random tree of {receivers} receivers (seed {seed}), segments of 30 to 500 um of {facts}",
                       random_tree(layer, receivers, seed), None))
-    found.append(("line_2kohm", "Uniform line of 2 kohm and 100 fF in 20 pi sections",
-                  uniform_line(2000, 100 * FEMTO, 20), None))
+    for kilohms in RESISTIVE_LINES:
+        found.append((f"line_{kilohms}kohm", f"Uniform line of {kilohms} kohm and 100 fF in 20 pi sections",
+                      uniform_line(1000 * kilohms, 100 * FEMTO, 20), None))
     found.append(("rlc_metal2_1mm", f"1 mm of {facts}, with 1 nH, in 10 half-sections (C/2, R, L, C/2)",
                   metal_line(layer, 1000 * MICRON, 10, Fraction(1, 10**9)), None))
     return found
