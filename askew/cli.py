@@ -18,7 +18,7 @@ from .ngspice import SpiceError
 from .pending import PendingError
 from .drive import GateError
 from .written import WrittenError
-from .histograms import ReportError
+from .gate import ReportError
 from .reduced import ReducedError
 from .spef import SpefError
 
@@ -275,8 +275,7 @@ def cmd_gate(args):
 
     kit = Kit()
     revision = commit()
-    gates = {"ceff": (args.ceff_list, gate.assess_ceff, gate.report_text),
-             "loads": (args.loads_list, gate.assess_loads, gate.loads_report_text)}
+    gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text)}
     lists = {name: read_points(gates[name][0]) for name in args.names}
     union = {}
     for points in lists.values():
@@ -297,9 +296,9 @@ def cmd_gate(args):
     # Judge each gate on its own list
     failed = []
     for name in args.names:
-        path, assess, report = gates[name]
+        path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
-        verdict = gate.judge(chosen, rows, library.arcs(), assess, prefix=name)
+        verdict = gate.judge(chosen, rows, library.arcs(), name)
         out = Path(args.out) / f"{name}.json"
         facts = {"command": f"askew gate {' '.join(args.names)}", "gate": name, "list": str(path),
                  "commit": revision, "bound": gate.BOUND, "points_run": len(union), **stats}
@@ -307,8 +306,10 @@ def cmd_gate(args):
         out.with_suffix(".md").write_text(report(json.loads(out.read_text())))
         for problem in verdict.problems:
             print(f"{name} gate: {problem}")
-        print(f"{name} gate: {sum(verdict.judged.values())} of {len(chosen)} points judged, {len(verdict.misses)} "
-              f"misses, {len(verdict.problems)} problems; wrote {out} and {out.with_suffix('.md')}")
+        held = sum(claim.held for claim in verdict.claims)
+        print(f"{name} gate: {sum(verdict.judged.values())} of {len(chosen)} points judged, {held} of "
+              f"{len(verdict.claims)} claims held, {len(verdict.misses)} figures missed at points, "
+              f"{len(verdict.problems)} problems; wrote {out} and {out.with_suffix('.md')}")
         if not verdict.passed:
             failed.append(name)
     print(f"{stats['simulated']} runs simulated, {stats['cache_hits']} from the cache, {stats['wall_seconds']:.1f} s")
@@ -338,7 +339,7 @@ def cmd_compare(args):
 
 
 def cmd_drive(args):
-    from . import drive, reduced
+    from . import cases, drive, reduced
     from .gate import SETUP_ERRORS, model_points
     from .pending import read_rows
     from .runner import Runner
@@ -346,19 +347,29 @@ def cmd_drive(args):
 
     kit = Kit()
     revision = commit()
+    rows = read_rows(args.pending)
+
+    # A net whose own model failed is refused before anything is written for it
+    name = Path(args.case).stem
+    if f"reduce:{name}" in rows:
+        raise GateError(f"net {name} is refused: it stands in {args.pending} as reduce:{name} "
+                        f"({rows[f'reduce:{name}']})")
     prepared = reduced.prepare(args.case, args.driver, corner=args.corner, out=args.out, libraries=args.libs)
+    if prepared.reduction.pi is None:
+        raise GateError(f"net {name} is refused: its pi model is invalid ({prepared.reduction.invalid})")
     library = WrittenLibrary(args.libs)
     points = drive.drive_points(library, args.corner, args.driver, prepared.case, args.slews)
     try:
-        items = [drive.setting(kit, library, point) for point in points]
+        net, _ = cases.load(args.case)
+        items = [drive.setting(kit, library, point, net) for point in points]
     except SETUP_ERRORS as error:
         raise GateError(str(error)) from error
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
         models = model_points(kit, items, runner, runner.workers)
-    command = f"askew drive {prepared.case} --driver {args.driver} --corner {args.corner}"
+    command = f"askew drive {args.case} --driver {args.driver} --corner {args.corner}"
     path = prepared.folder / "ceff.txt"
-    path.write_text(drive.drive_table(points, models, read_rows(args.pending), command, revision))
+    path.write_text(drive.drive_table(points, models, rows, command, revision))
     print(path.read_text(), end="")
     print(f"wrote {prepared.reduced_spef or 'no reduced SPEF'} and {path}")
     return 0

@@ -3,7 +3,7 @@
 import json
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from multiprocessing import get_context
 from pathlib import Path
 from statistics import median
@@ -13,6 +13,7 @@ from .cases import CaseError
 from .characterise import CharacterisationError, edges, measure, nldm_job
 from .direct import DirectError
 from .drive import GateError, Point
+from .drive import claim_key as point_claim
 from .kit import KitError
 from .logic import when_string
 from .written import WrittenError
@@ -25,10 +26,14 @@ LOAD_FLOOR = 2e-12
 PREFIX = "ceff"
 NANO = 1e-9
 PICO = 1e-12
-# A pending row states the error to two decimals, and a rerun on another host may move the last digit
+FEMTO = 1e-15
+# A pending row states its figures to two decimals, and a rerun on another host may move the last digit
 STATED_SLACK = 0.011
-STATED = re.compile(r"^(.+?) ([+-]\d+\.\d+)% against ")
 SETUP_ERRORS = (GateError, CaseError, CharacterisationError, DirectError, KitError, WrittenError, KeyError)
+
+
+class ReportError(ValueError):
+    pass
 
 
 @dataclass
@@ -46,18 +51,6 @@ class Outcome:
         if self.model.ceff is None or self.direct.equivalent is None:
             return None
         return self.model.ceff / self.direct.equivalent - 1
-
-
-def pending_key(point, prefix=PREFIX):
-    return f"{prefix}:{point.key}"
-
-
-def miss_reason(outcome):
-    model = outcome.model
-    if outcome.ratio is not None:
-        return (f"Ceff {outcome.ratio * 100:+.2f}% against the equivalent capacitor ({model.ceff / 1e-15:.2f} fF "
-                f"against {outcome.direct.equivalent / 1e-15:.2f} fF)")
-    return f"no Ceff ({model.rule}): {model.detail}"
 
 
 # Running the points
@@ -178,12 +171,156 @@ def model_points(kit, items, runner, workers):
 
 # Judging
 
+KINDS = {"ceff": "Ceff", "driver_delay": "driver delay", "load_delay": "load delay", "load_slew": "load slew"}
+GATE_KINDS = {"ceff": ("ceff",), "loads": ("driver_delay", "load_delay", "load_slew")}
+# Failures of the net's own model, which leave the drivers' claims alone and stand as a reduce: row
+NET_RULES = ("invalid pi model", "breakdown", "right-half-plane pole", "order", "pin without capacitance")
+CLAIM = re.compile(r"^drive:(?P<kind>[a-z_]+):(?P<corner>[A-Za-z0-9_]+):(?P<cell>[A-Za-z0-9_]+):"
+                   r"(?P<pin>[A-Za-z0-9_]+)(?:\[(?P<when>[A-Za-z0-9_!&]+)\])?/(?P<edge>rise|fall)$")
+NUMBER = re.compile(r"[+-]?\d+\.\d+")
+# Excesses closer than this, a thousandth of the bound, are a tie
+TIE = 1e-3
+
+
+@dataclass
+class Figure:
+    """One kind of figure at one point: its worst error against its bound, or the failure that left none."""
+    kind: str
+    point: Point
+    name: str | None = None
+    ratio: float | None = None
+    value: float | None = None
+    reference: float | None = None
+    excess: float = 0.0
+    failure: str | None = None
+    detail: str | None = None
+
+    @property
+    def missed(self):
+        return self.failure is not None or self.excess > 1
+
+    def stated(self):
+        where = f"at {self.point.slew:g} ns into {self.point.case}"
+        if self.failure:
+            return f"{self.failure} {where}"
+        if self.kind == "ceff":
+            return (f"{self.name} {self.ratio * 100:+.2f}% {where} ({self.value / FEMTO:.2f} fF against an "
+                    f"equivalent capacitor of {self.reference / FEMTO:.2f} fF)")
+        return (f"{self.name} {self.ratio * 100:+.2f}% {where} ({self.value / PICO:.2f} ps against "
+                f"{self.reference / PICO:.2f} ps in the direct run)")
+
+
+def claim_key(kind, corner, driver, pin, when, edge):
+    return point_claim(kind, Point(corner, driver, pin, when, edge, 0.0, ""))
+
+
+def net_failure(outcome, kinds):
+    """The rule and detail of a failure of the net's own model that the kinds need, or None."""
+    model = outcome.model
+    if model.rule in NET_RULES:
+        return model.rule, model.detail
+    if model.rule is None and model.load_rule in NET_RULES and set(kinds) & {"load_delay", "load_slew"}:
+        return model.load_rule, model.load_detail
+    return None
+
+
+def _measured(kind, point, name, value, reference, share=BOUND, floor=LOAD_FLOOR):
+    if not (reference > 0 and value == value):
+        raise GateError(f"{point.key}: {name} has no usable figure ({value} against {reference})")
+    bound = share * reference if kind == "ceff" else max(share * reference, floor)
+    return Figure(kind, point, name=name, ratio=value / reference - 1, value=value, reference=reference,
+                  excess=abs(value - reference) / bound)
+
+
+def worst_receiver(found):
+    """The receiver of greatest excess; the first in net order of those within TIE of it.
+
+    Mirrored receivers of a balanced tree differ only by rounding, which must not move the stated receiver.
+    """
+    top = max(figure.excess for figure in found)
+    return next(figure for figure in found if figure.excess >= top - TIE)
+
+
+def point_figures(outcome, kinds):
+    """Each kind's figure at a point, the worst receiver for the load kinds; and every ratio for the histograms."""
+    point, model, measured = outcome.point, outcome.model, outcome.direct
+    figures, entries = {}, []
+    for kind in kinds:
+        if model.rule:
+            figures[kind] = Figure(kind, point, failure=f"no Ceff ({model.rule})", detail=model.detail)
+        elif kind == "ceff":
+            figures[kind] = _measured(kind, point, "Ceff", model.ceff, measured.equivalent)
+        elif kind == "driver_delay":
+            figures[kind] = _measured(kind, point, "driver delay", model.delay, measured.delay * NANO)
+        elif model.load_rule:
+            figures[kind] = Figure(kind, point, failure=f"no load figures ({model.load_rule})",
+                                   detail=model.load_detail)
+        else:
+            if len(model.loads) != len(measured.loads):
+                raise GateError(f"{point.key}: {len(model.loads)} modelled loads against {len(measured.loads)} "
+                                "in the direct run")
+            field_name, column = ("delay", 0) if kind == "load_delay" else ("slew", 1)
+            found = [_measured(kind, point, f"{KINDS[kind]} of {load['pin']}", load[field_name],
+                               reference[column] * NANO)
+                     for load, reference in zip(model.loads, measured.loads)]
+            figures[kind] = worst_receiver(found)
+            entries += [(KINDS[kind], figure.ratio) for figure in found]
+            continue
+        if figures[kind].ratio is not None:
+            entries.append((KINDS[kind], figures[kind].ratio))
+    return figures, entries
+
+
+@dataclass
+class Claim:
+    """One kind of figure of one arc: every point it was judged at, and whether it holds."""
+    key: str
+    kind: str
+    figures: list
+
+    @property
+    def missing(self):
+        return [figure for figure in self.figures if figure.missed]
+
+    @property
+    def held(self):
+        return not self.missing
+
+    def worst(self):
+        """The failure, else the greatest excess; the first of equals in key order, so the order given is moot."""
+        best = None
+        for figure in sorted(self.figures, key=lambda each: each.point.key):
+            rank = (figure.failure is not None, figure.excess)
+            if best is None or rank > best[0]:
+                best = (rank, figure)
+        return best[1]
+
+    def reason(self):
+        return f"{self.worst().stated()}; {len(self.missing)} of {len(self.figures)} points miss"
+
+
+def same_statement(row, wanted):
+    """Whether a row states the run's figures: the same text, and each decimal figure within a rerun's slack.
+
+    A row may go on with its cause after the stated part.
+    """
+    head = row[:len(row) if "points miss" not in row else row.index("points miss") + len("points miss")]
+    if NUMBER.sub("#", head) != NUMBER.sub("#", wanted):
+        return False
+    for stated, found in zip(NUMBER.findall(head), NUMBER.findall(wanted)):
+        if abs(float(stated) - float(found)) > max(STATED_SLACK, 2e-4 * abs(float(found))):
+            return False
+    return True
+
+
 @dataclass
 class Verdict:
     problems: list
     judged: dict
     misses: list
     groups: dict
+    claims: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
 
     @property
     def passed(self):
@@ -199,71 +336,9 @@ def worst(entries):
     return best
 
 
-@dataclass
-class Assessment:
-    """A point's figures against the direct runs: kind and signed error of each, and the worst as a row."""
-    figures: list
-    passed: bool
-    reason: str
-    name: str | None = None
-    value: float | None = None
-    failure: str | None = None
-
-
-def assess_ceff(outcome, bound=BOUND):
-    model = outcome.model
-    ratio = outcome.ratio
-    if ratio is None:
-        return Assessment(figures=[], passed=False, reason=miss_reason(outcome),
-                          failure=f"no Ceff ({model.rule})")
-    return Assessment(figures=[("Ceff", ratio)], passed=abs(ratio) <= bound, reason=miss_reason(outcome),
-                      name="Ceff", value=ratio)
-
-
-def load_figures(outcome):
-    """(name, model, direct) of the driver delay and of every receiver's delay and slew, in seconds."""
-    model, measured = outcome.model, outcome.direct
-    if len(model.loads) != len(measured.loads):
-        raise GateError(f"{outcome.point.key}: {len(model.loads)} modelled loads against {len(measured.loads)} "
-                        "in the direct run")
-    unit = NANO
-    found = [("driver delay", model.delay, measured.delay * unit)]
-    for load, (delay, slew) in zip(model.loads, measured.loads):
-        found.append((f"load delay of {load['pin']}", load["delay"], delay * unit))
-        found.append((f"load slew of {load['pin']}", load["slew"], slew * unit))
-    return found
-
-
-def assess_loads(outcome, share=BOUND, floor=LOAD_FLOOR):
-    """Worst of the driver delay and every load delay and slew, each within 5% or 2 ps of the direct run."""
-    model = outcome.model
-    rule = model.rule or model.load_rule
-    if rule:
-        detail = model.detail if model.rule else model.load_detail
-        return Assessment(figures=[], passed=False, reason=f"no load figures ({rule}): {detail}",
-                          failure=f"no load figures ({rule})")
-    figures, worst_entry = [], None
-    for name, value, reference in load_figures(outcome):
-        if not (reference > 0 and value == value):
-            raise GateError(f"{outcome.point.key}: {name} has no usable figure ({value} against {reference})")
-        ratio = value / reference - 1
-        excess = abs(value - reference) / max(share * reference, floor)
-        kind = name.split(" of ")[0]
-        figures.append((kind, ratio))
-        if worst_entry is None or excess > worst_entry[0]:
-            worst_entry = (excess, name, ratio, value, reference)
-    excess, name, ratio, value, reference = worst_entry
-    reason = (f"{name} {ratio * 100:+.2f}% against the direct run ({value / PICO:.2f} ps against "
-              f"{reference / PICO:.2f} ps)")
-    return Assessment(figures=figures, passed=excess <= 1, reason=reason, name=name, value=ratio)
-
-
-def judge(outcomes, rows, written, assess=assess_ceff, prefix=PREFIX):
-    """Problems that fail the gate, with every miss and the groups' figures.
-
-    written holds every written (corner, cell, pin, when); each must appear with both edges.
-    """
-    problems, misses = [], []
+def coverage_problems(outcomes, written):
+    """Every written arc and corner with both edges on the list."""
+    problems = []
     listed = {(o.point.corner, o.point.driver, o.point.pin, o.point.when, o.point.edge) for o in outcomes}
     corners = {corner for corner, *_ in written}
     for corner in sorted(corners - {o.point.corner for o in outcomes}):
@@ -273,55 +348,102 @@ def judge(outcomes, rows, written, assess=assess_ceff, prefix=PREFIX):
             if (corner, cell, pin, when, edge) not in listed:
                 arc = f"{pin}[{when}]" if when else pin
                 problems.append(f"written arc {corner}:{cell}:{arc}/{edge} has no point in the list")
+    return problems
+
+
+def row_problems(rows, claims, written, kinds):
+    """Rows of this gate's kinds that are garbled, name no written arc, or name no claim of the list."""
+    problems = []
+    arcs = {(corner, cell, pin, when) for corner, cell, pin, when in written}
+    for key in sorted(rows):
+        if not key.startswith("drive:"):
+            continue
+        match = CLAIM.match(key)
+        if not match or match["kind"] not in KINDS:
+            problems.append(f"{key} is a garbled claim row; a claim is drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE with "
+                            f"KIND one of {', '.join(KINDS)}")
+            continue
+        if match["kind"] not in kinds:
+            continue
+        if (match["corner"], match["cell"], match["pin"], match["when"] or "") not in arcs:
+            problems.append(f"{key} names no written arc")
+        elif key not in claims:
+            problems.append(f"{key} stands in the pending list but names no claim of the list; remove it")
+    return problems
+
+
+def judge(outcomes, rows, written, gate_name=PREFIX):
+    """Problems that fail the gate, with the claims of its kinds, the points that miss and the groups' figures.
+
+    written holds every written (corner, cell, pin, when); each must appear with both edges.
+    """
+    kinds = GATE_KINDS[gate_name]
+    problems = coverage_problems(outcomes, written)
 
     # Points
-    judged, groups, keys = {}, {}, set()
+    judged, groups, misses, claims, nets, cases = {}, {}, [], {}, {}, set()
     for outcome in outcomes:
         point = outcome.point
-        key = pending_key(point, prefix)
-        keys.add(key)
+        cases.add(point.case)
         if outcome.error:
             problems.append(f"{point.key}: {outcome.error}")
             continue
         if outcome.model is None or outcome.direct is None:
             problems.append(f"{point.key}: no result")
             continue
+        failed = net_failure(outcome, kinds)
+        if failed:
+            nets.setdefault(point.case, (failed, point.key))
+            continue
         try:
-            found = assess(outcome)
+            figures, entries = point_figures(outcome, kinds)
         except GateError as error:
             problems.append(str(error))
             continue
-        if found.failure:
-            misses.append((point.key, None, found.reason))
-            if key not in rows:
-                problems.append(f"{point.key} has no figure and no pending row; add: {key}  {found.reason}")
-            elif not rows[key].startswith(found.failure):
-                problems.append(f"{key} says '{rows[key]}' where the run says '{found.reason}'")
-            continue
-        judged[(point.corner, point.driver)] = judged.get((point.corner, point.driver), 0) + 1
-        for kind, ratio in found.figures:
-            groups.setdefault((kind, point.driver, point.corner, point.edge), []).append((point.key, ratio))
-        if found.passed:
-            if key in rows:
-                problems.append(f"{key} stands in the pending list, but the point passes now "
-                                f"({found.reason}); remove it")
-            continue
-        misses.append((point.key, found.value, found.reason))
-        stated = STATED.match(rows.get(key, ""))
-        if key not in rows:
-            problems.append(f"{point.key} misses and has no pending row; add: {key}  {found.reason}")
-        elif (not stated or stated.group(1) != found.name
-              or abs(float(stated.group(2)) - found.value * 100) > STATED_SLACK):
-            problems.append(f"{key} says '{rows[key]}' where the run says '{found.reason}'")
+        if any(figure.failure is None for figure in figures.values()):
+            judged[(point.corner, point.driver)] = judged.get((point.corner, point.driver), 0) + 1
+        for name, ratio in entries:
+            groups.setdefault((name, point.driver, point.corner, point.edge), []).append((point.key, ratio))
+        for kind, figure in figures.items():
+            key = point_claim(kind, point)
+            claims.setdefault(key, Claim(key, kind, [])).figures.append(figure)
+            if figure.missed:
+                misses.append((point.key, kind, figure.ratio, figure.stated() if figure.failure is None
+                               else f"{figure.stated()}: {figure.detail}"))
 
-    # Stale rows, and drivers without a judged point
+    # Claims against their rows
+    for key, claim in sorted(claims.items()):
+        if claim.held:
+            if key in rows:
+                problems.append(f"{key} stands in the pending list, but the claim holds at all "
+                                f"{len(claim.figures)} points now; remove it")
+            continue
+        wanted = claim.reason()
+        if key not in rows:
+            problems.append(f"{key} misses and has no pending row, so it would be written; add: {key}  {wanted}")
+        elif not same_statement(rows[key], wanted):
+            problems.append(f"{key} says '{rows[key]}' where the run says '{wanted}'")
+    problems += row_problems(rows, claims, written, kinds)
+
+    # Nets whose own model failed, and their rows
+    for case, ((rule, detail), where) in sorted(nets.items()):
+        key = f"reduce:{case}"
+        if key not in rows:
+            problems.append(f"{case} failed its reduction ({rule}) at {where} and has no pending row; "
+                            f"add: {key}  {rule}: {detail}")
+        elif not rows[key].startswith(rule):
+            problems.append(f"{key} says '{rows[key]}' where the run says '{rule}: {detail}'")
     for key in sorted(rows):
-        if key.startswith(f"{prefix}:") and key not in keys:
-            problems.append(f"{key} stands in the pending list but names no point of the list; remove it")
+        if key.startswith("reduce:") and key.partition(":")[2] in cases and key.partition(":")[2] not in nets:
+            problems.append(f"{key} stands in the pending list, but the net reduced at every point of the list; "
+                            "remove it")
+
     for corner, cell in sorted({(corner, cell) for corner, cell, *_ in written}):
         if not judged.get((corner, cell)):
             problems.append(f"no point of {cell} at {corner} was judged")
-    return Verdict(problems=problems, judged=judged, misses=misses, groups=groups)
+    return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
+                   nets={case: {"rule": rule, "detail": detail, "point": where}
+                         for case, ((rule, detail), where) in nets.items()})
 
 
 def summary(groups):
@@ -340,11 +462,21 @@ def outcome_record(outcome):
             "direct": asdict(outcome.direct) if outcome.direct else None, "error": outcome.error}
 
 
+def claim_record(claim):
+    point = claim.figures[0].point
+    return {"key": claim.key, "kind": claim.kind, "corner": point.corner, "driver": point.driver, "arc": point.arc,
+            "edge": point.edge, "points": len(claim.figures), "missing": len(claim.missing), "held": claim.held,
+            "reason": None if claim.held else claim.reason()}
+
+
 def write_json(path, outcomes, verdict, facts):
     data = dict(facts)
     data["points"] = [outcome_record(outcome) for outcome in outcomes]
     data["problems"] = verdict.problems
-    data["misses"] = [{"key": key, "ratio": ratio, "reason": reason} for key, ratio, reason in verdict.misses]
+    data["misses"] = [{"key": key, "kind": kind, "ratio": ratio, "reason": reason}
+                      for key, kind, ratio, reason in verdict.misses]
+    data["claims"] = [claim_record(claim) for claim in sorted(verdict.claims, key=lambda claim: claim.key)]
+    data["nets"] = verdict.nets
     data["entries"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, "key": key, "ratio": ratio}
                        for (kind, driver, corner, edge), entries in sorted(verdict.groups.items())
                        for key, ratio in entries]
@@ -410,12 +542,51 @@ def report_text(data):
                      f"{_percent(group['median'])} | {_percent(group['worst'])} | {worst_point} | "
                      f"{_percent(match[1]) if match else 'none'} | {_percent(delay[1])} |")
     lines += ["", "The driver delay is the written table at the input slew and Ceff, against the direct run's "
-              "driver delay. It is not gated here."]
+              "driver delay. It is judged by the unseen-point gate."]
+    pin_slews = [point["direct"]["slew"] * NANO / point["model"]["slew"] - 1 for point in judged
+                 if point["model"]["slew"] and point["direct"].get("slew")]
+    if pin_slews:
+        lines += ["", "The transition that ASKEW reports with Ceff is the written table's transition at the input "
+                  "slew and Ceff, which NLDM timing propagates. The direct run's slew at the driver pin lies "
+                  f"{_percent(min(pin_slews))} to {_percent(max(pin_slews))} (median "
+                  f"{_percent(median(pin_slews))}) from it over these points, so it is not the pin's slew."]
     return "\n".join(lines + _misses(data, "figure")) + "\n"
 
 
+def claim_counts(claims):
+    """Claims held and left out by corner and kind."""
+    found = {}
+    for claim in claims:
+        counts = found.setdefault((claim["corner"], claim["kind"]), [0, 0])
+        counts[0 if claim["held"] else 1] += 1
+    return found
+
+
+def claims_section(data):
+    claims = data.get("claims")
+    if claims is None:
+        raise ReportError("the gate run holds no claims")
+    lines = ["", "## Claims", "",
+             "A claim is one kind of figure of one arc: corner, cell, pin, `when` and output edge. It holds where "
+             "every point of it on the list lies within its bound. A claim that misses at any point is left out "
+             "of what `askew drive` writes, and stands in `signoff/pending` with its worst point and the number "
+             "of points that miss.", "",
+             "| corner | kind | claims | held | left out |", "|---|---|---|---|---|"]
+    for (corner, kind), (held, left) in sorted(claim_counts(claims).items()):
+        lines.append(f"| {corner} | {KINDS[kind]} | {held + left} | {held} | {left} |")
+    left = [claim for claim in claims if not claim["held"]]
+    if left:
+        lines += ["", "| claim left out | worst point |", "|---|---|"]
+        lines += [f"| {claim['key']} | {claim['reason']} |" for claim in left]
+    if data.get("nets"):
+        lines += ["", "| net whose reduction failed | rule | first point |", "|---|---|---|"]
+        lines += [f"| {case} | {net['rule']}: {net['detail']} | {net['point']} |"
+                  for case, net in sorted(data["nets"].items())]
+    return lines
+
+
 def _misses(data, heading):
-    lines = ["", "## Misses", ""]
+    lines = claims_section(data) + ["", "## Points that miss", ""]
     if data["misses"]:
         lines += [f"| point | {heading} |", "|---|---|"]
         lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 from statistics import median
 
-from .gate import worst
+from .gate import KINDS as CLAIM_KINDS, ReportError, claim_counts, worst
 
 KINDS = ("Ceff", "driver delay", "load delay", "load slew")
 # Bin edges of the histograms in percent; the outer bins are open
@@ -13,17 +13,13 @@ NANO = 1e-9
 PICO = 1e-12
 
 
-class ReportError(ValueError):
-    pass
-
-
 def read_gate(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing; run askew gate first")
     try:
         data = json.loads(path.read_text())
-        for key in ("command", "commit", "points", "misses", "entries"):
+        for key in ("command", "commit", "points", "misses", "entries", "claims", "nets"):
             data[key]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ReportError(f"{path} is garbled: {error!r}") from error
@@ -90,8 +86,8 @@ def corner_report(corner, ceff, loads, revision):
         "",
         "Every figure is ASKEW's against the direct run of the same point into the full net, as a relative "
         "error. Ceff is held to 5% of the equivalent capacitor, and the driver delay, the load delays and the "
-        "load slews to 5% or 2 ps, whichever is larger. Points that stand in `signoff/pending` are counted "
-        "here with their errors.",
+        "load slews to 5% or 2 ps, whichever is larger. The histograms count every point, those of claims "
+        "that are left out included.",
         "",
         "## Histograms",
         "",
@@ -121,13 +117,26 @@ def corner_report(corner, ceff, loads, revision):
                  for kind in ("interpolation", "driver delay", "load delay", "load slew")]
         lines.append(f"| {driver} | " + " | ".join(cells) + " |")
 
-    # Misses of both gates at this corner
-    lines += ["", "## Misses", ""]
-    misses = [(data["gate"], miss) for data in (ceff, loads) for miss in data["misses"]
-              if miss["key"].startswith(f"{corner}:")]
+    # Claims held and left out at this corner, and the points that miss
+    claims = [claim for data in (ceff, loads) for claim in data["claims"] if claim["corner"] == corner]
+    counts = claim_counts(claims)
+    lines += ["", "## Claims", "",
+              "A claim is one kind of figure of one arc (pin, `when` and output edge). It is held where every "
+              "point of it on the gate lists lies within its bound, and left out of what `askew drive` writes "
+              "otherwise.", "",
+              "| kind | claims | held | left out |", "|---|---|---|---|"]
+    for kind, name in CLAIM_KINDS.items():
+        held, left = counts.get((corner, kind), (0, 0))
+        lines.append(f"| {name} | {held + left} | {held} | {left} |")
+    left = [claim for claim in claims if not claim["held"]]
+    if left:
+        lines += ["", "| claim left out | worst point |", "|---|---|"]
+        lines += [f"| {claim['key']} | {claim['reason']} |" for claim in left]
+    lines += ["", "## Points that miss", ""]
+    misses = [miss for data in (ceff, loads) for miss in data["misses"] if miss["key"].startswith(f"{corner}:")]
     if misses:
-        lines += ["| gate | point | figure |", "|---|---|---|"]
-        lines += [f"| {gate} | {miss['key']} | {miss['reason']} |" for gate, miss in misses]
+        lines += ["| point | kind | figure |", "|---|---|---|"]
+        lines += [f"| {miss['key']} | {CLAIM_KINDS[miss['kind']]} | {miss['reason']} |" for miss in misses]
     else:
         lines.append("No point misses.")
     return "\n".join(lines) + "\n"
@@ -157,10 +166,17 @@ def plot(corner, ceff, loads, folder):
 
 
 def misses_text(gates):
-    """The printed list of misses by name, with their measured errors."""
-    lines = []
+    """The printed list of misses: each claim left out and each net refused, with its measured error."""
+    lines, claims, nets = [], 0, set()
     for data in gates:
-        for miss in data["misses"]:
-            lines.append(f"{data['gate']}:{miss['key']}  {miss['reason']}")
-    lines.append(f"{len(lines)} misses")
+        for claim in data["claims"]:
+            if not claim["held"]:
+                lines.append(f"{claim['key']}  {claim['reason']}")
+                claims += 1
+        for case, net in sorted(data["nets"].items()):
+            if case not in nets:
+                lines.append(f"reduce:{case}  {net['rule']}: {net['detail']}")
+                nets.add(case)
+    points = sum(len(data["misses"]) for data in gates)
+    lines.append(f"{claims} claims left out, {len(nets)} nets refused, {points} figures at points that miss")
     return "\n".join(lines)

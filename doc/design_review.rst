@@ -379,3 +379,62 @@ that holds it is named instead, and the finding stays open until that part lands
        ``test_interval_that_needs_six_halvings_is_listed`` and ``test_limits_of_the_centre_check``;
        ``tests/test_pending.py``. The rebuilt libraries of sg13g2_inv_2 and sg13g2_buf_8 have no table
        cell left missing (report Characterisation, run at commit 648ff87).
+
+Review of claims, envelopes and real nets
+-----------------------------------------
+
+A later review of the plan, after the Ceff and load gates had landed, worked its cases with the committed
+gate lists, sign-off's arcs check, OpenSTA and ngspice decks of its own. This table keeps that review's own
+numbers, which are not the rows above. Findings 30, 31 and 33 belong to parts that are not built yet, and
+stand in ``signoff/pending`` as ``review:envelope_groups``, ``review:receiver_states`` and
+``review:real_net_budget``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - 124 of the 138 arc-edges on the gate lists were judged at one point only (sg13g2_a21oi_2
+       B1[A1&!A2] rising at typ_1p20V_25C only at 0.25 ns into 300 um), so a figure was written for every
+       net and slew on the strength of one passing point, in classes that are known to miss.
+     - critical
+     - Figures are claimed per arc and kind (Ceff, driver delay, load delay, load slew). Every claim is
+       judged at the same six points: 0.05 and 0.25 ns into the longest line within ``max_capacitance``,
+       0.9 ns into the line as resistive as the driver, 0.05 and 0.9 ns into a receiver-dominated balanced
+       tree, and 0.25 ns into 100 um. A claim that misses at any point is left out of ``askew drive`` and
+       stands as one ``drive:`` row with its worst point and count.
+     - ``tests/test_gate.py``: ``test_every_written_arc_and_edge_has_its_full_set_at_every_corner``,
+       ``test_a_case_beyond_max_capacitance_gives_way_to_the_next_that_fits``,
+       ``test_the_resistive_line_follows_the_driver``, ``test_the_committed_lists_equal_the_generator``,
+       ``test_one_missing_point_leaves_the_claim_out_and_needs_its_row`` and
+       ``test_unequal_misses_in_both_orders_give_the_same_worst_point``;
+       ``tests/test_drive.py::test_drive_writes_every_edge_and_leaves_out_a_listed_claim``; CI's gates
+       (reports Ceff against direct runs, and Driver and load figures against direct runs).
+   * - 29
+     - A point that missed in a review's random draw (sg13g2_inv_2 at slow_1p08V_125C, falling, 0.05 ns
+       into ``tree_balanced_4``, load slew -11.5%) was on no list, so the gate saw no miss, asked for the
+       row to be removed, and the claim returned.
+     - major
+     - Every point found to miss elsewhere joins the lists, and a class found on a case that the project
+       was not given is added as cases: the draw's four points, and lines of 5 kohm and 10 kohm with
+       100 fF, which the 0.9 ns point of the weaker drivers takes.
+     - ``tests/test_gate.py::test_the_lists_keep_the_review_and_draw_points``;
+       ``tests/test_cases.py::test_committed_cases_equal_the_generator``; CI's gates, where each of the
+       four points lies on a claim that is left out.
+   * - 32
+     - A breakdown, a right-half-plane pole or an invalid pi model belongs to the net, but the rule left
+       out the driver's claims, so one failed reduction on the driven RLC line would remove every kind of
+       24 arc-edges.
+     - major
+     - A failure of the net's own model stands as one ``reduce:NET`` row that starts with its rule,
+       ``askew drive`` refuses the net by name, and the drivers' claims are judged on their other points.
+       The reference RLC line's invalid pi model stands as ``reduce:ref_rlc_line``.
+     - ``tests/test_gate.py::test_a_net_that_fails_its_reduction_needs_its_row_and_leaves_the_claims_alone``
+       and ``test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_nets``;
+       ``tests/test_drive.py::test_drive_refuses_a_net_whose_reduction_failed``;
+       ``tests/test_pimodel.py::test_reference_rlc_line_has_no_pi_model``.

@@ -27,28 +27,54 @@ def options(tmp_path, library):
     return ["--libs", str(library), "--run", str(tmp_path / "run"), "--no-cache", "--workers", "2"]
 
 
-def test_drive_writes_every_edge_and_leaves_out_a_listed_miss(tmp_path, library):
+def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library):
     pending = tmp_path / "pending"
-    left = f"{TYP}:sg13g2_inv_2:A/fall:0.25:metal2_1mm"
-    pending.write_text(f"ceff:{left}  Ceff +9.99% against the equivalent capacitor (planted for this test)\n")
-    status = main(["drive", "metal2_1mm", "--driver", "sg13g2_inv_2", "--corner", TYP, "--slews", "0.25",
+    left = f"drive:load_slew:{TYP}:sg13g2_inv_2:A/fall"
+    pending.write_text(f"{left}  load slew of ld1:A +9.99% at 0.25 ns into metal2_1mm (planted for this test)\n")
+
+    # A net outside tests/cases, given as a SPEF file
+    spef = tmp_path / "nets" / "own_net.spef"
+    spef.parent.mkdir()
+    shutil.copy("tests/cases/metal2_1mm.spef", spef)
+    status = main(["drive", str(spef), "--driver", "sg13g2_inv_2", "--corner", TYP, "--slews", "0.25",
                    "--pending", str(pending), "--out", str(tmp_path / "out")] + options(tmp_path, library))
-    folder = tmp_path / "out" / TYP / "metal2_1mm" / "sg13g2_inv_2"
+    folder = tmp_path / "out" / TYP / "own_net" / "sg13g2_inv_2"
     text = (folder / "ceff.txt").read_text()
     print(text)
-    assert status == 0 and (folder / "metal2_1mm_reduced.spef").is_file()
+    assert status == 0 and (folder / "own_net_reduced.spef").is_file()
     rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
     loads = [row for row in rows if len(row) == 8]
     rows = [row for row in rows if len(row) == 11]
-    assert [row[2] for row in rows] == ["rise"] and [row[:5] for row in loads] == [["A", "-", "rise", "0.25", "ld1:A"]]
-    assert f"# left out {left}: Ceff +9.99%" in text
+    assert [row[2] for row in rows] == ["rise", "fall"]
+    assert [row[:5] for row in loads] == [["A", "-", "rise", "0.25", "ld1:A"], ["A", "-", "fall", "0.25", "ld1:A"]]
 
-    # The receiver comes after the driver, and its slew lies above the driver's
+    # The listed claim is written as '-' and named; the load delay of the same point is written
+    assert loads[1][6] == "-" and float(loads[1][5]) > 0 and loads[0][6] != "-"
+    assert f"# {left}  load slew of ld1:A +9.99%" in text
+    assert "table's transition at the input slew and Ceff" in text
+
+    # The receiver comes after the driver, and its slew lies above the driver's table transition
     assert float(loads[0][5]) > float(rows[0][9]) and float(loads[0][6]) > float(rows[0][10])
 
     # Ceff lies between the near C and the total of the pi model
     near, far, value = float(rows[0][4]), float(rows[0][6]), float(rows[0][7])
     assert near < value < near + far
+
+
+def test_drive_refuses_a_net_whose_reduction_failed(tmp_path, library):
+    pending = tmp_path / "pending"
+    pending.write_text("reduce:metal2_1mm  invalid pi model: planted for this test\n")
+    arguments = ["drive", "metal2_1mm", "--driver", "sg13g2_inv_2", "--corner", TYP, "--pending", str(pending),
+                 "--out", str(tmp_path / "out")] + options(tmp_path, library)
+    assert main(arguments) == 1
+    assert not (tmp_path / "out" / TYP / "metal2_1mm").exists()
+
+    # A net whose pi model is invalid is refused by name without a row, before any run
+    pending.write_text("part:other  not built\n")
+    shutil.copy(f"libs/{TYP}/sg13g2_buf_8.lib", library / TYP)
+    arguments[1], arguments[3] = "ref_rlc_line", "sg13g2_buf_8"
+    assert main(arguments) == 1
+    assert not (tmp_path / "out" / TYP / "ref_rlc_line" / "sg13g2_buf_8" / "ceff.txt").exists()
 
 
 def test_gate_on_a_small_library(tmp_path, library):
@@ -64,11 +90,12 @@ def test_gate_on_a_small_library(tmp_path, library):
     ratios = [point["ratio"] for point in data["points"]]
     print(ratios, data["simulated"])
     assert all(abs(ratio) < 0.05 for ratio in ratios)
-    assert "## Misses" in out.with_suffix(".md").read_text()
+    assert "## Claims" in out.with_suffix(".md").read_text()
     assert "No point misses" in (tmp_path / "loads.md").read_text()
+    assert all(claim["held"] for claim in data["claims"]) and len(data["claims"]) == 2
 
-    # A row for a point that passes is stale, and fails the gate
-    pending.write_text(f"ceff:{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm  Ceff +6.00% against the equivalent capacitor\n")
+    # A row for a claim that holds is stale, and fails the gate
+    pending.write_text(f"drive:ceff:{TYP}:sg13g2_inv_2:A/rise  Ceff +6.00% at 0.25 ns into metal2_1mm; 1 of 1 points miss\n")
     assert main(arguments + options(tmp_path, library)) == 1
 
 

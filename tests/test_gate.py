@@ -1,13 +1,15 @@
-# Ceff gate: its list and its judgement
+# Ceff and unseen-point gates: their lists and their judgement of claims
 
 import pytest
 
-from askew import gate
+from askew import gate, gatelist
 from askew.drive import GateError, Model, Direct, Point, read_points, weakest
+from askew.written import WrittenLibrary
 
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 HEADER = "corner,driver,pin,when,edge,slew,case"
 WRITTEN = [(TYP, "sg13g2_inv_2", "A", ""), (TYP, "sg13g2_nor3_1", "B", ""), (SLOW, "sg13g2_inv_2", "A", "")]
+CASES = ("metal2_1mm", "metal2_3mm", "tree_balanced_4")
 
 
 def outcome(corner, driver, pin, edge, ratio, case="metal2_1mm", slew=0.25, rule=None):
@@ -18,14 +20,24 @@ def outcome(corner, driver, pin, edge, ratio, case="metal2_1mm", slew=0.25, rule
 
 
 def full(ratio=0.01):
-    return [outcome(corner, driver, pin, edge, ratio) for corner, driver, pin, _ in WRITTEN
-            for edge in ("rise", "fall")]
+    """Every written arc and edge at three points, each Ceff off by ratio."""
+    return [outcome(corner, driver, pin, edge, ratio, case) for corner, driver, pin, _ in WRITTEN
+            for edge in ("rise", "fall") for case in CASES]
+
+
+def claim(kind, corner, driver, pin, edge):
+    return gate.claim_key(kind, corner, driver, pin, "", edge)
+
+
+def replaced(outcomes, item):
+    return [item if each.point.key == item.point.key else each for each in outcomes]
 
 
 def test_a_full_list_within_the_bound_passes():
     verdict = gate.judge(full(), {}, WRITTEN)
     print(verdict.problems)
-    assert verdict.passed and sum(verdict.judged.values()) == 6
+    assert verdict.passed and sum(verdict.judged.values()) == 18
+    assert len(verdict.claims) == 6 and all(each.held for each in verdict.claims)
 
 
 def test_a_missing_arc_or_corner_fails():
@@ -41,41 +53,76 @@ def test_a_missing_arc_or_corner_fails():
     assert any(f"written corner {SLOW} has no point" in problem for problem in problems)
 
 
-def test_just_past_the_bound_fails_without_its_row():
-    outcomes = full()
-    outcomes[0] = outcome(TYP, "sg13g2_inv_2", "A", "rise", 0.0501)
+def test_one_missing_point_leaves_the_claim_out_and_needs_its_row():
+    # Just past the bound at one of three points
+    outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "rise", 0.0501, "metal2_3mm"))
     verdict = gate.judge(outcomes, {}, WRITTEN)
     print(verdict.problems)
-    assert not verdict.passed and "misses and has no pending row" in verdict.problems[0]
+    key = claim("ceff", TYP, "sg13g2_inv_2", "A", "rise")
+    assert not verdict.passed and verdict.problems[0].startswith(f"{key} misses and has no pending row")
+    left = [each for each in verdict.claims if not each.held]
+    assert [each.key for each in left] == [key]
+    reason = left[0].reason()
+    print(reason)
+    assert reason == ("Ceff +5.01% at 0.25 ns into metal2_3mm (94.51 fF against an equivalent capacitor of "
+                      "90.00 fF); 1 of 3 points miss")
 
-    # The row with the measured error excuses it, a row with another error does not
-    key = gate.pending_key(outcomes[0].point)
-    assert gate.judge(outcomes, {key: gate.miss_reason(outcomes[0])}, WRITTEN).passed
-    assert "+5.01%" in gate.miss_reason(outcomes[0])
-    wrong = {key: "Ceff +7.20% against the equivalent capacitor (96.48 fF against 90.00 fF)"}
-    assert not gate.judge(outcomes, wrong, WRITTEN).passed
+    # The row that states it, with a cause after it, lets the gate pass; other figures do not
+    assert gate.judge(outcomes, {key: reason + ", as the cause says"}, WRITTEN).passed
+    for wrong in (reason.replace("+5.01%", "+5.31%"), reason.replace("1 of 3", "2 of 3"),
+                  reason.replace("metal2_3mm", "metal2_2mm"), "Ceff +5.01% somewhere"):
+        problems = gate.judge(outcomes, {key: wrong}, WRITTEN).problems
+        assert problems and "where the run says" in problems[0], wrong
 
-    # Just inside passes, and a row left for it is stale
-    outcomes[0] = outcome(TYP, "sg13g2_inv_2", "A", "rise", -0.0499)
+    # A rerun that moves the last digit still matches
+    assert gate.judge(outcomes, {key: reason.replace("+5.01%", "+5.02%")}, WRITTEN).passed
+
+    # Just inside the bound the claim holds, and its row is stale
+    outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "rise", -0.0499, "metal2_3mm"))
     assert gate.judge(outcomes, {}, WRITTEN).passed
-    problems = gate.judge(outcomes, {key: "Ceff -4.99% against the equivalent capacitor"}, WRITTEN).problems
-    assert problems and "passes now" in problems[0]
+    problems = gate.judge(outcomes, {key: reason}, WRITTEN).problems
+    assert problems and "the claim holds at all 3 points now" in problems[0]
 
 
-def test_a_model_failure_needs_its_own_rule_in_its_row():
-    outcomes = full()
-    outcomes[1] = outcome(TYP, "sg13g2_inv_2", "A", "fall", 0, rule="bracket")
-    key = gate.pending_key(outcomes[1].point)
-    assert not gate.judge(outcomes, {}, WRITTEN).passed
-    assert gate.judge(outcomes, {key: "no Ceff (bracket): same sign at 10 and 90 fF"}, WRITTEN).passed
-    assert not gate.judge(outcomes, {key: "no Ceff (evaluation limit): not found"}, WRITTEN).passed
+def test_unequal_misses_in_both_orders_give_the_same_worst_point():
+    outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "rise", 0.07, "metal2_1mm"))
+    outcomes = replaced(outcomes, outcome(TYP, "sg13g2_inv_2", "A", "rise", -0.09, "metal2_3mm"))
+    found = []
+    for order in (outcomes, outcomes[::-1]):
+        left = [each for each in gate.judge(order, {}, WRITTEN).claims if not each.held]
+        found.append(left[0].reason())
+    print(found)
+    assert found[0] == found[1] and "-9.00% at 0.25 ns into metal2_3mm" in found[0] and "2 of 3" in found[0]
+
+    # Equal misses take the first point in key order, whichever comes first in the list
+    figures = [gate.Figure("ceff", Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.25, case), name="Ceff",
+                           ratio=sign * 0.08, value=90e-15, reference=90e-15, excess=1.6)
+               for case, sign in (("metal2_3mm", 1), ("metal2_1mm", -1))]
+    reasons = {gate.Claim("key", "ceff", order).worst().point.case for order in (figures, figures[::-1])}
+    assert reasons == {"metal2_1mm"}
+
+
+def test_a_driver_model_failure_leaves_out_its_claim():
+    outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "fall", 0, "metal2_1mm", rule="bracket"))
+    key = claim("ceff", TYP, "sg13g2_inv_2", "A", "fall")
+    verdict = gate.judge(outcomes, {}, WRITTEN)
+    wanted = [each for each in verdict.claims if each.key == key][0].reason()
+    assert wanted == "no Ceff (bracket) at 0.25 ns into metal2_1mm; 1 of 3 points miss"
+    assert not verdict.passed
+    assert gate.judge(outcomes, {key: wanted}, WRITTEN).passed
+    assert not gate.judge(outcomes, {key: wanted.replace("bracket", "evaluation limit")}, WRITTEN).passed
+
+    # The failure outranks a larger figure elsewhere on the same claim
+    outcomes = replaced(outcomes, outcome(TYP, "sg13g2_inv_2", "A", "fall", 0.4, "metal2_3mm"))
+    left = [each for each in gate.judge(outcomes, {}, WRITTEN).claims if each.key == key][0]
+    assert left.reason().startswith("no Ceff (bracket)") and "2 of 3" in left.reason()
 
 
 def test_a_failed_run_fails_under_a_pending_row():
     outcomes = full()
     outcomes[2].error = "SpiceError: 1 of 1 points failed: timestep too small"
-    key = gate.pending_key(outcomes[2].point)
-    verdict = gate.judge(outcomes, {key: "no Ceff (bracket): anything"}, WRITTEN)
+    key = gate.point_claim("ceff", outcomes[2].point)
+    verdict = gate.judge(outcomes, {key: "no Ceff (bracket) anything"}, WRITTEN)
     print(verdict.problems)
     assert any("timestep too small" in problem for problem in verdict.problems)
 
@@ -84,32 +131,52 @@ def test_no_judged_point_of_a_driver_fails():
     outcomes = full()
     for index, item in enumerate(outcomes):
         if item.point.driver == "sg13g2_nor3_1":
-            outcomes[index] = outcome(TYP, "sg13g2_nor3_1", "B", item.point.edge, 0, rule="bracket")
-    rows = {gate.pending_key(item.point): "no Ceff (bracket): same sign" for item in outcomes
-            if item.point.driver == "sg13g2_nor3_1"}
+            outcomes[index] = outcome(TYP, "sg13g2_nor3_1", "B", item.point.edge, 0, item.point.case,
+                                      rule="bracket")
+    rows = {each.key: each.reason() for each in gate.judge(outcomes, {}, WRITTEN).claims if not each.held}
     problems = gate.judge(outcomes, rows, WRITTEN).problems
     print(problems)
     assert problems == ["no point of sg13g2_nor3_1 at typ_1p20V_25C was judged"]
 
 
-def test_a_stale_row_fails():
-    rows = {f"ceff:{TYP}:sg13g2_inv_2:A/rise:0.9:metal2_3mm": "Ceff +6.00% against the equivalent capacitor"}
+@pytest.mark.parametrize("key, message", [
+    (f"drive:ceff:{TYP}:sg13g2_inv_2:A/up", "garbled"),
+    (f"drive:slew:{TYP}:sg13g2_inv_2:A/rise", "garbled"),
+    (f"drive:ceff:{TYP}:sg13g2_inv_2:A[B|C]/rise", "garbled"),
+    (f"drive:ceff:{TYP}:sg13g2_inv_2:B/rise", "names no written arc"),
+    (f"drive:ceff:{TYP}:sg13g2_buf_8:A/rise", "names no written arc"),
+])
+def test_a_garbled_row_or_one_for_an_unknown_arc_fails(key, message):
+    problems = gate.judge(full(), {key: "Ceff +6.00% at 0.25 ns into metal2_1mm; 1 of 3 points miss"},
+                          WRITTEN).problems
+    print(problems)
+    assert len(problems) == 1 and message in problems[0]
+
+
+def test_a_row_of_the_other_gate_is_left_to_it():
+    key = claim("load_slew", TYP, "sg13g2_inv_2", "A", "rise")
+    assert gate.judge(full(), {key: "load slew of ld1:A -6.00% anything"}, WRITTEN).passed
+
+
+def test_a_net_that_fails_its_reduction_needs_its_row_and_leaves_the_claims_alone():
+    outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "rise", 0, "tree_balanced_4",
+                                        rule="invalid pi model"))
+    verdict = gate.judge(outcomes, {}, WRITTEN)
+    print(verdict.problems)
+    assert len(verdict.problems) == 1 and "add: reduce:tree_balanced_4  invalid pi model" in verdict.problems[0]
+    assert all(each.held for each in verdict.claims)
+    assert verdict.nets["tree_balanced_4"]["rule"] == "invalid pi model"
+    inv = [each for each in verdict.claims if each.key == claim("ceff", TYP, "sg13g2_inv_2", "A", "rise")][0]
+    assert len(inv.figures) == 2
+
+    rows = {"reduce:tree_balanced_4": "invalid pi model: far C below zero"}
+    assert gate.judge(outcomes, rows, WRITTEN).passed
+    assert not gate.judge(outcomes, {"reduce:tree_balanced_4": "order: not converged"}, WRITTEN).passed
+
+    # A row for a net on the list that reduced everywhere is stale; one for a net off the list is not judged
     problems = gate.judge(full(), rows, WRITTEN).problems
-    assert problems and "names no point of the list" in problems[0]
-
-
-def test_worst_in_both_orders():
-    for entries in ([("a", 0.02), ("b", -0.03)], [("b", -0.03), ("a", 0.02)]):
-        assert gate.worst(entries) == ("b", -0.03)
-    assert gate.worst([("a", 0.02), ("b", -0.02)]) == ("a", 0.02)
-    outcomes = full()
-    outcomes[0] = outcome(TYP, "sg13g2_inv_2", "A", "rise", 0.03, case="metal2_2mm")
-    outcomes.append(outcome(TYP, "sg13g2_inv_2", "A", "rise", -0.04, case="metal2_3mm"))
-    for order in (outcomes, outcomes[::-1]):
-        groups = gate.summary(gate.judge(order, {}, WRITTEN).groups)
-        found = groups[("Ceff", "sg13g2_inv_2", TYP, "rise")]
-        assert found["worst"] == pytest.approx(-0.04) and found["worst_point"].endswith("metal2_3mm")
-        assert found["median"] == pytest.approx(-0.005)
+    assert problems and "reduced at every point of the list" in problems[0]
+    assert gate.judge(full(), {"reduce:ref_rlc_line": "invalid pi model: far C -35.2 pF"}, WRITTEN).passed
 
 
 def test_weakest_characteristic_in_both_orders():
@@ -130,7 +197,7 @@ def test_weakest_characteristic_in_both_orders():
     ("typ_1p20V_25C,sg13g2 inv_2,A,,rise,0.25,metal2_1mm", "garbled"),
     ("typ_1p20V_25C,sg13g2_a21oi_2,B1,A1|A2,rise,0.25,metal2_1mm", "when 'A1|A2' is garbled"),
 ])
-def test_a_garbled_row_fails(tmp_path, row, message):
+def test_a_garbled_list_row_fails(tmp_path, row, message):
     path = tmp_path / "list.csv"
     path.write_text(f"{HEADER}\ntyp_1p20V_25C,sg13g2_inv_2,A,,fall,0.25,metal2_1mm\n{row}\n")
     with pytest.raises(GateError, match=message):
@@ -153,22 +220,86 @@ def test_a_list_without_header_repeat_or_point_fails(tmp_path):
         read_points(tmp_path / "none.csv")
 
 
-def test_the_committed_list_covers_the_written_library():
-    from askew.written import WrittenLibrary
+# The generator and the committed lists
 
-    points = read_points(gate.CEFF_LIST)
-    outcomes = [outcome(p.corner, p.driver, p.pin, p.edge, 0.0, p.case, p.slew) for p in points]
-    for item, point in zip(outcomes, points):
-        item.point = point
-    verdict = gate.judge(outcomes, {}, WrittenLibrary().arcs())
-    print(f"{len(points)} points; problems: {verdict.problems[:3]}")
-    assert verdict.passed
-    keys = {point.key for point in points}
+@pytest.fixture(scope="module")
+def library():
+    return WrittenLibrary()
+
+
+@pytest.fixture(scope="module")
+def fixed(library):
+    return gatelist.required(library)
+
+
+def test_the_committed_lists_equal_the_generator(library):
+    wanted = [point.key for point in gatelist.points(library)]
+    for path in gatelist.TARGETS:
+        listed = [point.key for point in read_points(path)]
+        print(f"{path}: {len(listed)} points")
+        assert listed == wanted, f"{path} differs from its generator; run {gatelist.GENERATOR}"
+
+
+def test_every_written_arc_and_edge_has_its_full_set_at_every_corner(library, fixed):
+    listed = {point.key for point in read_points(gate.CEFF_LIST)}
+    for corner, cell, pin, when in library.arcs():
+        for edge in gatelist.EDGES:
+            points = fixed[(corner, cell, pin, when, edge)]
+            assert [point.slew for point in points] == [0.05, 0.25, 0.9, 0.05, 0.9, 0.25]
+            assert points[0].case == points[1].case == "metal2_3mm"
+            assert points[3].case == points[4].case == "tree_balanced_4" and points[5].case == "metal2_100um"
+            assert points[2].case in gatelist.LINES
+            assert all(point.key in listed for point in points), (corner, cell, pin, when, edge)
+    print(f"{len(fixed)} arc-edges with six points each")
+
+
+def test_the_resistive_line_follows_the_driver(library, fixed):
+    # sg13g2_inv_2 at typ is about 2 kohm rising, sg13g2_buf_8 about 500 ohm, sg13g2_nor3_1 about 12.6 kohm
+    found = {cell: fixed[(TYP, cell, pin, "", "rise")][2].case
+             for cell, pin in (("sg13g2_inv_2", "A"), ("sg13g2_buf_8", "A"), ("sg13g2_nor3_1", "A"))}
+    print(found)
+    assert found == {"sg13g2_inv_2": "line_2kohm", "sg13g2_buf_8": "metal2_1mm", "sg13g2_nor3_1": "line_10kohm"}
+    cell = library.cell(TYP, "sg13g2_inv_2")
+    assert gatelist.driver_resistance(cell, cell.arc("A", ""), "rise") == pytest.approx(2031, abs=1)
+
+
+def test_nearest_line_in_both_orders_of_equal_ratios():
+    resistances = {case: 1000.0 for case in gatelist.LINES}
+    resistances.update(metal2_2mm=500.0, line_2kohm=2000.0)
+    # 500 and 2000 ohm lie equally far from 1 kohm in ratio; the first of the list wins among the others
+    assert gatelist.nearest_lines(1000.0, resistances)[0] == "metal2_100um"
+    resistances = {case: 10.0**index for index, case in enumerate(gatelist.LINES)}
+    assert gatelist.nearest_lines(10.0**3.4, resistances)[0] == gatelist.LINES[3]
+    assert gatelist.nearest_lines(10.0**3.6, resistances)[0] == gatelist.LINES[4]
+
+
+def test_a_case_beyond_max_capacitance_gives_way_to_the_next_that_fits(library):
+    cell = library.cell(TYP, "sg13g2_nor3_1")
+    arc = cell.arc("A", "")
+    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES}
+    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.TREES + gatelist.SHORT)}
+    reach.update(metal2_3mm=False, line_10kohm=False, tree_balanced_4=False)
+    points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach)
+    print([point.key for point in points])
+    assert [point.case for point in points] == ["metal2_2mm", "metal2_2mm", "line_5kohm", "tree_balanced_2",
+                                               "tree_balanced_2", "metal2_100um"]
+    reach.update(metal2_100um=False)
+    with pytest.raises(gatelist.ListError, match="middle input into 100 um"):
+        gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach)
+
+
+def test_the_lists_keep_the_review_and_draw_points():
+    keys = {point.key for point in read_points(gate.CEFF_LIST)}
     for wanted in (f"{TYP}:sg13g2_buf_8:A/rise:0.25:metal2_3mm", f"{SLOW}:sg13g2_nor3_1:A/fall:0.9:metal2_2mm",
                    f"{TYP}:sg13g2_inv_2:A/fall:0.05:metal2_100um", f"{TYP}:sg13g2_inv_2:A/rise:0.25:line_2kohm",
-                   "fast_1p32V_m40C:sg13g2_buf_8:A/fall:0.9:metal2_2mm", f"{TYP}:sg13g2_inv_2:A/rise:0.9:rlc_metal2_1mm"):
+                   "fast_1p32V_m40C:sg13g2_buf_8:A/fall:0.9:metal2_2mm", f"{TYP}:sg13g2_inv_2:A/rise:0.9:rlc_metal2_1mm",
+                   f"{SLOW}:sg13g2_inv_2:A/fall:0.05:tree_balanced_4", f"{SLOW}:sg13g2_mux2_2:A1/rise:0.05:tree_balanced_2",
+                   "fast_1p32V_m40C:sg13g2_mux2_2:S[!A0&A1]/rise:0.9:tree_balanced_8",
+                   f"{TYP}:sg13g2_xnor2_1:A[!B]/fall:0.25:tree_balanced_4"):
         assert wanted in keys, wanted
 
+
+# The load figures of a point
 
 def loads_outcome(driver_delay, load_delay, load_slew, reference=(100e-12, 150e-12, 80e-12)):
     point = Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.25, "metal2_1mm")
@@ -179,28 +310,58 @@ def loads_outcome(driver_delay, load_delay, load_slew, reference=(100e-12, 150e-
     return gate.Outcome(point, model, measured)
 
 
+def load_figures(item):
+    return gate.point_figures(item, gate.GATE_KINDS["loads"])[0]
+
+
 def test_loads_bound_is_five_percent_or_two_picoseconds():
     # 5% of 150 ps is 7.5 ps: just inside and just past it
-    assert gate.assess_loads(loads_outcome(100e-12, 157.4e-12, 80e-12)).passed
-    found = gate.assess_loads(loads_outcome(100e-12, 157.6e-12, 80e-12))
-    assert not found.passed and found.name == "load delay of ld1:A"
+    assert not load_figures(loads_outcome(100e-12, 157.4e-12, 80e-12))["load_delay"].missed
+    found = load_figures(loads_outcome(100e-12, 157.6e-12, 80e-12))["load_delay"]
+    assert found.missed and found.name == "load delay of ld1:A"
     # 2 ps is more than 5% of 30 ps: just inside and just past it
-    assert gate.assess_loads(loads_outcome(100e-12, 150e-12, 31.9e-12, (100e-12, 150e-12, 30e-12))).passed
-    assert not gate.assess_loads(loads_outcome(100e-12, 150e-12, 32.1e-12, (100e-12, 150e-12, 30e-12))).passed
+    assert not load_figures(loads_outcome(100e-12, 150e-12, 31.9e-12, (100e-12, 150e-12, 30e-12)))["load_slew"].missed
+    assert load_figures(loads_outcome(100e-12, 150e-12, 32.1e-12, (100e-12, 150e-12, 30e-12)))["load_slew"].missed
 
 
-def test_loads_worst_figure_in_both_orders():
-    # The load slew misses by more of its bound than the driver delay, whichever is listed first
-    found = gate.assess_loads(loads_outcome(106e-12, 150e-12, 88e-12))
-    print(found.reason)
-    assert found.name == "load slew of ld1:A" and found.value == pytest.approx(0.1)
-    found = gate.assess_loads(loads_outcome(112e-12, 150e-12, 84.5e-12))
-    assert found.name == "driver delay" and found.value == pytest.approx(0.12)
+def test_the_worst_receiver_in_both_orders():
+    item = loads_outcome(100e-12, 150e-12, 80e-12)
+    item.model.loads.append({"pin": "ld2:A", "delay": 150e-12, "slew": 90e-12, "order": 3, "flags": []})
+    item.direct.loads.append((150e-3, 80e-3))
+    for order in (slice(None), slice(None, None, -1)):
+        item.model.loads, item.direct.loads = item.model.loads[order], item.direct.loads[order]
+        found = load_figures(item)["load_slew"]
+        assert found.name == "load slew of ld2:A" and found.ratio == pytest.approx(0.125)
+        assert found.stated() == ("load slew of ld2:A +12.50% at 0.25 ns into metal2_1mm (90.00 ps against "
+                                  "80.00 ps in the direct run)")
+
+
+def test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_nets():
+    item = loads_outcome(100e-12, 150e-12, 80e-12)
+    item.model.load_rule, item.model.load_detail = "several crossings", "the driver pin crosses 0.5 twice"
+    found = load_figures(item)
+    assert not found["driver_delay"].missed and found["load_slew"].failure == "no load figures (several crossings)"
+    item.model.load_rule = "order"
+    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("order", "the driver pin crosses 0.5 twice")
+    assert gate.net_failure(item, gate.GATE_KINDS["ceff"]) is None
 
 
 def test_a_garbled_direct_result_fails():
-    outcome = loads_outcome(100e-12, 150e-12, 80e-12)
-    outcome.direct.loads = []
-    problems = gate.judge([outcome], {}, [(TYP, "sg13g2_inv_2", "A", "")], gate.assess_loads, prefix="loads").problems
+    item = loads_outcome(100e-12, 150e-12, 80e-12)
+    item.direct.loads = []
+    problems = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads").problems
     print(problems)
     assert any("1 modelled loads against 0 in the direct run" in problem for problem in problems)
+
+
+def test_mirrored_receivers_tie_within_a_thousandth_of_the_bound():
+    point = Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.05, "tree_balanced_4")
+
+    def figure(pin, excess):
+        return gate.Figure("load_slew", point, name=f"load slew of {pin}", excess=excess)
+
+    # Rounding between mirrored receivers keeps the first; a real difference takes the larger in both orders
+    assert gate.worst_receiver([figure("ld3:A", 1.8), figure("ld4:A", 1.8 + 5e-4)]).name.endswith("ld3:A")
+    for order in (1, -1):
+        found = [figure("ld3:A", 1.8), figure("ld4:A", 1.8 + 2e-3)][::order]
+        assert gate.worst_receiver(found).name.endswith("ld4:A")

@@ -5,16 +5,20 @@ import json
 import pytest
 
 from askew import histograms
-from askew.histograms import ReportError
+from askew.gate import ReportError
 
 TYP = "typ_1p20V_25C"
 
 
-def gate(name, entries, misses=()):
+def gate(name, entries, misses=(), claims=(), nets=None):
     return {"command": f"askew gate {name}", "commit": "abc", "gate": name, "points": [],
             "entries": [{"kind": kind, "driver": driver, "corner": TYP, "edge": "rise", "key": key, "ratio": ratio}
                         for kind, driver, key, ratio in entries],
-            "misses": [{"key": key, "ratio": ratio, "reason": reason} for key, ratio, reason in misses]}
+            "misses": [{"key": key, "kind": kind, "ratio": ratio, "reason": reason}
+                       for key, kind, ratio, reason in misses],
+            "claims": [{"key": key, "kind": kind, "corner": TYP, "held": reason is None, "reason": reason}
+                       for key, kind, reason in claims],
+            "nets": nets or {}}
 
 
 def test_histogram_bins():
@@ -29,17 +33,28 @@ def test_histogram_bins():
 def test_report_from_known_errors_in_both_orders():
     first = [("load slew", "sg13g2_inv_2", "a", -0.062), ("load slew", "sg13g2_inv_2", "b", 0.041),
              ("load slew", "sg13g2_inv_2", "c", 0.01)]
+    left = f"drive:load_slew:{TYP}:sg13g2_inv_2:A/rise"
+    stated = "load slew of ld1:A -6.20% at 0.25 ns into metal2_1mm (75.20 ps against 80.17 ps in the direct run)"
     for entries in (first, first[::-1]):
-        loads = gate("loads", entries, [(f"{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm", -0.062,
-                                         "load slew of ld1:A -6.20% against the direct run")])
-        ceff = gate("ceff", [("Ceff", "sg13g2_inv_2", "a", 0.02), ("Ceff", "sg13g2_inv_2", "b", -0.03)])
+        loads = gate("loads", entries, [(f"{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm", "load_slew", -0.062, stated)],
+                     [(left, "load_slew", f"{stated}; 1 of 6 points miss"),
+                      (f"drive:load_delay:{TYP}:sg13g2_inv_2:A/rise", "load_delay", None)],
+                     {"tree_balanced_8": {"rule": "order", "detail": "not converged", "point": "x"}})
+        ceff = gate("ceff", [("Ceff", "sg13g2_inv_2", "a", 0.02), ("Ceff", "sg13g2_inv_2", "b", -0.03)],
+                    claims=[(f"drive:ceff:{TYP}:sg13g2_inv_2:A/rise", "ceff", None)])
         text = histograms.corner_report(TYP, ceff, loads, "def")
         print(text)
         assert "| sg13g2_inv_2 | -0.50%, -3.00% | none | none | +1.00%, -6.20% |" in text
         assert "| below -10% | 0 | 0 | 0 | 0 |" in text and "| -10% to -5% | 0 | 0 | 0 | 1 |" in text
-        assert "| loads | typ_1p20V_25C:sg13g2_inv_2:A/rise:0.25:metal2_1mm | load slew of ld1:A -6.20%" in text
-    printed = histograms.misses_text([ceff, loads])
-    assert printed.splitlines()[0].startswith("loads:typ_1p20V_25C:sg13g2_inv_2") and printed.endswith("1 misses")
+        assert "| load slew | 1 | 0 | 1 |" in text and "| Ceff | 1 | 1 | 0 |" in text
+        assert "| load delay | 1 | 1 | 0 |" in text and "| driver delay | 0 | 0 | 0 |" in text
+        assert f"| {left} | {stated}; 1 of 6 points miss |" in text
+        assert f"| {TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm | load slew | {stated} |" in text
+    printed = histograms.misses_text([ceff, loads]).splitlines()
+    print(printed)
+    assert printed[0] == f"{left}  {stated}; 1 of 6 points miss"
+    assert printed[1] == "reduce:tree_balanced_8  order: not converged"
+    assert printed[-1] == "1 claims left out, 1 nets refused, 1 figures at points that miss"
 
 
 def test_a_missing_or_garbled_gate_result_fails(tmp_path):
@@ -49,6 +64,7 @@ def test_a_missing_or_garbled_gate_result_fails(tmp_path):
     path.write_text("{\"command\": \"askew gate loads\", \"points\": [")
     with pytest.raises(ReportError, match="garbled"):
         histograms.read_gate(path)
-    path.write_text(json.dumps({"command": "askew gate loads", "commit": "abc", "points": [], "misses": []}))
+    path.write_text(json.dumps({"command": "askew gate loads", "commit": "abc", "points": [], "misses": [],
+                                "entries": [], "nets": {}}))
     with pytest.raises(ReportError, match="garbled"):
         histograms.read_gate(path)

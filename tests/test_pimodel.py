@@ -8,7 +8,7 @@ from askew import cases, lanczos, pimodel, spef
 from askew.cases import DRIVER, Builder
 from askew.mna import SOURCE, assemble
 
-from conftest import listed_miss
+from conftest import listed_miss, pending_rows
 
 
 def section(near, resistance, far):
@@ -111,7 +111,8 @@ def test_negative_elements_are_refused():
 def test_reference_rlc_line_has_no_pi_model():
     net, _ = cases.load("ref_rlc_line")
     reduction = pimodel.reduce_net(net, {})
-    listed_miss("miss:pi_model:ref_rlc_line", reduction.pi is None, reduction.invalid or "valid")
+    listed_miss("reduce:ref_rlc_line", reduction.pi is None, reduction.invalid or "valid")
+    assert pending_rows()["reduce:ref_rlc_line"].startswith("invalid pi model")
 
 
 def test_lumped_rule_limits():

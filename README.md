@@ -30,10 +30,10 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
 | `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies `reports/ceff.md` from the last Ceff gate |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
-| `askew drive CASE --driver CELL [--corner C]` | writes the reduced SPEF and `ceff.txt`, with Ceff and the driver's delay and slew for every arc, edge and input slew, under `build/out/C/CASE/CELL/` |
+| `askew drive NET --driver CELL [--corner C]` | writes the reduced SPEF of a case or SPEF file and `ceff.txt`, with Ceff, the driver delay, the table's transition at Ceff and every receiver's delay and slew for every arc, edge and input slew, under `build/out/C/NET/CELL/` |
 | `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
 | `askew report --gates` | writes the error histograms and shares of each corner to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses |
-| `askew misses` | prints the misses of the last gate run by name, with their measured errors |
+| `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
 | `askew compare` | runs OpenSTA's four delay calculators on every point of the last gate run and writes `build/reports/opensta.md` |
 | `make gates` | runs `askew gate ceff loads`, `askew report --gates` and `askew compare` |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
@@ -130,7 +130,7 @@ The same current source, fitted at Ceff, drives the pi model of the net, which g
 
 Each receiver takes its `receiver_capacitance1` up to its own 50% point and its `receiver_capacitance2` after it. The second response comes from the pi model and the transfers with every receiver at `receiver_capacitance2`, and is shifted in time to meet the first at 50%. The slew's crossing before 50% is taken on the first response and the one after it on the shifted second, on either edge, because ASKEW works in progress along the edge. Driving the pin from the second pi model lets a receiver close to the pin slow the pin's second half too. The study `python -m askew.studies.load_candidates` sets this beside the model that drives both responses from the first pin waveform, and writes `reports/load_candidates.md`.
 
-`askew drive CASE --driver CELL --corner C` writes the case's reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/`, with `ceff.txt`, which gives for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise) the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, and the driver's delay and slew at Ceff, and then every receiver's delay and slew. A point that stands in `signoff/pending` as a Ceff miss, or whose model failed, is left out, and one that stands there as a load miss loses its receivers, each with a comment line that gives the reason.
+`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which is 11% to 58% longer on a resistive net. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, and a point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it.
 
 ### Gates
 
@@ -146,9 +146,28 @@ Each receiver takes its `receiver_capacitance1` up to its own 50% point and its 
 | slew (input, ns) | 0.25 |
 | case | metal2_2mm |
 
-The list holds every written arc with both output edges at every corner, the slews and cases taken in turn within each driver's `max_capacitance`, and sg13g2_inv_2 and sg13g2_buf_8 on all three slews and both edges into seven cases at typ_1p20V_25C (and the reference RC line for buf_8) and into 1 mm and 3 mm at the other corners. It also holds the cases of the design reviews: buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um into an inv_2, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns.
+ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay, load delay and load slew for one written arc: corner, cell, pin, `when` and output edge. Every claim is judged at the same fixed set of six points:
 
-The Ceff gate holds Ceff to 5% of the equivalent capacitor, and the unseen-point gate holds each figure to 5% or 2 ps of the direct run, whichever is larger. A gate fails where a point misses, unless a row `GATE:CORNER:CELL:PIN[WHEN]/EDGE:SLEW:CASE` of `signoff/pending` (GATE is `ceff` or `loads`) states its measured error, or for the unseen-point gate its worst figure, to the last digit (`Ceff +11.04% against the equivalent capacitor`, `load slew of ld1:A +7.99% against the direct run`). A point whose model failed needs a row that names that failure (`no Ceff (bracket)`, `no load figures (order)`). A failed ngspice run, a point that cannot be set up (a garbled row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, a driver and corner with no judged point, and a row that no longer matches its point all fail it. The gates write `build/reports/ceff.json`, `loads.json`, `ceff.md` and `loads.md`. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error and the budget's shares, to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses, which `askew misses` prints too. `make reports` copies the text reports to `reports/`.
+| input slew (ns) | case | gives way, where the driver's `max_capacitance` excludes it, to |
+|---|---|---|
+| 0.05 | `metal2_3mm`, the longest line | the next shorter Metal2 line |
+| 0.25 | `metal2_3mm` | the next shorter Metal2 line |
+| 0.9 | the line as resistive as the driver | the next nearest line |
+| 0.05 | `tree_balanced_4`, a receiver-dominated tree | `tree_balanced_2` |
+| 0.9 | `tree_balanced_4` | `tree_balanced_2` |
+| 0.25 | `metal2_100um` | none |
+
+The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), and the four points of a random draw off the lists whose load slews missed. A test holds the committed lists equal to their generator's output.
+
+Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
+
+```
+drive:ceff:typ_1p20V_25C:sg13g2_buf_8:A/rise  Ceff +11.04% at 0.05 ns into metal2_3mm (73.70 fF against an equivalent capacitor of 66.37 fF); 3 of 26 points miss; ...
+```
+
+The worst point is the one of greatest share of its bound, and a point where the driver model failed (`no Ceff (bracket)`, `no load figures (several crossings)`) ranks above any figure. A failure of the net's own model (an invalid pi model, a breakdown, a right-half-plane pole, an order that does not converge, or a pin without capacitance) belongs to the net: it stands as one row `reduce:NET` that starts with the rule, `askew drive` refuses that net by name, and the drivers' claims are judged on their other points.
+
+Each gate fails on a claim that misses without its row, a row whose text or figures differ from the run (each decimal figure may move by 0.011 or 0.02%, as a rerun on another host can), a row for a claim that holds at every point or that names no written arc, a garbled `drive:` row, a missing or stale `reduce:` row of a net on its list, a failed ngspice run, a point that cannot be set up (a garbled list row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, and a driver and corner with no judged point. The gates write `build/reports/ceff.json`, `loads.json`, `ceff.md` and `loads.md`, each with its claims held and left out. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error, the budget's shares and the claims held and left out of each kind, to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses, which `askew misses` prints too: every claim left out and every net refused, with its measured error. `make reports` copies the text reports to `reports/`.
 
 ### OpenSTA beside ASKEW
 
