@@ -215,12 +215,13 @@ def claim_key(kind, corner, driver, pin, when, edge):
 
 
 def net_failure(outcome, kinds):
-    """The rule and detail of a failure of the net's own model that the kinds need, or None."""
+    """A failure of the net's own model as its rule, its detail and the kinds that it leaves without a figure."""
     model = outcome.model
     if model.rule in NET_RULES:
-        return model.rule, model.detail
-    if model.rule is None and model.load_rule in NET_RULES and set(kinds) & {"load_delay", "load_slew"}:
-        return model.load_rule, model.load_detail
+        return model.rule, model.detail, tuple(kinds)
+    blocked = tuple(kind for kind in kinds if kind in ("load_delay", "load_slew"))
+    if model.rule is None and model.load_rule in NET_RULES and blocked:
+        return model.load_rule, model.load_detail, blocked
     return None
 
 
@@ -287,13 +288,14 @@ class Claim:
         return not self.missing
 
     def worst(self):
-        """The failure, else the greatest excess; the first of equals in key order, so the order given is moot."""
+        """A failure, else the greatest excess; of those within TIE, the first in key order, whatever the order given."""
         best = None
         for figure in sorted(self.figures, key=lambda each: each.point.key):
-            rank = (figure.failure is not None, figure.excess)
-            if best is None or rank > best[0]:
-                best = (rank, figure)
-        return best[1]
+            if best is None or (figure.failure is not None and best.failure is None):
+                best = figure
+            elif (figure.failure is None) == (best.failure is None) and figure.excess > best.excess + TIE:
+                best = figure
+        return best
 
     def reason(self):
         return f"{self.worst().stated()}; {len(self.missing)} of {len(self.figures)} points miss"
@@ -392,11 +394,12 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
             problems.append(f"{point.key}: no result")
             continue
         failed = net_failure(outcome, kinds)
+        judged_kinds = kinds
         if failed:
-            nets.setdefault(point.case, (failed, point.key))
-            continue
+            nets.setdefault(point.case, (failed[:2], point.key))
+            judged_kinds = tuple(kind for kind in kinds if kind not in failed[2])
         try:
-            figures, entries = point_figures(outcome, kinds)
+            figures, entries = point_figures(outcome, judged_kinds)
         except GateError as error:
             problems.append(str(error))
             continue

@@ -101,6 +101,12 @@ def test_unequal_misses_in_both_orders_give_the_same_worst_point():
     reasons = {gate.Claim("key", "ceff", order).worst().point.case for order in (figures, figures[::-1])}
     assert reasons == {"metal2_1mm"}
 
+    # So do misses within a thousandth of the bound, and a larger one wins in both orders
+    figures[0].excess = 1.6 + 5e-4
+    assert {gate.Claim("key", "ceff", order).worst().point.case for order in (figures, figures[::-1])} == {"metal2_1mm"}
+    figures[0].excess = 1.6 + 2e-3
+    assert {gate.Claim("key", "ceff", order).worst().point.case for order in (figures, figures[::-1])} == {"metal2_3mm"}
+
 
 def test_a_driver_model_failure_leaves_out_its_claim():
     outcomes = replaced(full(), outcome(TYP, "sg13g2_inv_2", "A", "fall", 0, "metal2_1mm", rule="bracket"))
@@ -342,8 +348,15 @@ def test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_net
     found = load_figures(item)
     assert not found["driver_delay"].missed and found["load_slew"].failure == "no load figures (several crossings)"
     item.model.load_rule = "order"
-    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("order", "the driver pin crosses 0.5 twice")
+    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("order", "the driver pin crosses 0.5 twice",
+                                                                 ("load_delay", "load_slew"))
     assert gate.net_failure(item, gate.GATE_KINDS["ceff"]) is None
+
+    # The driver delay of that point is still judged, and the net needs its row
+    verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads")
+    print(verdict.problems)
+    assert [claim.kind for claim in verdict.claims] == ["driver_delay"]
+    assert any("add: reduce:metal2_1mm  order:" in problem for problem in verdict.problems)
 
 
 def test_a_garbled_direct_result_fails():
