@@ -526,11 +526,12 @@ def report_text(data):
         "direct run takes the slowest of them, as the table does. The bound is "
         f"{data['bound']:.0%} of the equivalent capacitor.",
         "",
-        f"The run judged {len(judged)} of {len(points)} points with {data['simulated']} ngspice runs "
-        f"({net_runs} into full nets, {steps} secant steps on lumped loads and {own} runs into Ceff for the "
-        "driver model on its own, the rest DC output characteristics), "
-        f"{data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on {data['workers']} "
-        f"workers. {len(data['misses'])} points miss, and {len(data['problems'])} problems were found.",
+        f"The run judged {len(judged)} of {len(points)} points with {data['simulated'] + data['cache_hits']} "
+        f"ngspice runs ({net_runs} into full nets, {steps} secant steps on lumped loads and {own} runs into Ceff "
+        "for the driver model on its own, the rest DC output characteristics), of which "
+        f"{data['simulated']} were simulated and {data['cache_hits']} taken from the cache, in "
+        f"{data['wall_seconds']:.0f} s on {data['workers']} workers. {len(data['misses'])} points miss, and "
+        f"{len(data['problems'])} problems were found.",
         "",
         "| driver | corner | edge | points | median Ceff error | worst Ceff error | worst point "
         "| worst delay match error | worst driver delay error |",
@@ -553,7 +554,7 @@ def report_text(data):
                   "slew and Ceff, which NLDM timing propagates. The direct run's slew at the driver pin lies "
                   f"{_percent(min(pin_slews))} to {_percent(max(pin_slews))} (median "
                   f"{_percent(median(pin_slews))}) from it over these points, so it is not the pin's slew."]
-    return "\n".join(lines + _misses(data, "figure")) + "\n"
+    return "\n".join(lines + _misses(data)) + "\n"
 
 
 def claim_counts(claims):
@@ -588,11 +589,11 @@ def claims_section(data):
     return lines
 
 
-def _misses(data, heading):
+def _misses(data):
     lines = claims_section(data) + ["", "## Points that miss", ""]
     if data["misses"]:
-        lines += [f"| point | {heading} |", "|---|---|"]
-        lines += [f"| {miss['key']} | {miss['reason']} |" for miss in data["misses"]]
+        lines.append(f"{len(data['misses'])} figures miss at points of the list. The report of each corner "
+                     "lists them.")
     else:
         lines.append("No point misses.")
     if data["problems"]:
@@ -624,10 +625,10 @@ def loads_report_text(data):
         "of the direct run into the full net with every receiver at transistor level.",
         "",
         f"The run judged {len(judged)} of {len(points)} points and {receivers} receivers, with "
-        f"{data['simulated']} ngspice runs ({data['points_run']} points shared with the other gates run "
-        f"beside it), {data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on "
-        f"{data['workers']} workers. {len(data['misses'])} points miss, and {len(data['problems'])} problems "
-        "were found.",
+        f"{data['simulated'] + data['cache_hits']} ngspice runs ({data['points_run']} points shared with the "
+        f"other gates run beside it), of which {data['simulated']} were simulated and {data['cache_hits']} "
+        f"taken from the cache, in {data['wall_seconds']:.0f} s on {data['workers']} workers. "
+        f"{len(data['misses'])} figures miss at points, and {len(data['problems'])} problems were found.",
         "",
         "| driver | corner | edge | points | driver delay median, worst | load delay median, worst "
         "| load slew median, worst |",
@@ -640,4 +641,4 @@ def loads_report_text(data):
             cells.append(f"{_percent(group['median'])}, {_percent(group['worst'])}" if group else "none")
         count = kinds["driver delay"]["points"] if "driver delay" in kinds else 0
         lines.append(f"| {driver} | {corner} | {edge} | {count} | " + " | ".join(cells) + " |")
-    return "\n".join(lines + _misses(data, "worst figure")) + "\n"
+    return "\n".join(lines + _misses(data)) + "\n"

@@ -38,8 +38,9 @@ that holds it is named instead, and the finding stays open until that part lands
        its current source is fitted to the table delay and slew, and
        ``tests/test_ceff.py::test_ceff_against_the_hand_calculation`` checks one Ceff on paper. The Ceff
        gate holds sg13g2_buf_8 into 3 mm of Metal2 at typ_1p20V_25C on all three slews and both edges
-       (report Ceff against direct runs). Three of the six points miss 5% and stand in
-       ``signoff/pending`` by name with their errors.
+       (report Ceff against direct runs, run at commit 635e64e). Three of the six points miss 5% (+11.04%
+       and +10.66% at 0.05 ns, -6.39% falling at 0.9 ns), so both Ceff claims of buf_8 at typ are left out
+       and stand in ``signoff/pending`` with their worst points.
    * - 3
      - OpenSTA keeps an ``*R_NET`` pi model for a rising output at max only, and its arnoldi and prima
        calculators ignore it.
@@ -95,10 +96,11 @@ that holds it is named instead, and the finding stays open until that part lands
        valid (9.0 fF, 222 ohm, 90.7 fF with an inv_2 receiver, report Pi models of the cases). The Ceff
        gate judges a fixed list, ``tests/gates/ceff.csv``, in which ``rlc_metal2_1mm`` appears. A point
        without a figure, an empty list and a missing point fail it (``tests/test_gate.py``:
-       ``test_a_model_failure_needs_its_own_rule_in_its_row``, ``test_a_list_without_header_repeat_or_point_fails``
+       ``test_a_driver_model_failure_leaves_out_its_claim``, ``test_a_list_without_header_repeat_or_point_fails``
        and ``test_a_missing_arc_or_corner_fails``). The unseen-point gate judges the same points from
        ``tests/gates/loads.csv`` by the same rules, and the driven RLC case is within 5% or 2 ps in
-       every figure of its 24 points (report Driver and load figures against direct runs).
+       every figure of its 24 points (report Driver and load figures against direct runs, run at commit
+       635e64e).
    * - 9
      - A ramp at the driver pin missed the far-end figures on resistive nets (buf_8 into 3 mm: load
        delay -13.6%, load slew -26%).
@@ -122,8 +124,9 @@ that holds it is named instead, and the finding stays open until that part lands
        edges, all within 5% (report Ceff against direct runs). The load waveforms take
        ``receiver_capacitance1`` up to each receiver's 50% point and ``receiver_capacitance2`` after it.
        On the 100 um case at typ_1p20V_25C sg13g2_inv_2 lies within 5% or 2 ps on five of six points.
-       The falling 0.05 ns point gives a load slew of +7.99% (2.32 ps) and stands in ``signoff/pending``,
-       as do six points of sg13g2_buf_8 into the same net (report Receiver models of the load waveforms).
+       The falling 0.05 ns point gives a load slew of +7.99% (2.32 ps), and sg13g2_buf_8 misses on all six
+       points of the same net (+6.90% to +13.74%). Both load slew claims of each driver at typ are left out
+       and stand in ``signoff/pending`` (report Errors at typ_1p20V_25C, run at commit 635e64e).
    * - 11
      - ngspice takes its thread count from ``num_threads`` (default 2), not ``OMP_NUM_THREADS``, and
        two such sessions on two cores did not finish in 100 s.
@@ -228,12 +231,14 @@ that holds it is named instead, and the finding stays open until that part lands
      - critical
      - No bound is widened. Points that miss stay on the gate lists and are printed by name with their
        errors. The delay match is reported beside the charge balance at every point.
-     - The Ceff gate judges 275 points of every written arc at the three corners, and 259 lie within 5%
-       (report Ceff against direct runs). The 16 that miss stand in ``signoff/pending`` by name with their
-       errors: sg13g2_buf_8 at 0.25 ns and 0.9 ns inputs low (-5.05% to -7.38%), sg13g2_buf_8 at 0.05 ns
-       and 0.25 ns into 3 mm and the 2 kohm line high (+6.80% to +27.42%), and sg13g2_inv_2 at
-       fast_1p32V_m40C into 3 mm at 0.05 ns (-6.32% and -7.14%). The delay match lies within 0.33% of the
-       charge balance at every point, so it offers no better choice. The study *Ceff driver candidates*
+     - The Ceff gate judges 1048 points of every written arc at the three corners, and 1028 lie within 5%
+       (report Ceff against direct runs, run at commit 635e64e). The 20 that miss leave out 10 of the 138
+       Ceff claims, which stand in ``signoff/pending`` with their worst points: sg13g2_buf_8 at
+       typ_1p20V_25C and fast_1p32V_m40C (up to +27.42% at 0.05 ns into 3 mm, and -5.05% to -7.38% at
+       0.25 ns and 0.9 ns), sg13g2_inv_2 at fast_1p32V_m40C into 3 mm at 0.05 ns (-6.32% and -7.14%), and
+       four falling groups of sg13g2_a21oi_2 B1 at fast_1p32V_m40C at 0.05 ns (-5.90% to +5.27%). The
+       delay match lies within 0.35% of the charge balance at every point, so it offers no better choice.
+       The candidate figures that follow were measured on the first list of 275 points. The study *Ceff driver candidates*
        (``reports/ceff_candidates.md``) tried the plan's level that rises in time on every point. Fitted to
        the delay slope it found no Ceff at all, because the source's own delay slope lay above the table's
        at every ramp time on all 275 points. Fitted to the slew slope it found Ceff at 80 points, 71 of
@@ -248,8 +253,8 @@ that holds it is named instead, and the finding stays open until that part lands
      - ``tests/test_ceff.py::test_thirty_evaluations_pass_and_thirty_one_miss`` and
        ``test_misses_and_refusals`` (a bracket without a sign change). The point buf_8 into 2 mm at
        fast_1p32V_m40C, falling, 0.9 ns is on the Ceff gate list. Brent's method closes it in 8
-       evaluations, the most on the list, but its Ceff misses 5% at -6.97% and stands in
-       ``signoff/pending`` (report Ceff against direct runs).
+       evaluations, the most on the list, but its Ceff misses 5% at -6.97%, and the Ceff claim of buf_8
+       falling at fast_1p32V_m40C is left out (report Ceff against direct runs, run at commit 635e64e).
    * - 22
      - On a falling edge the 80% crossing lies before the receiver's 50% point. Taking the upper crossing
        from the second response put the larger capacitor on the first half (33.5 ps against 36.1 ps in
@@ -291,13 +296,14 @@ that holds it is named instead, and the finding stays open until that part lands
      - The centre check runs at 1% or 0.5 ps with five halvings (``tests/test_refine.py``), and the
        table cells that still miss stand in ``signoff/pending`` as grid rows. The written Ceff is the
        charge balance at every point, by one rule in ``askew/drive.py``, with the delay match beside it.
-       The slow-input points of buf_8 that miss the Ceff gate stand in ``signoff/pending`` by name with
-       their errors, and ``askew drive`` leaves them out (``tests/test_drive.py::
-       test_drive_writes_every_edge_and_leaves_out_a_listed_miss``). The reports of each corner measure the
-       shares on the 275 points of the unseen-point gate. The table's driver delay at Ceff lies within
-       0.56% of a fresh ngspice run into Ceff at every point. With ngspice's delay and slew in place of the
-       table's, the driver and receiver model keeps 270 of 275 driver delays and 500 of 503 load delays
-       within its 3%, but only 293 of 503 load slews, so load slews overrun the model's share.
+       The Ceff claims of buf_8 that miss the Ceff gate stand in ``signoff/pending``, and ``askew drive``
+       writes no value for them (``tests/test_drive.py::
+       test_drive_writes_every_edge_and_leaves_out_a_listed_claim``). The reports of each corner measure the
+       shares on the 1048 points of the unseen-point gate (run at commit 635e64e). The table's driver delay
+       at Ceff lies within 0.60% of a fresh ngspice run into Ceff at every point. With ngspice's delay and
+       slew in place of the table's, the driver and receiver model keeps 1041 of 1048 driver delays and
+       2086 of 2091 load delays within its 3%, but only 971 of 2091 load slews, so load slews overrun the
+       model's share.
    * - 26
      - A lumped net (R = 0, far C = 0) gives a Ceff bracket of zero width and a division by zero.
      - minor
