@@ -378,3 +378,26 @@ def test_mirrored_receivers_tie_within_a_thousandth_of_the_bound():
     for order in (1, -1):
         found = [figure("ld3:A", 1.8), figure("ld4:A", 1.8 + 2e-3)][::order]
         assert gate.worst_receiver(found).name.endswith("ld4:A")
+
+
+def test_a_stated_figure_may_move_by_a_rerun_slack_and_no_more():
+    wanted = "load slew of ld1:A +5.01% at 0.9 ns into line_2kohm (562.12 ps against 535.30 ps in the direct run)"
+    assert gate.same_statement(wanted.replace("+5.01%", "+5.02%"), wanted)
+    assert not gate.same_statement(wanted.replace("+5.01%", "+5.022%"), wanted)
+    # Large values move by 0.02% of themselves
+    assert gate.same_statement(wanted.replace("562.12", "562.22"), wanted)
+    assert not gate.same_statement(wanted.replace("562.12", "562.25"), wanted)
+    assert not gate.same_statement(wanted.replace("ld1:A", "ld2:A"), wanted)
+    assert not gate.same_statement("", wanted)
+
+
+def test_a_delay_table_that_does_not_grow_with_load_fails_the_generator(library):
+    from dataclasses import replace
+
+    cell = library.cell(TYP, "sg13g2_inv_2")
+    arc = cell.arc("A", "")
+    table = arc.delay("rise")
+    level = [[1.0] * len(table.loads) for _ in table.slews]
+    still = replace(arc, tables={**arc.tables, "cell_rise": replace(table, values=level)})
+    with pytest.raises(gatelist.ListError, match="does not grow with load"):
+        gatelist.driver_resistance(cell, still, "rise")
