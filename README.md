@@ -192,4 +192,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the tables that still miss the centre check (`grid:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the tables that still miss the centre check (`grid:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 632 s on eight cores at commit 635e64e (the sample's characterisation 107 s, the gates with their report 316 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s). The gates run 6355 ngspice runs for their 1048 points, and the OpenSTA comparison runs on every point.
