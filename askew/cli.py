@@ -339,7 +339,7 @@ def cmd_compare(args):
 
 
 def cmd_drive(args):
-    from . import cases, drive, reduced
+    from . import drive, reduced
     from .gate import SETUP_ERRORS, model_points
     from .pending import read_rows
     from .runner import Runner
@@ -360,8 +360,7 @@ def cmd_drive(args):
     library = WrittenLibrary(args.libs)
     points = drive.drive_points(library, args.corner, args.driver, prepared.case, args.slews)
     try:
-        net, _ = cases.load(args.case)
-        items = [drive.setting(kit, library, point, net) for point in points]
+        items = [drive.setting(kit, library, point, prepared.net) for point in points]
     except SETUP_ERRORS as error:
         raise GateError(str(error)) from error
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,

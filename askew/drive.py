@@ -117,7 +117,7 @@ class Setting:
 
 
 def setting(kit, library, point, net=None):
-    """What a point needs; net is the case's own net where the case is a file outside tests/cases."""
+    """What a point needs; net, where given, is the case's net read from a SPEF file of its own."""
     kit_cell = kit.cell(point.corner, point.driver)
     written = library.cell(point.corner, point.driver)
     arc, states = kit_arc(kit_cell, point.pin, point.when)
@@ -420,5 +420,4 @@ def drive_table(points, models, rows, command, revision):
 
 
 def claim_key(kind, point):
-    arc = f"{point.pin}[{point.when}]" if point.when else point.pin
-    return f"drive:{kind}:{point.corner}:{point.driver}:{arc}/{point.edge}"
+    return f"drive:{kind}:{point.corner}:{point.driver}:{point.arc}/{point.edge}"

@@ -210,10 +210,6 @@ class Figure:
                 f"{self.reference / PICO:.2f} ps in the direct run)")
 
 
-def claim_key(kind, corner, driver, pin, when, edge):
-    return point_claim(kind, Point(corner, driver, pin, when, edge, 0.0, ""))
-
-
 def net_failure(outcome, kinds):
     """A failure of the net's own model as its rule, its detail and the kinds that it leaves without a figure."""
     model = outcome.model

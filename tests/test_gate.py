@@ -26,7 +26,7 @@ def full(ratio=0.01):
 
 
 def claim(kind, corner, driver, pin, edge):
-    return gate.claim_key(kind, corner, driver, pin, "", edge)
+    return gate.point_claim(kind, Point(corner, driver, pin, "", edge, 0.25, "metal2_1mm"))
 
 
 def replaced(outcomes, item):
