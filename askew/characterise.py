@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 from importlib.resources import files
 from string import Template
 
-from .logic import Function, sensitising_states, when_string
+from .logic import Function, receiver_state, sensitising_states, when_string
 from .refine import Refiner
 
 DECK = Template(files("askew").joinpath("decks/nldm.sp").read_text())
@@ -42,11 +42,22 @@ class TableSet:
 
 @dataclass
 class ArcModel:
+    """A timing group; where it spans several states, its tables are envelopes and each state keeps its own."""
     pin: str
     sense: str
     when: str | None
     states: list
     tables: dict
+    state_tables: dict = field(default_factory=dict)
+
+    @property
+    def envelope(self):
+        return len(self.states) > 1
+
+    @property
+    def unresolved(self):
+        """Table cells of either edge that still miss the centre check; such an arc is not written."""
+        return {edge: table.unresolved for edge, table in self.tables.items() if table.unresolved}
 
 
 @dataclass
@@ -70,15 +81,16 @@ def edges(sense, out_edge):
     raise CharacterisationError(f"sense {sense} needs a state to fix its input edge")
 
 
-def slowest(candidates):
-    """The candidate (state, delay, transition) with the greatest delay; the first of equals."""
+def envelope(candidates):
+    """The largest delay and the largest transition over the (state, delay, transition) candidates, each on its
+    own, followed by every state's delay and transition in the order given."""
     if not candidates:
         raise CharacterisationError("no state to choose from")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[1] > best[1]:
-            best = candidate
-    return best
+    values = [max(entry[1] for entry in candidates), max(entry[2] for entry in candidates)]
+    if len(candidates) > 1:
+        for entry in candidates:
+            values += [entry[1], entry[2]]
+    return tuple(values)
 
 
 @dataclass(frozen=True)
@@ -231,6 +243,7 @@ class _Table:
         self.refiner = Refiner(grid[0], grid[1])
         self.generator = self.refiner.run()
         self.capacitance = {}
+        self.receiver_state = receiver_state(Function(cell.function), pin, cell.inputs)
 
 
 def characterise(kit, corner_name, cell_names, runner, progress=print):
@@ -278,18 +291,17 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
                 model.simulated += 1
                 model.sim_seconds += result["seconds"]
 
-            # Receiver capacitance at the kit's slews into the smallest kit load, the largest over side states
+            # Receiver capacitance at the kit's slews into the smallest kit load, in the pin's named state
             slew, load = point
-            if load == table.kit_loads[0] and slew in table.kit_slews:
+            if load == table.kit_loads[0] and slew in table.kit_slews and state == table.receiver_state:
                 halves = receiver_halves(result, header, corner, table.in_edge, job.label)
                 entry = model.receiver.setdefault(table.pin, {}).setdefault(table.in_edge, {})
-                entry[slew] = tuple(max(old, new) for old, new in zip(entry.get(slew, halves), halves))
+                entry.setdefault(slew, halves)
         for table in tables:
             if id(table) not in wanted:
                 continue
             for point in wanted[id(table)]:
-                _, delay, transition, _ = slowest(collected[(id(table), point)])
-                table.refiner.values[point] = (delay, transition)
+                table.refiner.values[point] = envelope(collected[(id(table), point)])
                 table.capacitance[point] = max(entry[3] for entry in collected[(id(table), point)])
             try:
                 wanted[id(table)] = next(table.generator)
@@ -297,13 +309,20 @@ def characterise(kit, corner_name, cell_names, runner, progress=print):
                 del wanted[id(table)]
         progress(f"  round {round_number}: {len(jobs)} points, {len(wanted)} tables still refining")
 
-    # Gather tables and input capacitance per cell
+    # Gather tables, each state's own tables and input capacitance per cell
     for table in tables:
-        delay, transition = table.refiner.tables()
-        table.arc.tables[table.out_edge] = TableSet(
-            slews=list(table.refiner.slews), loads=list(table.refiner.loads), delay=delay, transition=transition,
-            checks=table.refiner.checks, unresolved=dict(table.refiner.unresolved),
-            kit_grid=(len(table.kit_slews), len(table.kit_loads)))
+        refiner = table.refiner
+
+        def table_set(first):
+            delay, transition = refiner.tables(first)
+            return TableSet(slews=list(refiner.slews), loads=list(refiner.loads), delay=delay,
+                            transition=transition, checks=refiner.checks, unresolved=dict(refiner.unresolved),
+                            kit_grid=(len(table.kit_slews), len(table.kit_loads)))
+
+        table.arc.tables[table.out_edge] = table_set(0)
+        if len(table.states) > 1:
+            for number, state in enumerate(table.states):
+                table.arc.state_tables.setdefault(when_string(state), {})[table.out_edge] = table_set(2 + 2 * number)
         model = models[table.cell.name]
         model.points += len(table.refiner.values) * len(table.states)
         samples = [table.capacitance[(s, l)] for s in table.kit_slews for l in table.kit_loads]

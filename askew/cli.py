@@ -97,9 +97,12 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
                     "checks": table.checks,
                     "unresolved": [{"cell": list(key), "ratio": ratio} for key, ratio in table.unresolved.items()],
                 }
-        written[name] = {"liberty": str(path), "points": model.points, "tables": tables,
-                         "simulated": model.simulated, "sim_seconds": model.sim_seconds}
-        print(f"  wrote {path}")
+        left_out = [table_label(arc.pin, arc.when, "").strip() for arc in model.arcs if arc.unresolved]
+        written[name] = {"liberty": str(path) if path else None, "points": model.points, "tables": tables,
+                         "left_out": left_out, "simulated": model.simulated, "sim_seconds": model.sim_seconds}
+        print(f"  wrote {path}" if path else f"  left out {name}: every arc misses the centre check")
+        for label in left_out:
+            print(f"  left out {name} {label}: its tables still miss the centre check")
     # Keep the run before this one, so a report can set a cold cache beside a warm one, and the grids of a
     # run under other limits, so it can show what the change of check cost
     runs, previous = [stats], None
@@ -203,10 +206,10 @@ def cmd_reduce(args):
     return 0
 
 
-def cmd_pending_grid(args):
-    from .pending import main_grid
+def cmd_pending_arcs(args):
+    from .pending import main_arcs
 
-    return main_grid(args.summary or sorted(REPORTS.glob("characterisation_*.json")), args.pending)
+    return main_arcs(args.summary or sorted(REPORTS.glob("characterisation_*.json")), args.pending)
 
 
 def cmd_map(args):
@@ -439,10 +442,10 @@ def main(argv=None):
     sub.add_argument("--libs", default="libs", help="folder that holds CORNER/CELL.lib")
     sub.set_defaults(handler=cmd_map)
 
-    sub = commands.add_parser("pending-grid", help="check the grid rows of signoff/pending against a run")
+    sub = commands.add_parser("pending-arcs", help="check the arc rows of signoff/pending against a run")
     sub.add_argument("--summary", nargs="+", help="default: every build/reports/characterisation_*.json")
     sub.add_argument("--pending", default="signoff/pending")
-    sub.set_defaults(handler=cmd_pending_grid)
+    sub.set_defaults(handler=cmd_pending_arcs)
 
     sub = commands.add_parser("gate", help="judge Ceff, or the load figures, against direct runs on a fixed list")
     sub.add_argument("names", nargs="+", choices=["ceff", "loads"])

@@ -158,3 +158,15 @@ def check_group(function, inputs, pin, sense, when=None):
     if not sensitising:
         problems.append(f"no state {'allowed by ' + when if when else ''} sensitises {pin}".replace("  ", " "))
     return problems
+
+
+def receiver_state(function, pin, inputs):
+    """The named receiver state of a combinational pin: its first sensitising state, side inputs counted up
+    in binary in the cell's input order from all low.
+
+    The receiver tables are taken in this state and the direct runs hold every receiver in it.
+    """
+    found = sensitising_states(function, pin, inputs)
+    if not found:
+        raise FunctionError(f"pin {pin} has no named receiver state: no side state lets it switch the output")
+    return found[0][0]

@@ -28,60 +28,73 @@ def read_rows(path=PENDING):
     return rows
 
 
-def grid_key(corner, cell, table):
-    pin, edge = table.split()
-    return f"grid:{corner}:{cell}:{pin}/{edge}"
+def arc_key(corner, cell, table):
+    """The row of an arc, from a table label such as B1[A1&!A2] fall."""
+    pin, _ = table.split()
+    return f"arc:{corner}:{cell}:{pin}"
 
 
-def grid_misses(summary):
-    """Each table with cells that still miss the centre check: key to (count, worst ratio, loads)."""
+def arc_misses(summary):
+    """Each arc with table cells that still miss the centre check: key to (count, worst ratio, loads, edges).
+
+    Such an arc is left out of the written library.
+    """
     try:
-        cells = summary["cells"]
         found = {}
-        for cell, data in cells.items():
+        for cell, data in summary["cells"].items():
             for table, figures in data["tables"].items():
                 missing = figures["unresolved"]
-                if missing:
-                    loads = (min(entry["cell"][2] for entry in missing), max(entry["cell"][3] for entry in missing))
-                    found[grid_key(summary["corner"], cell, table)] = (
-                        len(missing), max(entry["ratio"] for entry in missing), loads)
+                if not missing:
+                    continue
+                key = arc_key(summary["corner"], cell, table)
+                count, worst, loads, edges = found.get(key, (0, 0.0, (float("inf"), 0.0), []))
+                found[key] = (count + len(missing), max([worst] + [entry["ratio"] for entry in missing]),
+                              (min([loads[0]] + [entry["cell"][2] for entry in missing]),
+                               max([loads[1]] + [entry["cell"][3] for entry in missing])),
+                              sorted(edges + [table.split()[1]]))
         return found
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise PendingError(f"characterisation summary is garbled: {error!r}") from error
 
 
-def grid_reason(count, worst, loads, limits):
+def arc_reason(count, worst, loads, edges, limits):
     halvings = WORDS.get(limits["halvings"], str(limits["halvings"]))
-    return (f"{count} table cells at loads {loads[0]:g} to {loads[1]:g} pF still miss the {limits['pct']:g}% or "
-            f"{limits['abs_ps']:g} ps centre check after {halvings} halvings (worst {worst:.2f} times the bound)")
+    tables = " and ".join(edges)
+    return (f"left out of the written library: {count} cells of its {tables} tables at loads {loads[0]:g} to "
+            f"{loads[1]:g} pF still miss the {limits['pct']:g}% or {limits['abs_ps']:g} ps centre check after "
+            f"{halvings} halvings (worst {worst:.2f} times the bound)")
 
 
-def check_grid(summary, rows):
-    """Every table that still misses stands in the pending list with its count and worst ratio, and no other.
+def check_arcs(summary, rows):
+    """Every arc left out stands in the pending list with its count and worst ratio, and no other.
 
     A row may go on after the figures with its cause.
     """
-    misses = grid_misses(summary)
+    misses = arc_misses(summary)
     try:
         limits = summary["limits"]
         cells = {(summary["corner"], cell) for cell in summary["cells"]}
     except (KeyError, TypeError) as error:
         raise PendingError(f"characterisation summary is garbled: {error!r}") from error
     problems = []
-    for key, (count, worst, loads) in sorted(misses.items()):
-        wanted = grid_reason(count, worst, loads, limits)
+    for key, (count, worst, loads, edges) in sorted(misses.items()):
+        wanted = arc_reason(count, worst, loads, edges, limits)
         if key not in rows:
-            problems.append(f"{key} misses and has no row; add: {key}  {wanted}")
+            problems.append(f"{key} is left out and has no row; add: {key}  {wanted}")
         elif not rows[key].startswith(wanted):
             problems.append(f"{key} says '{rows[key]}' where the run says '{wanted}'")
     for key in sorted(rows):
-        if key.startswith("grid:") and tuple(key.split(":")[1:3]) in cells and key not in misses:
-            problems.append(f"{key} stands in the pending list, but every table cell passes now; remove it")
+        if key.startswith("grid:"):
+            problems.append(f"{key} is a grid row; a table that misses the centre check leaves its arc out, "
+                            "which stands as an arc: row")
+        elif key.startswith("arc:") and tuple(key.split(":")[1:3]) in cells and key not in misses:
+            problems.append(f"{key} stands in the pending list, but every table cell of the arc passes now; "
+                            "remove it")
     return problems
 
 
-def main_grid(summary_paths, pending_path=PENDING):
-    """Check the grid rows against every summary given; none given is a failure."""
+def main_arcs(summary_paths, pending_path=PENDING):
+    """Check the arc rows against every summary given; none given is a failure."""
     if isinstance(summary_paths, (str, Path)):
         summary_paths = [summary_paths]
     if not summary_paths:
@@ -95,10 +108,10 @@ def main_grid(summary_paths, pending_path=PENDING):
             summary = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise PendingError(f"{path} does not parse: {error}") from error
-        problems += check_grid(summary, rows)
-        misses += len(grid_misses(summary))
+        problems += check_arcs(summary, rows)
+        misses += len(arc_misses(summary))
     for problem in problems:
         print(f"pending: {problem}")
-    print(f"{len(summary_paths)} runs read, {misses} tables still miss the centre check, "
+    print(f"{len(summary_paths)} runs read, {misses} arcs left out as their tables miss the centre check, "
           f"{len(problems)} problems with their rows")
     return 1 if problems else 0

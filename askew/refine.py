@@ -19,7 +19,11 @@ def miss_ratio(predicted, simulated, limit_pct=LIMIT_PCT, limit_abs=LIMIT_ABS):
 
 
 class Refiner:
-    """Grid of one table pair; holds every kit index point and halves intervals where the centre check misses."""
+    """Grid of one table pair; holds every kit index point and halves intervals where the centre check misses.
+
+    A point's values may hold more than the pair (the tables of each state of a group, after the envelope), and
+    the centre check holds every one of them.
+    """
 
     def __init__(self, slews, loads, limit_pct=LIMIT_PCT, limit_abs=LIMIT_ABS, halvings=HALVINGS):
         self.slews = sorted(slews)
@@ -44,19 +48,20 @@ class Refiner:
             bilinear((s0, s1), (l0, l1),
                      [[self.values[(s0, l0)][k], self.values[(s0, l1)][k]],
                       [self.values[(s1, l0)][k], self.values[(s1, l1)][k]]], *centre)
-            for k in range(2)
+            for k in range(len(self.values[(s0, l0)]))
         ]
         return self._ratio(predicted, centre)
 
     def _axis_ratios(self, i, j):
         s0, s1, l0, l1 = self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]
         s_mid, l_mid = _round((s0 + s1) / 2), _round((l0 + l1) / 2)
+        columns = range(len(self.values[(s0, l0)]))
         along_slew = max(
-            self._ratio([(self.values[(s0, load)][k] + self.values[(s1, load)][k]) / 2 for k in range(2)],
+            self._ratio([(self.values[(s0, load)][k] + self.values[(s1, load)][k]) / 2 for k in columns],
                         (s_mid, load))
             for load in (l0, l1))
         along_load = max(
-            self._ratio([(self.values[(slew, l0)][k] + self.values[(slew, l1)][k]) / 2 for k in range(2)],
+            self._ratio([(self.values[(slew, l0)][k] + self.values[(slew, l1)][k]) / 2 for k in columns],
                         (slew, l_mid))
             for slew in (s0, s1))
         return along_slew, along_load
@@ -143,7 +148,8 @@ class Refiner:
         values.extend(added)
         values.sort()
 
-    def tables(self):
-        delay = [[self.values[(s, l)][0] for l in self.loads] for s in self.slews]
-        transition = [[self.values[(s, l)][1] for l in self.loads] for s in self.slews]
+    def tables(self, first=0):
+        """The delay and transition tables whose values start at column first of each point."""
+        delay = [[self.values[(s, l)][first] for l in self.loads] for s in self.slews]
+        transition = [[self.values[(s, l)][first + 1] for l in self.loads] for s in self.slews]
         return delay, transition

@@ -4,36 +4,33 @@ import pytest
 
 import itertools
 
-from askew.characterise import CharacterisationError, measure, nldm_job, receiver_halves, slowest
+from askew.characterise import CharacterisationError, envelope, measure, nldm_job, receiver_halves
 
 
-def test_slowest_state_in_both_orders():
-    print("two states with unequal delays, in both orders")
-    fast = ({"A1": 0}, 0.100, 0.050)
-    slow = ({"A1": 1}, 0.120, 0.040)
-    assert slowest([fast, slow]) is slow
-    assert slowest([slow, fast]) is slow
-    third = ({"A2": 1}, 0.110, 0.090)
-    assert slowest([third, fast, slow]) is slow
-    assert slowest([slow, third, fast]) is slow
-
-
-def test_slowest_of_three_side_states_in_every_order():
-    print("a21oi_2 B1 has three side states; every order of three unequal delays picks the same one")
+def test_envelope_takes_the_largest_of_each_figure_in_every_order():
+    print("three side states whose slowest delay and largest transition belong to different states")
     states = [({"A1": 0, "A2": 0}, 0.081, 0.05), ({"A1": 0, "A2": 1}, 0.094, 0.04), ({"A1": 1, "A2": 0}, 0.087, 0.06)]
     for order in itertools.permutations(states):
-        assert slowest(list(order)) is states[1]
+        found = envelope(list(order))
+        assert found[:2] == (0.094, 0.06)
+        assert found[2:] == tuple(value for entry in order for value in entry[1:])
 
 
-def test_slowest_of_equals_is_the_first():
-    first = ({"A1": 0}, 0.1, 0.05)
-    second = ({"A1": 1}, 0.1, 0.07)
-    assert slowest([first, second]) is first
+def test_envelope_of_tied_delays_keeps_the_larger_transition():
+    print("a21oi_2 B1 fall at typ near 1.885 ns and 3.86 fF: delays tie, transitions 24.8% apart")
+    first = ({"A1": 0, "A2": 1}, 0.2100, 0.2018)
+    second = ({"A1": 1, "A2": 0}, 0.2100, 0.2520)
+    assert envelope([first, second])[:2] == (0.2100, 0.2520)
+    assert envelope([second, first])[:2] == (0.2100, 0.2520)
 
 
-def test_slowest_of_nothing_fails():
+def test_envelope_of_one_state_is_its_pair():
+    assert envelope([({"B": 1}, 0.1, 0.05)]) == (0.1, 0.05)
+
+
+def test_envelope_of_nothing_fails():
     with pytest.raises(CharacterisationError):
-        slowest([])
+        envelope([])
 
 
 def _result(tin, tout, tlower, tupper, qin):
@@ -146,34 +143,104 @@ class _FakeRunner:
         return results
 
 
-def test_tables_hold_the_slowest_state(kit, corner):
+def test_multi_state_tables_are_envelopes(kit, corner):
     from askew.characterise import characterise
     print("a21oi_2 B1 with three side states on formulas whose slowest state changes with load")
     model = characterise(kit, corner, ["sg13g2_a21oi_2"], _FakeRunner(), progress=lambda text: None)[
         "sg13g2_a21oi_2"]
     free = [arc for arc in model.arcs if arc.pin == "B1" and arc.when is None][0]
-    assert len(free.states) == 3
+    assert len(free.states) == 3 and free.envelope
     table = free.tables["rise"]
     for i, slew in enumerate(table.slews):
         for j, load in enumerate(table.loads):
             candidates = [_FakeRunner.figures(state, slew, load) for state in free.states]
             assert table.delay[i][j] == pytest.approx(max(delay for delay, _, _ in candidates))
+            assert table.transition[i][j] == pytest.approx(max(transition for _, transition, _ in candidates))
     light, heavy = table.loads.index(0.001), table.loads.index(0.6)
     assert table.delay[0][light] == pytest.approx(0.05 + 0.2 * 0.0186 + 0.8 * 0.001)
     assert table.delay[0][heavy] == pytest.approx(0.03 + 0.2 * 0.0186 + 1.2 * 0.6)
-    assert table.transition[0][heavy] == pytest.approx(0.05 + 0.9 * 0.6)
+
+    # The transition of each end belongs to the state whose delay is not the largest there
+    assert table.transition[0][light] == pytest.approx(0.05 + 0.9 * 0.001)
+    assert table.transition[0][heavy] == pytest.approx(0.04 + 1.0 * 0.6)
+
+    # Each state keeps its own tables on the envelope's grid
+    assert sorted(free.state_tables) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    own = free.state_tables["A1&!A2"]["fall"]
+    assert own.slews == free.tables["fall"].slews and own.loads == free.tables["fall"].loads
+    assert own.delay[2][3] == pytest.approx(_FakeRunner.figures({"A1": 1}, own.slews[2], own.loads[3])[0])
+    assert own.transition[2][3] == pytest.approx(_FakeRunner.figures({"A1": 1}, own.slews[2], own.loads[3])[1])
 
     one_state = [arc for arc in model.arcs if arc.pin == "B1" and arc.when == "(A1 * !A2)"][0]
-    assert one_state.states == [{"A1": 1, "A2": 0}]
+    assert one_state.states == [{"A1": 1, "A2": 0}] and not one_state.state_tables
     assert one_state.tables["fall"].delay[2][3] == pytest.approx(
         _FakeRunner.figures({"A1": 1}, one_state.tables["fall"].slews[2], one_state.tables["fall"].loads[3])[0])
     assert max(model.capacitance["B1"]["rise"]) == pytest.approx(0.0070)
 
-    # Receiver capacitance: 0.5 and 0.7 of 1.2 V of charge, each over 0.6 V, the largest side state at each slew
+    # Receiver capacitance of B1 in its named state, A1 and A2 low: 0.5 and 0.7 of 1.2 V of charge over 0.6 V
     receiver = model.receiver["B1"]["rise"]
     assert sorted(receiver) == sorted(kit.cell(corner, "sg13g2_a21oi_2").arcs[0].grids["cell_rise"][0])
     for first, second in receiver.values():
-        assert first == pytest.approx(0.0070 * 0.5 / 0.6) and second == pytest.approx(0.0070 * 0.7 / 0.6)
+        assert first == pytest.approx(0.0050 * 0.5 / 0.6) and second == pytest.approx(0.0050 * 0.7 / 0.6)
+
+
+class _SteppedRunner(_FakeRunner):
+    """A made-up cell response whose A2 state steps by 30 ps at 0.02 pF, which no halving resolves."""
+
+    @staticmethod
+    def figures(state, slew, load):
+        delay, transition, capacitance = _FakeRunner.figures(state, slew, load)
+        if state.get("A2") == 1 and load > 0.02:
+            delay += 0.03
+        return delay, transition, capacitance
+
+
+def test_a_step_that_no_halving_resolves_leaves_its_arc_out(kit, corner, tmp_path):
+    from askew import pending
+    from askew.characterise import characterise
+    from askew.liberty import write_cell
+    from askew.written import read_cell
+
+    print("a21oi_2 with a made-up 30 ps step wherever A2 is high: A1, B1 and B1[!A1&A2] stay out of the file")
+    model = characterise(kit, corner, ["sg13g2_a21oi_2"], _SteppedRunner(), progress=lambda text: None)[
+        "sg13g2_a21oi_2"]
+    left = sorted((arc.pin, arc.when or "") for arc in model.arcs if arc.unresolved)
+    print(left)
+    assert left == [("A1", ""), ("B1", ""), ("B1", "(!A1 * A2)")]
+    path = write_cell(model, tmp_path)
+    written = read_cell(path, corner)
+    assert sorted((arc.pin, arc.when) for arc in written.arcs) == [("A2", ""), ("B1", "!A1&!A2"), ("B1", "A1&!A2")]
+    assert not (tmp_path / "states" / "sg13g2_a21oi_2.lib").exists()
+
+    # The run summary asks for one arc row each, with its worst error
+    summary = {"corner": corner, "limits": {"pct": 1.0, "abs_ps": 0.5, "halvings": 5},
+               "cells": {"sg13g2_a21oi_2": {"tables": {
+                   f"{arc.pin}{'[' + arc.when.strip('()').replace(' * ', '&') + ']' if arc.when else ''} {edge}": {
+                       "unresolved": [{"cell": list(key), "ratio": ratio} for key, ratio in table.unresolved.items()]}
+                   for arc in model.arcs for edge, table in arc.tables.items()}}}}
+    problems = pending.check_arcs(summary, {})
+    print("\n".join(problems))
+    assert len(problems) == 3 and all("is left out and has no row" in problem for problem in problems)
+    assert any(f"arc:{corner}:sg13g2_a21oi_2:B1 " in problem for problem in problems)
+
+
+def test_envelope_states_are_written_beside_the_library(kit, corner, tmp_path):
+    from askew.characterise import characterise
+    from askew.liberty import write_cell
+    from askew.written import read_cell
+
+    print("mux2_2: A0 and A1 each span two states, so states/sg13g2_mux2_2.lib holds four groups of them")
+    model = characterise(kit, corner, ["sg13g2_mux2_2"], _FakeRunner(), progress=lambda text: None)[
+        "sg13g2_mux2_2"]
+    write_cell(model, tmp_path)
+    states = read_cell(tmp_path / "states" / "sg13g2_mux2_2.lib", corner)
+    found = sorted((arc.pin, arc.when) for arc in states.arcs)
+    print(found)
+    assert found == [("A0", "!A1&!S"), ("A0", "A1&!S"), ("A1", "!A0&S"), ("A1", "A0&S")]
+    arc = [arc for arc in model.arcs if arc.pin == "A0"][0]
+    written = states.arc("A0", "A1&!S").delay("rise").values
+    for row, wanted in zip(written, arc.state_tables["A1&!S"]["rise"].delay):
+        assert row == pytest.approx(wanted, rel=1e-5)
 
 
 def test_non_unate_pins_take_one_group_for_each_sense(kit, corner):

@@ -1,4 +1,4 @@
-# Grid rows of the pending list against a characterisation run
+# Arc rows of the pending list against a characterisation run
 
 import json
 
@@ -22,64 +22,76 @@ def summary(ratios_rise=(), ratios_fall=()):
                                                                    "A fall": table(ratios_fall)}}}}
 
 
-def row(data, key):
-    return pending.grid_reason(*pending.grid_misses(data)[key], LIMITS)
+KEY = "arc:typ_1p20V_25C:sg13g2_inv_2:A"
+
+
+def row(data, key=KEY):
+    return pending.arc_reason(*pending.arc_misses(data)[key], LIMITS)
 
 
 def test_rows_that_match_pass():
     data = summary(ratios_rise=(1.2, 1.5))
-    rows = {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(data, "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"), "part:other": "not built"}
+    rows = {KEY: row(data), "part:other": "not built"}
     print(rows)
-    assert pending.check_grid(data, rows) == []
-    assert "2 table cells at loads 0.001 to 0.003 pF" in rows["grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"]
-    assert "1% or 0.5 ps centre check after five halvings (worst 1.50 times" in rows["grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"]
+    assert pending.check_arcs(data, rows) == []
+    assert "left out of the written library: 2 cells of its rise tables at loads 0.001 to 0.003 pF" in rows[KEY]
+    assert "1% or 0.5 ps centre check after five halvings (worst 1.50 times" in rows[KEY]
+
+
+def test_both_edges_make_one_row():
+    data = summary(ratios_rise=(1.2,), ratios_fall=(1.1, 1.3))
+    print(row(data))
+    assert list(pending.arc_misses(data)) == [KEY]
+    assert "3 cells of its fall and rise tables at loads 0.001 to 0.003 pF" in row(data)
 
 
 def test_worst_in_both_orders():
     for ratios in ((1.2, 1.5), (1.5, 1.2)):
-        count, worst, _ = pending.grid_misses(summary(ratios_fall=ratios))["grid:typ_1p20V_25C:sg13g2_inv_2:A/fall"]
-        assert (count, worst) == (2, 1.5)
+        count, worst, _, edges = pending.arc_misses(summary(ratios_fall=ratios))[KEY]
+        assert (count, worst, edges) == (2, 1.5, ["fall"])
+    for rise, fall in (((1.5,), (1.2,)), ((1.2,), (1.5,))):
+        assert pending.arc_misses(summary(ratios_rise=rise, ratios_fall=fall))[KEY][1] == 1.5
 
 
-def test_missing_stale_and_wrong_rows_fail():
+def test_missing_stale_wrong_and_grid_rows_fail():
     data = summary(ratios_rise=(1.2,))
-    missing = pending.check_grid(data, {})
-    stale = pending.check_grid(data, {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(data, "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise"),
-                                      "grid:typ_1p20V_25C:sg13g2_inv_2:A/fall": "old text"})
-    wrong = pending.check_grid(data, {"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": row(summary(ratios_rise=(1.3,)),
-                                                                       "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise")})
-    print(missing, stale, wrong, sep="\n")
+    missing = pending.check_arcs(data, {})
+    stale = pending.check_arcs(summary(), {KEY: row(data)})
+    wrong = pending.check_arcs(data, {KEY: row(summary(ratios_rise=(1.3,)))})
+    grid = pending.check_arcs(data, {KEY: row(data), "grid:typ_1p20V_25C:sg13g2_inv_2:A/rise": "old text"})
+    print(missing, stale, wrong, grid, sep="\n")
     assert len(missing) == 1 and "has no row" in missing[0]
     assert len(stale) == 1 and "remove it" in stale[0]
     assert len(wrong) == 1 and "where the run says" in wrong[0]
+    assert len(grid) == 1 and "is a grid row" in grid[0]
 
     # A row of a cell that this run did not characterise is left alone
-    assert pending.check_grid(summary(), {"grid:typ_1p20V_25C:sg13g2_nor3_1:A/rise": "not this run"}) == []
+    assert pending.check_arcs(summary(), {"arc:typ_1p20V_25C:sg13g2_nor3_1:A": "not this run"}) == []
 
 
 def test_garbled_or_missing_inputs_fail(tmp_path):
     data = summary(ratios_rise=(1.2,))
     del data["cells"]["sg13g2_inv_2"]["tables"]["A rise"]["unresolved"][0]["ratio"]
     with pytest.raises(pending.PendingError, match="garbled"):
-        pending.check_grid(data, {})
+        pending.check_arcs(data, {})
     with pytest.raises(pending.PendingError, match="missing"):
-        pending.main_grid(tmp_path / "none.json", tmp_path / "pending")
+        pending.main_arcs(tmp_path / "none.json", tmp_path / "pending")
     (tmp_path / "run.json").write_text("{not json")
     (tmp_path / "pending").write_text("part:x  reason\n")
     with pytest.raises(pending.PendingError, match="does not parse"):
-        pending.main_grid(tmp_path / "run.json", tmp_path / "pending")
+        pending.main_arcs(tmp_path / "run.json", tmp_path / "pending")
     (tmp_path / "pending").write_text("part:x\n")
     with pytest.raises(pending.PendingError, match="no reason"):
         pending.read_rows(tmp_path / "pending")
 
 
-def test_main_grid_exit_codes(tmp_path):
+def test_main_arcs_exit_codes(tmp_path):
     data = summary(ratios_rise=(1.2,))
     (tmp_path / "run.json").write_text(json.dumps(data))
-    (tmp_path / "pending").write_text(f"grid:typ_1p20V_25C:sg13g2_inv_2:A/rise  {row(data, 'grid:typ_1p20V_25C:sg13g2_inv_2:A/rise')}\n")
-    assert pending.main_grid(tmp_path / "run.json", tmp_path / "pending") == 0
+    (tmp_path / "pending").write_text(f"{KEY}  {row(data)}\n")
+    assert pending.main_arcs(tmp_path / "run.json", tmp_path / "pending") == 0
     (tmp_path / "pending").write_text("part:x  reason\n")
-    assert pending.main_grid(tmp_path / "run.json", tmp_path / "pending") == 1
+    assert pending.main_arcs(tmp_path / "run.json", tmp_path / "pending") == 1
 
 
 def test_report_sets_the_earlier_grid_beside():
@@ -106,4 +118,4 @@ def test_committed_summaries_match_the_pending_list():
     summaries = sorted(Path("reports").glob("characterisation_*.json"))
     print(f"{len(summaries)} committed run summaries")
     assert len(summaries) == 3
-    assert pending.main_grid(summaries) == 0
+    assert pending.main_arcs(summaries) == 0
