@@ -5,10 +5,14 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test libs reports cases studies gates signoff clean
+.PHONY: all test characterisation libs reports cases studies gates signoff clean
 
+# Every case with every driver at the default corner from the committed libraries, then the gates and misses
 all: $(VENV)/.installed
-	$(ASKEW) run
+	$(ASKEW) run --corner $(CORNER)
+	$(ASKEW) gate ceff loads
+	$(ASKEW) report --gates
+	$(ASKEW) misses
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,17 +22,28 @@ $(VENV)/.installed: pyproject.toml
 test: $(VENV)/.installed
 	$(VENV)/bin/pytest
 
-# Copy a fresh build of every corner over the committed libraries
-libs:
-	for folder in build/lib/*_*C; do mkdir -p libs/$$(basename $$folder) && cp $$folder/*.lib libs/$$(basename $$folder)/; done
+# Characterise every cell at every corner into build/lib, bench the session and write the report
+characterisation: $(VENV)/.installed
+	$(ASKEW) characterise-all
 
-# Refresh the committed report and run summaries from the last run, which they name with its commit
+# Copy a fresh build of every corner over the committed libraries, with each state's tables
+libs:
+	for folder in build/lib/*_*C; do \
+	    corner=libs/$$(basename $$folder); mkdir -p $$corner/states && cp $$folder/*.lib $$corner/ && \
+	    rm -f $$corner/states/*.lib && if ls $$folder/states/*.lib >/dev/null 2>&1; then cp $$folder/states/*.lib $$corner/states/; fi; \
+	done
+
+# Refresh the committed reports from the last runs in build/reports, which they name with their commits
 reports: $(VENV)/.installed
-	cp build/reports/characterisation_*.json reports/
+	@if ls build/reports/characterisation_*.json >/dev/null 2>&1; then cp build/reports/characterisation_*.json reports/; fi
+	@if [ -f build/reports/session_batch.json ]; then cp build/reports/session_batch.json reports/; fi
+	$(ASKEW) report --characterisation reports/characterisation_*.json --bench reports/session_batch.json \
+	    --out reports/characterisation.md $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
+	@for name in ceff.md loads.md opensta.md typ_1p20V_25C.md slow_1p08V_125C.md fast_1p32V_m40C.md; do \
+	    [ -f build/reports/$$name ] || { echo "make reports needs build/reports/$$name: run make and make gates first"; exit 1; }; \
+	done
 	cp build/reports/ceff.md build/reports/loads.md build/reports/opensta.md reports/
 	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do cp build/reports/$$corner.md reports/; done
-	$(ASKEW) report --characterisation reports/characterisation_*.json --out reports/characterisation.md \
-	    $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
 
 cases: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.cases

@@ -31,6 +31,19 @@ def side_state(text):
     return state
 
 
+def tied_state(measured):
+    """The side state that OpenSTA's netlist ties: the point's own, or an envelope group's slowest in the direct
+    runs, the first of equals."""
+    states = measured.get("states") or {}
+    if len(states) <= 1:
+        return measured["state"]
+    best = None
+    for state, delay in states.items():
+        if best is None or delay > states[best]:
+            best = state
+    return best
+
+
 def compare_point(record, library, prepared, calculators=sta.CALCULATORS):
     """OpenSTA's figures at one gate point, with the direct run's and ASKEW's beside them."""
     point = record["point"]
@@ -39,7 +52,7 @@ def compare_point(record, library, prepared, calculators=sta.CALCULATORS):
     arc = written.arc(pin, when)
     same = [each for each in written.arcs if each.pin == pin and each.sense == arc.sense]
     receivers = [f"{name.rpartition(':')[0]}/{name.rpartition(':')[2]}" for name in prepared.net.receivers]
-    sides = side_state(record["direct"]["state"])
+    sides = side_state(tied_state(record["direct"]))
     script = sta.point_script(prepared.libraries, prepared.netlist, prepared.module, prepared.full_spef, pin,
                               written.output, sides, point["slew"], edges(arc.sense, edge), receivers,
                               calculators)

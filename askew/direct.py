@@ -7,7 +7,7 @@ from string import Template
 
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
 from .characterise import edge_commands, edges, measure, nldm_job, side_inputs
-from .logic import when_string
+from .logic import Function, FunctionError, receiver_state, when_string
 from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
@@ -28,10 +28,17 @@ class Receiver:
     pin: str
     cell: object
     input: str
+    state: dict
+
+    def settled_output(self, in_edge):
+        """Whether the receiver's output ends high once its input has made the edge."""
+        level = 1 if in_edge == "rise" else 0
+        return Function(self.cell.function)({**self.state, self.input: level})
 
 
 def receivers_of(kit, corner_name, net):
-    """Each load pin of the net as the kit cell that receives it (by its *D, else sg13g2_inv_2 pin A)."""
+    """Each load pin of the net as the kit cell that receives it (by its *D, else sg13g2_inv_2 pin A), with the
+    named receiver state of its pin."""
     found = []
     for name in net.receivers:
         cell_name = net.pins[name].cell or DEFAULT_RECEIVER[0]
@@ -39,7 +46,11 @@ def receivers_of(kit, corner_name, net):
         _, _, pin = name.rpartition(":")
         if pin not in cell.inputs:
             raise DirectError(f"load {name}: {cell_name} has no input {pin}")
-        found.append(Receiver(pin=name, cell=cell, input=pin))
+        try:
+            state = receiver_state(Function(cell.function), pin, cell.inputs)
+        except FunctionError as error:
+            raise DirectError(f"load {name}: {cell_name} {error}") from error
+        found.append(Receiver(pin=name, cell=cell, input=pin, state=state))
     return found
 
 
@@ -74,16 +85,15 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
     vstart, vend = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     names = _nodes(net, cell.output, receivers)
 
-    # Receivers, each with its smallest table load at its output
+    # Receivers in their named states, each with its smallest table load at its output
     receiver_lines = []
     total = float(net.capacitance)
     for number, receiver in enumerate(receivers, start=1):
         ports = {port: port for port in receiver.cell.ports}
         ports[receiver.input] = names[receiver.pin]
         ports[receiver.cell.output] = f"out{number}"
-        for other in receiver.cell.inputs:
-            if other != receiver.input:
-                ports[other] = "VSS"
+        for other, level in receiver.state.items():
+            ports[other] = "VDD" if level else "VSS"
         load = receiver.cell.arcs[0].grids["cell_rise"][1][0] * header.cap_scale
         receiver_lines += [f"X{number + 1} {' '.join(ports[port] for port in receiver.cell.ports)} "
                            f"{receiver.cell.name}", f"Cout{number} out{number} 0 {load!r}"]
@@ -101,6 +111,7 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
     ]
     settle = {"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)}
+    # Each receiver's output must have switched too, as its named state lets it
     for number, receiver in enumerate(receivers, start=1):
         node = names[receiver.pin]
         control += [
@@ -108,8 +119,13 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
             f"meas tran tlower{number} when v({node})={v_lower:.6g} {out_edge}=1",
             f"meas tran tupper{number} when v({node})={v_upper:.6g} {out_edge}=1",
             f"meas tran vsettle{number} find v({node}) at={tstop * 0.9999:.6g}",
+            f"meas tran vbefore{number} find v(out{number}) at={RAMP_DELAY / 2:.6g}",
+            f"meas tran vswitch{number} find v(out{number}) at={tstop * 0.9999:.6g}",
         ]
         settle[f"vsettle{number}"] = settle["vsettle"]
+        high = receiver.settled_output(out_edge)
+        settle[f"vbefore{number}"] = (0.0 if high else vdd, SETTLE_SHARE * vdd)
+        settle[f"vswitch{number}"] = (vdd if high else 0.0, SETTLE_SHARE * vdd)
 
     sides = side_inputs(state, vdd)
     params = {"vstart": vstart, "vend": vend, "tramp": tramp} | sides.params

@@ -2,13 +2,13 @@
 
 import csv
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from pathlib import Path
 
 from . import cases, ceff, characteristic, direct, pimodel
 from . import loads as waveforms
-from .characterise import edges, measure, nldm_job, slowest, timing_arcs
+from .characterise import edges, measure, nldm_job, timing_arcs
 from .logic import when_string
 from .pimodel import InvalidPiModel
 from .spef import renamed_driver
@@ -114,6 +114,15 @@ class Setting:
     pin_capacitance: dict
     receiver_cells: dict
     total: float
+    state_arcs: list = field(default_factory=list)
+
+
+def state_items(item):
+    """One setting for each side state of the point's arc, each with that state's own tables.
+
+    A group of one state gives itself back; an envelope group gives one setting for every state.
+    """
+    return [replace(item, arc=arc, states=[state], state_arcs=[(state, arc)]) for state, arc in item.state_arcs]
 
 
 def setting(kit, library, point, net=None):
@@ -134,8 +143,13 @@ def setting(kit, library, point, net=None):
     if total > written.max_capacitance:
         raise GateError(f"{point.key}: the case's {total:.6g} pF lies beyond the driver's max_capacitance "
                         f"{written.max_capacitance:g} pF, so it is no point of this driver")
+    if len(states) == 1:
+        state_arcs = [(states[0], written_arc)]
+    else:
+        state_arcs = [(state, library.state_arc(point.corner, point.driver, point.pin, when_string(state)))
+                      for state in states]
     return Setting(point, kit_cell, written, written_arc, arc.timing_sense, states, net, receivers, pins, cells,
-                   total)
+                   total, state_arcs)
 
 
 # Model side
@@ -193,6 +207,7 @@ class Model:
     own_delay: float | None = None
     own_loads: list = field(default_factory=list)
     own_miss: str | None = None
+    states: dict = field(default_factory=dict)
 
 
 def receiver_loads(item, estimate):
@@ -309,16 +324,74 @@ def net_jobs(kit, item):
                            item.net, item.receivers, point.case) for state in item.states]
 
 
-def read_net_runs(kit, item, results):
-    """Driver and load figures of every state; the slowest state is the one the table holds."""
+def read_net_run(kit, item, result):
+    """Driver and load figures of the direct run of a setting of one state."""
     header = kit.header(item.point.corner)
-    candidates = []
-    for state, result in zip(item.states, results):
-        (delay, slew), loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
-        candidates.append((state, delay, slew, loads))
-    state, delay, slew, loads = slowest(candidates)
-    return Direct(state=when_string(state) or "none", delay=delay, slew=slew, loads=loads,
-                  states={when_string(each[0]) or "none": each[1] for each in candidates}), state
+    (delay, slew), loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
+    state = when_string(item.states[0]) or "none"
+    return Direct(state=state, delay=delay, slew=slew, loads=loads, states={state: delay})
+
+
+def _largest(values):
+    return None if any(value is None for value in values) else max(values)
+
+
+def _largest_loads(found):
+    """Each receiver's largest delay and largest slew over the states, each on its own."""
+    return [{"pin": loads[0]["pin"], "delay": max(load["delay"] for load in loads),
+             "slew": max(load["slew"] for load in loads), "order": max(load["order"] for load in loads),
+             "flags": sorted({flag for load in loads for flag in load["flags"]})} for loads in zip(*found)]
+
+
+def combine_models(models):
+    """The model of an envelope group from its states' models: each figure the largest over the states.
+
+    Ceff, its pi model and its match come from the state of largest Ceff, the first of equals. A state whose
+    model failed gives its rule to the point, named with the state.
+    """
+    if len(models) == 1:
+        return models[0]
+    made = Model(state="largest of " + ", ".join(model.state for model in models),
+                 states={model.state: {"ceff": model.ceff, "delay": model.delay, "slew": model.slew}
+                         for model in models})
+    failed = [model for model in models if model.rule]
+    if failed:
+        made.rule, made.detail = failed[0].rule, f"state {failed[0].state}: {failed[0].detail}"
+        return made
+    widest = models[0]
+    for model in models[1:]:
+        if model.ceff > widest.ceff:
+            widest = model
+    made.ceff, made.match, made.pi = widest.ceff, widest.match, widest.pi
+    made.receiver_capacitance = widest.receiver_capacitance
+    made.evaluations = sum(model.evaluations for model in models)
+    made.delay = max(model.delay for model in models)
+    made.slew = max(model.slew for model in models)
+    failed = [model for model in models if model.load_rule]
+    if failed:
+        made.load_rule, made.load_detail = failed[0].load_rule, f"state {failed[0].state}: {failed[0].load_detail}"
+    else:
+        made.loads = _largest_loads([model.loads for model in models])
+    made.own_delay = _largest([model.own_delay for model in models])
+    missed = [model for model in models if model.own_miss]
+    if missed:
+        made.own_miss = f"state {missed[0].state}: {missed[0].own_miss}"
+    elif all(model.own_loads for model in models):
+        made.own_loads = _largest_loads([model.own_loads for model in models])
+    return made
+
+
+def combine_directs(found):
+    """The direct runs of an envelope group: each figure the largest over the states, each on its own."""
+    if len(found) == 1:
+        return found[0]
+    return Direct(state="largest of " + ", ".join(each.state for each in found),
+                  delay=max(each.delay for each in found), slew=max(each.slew for each in found),
+                  loads=[(max(load[0] for load in loads), max(load[1] for load in loads))
+                         for loads in zip(*(each.loads for each in found))],
+                  equivalent=_largest([each.equivalent for each in found]),
+                  steps=sum(each.steps for each in found),
+                  states={each.state: each.delay for each in found})
 
 
 def search_equivalents(kit, runner, requests):

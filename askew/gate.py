@@ -64,74 +64,77 @@ def _own(task):
 
 
 def run_points(kit, library, points, runner, workers=1, progress=print):
-    """Model and direct figures of every point; a point that cannot be set up carries its error."""
+    """Model and direct figures of every point; a point that cannot be set up carries its error.
+
+    A point of an envelope group runs every side state on its own, model and direct runs alike, and each of its
+    figures is the largest over the states.
+    """
     outcomes = [Outcome(point) for point in points]
     items = {}
     for index, point in enumerate(points):
         try:
-            items[index] = drive.setting(kit, library, point)
+            for number, item in enumerate(drive.state_items(drive.setting(kit, library, point))):
+                items[(index, number)] = item
         except SETUP_ERRORS as error:
             outcomes[index].error = f"{type(error).__name__}: {error}"
 
-    # Ceff of every point in a pool, while the direct runs go on
+    # Ceff of every state of every point in a pool, while the direct runs go on
     pool, futures, tasks = start_models(kit, items, runner, workers, progress)
 
-    # Direct runs into the full net, every state of a point at once
-    progress(f"{sum(len(item.states) for item in items.values())} direct runs into the full nets")
-    net_jobs, owners = [], []
-    for index, item in items.items():
-        for job in drive.net_jobs(kit, item):
-            net_jobs.append(job)
-            owners.append(index)
-    results = {}
-    for index, result in zip(owners, runner.run(net_jobs)):
-        results.setdefault(index, []).append(result)
-    requests, request_owners, states = [], [], {}
-    for index, item in items.items():
-        made, state = drive.read_net_runs(kit, item, results[index])
-        states[index] = state
-        outcomes[index].direct = made
-        requests.append((item, state, made.delay, item.total))
-        request_owners.append(index)
+    # Direct runs into the full net
+    progress(f"{len(items)} direct runs into the full nets")
+    keys = list(items)
+    directs = {key: drive.read_net_run(kit, items[key], result)
+               for key, result in zip(keys, runner.run([drive.net_jobs(kit, items[key])[0] for key in keys]))}
 
     # Equivalent capacitors by secant steps, all points a step at once
-    progress(f"equivalent-capacitor searches of {len(requests)} points")
-    for index, (load, steps) in zip(request_owners, drive.search_equivalents(kit, runner, requests)):
-        outcomes[index].direct.steps = steps
+    progress(f"equivalent-capacitor searches of {len(keys)} states of points")
+    requests = [(items[key], items[key].states[0], directs[key].delay, items[key].total) for key in keys]
+    failed = {}
+    for key, (load, steps) in zip(keys, drive.search_equivalents(kit, runner, requests)):
+        directs[key].steps = steps
         if isinstance(load, Exception):
-            outcomes[index].error = f"equivalent search: {load}"
+            failed.setdefault(key[0], f"equivalent search: {load}")
         else:
-            outcomes[index].direct.equivalent = load * items[index].written.cap_unit
-    for index, future in futures.items():
-        outcomes[index].model = future.result()
+            directs[key].equivalent = load * items[key].written.cap_unit
+    models = {key: future.result() for key, future in futures.items()}
 
     # The driver model on its own: ngspice's delay and slew into Ceff in place of the table's
-    own = [index for index in items if outcomes[index].model.ceff is not None and not outcomes[index].error]
+    own = [key for key in keys if models[key].ceff is not None and key[0] not in failed]
     progress(f"{len(own)} runs into Ceff for the driver model on its own")
     jobs = []
-    for index in own:
-        item, point = items[index], items[index].point
+    for key in own:
+        item, point = items[key], items[key].point
         corner, header = kit.corner(point.corner), kit.header(point.corner)
-        load = outcomes[index].model.ceff / item.written.cap_unit
-        jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, states[index], item.sense, point.edge,
-                             point.slew, load))
+        jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense, point.edge,
+                             point.slew, models[key].ceff / item.written.cap_unit))
     futures = {}
-    for index, job, result in zip(own, jobs, runner.run(jobs)):
-        point, header = items[index].point, kit.header(items[index].point.corner)
-        delay, slew, _ = measure(result, header, kit.corner(point.corner), edges(items[index].sense, point.edge),
+    for key, job, result in zip(own, jobs, runner.run(jobs)):
+        item, point = items[key], items[key].point
+        header = kit.header(point.corner)
+        delay, slew, _ = measure(result, header, kit.corner(point.corner), edges(item.sense, point.edge),
                                  point.edge, job.label)
-        outcomes[index].model.own_delay = delay * items[index].written.time_unit
-        task = tasks[index] + (outcomes[index].model.ceff, outcomes[index].model.own_delay,
-                               slew * items[index].written.time_unit)
-        futures[index] = pool.submit(_own, task)
-    for index, future in futures.items():
-        outcomes[index].model.own_loads, outcomes[index].model.own_miss = future.result()
+        models[key].own_delay = delay * item.written.time_unit
+        futures[key] = pool.submit(_own, tasks[key] + (models[key].ceff, models[key].own_delay,
+                                                       slew * item.written.time_unit))
+    for key, future in futures.items():
+        models[key].own_loads, models[key].own_miss = future.result()
     pool.shutdown()
+
+    # Each point's figures, the largest over its states
+    for index, outcome in enumerate(outcomes):
+        states = [key for key in keys if key[0] == index]
+        if not states:
+            continue
+        outcome.model = drive.combine_models([models[key] for key in states])
+        outcome.direct = drive.combine_directs([directs[key] for key in states])
+        if index in failed:
+            outcome.error = failed[index]
     return outcomes
 
 
-def weakest_outputs(kit, items, runner, progress=print):
-    """The DC output characteristic that each item's model takes, by the item's key in items."""
+def state_outputs(kit, items, runner, progress=print):
+    """The DC output characteristic of every state of each item, by the item's key in items."""
     jobs = drive.characteristic_jobs(kit, items.values())
     progress(f"{len(jobs)} DC output characteristics")
     found = {}
@@ -140,33 +143,44 @@ def weakest_outputs(kit, items, runner, progress=print):
         made = characteristic.read_characteristic(result, kit.corner(corner_name), cell, pin, state, edge)
         characteristic.check_positive(made, kit.header(corner_name))
         found[key] = made
-    chosen = {}
-    for index, item in items.items():
-        point = item.point
-        chosen[index] = drive.weakest([found[(point.corner, point.driver, point.pin, when_string(state), point.edge)]
-                                       for state in item.states])
-    return chosen
+    return {index: [found[(item.point.corner, item.point.driver, item.point.pin, when_string(state),
+                           item.point.edge)] for state in item.states]
+            for index, item in items.items()}
+
+
+def weakest_outputs(kit, items, runner, progress=print):
+    """The weakest characteristic over each item's states, as the studies of the earlier gate runs took it."""
+    return {index: drive.weakest(found) for index, found in state_outputs(kit, items, runner, progress).items()}
 
 
 def start_models(kit, items, runner, workers, progress=print):
-    """Run the DC characteristics, then start the Ceff of every item in a pool; items is a dict or list."""
+    """Run the DC characteristics, then start the Ceff of every item of one state in a pool.
+
+    items is a dict or a list.
+    """
     items = items if isinstance(items, dict) else dict(enumerate(items))
-    outputs = weakest_outputs(kit, items, runner, progress)
+    outputs = state_outputs(kit, items, runner, progress)
     pool = ProcessPoolExecutor(max_workers=max(1, workers), mp_context=get_context("spawn"))
     futures, tasks = {}, {}
     for index, item in items.items():
+        if len(item.states) != 1:
+            raise GateError(f"{item.point.key}: a model takes one side state, not {len(item.states)}")
         point = item.point
-        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index])
+        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index][0])
         futures[index] = pool.submit(_model, tasks[index])
     return pool, futures, tasks
 
 
 def model_points(kit, items, runner, workers):
-    pool, futures, _ = start_models(kit, items, runner, workers)
+    """The model of every item, an envelope group's the largest of each figure over its states."""
+    states = {(index, number): state_item for index, item in enumerate(items)
+              for number, state_item in enumerate(drive.state_items(item))}
+    pool, futures, _ = start_models(kit, states, runner, workers)
     try:
-        return [futures[index].result() for index in range(len(items))]
+        found = {key: future.result() for key, future in futures.items()}
     finally:
         pool.shutdown()
+    return [drive.combine_models([found[key] for key in states if key[0] == index]) for index in range(len(items))]
 
 
 # Judging
@@ -515,11 +529,11 @@ def report_text(data):
         "ASKEW's Ceff is the charge balance of the current source min(I, Idc(u)) into the pi model up to the "
         "driver pin's 50% point, with Idc from the arc's DC output characteristic and I and t0 fitted to the "
         "written Liberty's delay and slew at each trial capacitor. The receivers enter the pi model at their "
-        "`receiver_capacitance1` for the edge. An arc with several side states takes the characteristic of "
-        "the state with the least current at the start of the edge. The equivalent capacitor is the lumped "
-        "load that gives the driver's 50% delay of the direct run into the full net, with every receiver at "
-        "transistor level, found by secant steps within 0.05%. Where an arc has several side states, the "
-        "direct run takes the slowest of them, as the table does. The bound is "
+        "`receiver_capacitance1` for the edge. The equivalent capacitor is the lumped load that gives the "
+        "driver's 50% delay of the direct run into the full net, with every receiver at transistor level in "
+        "its named state, found by secant steps within 0.05%. An envelope group runs every side state on its "
+        "own, with that state's tables and characteristic, its own direct runs and its own equivalent "
+        "capacitor, and its Ceff and equivalent capacitor are each the largest over the states. The bound is "
         f"{data['bound']:.0%} of the equivalent capacitor.",
         "",
         f"The run judged {len(judged)} of {len(points)} points with {data['simulated'] + data['cache_hits']} "
@@ -618,7 +632,9 @@ def loads_report_text(data):
         "two successive orders agree on the load delay within 0.1%. Each receiver takes its "
         "`receiver_capacitance1` up to its 50% point and its `receiver_capacitance2` after it, the second "
         "response shifted to meet the first there. Every figure is held to 5% or 2 ps, whichever is larger, "
-        "of the direct run into the full net with every receiver at transistor level.",
+        "of the direct run into the full net with every receiver at transistor level in its named state. An "
+        "envelope group runs every side state on its own, model and direct run alike, and each figure is the "
+        "largest over the states.",
         "",
         f"The run judged {len(judged)} of {len(points)} points and {receivers} receivers, with "
         f"{data['simulated'] + data['cache_hits']} ngspice runs ({data['points_run']} points shared with the "

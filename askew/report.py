@@ -23,6 +23,25 @@ def _corner_order(run):
     return (CORNER_ORDER.index(word) if word in CORNER_ORDER else len(CORNER_ORDER), run["corner"])
 
 
+def _head(revision):
+    return str(revision).split()[0]
+
+
+def ci_text(runs, ci):
+    """CI's time, only where CI ran the commit that the runs were made at."""
+    described = sorted({_head(run["commit"]) for run in runs})
+    if not ci:
+        return (f"No CI run was read, so CI's time is not given here for commit {', '.join(described)}. "
+                "The README gives CI's times with their commits.")
+    if _head(ci["commit"]) not in described:
+        return (f"CI's time is not given here: the CI run read was of commit {ci['commit']}, not of commit "
+                f"{', '.join(described)} that these runs were made at. The README gives CI's times with their "
+                "commits.")
+    return (f"`.ci/run` on a clean clone of commit {ci['commit']} took {ci['seconds']:.0f} s of wall time on "
+            f"{ci['cores']} cores of this machine, {ci['characterisation_seconds']:.0f} s of it in the "
+            "characterisation of the fixed sample.")
+
+
 def characterisation_report(runs, bench, ci=None):
     runs = sorted(runs, key=_corner_order)
     ngspice = sorted({run["ngspice"] for run in runs})
@@ -64,15 +83,7 @@ def characterisation_report(runs, bench, ci=None):
             lines.append(_row([run["corner"], f"`{run['command']}`", revision, _limits(stats.get("limits")),
                                stats["simulated"], stats["cache_hits"], stats["loads"], stats["workers"],
                                f"{stats['wall_seconds']:.1f}", f"{stats['sim_seconds']:.1f}"]))
-    if ci:
-        lines += [
-            "",
-            "## CI",
-            "",
-            f"`.ci/run` on a clean clone of commit {ci['commit']} took {ci['seconds']:.0f} s of wall time on "
-            f"{ci['cores']} cores of this machine, {ci['characterisation_seconds']:.0f} s of it in the "
-            "characterisation of the fixed sample.",
-        ]
+    lines += ["", "## CI", "", ci_text(runs, ci)]
 
     lines += ["", "## Grids", ""]
     for run in runs:
@@ -84,9 +95,10 @@ def characterisation_report(runs, bench, ci=None):
             "Each table starts on the kit's grid of the same table. Where bilinear interpolation at the centre "
             f"of a table cell misses the simulated value by more than {limits['pct']:g}% or {limits['abs_ps']:g} "
             f"ps, the bending axis is halved, at most {WORDS.get(limits['halvings'], limits['halvings'])} times "
-            "for each kit interval. The last column counts the table cells that still miss after that, with the "
-            "worst error as a multiple of the allowed one. Each of them stands in signoff/pending as a grid row, "
-            "which CI checks against its own run.",
+            "for each kit interval. An envelope group's check holds its envelope and every state's own tables. "
+            "The last column counts the table cells that still miss after that, with the worst error as a "
+            "multiple of the allowed one. An arc with such cells is left out of the written library and stands "
+            "in signoff/pending as an arc row, which CI checks against its own run.",
             "",
         ]
         header = ["cell", "table", "kit grid", "grid (slew x load)", "table points", "over the kit grid"]

@@ -177,6 +177,7 @@ class WrittenLibrary:
     def __init__(self, folder=LIBS):
         self.folder = Path(folder)
         self.cells = {}
+        self.state_cells = {}
 
     def corners(self):
         if not self.folder.is_dir():
@@ -194,6 +195,16 @@ class WrittenLibrary:
                 raise WrittenError(f"{name} is not written at {corner} ({path} is missing)")
             self.cells[key] = read_cell(path, corner)
         return self.cells[key]
+
+    def state_arc(self, corner, name, pin, state_when):
+        """One side state's own tables of an envelope group, from CORNER/states/CELL.lib."""
+        key = (corner, name)
+        if key not in self.state_cells:
+            path = self.folder / corner / "states" / f"{name}.lib"
+            if not path.is_file():
+                raise WrittenError(f"{name} at {corner} has no tables of its side states ({path} is missing)")
+            self.state_cells[key] = read_cell(path, corner)
+        return self.state_cells[key].arc(pin, state_when)
 
     def arcs(self):
         """Every written (corner, cell, pin, when)."""

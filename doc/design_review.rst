@@ -391,9 +391,10 @@ Review of claims, envelopes and real nets
 
 A later review of the plan, after the Ceff and load gates had landed, worked its cases with the committed
 gate lists, sign-off's arcs check, OpenSTA and ngspice decks of its own. This table keeps that review's own
-numbers, which are not the rows above. Findings 30, 31 and 33 belong to parts that are not built yet, and
-stand in ``signoff/pending`` as ``review:envelope_groups``, ``review:receiver_states`` and
-``review:real_net_budget``.
+numbers, which are not the rows above. Findings 31 and 33 belong to parts that are not built yet, and
+stand in ``signoff/pending`` as ``review:receiver_states`` and ``review:real_net_budget``. For finding 31,
+combinational receivers are held in their named state now, and the states of flip-flop pins are what
+remains.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +433,24 @@ stand in ``signoff/pending`` as ``review:envelope_groups``, ``review:receiver_st
      - ``tests/test_gate.py::test_the_lists_keep_the_review_and_draw_points``;
        ``tests/test_cases.py::test_committed_cases_equal_the_generator``; CI's gates, where each of the
        four points lies on a claim that is left out.
+   * - 30
+     - An envelope group has no single state. At typ_1p20V_25C, sg13g2_a21oi_2 B1 falling at 1.885 ns
+       and 3.86 fF, A1 low and A1 high tie in delay (147.73 ps and 147.59 ps in ASKEW's runs) while their
+       transitions are 201.87 ps and 251.96 ps, so the table's transition, which followed the slowest-delay
+       state, stepped, twelve tables missed the centre check by up to 13.96 times, and no direct run or DC
+       characteristic matched the table's pair.
+     - major
+     - The delay table holds the largest delay over the states and the transition table the largest
+       transition, each on its own, and each state keeps its own tables in ``libs/CORNER/states``, under
+       the same centre check. Ceff, the driver and load figures and the direct runs are taken for every
+       state, and each figure is the largest over the states. A table that still misses after five halvings
+       leaves its arc out and stands as an ``arc:`` row; the ``grid:`` rows are gone.
+     - ``tests/test_envelope.py`` (the point above against the written tables, and the same point as direct
+       runs); ``tests/test_characterise.py::test_multi_state_tables_are_envelopes``,
+       ``test_a_step_that_no_halving_resolves_leaves_its_arc_out`` and
+       ``test_envelope_states_are_written_beside_the_library``; ``tests/test_pending.py``; the
+       characterisation of sg13g2_a21oi_2, sg13g2_mux2_2 and sg13g2_xnor2_1 at the three corners
+       (report Characterisation, run at commit CHAR_COMMIT); CI's gates on the envelope arcs.
    * - 32
      - A breakdown, a right-half-plane pole or an invalid pi model belongs to the net, but the rule left
        out the driver's claims, so one failed reduction on the driven RLC line would remove every kind of

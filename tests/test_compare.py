@@ -114,3 +114,11 @@ def test_the_block_of_an_arc_in_both_orders():
             print(f"{[each.when for each in order]}: {arc.when} is block {found}")
             assert order[found] is arc
     assert compare.chooser(same, first, "rise", 0.25)([block(second)]) == -1
+
+
+def test_an_envelope_point_ties_its_slowest_state_in_both_orders():
+    print("a21oi_2 B1: the direct runs of three states; OpenSTA's netlist ties the slowest")
+    slow = {"A1&!A2": 0.2100, "!A1&A2": 0.2250, "!A1&!A2": 0.1900}
+    assert compare.tied_state({"state": "largest of A1&!A2, !A1&A2, !A1&!A2", "states": slow}) == "!A1&A2"
+    assert compare.tied_state({"state": "largest of", "states": dict(reversed(list(slow.items())))}) == "!A1&A2"
+    assert compare.tied_state({"state": "A1&!A2", "states": {"A1&!A2": 0.2}}) == "A1&!A2"

@@ -90,3 +90,66 @@ def test_equivalent_capacitor_of_the_1mm_line(session, kit, corner):
     again = nldm_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, load)
     second = measure(session.run(again), header, typ, "rise", "fall", again.label)[0]
     assert second == pytest.approx(target, rel=direct.MATCH_SHARE)
+
+
+def _nand_net(cell):
+    from dataclasses import replace
+
+    builder = Builder(["ld1:A"])
+    builder.resistor(DRIVER, "ld1:A", "200")
+    builder.capacitor(DRIVER, "5e-15")
+    builder.capacitor("ld1:A", "5e-15")
+    net = builder.done()
+    net.pins["ld1:A"] = replace(net.pins["ld1:A"], cell="sg13g2_nand2_1")
+    return renamed_driver(net, "drv:Y", cell.name)
+
+
+def test_a_nand2_receiver_switches_its_output(session, kit, corner):
+    from askew.ngspice import SpiceError
+
+    print("inv_2 into 200 ohm and a nand2_1 pin A: B is held high, so the nand2_1 output rises as A falls")
+    typ, header = kit.corner(corner), kit.header(corner)
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    net = _nand_net(cell)
+    receivers = direct.receivers_of(kit, corner, net)
+    assert [(receiver.cell.name, receiver.input, receiver.state) for receiver in receivers] == [
+        ("sg13g2_nand2_1", "A", {"B": 1})]
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers, "nand")
+    line = next(line for line in job.text.splitlines() if line.endswith("sg13g2_nand2_1"))
+    print(f"  {line}")
+    ports = dict(zip(kit.cell(corner, "sg13g2_nand2_1").ports, line.split()[1:-1]))
+    assert ports["A"] == "load1" and ports["B"] == "VDD"
+    assert job.settle["vbefore1"] == (0.0, pytest.approx(0.012))
+    assert job.settle["vswitch1"] == (pytest.approx(1.2), pytest.approx(0.012))
+    result = session.run(job)
+    print(f"  nand2_1 output {result['measures']['vbefore1']:.4f} V before the edge, "
+          f"{result['measures']['vswitch1']:.4f} V at the end")
+    assert result["measures"]["vbefore1"] == pytest.approx(0.0, abs=0.012)
+    assert result["measures"]["vswitch1"] == pytest.approx(1.2, abs=0.012)
+
+    # With B held low, as the runs were before, the output never switches and the run stops
+    blocked = [direct.Receiver(pin=receiver.pin, cell=receiver.cell, input=receiver.input, state={"B": 0})
+               for receiver in receivers]
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, blocked, "nand")
+    with pytest.raises(SpiceError, match="vbefore1"):
+        session.run(job)
+
+
+def test_a_receiver_pin_that_never_switches_the_output_is_refused(kit, corner):
+    from dataclasses import replace
+
+    print("a made-up receiver whose function ignores its pin has no named state")
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    net = _nand_net(cell)
+    original = kit.cell
+
+    def cells(corner_name, name):
+        found = original(corner_name, name)
+        return replace(found, function="B") if name == "sg13g2_nand2_1" else found
+
+    kit.cell = cells
+    try:
+        with pytest.raises(direct.DirectError, match="ld1:A: sg13g2_nand2_1 pin A has no named receiver state"):
+            direct.receivers_of(kit, corner, net)
+    finally:
+        kit.cell = original

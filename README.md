@@ -11,7 +11,9 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs `askew run`, which characterises every cell at every corner with all cores and the cache, and writes its Liberty under `build/lib` and its reports under `build/reports`. The second runs the tests. Neither changes a committed file. `make libs` and `make reports` copy a run's Liberty and report over the committed ones, which name the command and commit of that run.
+The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. MAIN_JOB_TIME
+
+The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. CHARACTERISATION_TIME `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
 Sign-off needs the command `signoff`, which is installed on the project's machines and is not part of this repository. Run it as `signoff run signoff/askew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the project is not signed off until that list is empty.
 
@@ -22,13 +24,14 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew characterise --corner C --cells A B` | characterises the cells at corner C and writes `build/lib/C/CELL.lib` |
 | `askew bench` | runs the same decks in one session and as one `ngspice -b` process each, and times both |
 | `askew report` | writes `build/reports/characterisation.md` from the last characterisation and bench |
-| `askew pending-grid` | checks the grid rows of `signoff/pending` against the last characterisation |
-| `askew run` | characterises all eight cells at the three corners, benches and reports |
+| `askew pending-arcs` | checks the arc rows of `signoff/pending` against the last characterisation |
+| `askew characterise-all` | characterises all eight cells at the three corners, benches and reports (`make characterisation`) |
+| `askew run [--corner C]` | drives every case with every driver from the committed libraries and writes each reduced SPEF and `ceff.txt` under `build/out/C/` (`make` runs it, then the gates and the misses) |
 | `askew map` | merges each corner's committed Liberty into `build/lib/merged/CORNER.lib` and maps a 4-bit adder and an 8:1 multiplexer tree onto it with Yosys |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
-| `make libs` | copies `build/lib/CORNER` over the committed `libs/CORNER` |
-| `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies `reports/ceff.md` from the last Ceff gate |
+| `make libs` | copies `build/lib/CORNER`, with its `states` folder, over the committed `libs/CORNER` |
+| `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies the gate, corner and OpenSTA reports of the last gate run |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
 | `askew drive NET --driver CELL [--corner C]` | writes the reduced SPEF of a case or SPEF file and `ceff.txt`, with Ceff, the driver delay, the table's transition at Ceff and every receiver's delay and slew for every arc, edge and input slew, under `build/out/C/NET/CELL/` |
 | `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
@@ -50,15 +53,15 @@ ASKEW characterises the six drivers (sg13g2_buf_8, sg13g2_inv_2, sg13g2_a21oi_2,
 
 Each point is one transient run of the cell's subcircuit from the kit's SPICE library, with a straight input ramp and an ideal capacitor at the output. The slew thresholds, the slew derate, the delay thresholds, the units and the index grids come from the kit Liberty of the same corner. An index slew s is a full ramp of s x derate / (upper - lower threshold), so 20% to 80% of the input takes s x derate. Delays are measured from the input's to the output's 50% crossing, and slews between 20% and 80%, divided by the derate.
 
-Every timing group of the kit's cell is written with its `related_pin`, `timing_sense` and `when`. A side input takes every assignment that makes the output follow the switching pin with the group's sense and that its `when` allows, and each table point holds the slowest of those states (sg13g2_a21oi_2 B1 has three in its group without `when`). A non-unate pin (sg13g2_xnor2_1 A and B, sg13g2_mux2_2 S) is written as one group for each sense, each with the `when` that the kit's Liberty gives it. The kit's own non-unate group without `when` is not written.
+Every timing group of the kit's cell is written with its `related_pin`, `timing_sense` and `when`. A side input takes every assignment that makes the output follow the switching pin with the group's sense and that its `when` allows. A non-unate pin (sg13g2_xnor2_1 A and B, sg13g2_mux2_2 S) is written as one group for each sense, each with the `when` that the kit's Liberty gives it. The kit's own non-unate group without `when` is not written.
 
-Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. A table cell that still misses after five halvings is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `grid:CORNER:CELL:PIN/EDGE` (with the `when` in brackets after the pin) with its count and worst ratio. `askew pending-grid`, which CI runs after its characterisation and a test runs on the committed run summaries, fails where a row is missing, stale or states other figures than the run.
+A group that spans several side states (sg13g2_a21oi_2 B1 without `when` has three, sg13g2_mux2_2 A0 and A1 have two each) is written as an envelope. Its delay table holds the largest delay over the states at each point, and its transition table the largest transition, each on its own. Note that these need not come from one state. On sg13g2_a21oi_2 B1 with a falling output at 1.885 ns and 3.86 fF at typ_1p20V_25C, A1 low and A1 high (A2 low) give delays of 147.73 ps and 147.59 ps, but transitions of 201.87 ps and 251.96 ps (`tests/test_envelope.py`). Taking the transition of the slowest-delay state instead made the table step wherever the slowest state changed, and twelve tables missed the centre check by up to 14 times. Each state keeps its own tables on the envelope's grid, and the centre check holds them too. They are written beside the library in `libs/CORNER/states/CELL.lib`, one group with a full `when` for each state, a folder that sign-off does not read. ASKEW's Ceff and load figures of an envelope group come from these, as described under Ceff and direct runs.
 
-Note that the slowest side state can change inside a table, and the transition table follows the state whose delay it holds, so it steps there. On sg13g2_a21oi_2 B1 with a falling output at 1.9 ns and typ_1p20V_25C, the states A1 low and A1 high (A2 low) swap as the slowest between 2 and 4 fF at delays within 0.4 ps of each other, while their transitions are 186 ps and 243 ps at 2 fF (`tests/test_session.py::test_slowest_state_changes_inside_a_table`). No halving resolves such a step, and the table cells around it stand in `signoff/pending`.
+Every kit index point is in the grid. Where bilinear interpolation at the centre of a table cell misses the simulated value by more than 1% or 0.5 ps, the axis that bends is halved, at most five times for each kit interval. This is interpolation's share of the 5% or 2 ps that the unseen points are held to. An arc whose tables still miss after five halvings is left out of the written library. It is listed in `reports/characterisation.md` and stands in `signoff/pending` as a row `arc:CORNER:CELL:PIN` (with the `when` in brackets after the pin) with the count of table cells that miss and the worst ratio. `askew pending-arcs`, which CI runs after its characterisation and a test runs on the committed run summaries, fails where a row is missing, stale or states other figures than the run, and on any `grid:` row left from the time when such tables were written.
 
 Input capacitance is the charge that the input source delivers over the full swing, divided by VDD, at every kit index point. Because that charge only depends on the start and end states, it hardly changes across the table. `rise_capacitance` comes from the rising input and `fall_capacitance` from the falling one, and `capacitance` is their mean.
 
-Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, the largest over the side states that sensitise the pin. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
+Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, in the pin's named receiver state. For a combinational pin that is the first side state that lets the pin switch the output, counting the side inputs up in binary in the cell's pin order from all low (sg13g2_nand2_1 A with B high, sg13g2_a21oi_2 B1 with A1 and A2 low, sg13g2_mux2_2 S with A0 low and A1 high). The direct runs hold every receiver in the same state. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
 
 ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
 
@@ -120,9 +123,9 @@ The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must rea
 
 Ceff is the single capacitor that the driver sees in place of the net, up to its output's 50% point. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`: one DC sweep for each arc, side state, edge and corner, with the switching input at its final level and the side inputs at the state, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay there. The receivers enter the net's pi model at the `receiver_capacitance1` of their pin for the edge, looked up at the driver's table slew into the whole net. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge that the source, fitted at C, delivers into the pi model until the pin reaches 50% and C x VDD / 2. It is found by Brent's method on values in fF to 0.01%, in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. The driver delay and slew are the table values at Ceff. A delay match with the same source is reported beside the charge balance, and the charge balance is the value written, at every point. A missed fit, bracket, evaluation limit or crossing is a miss that says which rule missed, never a default.
 
-An arc with several side states (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) takes the characteristic of the state with the least current at the start of the edge. Its table holds the slowest state at each point, so its direct runs run every state and keep the slowest.
+An envelope group (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) has no single state, so every state is modelled on its own, with its own tables from `libs/CORNER/states` and its own characteristic, and every state has its own direct runs and equivalent capacitor. Each figure of the point is then the largest over the states, on its own: Ceff against the largest equivalent capacitor, the driver delay against the largest driver delay, and each receiver's delay and slew against the largest of that receiver. A state whose model fails fails the point, and the rule names the state.
 
-Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the arc's state. The equivalent capacitor is found by secant steps on a lumped load, from the total capacitance and half of it, at most 20 steps, until the driver's 50% delay matches the full net's within 0.05%.
+Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level in its named receiver state with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the state. Every receiver's output must start within 1% of one rail and end within 1% of the other, so a receiver whose side inputs block it stops the run. The equivalent capacitor is found by secant steps on a lumped load, from the total capacitance and half of it, at most 20 steps, until the driver's 50% delay matches the full net's within 0.05%.
 
 ### Load delays and slews
 
@@ -171,7 +174,7 @@ Each gate fails on a claim that misses without its row, a row whose text or figu
 
 ### OpenSTA beside ASKEW
 
-`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run. For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so each printed block is given to the written group whose delay table at the block's Ceff is closest to the printed delay. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so each printed block is given to the written group whose delay table at the block's Ceff is closest to the printed delay. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
@@ -192,4 +195,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the tables that still miss the centre check (`grid:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the grid rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 632 s on eight cores at commit 635e64e (the sample's characterisation 107 s, the gates with their report 316 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s). The gates run 6355 ngspice runs for their 1048 points, and the OpenSTA comparison runs on every point.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 632 s on eight cores at commit 635e64e (the sample's characterisation 107 s, the gates with their report 316 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s). The gates run 6355 ngspice runs for their 1048 points, and the OpenSTA comparison runs on every point.
