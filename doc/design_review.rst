@@ -448,9 +448,11 @@ remains.
      - ``tests/test_envelope.py`` (the point above against the written tables, and the same point as direct
        runs); ``tests/test_characterise.py::test_multi_state_tables_are_envelopes``,
        ``test_a_step_that_no_halving_resolves_leaves_its_arc_out`` and
-       ``test_envelope_states_are_written_beside_the_library``; ``tests/test_pending.py``; the
-       characterisation of sg13g2_a21oi_2, sg13g2_mux2_2 and sg13g2_xnor2_1 at the three corners
-       (report Characterisation, run at commit CHAR_COMMIT); CI's gates on the envelope arcs.
+       ``test_envelope_states_are_written_beside_the_library``;
+       ``tests/test_envelope.py::test_the_table_whose_states_cross_passes_the_centre_check``;
+       ``tests/test_pending.py``; the characterisation of all eight cells at the three corners, where every
+       table passes the centre check and no arc is left out (report Characterisation, runs at commits
+       58a0af5 and cbd9dfa); CI's gates on the envelope arcs.
    * - 32
      - A breakdown, a right-half-plane pole or an invalid pi model belongs to the net, but the rule left
        out the driver's claims, so one failed reduction on the driven RLC line would remove every kind of

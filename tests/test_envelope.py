@@ -94,3 +94,15 @@ def test_models_of_the_states_combine_each_figure_on_its_own():
     made = drive.combine_models([load_failed, first])
     assert made.ceff == 10e-15 and made.load_rule == "order" and not made.loads
     assert made.own_delay is None
+
+
+def test_the_table_whose_states_cross_passes_the_centre_check():
+    import json
+    from pathlib import Path
+
+    print("a21oi_2 B1 fall at typ, whose slowest state changes inside the table, in the committed run summary")
+    summary = json.loads(Path("reports/characterisation_typ_1p20V_25C.json").read_text())
+    table = summary["cells"]["sg13g2_a21oi_2"]["tables"]["B1 fall"]
+    print(f"  grid {table['grid']}, {table['checks']} centre checks, {len(table['unresolved'])} cells still missing")
+    assert table["checks"] > 0 and table["unresolved"] == []
+    assert summary["cells"]["sg13g2_a21oi_2"]["left_out"] == []

@@ -174,3 +174,13 @@ def test_missing_sta_fails(monkeypatch, tmp_path):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(reduced.ReducedError, match="nocell"):
         reduced.prepare("metal2_100um", "nocell", out=tmp_path)
+
+
+def test_opensta_reads_every_state_file_with_no_warning(tmp_path):
+    from pathlib import Path
+
+    files = sorted(Path("libs").glob("*/states/*.lib"))
+    print(f"{len(files)} files of side-state tables: {', '.join(str(path) for path in files)}")
+    assert len(files) == 6
+    script = "".join(f"read_liberty {path.resolve()}\n" for path in files) + "exit\n"
+    sta.run(script, tmp_path, "states")

@@ -13,7 +13,7 @@ make test
 
 The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. MAIN_JOB_TIME
 
-The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. CHARACTERISATION_TIME `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
+The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. From a cold cache it takes about 51 minutes on seven workers (section Characterisation). `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
 Sign-off needs the command `signoff`, which is installed on the project's machines and is not part of this repository. Run it as `signoff run signoff/askew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the project is not signed off until that list is empty.
 
@@ -65,7 +65,7 @@ Receiver capacitance is written for every input pin and edge as a table over the
 
 ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
 
-A full characterisation is long: at typ_1p20V_25C the eight cells took 59,714 points and 8,809 simulator core-seconds, 41 minutes on eight cores, of which sg13g2_mux2_2 and sg13g2_a21oi_2 took three quarters (report Characterisation, run at commit dfc94f1). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
+A full characterisation is long: ASKEW simulated 112,636 points of the eight cells at the three corners in 10,772 simulator core-seconds, 51 minutes of wall time on seven workers with a cold cache (19 minutes at typ_1p20V_25C, 15 at slow_1p08V_125C and 17 at fast_1p32V_m40C), and sg13g2_a21oi_2 took a third of it (report Characterisation, runs at commits 58a0af5 and cbd9dfa). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
 
 ## Nets and reduction
 
