@@ -293,9 +293,10 @@ that holds it is named instead, and the finding stays open until that part lands
      - Interpolation gets 1% or 0.5 ps with a centre check to match and up to five halvings, the driver
        model 3%, and 0.5% is kept as margin. The written Ceff is the charge balance at every point,
        changed only as a whole. Slow-input points of buf_8 are expected misses, listed by name.
-     - The centre check runs at 1% or 0.5 ps with five halvings (``tests/test_refine.py``), and the
-       table cells that still miss stand in ``signoff/pending`` as grid rows. The written Ceff is the
-       charge balance at every point, by one rule in ``askew/drive.py``, with the delay match beside it.
+     - The centre check runs at 1% or 0.5 ps with five halvings (``tests/test_refine.py``), and an arc
+       whose tables still miss is left out and stands in ``signoff/pending`` as an arc row. The written
+       Ceff is the charge balance at every point, by one rule in ``askew/drive.py``, with the delay match
+       beside it.
        The Ceff claims of buf_8 that miss the Ceff gate stand in ``signoff/pending``, and ``askew drive``
        writes no value for them (``tests/test_drive.py::
        test_drive_writes_every_edge_and_leaves_out_a_listed_claim``). The reports of each corner measure the
@@ -378,9 +379,9 @@ that holds it is named instead, and the finding stays open until that part lands
        ngspice there, most of the budget that the Ceff step needs. The misses stood in the report but not
        in ``signoff/pending``.
      - major
-     - The centre check is 1% or 0.5 ps with at most five halvings of a kit interval. A table cell that
-       still misses stands in ``signoff/pending`` as a grid row with its count and worst ratio, and CI
-       runs ``askew pending-grid`` against its own characterisation.
+     - The centre check is 1% or 0.5 ps with at most five halvings of a kit interval. An arc whose tables
+       still miss is left out of the written library and stands in ``signoff/pending`` as an arc row with
+       its count and worst ratio, and CI runs ``askew pending-arcs`` against its own characterisation.
      - ``tests/test_refine.py``: ``test_sharp_first_interval_needs_three_halvings``,
        ``test_interval_that_needs_six_halvings_is_listed`` and ``test_limits_of_the_centre_check``;
        ``tests/test_pending.py``. The rebuilt libraries of sg13g2_inv_2 and sg13g2_buf_8 have no table

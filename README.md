@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. MAIN_JOB_TIME
+The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and a cold cache, `make` took 658 s at commit d102319, of which the gates' 7113 ngspice runs took 452 s and the installation of `.venv` about two minutes, and left `git status` clean.
 
 The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. From a cold cache it takes about 51 minutes on seven workers (section Characterisation). `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
