@@ -22,15 +22,22 @@ $(VENV)/.installed: pyproject.toml
 test: $(VENV)/.installed
 	$(VENV)/bin/pytest
 
-# Characterise every cell at every corner into build/lib, bench the session and write the report
+# Characterise every cell at every corner into build/lib, bench the session and write the report, then the
+# receiver models of the other cells that the fixture's nets reach
 characterisation: $(VENV)/.installed
 	$(ASKEW) characterise-all
+	$(ASKEW) receivers
 
-# Copy a fresh build of every corner over the committed libraries, with each state's tables
+# Copy a fresh build of every corner over the committed libraries, with each state's tables and the
+# receiver-only files
 libs:
 	for folder in build/lib/*_*C; do \
-	    corner=libs/$$(basename $$folder); mkdir -p $$corner/states && cp $$folder/*.lib $$corner/ && \
-	    rm -f $$corner/states/*.lib && if ls $$folder/states/*.lib >/dev/null 2>&1; then cp $$folder/states/*.lib $$corner/states/; fi; \
+	    corner=libs/$$(basename $$folder); cp $$folder/*.lib $$corner/ && \
+	    for part in states receivers; do \
+	        if ls $$folder/$$part/*.lib >/dev/null 2>&1; then \
+	            mkdir -p $$corner/$$part && rm -f $$corner/$$part/*.lib && cp $$folder/$$part/*.lib $$corner/$$part/; \
+	        fi; \
+	    done; \
 	done
 
 # Refresh the committed reports from the last runs in build/reports, which they name with their commits

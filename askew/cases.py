@@ -1,6 +1,7 @@
 # Test nets
 
 import random
+import re
 import sys
 import tomllib
 from fractions import Fraction
@@ -27,14 +28,21 @@ class CaseError(ValueError):
     pass
 
 
-def load(case, folder=FOLDER):
-    """A case by name or SPEF path: its net and its side file's terminations, if any."""
+def case_name(case, net=None):
+    """A case's name for its folders: the file's stem, and the net's name where a file holds several."""
+    stem = Path(case).stem
+    return stem if net is None else f"{stem}_{re.sub(r'[^A-Za-z0-9_]', '_', net)}"
+
+
+def load(case, folder=FOLDER, net=None):
+    """A case by name or SPEF path: its net (the one named, in a file of several) and its side file's
+    terminations, if any."""
     path = Path(case)
     if path.suffix != ".spef":
         path = Path(folder) / f"{case}.spef"
     if not path.is_file():
         raise CaseError(f"case {case}: {path} not found")
-    net = spef.read(path).net()
+    net = spef.read(path).net(net)
     side = path.with_suffix(".toml")
     if not side.is_file():
         return net, None

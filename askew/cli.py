@@ -20,6 +20,7 @@ from .drive import GateError
 from .written import WrittenError
 from .gate import ReportError
 from .reduced import ReducedError
+from .receivers import ReceiverError
 from .spef import SpefError
 
 DRIVERS = ["sg13g2_buf_8", "sg13g2_inv_2", "sg13g2_a21oi_2", "sg13g2_nor3_1", "sg13g2_mux2_2", "sg13g2_xnor2_1"]
@@ -336,6 +337,41 @@ def cmd_run(args):
     return 0
 
 
+def reached_pins(paths, written):
+    """Cell to input pins that the nets of the SPEF files reach, for the cells that are not written in full."""
+    from . import spef
+
+    found = {}
+    for path in paths:
+        for net in spef.read(path).nets.values():
+            for name in net.receivers:
+                cell = net.pins[name].cell
+                if cell is None:
+                    raise ReceiverError(f"{path}: net {net.name} reaches port {name}, which has no cell")
+                if cell not in written:
+                    found.setdefault(cell, set()).add(name.rpartition(":")[2])
+    return {cell: sorted(pins) for cell, pins in sorted(found.items())}
+
+
+def cmd_receivers(args):
+    from .receivers import characterise_receivers, write_receivers
+    from .runner import Runner
+
+    kit = Kit()
+    revision = commit()
+    pins = reached_pins(args.spef, set(CELLS))
+    command = f"askew receivers --spef {' '.join(args.spef)}"
+    print(f"receiver models of {sum(len(each) for each in pins.values())} pins of {len(pins)} cells")
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        for corner in args.corners:
+            models = characterise_receivers(kit, corner, list(pins), runner, pins)
+            for model in models.values():
+                print(f"  wrote {write_receivers(model, Path(args.out) / corner, command)}")
+    print(f"at commit {revision}")
+    return 0
+
+
 def cmd_gate(args):
     from . import gate
     from .drive import read_points
@@ -409,7 +445,7 @@ def cmd_compare(args):
 
 
 def cmd_drive(args):
-    from . import drive, reduced
+    from . import cases, drive, reduced
     from .gate import SETUP_ERRORS, model_points
     from .pending import read_rows
     from .runner import Runner
@@ -420,11 +456,12 @@ def cmd_drive(args):
     rows = read_rows(args.pending)
 
     # A net whose own model failed is refused before anything is written for it
-    name = Path(args.case).stem
+    name = cases.case_name(args.case, args.net)
     if f"reduce:{name}" in rows:
         raise GateError(f"net {name} is refused: it stands in {args.pending} as reduce:{name} "
                         f"({rows[f'reduce:{name}']})")
-    prepared = reduced.prepare(args.case, args.driver, corner=args.corner, out=args.out, libraries=args.libs)
+    prepared = reduced.prepare(args.case, args.driver, corner=args.corner, out=args.out, libraries=args.libs,
+                               net_name=args.net)
     if prepared.reduction.pi is None:
         raise GateError(f"net {name} is refused: its pi model is invalid ({prepared.reduction.invalid})")
     library = WrittenLibrary(args.libs)
@@ -436,7 +473,8 @@ def cmd_drive(args):
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
         models = model_points(kit, items, runner, runner.workers)
-    command = f"askew drive {args.case} --driver {args.driver} --corner {args.corner}"
+    command = (f"askew drive {args.case} --driver {args.driver} --corner {args.corner}"
+               + (f" --net {args.net}" if args.net else ""))
     path = prepared.folder / "ceff.txt"
     path.write_text(drive.drive_table(points, models, rows, command, revision))
     print(path.read_text(), end="")
@@ -531,6 +569,7 @@ def main(argv=None):
 
     sub = commands.add_parser("drive", help="Ceff and the driver's delay and slew of a case for every arc")
     sub.add_argument("case", help="a case name in tests/cases or a SPEF file")
+    sub.add_argument("--net", help="the net to drive, in a SPEF file of several (a fixture)")
     sub.add_argument("--driver", required=True)
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--slews", nargs="+", type=float, default=[0.05, 0.25, 0.9], help="input slews in ns")
@@ -546,6 +585,16 @@ def main(argv=None):
     sub.add_argument("--slews", nargs="+", type=float, default=[0.05, 0.25, 0.9], help="input slews in ns")
     sub.add_argument("--out", default="build/out", help="folder for the written files (CORNER/CASE/DRIVER below it)")
     sub.set_defaults(handler=cmd_run)
+
+    sub = commands.add_parser("receivers", help="receiver-only Liberty of the cells that fixture nets reach")
+    sub.add_argument("--spef", nargs="+", default=["tests/fixtures/mac8/mac8.spef"])
+    sub.add_argument("--corners", nargs="+", default=CORNERS)
+    sub.add_argument("--out", default="build/lib", help="folder of CORNER/receivers/CELL.lib")
+    sub.add_argument("--run", default="build/run")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.set_defaults(handler=cmd_receivers)
 
     sub = commands.add_parser("characterise-all",
                               help="characterise every cell at every corner, bench and write the report")
@@ -564,7 +613,7 @@ def main(argv=None):
     try:
         return args.handler(args) or 0
     except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, LibertyError, PendingError, MappingError, GateError, WrittenError, ReportError) as error:
+            SingularMatrix, ReducedError, ReceiverError, LibertyError, PendingError, MappingError, GateError, WrittenError, ReportError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

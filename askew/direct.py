@@ -7,7 +7,8 @@ from string import Template
 
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
 from .characterise import edge_commands, edges, measure, nldm_job, side_inputs
-from .logic import Function, FunctionError, receiver_state, when_string
+from .logic import Function, when_string
+from .receivers import ReceiverError, named_state, receiver_cell
 from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
@@ -31,7 +32,7 @@ class Receiver:
     state: dict
 
     def settled_output(self, in_edge):
-        """Whether the receiver's output ends high once its input has made the edge."""
+        """Whether a combinational receiver's output ends high once its input has made the edge."""
         level = 1 if in_edge == "rise" else 0
         return Function(self.cell.function)({**self.state, self.input: level})
 
@@ -42,14 +43,12 @@ def receivers_of(kit, corner_name, net):
     found = []
     for name in net.receivers:
         cell_name = net.pins[name].cell or DEFAULT_RECEIVER[0]
-        cell = kit.cell(corner_name, cell_name)
         _, _, pin = name.rpartition(":")
-        if pin not in cell.inputs:
-            raise DirectError(f"load {name}: {cell_name} has no input {pin}")
         try:
-            state = receiver_state(Function(cell.function), pin, cell.inputs)
-        except FunctionError as error:
-            raise DirectError(f"load {name}: {cell_name} {error}") from error
+            cell = receiver_cell(kit, corner_name, cell_name)
+            state = named_state(cell, pin)
+        except ReceiverError as error:
+            raise DirectError(f"load {name}: {error}") from error
         found.append(Receiver(pin=name, cell=cell, input=pin, state=state))
     return found
 
@@ -93,8 +92,8 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         ports[receiver.input] = names[receiver.pin]
         ports[receiver.cell.output] = f"out{number}"
         for other, level in receiver.state.items():
-            ports[other] = "VDD" if level else "VSS"
-        load = receiver.cell.arcs[0].grids["cell_rise"][1][0] * header.cap_scale
+            ports[other] = f"out{number}" if level == receiver.cell.output else ("VDD" if level else "VSS")
+        load = receiver.cell.smallest_load * header.cap_scale
         receiver_lines += [f"X{number + 1} {' '.join(ports[port] for port in receiver.cell.ports)} "
                            f"{receiver.cell.name}", f"Cout{number} out{number} 0 {load!r}"]
         total += RECEIVER_ALLOWANCE
@@ -111,7 +110,7 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
     ]
     settle = {"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)}
-    # Each receiver's output must have switched too, as its named state lets it
+    # A combinational receiver's output must have switched too, as its named state lets it
     for number, receiver in enumerate(receivers, start=1):
         node = names[receiver.pin]
         control += [
@@ -119,10 +118,14 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
             f"meas tran tlower{number} when v({node})={v_lower:.6g} {out_edge}=1",
             f"meas tran tupper{number} when v({node})={v_upper:.6g} {out_edge}=1",
             f"meas tran vsettle{number} find v({node}) at={tstop * 0.9999:.6g}",
+        ]
+        settle[f"vsettle{number}"] = settle["vsettle"]
+        if receiver.cell.sequential:
+            continue
+        control += [
             f"meas tran vbefore{number} find v(out{number}) at={RAMP_DELAY / 2:.6g}",
             f"meas tran vswitch{number} find v(out{number}) at={tstop * 0.9999:.6g}",
         ]
-        settle[f"vsettle{number}"] = settle["vsettle"]
         high = receiver.settled_output(out_edge)
         settle[f"vbefore{number}"] = (0.0 if high else vdd, SETTLE_SHARE * vdd)
         settle[f"vswitch{number}"] = (vdd if high else 0.0, SETTLE_SHARE * vdd)

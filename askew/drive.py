@@ -137,7 +137,8 @@ def setting(kit, library, point, net=None):
         net, _ = cases.load(point.case)
     net = renamed_driver(net, f"drv:{kit_cell.output}", point.driver)
     receivers = direct.receivers_of(kit, point.corner, net)
-    cells = {receiver.pin: library.cell(point.corner, receiver.cell.name) for receiver in receivers}
+    cells = {receiver.pin: library.receiver(point.corner, receiver.cell.name, receiver.input)
+             for receiver in receivers}
     pins = {receiver.pin: cells[receiver.pin].capacitance[receiver.input] for receiver in receivers}
     total = float(net.capacitance) / written.cap_unit + sum(pins.values())
     if total > written.max_capacitance:

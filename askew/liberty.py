@@ -116,10 +116,8 @@ def write_cell(model, folder, command="askew characterise"):
     return path
 
 
-def _library_text(model, arcs, name, title):
-    header = model.header
-    corner = model.corner
-    cell = model.cell
+def header_lines(header, corner, name, title):
+    """The library group's opening: its title, the kit header's units and thresholds, and the corner."""
     lines = [
         f"/* {title} */",
         f"library ({name}) {{",
@@ -141,6 +139,13 @@ def _library_text(model, arcs, name, title):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
+    return lines
+
+
+def _library_text(model, arcs, name, title):
+    header = model.header
+    cell = model.cell
+    lines = header_lines(header, model.corner, name, title)
 
     # One template for each table shape
     templates = {}

@@ -38,10 +38,21 @@ def cell_liberty(corner, cell, libraries=LIBRARIES):
     return path
 
 
-def prepare(case, driver_cell, corner=DEFAULT_CORNER, out="build/out", libraries=LIBRARIES, exact=False):
+def receiver_liberty(corner, cell, pin, libraries=LIBRARIES):
+    """The file that models a receiver: the cell's written Liberty, else its receiver-only file."""
+    paths = (Path(libraries) / corner / f"{cell}.lib", Path(libraries) / corner / "receivers" / f"{cell}.lib")
+    for path in paths:
+        if path.is_file():
+            return path
+    raise ReducedError(f"receiver {pin} ({cell}) has no receiver model at {corner}: neither {paths[0]} nor "
+                       f"{paths[1]} exists")
+
+
+def prepare(case, driver_cell, corner=DEFAULT_CORNER, out="build/out", libraries=LIBRARIES, exact=False,
+            net_name=None):
     """Write the case's net for the driver, its reduced SPEF (when the pi model is valid) and a netlist."""
-    net, _ = cases.load(case)
-    name = Path(case).stem
+    net, _ = cases.load(case, net=net_name)
+    name = cases.case_name(case, net_name)
     paths = {driver_cell: cell_liberty(corner, driver_cell, libraries)}
     driver = liberty.read_pins(paths[driver_cell], driver_cell)
     net = spef.renamed_driver(net, f"{sta.DRIVER_INSTANCE}:{driver.output}", driver_cell)
@@ -51,11 +62,11 @@ def prepare(case, driver_cell, corner=DEFAULT_CORNER, out="build/out", libraries
     for pin in net.receivers:
         cell = net.pins[pin].cell or DEFAULT_RECEIVER
         if cell not in paths:
-            paths[cell] = cell_liberty(corner, cell, libraries)
+            paths[cell] = receiver_liberty(corner, cell, pin, libraries)
         receivers[pin] = liberty.read_pins(paths[cell], cell)
         _, input_pin = sta.instance_pin(pin)
         if input_pin not in receivers[pin].inputs:
-            raise ReducedError(f"{name}: receiver {pin} names no input of {cell}")
+            raise ReducedError(f"{name}: receiver {pin} ({cell} pin {input_pin}) has no receiver model at {corner}")
         loads[pin] = Fraction(receivers[pin].inputs[input_pin])
 
     reduction = pimodel.reduce_net(net, loads, exact=exact)

@@ -164,10 +164,12 @@ def read_cell(path, corner):
             tables[kind] = _table(found[0], f"{where} {kind}")
         arcs.append(WrittenArc(pin=pin, when=when, sense=str(timing.get("timing_sense", "")).strip('"'),
                                tables=tables))
-    if "max_capacitance" not in output:
+    # A receiver-only file has no arcs, and so no max_capacitance
+    if "max_capacitance" not in output and arcs:
         raise WrittenError(f"{path}: {name} has no max_capacitance")
+    max_capacitance = float(output["max_capacitance"]) if "max_capacitance" in output else None
     return WrittenCell(name=name, corner=corner, output=str(output.args[0]).strip('"'),
-                       max_capacitance=float(output["max_capacitance"]), time_unit=time_unit, cap_unit=cap_unit,
+                       max_capacitance=max_capacitance, time_unit=time_unit, cap_unit=cap_unit,
                        capacitance=capacitance, arcs=arcs, receivers=receivers)
 
 
@@ -195,6 +197,21 @@ class WrittenLibrary:
                 raise WrittenError(f"{name} is not written at {corner} ({path} is missing)")
             self.cells[key] = read_cell(path, corner)
         return self.cells[key]
+
+    def receiver(self, corner, name, pin):
+        """The cell that models a receiver pin: its written Liberty, else its receiver-only file."""
+        key = (corner, name)
+        if key not in self.cells:
+            paths = (self.folder / corner / f"{name}.lib", self.folder / corner / "receivers" / f"{name}.lib")
+            found = [path for path in paths if path.is_file()]
+            if not found:
+                raise WrittenError(f"{name} pin {pin} has no receiver model at {corner} (neither {paths[0]} nor "
+                                   f"{paths[1]} exists)")
+            self.cells[key] = read_cell(found[0], corner)
+        cell = self.cells[key]
+        if pin not in cell.capacitance:
+            raise WrittenError(f"{name} pin {pin} has no receiver model at {corner}: its file has no pin {pin}")
+        return cell
 
     def state_arc(self, corner, name, pin, state_when):
         """One side state's own tables of an envelope group, from CORNER/states/CELL.lib."""

@@ -135,21 +135,29 @@ def test_a_nand2_receiver_switches_its_output(session, kit, corner):
         session.run(job)
 
 
-def test_a_receiver_pin_that_never_switches_the_output_is_refused(kit, corner):
+def test_a_receiver_pin_that_never_switches_the_output_is_refused(kit, corner, monkeypatch):
     from dataclasses import replace
 
     print("a made-up receiver whose function ignores its pin has no named state")
     cell = kit.cell(corner, "sg13g2_inv_2")
     net = _nand_net(cell)
-    original = kit.cell
+    original = direct.receiver_cell
 
-    def cells(corner_name, name):
-        found = original(corner_name, name)
+    def cells(kit, corner_name, name):
+        found = original(kit, corner_name, name)
         return replace(found, function="B") if name == "sg13g2_nand2_1" else found
 
-    kit.cell = cells
-    try:
-        with pytest.raises(direct.DirectError, match="ld1:A: sg13g2_nand2_1 pin A has no named receiver state"):
-            direct.receivers_of(kit, corner, net)
-    finally:
-        kit.cell = original
+    monkeypatch.setattr(direct, "receiver_cell", cells)
+    with pytest.raises(direct.DirectError, match="ld1:A: sg13g2_nand2_1 pin A has no named receiver state"):
+        direct.receivers_of(kit, corner, net)
+
+
+def test_a_flip_flop_reset_pin_is_refused_by_name(kit, corner):
+    from dataclasses import replace
+
+    print("a net into sg13g2_dfrbpq_1 RESET_B, whose named state is not built")
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    net = _nand_net(cell)
+    net.pins["ld1:RESET_B"] = replace(net.pins.pop("ld1:A"), name="ld1:RESET_B", cell="sg13g2_dfrbpq_1")
+    with pytest.raises(direct.DirectError, match="ld1:RESET_B: sg13g2_dfrbpq_1 pin RESET_B has no named receiver"):
+        direct.receivers_of(kit, corner, net)
