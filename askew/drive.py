@@ -17,6 +17,8 @@ from .written import compact_when
 COLUMNS = ("corner", "driver", "pin", "when", "edge", "slew", "case")
 GATE_SLEWS = (0.05, 0.25, 0.9)
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
+# A case may be a fixture's net, FIXTURE.NET
+CASE = re.compile(r"^[A-Za-z0-9_]+(\.[A-Za-z0-9_]+)?$")
 WHEN = re.compile(r"^[A-Za-z0-9_!&]*$")
 
 
@@ -47,8 +49,9 @@ def parse_point(fields, where):
     if len(fields) != len(COLUMNS):
         raise GateError(f"{where}: {len(fields)} fields where {len(COLUMNS)} are wanted ({', '.join(COLUMNS)})")
     corner, driver, pin, when, edge, slew, case = (field.strip() for field in fields)
-    for name, value in (("corner", corner), ("driver", driver), ("pin", pin), ("case", case)):
-        if not NAME.match(value):
+    for name, value, pattern in (("corner", corner, NAME), ("driver", driver, NAME), ("pin", pin, NAME),
+                                 ("case", case, CASE)):
+        if not pattern.match(value):
             raise GateError(f"{where}: {name} '{value}' is empty or garbled")
     if not WHEN.match(when):
         raise GateError(f"{where}: when '{when}' is garbled")

@@ -21,6 +21,8 @@ LINES = ("metal2_100um", "metal2_300um", "metal2_1mm", "metal2_2mm", "metal2_3mm
          "line_10kohm")
 TREES = ("tree_balanced_4", "tree_balanced_2")
 SHORT = ("metal2_100um",)
+# The routed fixture, whose nets a claim takes from the largest down
+FIXTURE = "mac8"
 
 # The driver's resistance is the slope of its delay table between these loads, at this input slew, over ln 2
 SLOPE_LOADS = (0.05, 0.15)
@@ -61,9 +63,16 @@ def total_capacitance(library, corner, case):
     unit = library.cell(corner, cases.RECEIVER_CELL).cap_unit
     total = float(net.capacitance) / unit
     for name in net.receivers:
-        cell = library.cell(corner, net.pins[name].cell or cases.RECEIVER_CELL)
-        total += cell.capacitance[name.rpartition(":")[2]]
+        pin = name.rpartition(":")[2]
+        total += library.receiver(corner, net.pins[name].cell or cases.RECEIVER_CELL, pin).capacitance[pin]
     return total
+
+
+def fixture_nets(library, corner, fixture=FIXTURE):
+    """The fixture's nets as cases, by their capacitance with the receivers' pins, largest first; the first
+    in name order of equals."""
+    names = [f"{fixture}.{name}" for name in cases.fixture_spef(fixture).nets]
+    return tuple(sorted(names, key=lambda case: (-total_capacitance(library, corner, case), case)))
 
 
 def fits(library, corner, driver, case):
@@ -91,22 +100,24 @@ def nearest_lines(resistance, resistances):
     return tuple(sorted(LINES, key=lambda case: abs(math.log(resistances[case] / resistance))))
 
 
-def places(resistance, resistances):
+def places(resistance, resistances, fixture):
     return (Place("fast input into the longest line", FAST, LONGEST),
             Place("middle input into the longest line", MIDDLE, LONGEST),
             Place("slow input into the line as resistive as the driver", SLOW,
                   nearest_lines(resistance, resistances)),
             Place("fast input into a receiver-dominated tree", FAST, TREES),
             Place("slow input into a receiver-dominated tree", SLOW, TREES),
-            Place("middle input into 100 um", MIDDLE, SHORT))
+            Place("middle input into 100 um", MIDDLE, SHORT),
+            Place("middle input into the largest fixture net", MIDDLE, fixture))
 
 
-def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None):
-    """The six points that every claim of an arc and edge is judged at."""
+def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
+    """The seven points that every claim of an arc and edge is judged at."""
     resistances = resistances or {case: line_resistance(case) for case in LINES}
+    fixture = fixture or fixture_nets(library, corner)
     cell = library.cell(corner, driver)
     chosen = []
-    for place in places(driver_resistance(cell, arc, edge), resistances):
+    for place in places(driver_resistance(cell, arc, edge), resistances, fixture):
         fitting = [case for case in place.cases
                    if (reach[case] if reach is not None else fits(library, corner, driver, case))]
         if not fitting:
@@ -146,12 +157,16 @@ def required(library):
     resistances = {case: line_resistance(case) for case in LINES}
     wanted = {}
     for corner in CORNERS:
+        fixture = fixture_nets(library, corner)
+        totals = {case: total_capacitance(library, corner, case)
+                  for case in set(LONGEST + LINES + TREES + SHORT + fixture)}
         for driver in library.names(corner):
-            reach = {case: fits(library, corner, driver, case) for case in set(LONGEST + LINES + TREES + SHORT)}
+            limit = library.cell(corner, driver).max_capacitance
+            reach = {case: total <= limit for case, total in totals.items()}
             for arc in library.cell(corner, driver).arcs:
                 for edge in EDGES:
                     wanted[(corner, driver, arc.pin, arc.when, edge)] = fixed_set(
-                        library, corner, driver, arc, edge, resistances, reach)
+                        library, corner, driver, arc, edge, resistances, reach, fixture)
     return wanted
 
 

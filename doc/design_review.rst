@@ -392,10 +392,9 @@ Review of claims, envelopes and real nets
 
 A later review of the plan, after the Ceff and load gates had landed, worked its cases with the committed
 gate lists, sign-off's arcs check, OpenSTA and ngspice decks of its own. This table keeps that review's own
-numbers, which are not the rows above. Findings 31 and 33 belong to parts that are not built yet, and
-stand in ``signoff/pending`` as ``review:receiver_states`` and ``review:real_net_budget``. For finding 31,
-combinational receivers are held in their named state now, and the states of flip-flop pins are what
-remains.
+numbers, which are not the rows above. Finding 33 belongs to a part that is not built yet and stands in
+``signoff/pending`` as ``review:real_net_budget``. Of finding 31, the named state of an asynchronous reset
+on its active edge is not built yet, and stands as ``review:receiver_states``.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +453,20 @@ remains.
        ``tests/test_pending.py``; the characterisation of all eight cells at the three corners, where every
        table passes the centre check and no arc is left out (report Characterisation, runs at commits
        58a0af5 and cbd9dfa); CI's gates on the envelope arcs.
+   * - 31
+     - A flip-flop's D, its clock on the falling edge and a reset on its release never switch an output, so
+       "the state that lets the pin switch the output" does not exist, and the D pin of a D flip-flop with
+       reset measured 1.72 fF with the reset released and 0.96 fF with it asserted.
+     - major
+     - Every receiver pin has a named state, used by its receiver tables and by the direct runs: a
+       combinational pin its first side state that lets it switch the output, a flip-flop's D its clear
+       released and its clock low, its clock its clear released and D tied to Q. A pin without one is
+       refused by name; the reset's own state is not built yet.
+     - ``tests/test_receivers.py``: ``test_flip_flop_d_and_clock_against_an_integrator`` (sg13g2_dfrbpq_1
+       D and CLK against an integrator of the input current, and the asserted reset 44% off) and
+       ``test_named_states_of_a_flip_flop``; ``tests/test_direct.py``:
+       ``test_a_nand2_receiver_switches_its_output`` and ``test_a_flip_flop_reset_pin_is_refused_by_name``;
+       ``tests/test_fixtures.py::test_a_fixture_net_in_a_direct_run_matches_a_deck_of_its_own``.
    * - 32
      - A breakdown, a right-half-plane pole or an invalid pi model belongs to the net, but the rule left
        out the driver's claims, so one failed reduction on the driven RLC line would remove every kind of

@@ -251,12 +251,39 @@ def test_every_written_arc_and_edge_has_its_full_set_at_every_corner(library, fi
     for corner, cell, pin, when in library.arcs():
         for edge in gatelist.EDGES:
             points = fixed[(corner, cell, pin, when, edge)]
-            assert [point.slew for point in points] == [0.05, 0.25, 0.9, 0.05, 0.9, 0.25]
+            assert [point.slew for point in points] == [0.05, 0.25, 0.9, 0.05, 0.9, 0.25, 0.25]
             assert points[0].case == points[1].case == "metal2_3mm"
             assert points[3].case == points[4].case == "tree_balanced_4" and points[5].case == "metal2_100um"
             assert points[2].case in gatelist.LINES
+            assert points[6].case == "mac8.clknet_0_clk"
             assert all(point.key in listed for point in points), (corner, cell, pin, when, edge)
-    print(f"{len(fixed)} arc-edges with six points each")
+    print(f"{len(fixed)} arc-edges with seven points each")
+
+
+def test_the_fixture_nets_go_largest_first_and_give_way_beyond_max_capacitance(library):
+    order = gatelist.fixture_nets(library, TYP)
+    totals = [gatelist.total_capacitance(library, TYP, case) for case in order]
+    print(f"{len(order)} fixture nets, the largest {order[0]} at {totals[0] * 1e3:.2f} fF")
+    assert len(order) == 254 and totals == sorted(totals, reverse=True)
+    cell = library.cell(TYP, "sg13g2_nor3_1")
+    arc = cell.arc("A", "")
+    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES}
+    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.TREES + gatelist.SHORT
+                                        + order)}
+    reach[order[0]] = False
+    points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, order)
+    assert points[6].case == order[1]
+
+
+def test_a_fixture_net_with_a_receiver_without_its_model_fails(library, tmp_path):
+    import shutil
+
+    from askew.written import WrittenError, WrittenLibrary
+
+    shutil.copytree("libs", tmp_path / "libs")
+    (tmp_path / "libs" / TYP / "receivers" / "sg13g2_o21ai_1.lib").unlink()
+    with pytest.raises(WrittenError, match="sg13g2_o21ai_1 pin A[12] has no receiver model"):
+        gatelist.fixture_nets(WrittenLibrary(tmp_path / "libs"), TYP)
 
 
 def test_the_resistive_line_follows_the_driver(library, fixed):
@@ -285,13 +312,15 @@ def test_a_case_beyond_max_capacitance_gives_way_to_the_next_that_fits(library):
     resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES}
     reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.TREES + gatelist.SHORT)}
     reach.update(metal2_3mm=False, line_10kohm=False, tree_balanced_4=False)
-    points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach)
+    fixture = ("mac8._0003_",)
+    reach.update({fixture[0]: True})
+    points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, fixture)
     print([point.key for point in points])
     assert [point.case for point in points] == ["metal2_2mm", "metal2_2mm", "line_5kohm", "tree_balanced_2",
-                                               "tree_balanced_2", "metal2_100um"]
+                                               "tree_balanced_2", "metal2_100um", "mac8._0003_"]
     reach.update(metal2_100um=False)
     with pytest.raises(gatelist.ListError, match="middle input into 100 um"):
-        gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach)
+        gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, fixture)
 
 
 def test_the_lists_keep_the_review_and_draw_points():

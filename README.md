@@ -28,12 +28,13 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew characterise-all` | characterises all eight cells at the three corners, benches and reports (`make characterisation`) |
 | `askew run [--corner C]` | drives every case with every driver from the committed libraries and writes each reduced SPEF and `ceff.txt` under `build/out/C/` (`make` runs it, then the gates and the misses) |
 | `askew map` | merges each corner's committed Liberty into `build/lib/merged/CORNER.lib` and maps a 4-bit adder and an 8:1 multiplexer tree onto it with Yosys |
+| `askew receivers` | writes the receiver models of every cell pin that the fixture's nets reach and that ASKEW does not characterise in full, at the three corners, to `build/lib/CORNER/receivers/CELL.lib` (`make characterisation` runs it) |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER`, with its `states` folder, over the committed `libs/CORNER` |
 | `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies the gate, corner and OpenSTA reports of the last gate run |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
-| `askew drive NET --driver CELL [--corner C]` | writes the reduced SPEF of a case or SPEF file and `ceff.txt`, with Ceff, the driver delay, the table's transition at Ceff and every receiver's delay and slew for every arc, edge and input slew, under `build/out/C/NET/CELL/` |
+| `askew drive NET --driver CELL [--corner C] [--net NAME]` | writes the reduced SPEF of a case or SPEF file and `ceff.txt`, with Ceff, the driver delay, the table's transition at Ceff and every receiver's delay and slew for every arc, edge and input slew, under `build/out/C/NET/CELL/` |
 | `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
 | `askew report --gates` | writes the error histograms and shares of each corner to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses |
 | `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
@@ -63,6 +64,8 @@ Input capacitance is the charge that the input source delivers over the full swi
 
 Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, in the pin's named receiver state. For a combinational pin that is the first side state that lets the pin switch the output, counting the side inputs up in binary in the cell's pin order from all low (sg13g2_nand2_1 A with B high, sg13g2_a21oi_2 B1 with A1 and A2 low, sg13g2_mux2_2 S with A0 low and A1 high). The direct runs hold every receiver in the same state. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
 
+A fixture net reaches 29 kinds of cell, and each receiver pin needs its model. A cell that ASKEW characterises in full takes its pins from its own Liberty. For the others, `askew receivers` writes receiver-only files to `libs/CORNER/receivers/CELL.lib`, a folder that sign-off's globs do not read: each pin that the fixture's nets reach gets `capacitance`, `rise_capacitance`, `fall_capacitance` and `receiver_capacitance1` and `2` for each edge over the kit's input slews, at the smallest load of the cell's tables, in its named state, and no timing arc. OpenSTA reads all 72 files with no warning. A flip-flop's D pin is held with its clear released and its clock low, and its clock pin with its clear released and D tied to its own Q, so that either clock edge leaves Q as it is. On sg13g2_dfrbpq_1 D at typ_1p20V_25C that gives 1.72 fF over the full swing, and an integrator of the input current in a second deck agrees with both halves to 0.001 fF, where the reset asserted would give 44% less (`tests/test_receivers.py`). The charge is integrated from the start of the ramp, because a flip-flop's input leaks about 6 pA during the 2 ns that its state is given to settle. A pin without a named state (the flip-flop's RESET_B, for which none is built yet) is refused by name, and a net that reaches a pin without a model is refused with its cell and pin.
+
 ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
 
 A full characterisation is long: ASKEW simulated 112,636 points of the eight cells at the three corners in 10,772 simulator core-seconds, 51 minutes of wall time on seven workers with a cold cache (19 minutes at typ_1p20V_25C, 15 at slow_1p08V_125C and 17 at fast_1p32V_m40C), and sg13g2_a21oi_2 took a third of it (report Characterisation, runs at commits 58a0af5 and cbd9dfa). CI therefore rebuilds a fixed sample without the cache (sg13g2_inv_2 and sg13g2_nor3_1 at typ_1p20V_25C, sg13g2_inv_2 at the other two corners), and sign-off's `[[rebuilt]]` entries compare it with the committed files.
@@ -80,6 +83,8 @@ A case is one SPEF file in `tests/cases` with one `*D_NET` named `net1`, a drive
 | `rlc_metal2_1mm` | 1 mm of Metal2 with 1 nH in 10 half-sections (C/2, R, L, C/2), so the driver pin carries capacitance |
 | `ref_rc_line` | 60 sections of 10 ohm and 10 fF, 50 ohm source, 1 Mohm load |
 | `ref_rlc_line` | 20 sections of 2 ohm, 1 nH and 1 pF, 25 ohm source, 50 ohm load |
+
+Real nets come from a design of the project's own, `askew/designs/mac8.v`, an 8-bit by 8-bit multiply-accumulate into 16 bits with registered operands (736 cells, 33 of them sg13g2_dfrbpq_1). It is placed and routed on ihp-sg13g2 with the OpenROAD flow and extracted with OpenRCX by `bash tests/fixtures/mac8/route.sh`, which runs the flow with `tests/fixtures/mac8/config.mk` (seed 7, eight cores) in `build/flow/mac8` in about four minutes, and then `python -m askew.fixtures`. That step cuts the flow's SPEF to the 254 nets whose driver is one of the eight characterised cells and keeps each net, the name map and the ports as the extractor wrote them, so `tests/fixtures/mac8/mac8.spef` (221 kB, committed by force) and the routed netlist `mac8.v` stay under 300 kB together. A fixture net is a case named `mac8.NET`, and `askew drive tests/fixtures/mac8/mac8.spef --driver CELL --net NAME` drives one of its nets like any case, with the net's own receivers.
 
 The reader follows IEEE 1481. It takes the four header units, `*NAME_MAP`, `*PORTS` and `*D_NET` with `*CONN`, `*CAP`, `*RES` and `*INDUC`, and keeps every value as an exact fraction in SI units. A coupling capacitor is grounded with a factor of 1, as OpenSTA does by default. A missing unit, an unknown node or keyword, a negative, zero (resistor or inductor) or non-numeric value, a net without a driver or with two, and a node that no resistor or inductor reaches from the driver each stop the read with the file and line.
 
@@ -149,7 +154,7 @@ Each receiver takes its `receiver_capacitance1` up to its own 50% point and its 
 | slew (input, ns) | 0.25 |
 | case | metal2_2mm |
 
-ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay, load delay and load slew for one written arc: corner, cell, pin, `when` and output edge. Every claim is judged at the same fixed set of six points:
+ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay, load delay and load slew for one written arc: corner, cell, pin, `when` and output edge. Every claim is judged at the same fixed set of seven points:
 
 | input slew (ns) | case | gives way, where the driver's `max_capacitance` excludes it, to |
 |---|---|---|
@@ -159,6 +164,7 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 | 0.05 | `tree_balanced_4`, a receiver-dominated tree | `tree_balanced_2` |
 | 0.9 | `tree_balanced_4` | `tree_balanced_2` |
 | 0.25 | `metal2_100um` | none |
+| 0.25 | the fixture net of the largest capacitance with its receivers' pins (`mac8.clknet_0_clk`, the clock root with eight sg13g2_buf_8 pins) | the next largest fixture net |
 
 The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), and the four points of a random draw off the lists whose load slews missed. A test holds the committed lists equal to their generator's output.
 
