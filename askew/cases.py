@@ -31,7 +31,10 @@ class CaseError(ValueError):
 
 
 def case_name(case, net=None):
-    """A case's name for its folders: the file's stem, and the net's name where a file holds several."""
+    """A case's name for its folders: the case (mac8.NET as mac8_NET), or the file's stem and the net's name
+    where a file holds several."""
+    if not str(case).endswith(".spef") and "/" not in str(case):
+        return re.sub(r"[^A-Za-z0-9_]", "_", str(case))
     stem = Path(case).stem
     return stem if net is None else f"{stem}_{re.sub(r'[^A-Za-z0-9_]', '_', net)}"
 

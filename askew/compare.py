@@ -9,6 +9,7 @@ from statistics import median
 from . import reduced, sta
 from .characterise import edges
 from .gate import worst
+from .histograms import FIXTURE_CASE
 from .written import WrittenLibrary
 
 NANO = 1e-9
@@ -67,17 +68,28 @@ def compare_point(record, library, prepared, calculators=sta.CALCULATORS):
 def chooser(same, arc, edge, slew):
     """The report_dcalc block of an arc, among the written arcs of its pin and sense.
 
-    report_dcalc does not print the when, and its order of the groups is not the file's, so each block is given
-    to the written arc whose delay table at the block's Ceff is closest to the printed delay. Without Ceff the
-    blocks cannot be told apart and the first is taken.
+    report_dcalc does not print the when, and its order of the groups is not the file's, so blocks and written
+    arcs are paired by the gap between the printed delay and the arc's delay table at the block's Ceff, the
+    smallest gap first, each block and arc once. An envelope group and the state it follows there give nearly one
+    delay, and the pairing still gives each its own block. Without Ceff the blocks cannot be told apart and the
+    first is taken.
     """
     def choose(blocks):
-        for index, (_, _, delay, _, pi) in enumerate(blocks):
-            if pi is None:
-                return 0 if blocks else -1
-            gaps = [abs(each.delay(edge).at(slew, pi[3]) - delay) for each in same]
-            if gaps[same.index(arc)] == min(gaps):
+        if not blocks:
+            return -1
+        if any(pi is None for *_, pi in blocks):
+            return 0
+        gaps = sorted((abs(each.delay(edge).at(slew, pi[3]) - delay), index, number)
+                      for index, (_, _, delay, _, pi) in enumerate(blocks) for number, each in enumerate(same))
+        taken_blocks, taken_arcs = set(), set()
+        wanted = same.index(arc)
+        for _, index, number in gaps:
+            if index in taken_blocks or number in taken_arcs:
+                continue
+            if number == wanted:
                 return index
+            taken_blocks.add(index)
+            taken_arcs.add(number)
         return -1
     return choose
 
@@ -221,6 +233,24 @@ def report_text(data, results, skipped, command, revision):
             cells.append(f"{median(v for _, v in entries) * 100:+.2f}%, {worst(entries)[1] * 100:+.2f}%"
                          if entries else "none")
         lines.append(f"| {' | '.join(group)} | " + " | ".join(cells) + " |")
+    # The routed fixture's nets on their own, by corner
+    corners = sorted({group[1] for group in groups})
+    lines += ["", "## Fixture nets", "", "The same errors on the nets of the routed fixture alone, median and worst, "
+              "by corner. arnoldi and prima print no Ceff.", "", "| corner | figure | " + " | ".join(MODELS) + " |",
+              "|---|---|" + "---|" * len(MODELS)]
+    for corner in corners:
+        for figure in ("Ceff",) + FIGURES:
+            cells = []
+            for model in MODELS:
+                if figure == "Ceff":
+                    entries = [entry for group in groups if group[1] == corner
+                               for entry in ceffs.get(group + (model,), []) if FIXTURE_CASE.search(entry[0])]
+                else:
+                    entries = [entry for group in groups if group[1] == corner
+                               for entry in table.get(group + (figure, model), []) if FIXTURE_CASE.search(entry[0])]
+                cells.append(f"{median(v for _, v in entries) * 100:+.2f}%, {worst(entries)[1] * 100:+.2f}%"
+                             if entries else "none")
+            lines.append(f"| {corner} | {figure} | " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "## Points that could not be compared", ""] + [f"- {failure}" for failure in failures]
     return "\n".join(lines) + "\n"

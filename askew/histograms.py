@@ -1,6 +1,7 @@
 # Error histograms and misses of the gates
 
 import json
+import re
 from pathlib import Path
 from statistics import median
 
@@ -39,6 +40,10 @@ def bin_labels():
     labels = [f"below {EDGES[0]:+g}%"]
     labels += [f"{low:+g}% to {high:+g}%" for low, high in zip(EDGES, EDGES[1:])]
     return labels + [f"{EDGES[-1]:+g}% and above"]
+
+
+# A point key or a stated row that names a net of the routed fixture
+FIXTURE_CASE = re.compile(r"(?::| into )mac8\.[A-Za-z0-9_]+")
 
 
 def entries_by(gates, corner):
@@ -117,8 +122,24 @@ def corner_report(corner, ceff, loads, revision):
                  for kind in ("interpolation", "driver delay", "load delay", "load slew")]
         lines.append(f"| {driver} | " + " | ".join(cells) + " |")
 
-    # Claims held and left out at this corner, and the points that miss
+    # The routed fixture's nets on their own
+    fixture = {kind: [(key, value) for driver in drivers for key, value in found.get((kind, driver), [])
+                      if FIXTURE_CASE.search(key)] for kind in KINDS}
+    misses = [miss for data in (ceff, loads) for miss in data["misses"]
+              if miss["key"].startswith(f"{corner}:") and FIXTURE_CASE.search(miss["key"])]
     claims = [claim for data in (ceff, loads) for claim in data["claims"] if claim["corner"] == corner]
+    worst_there = [claim for claim in claims if not claim["held"] and FIXTURE_CASE.search(claim["reason"])]
+    judged = {key.rpartition(":")[0] for entries in fixture.values() for key, _ in entries}
+    lines += ["", "## Fixture nets", "",
+              f"Points on nets of the routed fixture: {len(judged)} judged. Each row gives the figures, their median "
+              "and worst error and the points that miss. "
+              f"{len(worst_there)} of the claims left out at this corner have their worst point on a fixture net.",
+              "", "| kind | figures | median, worst | points that miss |", "|---|---|---|---|"]
+    for kind in KINDS:
+        missed = {miss["key"] for miss in misses if CLAIM_KINDS.get(miss["kind"]) == kind}
+        lines.append(f"| {kind} | {len(fixture[kind])} | {_pair(fixture[kind])} | {len(missed)} |")
+
+    # Claims held and left out at this corner, and the points that miss
     counts = claim_counts(claims)
     lines += ["", "## Claims", "",
               "A claim is one kind of figure of one arc (pin, `when` and output edge). It is held where every "

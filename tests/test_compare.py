@@ -122,3 +122,45 @@ def test_an_envelope_point_ties_its_slowest_state_in_both_orders():
     assert compare.tied_state({"state": "largest of A1&!A2, !A1&A2, !A1&!A2", "states": slow}) == "!A1&A2"
     assert compare.tied_state({"state": "largest of", "states": dict(reversed(list(slow.items())))}) == "!A1&A2"
     assert compare.tied_state({"state": "A1&!A2", "states": {"A1&!A2": 0.2}}) == "A1&!A2"
+
+
+def test_an_envelope_and_the_state_it_follows_each_get_their_block_in_both_orders():
+    from askew.written import Table, WrittenArc
+
+    print("an envelope 0.1 ps above its state: the state's printed block lies nearer to the envelope's table")
+
+    def arc(when, value):
+        table = Table([0.1, 1.0], [0.01, 0.1], [[value, value], [value, value]])
+        return WrittenArc(pin="B1", when=when, sense="negative_unate", tables={"cell_rise": table})
+
+    envelope, state = arc("", 0.1000), arc("A1&!A2", 0.0999)
+    same = [envelope, state]
+
+    def block(delay):
+        return ("negative_unate", "rise", delay, 0.1, (0.01, 0.2, 0.04, 0.05))
+
+    for blocks in ([block(0.1000), block(0.09996)], [block(0.09996), block(0.1000)]):
+        found = {name: compare.chooser(same, each, "rise", 0.25)(blocks) for name, each in
+                 (("envelope", envelope), ("state", state))}
+        print(f"  blocks {[each[2] for each in blocks]}: {found}")
+        assert blocks[found["envelope"]][2] == 0.1000 and blocks[found["state"]][2] == 0.09996
+
+
+def test_the_fixture_section_takes_only_fixture_points_in_both_orders():
+    print("two points, one on a fixture net: the fixture section holds that one alone")
+
+    def record(case, ceff, delay):
+        key = f"{TYP}:sg13g2_inv_2:A/rise:0.25:{case}"
+        return {"key": key, "point": {"driver": "sg13g2_inv_2", "corner": TYP, "edge": "rise"},
+                "model": {"ceff": ceff * 1e-15, "delay": delay * 1e-9, "loads": [{"delay": 0.2e-9, "slew": 0.1e-9}]},
+                "direct": {"delay": 0.1, "equivalent": 10e-15, "loads": [(0.2, 0.1)]}}
+
+    figures = {"dmp_ceff_elmore": {"delay": 0.12e-9, "loads": [(0.24e-9, 0.1e-9)], "ceff": 12.5e-15}}
+    results = [(record("mac8.clknet_0_clk", 10.2, 0.101), figures, None), (record("metal2_1mm", 11.0, 0.13), {}, None)]
+    for order in (results, results[::-1]):
+        text = compare.report_text({"command": "askew gate ceff loads", "commit": "abc"}, order, [], "askew compare",
+                                   "def")
+        section = text.split("## Fixture nets")[1]
+        print(section)
+        assert f"| {TYP} | Ceff | +2.00%, +2.00% | +25.00%, +25.00% | none | none | none |" in section
+        assert f"| {TYP} | driver delay | +1.00%, +1.00% | +20.00%, +20.00% | none | none | none |" in section

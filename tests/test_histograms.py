@@ -68,3 +68,19 @@ def test_a_missing_or_garbled_gate_result_fails(tmp_path):
                                 "entries": [], "nets": {}}))
     with pytest.raises(ReportError, match="garbled"):
         histograms.read_gate(path)
+
+
+def test_the_fixture_section_counts_only_fixture_nets_in_both_orders():
+    on_fixture = f"{TYP}:sg13g2_inv_2:A/rise:0.25:mac8.clknet_0_clk"
+    entries = [("load slew", "sg13g2_inv_2", f"{on_fixture}", -0.08), ("load slew", "sg13g2_inv_2", f"{on_fixture}", 0.02),
+               ("load slew", "sg13g2_inv_2", f"{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm", -0.30)]
+    stated = "load slew of x:A -8.00% at 0.25 ns into mac8.clknet_0_clk (92.00 ps against 100.00 ps in the direct run)"
+    for order in (entries, entries[::-1]):
+        loads = gate("loads", order, [(on_fixture, "load_slew", -0.08, stated)],
+                     [(f"drive:load_slew:{TYP}:sg13g2_inv_2:A/rise", "load_slew", f"{stated}; 1 of 7 points miss")])
+        text = histograms.corner_report(TYP, gate("ceff", []), loads, "def")
+        section = text.split("## Fixture nets")[1].split("## Claims")[0]
+        print(section)
+        assert "Points on nets of the routed fixture: 1 judged." in section
+        assert "1 of the claims left out at this corner have their worst point on a fixture net." in section
+        assert "| load slew | 2 | -3.00%, -8.00% | 1 |" in section and "| Ceff | 0 | none | 0 |" in section
