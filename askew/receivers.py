@@ -2,6 +2,7 @@
 
 import hashlib
 from dataclasses import dataclass
+from functools import lru_cache
 from importlib.resources import files
 from pathlib import Path
 from statistics import mean
@@ -49,7 +50,15 @@ def _text(group, key):
 
 def receiver_cell(kit, corner_name, name):
     """The kit cell's pins, function or ff group, smallest table load and input slews, from its Liberty."""
-    path = kit._liberty_path(corner_name)
+    try:
+        ports = kit.ports(name)
+    except KitError as error:
+        raise ReceiverError(str(error)) from error
+    return _receiver_cell(kit._liberty_path(corner_name), name, ports)
+
+
+@lru_cache(maxsize=None)
+def _receiver_cell(path, name, ports):
     body = _slice_group(path.read_text(), "cell", name)
     if body is None:
         raise ReceiverError(f"{path.name}: cell {name} not found")
@@ -81,7 +90,7 @@ def receiver_cell(kit, corner_name, name):
         if clock not in [str(pin.args[0]).strip('"') for pin in inputs]:
             raise ReceiverError(f"{path.name}: {name} clocked_on {clock} is not one input pin")
     return ReceiverCell(name=name, inputs=tuple(str(pin.args[0]).strip('"') for pin in inputs),
-                        output=str(output.args[0]).strip('"'), ports=kit.ports(name),
+                        output=str(output.args[0]).strip('"'), ports=ports,
                         function=None if flops else _text(output, "function"), clock=clock, data=data,
                         clear=clear, smallest_load=min(loads), slews=max(slews, key=len))
 
@@ -167,10 +176,7 @@ def characterise_receivers(kit, corner_name, names, runner, pins=None):
     corner, header = kit.corner(corner_name), kit.header(corner_name)
     jobs, owners, models = [], [], {}
     for name in names:
-        try:
-            cell = receiver_cell(kit, corner_name, name)
-        except KitError as error:
-            raise ReceiverError(str(error)) from error
+        cell = receiver_cell(kit, corner_name, name)
         model = ReceiverModel(cell=cell, corner=corner, header=header, receiver={}, capacitance={}, states={})
         models[name] = model
         for pin in (pins or {}).get(name, cell.inputs):

@@ -83,7 +83,7 @@ def test_named_states_of_combinational_receivers(kit, corner):
 
 
 def test_a_missing_cell_fails(kit, corner):
-    with pytest.raises(receivers.ReceiverError, match="cell sg13g2_nocell_1 not found"):
+    with pytest.raises(receivers.ReceiverError, match="sg13g2_nocell_1"):
         receivers.receiver_cell(kit, corner, "sg13g2_nocell_1")
 
 
