@@ -138,7 +138,7 @@ The same current source, fitted at Ceff, drives the pi model of the net, which g
 
 Each receiver takes its `receiver_capacitance1` up to its own 50% point and its `receiver_capacitance2` after it. The second response comes from the pi model and the transfers with every receiver at `receiver_capacitance2`, and is shifted in time to meet the first at 50%. The slew's crossing before 50% is taken on the first response and the one after it on the shifted second, on either edge, because ASKEW works in progress along the edge. Driving the pin from the second pi model lets a receiver close to the pin slow the pin's second half too. The study `python -m askew.studies.load_candidates` sets this beside the model that drives both responses from the first pin waveform, and writes `reports/load_candidates.md`.
 
-`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 57cfe35). A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, and a point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it.
+`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, and a point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it.
 
 ### Gates
 
@@ -180,7 +180,7 @@ Each gate fails on a claim that misses without its row, a row whose text or figu
 
 ### OpenSTA beside ASKEW
 
-`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's clock root the dmp calculators put Ceff 21% to 27% above the equivalent capacitor, because they load each receiver with its Liberty `capacitance`, where ASKEW stays within 1.3% (run at commit 57cfe35). CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's clock root the dmp calculators put Ceff 21% to 27% above the equivalent capacitor, because they load each receiver with its Liberty `capacitance`, where ASKEW stays within 1.3% (run at commit 1d03255). CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
@@ -201,4 +201,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 837 s on eight cores at commit a7f43db (the sample's characterisation 124 s, the gates with their report 486 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s), before the envelope groups and the fixture net joined the lists. The gates run 8039 ngspice runs for their 1186 points, 1374 of them into full nets because a point of an envelope group runs every state (run at commit 57cfe35), and the OpenSTA comparison runs on every point.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 837 s on eight cores at commit a7f43db (the sample's characterisation 124 s, the gates with their report 486 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s), before the envelope groups and the fixture net joined the lists. The gates run 8039 ngspice runs for their 1186 points, 1374 of them into full nets because a point of an envelope group runs every state (run at commit 1d03255), and the OpenSTA comparison runs on every point.
