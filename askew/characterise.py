@@ -226,11 +226,16 @@ def measure(job_result, header, corner, in_edge, out_edge, label):
     if span <= 0:
         raise CharacterisationError(f"{label}: slew thresholds crossed out of order")
     transition = span / header.slew_derate / scale
+    return delay, transition, input_capacitance(job_result, header, corner, in_edge, label)
+
+
+def input_capacitance(job_result, header, corner, in_edge, label):
+    """Charge into the input over the full swing divided by the swing, in capacitance units."""
+    values = job_result["measures"]
     charge = -values["qin"] if in_edge == "rise" else values["qin"]
     if charge <= 0:
         raise CharacterisationError(f"{label}: input charge {charge:.3g} C has the wrong sign")
-    capacitance = charge / corner.vdd / header.cap_scale
-    return delay, transition, capacitance
+    return charge / corner.vdd / header.cap_scale
 
 
 class _Table:

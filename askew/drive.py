@@ -128,6 +128,20 @@ def state_items(item):
     return [replace(item, arc=arc, states=[state], state_arcs=[(state, arc)]) for state, arc in item.state_arcs]
 
 
+def by_state(items):
+    """Every item's state settings, keyed (item's index, state's number); items maps an index to its setting."""
+    return {(index, number): state_item for index, item in items.items()
+            for number, state_item in enumerate(state_items(item))}
+
+
+def by_point(found, count):
+    """The values of by_state's keys gathered into one list for each of count items, in state order."""
+    gathered = [[] for _ in range(count)]
+    for (index, _), value in sorted(found.items()):
+        gathered[index].append(value)
+    return gathered
+
+
 def setting(kit, library, point, net=None):
     """What a point needs; net, where given, is the case's net read from a SPEF file of its own."""
     kit_cell = kit.cell(point.corner, point.driver)
@@ -321,11 +335,14 @@ class Direct:
     states: dict = field(default_factory=dict)
 
 
-def net_jobs(kit, item):
+def net_job(kit, item):
+    """The direct run of a setting of one side state."""
     point = item.point
+    if len(item.states) != 1:
+        raise GateError(f"{point.key}: a direct run takes one side state, not {len(item.states)}")
     corner, header = kit.corner(point.corner), kit.header(point.corner)
-    return [direct.net_job(kit, corner, header, item.kit_cell, point.pin, state, item.sense, point.edge, point.slew,
-                           item.net, item.receivers, point.case) for state in item.states]
+    return direct.net_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense, point.edge,
+                          point.slew, item.net, item.receivers, point.case)
 
 
 def read_net_run(kit, item, result):

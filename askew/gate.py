@@ -70,13 +70,13 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
     figures is the largest over the states.
     """
     outcomes = [Outcome(point) for point in points]
-    items = {}
+    settings = {}
     for index, point in enumerate(points):
         try:
-            for number, item in enumerate(drive.state_items(drive.setting(kit, library, point))):
-                items[(index, number)] = item
+            settings[index] = drive.setting(kit, library, point)
         except SETUP_ERRORS as error:
             outcomes[index].error = f"{type(error).__name__}: {error}"
+    items = drive.by_state(settings)
 
     # Ceff of every state of every point in a pool, while the direct runs go on
     pool, futures, tasks = start_models(kit, items, runner, workers, progress)
@@ -85,7 +85,7 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
     progress(f"{len(items)} direct runs into the full nets")
     keys = list(items)
     directs = {key: drive.read_net_run(kit, items[key], result)
-               for key, result in zip(keys, runner.run([drive.net_jobs(kit, items[key])[0] for key in keys]))}
+               for key, result in zip(keys, runner.run([drive.net_job(kit, items[key]) for key in keys]))}
 
     # Equivalent capacitors by secant steps, all points a step at once
     progress(f"equivalent-capacitor searches of {len(keys)} states of points")
@@ -122,14 +122,12 @@ def run_points(kit, library, points, runner, workers=1, progress=print):
     pool.shutdown()
 
     # Each point's figures, the largest over its states
-    for index, outcome in enumerate(outcomes):
-        states = [key for key in keys if key[0] == index]
-        if not states:
-            continue
-        outcome.model = drive.combine_models([models[key] for key in states])
-        outcome.direct = drive.combine_directs([directs[key] for key in states])
-        if index in failed:
-            outcome.error = failed[index]
+    for outcome, found, measured in zip(outcomes, drive.by_point(models, len(points)),
+                                        drive.by_point(directs, len(points))):
+        if found:
+            outcome.model, outcome.direct = drive.combine_models(found), drive.combine_directs(measured)
+    for index, error in failed.items():
+        outcomes[index].error = error
     return outcomes
 
 
@@ -173,14 +171,12 @@ def start_models(kit, items, runner, workers, progress=print):
 
 def model_points(kit, items, runner, workers):
     """The model of every item, an envelope group's the largest of each figure over its states."""
-    states = {(index, number): state_item for index, item in enumerate(items)
-              for number, state_item in enumerate(drive.state_items(item))}
-    pool, futures, _ = start_models(kit, states, runner, workers)
+    pool, futures, _ = start_models(kit, drive.by_state(dict(enumerate(items))), runner, workers)
     try:
         found = {key: future.result() for key, future in futures.items()}
     finally:
         pool.shutdown()
-    return [drive.combine_models([found[key] for key in states if key[0] == index]) for index in range(len(items))]
+    return [drive.combine_models(models) for models in drive.by_point(found, len(items))]
 
 
 # Judging

@@ -211,15 +211,19 @@ def _index(table, key, where):
     return tuple(values)
 
 
-def parse_cell(text, name, where, ports, area):
+def cell_group(text, name, where):
+    """One cell's group of a Liberty text, parsed alone."""
     body = _slice_group(text, "cell", name)
     if body is None:
         raise KitError(f"{where}: cell {name} not found")
     try:
-        group = parse_liberty("library (cut) {\n" + body + "\n}\n").get_group("cell", name)
+        return parse_liberty("library (cut) {\n" + body + "\n}\n").get_group("cell", name)
     except Exception as error:
         raise KitError(f"{where}: cell {name} does not parse: {error}") from error
 
+
+def parse_cell(text, name, where, ports, area):
+    group = cell_group(text, name, where)
     inputs, outputs = [], []
     for pin in group.get_groups("pin"):
         direction = _text(pin, "direction", f"{where} {name}")
@@ -317,13 +321,13 @@ class Kit:
     # Liberty header and cells
 
     def header(self, corner_name):
-        return _header(self._liberty_path(corner_name))
+        return _header(self.liberty_path(corner_name))
 
     def cell(self, corner_name, name):
         ports = self.ports(name)
-        return _cell(self._liberty_path(corner_name), name, ports, self.area(name))
+        return _cell(self.liberty_path(corner_name), name, ports, self.area(name))
 
-    def _liberty_path(self, corner_name):
+    def liberty_path(self, corner_name):
         path = self.liberty_dir / f"{LIBRARY}_{corner_name}.lib"
         if not path.is_file():
             raise KitError(f"kit Liberty for corner {corner_name} is missing")

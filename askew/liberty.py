@@ -63,6 +63,26 @@ def _receiver_template(entry):
     return f"receiver_template_{len(entry)}"
 
 
+def receiver_template_lines(slews):
+    """The one-axis template of receiver tables over these input slews."""
+    return [f"  lu_table_template (receiver_template_{len(slews)}) {{", "    variable_1 : input_net_transition;",
+            f'    index_1 ("{_list(sorted(slews))}");', "  }"]
+
+
+def receiver_lines(edge, entry):
+    """A pin's receiver_capacitance1 and 2 of one input edge, from {slew: (first, second)}."""
+    slews = sorted(entry)
+    lines = []
+    for number in (1, 2):
+        lines += [
+            f"      receiver_capacitance{number}_{edge} ({_receiver_template(entry)}) {{",
+            f'        index_1 ("{_list(slews)}");',
+            f'        values ("{_list(entry[slew][number - 1] for slew in slews)}");',
+            "      }",
+        ]
+    return lines
+
+
 def _template_name(table):
     return f"delay_template_{len(table.slews)}x{len(table.loads)}"
 
@@ -165,13 +185,8 @@ def _library_text(model, arcs, name, title):
     for pin, edges in model.receiver.items():
         for entry in edges.values():
             receiver_slews.setdefault(_receiver_template(entry), sorted(entry))
-    for name, slews in sorted(receiver_slews.items()):
-        lines += [
-            f"  lu_table_template ({name}) {{",
-            "    variable_1 : input_net_transition;",
-            f'    index_1 ("{_list(slews)}");',
-            "  }",
-        ]
+    for slews in dict(sorted(receiver_slews.items())).values():
+        lines += receiver_template_lines(slews)
 
     lines += [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
     max_transition = max(table.slews[-1] for arc in arcs for table in arc.tables.values())
@@ -190,16 +205,8 @@ def _library_text(model, arcs, name, title):
         ]
         for edge in ("rise", "fall"):
             entry = model.receiver.get(pin, {}).get(edge)
-            if not entry:
-                continue
-            slews = sorted(entry)
-            for number in (1, 2):
-                lines += [
-                    f"      receiver_capacitance{number}_{edge} ({_receiver_template(entry)}) {{",
-                    f'        index_1 ("{_list(slews)}");',
-                    f'        values ("{_list(entry[slew][number - 1] for slew in slews)}");',
-                    "      }",
-                ]
+            if entry:
+                lines += receiver_lines(edge, entry)
         lines += ["    }"]
     max_capacitance = min(table.loads[-1] for arc in arcs for table in arc.tables.values())
     lines += [

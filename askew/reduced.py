@@ -40,12 +40,12 @@ def cell_liberty(corner, cell, libraries=LIBRARIES):
 
 def receiver_liberty(corner, cell, pin, libraries=LIBRARIES):
     """The file that models a receiver: the cell's written Liberty, else its receiver-only file."""
-    paths = (Path(libraries) / corner / f"{cell}.lib", Path(libraries) / corner / "receivers" / f"{cell}.lib")
-    for path in paths:
-        if path.is_file():
-            return path
-    raise ReducedError(f"receiver {pin} ({cell}) has no receiver model at {corner}: neither {paths[0]} nor "
-                       f"{paths[1]} exists")
+    from .written import WrittenError, receiver_path
+
+    try:
+        return receiver_path(libraries, corner, cell, pin.rpartition(":")[2])
+    except WrittenError as error:
+        raise ReducedError(f"receiver {pin}: {error}") from error
 
 
 def prepare(case, driver_cell, corner=DEFAULT_CORNER, out="build/out", libraries=LIBRARIES, exact=False,

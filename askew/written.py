@@ -173,13 +173,27 @@ def read_cell(path, corner):
                        capacitance=capacitance, arcs=arcs, receivers=receivers)
 
 
+def receiver_path(folder, corner, name, pin):
+    """The file that models a receiver pin: the cell's written Liberty, else its receiver-only file."""
+    paths = (Path(folder) / corner / f"{name}.lib", Path(folder) / corner / "receivers" / f"{name}.lib")
+    for path in paths:
+        if path.is_file():
+            return path
+    raise WrittenError(f"{name} pin {pin} has no receiver model at {corner} (neither {paths[0]} nor {paths[1]} "
+                       "exists)")
+
+
 class WrittenLibrary:
     """Every per-cell file under libs/CORNER/, read on first use."""
 
     def __init__(self, folder=LIBS):
         self.folder = Path(folder)
-        self.cells = {}
-        self.state_cells = {}
+        self.files = {}
+
+    def _read(self, path, corner):
+        if path not in self.files:
+            self.files[path] = read_cell(path, corner)
+        return self.files[path]
 
     def corners(self):
         if not self.folder.is_dir():
@@ -190,38 +204,24 @@ class WrittenLibrary:
         return sorted(path.stem for path in (self.folder / corner).glob("*.lib"))
 
     def cell(self, corner, name):
-        key = (corner, name)
-        if key not in self.cells:
-            path = self.folder / corner / f"{name}.lib"
-            if not path.is_file():
-                raise WrittenError(f"{name} is not written at {corner} ({path} is missing)")
-            self.cells[key] = read_cell(path, corner)
-        return self.cells[key]
+        path = self.folder / corner / f"{name}.lib"
+        if not path.is_file():
+            raise WrittenError(f"{name} is not written at {corner} ({path} is missing)")
+        return self._read(path, corner)
 
     def receiver(self, corner, name, pin):
         """The cell that models a receiver pin: its written Liberty, else its receiver-only file."""
-        key = (corner, name)
-        if key not in self.cells:
-            paths = (self.folder / corner / f"{name}.lib", self.folder / corner / "receivers" / f"{name}.lib")
-            found = [path for path in paths if path.is_file()]
-            if not found:
-                raise WrittenError(f"{name} pin {pin} has no receiver model at {corner} (neither {paths[0]} nor "
-                                   f"{paths[1]} exists)")
-            self.cells[key] = read_cell(found[0], corner)
-        cell = self.cells[key]
+        cell = self._read(receiver_path(self.folder, corner, name, pin), corner)
         if pin not in cell.capacitance:
             raise WrittenError(f"{name} pin {pin} has no receiver model at {corner}: its file has no pin {pin}")
         return cell
 
     def state_arc(self, corner, name, pin, state_when):
         """One side state's own tables of an envelope group, from CORNER/states/CELL.lib."""
-        key = (corner, name)
-        if key not in self.state_cells:
-            path = self.folder / corner / "states" / f"{name}.lib"
-            if not path.is_file():
-                raise WrittenError(f"{name} at {corner} has no tables of its side states ({path} is missing)")
-            self.state_cells[key] = read_cell(path, corner)
-        return self.state_cells[key].arc(pin, state_when)
+        path = self.folder / corner / "states" / f"{name}.lib"
+        if not path.is_file():
+            raise WrittenError(f"{name} at {corner} has no tables of its side states ({path} is missing)")
+        return self._read(path, corner).arc(pin, state_when)
 
     def arcs(self):
         """Every written (corner, cell, pin, when)."""

@@ -106,3 +106,8 @@ def test_the_table_whose_states_cross_passes_the_centre_check():
     print(f"  grid {table['grid']}, {table['checks']} centre checks, {len(table['unresolved'])} cells still missing")
     assert table["checks"] > 0 and table["unresolved"] == []
     assert summary["cells"]["sg13g2_a21oi_2"]["left_out"] == []
+
+
+def test_states_gather_back_to_their_points_in_state_order():
+    found = {(1, 1): "b1", (0, 0): "a0", (1, 0): "b0", (3, 0): "d0"}
+    assert drive.by_point(found, 4) == [["a0"], ["b0", "b1"], [], ["d0"]]

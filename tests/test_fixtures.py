@@ -149,5 +149,5 @@ def test_a_net_that_reaches_a_pin_without_a_receiver_model_is_refused(tmp_path):
     libraries = tmp_path / "libs"
     shutil.copytree("libs/typ_1p20V_25C", libraries / "typ_1p20V_25C")
     (libraries / "typ_1p20V_25C" / "receivers" / "sg13g2_o21ai_1.lib").unlink()
-    with pytest.raises(reduced.ReducedError, match=r"receiver \S+:A[12] \(sg13g2_o21ai_1\) has no receiver model"):
+    with pytest.raises(reduced.ReducedError, match=r"receiver \S+:A[12]: sg13g2_o21ai_1 pin A[12] has no receiver model"):
         reduced.prepare(SPEF, "sg13g2_xnor2_1", out=tmp_path / "out", libraries=libraries, net_name="_0109_")
