@@ -5,7 +5,7 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test characterisation libs reports cases studies gates signoff clean
+.PHONY: all test characterisation libs reports cases studies gates fixture signoff clean
 
 # Every case with every driver at the default corner from the committed libraries, then the gates and misses
 all: $(VENV)/.installed
@@ -50,6 +50,8 @@ reports: $(VENV)/.installed
 	    [ -f build/reports/$$name ] || { echo "make reports needs build/reports/$$name: run make and make gates first"; exit 1; }; \
 	done
 	cp build/reports/ceff.md build/reports/loads.md build/reports/opensta.md reports/
+	@if [ -f build/reports/fixture.md ]; then cp build/reports/fixture.md reports/; \
+	else echo "make reports keeps reports/fixture.md: run make fixture to refresh it"; fi
 	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do cp build/reports/$$corner.md reports/; done
 
 cases: $(VENV)/.installed
@@ -68,6 +70,12 @@ gates: $(VENV)/.installed
 	$(VENV)/bin/askew gate ceff loads
 	$(VENV)/bin/askew report --gates
 	$(VENV)/bin/askew compare
+
+# Every fixture net with its own driver at every corner, slew and edge (about an hour on eight cores), then the
+# costs and the found points that it gives the CI lists, and the lists themselves
+fixture: $(VENV)/.installed
+	$(ASKEW) gate fixture
+	$(VENV)/bin/python -m askew.gatelist --run build/reports/fixture.json
 
 signoff:
 	signoff run signoff/askew.toml

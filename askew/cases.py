@@ -94,10 +94,10 @@ def assemble_case(net, termination):
 class Builder:
     """A net grown node by node, with elements numbered in the order they are added."""
 
-    def __init__(self, receivers):
+    def __init__(self, receivers, cell=RECEIVER_CELL):
         pins = {DRIVER: Pin(DRIVER, "O", False, None, 0)}
         for name in receivers:
-            pins[name] = Pin(name, "I", False, RECEIVER_CELL, 0)
+            pins[name] = Pin(name, "I", False, cell, 0)
         self.net = Net(name=WIRE, total=Fraction(0), line=0, pins=pins)
         self.count = 0
         self.node_caps = {}
@@ -173,13 +173,13 @@ def reference_rlc_line(sections=20, resistance="2", inductance="1e-9", capacitan
     return builder.done()
 
 
-def balanced_tree(receivers, resistance="100", capacitance="1e-15"):
+def balanced_tree(receivers, resistance="100", capacitance="1e-15", cell=RECEIVER_CELL, pin="A"):
     """Binary tree of equal segments; each branch point carries C and each receiver 2C."""
     levels = receivers.bit_length() - 1
     if receivers < 2 or 2**levels != receivers:
         raise ValueError(f"a balanced tree needs a power of two receivers, not {receivers}")
-    names = [f"ld{number}:A" for number in range(1, receivers + 1)]
-    builder = Builder(names)
+    names = [f"ld{number}:{pin}" for number in range(1, receivers + 1)]
+    builder = Builder(names, cell)
     trunk = builder.node()
     builder.resistor(DRIVER, trunk, Fraction(resistance))
     builder.capacitor(trunk, Fraction(capacitance))
@@ -269,6 +269,10 @@ def cases(kit=None):
         found.append((f"tree_balanced_{receivers}",
                       f"Balanced tree of {receivers} receivers: 100 ohm segments, 1 fF branch points, 2 fF leaves",
                       balanced_tree(receivers), None))
+    # A flip-flop's clear on its active edge, a receiver state that no fixture net reaches
+    found.append(("tree_reset_4", "Balanced tree of 4 receivers, each sg13g2_dfrbpq_1 pin RESET_B: 100 ohm "
+                  "segments, 1 fF branch points, 2 fF leaves", balanced_tree(4, cell="sg13g2_dfrbpq_1", pin="RESET_B"),
+                  None))
     for microns, sections in METAL_LINES:
         found.append((f"metal2_{_length_name(microns)}",
                       f"{microns} um of {facts}, in {sections} pi sections",

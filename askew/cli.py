@@ -359,13 +359,15 @@ def cmd_receivers(args):
 
     kit = Kit()
     revision = commit()
+    # Every input pin of each cell that the nets reach, so that a design's netlist finds all of them
     pins = reached_pins(args.spef, set(CELLS))
     command = f"askew receivers --spef {' '.join(args.spef)}"
-    print(f"receiver models of {sum(len(each) for each in pins.values())} pins of {len(pins)} cells")
+    print(f"receiver models of every input pin of {len(pins)} cells, which the nets reach at "
+          f"{sum(len(each) for each in pins.values())} pins")
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
         for corner in args.corners:
-            models = characterise_receivers(kit, corner, list(pins), runner, pins)
+            models = characterise_receivers(kit, corner, list(pins), runner)
             for model in models.values():
                 print(f"  wrote {write_receivers(model, Path(args.out) / corner, command)}")
     print(f"at commit {revision}")
@@ -373,7 +375,7 @@ def cmd_receivers(args):
 
 
 def cmd_gate(args):
-    from . import gate
+    from . import gate, gatelist, histograms
     from .drive import read_points
     from .pending import read_rows
     from .runner import Runner
@@ -381,7 +383,8 @@ def cmd_gate(args):
 
     kit = Kit()
     revision = commit()
-    gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text)}
+    gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text),
+             "fixture": (args.fixture_list, histograms.fixture_report)}
     lists = {name: read_points(gates[name][0]) for name in args.names}
     union = {}
     for points in lists.values():
@@ -389,7 +392,9 @@ def cmd_gate(args):
             union.setdefault(point.key, point)
     library = WrittenLibrary(args.libs)
     rows = read_rows(args.pending)
-    print(f"gates {', '.join(args.names)}: {len(union)} points")
+    # The key of the sources, libraries and whole fixture list that this run takes
+    key = gatelist.record_key()
+    print(f"gates {', '.join(args.names)}: {len(union)} points, key {key}")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
@@ -399,19 +404,28 @@ def cmd_gate(args):
     stats["wall_seconds"] = time.perf_counter() - start
     found = {outcome.point.key: outcome for outcome in outcomes}
 
-    # Judge each gate on its own list
+    # Judge each gate on its own list; a row of a claim with points on the whole fixture list stays while the
+    # whole run is stale, since only that run can show the claim held there
     failed = []
     for name in args.names:
         path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
-        verdict = gate.judge(chosen, rows, library.arcs(), name)
+        record = {}
+        if name not in gate.MEASURED:
+            record = {"recorded_key": gatelist.recorded_key(), "key": key}
+            record["fresh"] = record["recorded_key"] == key
+        kept = frozenset() if record.get("fresh", True) else gatelist.whole_claims()
+        verdict = gate.judge(chosen, rows, library.arcs(), name, kept)
         out = Path(args.out) / f"{name}.json"
         facts = {"command": f"askew gate {' '.join(args.names)}", "gate": name, "list": str(path),
-                 "commit": revision, "bound": gate.BOUND, "points_run": len(union), **stats}
+                 "commit": revision, "bound": gate.BOUND, "points_run": len(union), "key": key, **record, **stats}
         gate.write_json(out, chosen, verdict, facts)
         out.with_suffix(".md").write_text(report(json.loads(out.read_text())))
         for problem in verdict.problems:
             print(f"{name} gate: {problem}")
+        if record and not record["fresh"]:
+            print(f"{name} gate: the whole fixture run is stale (key {record['recorded_key']} recorded, {key} now), "
+                  f"so {len(verdict.kept)} rows of claims that hold on this list stay")
         held = sum(claim.held for claim in verdict.claims)
         print(f"{name} gate: {sum(verdict.judged.values())} of {len(chosen)} points judged, {held} of "
               f"{len(verdict.claims)} claims held, {len(verdict.misses)} figures missed at points, "
@@ -553,9 +567,11 @@ def main(argv=None):
     sub.set_defaults(handler=cmd_pending_arcs)
 
     sub = commands.add_parser("gate", help="judge Ceff, or the load figures, against direct runs on a fixed list")
-    sub.add_argument("names", nargs="+", choices=["ceff", "loads"])
+    sub.add_argument("names", nargs="+", choices=["ceff", "loads", "fixture"])
     sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
     sub.add_argument("--loads-list", default="tests/gates/loads.csv")
+    sub.add_argument("--fixture-list", default="tests/fixtures/mac8/points.csv",
+                     help="every fixture net with its own driver; measured, not judged against the pending rows")
     written_options(sub)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)

@@ -8,7 +8,7 @@ from string import Template
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
 from .characterise import edge_commands, edges, measure, nldm_job, side_inputs
 from .logic import Function, when_string
-from .receivers import ReceiverError, named_state, receiver_cell
+from .receivers import PULSE, SEQUENTIAL_DELAY, ReceiverError, clear_output, named_state, pulse_source, receiver_cell
 from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
@@ -83,6 +83,9 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
     tramp = header.ramp_time(slew, in_edge) * header.time_scale
     vstart, vend = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     names = _nodes(net, cell.output, receivers)
+    # A receiver whose named state takes a clock pulse has it before the input moves
+    pulsed = any(level == PULSE for receiver in receivers for level in receiver.state.values())
+    tdelay = SEQUENTIAL_DELAY if pulsed else RAMP_DELAY
 
     # Receivers in their named states, each with its smallest table load at its output
     receiver_lines = []
@@ -92,6 +95,10 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         ports[receiver.input] = names[receiver.pin]
         ports[receiver.cell.output] = f"out{number}"
         for other, level in receiver.state.items():
+            if level == PULSE:
+                ports[other] = f"pulse{number}"
+                receiver_lines.append(pulse_source(f"{other}{number}", f"pulse{number}", vdd))
+                continue
             ports[other] = f"out{number}" if level == receiver.cell.output else ("VDD" if level else "VSS")
         load = receiver.cell.smallest_load * header.cap_scale
         receiver_lines += [f"X{number + 1} {' '.join(ports[port] for port in receiver.cell.ports)} "
@@ -99,15 +106,17 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
         total += RECEIVER_ALLOWANCE
 
     # Stop time from the net's total capacitance against the driver's largest table load
-    tstop = RAMP_DELAY + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * total / (cell.max_capacitance * header.cap_scale)
+    tstop = tdelay + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * total / (cell.max_capacitance * header.cap_scale)
     tmax = tramp / STEPS_PER_RAMP
     thresholds = header.thresholds
     v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
     v_lower = vdd * thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100
     v_upper = vdd * thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100
     out = cell.output
+    # The run's accepted time steps, which with the receivers give its cost
     control = edge_commands(header, vdd, pin, out, in_edge, out_edge, tmax, tstop) + [
         f"meas tran vsettle find v({out}) at={tstop * 0.9999:.6g}",
+        "let tsteps = length(time)",
     ]
     settle = {"vsettle": (vdd if out_edge == "rise" else 0.0, SETTLE_SHARE * vdd)}
     # A combinational receiver's output must have switched too, as its named state lets it
@@ -120,6 +129,13 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
             f"meas tran vsettle{number} find v({node}) at={tstop * 0.9999:.6g}",
         ]
         settle[f"vsettle{number}"] = settle["vsettle"]
+        # A clear in its named state: its output high before its active edge, low after it
+        levels = clear_output(receiver.cell, receiver.input, out_edge, vdd)
+        if levels:
+            control += [f"meas tran vqbefore{number} find v(out{number}) at={tdelay * 0.99:.6g}",
+                        f"meas tran vqafter{number} find v(out{number}) at={tstop * 0.9999:.6g}"]
+            settle[f"vqbefore{number}"] = (levels[0], SETTLE_SHARE * vdd)
+            settle[f"vqafter{number}"] = (levels[1], SETTLE_SHARE * vdd)
         if receiver.cell.sequential:
             continue
         control += [
@@ -134,20 +150,28 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
     params = {"vstart": vstart, "vend": vend, "tramp": tramp} | sides.params
     text = DECK.substitute(
         title=f"{cell.name} from {pin} into {case} at {corner.name}",
-        vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(RAMP_DELAY), tramp=repr(tramp),
+        vdd=f"{vdd:.6g}", vstart=repr(vstart), vend=repr(vend), tdelay=repr(tdelay), tramp=repr(tramp),
         side_params=sides.param_text,
         section=corner.section, temp=f"{corner.temp:g}", options=OPTIONS, pin=pin,
         side_sources=sides.sources,
         ports=" ".join(cell.ports), cell=cell.name, net="\n".join(net_lines(net, names)),
         receivers="\n".join(receiver_lines), control="\n".join(control),
     )
-    readback = {"@vin[pwl]": [0.0, vstart, RAMP_DELAY, vstart, RAMP_DELAY + tramp, vend]}
+    readback = {"@vin[pwl]": [0.0, vstart, tdelay, vstart, tdelay + tramp, vend]}
     readback.update(sides.readback)
     family = hashlib.sha256(f"{cell.name} {pin} {corner.name} {case} {sorted(state.items())} {text}"
                             .encode()).hexdigest()[:16]
     return Job(deck=f"net {cell.name} {case}", corner=corner.name,
                point=f"{pin}->{out} {out_edge} when {when_string(state) or 'none'} slew {slew:g} into {case}",
                family=family, text=text, params=params, readback=readback, settle=settle)
+
+
+def time_steps(result):
+    """The accepted time steps of a direct run; a run without the count is garbled."""
+    count = result["measures"].get("tsteps")
+    if count is None or count != int(count) or count < 2:
+        raise DirectError(f"direct run gives no count of time steps ({count})")
+    return int(count)
 
 
 def net_figures(result, header, out_edge, loads):

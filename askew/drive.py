@@ -333,6 +333,14 @@ class Direct:
     equivalent: float | None = None
     steps: int = 0
     states: dict = field(default_factory=dict)
+    # The direct runs' time steps, summed over the states, and the receivers that each run simulates
+    time_steps: int = 0
+    receivers: int = 0
+
+    @property
+    def cost(self):
+        """Receivers times time steps, the count that a real net's direct runs cost in proportion to."""
+        return self.receivers * self.time_steps
 
 
 def net_job(kit, item):
@@ -350,7 +358,8 @@ def read_net_run(kit, item, result):
     header = kit.header(item.point.corner)
     (delay, slew), loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
     state = when_string(item.states[0]) or "none"
-    return Direct(state=state, delay=delay, slew=slew, loads=loads, states={state: delay})
+    return Direct(state=state, delay=delay, slew=slew, loads=loads, states={state: delay},
+                  time_steps=direct.time_steps(result), receivers=len(item.receivers))
 
 
 def _largest(values):
@@ -412,7 +421,8 @@ def combine_directs(found):
                          for loads in zip(*(each.loads for each in found))],
                   equivalent=_largest([each.equivalent for each in found]),
                   steps=sum(each.steps for each in found),
-                  states={each.state: each.delay for each in found})
+                  states={each.state: each.delay for each in found},
+                  time_steps=sum(each.time_steps for each in found), receivers=found[0].receivers)
 
 
 def search_equivalents(kit, runner, requests):

@@ -182,7 +182,10 @@ def model_points(kit, items, runner, workers):
 # Judging
 
 KINDS = {"ceff": "Ceff", "driver_delay": "driver delay", "load_delay": "load delay", "load_slew": "load slew"}
-GATE_KINDS = {"ceff": ("ceff",), "loads": ("driver_delay", "load_delay", "load_slew")}
+GATE_KINDS = {"ceff": ("ceff",), "loads": ("driver_delay", "load_delay", "load_slew"),
+              "fixture": ("ceff", "driver_delay", "load_delay", "load_slew")}
+# The whole fixture run measures its claims; the CI lists, which hold its sample and its found points, judge them
+MEASURED = ("fixture",)
 # Failures of the net's own model, which leave the drivers' claims alone and stand as a reduce: row
 NET_RULES = ("invalid pi model", "breakdown", "right-half-plane pole", "order", "pin without capacitance")
 CLAIM = re.compile(r"^drive:(?P<kind>[a-z_]+):(?P<corner>[A-Za-z0-9_]+):(?P<cell>[A-Za-z0-9_]+):"
@@ -329,6 +332,8 @@ class Verdict:
     groups: dict
     claims: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
+    # Rows of claims that hold on the list but stay, as the whole fixture run is stale
+    kept: list = field(default_factory=list)
 
     @property
     def passed(self):
@@ -380,13 +385,16 @@ def row_problems(rows, claims, written, kinds):
     return problems
 
 
-def judge(outcomes, rows, written, gate_name=PREFIX):
+def judge(outcomes, rows, written, gate_name=PREFIX, kept=frozenset()):
     """Problems that fail the gate, with the claims of its kinds, the points that miss and the groups' figures.
 
-    written holds every written (corner, cell, pin, when); each must appear with both edges.
+    written holds every written (corner, cell, pin, when); each must appear with both edges. kept holds the
+    arc-edges (corner, cell, pin, when, edge) whose rows stay although their claims hold on this list, because
+    the whole fixture run that would show them held is stale.
     """
     kinds = GATE_KINDS[gate_name]
-    problems = coverage_problems(outcomes, written)
+    measuring = gate_name in MEASURED
+    problems = [] if measuring else coverage_problems(outcomes, written)
 
     # Points
     judged, groups, misses, claims, nets, cases = {}, {}, [], {}, {}, set()
@@ -420,10 +428,19 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
                 misses.append((point.key, kind, figure.ratio, figure.stated() if figure.failure is None
                                else f"{figure.stated()}: {figure.detail}"))
 
+    if measuring:
+        return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
+                       nets={case: {"rule": rule, "detail": detail, "point": where}
+                             for case, ((rule, detail), where) in nets.items()})
+
     # Claims against their rows
+    held_rows = []
     for key, claim in sorted(claims.items()):
         if claim.held:
-            if key in rows:
+            point = claim.figures[0].point
+            if key in rows and (point.corner, point.driver, point.pin, point.when, point.edge) in kept:
+                held_rows.append(key)
+            elif key in rows:
                 problems.append(f"{key} stands in the pending list, but the claim holds at all "
                                 f"{len(claim.figures)} points now; remove it")
             continue
@@ -452,7 +469,7 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
             problems.append(f"no point of {cell} at {corner} was judged")
     return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
                    nets={case: {"rule": rule, "detail": detail, "point": where}
-                         for case, ((rule, detail), where) in nets.items()})
+                         for case, ((rule, detail), where) in nets.items()}, kept=held_rows)
 
 
 def summary(groups):
@@ -475,7 +492,7 @@ def claim_record(claim):
     point = claim.figures[0].point
     return {"key": claim.key, "kind": claim.kind, "corner": point.corner, "driver": point.driver, "arc": point.arc,
             "edge": point.edge, "points": len(claim.figures), "missing": len(claim.missing), "held": claim.held,
-            "reason": None if claim.held else claim.reason()}
+            "reason": None if claim.held else claim.reason(), "worst_point": claim.worst().point.key}
 
 
 def write_json(path, outcomes, verdict, facts):
@@ -486,6 +503,7 @@ def write_json(path, outcomes, verdict, facts):
                       for key, kind, ratio, reason in verdict.misses]
     data["claims"] = [claim_record(claim) for claim in sorted(verdict.claims, key=lambda claim: claim.key)]
     data["nets"] = verdict.nets
+    data["kept"] = verdict.kept
     data["entries"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, "key": key, "ratio": ratio}
                        for (kind, driver, corner, edge), entries in sorted(verdict.groups.items())
                        for key, ratio in entries]

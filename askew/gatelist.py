@@ -1,15 +1,36 @@
 # Gate list of the Ceff and unseen-point gates
 
+import argparse
+import csv
+import hashlib
+import json
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import cases
-from .drive import GATE_SLEWS, Point, write_points
+from .drive import GATE_SLEWS, Point, read_points, write_points
 from .written import WrittenLibrary
 
 GENERATOR = "python -m askew.gatelist"
 TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
+# The whole fixture list, which `make fixture` runs and no gate judges: every net that a characterised cell drives
+# in the routed fixture, with that cell, and the largest nets with each driver that the design does not hold
+FIXTURE_LIST = Path("tests/fixtures/mac8/points.csv")
+# What the whole fixture run measured: each net's receivers and time steps, and the worst point of each claim
+# that missed there, with the key of the sources, libraries and list that it ran
+COSTS = Path("tests/fixtures/mac8/cost.csv")
+FIXTURE_FOUND = Path("tests/fixtures/mac8/found.csv")
+COST_COLUMNS = ("net", "slew", "receivers", "time_steps")
+# What a point's figures depend on, besides the kit and ngspice, whose versions the cache key holds
+MODEL_SOURCES = ("askew/*.py", "askew/decks/*", "libs/*/*.lib", "libs/*/receivers/*.lib", "libs/*/states/*.lib")
+KEY_EXCLUDED = ("askew/gatelist.py", "askew/cli.py", "askew/histograms.py", "askew/report.py",
+                "askew/compare.py", "askew/pending.py", "askew/bench.py", "askew/mapping.py", "askew/fixtures.py")
+# A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
+RESET_CASE = "tree_reset_4"
+# The CI lists' fixture points may cost at most this many receivers times time steps in all
+FIXTURE_BUDGET = 600_000
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 EDGES = ("rise", "fall")
 FAST, MIDDLE, SLOW = GATE_SLEWS
@@ -43,6 +64,12 @@ FOUND = (Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.05, "tree_b
          Point("slow_1p08V_125C", "sg13g2_mux2_2", "A1", "", "rise", 0.05, "tree_balanced_2"),
          Point("fast_1p32V_m40C", "sg13g2_mux2_2", "S", "!A0&A1", "rise", 0.9, "tree_balanced_8"),
          Point("typ_1p20V_25C", "sg13g2_xnor2_1", "A", "!B", "fall", 0.25, "tree_balanced_4"))
+
+
+# The CI sample takes, for each claim and input slew, the fixture point of most receivers whose direct runs cost at
+# most this many receivers times time steps. buf_8 into 64 flip-flop clock pins at 0.05 ns cost 118 s of one
+# core; the cap keeps each sampled net to a few seconds of one core.
+SAMPLE_CAP = 4000
 
 
 class ListError(ValueError):
@@ -170,18 +197,207 @@ def required(library):
     return wanted
 
 
-def points(library):
-    chosen = [point for found in required(library).values() for point in found]
-    chosen += first_rotation(library) + list(FOUND)
+def fixture_drivers(fixture=FIXTURE):
+    """Each net of the fixture with the cell that drives it in the design, in the file's order."""
+    parsed = cases.fixture_spef(fixture)
+    return [(name, net.pins[net.driver].cell) for name, net in parsed.nets.items()]
+
+
+def own_points(library, fixture=FIXTURE):
+    """The fixture's nets driven by the cells that drive them in the design, at every corner, slew and edge.
+
+    A cell's nets take its written arcs in turn, in the file's order, after any net beyond its cell's
+    max_capacitance is left off and returned with its reason. Each written cell that drives no net of the design
+    takes the fixture's nets of largest capacitance within its max_capacitance, one for each arc.
+    """
+    chosen, skipped = [], []
+    drivers = fixture_drivers(fixture)
+    for corner in CORNERS:
+        written, turns = set(library.names(corner)), {}
+        # A driver that the design does not hold takes the largest nets within its max_capacitance, an arc each
+        largest = fixture_nets(library, corner, fixture)
+        for cell in sorted(written - {cell for _, cell in drivers}):
+            nets = [case for case in largest if fits(library, corner, cell, case)]
+            for number, arc in enumerate(library.cell(corner, cell).arcs):
+                chosen += [Point(corner, cell, arc.pin, arc.when, edge, slew, nets[number % len(nets)])
+                           for edge in EDGES for slew in GATE_SLEWS]
+        for name, cell in drivers:
+            case = f"{fixture}.{name}"
+            if cell not in written:
+                skipped.append(f"{corner}: {case} is driven by {cell}, which is not written")
+                continue
+            total, limit = total_capacitance(library, corner, case), library.cell(corner, cell).max_capacitance
+            if total > limit:
+                skipped.append(f"{corner}: {case} holds {total:.4g} pF, beyond {cell}'s max_capacitance "
+                               f"{limit:.4g} pF")
+                continue
+            arcs = library.cell(corner, cell).arcs
+            arc = arcs[turns.get(cell, 0) % len(arcs)]
+            turns[cell] = turns.get(cell, 0) + 1
+            chosen += [Point(corner, cell, arc.pin, arc.when, edge, slew, case)
+                       for edge in EDGES for slew in GATE_SLEWS]
+    return chosen, skipped
+
+
+def read_costs(path=COSTS):
+    """Receivers and time steps by (case, slew), as the whole fixture run measured them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ListError(f"{path} is missing: run make fixture")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != COST_COLUMNS:
+        raise ListError(f"{path}: the first row must be the header {','.join(COST_COLUMNS)}")
+    costs = {}
+    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
+        try:
+            case, slew, receivers, steps = fields
+            key, value = (case, float(slew)), (int(receivers), int(steps))
+        except ValueError:
+            raise ListError(f"{path}: row {number} is garbled: {','.join(fields)}") from None
+        if value[0] < 1 or value[1] < 2 or key in costs:
+            raise ListError(f"{path}: row {number} is garbled or repeated: {','.join(fields)}")
+        costs[key] = value
+    return costs
+
+
+def record_key(root=Path(".")):
+    """The digest of the model's sources, the written libraries and the whole fixture list."""
+    root = Path(root)
+    paths = sorted({path for pattern in MODEL_SOURCES for path in root.glob(pattern)} | {root / FIXTURE_LIST})
+    digest = hashlib.sha256()
+    for path in paths:
+        name = path.relative_to(root).as_posix()
+        if name in KEY_EXCLUDED:
+            continue
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def recorded_key(path=COSTS):
+    """The key that the whole fixture run's cost file names."""
+    path = Path(path)
+    if not path.is_file():
+        raise ListError(f"{path} is missing: run make fixture")
+    for line in path.read_text().splitlines():
+        if line.startswith("# key "):
+            return line.split()[2]
+    raise ListError(f"{path} names no key of the run that made it")
+
+
+def whole_claims(path=FIXTURE_LIST):
+    """The arc-edges of the whole fixture list, as (corner, cell, pin, when, edge)."""
+    return {(point.corner, point.driver, point.pin, point.when, point.edge) for point in read_points(path)}
+
+
+def reset_points():
+    return [Point(corner, "sg13g2_inv_2", "A", "", edge, slew, RESET_CASE)
+            for corner in CORNERS for edge in EDGES for slew in GATE_SLEWS]
+
+
+def fixture_cost(points, costs):
+    """Receivers times time steps of the fixture points among points, as the whole run measured them."""
+    total = 0
+    for point in points:
+        if "." in point.case:
+            if (point.case, point.slew) not in costs:
+                raise ListError(f"{point.key}: no measured cost in {COSTS}; run make fixture")
+            receivers, steps = costs[(point.case, point.slew)]
+            total += receivers * steps
+    return total
+
+
+def sample(points, costs, cap=SAMPLE_CAP):
+    """For each claim's arc and edge and each input slew, the fixture point of most receivers whose receivers
+    times time steps lie within cap; of equals the cheaper, then the first in case order; the cheapest where
+    none lies within it."""
+    groups = {}
+    for point in points:
+        if (point.case, point.slew) not in costs:
+            raise ListError(f"{point.key}: no measured cost in {COSTS}; run make fixture")
+        groups.setdefault((point.corner, point.driver, point.pin, point.when, point.edge, point.slew), []).append(point)
+    chosen = []
+    for found in groups.values():
+        cost = {point.key: costs[(point.case, point.slew)][0] * costs[(point.case, point.slew)][1] for point in found}
+        within = [point for point in found if cost[point.key] <= cap]
+        if within:
+            chosen.append(min(within, key=lambda point: (-costs[(point.case, point.slew)][0], cost[point.key],
+                                                         point.case)))
+        else:
+            chosen.append(min(found, key=lambda point: (cost[point.key], point.case)))
+    return chosen
+
+
+def points(library, costs=None, found=None):
+    """The CI lists: every claim's fixed set, the first rotation, the points found elsewhere, and the sample and
+    the found points of the whole fixture run."""
+    chosen = [point for found_set in required(library).values() for point in found_set]
+    chosen += first_rotation(library) + list(FOUND) + reset_points()
+    own, _ = own_points(library)
+    costs = read_costs() if costs is None else costs
+    extra = sample(own, costs) + (read_points(FIXTURE_FOUND) if found is None else found)
     unique = {}
     for point in chosen:
+        unique.setdefault(point.key, point)
+    extra = [point for point in extra if point.key not in unique]
+    total = fixture_cost(extra, costs)
+    if total > FIXTURE_BUDGET:
+        raise ListError(f"the sample and found points of the whole fixture run cost {total} receivers times time "
+                        f"steps, beyond the budget of {FIXTURE_BUDGET}")
+    for point in extra:
         unique.setdefault(point.key, point)
     return list(unique.values())
 
 
+def run_files(path):
+    """The cost table and the found points from a whole fixture run's json.
+
+    The cost of a net and slew is its receivers and the most time steps of any of its points; a found point is
+    the worst point of each claim that missed.
+    """
+    data = json.loads(Path(path).read_text())
+    if data.get("gate") != "fixture":
+        raise ListError(f"{path} is not a run of the fixture gate")
+    costs = {}
+    for record in data["points"]:
+        if record["direct"] is None:
+            raise ListError(f"{record['key']}: no direct run in {path} ({record['error']})")
+        key = (record["point"]["case"], record["point"]["slew"])
+        receivers, steps = record["direct"]["receivers"], record["direct"]["time_steps"]
+        if not (receivers and steps):
+            raise ListError(f"{record['key']}: no count of receivers or time steps in {path}")
+        costs[key] = (receivers, max(steps, costs.get(key, (0, 0))[1]))
+    keys = {claim["worst_point"] for claim in data["claims"] if not claim["held"]}
+    found = [Point(**record["point"]) for record in data["points"] if record["key"] in keys]
+    if not data.get("key"):
+        raise ListError(f"{path} names no key of the sources, libraries and list that it ran")
+    return costs, found, data["commit"], data["key"]
+
+
+def write_run_files(path):
+    costs, found, revision, key = run_files(path)
+    notice = (f"Generated by askew.gatelist ({GENERATOR} --run {path}) from the whole fixture run at commit "
+              f"{revision}; edit the generator, not this file.")
+    lines = [f"# {notice}", f"# key {key}", ",".join(COST_COLUMNS)]
+    lines += [f"{case},{slew:g},{receivers},{steps}" for (case, slew), (receivers, steps) in sorted(costs.items())]
+    COSTS.write_text("\n".join(lines) + "\n")
+    write_points(FIXTURE_FOUND, found, notice)
+    print(f"wrote {len(costs)} costs to {COSTS} and {len(found)} points to {FIXTURE_FOUND}")
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--run", help="first write the costs and found points of this whole fixture run's json")
+    args = parser.parse_args(argv)
+    library = WrittenLibrary()
+    own, skipped = own_points(library)
+    write_points(FIXTURE_LIST, own, NOTICE)
+    print(f"wrote {len(own)} points to {FIXTURE_LIST}")
+    for reason in skipped:
+        print(f"  left off: {reason}")
+    if args.run:
+        write_run_files(args.run)
     # Both gates judge the same points, so one set of direct runs serves them
-    found = points(WrittenLibrary())
+    found = points(library)
     for target in TARGETS:
         write_points(target, found, NOTICE)
         print(f"wrote {len(found)} points to {target}")

@@ -18,6 +18,10 @@ GENERATOR = "askew.receivers"
 FOLDER = "receivers"
 # A sequential receiver's state settles before its input moves
 SEQUENTIAL_DELAY = 2e-9
+# A side input held at PULSE takes one pulse before the input moves, from PULSE_START to PULSE_END with edges
+# of PULSE_EDGE, so that a flip-flop has stored its data before its reset moves
+PULSE = "pulse"
+PULSE_START, PULSE_END, PULSE_EDGE = 0.5e-9, 1.0e-9, 50e-12
 
 
 class ReceiverError(ValueError):
@@ -97,7 +101,9 @@ def named_state(cell, pin):
 
     A combinational pin takes its first side state that lets it switch the output. A flip-flop's data pin takes
     its clear released and its clock low, and its clock pin takes its clear released and its data pin on its own
-    output, so that either clock edge leaves the output as it is. Any other pin has no named state.
+    output, so that either clock edge leaves the output as it is. Its clear takes its active edge: data high
+    and one clock pulse before the edge, so that the output is high when the clear asserts and falls with it;
+    on the release the output stays low. Any other pin has no named state.
     """
     if pin not in cell.inputs:
         raise ReceiverError(f"{cell.name} has no input {pin}")
@@ -114,8 +120,24 @@ def named_state(cell, pin):
         return released | {cell.clock: 0}
     if pin == cell.clock:
         return released | {cell.data: cell.output}
-    raise ReceiverError(f"{cell.name} pin {pin} has no named receiver state (only its data and clock pins have "
-                        "one so far)")
+    if cell.clear and pin == cell.clear.lstrip("!") and cell.data in cell.inputs:
+        return {cell.data: 1, cell.clock: PULSE}
+    raise ReceiverError(f"{cell.name} pin {pin} has no named receiver state (a flip-flop's data, clock and clear "
+                        "pins have one)")
+
+
+def pulse_source(name, node, vdd):
+    """The PWL source of a side input held at PULSE."""
+    points = (0.0, 0.0, PULSE_START, 0.0, PULSE_START + PULSE_EDGE, vdd, PULSE_END, vdd, PULSE_END + PULSE_EDGE, 0.0)
+    return f"Vpulse_{name} {node} 0 pwl({' '.join(f'{value!r}' for value in points)})"
+
+
+def clear_output(cell, pin, in_edge, vdd):
+    """The output levels before and after a clear pin's edge in its named state, else None."""
+    if not (cell.clear and pin == cell.clear.lstrip("!")):
+        return None
+    active = "fall" if cell.clear.startswith("!") else "rise"
+    return (vdd if in_edge == active else 0.0), 0.0
 
 
 def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
@@ -130,9 +152,10 @@ def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
     tmax = tramp / STEPS_PER_RAMP
     t_in = tdelay + tramp * header.thresholds[f"input_threshold_pct_{in_edge}"] / 100
     levels = {name: level for name, level in state.items() if level in (0, 1)}
-    tied = {name: level for name, level in state.items() if level not in (0, 1)}
+    tied = {name: level for name, level in state.items() if level not in (0, 1, PULSE)}
     ports = " ".join(tied.get(port, port) for port in cell.ports)
     sources = "".join(f"Vside_{name} {name} 0 {vdd * level!r}\n" for name, level in sorted(levels.items()))
+    sources += "".join(pulse_source(name, name, vdd) + "\n" for name, level in sorted(state.items()) if level == PULSE)
     # Integrate from the ramp's start, because a flip-flop's input leaks some picoamperes while its state settles
     control = [
         "set num_threads=1",
@@ -141,6 +164,13 @@ def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
         f"meas tran qhalf integ i(vin) from={tdelay:.9g} to={t_in:.9g}",
         f"meas tran vsettle find v({pin}) at={tstop * 0.9999:.6g}",
     ]
+    settle = {"vsettle": (vend, SETTLE_SHARE * vdd)}
+    # A clear's output must be high before its active edge and low after it
+    levels_out = clear_output(cell, pin, in_edge, vdd)
+    if levels_out:
+        control += [f"meas tran vqbefore find v({cell.output}) at={tdelay * 0.99:.6g}",
+                    f"meas tran vqafter find v({cell.output}) at={tstop * 0.9999:.6g}"]
+        settle |= {"vqbefore": (levels_out[0], SETTLE_SHARE * vdd), "vqafter": (levels_out[1], SETTLE_SHARE * vdd)}
     text = DECK.substitute(
         title=f"receiver {cell.name} pin {pin} at {corner.name}", vdd=f"{vdd:.6g}", vstart=repr(vstart),
         vend=repr(vend), tdelay=repr(tdelay), tramp=repr(tramp), side_params="", section=corner.section,
@@ -150,7 +180,7 @@ def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
     return Job(deck=f"receiver {cell.name}", corner=corner.name, point=f"{pin} {in_edge} slew {slew:g}",
                family=family, text=text, params={"vstart": vstart, "vend": vend, "tramp": tramp},
                readback={"@vin[pwl]": [0.0, vstart, tdelay, vstart, tdelay + tramp, vend]},
-               settle={"vsettle": (vend, SETTLE_SHARE * vdd)})
+               settle=settle)
 
 
 @dataclass

@@ -92,15 +92,15 @@ def test_equivalent_capacitor_of_the_1mm_line(session, kit, corner):
     assert second == pytest.approx(target, rel=direct.MATCH_SHARE)
 
 
-def _nand_net(cell):
+def _nand_net(cell, receiver="sg13g2_nand2_1", pin="ld1:A"):
     from dataclasses import replace
 
-    builder = Builder(["ld1:A"])
-    builder.resistor(DRIVER, "ld1:A", "200")
+    builder = Builder([pin])
+    builder.resistor(DRIVER, pin, "200")
     builder.capacitor(DRIVER, "5e-15")
-    builder.capacitor("ld1:A", "5e-15")
+    builder.capacitor(pin, "5e-15")
     net = builder.done()
-    net.pins["ld1:A"] = replace(net.pins["ld1:A"], cell="sg13g2_nand2_1")
+    net.pins[pin] = replace(net.pins[pin], cell=receiver)
     return renamed_driver(net, "drv:Y", cell.name)
 
 
@@ -152,12 +152,33 @@ def test_a_receiver_pin_that_never_switches_the_output_is_refused(kit, corner, m
         direct.receivers_of(kit, corner, net)
 
 
-def test_a_flip_flop_reset_pin_is_refused_by_name(kit, corner):
+def test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run(session, kit, corner):
     from dataclasses import replace
 
-    print("a net into sg13g2_dfrbpq_1 RESET_B, whose named state is not built")
+    from askew.ngspice import SpiceError
+
+    print("inv_2 falling into 200 ohm and sg13g2_dfrbpq_1 RESET_B: D high and a clock pulse first, so Q falls")
+    typ, header = kit.corner(corner), kit.header(corner)
     cell = kit.cell(corner, "sg13g2_inv_2")
-    net = _nand_net(cell)
-    net.pins["ld1:RESET_B"] = replace(net.pins.pop("ld1:A"), name="ld1:RESET_B", cell="sg13g2_dfrbpq_1")
-    with pytest.raises(direct.DirectError, match="ld1:RESET_B: sg13g2_dfrbpq_1 pin RESET_B has no named receiver"):
+    net = _nand_net(cell, "sg13g2_dfrbpq_1", "ld1:RESET_B")
+    receivers = direct.receivers_of(kit, corner, net)
+    assert receivers[0].state == {"D": 1, "CLK": "pulse"}
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers, "reset")
+    assert job.settle["vqbefore1"] == (pytest.approx(1.2), pytest.approx(0.012))
+    result = session.run(job)
+    print(f"  Q {result['measures']['vqbefore1']:.4f} V before the edge, {result['measures']['vqafter1']:.4f} V after")
+    assert result["measures"]["vqafter1"] == pytest.approx(0.0, abs=0.012)
+
+    # With D low the pulse stores a low Q, so the reset switches nothing, and the run stops
+    held = [replace(receivers[0], state={"D": 0, "CLK": "pulse"})]
+    job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, held, "reset")
+    with pytest.raises(SpiceError, match="vqbefore1"):
+        session.run(job)
+
+
+def test_a_pin_without_a_named_state_is_refused_by_name(kit, corner):
+    print("a net into sg13g2_dfrbpq_1 Q, an output, which has no named receiver state")
+    cell = kit.cell(corner, "sg13g2_inv_2")
+    net = _nand_net(cell, "sg13g2_dfrbpq_1", "ld1:Q")
+    with pytest.raises(direct.DirectError, match="ld1:Q: sg13g2_dfrbpq_1 has no input Q"):
         direct.receivers_of(kit, corner, net)

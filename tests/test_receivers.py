@@ -70,8 +70,10 @@ def test_named_states_of_a_flip_flop(kit, corner):
     print(f"{cell.name}: clock {cell.clock}, data {cell.data}, clear {cell.clear}, ports {cell.ports}")
     assert receivers.named_state(cell, "D") == {"RESET_B": 1, "CLK": 0}
     assert receivers.named_state(cell, "CLK") == {"RESET_B": 1, "D": "Q"}
-    with pytest.raises(receivers.ReceiverError, match="pin RESET_B has no named receiver state"):
-        receivers.named_state(cell, "RESET_B")
+    assert receivers.named_state(cell, "RESET_B") == {"D": 1, "CLK": receivers.PULSE}
+    assert receivers.clear_output(cell, "RESET_B", "fall", 1.2) == (1.2, 0.0)
+    assert receivers.clear_output(cell, "RESET_B", "rise", 1.2) == (0.0, 0.0)
+    assert receivers.clear_output(cell, "D", "fall", 1.2) is None
     with pytest.raises(receivers.ReceiverError, match="has no input QQ"):
         receivers.named_state(cell, "QQ")
 
@@ -96,3 +98,26 @@ def test_committed_receiver_files_read_in_opensta_with_no_warning(tmp_path):
     print(f"{len(files)} receiver-only files")
     assert len(files) == 72
     sta.run("".join(f"read_liberty {path.resolve()}\n" for path in files) + "exit\n", tmp_path, "receivers")
+
+
+def test_flip_flop_reset_on_its_active_edge_against_an_integrator(session, kit, corner):
+    print(f"sg13g2_dfrbpq_1 RESET_B at {SLEW} ns: the model against an integrator, falling (active) and rising")
+    models = receivers.characterise_receivers(kit, corner, ["sg13g2_dfrbpq_1"], _SessionRunner(session),
+                                              {"sg13g2_dfrbpq_1": ["RESET_B"]})
+    model = models["sg13g2_dfrbpq_1"]
+    state = model.states["RESET_B"]
+    for edge in ("fall", "rise"):
+        first, second = model.receiver["RESET_B"][edge][SLEW]
+        integrated = _integrated(session, kit, corner, model.cell, "RESET_B", state, edge)
+        print(f"  {edge} in {state}: model {first * 1e3:.3f} and {second * 1e3:.3f} fF, integrator "
+              f"{integrated[0]:.3f} and {integrated[1]:.3f} fF")
+        assert integrated[0] == pytest.approx(first * 1e3, rel=0.02)
+        assert integrated[1] == pytest.approx(second * 1e3, rel=0.02)
+
+    # With D low the pulse stores a low output, so the reset switches nothing, which the model's run refuses
+    job = receivers.receiver_job(kit, kit.corner(corner), kit.header(corner), model.cell, "RESET_B",
+                                 {"D": 0, "CLK": receivers.PULSE}, "fall", SLEW)
+    from askew.ngspice import SpiceError
+
+    with pytest.raises(SpiceError, match="vqbefore"):
+        session.run(job)
