@@ -75,6 +75,22 @@ _ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ct
 
 # Lines on stderr that end a point
 _FATAL = re.compile(r"error|fatal|interrupted|too small|singular|abort", re.I)
+# A singular matrix at the operating point that ngspice's own gmin or source stepping then solves
+_SINGULAR = re.compile(r"warning: singular matrix", re.I)
+_STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def fatal_line(lines):
+    """The first stderr line that ends a command; a singular matrix counts only where no stepping that
+    follows it completes."""
+    for number, line in enumerate(lines):
+        if not (line.startswith("stderr") and _FATAL.search(line)):
+            continue
+        if _SINGULAR.search(line) and any(_STEPPED.search(later) for later in lines[number + 1:]):
+            continue
+        return line
+    return None
+
 
 
 def library_path():
@@ -170,9 +186,9 @@ class Session:
         self._library.ngSpice_Command(text.encode())
         lines = self._lines[start:]
         del self._lines[start:]
-        for line in lines:
-            if line.startswith("stderr") and _FATAL.search(line):
-                raise SpiceError(f"{context}: ngspice: {line[7:].strip()} (after '{text}')")
+        line = fatal_line(lines)
+        if line is not None:
+            raise SpiceError(f"{context}: ngspice: {line[7:].strip()} (after '{text}')")
         if self._exited:
             raise SpiceError(f"{context}: ngspice exited (after '{text}')")
         return [line.split(" ", 1)[1] if " " in line else "" for line in lines if line.startswith("stdout")]

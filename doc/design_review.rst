@@ -392,9 +392,7 @@ Review of claims, envelopes and real nets
 
 A later review of the plan, after the Ceff and load gates had landed, worked its cases with the committed
 gate lists, sign-off's arcs check, OpenSTA and ngspice decks of its own. This table keeps that review's own
-numbers, which are not the rows above. Finding 33 belongs to a part that is not built yet and stands in
-``signoff/pending`` as ``review:real_net_budget``. Of finding 31, the named state of an asynchronous reset
-on its active edge is not built yet, and stands as ``review:receiver_states``.
+numbers, which are not the rows above.
 
 .. list-table::
    :header-rows: 1
@@ -460,13 +458,16 @@ on its active edge is not built yet, and stands as ``review:receiver_states``.
      - major
      - Every receiver pin has a named state, used by its receiver tables and by the direct runs: a
        combinational pin its first side state that lets it switch the output, a flip-flop's D its clear
-       released and its clock low, its clock its clear released and D tied to Q. A pin without one is
-       refused by name; the reset's own state is not built yet.
+       released and its clock low, its clock its clear released and D tied to Q, and its clear its active
+       edge, with D high and a clock pulse before it so that Q falls with the clear. A pin without one is
+       refused by name.
      - ``tests/test_receivers.py``: ``test_flip_flop_d_and_clock_against_an_integrator`` (sg13g2_dfrbpq_1
        D and CLK against an integrator of the input current, and the asserted reset 44% off) and
        ``test_named_states_of_a_flip_flop``; ``tests/test_direct.py``:
        ``test_a_nand2_receiver_switches_its_output`` and ``test_a_flip_flop_reset_pin_is_refused_by_name``;
-       ``tests/test_fixtures.py::test_a_fixture_net_in_a_direct_run_matches_a_deck_of_its_own``.
+       ``tests/test_fixtures.py::test_a_fixture_net_in_a_direct_run_matches_a_deck_of_its_own``;
+       ``tests/test_receivers.py::test_flip_flop_reset_on_its_active_edge_against_an_integrator`` and
+       ``tests/test_direct.py::test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run``.
    * - 32
      - A breakdown, a right-half-plane pole or an invalid pi model belongs to the net, but the rule left
        out the driver's claims, so one failed reduction on the driven RLC line would remove every kind of
@@ -479,3 +480,122 @@ on its active edge is not built yet, and stands as ``review:receiver_states``.
        and ``test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_nets``;
        ``tests/test_drive.py::test_drive_refuses_a_net_whose_reduction_failed``;
        ``tests/test_pimodel.py::test_reference_rlc_line_has_no_pi_model``.
+   * - 33
+     - The CI budget counted about 1 s for each direct run, but a real net costs about its receivers times
+       its time steps: sg13g2_buf_8 into 64 flip-flop clock pins took 118 s of one core at a 0.05 ns input.
+     - minor
+     - Each direct run counts its accepted time steps. ``make fixture`` runs the whole fixture list, every
+       net with its own driver at every corner, slew and edge, and records each net's receivers and time
+       steps. The CI lists take, for each claim and input slew, the fixture point of most receivers within
+       4000 receivers times time steps, and the whole run's worst point of each claim that missed; the
+       generator fails where these cost more than 600,000 in all. CI's time on eight and on two cores is
+       in the report Characterisation.
+     - ``tests/test_gate.py``: ``test_the_sample_takes_most_receivers_within_the_cap``,
+       ``test_the_sample_breaks_ties_alike_in_both_orders``,
+       ``test_the_ci_fixture_points_are_held_to_their_budget`` and
+       ``test_a_direct_run_without_its_count_of_time_steps_fails``; CI's own timing.
+
+Review of the fixture nets and their CI sample
+----------------------------------------------
+
+The change that puts the fixture's own nets on the lists (the whole fixture run, its recorded costs and
+found points, the CI sample, the clear's named state and receiver files with every input pin) was reviewed
+before it landed by one reviewer who saw only the requirements, the plan and the change. It worked its counts
+and its budget in python and the clear's two edges in ngspice at typ_1p20V_25C; the sequence of commits in
+row 1 and rows 7, 8 and 11 were reasoned. This table keeps the review's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A change to the model or the libraries after the whole run leaves its worst points stale: a claim
+       that missed at 31 of its 168 whole-list points passes at its 11 points on the CI lists once the worst
+       one passes, the gate asks for its row to go, and the claim is written with 20 known misses.
+     - critical
+     - The whole run records a key of the model's sources, the written libraries and the whole list. While
+       the CI gates' key differs, a row of a claim with points on the whole list stays although the claim
+       holds on the CI lists, and the gate says so; only a whole run with the same key lets it go.
+     - ``tests/test_gate.py``: ``test_the_key_follows_the_sources_libraries_and_list_and_nothing_else`` and
+       ``test_a_stale_whole_run_keeps_the_rows_of_its_claims_and_a_fresh_one_removes_them``.
+   * - 2
+     - An arc left out of a library, or let back in, moves the turn in which a cell's nets take its arcs
+       (59 of xnor2_1's 80 nets change arc), so the record describes other points.
+     - major
+     - The library is part of the key, so the record is stale and the rows stay until ``make fixture`` runs
+       again. Nets beyond ``max_capacitance`` are left off before the arcs are taken in turn.
+     - As row 1.
+   * - 3
+     - A ``drive:`` row counts the points that miss on the CI lists only (2 of 11), where the whole run
+       counted 31 of 168.
+     - major
+     - Not built: a row states its count on the CI lists, as the gate judges them. The report Fixture nets
+       with their own drivers gives each claim that misses on the whole list with its worst point and count.
+     - The report Fixture nets with their own drivers.
+   * - 4
+     - "Worst" ranked by percent would put a 2.09 ps miss of a 19 ps slew above a 28 ps miss of a 400 ps
+       slew, and has no rule for a tie.
+     - major
+     - None needed: the worst point is the one of greatest share of its bound (5% or 2 ps), and points
+       within a thousandth of the bound of it tie to the first in key order.
+     - ``tests/test_gate.py::test_unequal_misses_in_both_orders_give_the_same_worst_point`` and
+       ``test_mirrored_receivers_tie_within_a_thousandth_of_the_bound``.
+   * - 5
+     - sg13g2_inv_2, sg13g2_a21oi_2 and sg13g2_mux2_2 drive no net of the design, so their claims would have
+       one fixture point at 0.25 ns only, where small drivers were measured 6% to 11% short at 0.05 ns.
+     - major
+     - Each written cell that drives no net of the design takes the fixture's nets of largest capacitance
+       within its ``max_capacitance``, one for each arc, at every slew and edge, so every written claim has
+       fixture points at all three slews on the CI lists.
+     - ``tests/test_gate.py::test_the_fixture_list_has_every_net_with_its_own_driver`` and
+       ``test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_ci_lists``.
+   * - 6
+     - Nothing bounded the CI cost: the sample is capped at 4000 receivers times time steps a point, but the
+       found points and the fallback are not, and 288 found points of 8 receivers would bring CI to 1732 s
+       of its 1800 s.
+     - major
+     - The generator sums the recorded cost of every fixture point that the sample and the found points add
+       to the CI lists and fails beyond 600,000 receivers times time steps. The recorded step counts are
+       part of the keyed record.
+     - ``tests/test_gate.py::test_the_ci_fixture_points_are_held_to_their_budget``; CI's own timing.
+   * - 7
+     - The whole list sat among the gate lists in ``tests/gates`` though no gate judges it.
+     - minor
+     - It is ``tests/fixtures/mac8/points.csv``, with the run's costs and found points beside it.
+     - ``tests/test_gate.py::test_the_fixture_list_has_every_net_with_its_own_driver``.
+   * - 8
+     - A point of the whole run that fails in ngspice has no figure, so it would never be a found point and
+       would drop out silently.
+     - major
+     - ``askew gate fixture`` fails on any problem, a failed run among them, and the generator fails on a
+       record without its direct run.
+     - ``tests/test_gate.py::test_the_run_gives_each_nets_largest_steps_and_the_worst_point_of_each_missed_claim``.
+   * - 9
+     - With the clear's ramp at 0.1 ns, a slow edge overlaps the clock pulse, and receiver_capacitance1
+       comes out 6.5% low (3.72 fF against 3.98 fF at 1.5 ns rail to rail).
+     - major
+     - None needed: every receiver run of a flip-flop starts its ramp at 2 ns, after the pulse ends at
+       1.05 ns, and a direct run with a clear among its receivers starts its ramp at 2 ns too.
+     - ``tests/test_receivers.py::test_flip_flop_reset_on_its_active_edge_against_an_integrator``;
+       ``tests/test_direct.py::test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run``.
+   * - 10
+     - On the clear's release Q is low before and after whether or not the clear moves, so the run's checks
+       pass a clear held at ground.
+     - minor
+     - Not built: a second clock pulse after the release, which Q must follow. The case is a listed miss.
+     - ``tests/test_receivers.py::test_a_clear_that_never_releases_stops_its_receiver_run``, with pending
+       row ``miss:receiver_release:sg13g2_dfrbpq_1``.
+   * - 11
+     - No fixture net reaches RESET_B, so its receiver model and named state would run in no direct run,
+       and other pins of the receiver files are reached by no net either.
+     - major
+     - The case ``tree_reset_4`` (four RESET_B pins) is on the CI lists with sg13g2_inv_2 at every corner,
+       slew and edge. Twelve other pins of the receiver-only files are reached by no net on any list; they
+       stand in ``signoff/pending`` as ``review:receiver_pins_unchecked``.
+     - ``tests/test_direct.py::test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run``; CI's gates on
+       ``tree_reset_4``.

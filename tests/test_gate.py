@@ -603,3 +603,30 @@ def test_a_direct_run_without_its_count_of_time_steps_fails():
     with pytest.raises(direct.DirectError, match="no count of time steps"):
         direct.time_steps({"measures": {"tsteps": 1.0}})
     assert direct.time_steps({"measures": {"tsteps": 612.0}}) == 612
+
+
+def test_the_ci_fixture_points_are_held_to_their_budget(library, monkeypatch):
+    own, _ = gatelist.own_points(library)
+    costs = {(point.case, point.slew): (2, 600) for point in own}
+    found = [own[0]]
+    chosen = gatelist.points(library, costs, found)
+    extra = [point for point in chosen if "." in point.case and point.key not in
+             {each.key for fixed_set in gatelist.required(library).values() for each in fixed_set}]
+    total = gatelist.fixture_cost(extra, costs)
+    print(f"{len(extra)} fixture points beyond the fixed sets cost {total}")
+    monkeypatch.setattr(gatelist, "FIXTURE_BUDGET", total)
+    gatelist.points(library, costs, found)
+    monkeypatch.setattr(gatelist, "FIXTURE_BUDGET", total - 1)
+    with pytest.raises(gatelist.ListError, match="beyond the budget"):
+        gatelist.points(library, costs, found)
+
+
+def test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_ci_lists(library):
+    listed = read_points(gate.CEFF_LIST)
+    slews = {}
+    for point in listed:
+        if point.case.startswith(f"{gatelist.FIXTURE}."):
+            slews.setdefault((point.corner, point.driver, point.pin, point.when, point.edge), set()).add(point.slew)
+    for corner, cell, pin, when in library.arcs():
+        for edge in gatelist.EDGES:
+            assert slews.get((corner, cell, pin, when, edge)) == {0.05, 0.25, 0.9}, (corner, cell, pin, when, edge)

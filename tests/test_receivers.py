@@ -121,3 +121,27 @@ def test_flip_flop_reset_on_its_active_edge_against_an_integrator(session, kit, 
 
     with pytest.raises(SpiceError, match="vqbefore"):
         session.run(job)
+
+
+def test_a_clear_that_never_releases_stops_its_receiver_run(session, kit, corner):
+    """A listed miss: on the release the output stays low whether or not the clear moves, so the run's checks
+    cannot tell a clear that is held asserted; a second clock pulse after the release would."""
+    from dataclasses import replace
+
+    from askew.ngspice import SpiceError
+    from conftest import listed_miss
+
+    cell = receivers.receiver_cell(kit, corner, "sg13g2_dfrbpq_1")
+    state = receivers.named_state(cell, "RESET_B")
+    job = receivers.receiver_job(kit, kit.corner(corner), kit.header(corner), cell, "RESET_B", state, "rise", SLEW)
+    line = next(line for line in job.text.splitlines() if line.endswith(cell.name))
+    # The cell's clear held at ground in place of the ramp
+    held = line.split()
+    held[1 + cell.ports.index("RESET_B")] = "0"
+    text = job.text.replace(line, " ".join(held))
+    try:
+        session.run(replace(job, text=text, family=job.family + " held"))
+        missed, detail = True, "the run with the clear held low passed its checks"
+    except SpiceError as error:
+        missed, detail = False, str(error)
+    listed_miss("miss:receiver_release:sg13g2_dfrbpq_1", missed, detail)

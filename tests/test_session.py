@@ -150,3 +150,32 @@ def test_slowest_state_changes_inside_a_table(session, kit, corner):
     for load in (0.002, 0.004):
         assert abs(figures[(load, 1)][0] - figures[(load, 0)][0]) < 0.0005
         assert figures[(load, 1)][1] > 1.2 * figures[(load, 0)][1]
+
+
+def test_a_singular_matrix_counts_only_where_no_stepping_solves_it():
+    from askew.ngspice import fatal_line
+
+    warning = "stderr Warning: singular matrix:  check nodes n.x4.xn0.nsg13_lv_nmos#GP and vss#branch"
+    stepped = ["stdout Note: Starting dynamic gmin stepping", "stdout Note: Dynamic gmin stepping completed"]
+    assert fatal_line([warning] + stepped) is None
+    assert fatal_line([warning, "stdout Note: Starting source stepping", "stdout Note: source stepping completed"]) is None
+    # A stepping that completed before the warning, or none at all, leaves the warning fatal
+    assert fatal_line(stepped + [warning]) == warning
+    assert fatal_line([warning, "stdout Note: Starting dynamic gmin stepping"]) == warning
+    # Any other fatal line stays fatal after a stepping
+    error = "stderr Error: no such vector tload1"
+    assert fatal_line([warning] + stepped + [error]) == error
+    assert fatal_line(["stderr Warning: timestep too small"] + stepped) == "stderr Warning: timestep too small"
+
+
+def test_a_fixture_net_whose_operating_point_needs_gmin_stepping_runs(session, kit):
+    from askew import drive
+    from askew.written import WrittenLibrary
+
+    print("sg13g2_xnor2_1 A[B] falling at 0.25 ns into mac8._0336_: the operating point is singular at first")
+    point = drive.Point("typ_1p20V_25C", "sg13g2_xnor2_1", "A", "B", "fall", 0.25, "mac8._0336_")
+    item = next(iter(drive.by_state({0: drive.setting(kit, WrittenLibrary(), point)}).values()))
+    result = session.run(drive.net_job(kit, item))
+    figures = drive.read_net_run(kit, item, result)
+    print(f"  driver delay {figures.delay * 1e3:.2f} ps, {figures.time_steps} time steps")
+    assert 0.1 < figures.delay < 0.5 and figures.time_steps > 100

@@ -28,7 +28,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew characterise-all` | characterises all eight cells at the three corners, benches and reports (`make characterisation`) |
 | `askew run [--corner C]` | drives every case with every driver from the committed libraries and writes each reduced SPEF and `ceff.txt` under `build/out/C/` (`make` runs it, then the gates and the misses) |
 | `askew map` | merges each corner's committed Liberty into `build/lib/merged/CORNER.lib` and maps a 4-bit adder and an 8:1 multiplexer tree onto it with Yosys |
-| `askew receivers` | writes the receiver models of every cell pin that the fixture's nets reach and that ASKEW does not characterise in full, at the three corners, to `build/lib/CORNER/receivers/CELL.lib` (`make characterisation` runs it) |
+| `askew receivers` | writes the receiver models of every input pin of each cell that the fixture's nets reach and that ASKEW does not characterise in full, at the three corners, to `build/lib/CORNER/receivers/CELL.lib` (`make characterisation` runs it) |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER`, with its `states` folder, over the committed `libs/CORNER` |
@@ -40,6 +40,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
 | `askew compare` | runs OpenSTA's four delay calculators on every point of the last gate run and writes `build/reports/opensta.md` |
 | `make gates` | runs `askew gate ceff loads`, `askew report --gates` and `askew compare` |
+| `make fixture` | runs `askew gate fixture` on the whole fixture list `tests/fixtures/mac8/points.csv` (every net of the routed fixture with its own driver at every corner, slew and edge), which writes `build/reports/fixture.json` and `fixture.md`, then `python -m askew.gatelist --run build/reports/fixture.json`, which writes the run's costs and found points and the CI lists |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
 
 ## Characterisation
@@ -64,7 +65,7 @@ Input capacitance is the charge that the input source delivers over the full swi
 
 Receiver capacitance is written for every input pin and edge as a table over the kit's input slews, at the smallest kit load, in the pin's named receiver state. For a combinational pin that is the first side state that lets the pin switch the output, counting the side inputs up in binary in the cell's pin order from all low (sg13g2_nand2_1 A with B high, sg13g2_a21oi_2 B1 with A1 and A2 low, sg13g2_mux2_2 S with A0 low and A1 high). The direct runs hold every receiver in the same state. `receiver_capacitance1_rise` is the charge into a rising input up to its 50% point divided by half the swing, and `receiver_capacitance2_rise` the charge after that point divided by the other half, and the same holds for a falling input. On sg13g2_inv_2 pin A the first half is about 5 fF and the second about 8 fF, against 6.7 fF over the full swing, so no single value serves both halves of a receiver's edge.
 
-A fixture net reaches 29 kinds of cell, and each receiver pin needs its model. A cell that ASKEW characterises in full takes its pins from its own Liberty. For the others, `askew receivers` writes receiver-only files to `libs/CORNER/receivers/CELL.lib`, a folder that sign-off's globs do not read: each pin that the fixture's nets reach gets `capacitance`, `rise_capacitance`, `fall_capacitance` and `receiver_capacitance1` and `2` for each edge over the kit's input slews, at the smallest load of the cell's tables, in its named state, and no timing arc. OpenSTA reads all 72 files with no warning. A flip-flop's D pin is held with its clear released and its clock low, and its clock pin with its clear released and D tied to its own Q, so that either clock edge leaves Q as it is. On sg13g2_dfrbpq_1 D at typ_1p20V_25C that gives 1.72 fF over the full swing, and an integrator of the input current in a second deck agrees with both halves to 0.001 fF, where the reset asserted would give 44% less (`tests/test_receivers.py`). The charge is integrated from the start of the ramp, because a flip-flop's input leaks about 6 pA during the 2 ns that its state is given to settle. A pin without a named state (the flip-flop's RESET_B, for which none is built yet) is refused by name, and a net that reaches a pin without a model is refused with its cell and pin.
+A fixture net reaches 29 kinds of cell, and each receiver pin needs its model. A cell that ASKEW characterises in full takes its pins from its own Liberty. For the others, `askew receivers` writes receiver-only files to `libs/CORNER/receivers/CELL.lib`, a folder that sign-off's globs do not read: every input pin of each cell that the fixture's nets reach (69 pins of 24 cells, of which the nets reach 56) gets `capacitance`, `rise_capacitance`, `fall_capacitance` and `receiver_capacitance1` and `2` for each edge over the kit's input slews, at the smallest load of the cell's tables, in its named state, and no timing arc. OpenSTA reads all 72 files with no warning. A flip-flop's D pin is held with its clear released and its clock low, and its clock pin with its clear released and D tied to its own Q, so that either clock edge leaves Q as it is. On sg13g2_dfrbpq_1 D at typ_1p20V_25C that gives 1.72 fF over the full swing, and an integrator of the input current in a second deck agrees with both halves to 0.001 fF, where the reset asserted would give 44% less (`tests/test_receivers.py`). The charge is integrated from the start of the ramp, 2 ns into the run, because a flip-flop's input leaks about 6 pA while its state settles. The clear (RESET_B, active low) takes its active edge: D is held high and the clock gets one pulse from 0.5 to 1.0 ns, so Q is high when RESET_B falls and falls with it, and the run stops unless Q is within 1% of VDD before the edge and of ground after it. On the release Q stays low. The integrator agrees on both edges (3.84 and 5.38 fF falling at 0.174 ns); with D low the pulse stores a low Q and the run stops. Note that the release's check cannot tell a clear held at ground from one that moves, because Q stays low either way; that case stands in `signoff/pending` as a listed miss. No fixture net reaches RESET_B, so the case `tree_reset_4` (four RESET_B pins on a balanced tree) is on the gate lists with sg13g2_inv_2 at every corner, slew and edge, and the direct runs of a net with a clear start the driver's ramp at 2 ns, after the same pulse. Twelve pins of the receiver-only files are reached by no net on any list (`signoff/pending`, `review:receiver_pins_unchecked`). A pin without a named state is refused by name, and a net that reaches a pin without a model is refused with its cell and pin.
 
 ABC refuses a library with a single cell, and the six drivers hold no two-input NAND or NOR. `askew map` therefore merges each corner's files into one library (`build/lib/merged/CORNER.lib`, outside the folder that sign-off reads), reads every per-cell file with `read_liberty -lib`, and maps a 4-bit adder and an 8:1 multiplexer tree of 2:1 multiplexers with `abc -liberty` on the merged library. A failed map, or an internal gate left unmapped, fails it. The tests run it at every corner.
 
