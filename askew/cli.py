@@ -384,16 +384,18 @@ def cmd_gate(args):
     kit = Kit()
     revision = commit()
     gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text),
-             "fixture": (args.fixture_list, histograms.fixture_report)}
-    lists = {name: read_points(gates[name][0]) for name in args.names}
+             "fixture": (args.fixture_list or "the whole fixture list", histograms.fixture_report)}
+    # The whole fixture list is generated from the fixture and the written library unless a list is given
+    library = WrittenLibrary(args.libs)
+    whole = read_points(args.fixture_list) if args.fixture_list else gatelist.own_points(library)[0]
+    lists = {name: whole if name == "fixture" else read_points(gates[name][0]) for name in args.names}
     union = {}
     for points in lists.values():
         for point in points:
             union.setdefault(point.key, point)
-    library = WrittenLibrary(args.libs)
     rows = read_rows(args.pending)
     # The key of the sources, libraries and whole fixture list that this run takes
-    key = gatelist.record_key()
+    key = gatelist.record_key(gatelist.list_text(whole))
     print(f"gates {', '.join(args.names)}: {len(union)} points, key {key}")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
@@ -414,7 +416,7 @@ def cmd_gate(args):
         if name not in gate.MEASURED:
             record = {"recorded_key": gatelist.recorded_key(), "key": key}
             record["fresh"] = record["recorded_key"] == key
-        kept = frozenset() if record.get("fresh", True) else gatelist.whole_claims()
+        kept = frozenset() if record.get("fresh", True) else gatelist.whole_claims(whole)
         verdict = gate.judge(chosen, rows, library.arcs(), name, kept)
         out = Path(args.out) / f"{name}.json"
         facts = {"command": f"askew gate {' '.join(args.names)}", "gate": name, "list": str(path),
@@ -570,8 +572,8 @@ def main(argv=None):
     sub.add_argument("names", nargs="+", choices=["ceff", "loads", "fixture"])
     sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
     sub.add_argument("--loads-list", default="tests/gates/loads.csv")
-    sub.add_argument("--fixture-list", default="tests/fixtures/mac8/points.csv",
-                     help="every fixture net with its own driver; measured, not judged against the pending rows")
+    sub.add_argument("--fixture-list", help="a list in place of the whole fixture list, which is generated from "
+                     "the fixture and the written library; measured, not judged against the pending rows")
     written_options(sub)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)

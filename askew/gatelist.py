@@ -10,14 +10,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cases
-from .drive import GATE_SLEWS, Point, read_points, write_points
+from .drive import COLUMNS, GATE_SLEWS, Point, read_points, write_points
 from .written import WrittenLibrary
 
 GENERATOR = "python -m askew.gatelist"
 TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
-# The whole fixture list, which `make fixture` runs and no gate judges: every net that a characterised cell drives
-# in the routed fixture, with that cell, and the largest nets with each driver that the design does not hold
-FIXTURE_LIST = Path("tests/fixtures/mac8/points.csv")
+# The whole fixture list, which `make fixture` generates and runs and no gate judges: every net that a characterised
+# cell drives in the routed fixture, with that cell, and the largest nets with each driver that the design does not
+# hold. It is not committed; its name stands in the key
+FIXTURE_LIST = Path("build/fixture/points.csv")
 # What the whole fixture run measured: each net's receivers and time steps, and the worst point of each claim
 # that missed there, with the key of the sources, libraries and list that it ran
 COSTS = Path("tests/fixtures/mac8/cost.csv")
@@ -29,8 +30,10 @@ KEY_EXCLUDED = ("askew/gatelist.py", "askew/cli.py", "askew/histograms.py", "ask
                 "askew/compare.py", "askew/pending.py", "askew/bench.py", "askew/mapping.py", "askew/fixtures.py")
 # A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
 RESET_CASE = "tree_reset_4"
-# The CI lists' fixture points may cost at most this many receivers times time steps in all
-FIXTURE_BUDGET = 600_000
+# The CI lists' fixture points may cost at most this many receivers times time steps in all. The whole run at
+# commit 03c6067 spent 3095 s of ngspice on 6.28 million of them and every other run of its points, so this is at
+# most about 1200 s of one core, 150 s of CI on eight cores
+FIXTURE_BUDGET = 2_500_000
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 EDGES = ("rise", "fall")
 FAST, MIDDLE, SLOW = GATE_SLEWS
@@ -214,10 +217,12 @@ def own_points(library, fixture=FIXTURE):
     drivers = fixture_drivers(fixture)
     for corner in CORNERS:
         written, turns = set(library.names(corner)), {}
+        totals = {f"{fixture}.{name}": total_capacitance(library, corner, f"{fixture}.{name}") for name, _ in drivers}
         # A driver that the design does not hold takes the largest nets within its max_capacitance, an arc each
-        largest = fixture_nets(library, corner, fixture)
+        largest = sorted(totals, key=lambda case: (-totals[case], case))
         for cell in sorted(written - {cell for _, cell in drivers}):
-            nets = [case for case in largest if fits(library, corner, cell, case)]
+            limit = library.cell(corner, cell).max_capacitance
+            nets = [case for case in largest if totals[case] <= limit]
             for number, arc in enumerate(library.cell(corner, cell).arcs):
                 chosen += [Point(corner, cell, arc.pin, arc.when, edge, slew, nets[number % len(nets)])
                            for edge in EDGES for slew in GATE_SLEWS]
@@ -226,7 +231,7 @@ def own_points(library, fixture=FIXTURE):
             if cell not in written:
                 skipped.append(f"{corner}: {case} is driven by {cell}, which is not written")
                 continue
-            total, limit = total_capacitance(library, corner, case), library.cell(corner, cell).max_capacitance
+            total, limit = totals[case], library.cell(corner, cell).max_capacitance
             if total > limit:
                 skipped.append(f"{corner}: {case} holds {total:.4g} pF, beyond {cell}'s max_capacitance "
                                f"{limit:.4g} pF")
@@ -260,16 +265,23 @@ def read_costs(path=COSTS):
     return costs
 
 
-def record_key(root=Path(".")):
-    """The digest of the model's sources, the written libraries and the whole fixture list."""
+def list_text(points):
+    """The whole fixture list as `make fixture` writes it to build, whose bytes the key takes."""
+    lines = [f"# {NOTICE}", ",".join(COLUMNS)]
+    lines += [",".join((point.corner, point.driver, point.pin, point.when, point.edge, f"{point.slew:g}", point.case))
+              for point in points]
+    return "\n".join(lines) + "\n"
+
+
+def record_key(text, root=Path(".")):
+    """The digest of the model's sources, the written libraries and the whole fixture list's text."""
     root = Path(root)
-    paths = sorted({path for pattern in MODEL_SOURCES for path in root.glob(pattern)} | {root / FIXTURE_LIST})
+    found = {path: path.read_bytes() for pattern in MODEL_SOURCES for path in root.glob(pattern)
+             if path.relative_to(root).as_posix() not in KEY_EXCLUDED}
+    found[root / FIXTURE_LIST] = text.encode()
     digest = hashlib.sha256()
-    for path in paths:
-        name = path.relative_to(root).as_posix()
-        if name in KEY_EXCLUDED:
-            continue
-        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    for path in sorted(found):
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0" + found[path] + b"\0")
     return digest.hexdigest()[:16]
 
 
@@ -284,9 +296,9 @@ def recorded_key(path=COSTS):
     raise ListError(f"{path} names no key of the run that made it")
 
 
-def whole_claims(path=FIXTURE_LIST):
+def whole_claims(points):
     """The arc-edges of the whole fixture list, as (corner, cell, pin, when, edge)."""
-    return {(point.corner, point.driver, point.pin, point.when, point.edge) for point in read_points(path)}
+    return {(point.corner, point.driver, point.pin, point.when, point.edge) for point in points}
 
 
 def reset_points():
@@ -338,7 +350,7 @@ def points(library, costs=None, found=None):
     unique = {}
     for point in chosen:
         unique.setdefault(point.key, point)
-    extra = [point for point in extra if point.key not in unique]
+    extra = list({point.key: point for point in extra if point.key not in unique}.values())
     total = fixture_cost(extra, costs)
     if total > FIXTURE_BUDGET:
         raise ListError(f"the sample and found points of the whole fixture run cost {total} receivers times time "
@@ -390,8 +402,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     library = WrittenLibrary()
     own, skipped = own_points(library)
-    write_points(FIXTURE_LIST, own, NOTICE)
-    print(f"wrote {len(own)} points to {FIXTURE_LIST}")
+    print(f"the whole fixture list holds {len(own)} points")
     for reason in skipped:
         print(f"  left off: {reason}")
     if args.run:

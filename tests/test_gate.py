@@ -437,9 +437,7 @@ def test_a_delay_table_that_does_not_grow_with_load_fails_the_generator(library)
 def test_the_fixture_list_has_every_net_with_its_own_driver(library):
     own, skipped = gatelist.own_points(library)
     drivers = dict(gatelist.fixture_drivers())
-    listed = [point.key for point in read_points(gatelist.FIXTURE_LIST)]
     print(f"{len(own)} points of {len(drivers)} nets; left off: {skipped}")
-    assert listed == [point.key for point in own], f"{gatelist.FIXTURE_LIST} differs; run {gatelist.GENERATOR}"
     design = set(drivers.values())
     mine = [point for point in own if point.driver in design]
     assert {point.case.partition(".")[2] for point in mine} == set(drivers)
@@ -556,20 +554,19 @@ def test_the_run_gives_each_nets_largest_steps_and_the_worst_point_of_each_misse
 
 
 def test_the_key_follows_the_sources_libraries_and_list_and_nothing_else(tmp_path):
-    from pathlib import Path
-
     for name in ("askew/drive.py", "askew/gatelist.py", "askew/decks/net.sp", "libs/typ/sg13g2_inv_2.lib",
-                 "libs/typ/receivers/sg13g2_nand2b_1.lib", str(gatelist.FIXTURE_LIST), "README.md"):
+                 "libs/typ/receivers/sg13g2_nand2b_1.lib", "README.md"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("one\n")
-    first = gatelist.record_key(tmp_path)
+    first = gatelist.record_key("list one\n", tmp_path)
+    assert gatelist.record_key("list two\n", tmp_path) != first
     for name, moves in (("README.md", False), ("askew/gatelist.py", False), ("askew/drive.py", True),
                         ("askew/decks/net.sp", True), ("libs/typ/sg13g2_inv_2.lib", True),
-                        ("libs/typ/receivers/sg13g2_nand2b_1.lib", True), (str(gatelist.FIXTURE_LIST), True)):
+                        ("libs/typ/receivers/sg13g2_nand2b_1.lib", True)):
         (tmp_path / name).write_text("two\n")
-        assert (gatelist.record_key(tmp_path) != first) == moves, name
+        assert (gatelist.record_key("list one\n", tmp_path) != first) == moves, name
         (tmp_path / name).write_text("one\n")
-    assert gatelist.record_key(tmp_path) == first
+    assert gatelist.record_key("list one\n", tmp_path) == first
     cost = tmp_path / "cost.csv"
     cost.write_text("# notice\n# key 0123456789abcdef\nnet,slew,receivers,time_steps\n")
     assert gatelist.recorded_key(cost) == "0123456789abcdef"
@@ -610,8 +607,8 @@ def test_the_ci_fixture_points_are_held_to_their_budget(library, monkeypatch):
     costs = {(point.case, point.slew): (2, 600) for point in own}
     found = [own[0]]
     chosen = gatelist.points(library, costs, found)
-    extra = [point for point in chosen if "." in point.case and point.key not in
-             {each.key for fixed_set in gatelist.required(library).values() for each in fixed_set}]
+    fixed = {each.key for fixed_set in gatelist.required(library).values() for each in fixed_set}
+    extra = [point for point in chosen if "." in point.case and point.key not in fixed]
     total = gatelist.fixture_cost(extra, costs)
     print(f"{len(extra)} fixture points beyond the fixed sets cost {total}")
     monkeypatch.setattr(gatelist, "FIXTURE_BUDGET", total)
