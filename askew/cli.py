@@ -374,6 +374,12 @@ def cmd_receivers(args):
     return 0
 
 
+def gatelist_costs():
+    from .gatelist import COSTS
+
+    return COSTS
+
+
 def cmd_gate(args):
     from . import gate, gatelist, histograms
     from .drive import read_points
@@ -385,9 +391,12 @@ def cmd_gate(args):
     revision = commit()
     gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text),
              "fixture": (args.fixture_list or "the whole fixture list", histograms.fixture_report)}
-    # The whole fixture list is generated from the fixture and the written library unless a list is given
+    # The whole fixture list is generated from the fixture and the written library unless a list is given; a run
+    # without the whole run's record (on libraries of its own) needs neither
     library = WrittenLibrary(args.libs)
-    whole = read_points(args.fixture_list) if args.fixture_list else gatelist.own_points(library)[0]
+    recorded = args.record != "none"
+    whole = (read_points(args.fixture_list) if args.fixture_list
+             else gatelist.own_points(library)[0] if recorded or "fixture" in args.names else [])
     lists = {name: whole if name == "fixture" else read_points(gates[name][0]) for name in args.names}
     union = {}
     for points in lists.values():
@@ -395,7 +404,7 @@ def cmd_gate(args):
             union.setdefault(point.key, point)
     rows = read_rows(args.pending)
     # The key of the sources, libraries and whole fixture list that this run takes
-    key = gatelist.record_key(gatelist.list_text(whole))
+    key = gatelist.record_key(gatelist.list_text(whole)) if whole else None
     print(f"gates {', '.join(args.names)}: {len(union)} points, key {key}")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
@@ -413,8 +422,8 @@ def cmd_gate(args):
         path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
         record = {}
-        if name not in gate.MEASURED:
-            record = {"recorded_key": gatelist.recorded_key(), "key": key}
+        if name not in gate.MEASURED and recorded:
+            record = {"recorded_key": gatelist.recorded_key(args.record), "key": key}
             record["fresh"] = record["recorded_key"] == key
         kept = frozenset() if record.get("fresh", True) else gatelist.whole_claims(whole)
         verdict = gate.judge(chosen, rows, library.arcs(), name, kept)
@@ -572,6 +581,9 @@ def main(argv=None):
     sub.add_argument("names", nargs="+", choices=["ceff", "loads", "fixture"])
     sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
     sub.add_argument("--loads-list", default="tests/gates/loads.csv")
+    sub.add_argument("--record", default=str(gatelist_costs()),
+                     help="the whole fixture run's cost file, whose key decides whether rows of its claims may go; "
+                     "none for libraries of their own, where every row of a claim that holds must go")
     sub.add_argument("--fixture-list", help="a list in place of the whole fixture list, which is generated from "
                      "the fixture and the written library; measured, not judged against the pending rows")
     written_options(sub)

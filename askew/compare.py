@@ -60,7 +60,9 @@ def compare_point(record, library, prepared, calculators=sta.CALCULATORS):
     name = record["key"].replace(":", "_").replace("/", "_").replace("[", "_").replace("]", "").replace("&", "_")
     output = sta.run(script, prepared.folder / "opensta", name.replace("!", "n"))
     # OpenSTA drops a net that holds inductors, so its dmp calculators print no pi model there
-    found = sta.parse_point(output, calculators, arc.sense, edge, chooser(same, arc, edge, point["slew"]), receivers,
+    # OpenSTA prints a pin without the SPEF's escapes, as the netlist's escaped identifier names it
+    printed = [sta.unescaped(receiver) for receiver in receivers]
+    found = sta.parse_point(output, calculators, arc.sense, edge, chooser(same, arc, edge, point["slew"]), printed,
                             output_pin=written.output, parasitics=not prepared.net.inductors)
     return {calculator: asdict(figures) for calculator, figures in found.items()}
 

@@ -26,7 +26,7 @@ FIXTURE_FOUND = Path("tests/fixtures/mac8/found.csv")
 COST_COLUMNS = ("net", "slew", "receivers", "time_steps")
 # What a point's figures depend on, besides the kit and ngspice, whose versions the cache key holds
 MODEL_SOURCES = ("askew/*.py", "askew/decks/*", "libs/*/*.lib", "libs/*/receivers/*.lib", "libs/*/states/*.lib")
-KEY_EXCLUDED = ("askew/gatelist.py", "askew/cli.py", "askew/histograms.py", "askew/report.py",
+KEY_EXCLUDED = ("askew/gatelist.py", "askew/sta.py", "askew/cli.py", "askew/histograms.py", "askew/report.py",
                 "askew/compare.py", "askew/pending.py", "askew/bench.py", "askew/mapping.py", "askew/fixtures.py")
 # A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
 RESET_CASE = "tree_reset_4"

@@ -27,6 +27,10 @@ def options(tmp_path, library):
     return ["--libs", str(library), "--run", str(tmp_path / "run"), "--no-cache", "--workers", "2"]
 
 
+# A gate on libraries of their own has no whole fixture run to keep rows by
+NO_RECORD = ["--record", "none"]
+
+
 def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library):
     pending = tmp_path / "pending"
     left = f"drive:load_slew:{TYP}:sg13g2_inv_2:A/fall"
@@ -85,7 +89,7 @@ def test_gate_on_a_small_library(tmp_path, library):
     out = tmp_path / "ceff.json"
     arguments = ["gate", "ceff", "loads", "--ceff-list", str(listed), "--loads-list", str(listed), "--pending",
                  str(pending), "--out", str(tmp_path)]
-    assert main(arguments + options(tmp_path, library)) == 0
+    assert main(arguments + options(tmp_path, library) + NO_RECORD) == 0
     data = json.loads(out.read_text())
     ratios = [point["ratio"] for point in data["points"]]
     print(ratios, data["simulated"])
@@ -96,7 +100,7 @@ def test_gate_on_a_small_library(tmp_path, library):
 
     # A row for a claim that holds is stale, and fails the gate
     pending.write_text(f"drive:ceff:{TYP}:sg13g2_inv_2:A/rise  Ceff +6.00% at 0.25 ns into metal2_1mm; 1 of 1 points miss\n")
-    assert main(arguments + options(tmp_path, library)) == 1
+    assert main(arguments + options(tmp_path, library) + NO_RECORD) == 1
 
 
 def test_a_point_beyond_max_capacitance_fails(tmp_path, library):
@@ -106,7 +110,7 @@ def test_a_point_beyond_max_capacitance_fails(tmp_path, library):
     pending = tmp_path / "pending"
     pending.write_text("part:other  not built\n")
     assert main(["gate", "ceff", "--ceff-list", str(listed), "--pending", str(pending), "--out", str(tmp_path)]
-                + options(tmp_path, library)) == 1
+                + options(tmp_path, library) + NO_RECORD) == 1
     problems = json.loads(out.read_text())["problems"]
     print(problems)
     assert any("beyond the driver's max_capacitance" in problem for problem in problems)

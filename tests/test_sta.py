@@ -23,9 +23,9 @@ def prepared(tmp_path_factory):
 def test_netlist_of_a_tree(prepared):
     text = prepared[("tree_random_5_seed2", "sg13g2_buf_8")].netlist.read_text()
     print(text)
-    assert "module tree_random_5_seed2 (in_A, out_ld1, out_ld2, out_ld3, out_ld4, out_ld5);" in text
+    assert "module tree_random_5_seed2 (in_A, out_1, out_2, out_3, out_4, out_5);" in text
     assert "  sg13g2_buf_8 drv (.A(in_A), .X(net1));" in text
-    assert "  sg13g2_inv_2 ld5 (.A(net1), .Y(out_ld5));" in text
+    assert "  sg13g2_inv_2 ld5 (.A(net1), .Y(out_5));" in text
 
 
 def test_driver_pin_takes_the_output_name(prepared):
@@ -184,3 +184,12 @@ def test_opensta_reads_every_state_file_with_no_warning(tmp_path):
     assert len(files) == 6
     script = "".join(f"read_liberty {path.resolve()}\n" for path in files) + "exit\n"
     sta.run(script, tmp_path, "states")
+
+
+def test_instance_names_of_a_spef_become_verilog_identifiers():
+    # Plain names stay; a name with the SPEF's escapes becomes an escaped identifier without them
+    assert sta.verilog_name("clkload3") == "clkload3"
+    assert sta.verilog_name("_1036_") == "_1036_"
+    assert sta.verilog_name(r"b_q\[0\]\$_DFF_PN0_") == "\\b_q[0]$_DFF_PN0_ "
+    assert sta.verilog_name(r"a\/b") == "\\a/b "
+    assert sta.unescaped(r"acc\[8\]\$_DFF_PN0_/CLK") == "acc[8]$_DFF_PN0_/CLK"

@@ -40,7 +40,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
 | `askew compare` | runs OpenSTA's four delay calculators on every point of the last gate run and writes `build/reports/opensta.md` |
 | `make gates` | runs `askew gate ceff loads`, `askew report --gates` and `askew compare` |
-| `make fixture` | runs `askew gate fixture` on the whole fixture list `tests/fixtures/mac8/points.csv` (every net of the routed fixture with its own driver at every corner, slew and edge), which writes `build/reports/fixture.json` and `fixture.md`, then `python -m askew.gatelist --run build/reports/fixture.json`, which writes the run's costs and found points and the CI lists |
+| `make fixture` | runs `askew gate fixture` on the whole fixture list, which it generates (every net of the routed fixture with its own driver at every corner, slew and edge), which writes `build/reports/fixture.json` and `fixture.md`, then `python -m askew.gatelist --run build/reports/fixture.json`, which writes the run's costs and found points and the CI lists |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
 
 ## Characterisation
@@ -167,7 +167,9 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 | 0.25 | `metal2_100um` | none |
 | 0.25 | the fixture net of the largest capacitance with its receivers' pins (`mac8.clknet_0_clk`, the clock root with eight sg13g2_buf_8 pins) | the next largest fixture net |
 
-The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), and the four points of a random draw off the lists whose load slews missed. A test holds the committed lists equal to their generator's output.
+The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
+
+The routed fixture's own nets come in through a whole list that no gate judges. `askew gate fixture` generates it from the fixture and the written library: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. It measures every claim there in the report Fixture nets with their own drivers, and fails on any failed run. From a cold cache it simulated 24,018 runs in 825 s on eight workers at commit 03c6067; the committed report is the rerun at 7cbd95b from the cache, which the key below names. `make fixture` runs it and then writes two files beside the fixture: each net's receivers and the most time steps of its direct runs at each slew (`tests/fixtures/mac8/cost.csv`), and the worst point of each claim that missed on the whole list (`found.csv`, 118 points). Both name the run's commit and its key, a digest of the model's sources, the written libraries and the whole list. The CI lists take the found points and a sample: for each claim and input slew, the fixture point of most receivers whose receivers times time steps are at most 4000, the cheaper and then the first by name of equals, or the cheapest where none is (414 points). Beyond the fixed sets these add 468 points to the CI lists, which hold 1672, and 1.78 million receivers times time steps; the generator fails above 2.5 million, which the whole run's 3095 s of ngspice for 6.28 million puts at no more than about 1200 s of one core. A gate asks for a row to go where its claim holds at every point of the CI lists, but while the CI run's key differs from the whole run's, a row of a claim that has points on the whole list stays, because only a whole run can show that the claim holds there, and the gate prints how many rows it kept. Note that a row counts the points that miss on the CI lists; the whole list's count is in the report Fixture nets with their own drivers.
 
 Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
 
