@@ -129,7 +129,7 @@ def corner_report(corner, ceff, loads, revision):
               if miss["key"].startswith(f"{corner}:") and FIXTURE_CASE.search(miss["key"])]
     claims = [claim for data in (ceff, loads) for claim in data["claims"] if claim["corner"] == corner]
     worst_there = [claim for claim in claims if not claim["held"] and FIXTURE_CASE.search(claim["reason"])]
-    judged = {key.rpartition(":")[0] for entries in fixture.values() for key, _ in entries}
+    judged = {key for entries in fixture.values() for key, _ in entries}
     lines += ["", "## Fixture nets", "",
               f"Points on nets of the routed fixture: {len(judged)} judged. Each row gives the figures, their median "
               "and worst error and the points that miss. "

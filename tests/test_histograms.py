@@ -84,3 +84,11 @@ def test_the_fixture_section_counts_only_fixture_nets_in_both_orders():
         assert "Points on nets of the routed fixture: 1 judged." in section
         assert "1 of the claims left out at this corner have their worst point on a fixture net." in section
         assert "| load slew | 2 | -3.00%, -8.00% | 1 |" in section and "| Ceff | 0 | none | 0 |" in section
+
+
+def test_the_fixture_section_counts_each_point_once_and_two_nets_at_one_slew_as_two():
+    first, second = (f"{TYP}:sg13g2_nand2_1:A/rise:0.25:mac8._0001_", f"{TYP}:sg13g2_nand2_1:A/rise:0.25:mac8._0002_")
+    entries = [("Ceff", "sg13g2_nand2_1", first, 0.01), ("Ceff", "sg13g2_nand2_1", second, 0.02),
+               ("load slew", "sg13g2_nand2_1", first, 0.03), ("load slew", "sg13g2_nand2_1", first, 0.04)]
+    text = histograms.corner_report(TYP, gate("ceff", entries), gate("loads", []), "def")
+    assert "Points on nets of the routed fixture: 2 judged." in text.split("## Fixture nets")[1]

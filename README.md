@@ -183,7 +183,7 @@ Each gate fails on a claim that misses without its row, a row whose text or figu
 
 ### OpenSTA beside ASKEW
 
-`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's clock root the dmp calculators put Ceff 21% to 27% above the equivalent capacitor, because they load each receiver with its Liberty `capacitance`, where ASKEW stays within 1.3% (run at commit 1d03255). CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's nets of the CI lists the dmp calculators put Ceff 21.8% to 22.7% above the equivalent capacitor in the median by corner and up to 49.5% above it, because they load each receiver with its Liberty `capacitance`, where ASKEW's median lies within 0.2% and its worst at -5.5% (run at commit 2109829). CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
