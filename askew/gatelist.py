@@ -30,9 +30,9 @@ KEY_EXCLUDED = ("askew/gatelist.py", "askew/sta.py", "askew/cli.py", "askew/hist
                 "askew/compare.py", "askew/pending.py", "askew/bench.py", "askew/mapping.py", "askew/fixtures.py")
 # A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
 RESET_CASE = "tree_reset_4"
-# The CI lists' fixture points may cost at most this many receivers times time steps in all. The whole run at
-# commit 03c6067 spent 3095 s of ngspice on 6.28 million of them and every other run of its points, so this is at
-# most about 1200 s of one core, 150 s of CI on eight cores
+# The CI lists' fixture points may cost at most this many receivers times time steps in all. At commit a1e6144 the
+# 468 fixture points beyond the fixed sets cost 1.78 million, and CI's gates took 857 s on eight cores with them
+# against 495 s for the 1186 points before, within CI's 30 minutes
 FIXTURE_BUDGET = 2_500_000
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 EDGES = ("rise", "fall")
@@ -223,6 +223,8 @@ def own_points(library, fixture=FIXTURE):
         for cell in sorted(written - {cell for _, cell in drivers}):
             limit = library.cell(corner, cell).max_capacitance
             nets = [case for case in largest if totals[case] <= limit]
+            if not nets:
+                raise ListError(f"{corner}:{cell}: no fixture net lies within its max_capacitance {limit:.4g} pF")
             for number, arc in enumerate(library.cell(corner, cell).arcs):
                 chosen += [Point(corner, cell, arc.pin, arc.when, edge, slew, nets[number % len(nets)])
                            for edge in EDGES for slew in GATE_SLEWS]

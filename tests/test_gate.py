@@ -627,3 +627,9 @@ def test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_ci_lists(l
     for corner, cell, pin, when in library.arcs():
         for edge in gatelist.EDGES:
             assert slews.get((corner, cell, pin, when, edge)) == {0.05, 0.25, 0.9}, (corner, cell, pin, when, edge)
+
+
+def test_a_driver_that_no_fixture_net_fits_fails_the_generator(library, monkeypatch):
+    monkeypatch.setattr(gatelist, "total_capacitance", lambda lib, corner, case: 100.0)
+    with pytest.raises(gatelist.ListError, match="no fixture net lies within its max_capacitance"):
+        gatelist.own_points(library)

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and a cold cache, `make` took 658 s at commit d102319, of which the gates' 7113 ngspice runs took 452 s and the installation of `.venv` about two minutes, and left `git status` clean.
+The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and a cold cache, `make` took 658 s at commit d102319, of which the gates' 7113 ngspice runs took 452 s and the installation of `.venv` about two minutes, and left `git status` clean; it was not timed again after the fixture's own nets joined the lists.
 
 The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. From a cold cache it takes about 51 minutes on seven workers (section Characterisation). `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
@@ -169,7 +169,7 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 
 The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
 
-The routed fixture's own nets come in through a whole list that no gate judges. `askew gate fixture` generates it from the fixture and the written library: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. It measures every claim there in the report Fixture nets with their own drivers, and fails on any failed run. From a cold cache it simulated 24,018 runs in 825 s on eight workers at commit 03c6067; the committed report is the rerun at 7cbd95b from the cache, which the key below names. `make fixture` runs it and then writes two files beside the fixture: each net's receivers and the most time steps of its direct runs at each slew (`tests/fixtures/mac8/cost.csv`), and the worst point of each claim that missed on the whole list (`found.csv`, 118 points). Both name the run's commit and its key, a digest of the model's sources, the written libraries and the whole list. The CI lists take the found points and a sample: for each claim and input slew, the fixture point of most receivers whose receivers times time steps are at most 4000, the cheaper and then the first by name of equals, or the cheapest where none is (414 points). Beyond the fixed sets these add 468 points to the CI lists, which hold 1672, and 1.78 million receivers times time steps; the generator fails above 2.5 million, which the whole run's 3095 s of ngspice for 6.28 million puts at no more than about 1200 s of one core. A gate asks for a row to go where its claim holds at every point of the CI lists, but while the CI run's key differs from the whole run's, a row of a claim that has points on the whole list stays, because only a whole run can show that the claim holds there, and the gate prints how many rows it kept. Note that a row counts the points that miss on the CI lists; the whole list's count is in the report Fixture nets with their own drivers.
+The routed fixture's own nets come in through a whole list that no gate judges. `askew gate fixture` generates it from the fixture and the written library: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. It measures every claim there in the report Fixture nets with their own drivers, and fails on any failed run. From a cold cache it simulated 24,018 runs in 825 s on eight workers at commit 03c6067; the committed report is the rerun at 7cbd95b from the cache, which the key below names. `make fixture` runs it and then writes two files beside the fixture: each net's receivers and the most time steps of its direct runs at each slew (`tests/fixtures/mac8/cost.csv`), and the worst point of each claim that missed on the whole list (`found.csv`, 118 points). Both name the run's commit and its key, a digest of the model's sources, the written libraries and the whole list. The CI lists take the found points and a sample: for each claim and input slew, the fixture point of most receivers whose receivers times time steps are at most 4000, the cheaper and then the first by name of equals, or the cheapest where none is (414 points). Beyond the fixed sets these add 468 points to the CI lists, which hold 1672, and 1.78 million receivers times time steps, with which CI's gates took 857 s on eight cores against 495 s for the 1186 points before them (commit a1e6144); the generator fails above 2.5 million. A gate asks for a row to go where its claim holds at every point of the CI lists, but while the CI run's key differs from the whole run's, a row of a claim that has points on the whole list stays, because only a whole run can show that the claim holds there, and the gate prints how many rows it kept. Note that a row counts the points that miss on the CI lists; the whole list's count is in the report Fixture nets with their own drivers.
 
 Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
 
@@ -204,4 +204,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 837 s on eight cores at commit a7f43db (the sample's characterisation 124 s, the gates with their report 486 s), and 2927 s on two cores (taskset) at commit e709002 (characterisation 247 s, gates 2460 s), before the envelope groups and the fixture net joined the lists. The gates run 8039 ngspice runs for their 1186 points, 1374 of them into full nets because a point of an envelope group runs every state (run at commit 1d03255), and the OpenSTA comparison runs on every point.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 1275 s on eight cores at commit a1e6144 (the sample's characterisation 112 s, the gates with their report 869 s), against 837 s at a7f43db before the fixture's own nets joined the lists, and TWO_CORE_TIME. The gates simulate 11,385 ngspice runs for their 1672 points, 1926 of them into full nets because a point of an envelope group runs every state, and the OpenSTA comparison runs on every point. At that commit the gates hold 125 of the 138 Ceff claims, 135 of the 138 driver-delay claims, all 138 load-delay claims and 3 of the 138 load-slew claims, and `signoff/pending` holds 151 `drive:` rows.
