@@ -489,8 +489,8 @@ numbers, which are not the rows above.
        steps. The CI lists take, for each claim and input slew, the fixture point of most receivers within
        4000 receivers times time steps, and the whole run's worst point of each claim that missed; the
        generator fails where these cost more than 2.5 million in all (1.78 million at commit 7cbd95b). CI
-       took 1275 s on eight cores at commit a1e6144; the README, section Sign-off and open items, gives it
-       with the time on two cores.
+       took 1275 s on eight cores at commit a1e6144, and 5858 s on two cores, beyond its 60 minutes, which
+       stands in ``signoff/pending`` as ``ci:two_core_time``.
      - ``tests/test_gate.py``: ``test_the_sample_takes_most_receivers_within_the_cap``,
        ``test_the_sample_breaks_ties_alike_in_both_orders``,
        ``test_the_ci_fixture_points_are_held_to_their_budget`` and

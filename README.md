@@ -204,4 +204,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 1275 s on eight cores at commit a1e6144 (the sample's characterisation 112 s, the gates with their report 869 s), against 837 s at a7f43db before the fixture's own nets joined the lists, and TWO_CORE_TIME. The gates simulate 11,385 ngspice runs for their 1672 points, 1926 of them into full nets because a point of an envelope group runs every state, and the OpenSTA comparison runs on every point. At that commit the gates hold 125 of the 138 Ceff claims, 135 of the 138 driver-delay claims, all 138 load-delay claims and 3 of the 138 load-slew claims, and `signoff/pending` holds 151 `drive:` rows.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 1275 s on eight cores at commit a1e6144 (the sample's characterisation 112 s, the gates with their report 869 s), against 837 s at a7f43db before the fixture's own nets joined the lists, and 5858 s on two cores (taskset) at the same commit (characterisation 348 s, gates 5129 s). Note that this is beyond the 60 minutes that CI may take: on two cores the gates' direct runs and the model pool share the two cores, and the gates take six times as long as on eight. It stands in `signoff/pending` as `ci:two_core_time`. The gates simulate 11,385 ngspice runs for their 1672 points, 1926 of them into full nets because a point of an envelope group runs every state, and the OpenSTA comparison runs on every point. At that commit the gates hold 125 of the 138 Ceff claims, 135 of the 138 driver-delay claims, all 138 load-delay claims and 3 of the 138 load-slew claims, and `signoff/pending` holds 151 `drive:` rows.
