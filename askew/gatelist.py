@@ -17,7 +17,7 @@ GENERATOR = "python -m askew.gatelist"
 TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
 # The whole fixture list, which `make fixture` generates and runs and no gate judges: every net that a characterised
 # cell drives in the routed fixture, with that cell, and the largest nets with each driver that the design does not
-# hold. It is not committed; its name stands in the key
+# hold. It is neither committed nor written; the key takes its text under this name
 FIXTURE_LIST = Path("build/fixture/points.csv")
 # What the whole fixture run measured: each net's receivers and time steps, and the worst point of each claim
 # that missed there, with the key of the sources, libraries and list that it ran
@@ -268,7 +268,7 @@ def read_costs(path=COSTS):
 
 
 def list_text(points):
-    """The whole fixture list as `make fixture` writes it to build, whose bytes the key takes."""
+    """The whole fixture list's text in the gate lists' format, which the key takes."""
     lines = [f"# {NOTICE}", ",".join(COLUMNS)]
     lines += [",".join((point.corner, point.driver, point.pin, point.when, point.edge, f"{point.slew:g}", point.case))
               for point in points]
