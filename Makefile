@@ -5,12 +5,13 @@ VENV ?= .venv
 CORNER ?= typ_1p20V_25C
 ASKEW := $(VENV)/bin/askew
 
-.PHONY: all test characterisation libs reports cases studies gates fixture signoff clean
+.PHONY: all test characterisation libs reports cases studies gates signoff clean
 
-# Every case with every driver at the default corner from the committed libraries, then the gates and misses
+# Every case with every driver at the default corner from the committed libraries, then the claims on the
+# committed record and the misses
 all: $(VENV)/.installed
 	$(ASKEW) run --corner $(CORNER)
-	$(ASKEW) gate ceff loads
+	$(ASKEW) gate key claims
 	$(ASKEW) report --gates
 	$(ASKEW) misses
 
@@ -46,12 +47,10 @@ reports: $(VENV)/.installed
 	@if [ -f build/reports/session_batch.json ]; then cp build/reports/session_batch.json reports/; fi
 	$(ASKEW) report --characterisation reports/characterisation_*.json --bench reports/session_batch.json \
 	    --out reports/characterisation.md $$([ -f build/reports/ci.json ] && echo --ci build/reports/ci.json)
-	@for name in ceff.md loads.md opensta.md typ_1p20V_25C.md slow_1p08V_125C.md fast_1p32V_m40C.md; do \
+	@for name in ceff.md loads.md fixture.md opensta.md typ_1p20V_25C.md slow_1p08V_125C.md fast_1p32V_m40C.md; do \
 	    [ -f build/reports/$$name ] || { echo "make reports needs build/reports/$$name: run make and make gates first"; exit 1; }; \
 	done
-	cp build/reports/ceff.md build/reports/loads.md build/reports/opensta.md reports/
-	@if [ -f build/reports/fixture.md ]; then cp build/reports/fixture.md reports/; \
-	else echo "make reports keeps reports/fixture.md: run make fixture to refresh it"; fi
+	cp build/reports/ceff.md build/reports/loads.md build/reports/fixture.md build/reports/opensta.md reports/
 	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do cp build/reports/$$corner.md reports/; done
 
 cases: $(VENV)/.installed
@@ -65,17 +64,13 @@ studies: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.studies.ceff_candidates
 	$(VENV)/bin/python -m askew.studies.load_candidates
 
-# Judge Ceff and the load figures against direct runs on the gate lists, with the committed libraries
+# Renew the record of the gate lists and the whole fixture list: the points whose runs changed run again in
+# ngspice and the model at every point, then the sample list, the reports and OpenSTA on every point
 gates: $(VENV)/.installed
-	$(VENV)/bin/askew gate ceff loads
-	$(VENV)/bin/askew report --gates
-	$(VENV)/bin/askew compare
-
-# Every fixture net with its own driver at every corner, slew and edge (about an hour on eight cores), then the
-# costs and the found points that it gives the CI lists, and the lists themselves
-fixture: $(VENV)/.installed
-	$(ASKEW) gate fixture
-	$(VENV)/bin/python -m askew.gatelist --run build/reports/fixture.json
+	$(ASKEW) gate record
+	$(VENV)/bin/python -m askew.record --sample
+	$(ASKEW) report --gates
+	$(ASKEW) compare
 
 signoff:
 	signoff run signoff/askew.toml

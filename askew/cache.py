@@ -10,10 +10,15 @@ from pathlib import Path
 SCHEMA = 2
 
 
+def prefix(ngspice_version, model_digest):
+    """What a result depends on besides its deck's text: the schema, ngspice's version and the model files."""
+    return f"schema {SCHEMA}\nngspice {ngspice_version}\nmodels {model_digest}\n"
+
+
 class Cache:
     def __init__(self, folder, ngspice_version, model_digest):
         self.folder = Path(folder)
-        self.prefix = f"schema {SCHEMA}\nngspice {ngspice_version}\nmodels {model_digest}\n"
+        self.prefix = prefix(ngspice_version, model_digest)
         self.hits = 0
         self.misses = 0
 

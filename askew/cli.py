@@ -20,6 +20,8 @@ from .drive import GateError
 from .written import WrittenError
 from .gate import ReportError
 from .reduced import ReducedError
+from .record import RecordError
+from .compare import CompareError
 from .receivers import ReceiverError
 from .spef import SpefError
 
@@ -144,7 +146,7 @@ def report(summaries, bench_summary, out, ci=None):
     if not runs:
         raise CharacterisationError("no characterisation summary to report; characterise first")
     text = characterisation_report(runs, json.loads(Path(bench_summary).read_text()),
-                                   json.loads(Path(ci).read_text()) if ci else None)
+                                   [json.loads(Path(path).read_text()) for path in ci] if ci else None)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(f"wrote {out}")
@@ -278,7 +280,7 @@ def cmd_run(args):
     """Every case with every driver at one corner from the written library: reduced SPEF, Ceff and load figures."""
     from . import drive, reduced
     from .cases import FOLDER as CASES
-    from .gate import SETUP_ERRORS, model_points
+    from .points import SETUP_ERRORS, model_points
     from .pending import read_rows
     from .runner import Runner
     from .written import WrittenLibrary
@@ -374,14 +376,42 @@ def cmd_receivers(args):
     return 0
 
 
-def gatelist_costs():
-    from .gatelist import COSTS
-
-    return COSTS
+RECORD_STEPS = ("record", "key", "claims", "sample")
 
 
 def cmd_gate(args):
-    from . import gate, gatelist, histograms
+    if set(args.names) & set(RECORD_STEPS):
+        if not set(args.names) <= set(RECORD_STEPS):
+            raise GateError(f"askew gate takes {', '.join(RECORD_STEPS)} apart from ceff and loads")
+        return record_gate(args)
+    return list_gate(args)
+
+
+def gate_facts(name, command, revision, **more):
+    from . import gate
+
+    return {"command": command, "gate": name, "commit": revision, "bound": gate.BOUND, **more}
+
+
+def write_gate(name, outcomes, verdict, facts, folder, report):
+    from . import gate
+
+    out = Path(folder) / f"{name}.json"
+    gate.write_json(out, outcomes, verdict, facts)
+    out.with_suffix(".md").write_text(report(json.loads(out.read_text())))
+    for problem in verdict.problems:
+        print(f"{name} gate: {problem}")
+    held = sum(claim.held for claim in verdict.claims)
+    print(f"{name} gate: {sum(verdict.judged.values())} of {len(outcomes)} points judged, {held} of "
+          f"{len(verdict.claims)} claims held, {len(verdict.misses)} figures missed at points, "
+          f"{len(verdict.problems)} problems; wrote {out} and {out.with_suffix('.md')}")
+    return verdict.passed
+
+
+def list_gate(args):
+    """Each named gate judged on its own list, run afresh."""
+    from . import gate
+    from .points import run_points
     from .drive import read_points
     from .pending import read_rows
     from .runner import Runner
@@ -389,61 +419,167 @@ def cmd_gate(args):
 
     kit = Kit()
     revision = commit()
-    gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text),
-             "fixture": (args.fixture_list or "the whole fixture list", histograms.fixture_report)}
-    # The whole fixture list is generated from the fixture and the written library unless a list is given; a run
-    # without the whole run's record (on libraries of its own) needs neither
+    gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text)}
     library = WrittenLibrary(args.libs)
-    recorded = args.record != "none"
-    whole = (read_points(args.fixture_list) if args.fixture_list
-             else gatelist.own_points(library)[0] if recorded or "fixture" in args.names else [])
-    lists = {name: whole if name == "fixture" else read_points(gates[name][0]) for name in args.names}
+    lists = {name: read_points(gates[name][0]) for name in args.names}
     union = {}
     for points in lists.values():
         for point in points:
             union.setdefault(point.key, point)
     rows = read_rows(args.pending)
-    # The key of the sources, libraries and whole fixture list that this run takes
-    key = gatelist.record_key(gatelist.list_text(whole)) if whole else None
-    print(f"gates {', '.join(args.names)}: {len(union)} points, key {key}")
+    print(f"gates {', '.join(args.names)}: {len(union)} points")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
-        outcomes = gate.run_points(kit, library, list(union.values()), runner, workers=runner.workers)
+        outcomes = run_points(kit, library, list(union.values()), runner, workers=runner.workers)
         stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
                  "workers": runner.workers, "ngspice": runner.version}
     stats["wall_seconds"] = time.perf_counter() - start
     found = {outcome.point.key: outcome for outcome in outcomes}
 
-    # Judge each gate on its own list; a row of a claim with points on the whole fixture list stays while the
-    # whole run is stale, since only that run can show the claim held there
     failed = []
     for name in args.names:
         path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
-        record = {}
-        if name not in gate.MEASURED and recorded:
-            record = {"recorded_key": gatelist.recorded_key(args.record), "key": key}
-            record["fresh"] = record["recorded_key"] == key
-        kept = frozenset() if record.get("fresh", True) else gatelist.whole_claims(whole)
-        verdict = gate.judge(chosen, rows, library.arcs(), name, kept)
-        out = Path(args.out) / f"{name}.json"
-        facts = {"command": f"askew gate {' '.join(args.names)}", "gate": name, "list": str(path),
-                 "commit": revision, "bound": gate.BOUND, "points_run": len(union), "key": key, **record, **stats}
-        gate.write_json(out, chosen, verdict, facts)
-        out.with_suffix(".md").write_text(report(json.loads(out.read_text())))
-        for problem in verdict.problems:
-            print(f"{name} gate: {problem}")
-        if record and not record["fresh"]:
-            print(f"{name} gate: the whole fixture run is stale (key {record['recorded_key']} recorded, {key} now), "
-                  f"so {len(verdict.kept)} rows of claims that hold on this list stay")
-        held = sum(claim.held for claim in verdict.claims)
-        print(f"{name} gate: {sum(verdict.judged.values())} of {len(chosen)} points judged, {held} of "
-              f"{len(verdict.claims)} claims held, {len(verdict.misses)} figures missed at points, "
-              f"{len(verdict.problems)} problems; wrote {out} and {out.with_suffix('.md')}")
-        if not verdict.passed:
+        verdict = gate.judge(chosen, rows, library.arcs(), name)
+        facts = gate_facts(name, f"askew gate {' '.join(args.names)}", revision, list=str(path),
+                           points_run=len(union), **stats)
+        if not write_gate(name, chosen, verdict, facts, args.out, report):
             failed.append(name)
     print(f"{stats['simulated']} runs simulated, {stats['cache_hits']} from the cache, {stats['wall_seconds']:.1f} s")
+    print(f"GATES FAIL ({', '.join(failed)})" if failed else "GATES PASS")
+    return 1 if failed else 0
+
+
+def digests_now(args, kit, library, runner):
+    """The points of the whole lists with their settings, their digests by point key, and the key's parts."""
+    from . import record
+    from .points import settings_of
+
+    points, texts = record.gate_lists(library, (args.ceff_list, args.loads_list))
+    print(f"{len(points)} points on the gate lists and the whole fixture list")
+    prepared = settings_of(kit, library, points)
+    by_index = record.point_digests(kit, prepared[0], runner.version)
+    digests = {point.key: by_index.get(index, "") for index, point in enumerate(points)}
+    return points, prepared, digests, record.parts(texts, digests, libraries=args.libs)
+
+
+def renew_record(args, kit, library, revision):
+    """make gates: run the points whose runs changed, the model at every point, and write the record."""
+    from . import record
+    from .points import run_points
+    from .runner import Runner
+
+    start = time.perf_counter()
+    old = None
+    if not args.fresh and Path(args.record).is_file():
+        old = record.read(args.record)
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        points, prepared, digests, found = digests_now(args, kit, library, runner)
+        reuse = {}
+        for index, point in enumerate(points):
+            row = old.rows.get(point.key, (0, None))[1] if old else None
+            if row and digests[point.key] and row["digest"] == digests[point.key] and not row["error"]:
+                outcome = record.outcome_of(point, row)
+                if outcome.direct is not None and outcome.direct.equivalent is not None:
+                    reuse[index] = outcome.direct
+        print(f"{len(reuse)} points keep their recorded runs into the full net, {len(points) - len(reuse)} are run "
+              "again; the model and the searches for the equivalent capacitor run at every point")
+        outcomes = run_points(kit, library, points, runner, workers=runner.workers, reuse=reuse, prepared=prepared)
+        run = {"points": len(points), "renewed": len(points) - len(reuse), "simulated": runner.simulated,
+               "cache_hits": runner.hits, "sim_seconds": round(runner.sim_seconds),
+               "wall_seconds": round(time.perf_counter() - start), "workers": runner.workers}
+    size = record.write(args.record, outcomes, digests, found, revision, run)
+    print(f"wrote {args.record} ({size} bytes, key {record.key_of(found)}): {run['renewed']} points run again, "
+          f"{run['simulated']} runs simulated, {run['cache_hits']} from the cache, {run['wall_seconds']} s on "
+          f"{run['workers']} workers")
+
+
+def judge_record(args, library, rows, revision):
+    """The claims on the record: every rule of the gates, and the reports of each gate and the fixture nets."""
+    from . import gate, histograms, record
+    from .gatelist import own_points
+
+    saved = record.read(args.record)
+    points, _ = record.gate_lists(library, (args.ceff_list, args.loads_list))
+    outcomes = record.outcomes(saved, points)
+    listed = {point.key for point in points}
+    stale = sorted(key for key in saved.rows if key not in listed)
+    facts = {"record": str(args.record), "record_commit": saved.revision, "key": saved.key, "record_run": saved.run}
+    command = "askew gate claims"
+    passed = True
+    for name, report in (("ceff", gate.report_text), ("loads", gate.loads_report_text)):
+        verdict = gate.judge(outcomes, rows, library.arcs(), name)
+        verdict.problems += [f"{key} has a row in the record but is on no list" for key in stale]
+        passed &= write_gate(name, outcomes, verdict, gate_facts(name, command, revision, **facts), args.out, report)
+    whole = {point.key for point in own_points(library)[0]}
+    fixture = [outcome for outcome in outcomes if outcome.point.key in whole]
+    verdict = gate.judge(fixture, rows, library.arcs(), "fixture")
+    write_gate("fixture", fixture, verdict, gate_facts("fixture", command, revision, **facts), args.out,
+               histograms.fixture_report)
+    return passed
+
+
+def sample_gate(args, kit, library, rows, revision):
+    """The sample afresh, its every figure against the record and each written claim's against its bound."""
+    from . import gate, record
+    from .points import run_points
+    from .drive import read_points
+    from .runner import Runner
+
+    saved = record.read(args.record)
+    sample = read_points(args.sample_list)
+    print(f"sample: {len(sample)} points of {args.sample_list} run afresh")
+    start = time.perf_counter()
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        outcomes = run_points(kit, library, sample, runner, workers=runner.workers)
+        stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
+                 "workers": runner.workers, "ngspice": runner.version}
+    stats["wall_seconds"] = time.perf_counter() - start
+    problems = record.sample_problems(outcomes, saved, rows)
+    verdict = gate.judge(outcomes, rows, library.arcs(), "sample")
+    verdict.problems = problems
+    out = Path(args.out) / "sample.json"
+    gate.write_json(out, outcomes, verdict, gate_facts("sample", "askew gate sample", revision,
+                                                        list=str(args.sample_list), key=saved.key,
+                                                        tolerance=record.HOST_TOLERANCE, **stats))
+    for problem in problems:
+        print(f"sample: {problem}")
+    print(f"sample: {len(outcomes)} points, {len(problems)} problems, {stats['simulated']} runs simulated, "
+          f"{stats['cache_hits']} from the cache, {stats['wall_seconds']:.1f} s; wrote {out}")
+    return not problems
+
+
+def record_gate(args):
+    """make gates (record), and CI's three steps on the record: key, claims and sample."""
+    from . import record
+    from .pending import read_rows
+    from .runner import Runner
+    from .written import WrittenLibrary
+
+    kit = Kit()
+    revision = commit()
+    library = WrittenLibrary(args.libs)
+    rows = read_rows(args.pending)
+    failed = []
+    if "record" in args.names:
+        renew_record(args, kit, library, revision)
+    if "key" in args.names:
+        saved = record.read(args.record)
+        with Runner(kit, folder=args.run, cache_folder=None, workers=1) as runner:
+            _, _, digests, found = digests_now(args, kit, library, runner)
+        problems = record.key_problems(saved, found, digests)
+        for problem in problems:
+            print(f"key: {problem}")
+        print(f"key: the record's key {saved.key} {'is not' if problems else 'is'} the checkout's")
+        if problems:
+            failed.append("key")
+    if ("claims" in args.names or "record" in args.names) and not judge_record(args, library, rows, revision):
+        failed.append("claims")
+    if "sample" in args.names and not sample_gate(args, kit, library, rows, revision):
+        failed.append("sample")
     print(f"GATES FAIL ({', '.join(failed)})" if failed else "GATES PASS")
     return 1 if failed else 0
 
@@ -454,7 +590,12 @@ def cmd_compare(args):
 
     revision = commit()
     command = "askew compare"
-    data, results, skipped = compare.run(args.gate, args.out, args.workers or default_workers())
+    keys = None
+    if args.list:
+        from .drive import read_points
+
+        keys = {point.key for point in read_points(args.list)}
+    data, results, skipped = compare.run(args.gate, args.out, args.workers or default_workers(), keys=keys)
     failures = [failure for _, _, failure in results if failure]
     path = Path(args.report)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -471,7 +612,7 @@ def cmd_compare(args):
 
 def cmd_drive(args):
     from . import cases, drive, reduced
-    from .gate import SETUP_ERRORS, model_points
+    from .points import SETUP_ERRORS, model_points
     from .pending import read_rows
     from .runner import Runner
     from .written import WrittenLibrary
@@ -542,7 +683,7 @@ def main(argv=None):
 
     sub = commands.add_parser("report", help="write the characterisation report (make reports refreshes reports/)")
     sub.add_argument("--characterisation", nargs="+", help="default: every build/reports/characterisation_*.json")
-    sub.add_argument("--ci", help="CI's timing, as .ci/run writes it (build/reports/ci.json)")
+    sub.add_argument("--ci", nargs="+", help="CI's timing of each run, as .ci/run writes it (build/reports/ci.json)")
     sub.add_argument("--bench", default="build/reports/session_batch.json")
     sub.add_argument("--out", default="build/reports/characterisation.md")
     sub.add_argument("--gates", action="store_true",
@@ -577,21 +718,23 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(handler=cmd_pending_arcs)
 
-    sub = commands.add_parser("gate", help="judge Ceff, or the load figures, against direct runs on a fixed list")
-    sub.add_argument("names", nargs="+", choices=["ceff", "loads", "fixture"])
+    sub = commands.add_parser("gate", help="judge Ceff and the load figures against direct runs: on the record of "
+                              "the gate lists, or on a list run afresh")
+    sub.add_argument("names", nargs="+", choices=["ceff", "loads"] + list(RECORD_STEPS),
+                     help="record: run the lists where their runs changed and write the record (make gates); key, "
+                     "claims, sample: CI's steps on the record; ceff, loads: a list run afresh")
     sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
     sub.add_argument("--loads-list", default="tests/gates/loads.csv")
-    sub.add_argument("--record", default=str(gatelist_costs()),
-                     help="the whole fixture run's cost file, whose key decides whether rows of its claims may go; "
-                     "none for libraries of their own, where every row of a claim that holds must go")
-    sub.add_argument("--fixture-list", help="a list in place of the whole fixture list, which is generated from "
-                     "the fixture and the written library; measured, not judged against the pending rows")
+    sub.add_argument("--record", default="tests/gates/record.csv")
+    sub.add_argument("--sample-list", default="tests/gates/sample.csv")
+    sub.add_argument("--fresh", action="store_true", help="with record: run every point, keeping nothing recorded")
     written_options(sub)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)
 
     sub = commands.add_parser("compare", help="set OpenSTA's calculators beside ASKEW and the direct runs")
     sub.add_argument("--gate", default="build/reports/ceff.json", help="a gate run whose points are compared")
+    sub.add_argument("--list", help="compare only the points of this list")
     sub.add_argument("--out", default="build/out", help="folder for the netlists, SPEF and sta scripts")
     sub.add_argument("--report", default="build/reports/opensta.md")
     sub.add_argument("--workers", type=int)
@@ -642,8 +785,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args) or 0
-    except (KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
-            SingularMatrix, ReducedError, ReceiverError, LibertyError, PendingError, MappingError, GateError, WrittenError, ReportError) as error:
+    except (CompareError, KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
+            SingularMatrix, ReducedError, ReceiverError, LibertyError, PendingError, MappingError, GateError,
+            WrittenError, ReportError, RecordError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

@@ -111,10 +111,16 @@ def askew_figures(record):
     return {"delay": model["delay"], "loads": [(load["delay"], load["slew"]) for load in model["loads"]]}
 
 
-def run(gate_path, out, workers, calculators=sta.CALCULATORS):
-    """Every judged point of a gate run through OpenSTA; a point that cannot be compared is a failure."""
+def run(gate_path, out, workers, calculators=sta.CALCULATORS, keys=None):
+    """Every judged point of a gate run through OpenSTA, or those of keys; a point that cannot be compared is a
+    failure."""
     data = json.loads(Path(gate_path).read_text())
     library = WrittenLibrary()
+    if keys is not None:
+        missing = sorted(set(keys) - {record["key"] for record in data["points"]})
+        if missing:
+            raise CompareError(f"{len(missing)} points to compare are not in {gate_path} (first {missing[0]})")
+        data["points"] = [record for record in data["points"] if record["key"] in keys]
     records = [record for record in data["points"] if record["model"] and record["model"]["loads"]
                and record["direct"]]
     skipped = [record["key"] for record in data["points"] if record not in records]

@@ -1,6 +1,7 @@
 # Direct runs of a driver into the full net
 
 import hashlib
+import math
 from dataclasses import dataclass
 from importlib.resources import files
 from string import Template
@@ -13,9 +14,12 @@ from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
 DEFAULT_RECEIVER = ("sg13g2_inv_2", "A")
-# The secant search on a lumped load stops at 0.05% of the full net's delay, within 20 steps
+# The search on a lumped load stops at 0.05% of the full net's delay, within 20 steps
 MATCH_SHARE = 5e-4
 MOST_STEPS = 20
+# Its second load lies at least this share of the first away from it
+SPREAD = 1e-3
+SPREAD_SLOPE = 1e-2
 # Allowance for each receiving cell's input, for the stop time only
 RECEIVER_ALLOWANCE = 10e-15
 
@@ -192,47 +196,72 @@ def net_figures(result, header, out_edge, loads):
 
 
 class EquivalentSearch:
-    """Secant steps on a lumped load until the driver's 50% delay matches the full net's."""
+    """Steps on a lumped load from a first guess until the driver's 50% delay matches the full net's.
 
-    def __init__(self, target, first, second, steps=MOST_STEPS, share=MATCH_SHARE):
-        if target <= 0 or first <= 0 or second <= 0 or first == second:
-            raise DirectError(f"equivalent search needs a positive target and two distinct positive loads, "
-                              f"not {target}, {first}, {second}")
-        self.target, self.first, self.second = target, first, second
+    The second load is a Newton step with the delay table's slope, and the rest are secant steps. The search
+    ends once a tried load matches within the share, and gives the root of the line through its last two loads,
+    so that where it started moves the result by far less than the share.
+    """
+
+    def __init__(self, target, start, slope, steps=MOST_STEPS, share=MATCH_SHARE):
+        if not (target > 0 and start > 0 and slope > 0):
+            raise DirectError(f"equivalent search needs a positive target, first load and delay slope, "
+                              f"not {target}, {start}, {slope}")
+        self.target, self.start, self.slope = target, start, slope
         self.steps, self.share = steps, share
         self.tried = []
 
+    def _matched(self, delay):
+        return abs(delay - self.target) <= self.share * self.target
+
+    def _root(self):
+        """The root of the line through the last two tried loads."""
+        (low, delay_low), (high, delay_high) = self.tried[-2:]
+        if delay_high == delay_low:
+            raise DirectError(f"equivalent search stalled at {high:.6g} pF: two loads give one delay")
+        return high - (delay_high - self.target) * (high - low) / (delay_high - delay_low)
+
+    def _clamped(self, load):
+        # Let a step at most double or halve the load, so that a curve that never meets the target runs into
+        # the step limit rather than off to a load of no meaning
+        last = self.tried[-1][0]
+        return min(max(load, last / 2), last * 2)
+
     def run(self):
-        """Generator: yields a load in pF and takes back its delay in ns; returns the load that matches."""
-        loads = [self.first, self.second]
-        errors = []
-        for load in loads:
+        """Generator: yields a load in pF and takes back its delay in ns; returns the root once a load matches."""
+        delay = yield self.start
+        self.tried.append((self.start, delay))
+        # Keep the second load clear of the first, so that the line through both is well defined
+        step = (self.target - delay) / self.slope
+        if abs(step) < SPREAD * self.start:
+            step = math.copysign(SPREAD * self.start, self.target - delay)
+        load = self._clamped(self.start + step)
+        while True:
+            if len(self.tried) >= self.steps:
+                last, delay = self.tried[-1]
+                raise DirectError(f"equivalent search did not match {self.target * 1e3:.4f} ps within 0.05% in "
+                                  f"{self.steps} steps (last {last:.6g} pF, off by "
+                                  f"{(delay - self.target) * 1e3:.4f} ps)")
             delay = yield load
             self.tried.append((load, delay))
-            errors.append(delay - self.target)
-            if abs(errors[-1]) <= self.share * self.target:
-                return load
-        while len(self.tried) < self.steps:
-            (low, error_low), (high, error_high) = zip(loads[-2:], errors[-2:])
-            if error_high == error_low:
-                raise DirectError(f"equivalent search stalled at {high:.6g} pF: two loads give one delay")
-            load = high - error_high * (high - low) / (error_high - error_low)
-            if load <= 0:
-                raise DirectError(f"equivalent search stepped to a load of {load:.6g} pF")
-            delay = yield load
-            self.tried.append((load, delay))
-            loads.append(load)
-            errors.append(delay - self.target)
-            if abs(errors[-1]) <= self.share * self.target:
-                return load
-        raise DirectError(f"equivalent search did not match {self.target * 1e3:.4f} ps within 0.05% in "
-                          f"{self.steps} steps (last {loads[-1]:.6g} pF, off by {errors[-1] * 1e3:.4f} ps)")
+            if any(self._matched(each) for _, each in self.tried[-2:]):
+                found = self._root()
+                if found <= 0:
+                    raise DirectError(f"equivalent search ended at a load of {found:.6g} pF")
+                return found
+            load = self._clamped(self._root())
 
 
-def equivalent_capacitor(run, kit, corner, header, cell, pin, state, sense, out_edge, slew, target, total, near):
+def table_slope(table, slew, load):
+    """The delay table's slope over load at a point, in its own units, from loads 1% either side."""
+    return (table.at(slew, load * (1 + SPREAD_SLOPE)) - table.at(slew, load * (1 - SPREAD_SLOPE))) / (
+        2 * SPREAD_SLOPE * load)
+
+
+def equivalent_capacitor(run, kit, corner, header, cell, pin, state, sense, out_edge, slew, target, start, slope):
     """The lumped load (pF) with the full net's driver delay, by one job at a time through `run`."""
     in_edge = edges(sense, out_edge)
-    search = EquivalentSearch(target, total, near if near > 0 else total / 2)
+    search = EquivalentSearch(target, start, slope)
     steps = search.run()
     load = next(steps)
     try:

@@ -362,6 +362,21 @@ def read_net_run(kit, item, result):
                   time_steps=direct.time_steps(result), receivers=len(item.receivers))
 
 
+def recorded_state(recorded, item):
+    """A side state's direct run as a record gave it for its point: the state's delay is its search's target."""
+    state = when_string(item.states[0]) or "none"
+    if state not in recorded.states:
+        raise GateError(f"{item.point.key}: the record holds no delay of state {state}")
+    return Direct(state=state, delay=recorded.states[state], states={state: recorded.states[state]})
+
+
+def renewed_direct(recorded, found):
+    """A point's recorded direct figures with the equivalent capacitor and lumped runs of its states' searches
+    run again: the largest equivalent capacitor over the states and the sum of their runs."""
+    return replace(recorded, equivalent=_largest([each.equivalent for each in found]),
+                   steps=sum(each.steps for each in found))
+
+
 def _largest(values):
     return None if any(value is None for value in values) else max(values)
 
@@ -425,26 +440,43 @@ def combine_directs(found):
                   time_steps=sum(each.time_steps for each in found), receivers=found[0].receivers)
 
 
-def search_equivalents(kit, runner, requests):
-    """Secant searches of many points at once, one batch of runs for each step; found loads in pF.
+def search_start(item, first):
+    """The first load of a point's search in pF and the delay table's slope there: ASKEW's Ceff where there is
+    one, else the total capacitance."""
+    start = first[0] if first else item.total
+    return start, direct.table_slope(item.arc.delay(item.point.edge), item.point.slew, start)
 
-    Each request is (item, state, target delay, total C in pF). A search that fails gives its error.
+
+def search_equivalents(kit, runner, requests, progress=None):
+    """Equivalent-capacitor searches of many states of points at once, one batch of runs for each step; found
+    loads in pF with the count of lumped runs of each.
+
+    Each request is (item of one state, target delay in ns, first), where first is the load in pF and the delay of
+    a run already made at ASKEW's Ceff, or None. A search that fails gives its error.
     """
-    searches, loads = {}, {}
-    for index, (item, state, target, total) in enumerate(requests):
-        search = direct.EquivalentSearch(target, total, total / 2)
+    searches, loads, found = {}, {}, {}
+    for index, (item, target, first) in enumerate(requests):
+        try:
+            search = direct.EquivalentSearch(target, *search_start(item, first))
+        except direct.DirectError as error:
+            found[index] = (error, 0)
+            continue
         steps = search.run()
         searches[index] = (search, steps)
         loads[index] = next(steps)
-    found = {}
+        if first:
+            loads[index] = steps.send(first[1])
+    step = 1
     while loads:
         jobs = []
         for index, load in loads.items():
-            item, state = requests[index][0], requests[index][1]
+            item = requests[index][0]
             point = item.point
             corner, header = kit.corner(point.corner), kit.header(point.corner)
-            jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, state, item.sense, point.edge,
-                                 point.slew, load))
+            jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense,
+                                 point.edge, point.slew, load))
+        if progress:
+            progress(f"  search step {step}: {len(jobs)} lumped runs")
         results = runner.run(jobs)
         following = {}
         for (index, _), job, result in zip(loads.items(), jobs, results):
@@ -460,8 +492,8 @@ def search_equivalents(kit, runner, requests):
             except direct.DirectError as error:
                 found[index] = (error, len(search.tried))
         loads = following
+        step += 1
     return [found[index] for index in range(len(requests))]
-
 
 
 # askew drive

@@ -2,21 +2,12 @@
 
 import json
 import re
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
-from multiprocessing import get_context
 from pathlib import Path
 from statistics import median
 
-from . import characteristic, drive
-from .cases import CaseError
-from .characterise import CharacterisationError, edges, measure, nldm_job
-from .direct import DirectError
 from .drive import GateError, Point
 from .drive import claim_key as point_claim
-from .kit import KitError
-from .logic import when_string
-from .written import WrittenError
 
 CEFF_LIST = Path("tests/gates/ceff.csv")
 LOADS_LIST = Path("tests/gates/loads.csv")
@@ -29,163 +20,20 @@ PICO = 1e-12
 FEMTO = 1e-15
 # A pending row states its figures to two decimals, and a rerun on another host may move the last digit
 STATED_SLACK = 0.011
-SETUP_ERRORS = (GateError, CaseError, CharacterisationError, DirectError, KitError, WrittenError, KeyError)
 
 
 class ReportError(ValueError):
     pass
 
 
-@dataclass
-class Outcome:
-    point: Point
-    model: drive.Model | None = None
-    direct: drive.Direct | None = None
-    error: str | None = None
-
-    @property
-    def ratio(self):
-        """Ceff over the equivalent capacitor, less one; None without both figures."""
-        if self.error or self.model is None or self.direct is None:
-            return None
-        if self.model.ceff is None or self.direct.equivalent is None:
-            return None
-        return self.model.ceff / self.direct.equivalent - 1
-
-
-# Running the points
-
-def _model(task):
-    return drive.model_point(*task)
-
-
-def _own(task):
-    return drive.own_point(*task)
-
-
-def run_points(kit, library, points, runner, workers=1, progress=print):
-    """Model and direct figures of every point; a point that cannot be set up carries its error.
-
-    A point of an envelope group runs every side state on its own, model and direct runs alike, and each of its
-    figures is the largest over the states.
-    """
-    outcomes = [Outcome(point) for point in points]
-    settings = {}
-    for index, point in enumerate(points):
-        try:
-            settings[index] = drive.setting(kit, library, point)
-        except SETUP_ERRORS as error:
-            outcomes[index].error = f"{type(error).__name__}: {error}"
-    items = drive.by_state(settings)
-
-    # Ceff of every state of every point in a pool, while the direct runs go on
-    pool, futures, tasks = start_models(kit, items, runner, workers, progress)
-
-    # Direct runs into the full net
-    progress(f"{len(items)} direct runs into the full nets")
-    keys = list(items)
-    directs = {key: drive.read_net_run(kit, items[key], result)
-               for key, result in zip(keys, runner.run([drive.net_job(kit, items[key]) for key in keys]))}
-
-    # Equivalent capacitors by secant steps, all points a step at once
-    progress(f"equivalent-capacitor searches of {len(keys)} states of points")
-    requests = [(items[key], items[key].states[0], directs[key].delay, items[key].total) for key in keys]
-    failed = {}
-    for key, (load, steps) in zip(keys, drive.search_equivalents(kit, runner, requests)):
-        directs[key].steps = steps
-        if isinstance(load, Exception):
-            failed.setdefault(key[0], f"equivalent search: {load}")
-        else:
-            directs[key].equivalent = load * items[key].written.cap_unit
-    models = {key: future.result() for key, future in futures.items()}
-
-    # The driver model on its own: ngspice's delay and slew into Ceff in place of the table's
-    own = [key for key in keys if models[key].ceff is not None and key[0] not in failed]
-    progress(f"{len(own)} runs into Ceff for the driver model on its own")
-    jobs = []
-    for key in own:
-        item, point = items[key], items[key].point
-        corner, header = kit.corner(point.corner), kit.header(point.corner)
-        jobs.append(nldm_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense, point.edge,
-                             point.slew, models[key].ceff / item.written.cap_unit))
-    futures = {}
-    for key, job, result in zip(own, jobs, runner.run(jobs)):
-        item, point = items[key], items[key].point
-        header = kit.header(point.corner)
-        delay, slew, _ = measure(result, header, kit.corner(point.corner), edges(item.sense, point.edge),
-                                 point.edge, job.label)
-        models[key].own_delay = delay * item.written.time_unit
-        futures[key] = pool.submit(_own, tasks[key] + (models[key].ceff, models[key].own_delay,
-                                                       slew * item.written.time_unit))
-    for key, future in futures.items():
-        models[key].own_loads, models[key].own_miss = future.result()
-    pool.shutdown()
-
-    # Each point's figures, the largest over its states
-    for outcome, found, measured in zip(outcomes, drive.by_point(models, len(points)),
-                                        drive.by_point(directs, len(points))):
-        if found:
-            outcome.model, outcome.direct = drive.combine_models(found), drive.combine_directs(measured)
-    for index, error in failed.items():
-        outcomes[index].error = error
-    return outcomes
-
-
-def state_outputs(kit, items, runner, progress=print):
-    """The DC output characteristic of every state of each item, by the item's key in items."""
-    jobs = drive.characteristic_jobs(kit, items.values())
-    progress(f"{len(jobs)} DC output characteristics")
-    found = {}
-    for (key, (_, state, cell)), result in zip(jobs.items(), runner.run([job for job, _, _ in jobs.values()])):
-        corner_name, _, pin, _, edge = key
-        made = characteristic.read_characteristic(result, kit.corner(corner_name), cell, pin, state, edge)
-        characteristic.check_positive(made, kit.header(corner_name))
-        found[key] = made
-    return {index: [found[(item.point.corner, item.point.driver, item.point.pin, when_string(state),
-                           item.point.edge)] for state in item.states]
-            for index, item in items.items()}
-
-
-def weakest_outputs(kit, items, runner, progress=print):
-    """The weakest characteristic over each item's states, as the studies of the earlier gate runs took it."""
-    return {index: drive.weakest(found) for index, found in state_outputs(kit, items, runner, progress).items()}
-
-
-def start_models(kit, items, runner, workers, progress=print):
-    """Run the DC characteristics, then start the Ceff of every item of one state in a pool.
-
-    items is a dict or a list.
-    """
-    items = items if isinstance(items, dict) else dict(enumerate(items))
-    outputs = state_outputs(kit, items, runner, progress)
-    pool = ProcessPoolExecutor(max_workers=max(1, workers), mp_context=get_context("spawn"))
-    futures, tasks = {}, {}
-    for index, item in items.items():
-        if len(item.states) != 1:
-            raise GateError(f"{item.point.key}: a model takes one side state, not {len(item.states)}")
-        point = item.point
-        tasks[index] = (item, kit.header(point.corner), kit.corner(point.corner).vdd, outputs[index][0])
-        futures[index] = pool.submit(_model, tasks[index])
-    return pool, futures, tasks
-
-
-def model_points(kit, items, runner, workers):
-    """The model of every item, an envelope group's the largest of each figure over its states."""
-    pool, futures, _ = start_models(kit, drive.by_state(dict(enumerate(items))), runner, workers)
-    try:
-        found = {key: future.result() for key, future in futures.items()}
-    finally:
-        pool.shutdown()
-    return [drive.combine_models(models) for models in drive.by_point(found, len(items))]
-
-
 # Judging
 
 KINDS = {"ceff": "Ceff", "driver_delay": "driver delay", "load_delay": "load delay", "load_slew": "load slew"}
-GATE_KINDS = {"ceff": ("ceff",), "loads": ("driver_delay", "load_delay", "load_slew"),
-              "fixture": ("ceff", "driver_delay", "load_delay", "load_slew")}
-# The whole fixture run measures its claims; the CI lists, which hold its sample and its found points, judge them
-MEASURED = ("fixture",)
+ALL_KINDS = ("ceff", "driver_delay", "load_delay", "load_slew")
+GATE_KINDS = {"ceff": ("ceff",), "loads": ("driver_delay", "load_delay", "load_slew"), "fixture": ALL_KINDS,
+              "sample": ALL_KINDS}
+# The fixture's report and the sample measure claims without judging their rows, which the whole record does
+MEASURED = ("fixture", "sample")
 # Failures of the net's own model, which leave the drivers' claims alone and stand as a reduce: row
 NET_RULES = ("invalid pi model", "breakdown", "right-half-plane pole", "order", "pin without capacitance")
 CLAIM = re.compile(r"^drive:(?P<kind>[a-z_]+):(?P<corner>[A-Za-z0-9_]+):(?P<cell>[A-Za-z0-9_]+):"
@@ -332,8 +180,6 @@ class Verdict:
     groups: dict
     claims: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
-    # Rows of claims that hold on the list but stay, as the whole fixture run is stale
-    kept: list = field(default_factory=list)
 
     @property
     def passed(self):
@@ -385,12 +231,10 @@ def row_problems(rows, claims, written, kinds):
     return problems
 
 
-def judge(outcomes, rows, written, gate_name=PREFIX, kept=frozenset()):
+def judge(outcomes, rows, written, gate_name=PREFIX):
     """Problems that fail the gate, with the claims of its kinds, the points that miss and the groups' figures.
 
-    written holds every written (corner, cell, pin, when); each must appear with both edges. kept holds the
-    arc-edges (corner, cell, pin, when, edge) whose rows stay although their claims hold on this list, because
-    the whole fixture run that would show them held is stale.
+    written holds every written (corner, cell, pin, when); each must appear with both edges.
     """
     kinds = GATE_KINDS[gate_name]
     measuring = gate_name in MEASURED
@@ -434,13 +278,9 @@ def judge(outcomes, rows, written, gate_name=PREFIX, kept=frozenset()):
                              for case, ((rule, detail), where) in nets.items()})
 
     # Claims against their rows
-    held_rows = []
     for key, claim in sorted(claims.items()):
         if claim.held:
-            point = claim.figures[0].point
-            if key in rows and (point.corner, point.driver, point.pin, point.when, point.edge) in kept:
-                held_rows.append(key)
-            elif key in rows:
+            if key in rows:
                 problems.append(f"{key} stands in the pending list, but the claim holds at all "
                                 f"{len(claim.figures)} points now; remove it")
             continue
@@ -469,7 +309,7 @@ def judge(outcomes, rows, written, gate_name=PREFIX, kept=frozenset()):
             problems.append(f"no point of {cell} at {corner} was judged")
     return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
                    nets={case: {"rule": rule, "detail": detail, "point": where}
-                         for case, ((rule, detail), where) in nets.items()}, kept=held_rows)
+                         for case, ((rule, detail), where) in nets.items()})
 
 
 def summary(groups):
@@ -503,7 +343,6 @@ def write_json(path, outcomes, verdict, facts):
                       for key, kind, ratio, reason in verdict.misses]
     data["claims"] = [claim_record(claim) for claim in sorted(verdict.claims, key=lambda claim: claim.key)]
     data["nets"] = verdict.nets
-    data["kept"] = verdict.kept
     data["entries"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, "key": key, "ratio": ratio}
                        for (kind, driver, corner, edge), entries in sorted(verdict.groups.items())
                        for key, ratio in entries]
@@ -545,17 +384,17 @@ def report_text(data):
         "written Liberty's delay and slew at each trial capacitor. The receivers enter the pi model at their "
         "`receiver_capacitance1` for the edge. The equivalent capacitor is the lumped load that gives the "
         "driver's 50% delay of the direct run into the full net, with every receiver at transistor level in "
-        "its named state, found by secant steps within 0.05%. An envelope group runs every side state on its "
+        "its named state. Its search starts at ASKEW's Ceff, takes a Newton step with the written delay "
+        "table's slope and then secant steps until a load matches within 0.05%, and gives the root of the line "
+        "through its last two loads. An envelope group runs every side state on its "
         "own, with that state's tables and characteristic, its own direct runs and its own equivalent "
         "capacitor, and its Ceff and equivalent capacitor are each the largest over the states. The bound is "
         f"{data['bound']:.0%} of the equivalent capacitor.",
         "",
-        f"The run judged {len(judged)} of {len(points)} points with {data['simulated'] + data['cache_hits']} "
-        f"ngspice runs ({net_runs} into full nets, {steps} secant steps on lumped loads and {own} runs into Ceff "
-        "for the driver model on its own, the rest DC output characteristics), of which "
-        f"{data['simulated']} were simulated and {data['cache_hits']} taken from the cache, in "
-        f"{data['wall_seconds']:.0f} s on {data['workers']} workers. {len(data['misses'])} points miss, and "
-        f"{len(data['problems'])} problems were found.",
+        f"{run_text(data)} It judged {len(judged)} of {len(points)} points. Their direct runs made {net_runs} runs "
+        f"into full nets and {steps} lumped runs of the equivalent-capacitor searches, the first of each at "
+        f"ASKEW's Ceff, and {own} points ran into Ceff for the driver model on its own. "
+        f"{len(data['misses'])} points miss, and {len(data['problems'])} problems were found.",
         "",
         "| driver | corner | edge | points | median Ceff error | worst Ceff error | worst point "
         "| worst delay match error | worst driver delay error |",
@@ -579,6 +418,23 @@ def report_text(data):
                   f"{_percent(min(pin_slews))} to {_percent(max(pin_slews))} (median "
                   f"{_percent(median(pin_slews))}) from it over these points, so it is not the pin's slew."]
     return "\n".join(lines + _misses(data)) + "\n"
+
+
+def run_text(data):
+    """What ran: the record's run where the claims were judged on the record, else the gate's own."""
+    if "record" in data:
+        run = data["record_run"]
+        kept = run["points"] - run["renewed"]
+        afresh = (f"ran all its {run['points']:.0f} points in ngspice" if not kept else
+                  f"ran {run['renewed']:.0f} of its {run['points']:.0f} points in ngspice and kept the direct "
+                  f"figures of the other {kept:.0f}, whose runs had not changed,")
+        return (f"The claims were judged on the record of the whole gate lists that `askew gate record` wrote at "
+                f"commit {data['record_commit']} (key {data['key']}). Its run {afresh} and ran the model at every "
+                f"point, with {run['simulated']:.0f} ngspice runs simulated and {run['cache_hits']:.0f} taken from "
+                f"the cache, in {run['wall_seconds']:.0f} s on {run['workers']:.0f} workers.")
+    return (f"The run made {data['simulated'] + data['cache_hits']} ngspice runs, of which {data['simulated']} "
+            f"were simulated and {data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on "
+            f"{data['workers']} workers.")
 
 
 def claim_counts(claims):
@@ -650,10 +506,7 @@ def loads_report_text(data):
         "envelope group runs every side state on its own, model and direct run alike, and each figure is the "
         "largest over the states.",
         "",
-        f"The run judged {len(judged)} of {len(points)} points and {receivers} receivers, with "
-        f"{data['simulated'] + data['cache_hits']} ngspice runs ({data['points_run']} points shared with the "
-        f"other gates run beside it), of which {data['simulated']} were simulated and {data['cache_hits']} "
-        f"taken from the cache, in {data['wall_seconds']:.0f} s on {data['workers']} workers. "
+        f"{run_text(data)} It judged {len(judged)} of {len(points)} points and {receivers} receivers. "
         f"{len(data['misses'])} figures miss at points, and {len(data['problems'])} problems were found.",
         "",
         "| driver | corner | edge | points | driver delay median, worst | load delay median, worst "

@@ -1,39 +1,18 @@
 # Gate list of the Ceff and unseen-point gates
 
 import argparse
-import csv
-import hashlib
-import json
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import cases
-from .drive import COLUMNS, GATE_SLEWS, Point, read_points, write_points
+from .drive import COLUMNS, GATE_SLEWS, Point, write_points
 from .written import WrittenLibrary
 
 GENERATOR = "python -m askew.gatelist"
 TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
-# The whole fixture list, which `make fixture` generates and runs and no gate judges: every net that a characterised
-# cell drives in the routed fixture, with that cell, and the largest nets with each driver that the design does not
-# hold. It is neither committed nor written; the key takes its text under this name
-FIXTURE_LIST = Path("build/fixture/points.csv")
-# What the whole fixture run measured: each net's receivers and time steps, and the worst point of each claim
-# that missed there, with the key of the sources, libraries and list that it ran
-COSTS = Path("tests/fixtures/mac8/cost.csv")
-FIXTURE_FOUND = Path("tests/fixtures/mac8/found.csv")
-COST_COLUMNS = ("net", "slew", "receivers", "time_steps")
-# What a point's figures depend on, besides the kit and ngspice, whose versions the cache key holds
-MODEL_SOURCES = ("askew/*.py", "askew/decks/*", "libs/*/*.lib", "libs/*/receivers/*.lib", "libs/*/states/*.lib")
-KEY_EXCLUDED = ("askew/gatelist.py", "askew/sta.py", "askew/cli.py", "askew/histograms.py", "askew/report.py",
-                "askew/compare.py", "askew/pending.py", "askew/bench.py", "askew/mapping.py", "askew/fixtures.py")
 # A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
 RESET_CASE = "tree_reset_4"
-# The CI lists' fixture points may cost at most this many receivers times time steps in all. At commit a1e6144 the
-# 468 fixture points beyond the fixed sets cost 1.78 million, and CI's gates took 857 s on eight cores with them
-# against 495 s for the 1186 points before, within CI's 30 minutes
-FIXTURE_BUDGET = 2_500_000
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 EDGES = ("rise", "fall")
 FAST, MIDDLE, SLOW = GATE_SLEWS
@@ -47,6 +26,10 @@ TREES = ("tree_balanced_4", "tree_balanced_2")
 SHORT = ("metal2_100um",)
 # The routed fixture, whose nets a claim takes from the largest down
 FIXTURE = "mac8"
+
+# Places of the fixed set that the CI sample takes for every claim, besides its cheapest point
+FAST_LONGEST = "fast input into the longest line"
+FAST_TREE = "fast input into a receiver-dominated tree"
 
 # The driver's resistance is the slope of its delay table between these loads, at this input slew, over ln 2
 SLOPE_LOADS = (0.05, 0.15)
@@ -67,12 +50,6 @@ FOUND = (Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.05, "tree_b
          Point("slow_1p08V_125C", "sg13g2_mux2_2", "A1", "", "rise", 0.05, "tree_balanced_2"),
          Point("fast_1p32V_m40C", "sg13g2_mux2_2", "S", "!A0&A1", "rise", 0.9, "tree_balanced_8"),
          Point("typ_1p20V_25C", "sg13g2_xnor2_1", "A", "!B", "fall", 0.25, "tree_balanced_4"))
-
-
-# The CI sample takes, for each claim and input slew, the fixture point of most receivers whose direct runs cost at
-# most this many receivers times time steps. buf_8 into 64 flip-flop clock pins at 0.05 ns cost 118 s of one
-# core; the cap keeps each sampled net to a few seconds of one core.
-SAMPLE_CAP = 4000
 
 
 class ListError(ValueError):
@@ -131,18 +108,18 @@ def nearest_lines(resistance, resistances):
 
 
 def places(resistance, resistances, fixture):
-    return (Place("fast input into the longest line", FAST, LONGEST),
+    return (Place(FAST_LONGEST, FAST, LONGEST),
             Place("middle input into the longest line", MIDDLE, LONGEST),
             Place("slow input into the line as resistive as the driver", SLOW,
                   nearest_lines(resistance, resistances)),
-            Place("fast input into a receiver-dominated tree", FAST, TREES),
+            Place(FAST_TREE, FAST, TREES),
             Place("slow input into a receiver-dominated tree", SLOW, TREES),
             Place("middle input into 100 um", MIDDLE, SHORT),
             Place("middle input into the largest fixture net", MIDDLE, fixture))
 
 
-def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
-    """The seven points that every claim of an arc and edge is judged at."""
+def fixed_places(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
+    """The seven points that every claim of an arc and edge is judged at, each with the name of its place."""
     resistances = resistances or {case: line_resistance(case) for case in LINES}
     fixture = fixture or fixture_nets(library, corner)
     cell = library.cell(corner, driver)
@@ -153,8 +130,13 @@ def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None, 
         if not fitting:
             raise ListError(f"{corner}:{driver}:{arc.pin}/{edge}: no case of the {place.name} fits "
                             f"its max_capacitance")
-        chosen.append(Point(corner, driver, arc.pin, arc.when, edge, place.slew, fitting[0]))
+        chosen.append((place.name, Point(corner, driver, arc.pin, arc.when, edge, place.slew, fitting[0])))
     return chosen
+
+
+def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
+    """The seven points that every claim of an arc and edge is judged at."""
+    return [point for _, point in fixed_places(library, corner, driver, arc, edge, resistances, reach, fixture)]
 
 
 def first_rotation(library):
@@ -182,8 +164,9 @@ def first_rotation(library):
     return chosen
 
 
-def required(library):
-    """Every written arc and edge's fixed set, by corner, cell, pin, when and edge."""
+def required(library, named=False):
+    """Every written arc and edge's fixed set, by corner, cell, pin, when and edge; with named, each point with
+    the name of its place."""
     resistances = {case: line_resistance(case) for case in LINES}
     wanted = {}
     for corner in CORNERS:
@@ -195,8 +178,9 @@ def required(library):
             reach = {case: total <= limit for case, total in totals.items()}
             for arc in library.cell(corner, driver).arcs:
                 for edge in EDGES:
-                    wanted[(corner, driver, arc.pin, arc.when, edge)] = fixed_set(
-                        library, corner, driver, arc, edge, resistances, reach, fixture)
+                    found = fixed_places(library, corner, driver, arc, edge, resistances, reach, fixture)
+                    wanted[(corner, driver, arc.pin, arc.when, edge)] = (
+                        found if named else [point for _, point in found])
     return wanted
 
 
@@ -217,6 +201,8 @@ def own_points(library, fixture=FIXTURE):
     drivers = fixture_drivers(fixture)
     for corner in CORNERS:
         written, turns = set(library.names(corner)), {}
+        if not written:
+            continue
         totals = {f"{fixture}.{name}": total_capacitance(library, corner, f"{fixture}.{name}") for name, _ in drivers}
         # A driver that the design does not hold takes the largest nets within its max_capacitance, an arc each
         largest = sorted(totals, key=lambda case: (-totals[case], case))
@@ -246,61 +232,12 @@ def own_points(library, fixture=FIXTURE):
     return chosen, skipped
 
 
-def read_costs(path=COSTS):
-    """Receivers and time steps by (case, slew), as the whole fixture run measured them."""
-    path = Path(path)
-    if not path.is_file():
-        raise ListError(f"{path} is missing: run make fixture")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != COST_COLUMNS:
-        raise ListError(f"{path}: the first row must be the header {','.join(COST_COLUMNS)}")
-    costs = {}
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        try:
-            case, slew, receivers, steps = fields
-            key, value = (case, float(slew)), (int(receivers), int(steps))
-        except ValueError:
-            raise ListError(f"{path}: row {number} is garbled: {','.join(fields)}") from None
-        if value[0] < 1 or value[1] < 2 or key in costs:
-            raise ListError(f"{path}: row {number} is garbled or repeated: {','.join(fields)}")
-        costs[key] = value
-    return costs
-
-
 def list_text(points):
-    """The whole fixture list's text in the gate lists' format, which the key takes."""
+    """The whole fixture list's text in the gate lists' format, which the record's key takes."""
     lines = [f"# {NOTICE}", ",".join(COLUMNS)]
     lines += [",".join((point.corner, point.driver, point.pin, point.when, point.edge, f"{point.slew:g}", point.case))
               for point in points]
     return "\n".join(lines) + "\n"
-
-
-def record_key(text, root=Path(".")):
-    """The digest of the model's sources, the written libraries and the whole fixture list's text."""
-    root = Path(root)
-    found = {path: path.read_bytes() for pattern in MODEL_SOURCES for path in root.glob(pattern)
-             if path.relative_to(root).as_posix() not in KEY_EXCLUDED}
-    found[root / FIXTURE_LIST] = text.encode()
-    digest = hashlib.sha256()
-    for path in sorted(found):
-        digest.update(path.relative_to(root).as_posix().encode() + b"\0" + found[path] + b"\0")
-    return digest.hexdigest()[:16]
-
-
-def recorded_key(path=COSTS):
-    """The key that the whole fixture run's cost file names."""
-    path = Path(path)
-    if not path.is_file():
-        raise ListError(f"{path} is missing: run make fixture")
-    for line in path.read_text().splitlines():
-        if line.startswith("# key "):
-            return line.split()[2]
-    raise ListError(f"{path} names no key of the run that made it")
-
-
-def whole_claims(points):
-    """The arc-edges of the whole fixture list, as (corner, cell, pin, when, edge)."""
-    return {(point.corner, point.driver, point.pin, point.when, point.edge) for point in points}
 
 
 def reset_points():
@@ -308,107 +245,24 @@ def reset_points():
             for corner in CORNERS for edge in EDGES for slew in GATE_SLEWS]
 
 
-def fixture_cost(points, costs):
-    """Receivers times time steps of the fixture points among points, as the whole run measured them."""
-    total = 0
-    for point in points:
-        if "." in point.case:
-            if (point.case, point.slew) not in costs:
-                raise ListError(f"{point.key}: no measured cost in {COSTS}; run make fixture")
-            receivers, steps = costs[(point.case, point.slew)]
-            total += receivers * steps
-    return total
-
-
-def sample(points, costs, cap=SAMPLE_CAP):
-    """For each claim's arc and edge and each input slew, the fixture point of most receivers whose receivers
-    times time steps lie within cap; of equals the cheaper, then the first in case order; the cheapest where
-    none lies within it."""
-    groups = {}
-    for point in points:
-        if (point.case, point.slew) not in costs:
-            raise ListError(f"{point.key}: no measured cost in {COSTS}; run make fixture")
-        groups.setdefault((point.corner, point.driver, point.pin, point.when, point.edge, point.slew), []).append(point)
-    chosen = []
-    for found in groups.values():
-        cost = {point.key: costs[(point.case, point.slew)][0] * costs[(point.case, point.slew)][1] for point in found}
-        within = [point for point in found if cost[point.key] <= cap]
-        if within:
-            chosen.append(min(within, key=lambda point: (-costs[(point.case, point.slew)][0], cost[point.key],
-                                                         point.case)))
-        else:
-            chosen.append(min(found, key=lambda point: (cost[point.key], point.case)))
-    return chosen
-
-
-def points(library, costs=None, found=None):
-    """The CI lists: every claim's fixed set, the first rotation, the points found elsewhere, and the sample and
-    the found points of the whole fixture run."""
+def points(library):
+    """The gate lists: every claim's fixed set, the first rotation, the points found elsewhere and the clears."""
     chosen = [point for found_set in required(library).values() for point in found_set]
     chosen += first_rotation(library) + list(FOUND) + reset_points()
-    own, _ = own_points(library)
-    costs = read_costs() if costs is None else costs
-    extra = sample(own, costs) + (read_points(FIXTURE_FOUND) if found is None else found)
     unique = {}
     for point in chosen:
-        unique.setdefault(point.key, point)
-    extra = list({point.key: point for point in extra if point.key not in unique}.values())
-    total = fixture_cost(extra, costs)
-    if total > FIXTURE_BUDGET:
-        raise ListError(f"the sample and found points of the whole fixture run cost {total} receivers times time "
-                        f"steps, beyond the budget of {FIXTURE_BUDGET}")
-    for point in extra:
         unique.setdefault(point.key, point)
     return list(unique.values())
 
 
-def run_files(path):
-    """The cost table and the found points from a whole fixture run's json.
-
-    The cost of a net and slew is its receivers and the most time steps of any of its points; a found point is
-    the worst point of each claim that missed.
-    """
-    data = json.loads(Path(path).read_text())
-    if data.get("gate") != "fixture":
-        raise ListError(f"{path} is not a run of the fixture gate")
-    costs = {}
-    for record in data["points"]:
-        if record["direct"] is None:
-            raise ListError(f"{record['key']}: no direct run in {path} ({record['error']})")
-        key = (record["point"]["case"], record["point"]["slew"])
-        receivers, steps = record["direct"]["receivers"], record["direct"]["time_steps"]
-        if not (receivers and steps):
-            raise ListError(f"{record['key']}: no count of receivers or time steps in {path}")
-        costs[key] = (receivers, max(steps, costs.get(key, (0, 0))[1]))
-    keys = {claim["worst_point"] for claim in data["claims"] if not claim["held"]}
-    found = [Point(**record["point"]) for record in data["points"] if record["key"] in keys]
-    if not data.get("key"):
-        raise ListError(f"{path} names no key of the sources, libraries and list that it ran")
-    return costs, found, data["commit"], data["key"]
-
-
-def write_run_files(path):
-    costs, found, revision, key = run_files(path)
-    notice = (f"Generated by askew.gatelist ({GENERATOR} --run {path}) from the whole fixture run at commit "
-              f"{revision}; edit the generator, not this file.")
-    lines = [f"# {notice}", f"# key {key}", ",".join(COST_COLUMNS)]
-    lines += [f"{case},{slew:g},{receivers},{steps}" for (case, slew), (receivers, steps) in sorted(costs.items())]
-    COSTS.write_text("\n".join(lines) + "\n")
-    write_points(FIXTURE_FOUND, found, notice)
-    print(f"wrote {len(costs)} costs to {COSTS} and {len(found)} points to {FIXTURE_FOUND}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--run", help="first write the costs and found points of this whole fixture run's json")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     library = WrittenLibrary()
     own, skipped = own_points(library)
     print(f"the whole fixture list holds {len(own)} points")
     for reason in skipped:
         print(f"  left off: {reason}")
-    if args.run:
-        write_run_files(args.run)
     # Both gates judge the same points, so one set of direct runs serves them
     found = points(library)
     for target in TARGETS:

@@ -134,8 +134,8 @@ def corner_report(corner, ceff, loads, revision):
               f"Points on nets of the routed fixture: {len(judged)} judged. Each row gives the figures, their median "
               "and worst error and the points that miss. "
               f"{len(worst_there)} of the claims left out at this corner have their worst point on a fixture net. "
-              "These are the fixture points of the CI lists; every fixture net with its own driver is measured by "
-              "`make fixture` in the report Fixture nets with their own drivers.",
+              "They are every fixture net with its own driver, which the report Fixture nets with their own drivers "
+              "sets out by corner, and the largest fixture nets of each fixed set.",
               "", "| kind | figures | median, worst | points that miss |", "|---|---|---|---|"]
     for kind in KINDS:
         missed = {miss["key"] for miss in misses if CLAIM_KINDS.get(miss["kind"]) == kind}
@@ -206,7 +206,9 @@ def misses_text(gates):
 
 
 def fixture_report(data):
-    """reports/fixture.md from what askew gate fixture wrote: every fixture net with its own driver, per corner."""
+    """reports/fixture.md from the fixture nets' points of the record: every fixture net with its own driver."""
+    from .gate import run_text
+
     points = data["points"]
     corners = sorted({point["point"]["corner"] for point in points})
     runs = [point["direct"] for point in points if point["direct"]]
@@ -219,19 +221,15 @@ def fixture_report(data):
         "Every net that one of the eight characterised cells drives in the routed fixture mac8 is driven by that "
         "cell, at the three input slews, both output edges and every corner; a cell's nets take its written arcs "
         "in turn, in the file's order. Each cell that drives no net of the design takes the fixture's nets of "
-        "largest capacitance within its `max_capacitance`, one for each arc. Each point is modelled and run directly into the full net with every "
-        "receiver at transistor level in its named state, as on the gate lists, and each figure is held to the "
-        "same bound. This run measures the claims; it is not judged against `signoff/pending`. The worst point "
-        "of each claim that misses here joins the CI lists, with a sample of these points chosen by receivers "
-        "times time steps, and the CI gates judge the claims there.",
+        "largest capacitance within its `max_capacitance`, one for each arc. Each point is modelled and run "
+        "directly into the full net with every receiver at transistor level in its named state, and each figure "
+        "is held to the same bound as on the gate lists. These points are part of the record, and every claim is "
+        "judged on all of them together with the gate lists; this report shows the fixture's points on their own.",
         "",
-        f"The run judged {sum(1 for point in points if point['ratio'] is not None)} of {len(points)} points with "
-        f"{data['simulated'] + data['cache_hits']} ngspice runs, of which {data['simulated']} were simulated and "
-        f"{data['cache_hits']} taken from the cache, in {data['wall_seconds']:.0f} s on {data['workers']} "
-        f"workers ({data['sim_seconds']:.0f} s of ngspice in all). The direct runs into the full nets came to "
-        f"{cost / 1e6:.2f} million receivers times time steps. {len(data['problems'])} problems were found. "
-        f"The run's key of the model's sources, the written libraries and the list is {data.get('key', 'none')}; "
-        "while the CI gates' key differs, they keep the rows of the claims that these points judge.",
+        f"{run_text(data)} The fixture's {len(points)} points judged "
+        f"{sum(1 for point in points if point['ratio'] is not None)} Ceff figures, and their direct runs into the "
+        f"full nets came to {cost / 1e6:.2f} million receivers times time steps. {len(data['problems'])} problems "
+        "were found.",
     ]
     for corner in corners:
         found = entries_by([data], corner)
@@ -253,7 +251,7 @@ def fixture_report(data):
             lines.append(f"| {label} | " + " | ".join(str(column[number]) for column in columns) + " |")
         left = [claim for claim in claims if not claim["held"]]
         if left:
-            lines += ["", "| claim that misses here | worst point |", "|---|---|"]
+            lines += ["", "| claim that misses here | worst point here |", "|---|---|"]
             lines += [f"| {claim['key']} | {claim['reason']} |" for claim in left]
     if data["problems"]:
         lines += ["", "## Problems", ""] + [f"- {problem}" for problem in data["problems"]]

@@ -28,18 +28,19 @@ def _head(revision):
 
 
 def ci_text(runs, ci):
-    """CI's time, only where CI ran the commit that the runs were made at."""
+    """CI's time on each machine that ran it, each named by its commit and cores."""
     described = sorted({_head(run["commit"]) for run in runs})
     if not ci:
         return (f"No CI run was read, so CI's time is not given here for commit {', '.join(described)}. "
                 "The README gives CI's times with their commits.")
-    if _head(ci["commit"]) not in described:
-        return (f"CI's time is not given here: the CI run read was of commit {ci['commit']}, not of commit "
-                f"{', '.join(described)} that these runs were made at. The README gives CI's times with their "
-                "commits.")
-    return (f"`.ci/run` on a clean clone of commit {ci['commit']} took {ci['seconds']:.0f} s of wall time on "
-            f"{ci['cores']} cores of this machine, {ci['characterisation_seconds']:.0f} s of it in the "
-            "characterisation of the fixed sample.")
+    lines = ["| commit | cores | wall time (s) | characterisation of the sample (s) | gates (s) |",
+             "|---|---|---|---|---|"]
+    for each in sorted(ci, key=lambda run: run["cores"]):
+        lines.append(f"| {each['commit']} | {each['cores']} | {each['seconds']:.0f} | "
+                     f"{each['characterisation_seconds']:.0f} | {each['gate_seconds']:.0f} |")
+    return ("`.ci/run` ran on a clean clone with an empty HOME, on all cores of the machine and under "
+            "`taskset` on two of them. The gates are the key, the claims on the record and the sample afresh.\n\n"
+            + "\n".join(lines))
 
 
 def characterisation_report(runs, bench, ci=None):

@@ -3,7 +3,7 @@
 import math
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from multiprocessing import get_context
 from pathlib import Path
 
@@ -11,6 +11,10 @@ from .cache import Cache
 from .ngspice import SpiceError, Session
 
 _session = None
+# Jobs that a worker takes at once, and when a run of many jobs reports how far it is
+PART = 32
+PROGRESS_FROM = 200
+PROGRESS_SECONDS = 60
 
 
 def _ensure_session(root, kit_name, pdk_root):
@@ -93,8 +97,10 @@ def plan(sizes, workers, held):
 
 
 class Runner:
-    def __init__(self, kit, folder="build/run", cache_folder="build/cache", workers=None, executor=None):
+    def __init__(self, kit, folder="build/run", cache_folder="build/cache", workers=None, executor=None,
+                 progress=print):
         self.kit = kit
+        self.progress = progress
         self.folder = str(Path(folder).resolve())
         self.workers = workers or default_workers()
         self.executor = executor
@@ -144,9 +150,13 @@ class Runner:
             size = math.ceil(len(indices) / len(workers))
             for number, worker in enumerate(workers):
                 chunk = indices[number * size:(number + 1) * size]
+                # A worker's single process takes its parts in turn and keeps its deck, and the parts let a
+                # long run report its progress
+                for first in range(0, len(chunk), PART):
+                    part = chunk[first:first + PART]
+                    future = self.pools[worker].submit(_run, ([jobs[i] for i in part], *context))
+                    dispatched.append((part, future))
                 if chunk:
-                    future = self.pools[worker].submit(_run, ([jobs[i] for i in chunk], *context))
-                    dispatched.append((chunk, future))
                     self.held[worker] = family
         return dispatched
 
@@ -164,7 +174,16 @@ class Runner:
                 results[index] = cached
 
         errors = []
-        for chunk, future in self._dispatch(jobs, todo):
+        dispatched = self._dispatch(jobs, todo)
+        chunks = {future: chunk for chunk, future in dispatched}
+        done, reported = 0, time.perf_counter()
+        for future in as_completed(chunks):
+            chunk = chunks[future]
+            done += len(chunk)
+            if self.progress and len(todo) >= PROGRESS_FROM and (
+                    time.perf_counter() - reported >= PROGRESS_SECONDS or done == len(todo)):
+                reported = time.perf_counter()
+                self.progress(f"  {done} of {len(todo)} runs simulated, {reported - start:.0f} s")
             for index, result in zip(chunk, future.result()):
                 self.simulated += 1
                 self.loads += result["loads"]

@@ -484,17 +484,12 @@ numbers, which are not the rows above.
      - The CI budget counted about 1 s for each direct run, but a real net costs about its receivers times
        its time steps: sg13g2_buf_8 into 64 flip-flop clock pins took 118 s of one core at a 0.05 ns input.
      - minor
-     - Each direct run counts its accepted time steps. ``make fixture`` runs the whole fixture list, every
-       net with its own driver at every corner, slew and edge, and records each net's receivers and time
-       steps. The CI lists take, for each claim and input slew, the fixture point of most receivers within
-       4000 receivers times time steps, and the whole run's worst point of each claim that missed; the
-       generator fails where these cost more than 2.5 million in all (1.78 million at commit 7cbd95b). CI
-       took 1275 s on eight cores at commit a1e6144, and 5858 s on two cores, beyond its 60 minutes, which
-       stands in ``signoff/pending`` as ``ci:two_core_time``.
-     - ``tests/test_gate.py``: ``test_the_sample_takes_most_receivers_within_the_cap``,
-       ``test_the_sample_breaks_ties_alike_in_both_orders``,
-       ``test_the_ci_fixture_points_are_held_to_their_budget`` and
-       ``test_a_direct_run_without_its_count_of_time_steps_fails``; CI's own timing.
+     - Each direct run counts its accepted time steps, and the record keeps each point's receivers and time
+       steps. CI no longer runs the lists: it judges the claims on the record and runs a fixed sample of 414
+       points afresh, each claim's cheapest point by receivers times time steps and its 0.05 ns points into
+       the longest line and the receiver-dominated tree (section Review of CI on a record).
+     - ``tests/test_record.py::test_the_sample_takes_the_cheaper_of_two_points_in_both_orders``,
+       ``tests/test_gate.py::test_a_direct_run_without_its_count_of_time_steps_fails``; CI's own timing.
 
 Review of the fixture nets and their CI sample
 ----------------------------------------------
@@ -519,25 +514,25 @@ row 1 and rows 7, 8 and 11 were reasoned. This table keeps the review's own numb
        that missed at 31 of its 168 whole-list points passes at its 11 points on the CI lists once the worst
        one passes, the gate asks for its row to go, and the claim is written with 20 known misses.
      - critical
-     - The whole run records a key of the model's sources, the written libraries and the whole list. While
-       the CI gates' key differs, a row of a claim with points on the whole list stays although the claim
-       holds on the CI lists, and the gate says so; only a whole run with the same key lets it go.
-     - ``tests/test_gate.py``: ``test_the_key_follows_the_sources_libraries_and_list_and_nothing_else`` and
-       ``test_a_stale_whole_run_keeps_the_rows_of_its_claims_and_a_fresh_one_removes_them``.
+     - Every claim is now judged on the record of the gate lists and the whole fixture list together, whose
+       key holds the model's sources, the written libraries, the lists and every point's runs, and CI fails
+       on a record whose key is not the checkout's (section Review of CI on a record).
+     - ``tests/test_record.py``: ``test_the_key_follows_sources_libraries_lists_and_points_and_nothing_else``
+       and ``test_a_key_that_differs_names_what_changed``.
    * - 2
      - An arc left out of a library, or let back in, moves the turn in which a cell's nets take its arcs
        (59 of xnor2_1's 80 nets change arc), so the record describes other points.
      - major
-     - The library is part of the key, so the record is stale and the rows stay until ``make fixture`` runs
-       again. Nets beyond ``max_capacitance`` are left off before the arcs are taken in turn.
+     - The library and the whole list are parts of the record's key, so such a change lands only with its
+       own fresh record. Nets beyond ``max_capacitance`` are left off before the arcs are taken in turn.
      - As row 1.
    * - 3
      - A ``drive:`` row counts the points that miss on the CI lists only (2 of 11), where the whole run
        counted 31 of 168.
      - major
-     - Not built: a row states its count on the CI lists, as the gate judges them. The report Fixture nets
-       with their own drivers gives each claim that misses on the whole list with its worst point and count.
-     - The report Fixture nets with their own drivers.
+     - A row states its worst point and count over the whole record, fixture list included, because every
+       claim is judged there.
+     - The claims step of CI's gates on the record.
    * - 4
      - "Worst" ranked by percent would put a 2.09 ps miss of a 19 ps slew above a 28 ps miss of a 400 ps
        slew, and has no rule for a tie.
@@ -552,31 +547,31 @@ row 1 and rows 7, 8 and 11 were reasoned. This table keeps the review's own numb
      - major
      - Each written cell that drives no net of the design takes the fixture's nets of largest capacitance
        within its ``max_capacitance``, one for each arc, at every slew and edge, so every written claim has
-       fixture points at all three slews on the CI lists.
+       fixture points at all three slews on the whole lists.
      - ``tests/test_gate.py::test_the_fixture_list_has_every_net_with_its_own_driver`` and
-       ``test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_ci_lists``.
+       ``test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_whole_lists``.
    * - 6
      - Nothing bounded the CI cost: the sample is capped at 4000 receivers times time steps a point, but the
        found points and the fallback are not, and 288 found points of 8 receivers would bring CI to 1732 s
        of its 1800 s.
      - major
-     - The generator sums the recorded cost of every fixture point that the sample and the found points add
-       to the CI lists and fails beyond 2.5 million receivers times time steps. The recorded step counts are
-       part of the keyed record.
-     - ``tests/test_gate.py::test_the_ci_fixture_points_are_held_to_their_budget``; CI's own timing.
+     - CI no longer runs the fixture points beyond its sample. The record holds them all, and CI runs a fixed
+       sample of three points for every claim afresh (section Review of CI on a record).
+     - CI's own timing on two and on eight cores, in the README.
    * - 7
      - The whole list sat among the gate lists in ``tests/gates`` though no gate judges it.
      - minor
-     - The whole list is generated by ``askew gate fixture`` and not committed; the run's costs and found
-       points are ``tests/fixtures/mac8/cost.csv`` and ``found.csv``.
+     - The whole list is generated from the fixture and the written library and not committed; its text is a
+       part of the record's key, and its points are rows of the record.
      - ``tests/test_gate.py::test_the_fixture_list_has_every_net_with_its_own_driver``.
    * - 8
      - A point of the whole run that fails in ngspice has no figure, so it would never be a found point and
        would drop out silently.
      - major
-     - ``askew gate fixture`` fails on any problem, a failed run among them, and the generator fails on a
-       record without its direct run.
-     - ``tests/test_gate.py::test_the_run_gives_each_nets_largest_steps_and_the_worst_point_of_each_missed_claim``.
+     - A failed run stops ``askew gate record`` before it writes the record, and the claims step fails on a
+       point of the lists without its row.
+     - ``tests/test_drive.py::test_a_failed_run_stops_the_gate`` and
+       ``tests/test_record.py::test_a_missing_record_or_row_fails``.
    * - 9
      - With the clear's ramp at 0.1 ns, a slow edge overlaps the clock pulse, and receiver_capacitance1
        comes out 6.5% low (3.72 fF against 3.98 fF at 1.5 ns rail to rail).
@@ -596,8 +591,62 @@ row 1 and rows 7, 8 and 11 were reasoned. This table keeps the review's own numb
      - No fixture net reaches RESET_B, so its receiver model and named state would run in no direct run,
        and other pins of the receiver files are reached by no net either.
      - major
-     - The case ``tree_reset_4`` (four RESET_B pins) is on the CI lists with sg13g2_inv_2 at every corner,
+     - The case ``tree_reset_4`` (four RESET_B pins) is on the gate lists with sg13g2_inv_2 at every corner,
        slew and edge. Twelve other pins of the receiver-only files are reached by no net on any list; they
        stand in ``signoff/pending`` as ``review:receiver_pins_unchecked``.
      - ``tests/test_direct.py::test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run``; CI's gates on
        ``tree_reset_4``.
+
+
+Review of CI on a record
+------------------------
+
+CI took 5858 s on two cores, beyond its 60 minutes, so the plan moved the gates onto a keyed record of the whole
+lists: CI checks the record's key, judges the claims on the record and runs a fixed sample afresh. One reviewer
+who saw only the requirements and the plan worked the change on the figures of a CI run (every point's time
+steps, receivers and search steps). The rows keep the plan's review numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A key that hashed ``askew/*.py`` as a whole made an edit of ``ceff.py`` rerun all 11,385 runs from a
+       cold cache, about 94 minutes on two cores, although 9,315 of them (every direct run and equivalent
+       search) do not depend on the Ceff model.
+     - medium
+     - Each point carries the digest of the deck texts of its runs (the direct run of every side state and
+       its lumped run at the total capacitance) with the schema, ngspice's version and the model files.
+       ``askew gate record`` keeps the recorded figures of the runs into the full net of every point whose
+       digest is unchanged, and runs the model, the runs into Ceff and the equivalent-capacitor searches, which
+       start at Ceff, at every point.
+     - ``tests/test_drive.py::test_a_record_on_a_small_library_then_its_key_claims_and_sample`` (a renewal
+       with unchanged runs runs no point again); ``make gates`` cold and after a change to the model alone,
+       timed in the README.
+   * - 40
+     - A sample of each claim's cheapest point was 138 points of 0.25 ns into 100 um, and the record's worst
+       points chose the rest, so a record edited to pass at the 23 Ceff misses, with their rows deleted, kept
+       its key, passed the claims step and steered the sample away from the edited points.
+     - high
+     - The sample is a committed list chosen by class from the fixed sets, never from the record's figures:
+       every claim's cheapest point by receivers times time steps, its 0.05 ns point into the longest line and
+       its 0.05 ns point into the receiver-dominated tree. Each fresh figure is compared with the record within
+       the host tolerance and held to its bound where its claim is written. A claim whose only missing points
+       lie off the sample remains out of the sample's sight, and the test prints each such claim.
+     - ``tests/test_record.py``: ``test_a_record_edited_past_its_bound_at_a_sample_point_fails_the_sample_step``,
+       ``test_a_record_edited_off_the_sample_fails_where_the_claims_other_points_miss``,
+       ``test_the_sample_list_equals_its_generator`` and
+       ``test_the_sample_takes_the_cheaper_of_two_points_in_both_orders``.
+   * - 41
+     - A key without the nets, the fixtures, the kit's model files and ngspice's version would leave the
+       points of a rerouted fixture judged on the old nets while the sample reran one of them.
+     - medium
+     - The points' digests, which hold every deck text and model file that their runs read, are a part of the
+       record's key, and the key step names the points whose runs changed.
+     - ``tests/test_record.py``: ``test_a_changed_case_changes_its_points_digest_and_the_key`` and
+       ``test_a_key_that_differs_names_what_changed``.

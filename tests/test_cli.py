@@ -11,16 +11,16 @@ def test_a_run_outside_a_git_checkout_says_so(tmp_path, monkeypatch):
     assert "outside a git checkout" in cli.OUTSIDE_GIT
 
 
-def test_ci_time_only_from_the_commit_of_the_runs():
+def test_ci_time_names_each_run_by_its_commit_and_cores():
     runs = [{"commit": "abc123456789"}, {"commit": "abc123456789 with uncommitted changes"}]
-    ci = {"commit": "abc123456789", "seconds": 640.2, "cores": 8, "characterisation_seconds": 107}
-    print(ci_text(runs, ci))
-    assert ci_text(runs, ci).startswith("`.ci/run` on a clean clone of commit abc123456789 took 640 s")
-
-    # A CI run of another commit, or none, gives no time
-    other = dict(ci, commit="fedcba987654")
-    print(ci_text(runs, other))
-    assert "not given here" in ci_text(runs, other) and "640" not in ci_text(runs, other)
+    eight = {"commit": "fedcba987654", "seconds": 640.2, "cores": 8, "characterisation_seconds": 107,
+             "gate_seconds": 300.4}
+    two = dict(eight, seconds=2400.6, cores=2, characterisation_seconds=350, gate_seconds=1200)
+    text = ci_text(runs, [eight, two])
+    print(text)
+    lines = text.splitlines()
+    assert lines[-2] == "| fedcba987654 | 2 | 2401 | 350 | 1200 |"
+    assert lines[-1] == "| fedcba987654 | 8 | 640 | 107 | 300 |"
     assert "No CI run was read" in ci_text(runs, None)
 
 

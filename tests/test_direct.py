@@ -1,15 +1,18 @@
 # Direct runs into the full net and the equivalent capacitor
 
+import math
+
 import pytest
 
 from askew import cases, direct
 from askew.cases import DRIVER, Builder
 from askew.characterise import measure, nldm_job
 from askew.spef import renamed_driver
+from askew.written import WrittenLibrary
 
 
-def search(function, first, second, **limits):
-    steps = direct.EquivalentSearch(function.target, first, second, **limits)
+def search(function, start, slope, **limits):
+    steps = direct.EquivalentSearch(function.target, start, slope, **limits)
     run = steps.run()
     load = next(run)
     try:
@@ -26,32 +29,87 @@ class Linear:
         return 0.02 + 2.0 * load
 
 
-def test_secant_on_a_straight_delay_takes_three_steps():
-    load, tried = search(Linear(), 0.08, 0.01)
+class Bending(Linear):
+    """A monotone delay that bends over load, as a driver's does, with its target at 0.04 pF."""
+
+    def __call__(self, load):
+        return self.target + 0.6 * (math.sqrt(load + 0.01) - math.sqrt(0.05)) + 0.4 * (load - 0.04) ** 2
+
+
+def test_search_on_a_straight_delay_with_the_right_slope_takes_two_steps():
+    load, tried = search(Linear(), 0.08, 2.0)
     print(f"found {load:.6g} pF in {len(tried)} steps")
+    assert load == pytest.approx(0.04) and len(tried) == 2
+
+    # A slope twice too steep takes one secant step more
+    load, tried = search(Linear(), 0.08, 4.0)
+    print(f"slope twice too steep: {load:.6g} pF in {len(tried)} steps")
     assert load == pytest.approx(0.04) and len(tried) == 3
 
 
-def test_secant_limits():
+@pytest.mark.parametrize("share", [0.9, 1.1, 0.5, 2.0])
+def test_search_started_at_a_ceff_off_the_root_converges_within_its_limit(share):
+    curve = Bending()
+    slope = 0.3 / math.sqrt(0.05)
+    load, tried = search(curve, 0.04 * share, slope)
+    print(f"started at {0.04 * share:.4g} pF: {load:.9g} pF in {len(tried)} steps")
+    assert len(tried) <= 5 and load == pytest.approx(0.04, rel=1e-5)
+
+
+def test_where_the_search_starts_moves_its_result_far_less_than_its_share():
+    curve = Bending()
+    found = [search(curve, 0.04 * share, 1.0)[0] for share in (0.95, 1.0, 1.05)]
+    print(found)
+    assert max(found) / min(found) - 1 < direct.MATCH_SHARE / 50
+
+
+def test_a_curve_that_never_reaches_its_target_fails_with_the_limit_named():
+    class Short(Linear):
+        def __call__(self, load):
+            return 0.05 - 0.01 / (1 + load)
+
+    with pytest.raises(direct.DirectError, match="did not match .* in 8 steps"):
+        search(Short(), 0.04, 0.01, steps=8)
+
+
+def test_search_limits():
     class Flat(Linear):
         def __call__(self, load):
             return 0.05
 
     with pytest.raises(direct.DirectError, match="two loads give one delay"):
-        search(Flat(), 0.08, 0.01)
+        search(Flat(), 0.08, 2.0)
 
-    # A delay flat at its target (a triple root) takes the secant eight steps: the limit at 8 passes, at 7 not
+    # A delay flat at its target (a triple root) takes many secant steps: the limit at their count passes, one
+    # below it not
     class Cubic(Linear):
         def __call__(self, load):
             return self.target * (1 + 20000 * (load - 0.04) ** 3)
 
-    load, tried = search(Cubic(), 0.08, 0.01, steps=8)
+    load, tried = search(Cubic(), 0.08, 2.0)
     print(f"cubic: {load:.6g} pF in {len(tried)} steps")
-    assert len(tried) == 8
-    with pytest.raises(direct.DirectError, match="in 7 steps"):
-        search(Cubic(), 0.08, 0.01, steps=7)
-    with pytest.raises(direct.DirectError, match="two distinct"):
-        direct.EquivalentSearch(0.1, 0.05, 0.05)
+    count = len(tried)
+    assert search(Cubic(), 0.08, 2.0, steps=count)[0] == load
+    with pytest.raises(direct.DirectError, match=f"in {count - 1} steps"):
+        search(Cubic(), 0.08, 2.0, steps=count - 1)
+
+    # A first load, target or slope that is not positive cannot start a search
+    for arguments in ((0.1, 0.05, 0.0), (0.1, 0.0, 2.0), (0.0, 0.05, 2.0)):
+        with pytest.raises(direct.DirectError, match="positive target"):
+            direct.EquivalentSearch(*arguments)
+
+    # A line through a match and a load of almost the same delay puts its root below zero, which is no capacitor
+    class Level(Linear):
+        def __call__(self, load):
+            return self.target * 1.0004 + 1e-9 * load
+
+    with pytest.raises(direct.DirectError, match="ended at a load"):
+        search(Level(), 0.08, 2.0)
+
+    # A step is held to half or twice the last load
+    load, tried = search(Linear(), 0.08, 0.5)
+    print(f"slope four times too shallow: {[round(each, 6) for each, _ in tried]}")
+    assert tried[1][0] == pytest.approx(0.04) and load == pytest.approx(0.04)
 
 
 def test_net_of_one_capacitor_equals_the_lumped_run(session, kit, corner):
@@ -82,8 +140,10 @@ def test_equivalent_capacitor_of_the_1mm_line(session, kit, corner):
     (target, _), loads = direct.net_figures(session.run(job), header, "fall", len(receivers))
     assert len(loads) == 1 and loads[0][0] > target
     total = float(net.capacitance) / header.cap_scale + 0.0067
+    table = WrittenLibrary().cell(corner, cell.name).arc("A", "").delay("fall")
+    slope = direct.table_slope(table, 0.25, total)
     load, tried = direct.equivalent_capacitor(session.run, kit, typ, header, cell, "A", {}, "negative_unate",
-                                              "fall", 0.25, target, total, total / 5)
+                                              "fall", 0.25, target, total, slope)
     print(f"  full net {target * 1e3:.4f} ps, equivalent {load * 1e3:.3f} fF after {len(tried)} steps "
           f"(total {total * 1e3:.3f} fF)")
     assert len(tried) <= direct.MOST_STEPS and 0 < load < total

@@ -2,10 +2,11 @@
 
 import json
 import shutil
+from pathlib import Path
 
 import pytest
 
-from askew import gate
+from askew.points import run_points
 from askew.cli import main
 from askew.drive import Point
 from askew.ngspice import SpiceError
@@ -25,10 +26,6 @@ def library(tmp_path):
 
 def options(tmp_path, library):
     return ["--libs", str(library), "--run", str(tmp_path / "run"), "--no-cache", "--workers", "2"]
-
-
-# A gate on libraries of their own has no whole fixture run to keep rows by
-NO_RECORD = ["--record", "none"]
 
 
 def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library):
@@ -89,7 +86,7 @@ def test_gate_on_a_small_library(tmp_path, library):
     out = tmp_path / "ceff.json"
     arguments = ["gate", "ceff", "loads", "--ceff-list", str(listed), "--loads-list", str(listed), "--pending",
                  str(pending), "--out", str(tmp_path)]
-    assert main(arguments + options(tmp_path, library) + NO_RECORD) == 0
+    assert main(arguments + options(tmp_path, library)) == 0
     data = json.loads(out.read_text())
     ratios = [point["ratio"] for point in data["points"]]
     print(ratios, data["simulated"])
@@ -100,7 +97,7 @@ def test_gate_on_a_small_library(tmp_path, library):
 
     # A row for a claim that holds is stale, and fails the gate
     pending.write_text(f"drive:ceff:{TYP}:sg13g2_inv_2:A/rise  Ceff +6.00% at 0.25 ns into metal2_1mm; 1 of 1 points miss\n")
-    assert main(arguments + options(tmp_path, library) + NO_RECORD) == 1
+    assert main(arguments + options(tmp_path, library)) == 1
 
 
 def test_a_point_beyond_max_capacitance_fails(tmp_path, library):
@@ -110,7 +107,7 @@ def test_a_point_beyond_max_capacitance_fails(tmp_path, library):
     pending = tmp_path / "pending"
     pending.write_text("part:other  not built\n")
     assert main(["gate", "ceff", "--ceff-list", str(listed), "--pending", str(pending), "--out", str(tmp_path)]
-                + options(tmp_path, library) + NO_RECORD) == 1
+                + options(tmp_path, library)) == 1
     problems = json.loads(out.read_text())["problems"]
     print(problems)
     assert any("beyond the driver's max_capacitance" in problem for problem in problems)
@@ -123,4 +120,49 @@ def test_a_failed_run_stops_the_gate(kit, library):
 
     point = Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.25, "metal2_1mm")
     with pytest.raises(SpiceError, match="timestep too small"):
-        gate.run_points(kit, WrittenLibrary(library), [point], Failing(), workers=1)
+        run_points(kit, WrittenLibrary(library), [point], Failing(), workers=1)
+
+
+def test_a_record_on_a_small_library_then_its_key_claims_and_sample(tmp_path, library):
+    # The fixture's nets reach the other characterised cells too, whose pins receiver files model here
+    folder = library / TYP / "receivers"
+    shutil.copytree(f"libs/{TYP}/receivers", folder)
+    for path in Path(f"libs/{TYP}").glob("*.lib"):
+        if path.name != "sg13g2_inv_2.lib":
+            shutil.copy(path, folder)
+    listed = tmp_path / "ceff.csv"
+    listed.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_100um\n{TYP},sg13g2_inv_2,A,,fall,0.05,line_2kohm\n")
+    sample = tmp_path / "sample.csv"
+    sample.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_100um\n")
+    pending = tmp_path / "pending"
+    pending.write_text(f"drive:load_slew:{TYP}:sg13g2_inv_2:A/rise  load slew of clkbuf_3_1__f_clk:A -14.85% at 0.05 "
+                       "ns into mac8.clknet_0_clk (224.25 ps against 263.37 ps in the direct run); 3 of 4 points miss\n")
+    saved = tmp_path / "record.csv"
+    arguments = ["--ceff-list", str(listed), "--loads-list", str(listed), "--pending", str(pending), "--out",
+                 str(tmp_path), "--record", str(saved), "--sample-list", str(sample)] + options(tmp_path, library)
+    print("record of two listed points and the small library's fixture points")
+    assert main(["gate", "record"] + arguments) == 0
+    text = saved.read_text()
+    print(text[:600])
+    assert "# run points 8 renewed 8 " in text
+    assert main(["gate", "key", "claims", "sample"] + arguments) == 0
+    assert json.loads((tmp_path / "sample.json").read_text())["points"][0]["ratio"] is not None
+
+    # A renewal with nothing changed runs no point again
+    assert main(["gate", "record"] + arguments) == 0
+    assert "# run points 8 renewed 0 " in saved.read_text()
+
+    # Another list fails the key step and names the lists
+    listed.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_100um\n{TYP},sg13g2_inv_2,A,,fall,0.9,line_2kohm\n")
+    assert main(["gate", "key"] + arguments) == 1
+    listed.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_100um\n{TYP},sg13g2_inv_2,A,,fall,0.05,line_2kohm\n")
+
+    # A record whose sample figure was moved fails the sample step, and the claims still pass on it
+    lines = saved.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith(f"{TYP}:sg13g2_inv_2:A/rise:0.25:"))
+    fields = lines[number].split(",")
+    fields[3] = f"{float(fields[3]) * 1.001:.6g}"
+    lines[number] = ",".join(fields)
+    saved.write_text("\n".join(lines) + "\n")
+    assert main(["gate", "claims"] + arguments) == 0
+    assert main(["gate", "sample"] + arguments) == 1

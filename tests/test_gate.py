@@ -4,6 +4,7 @@ import pytest
 
 from askew import gate, gatelist
 from askew.drive import GateError, Model, Direct, Point, read_points, weakest
+from askew.points import Outcome
 from askew.written import WrittenLibrary
 
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -15,8 +16,8 @@ CASES = ("metal2_1mm", "metal2_3mm", "tree_balanced_4")
 def outcome(corner, driver, pin, edge, ratio, case="metal2_1mm", slew=0.25, rule=None):
     point = Point(corner, driver, pin, "", edge, slew, case)
     if rule:
-        return gate.Outcome(point, Model(rule=rule, detail="same sign at 10 and 90 fF"), Direct(equivalent=90e-15))
-    return gate.Outcome(point, Model(ceff=(1 + ratio) * 90e-15), Direct(equivalent=90e-15))
+        return Outcome(point, Model(rule=rule, detail="same sign at 10 and 90 fF"), Direct(equivalent=90e-15))
+    return Outcome(point, Model(ceff=(1 + ratio) * 90e-15), Direct(equivalent=90e-15))
 
 
 def full(ratio=0.01):
@@ -342,7 +343,7 @@ def loads_outcome(driver_delay, load_delay, load_slew, reference=(100e-12, 150e-
                   loads=[{"pin": "ld1:A", "delay": load_delay, "slew": load_slew, "order": 3, "flags": []}])
     measured = Direct(delay=reference[0] / 1e-9, equivalent=90e-15,
                       loads=[(reference[1] / 1e-9, reference[2] / 1e-9)])
-    return gate.Outcome(point, model, measured)
+    return Outcome(point, model, measured)
 
 
 def load_figures(item):
@@ -432,7 +433,7 @@ def test_a_delay_table_that_does_not_grow_with_load_fails_the_generator(library)
         gatelist.driver_resistance(cell, still, "rise")
 
 
-# The fixture's own nets, the whole run's costs and found points, and the CI sample
+# The fixture's own nets
 
 def test_the_fixture_list_has_every_net_with_its_own_driver(library):
     own, skipped = gatelist.own_points(library)
@@ -467,131 +468,6 @@ def test_a_fixture_net_beyond_its_drivers_max_capacitance_is_left_off(library, m
     assert len(skipped) == 3 and all(f"{largest} holds 10 pF, beyond" in reason for reason in skipped)
 
 
-def _cost_file(tmp_path, rows):
-    path = tmp_path / "cost.csv"
-    path.write_text("# test\n" + ",".join(gatelist.COST_COLUMNS) + "\n" + "\n".join(rows) + "\n")
-    return path
-
-
-@pytest.mark.parametrize("row, message", [("mac8.a,0.05,2", "row 2 is garbled"),
-                                          ("mac8.a,fast,2,600", "row 2 is garbled"),
-                                          ("mac8.a,0.05,0,600", "row 2 is garbled or repeated"),
-                                          ("mac8.a,0.05,2,1", "row 2 is garbled or repeated")])
-def test_a_garbled_cost_row_fails(tmp_path, row, message):
-    with pytest.raises(gatelist.ListError, match=message):
-        gatelist.read_costs(_cost_file(tmp_path, [row]))
-
-
-def test_a_missing_or_repeated_cost_fails(tmp_path):
-    with pytest.raises(gatelist.ListError, match="missing: run make fixture"):
-        gatelist.read_costs(tmp_path / "none.csv")
-    with pytest.raises(gatelist.ListError, match="row 3 is garbled or repeated"):
-        gatelist.read_costs(_cost_file(tmp_path, ["mac8.a,0.05,2,600", "mac8.a,0.05,3,700"]))
-    assert gatelist.read_costs(_cost_file(tmp_path, ["mac8.a,0.05,2,600"])) == {("mac8.a", 0.05): (2, 600)}
-
-
-def _fixture_point(case, slew=0.05):
-    return Point(TYP, "sg13g2_nand2_1", "A", "", "rise", slew, case)
-
-
-def test_the_sample_takes_most_receivers_within_the_cap():
-    points = [_fixture_point("mac8.a"), _fixture_point("mac8.b"), _fixture_point("mac8.c")]
-    # Just within the cap, and just past it
-    costs = {("mac8.a", 0.05): (1, 600), ("mac8.b", 0.05): (4, 1000), ("mac8.c", 0.05): (5, 801)}
-    assert [point.case for point in gatelist.sample(points, costs, cap=4000)] == ["mac8.b"]
-    costs[("mac8.c", 0.05)] = (5, 800)
-    assert [point.case for point in gatelist.sample(points, costs, cap=4000)] == ["mac8.c"]
-    # None within the cap: the cheapest
-    assert [point.case for point in gatelist.sample(points, costs, cap=100)] == ["mac8.a"]
-
-
-def test_the_sample_breaks_ties_alike_in_both_orders():
-    costs = {("mac8.a", 0.05): (3, 700), ("mac8.b", 0.05): (3, 600), ("mac8.c", 0.05): (3, 600)}
-    points = [_fixture_point("mac8.a"), _fixture_point("mac8.b"), _fixture_point("mac8.c")]
-    for order in (points, points[::-1]):
-        assert [point.case for point in gatelist.sample(order, costs, cap=4000)] == ["mac8.b"]
-    # One point for each claim and slew
-    two = points + [_fixture_point("mac8.a", 0.9)]
-    costs[("mac8.a", 0.9)] = (3, 90)
-    assert sorted(point.key for point in gatelist.sample(two, costs)) == sorted(
-        [_fixture_point("mac8.b").key, _fixture_point("mac8.a", 0.9).key])
-
-
-def test_a_fixture_point_without_a_cost_fails():
-    with pytest.raises(gatelist.ListError, match="no measured cost"):
-        gatelist.sample([_fixture_point("mac8.a")], {})
-
-
-def _run_json(tmp_path, records, claims, key="0123456789abcdef"):
-    import json
-
-    path = tmp_path / "fixture.json"
-    path.write_text(json.dumps({"gate": "fixture", "commit": "abc", "key": key, "points": records,
-                                "claims": claims}))
-    return path
-
-
-def _record(point, receivers=2, steps=600, direct=True):
-    from dataclasses import asdict
-
-    return {"key": point.key, "point": asdict(point), "error": None if direct else "DirectError: stopped",
-            "direct": {"receivers": receivers, "time_steps": steps} if direct else None}
-
-
-def test_the_run_gives_each_nets_largest_steps_and_the_worst_point_of_each_missed_claim(tmp_path):
-    rise, fall = _fixture_point("mac8.a"), Point(TYP, "sg13g2_nand2_1", "A", "", "fall", 0.05, "mac8.a")
-    other = _fixture_point("mac8.b")
-    claims = [{"held": False, "worst_point": fall.key}, {"held": True, "worst_point": other.key}]
-    for records in ([_record(rise, steps=600), _record(fall, steps=700), _record(other)],
-                    [_record(other), _record(fall, steps=700), _record(rise, steps=600)]):
-        costs, found, revision, key = gatelist.run_files(_run_json(tmp_path, records, claims))
-        assert costs[("mac8.a", 0.05)] == (2, 700) and [point.key for point in found] == [fall.key]
-        assert key == "0123456789abcdef"
-    with pytest.raises(gatelist.ListError, match="no direct run"):
-        gatelist.run_files(_run_json(tmp_path, [_record(rise, direct=False)], []))
-    with pytest.raises(gatelist.ListError, match="names no key"):
-        gatelist.run_files(_run_json(tmp_path, [_record(rise)], [], key=None))
-
-
-def test_the_key_follows_the_sources_libraries_and_list_and_nothing_else(tmp_path):
-    for name in ("askew/drive.py", "askew/gatelist.py", "askew/decks/net.sp", "libs/typ/sg13g2_inv_2.lib",
-                 "libs/typ/receivers/sg13g2_nand2b_1.lib", "README.md"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text("one\n")
-    first = gatelist.record_key("list one\n", tmp_path)
-    assert gatelist.record_key("list two\n", tmp_path) != first
-    for name, moves in (("README.md", False), ("askew/gatelist.py", False), ("askew/drive.py", True),
-                        ("askew/decks/net.sp", True), ("libs/typ/sg13g2_inv_2.lib", True),
-                        ("libs/typ/receivers/sg13g2_nand2b_1.lib", True)):
-        (tmp_path / name).write_text("two\n")
-        assert (gatelist.record_key("list one\n", tmp_path) != first) == moves, name
-        (tmp_path / name).write_text("one\n")
-    assert gatelist.record_key("list one\n", tmp_path) == first
-    cost = tmp_path / "cost.csv"
-    cost.write_text("# notice\n# key 0123456789abcdef\nnet,slew,receivers,time_steps\n")
-    assert gatelist.recorded_key(cost) == "0123456789abcdef"
-    cost.write_text("# notice\nnet,slew,receivers,time_steps\n")
-    with pytest.raises(gatelist.ListError, match="names no key"):
-        gatelist.recorded_key(cost)
-    with pytest.raises(gatelist.ListError, match="missing"):
-        gatelist.recorded_key(tmp_path / "none.csv")
-
-
-def test_a_stale_whole_run_keeps_the_rows_of_its_claims_and_a_fresh_one_removes_them():
-    # inv_2 A rise holds at every point of the list, and stands in the pending list
-    outcomes = full()
-    key = claim("ceff", TYP, "sg13g2_inv_2", "A", "rise")
-    rows = {key: "Ceff +9.00% at 0.05 ns into mac8.x; 1 of 3 points miss"}
-    fresh = gate.judge(outcomes, rows, WRITTEN, "ceff")
-    assert any("remove it" in problem for problem in fresh.problems)
-    stale = gate.judge(outcomes, rows, WRITTEN, "ceff", kept=frozenset({(TYP, "sg13g2_inv_2", "A", "", "rise")}))
-    print(stale.problems, stale.kept)
-    assert stale.passed and stale.kept == [key]
-    # Another arc-edge's row is not kept
-    other = gate.judge(outcomes, rows, WRITTEN, "ceff", kept=frozenset({(TYP, "sg13g2_inv_2", "A", "", "fall")}))
-    assert any("remove it" in problem for problem in other.problems)
-
-
 def test_a_direct_run_without_its_count_of_time_steps_fails():
     from askew import direct
 
@@ -602,24 +478,10 @@ def test_a_direct_run_without_its_count_of_time_steps_fails():
     assert direct.time_steps({"measures": {"tsteps": 612.0}}) == 612
 
 
-def test_the_ci_fixture_points_are_held_to_their_budget(library, monkeypatch):
-    own, _ = gatelist.own_points(library)
-    costs = {(point.case, point.slew): (2, 600) for point in own}
-    found = [own[0]]
-    chosen = gatelist.points(library, costs, found)
-    fixed = {each.key for fixed_set in gatelist.required(library).values() for each in fixed_set}
-    extra = [point for point in chosen if "." in point.case and point.key not in fixed]
-    total = gatelist.fixture_cost(extra, costs)
-    print(f"{len(extra)} fixture points beyond the fixed sets cost {total}")
-    monkeypatch.setattr(gatelist, "FIXTURE_BUDGET", total)
-    gatelist.points(library, costs, found)
-    monkeypatch.setattr(gatelist, "FIXTURE_BUDGET", total - 1)
-    with pytest.raises(gatelist.ListError, match="beyond the budget"):
-        gatelist.points(library, costs, found)
+def test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_whole_lists(library):
+    from askew import record
 
-
-def test_every_written_claim_has_a_fixture_point_at_every_slew_on_the_ci_lists(library):
-    listed = read_points(gate.CEFF_LIST)
+    listed, _ = record.gate_lists(library)
     slews = {}
     for point in listed:
         if point.case.startswith(f"{gatelist.FIXTURE}."):

@@ -9,14 +9,13 @@ from multiprocessing import get_context
 from pathlib import Path
 from statistics import median
 
-import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from .. import ceff, drive
 from ..ceff import CeffMiss, OutputCurrent, PinCrossing
 from ..cli import commit
-from ..gate import weakest_outputs
+from ..points import weakest_outputs
 from ..kit import Kit
 from ..runner import Runner
 from ..written import WrittenLibrary

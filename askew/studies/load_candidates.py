@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .. import drive
 from ..cli import commit
-from ..gate import BOUND, LOAD_FLOOR, weakest_outputs
+from ..gate import BOUND, LOAD_FLOOR
+from ..points import weakest_outputs
 from ..kit import Kit
 from ..runner import Runner, default_workers
 from ..written import WrittenLibrary

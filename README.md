@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate ceff loads` runs the gates' direct runs, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and a cold cache, `make` took 658 s at commit d102319, of which the gates' 7113 ngspice runs took 452 s and the installation of `.venv` about two minutes, and left `git status` clean; it was not timed again after the fixture's own nets joined the lists.
+The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate key claims` checks that the committed record of the gate lists was made from this checkout and judges every claim on it, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. @MAKE_TIME@
 
 The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. From a cold cache it takes about 51 minutes on seven workers (section Characterisation). `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
@@ -35,13 +35,15 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `make reports` | copies the run summaries of `build/reports` into `reports/`, writes `reports/characterisation.md` from them and copies the gate, corner and OpenSTA reports of the last gate run |
 | `make cases` | writes the nets of `tests/cases` again (`python -m askew.cases`) |
 | `askew drive NET --driver CELL [--corner C] [--net NAME]` | writes the reduced SPEF of a case or SPEF file and `ceff.txt`, with Ceff, the driver delay, the table's transition at Ceff and every receiver's delay and slew for every arc, edge and input slew, under `build/out/C/NET/CELL/` |
-| `askew gate ceff loads` | judges Ceff, and the driver delay and every load delay and slew, against direct runs on `tests/gates/ceff.csv` and `tests/gates/loads.csv`, and writes `build/reports/ceff.json`, `loads.json` and their reports |
+| `askew gate record` | runs the gate lists and the whole fixture list, each point in ngspice only where its runs changed and the model at every point, writes the record `tests/gates/record.csv` and judges the claims on it (`make gates`) |
+| `askew gate key claims sample` | CI's gates on the record: its key against the checkout, every claim on it, and the sample `tests/gates/sample.csv` afresh against it; each writes to `build/reports` |
+| `askew gate ceff loads --ceff-list L --loads-list L` | runs a list afresh and judges Ceff, and the driver delay and every load delay and slew, on it, as for a library of your own (`--libs`) |
 | `askew report --gates` | writes the error histograms and shares of each corner to `build/reports/CORNER.md` and `CORNER.png`, and prints the misses |
 | `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
-| `askew compare` | runs OpenSTA's four delay calculators on every point of the last gate run and writes `build/reports/opensta.md` |
-| `make gates` | runs `askew gate ceff loads`, `askew report --gates` and `askew compare` |
-| `make fixture` | runs `askew gate fixture` on the whole fixture list, which it generates (every net of the routed fixture with its own driver at every corner, slew and edge), which writes `build/reports/fixture.json` and `fixture.md`, then `python -m askew.gatelist --run build/reports/fixture.json`, which writes the run's costs and found points and the CI lists |
+| `askew compare [--gate G] [--list L]` | runs OpenSTA's four delay calculators on the points of a gate run (by default `build/reports/ceff.json`, or only those of a list) and writes `build/reports/opensta.md` |
+| `make gates` | runs `askew gate record`, writes the sample list (`python -m askew.record --sample`), the reports of each corner and OpenSTA on the sample's points |
 | `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
+| `python -m askew.studies.host_tolerance` | runs the sample afresh under other OpenBLAS kernels and writes `reports/host_tolerance.md` |
 
 ## Characterisation
 
@@ -143,7 +145,7 @@ Each receiver takes its `receiver_capacitance1` up to its own 50% point and its 
 
 ### Gates
 
-`askew gate ceff loads`, which CI runs, judges Ceff against the equivalent capacitor on the fixed list `tests/gates/ceff.csv`, and the driver delay and every receiver's delay and slew against the direct run on `tests/gates/loads.csv`. Both lists are written by `python -m askew.gatelist` and hold the same points, so one set of direct runs serves both gates. Each row is a point:
+The gates judge Ceff against the equivalent capacitor, and the driver delay and every receiver's delay and slew against the direct run, on fixed lists of points. The gate lists `tests/gates/ceff.csv` and `tests/gates/loads.csv` are written by `python -m askew.gatelist` and hold the same points, so one set of direct runs serves both gates. Each row is a point:
 
 | column | example |
 |---|---|
@@ -169,7 +171,25 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 
 The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
 
-The routed fixture's own nets come in through a whole list that no gate judges. `askew gate fixture` generates it from the fixture and the written library: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. It measures every claim there in the report Fixture nets with their own drivers, and fails on any failed run. From a cold cache it simulated 24,018 runs in 825 s on eight workers at commit 03c6067; the committed report is the rerun at 7cbd95b from the cache, which the key below names. `make fixture` runs it and then writes two files beside the fixture: each net's receivers and the most time steps of its direct runs at each slew (`tests/fixtures/mac8/cost.csv`), and the worst point of each claim that missed on the whole list (`found.csv`, 118 points). Both name the run's commit and its key, a digest of the model's sources, the written libraries and the whole list. The CI lists take the found points and a sample: for each claim and input slew, the fixture point of most receivers whose receivers times time steps are at most 4000, the cheaper and then the first by name of equals, or the cheapest where none is (414 points). Beyond the fixed sets these add 468 points to the CI lists, which hold 1672, and 1.78 million receivers times time steps, with which CI's gates took 857 s on eight cores against 495 s for the 1186 points before them (commit a1e6144); the generator fails above 2.5 million. A gate asks for a row to go where its claim holds at every point of the CI lists, but while the CI run's key differs from the whole run's, a row of a claim that has points on the whole list stays, because only a whole run can show that the claim holds there, and the gate prints how many rows it kept. Note that a row counts the points that miss on the CI lists; the whole list's count is in the report Fixture nets with their own drivers.
+The routed fixture's own nets come in through the whole fixture list, which is generated from the fixture and the written library and never committed: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. Every claim is judged on the gate lists and the whole fixture list together, 5950 points.
+
+#### The record
+
+A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,627,321 bytes now).
+
+A point's digest is the SHA-256 of the deck texts of its runs (the direct run of every side state, and its lumped run at the total capacitance, whose text differs from every other load of its search only in the load) with the schema, ngspice's version and the content of every model file that they include, as the cache key is. The record's key is the digest of four parts: the model's sources (`askew/*.py` but the modules that only list, judge, report or compare, and `askew/decks`), the written libraries, the texts of the gate lists and the whole fixture list, and the points' digests. A renewal keeps the recorded figures of the runs into the full net of every point whose digest is unchanged and runs only the others in ngspice. It runs the model, the runs into Ceff and the equivalent-capacitor searches, which start at Ceff, at every point, so a change to the model alone costs the model's own time and about two lumped runs a side state of a point. `askew gate record --fresh` runs every point. From a cold cache and with no record, `make gates` (`askew gate record --fresh --no-cache`) simulated 18,839 ngspice runs in 5448 s on eight workers, 40,449 s of them in ngspice. A renewal after a change to the model alone (`askew gate record --no-cache`, with no point's runs changed) simulated 12,635 runs in 1233 s on eight workers, of which 2545 s were in ngspice and the rest the model's own time, and wrote the same figures at every point (record key 13e03a0426e295ac).
+
+The equivalent capacitor's search starts at ASKEW's Ceff, whose run into Ceff is its first step, and takes as its second load a Newton step with the slope of the written delay table, then secant steps, each at most doubling or halving the load, until a tried load matches the full net's delay within 0.05%, at most 20 runs. It gives the root of the line through its last two loads, so that where it started moves the result by far less than the 0.05% (a point without Ceff starts at its total capacitance). With the cold run's 6204 side states of points, the searches took 12,491 lumped runs, 2.01 a state with its run into Ceff (6204 runs into Ceff, 6204 Newton steps and 83 secant steps). On the CI lists at commit d766c91, the searches from the total capacitance and half of it took 4.4 lumped runs a point, and the run into Ceff came on top of them.
+
+CI's gates run three steps, `askew gate key claims sample`:
+
+| step | runs | fails where |
+|---|---|---|
+| key | no simulation | the record's key is not the checkout's; it names the parts that differ and the points whose runs changed, were added or have gone |
+| claims | no simulation | any rule of the claims on the record: a claim that misses without its row, a stale or garbled row, a point without its row, a written arc or corner without its points |
+| sample | the points of `tests/gates/sample.csv` afresh in ngspice without the cache, and ASKEW's model afresh | a figure of a sample point differs from the record by more than the host tolerance, or misses its bound where its claim is written |
+
+So a change to the model, the libraries, the lists or any net lands with its own fresh record. The sample is chosen by class from the fixed sets and never from the record's figures, so that a record that is wrong where claims miss cannot steer it: for every claim's arc and edge, the cheapest point of its fixed set by the record's receivers times time steps, its 0.05 ns point into the longest line and its 0.05 ns point into the receiver-dominated tree, 414 points written by `python -m askew.record --sample`. A claim whose only missing points lie off the sample is not seen by the sample; `tests/test_record.py` prints each such claim. The host tolerance is 1e-4 of each figure (0.01%): the sample run afresh under three other OpenBLAS kernels moved no figure by more than 1.4e-7 of itself, and the record's six digits keep each figure within 5e-6 (report Host tolerance of the sample). Each state's delay, the target of its search on a renewal, keeps twelve digits. A search from another start moved its result by up to 1.5e-4, about the tolerance, so every renewal runs every search again from the Ceff that it records, and the sample's searches start where the record's did.
 
 Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
 
@@ -179,11 +199,11 @@ drive:ceff:typ_1p20V_25C:sg13g2_buf_8:A/rise  Ceff +11.04% at 0.05 ns into metal
 
 The worst point is the one of greatest share of its bound, and a point where the driver model failed (`no Ceff (bracket)`, `no load figures (several crossings)`) ranks above any figure. A failure of the net's own model (an invalid pi model, a breakdown, a right-half-plane pole, an order that does not converge, or a pin without capacitance) belongs to the net: it stands as one row `reduce:NET` that starts with the rule, `askew drive` refuses that net by name, and the drivers' claims are judged on their other points.
 
-Each gate fails on a claim that misses without its row, a row whose text or figures differ from the run (each decimal figure may move by 0.011 or 0.02%, as a rerun on another host can), a row for a claim that holds at every point or that names no written arc, a garbled `drive:` row, a missing or stale `reduce:` row of a net on its list, a failed ngspice run, a point that cannot be set up (a garbled list row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, and a driver and corner with no judged point. The gates write `build/reports/ceff.json`, `loads.json`, `ceff.md` and `loads.md`, each with its claims held and left out. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error, the budget's shares and the claims held and left out of each kind, to `build/reports/CORNER.md` and `CORNER.png`, with a section on the fixture nets alone, and prints the misses, which `askew misses` prints too: every claim left out and every net refused, with its measured error. `make reports` copies the text reports to `reports/`.
+Each gate fails on a claim that misses without its row, a row whose text or figures differ from the run (each decimal figure may move by 0.011 or 0.02%, as a rerun on another host can), a row for a claim that holds at every point or that names no written arc, a garbled `drive:` row, a missing or stale `reduce:` row of a net on its list, a failed ngspice run, a point that cannot be set up (a garbled list row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, and a driver and corner with no judged point. The claims step writes `build/reports/ceff.json`, `loads.json`, `fixture.json` and their reports, each with its claims held and left out, and the sample step writes `sample.json`. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error, the budget's shares and the claims held and left out of each kind, to `build/reports/CORNER.md` and `CORNER.png`, with a section on the fixture nets alone, and prints the misses, which `askew misses` prints too: every claim left out and every net refused, with its measured error. `make reports` copies the text reports to `reports/`.
 
 ### OpenSTA beside ASKEW
 
-`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on every point of the last run of the Ceff gate, whose list the unseen-point gate shares. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's nets of the CI lists the dmp calculators put Ceff 21.8% to 22.7% above the equivalent capacitor in the median by corner and up to 49.5% above it, because they load each receiver with its Liberty `capacitance`, where ASKEW's median lies within 0.2% and its worst at -5.5% (run at commit 2109829). CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
+`askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on the points of a gate run: the sample's fresh run in CI, and the sample's points of the record in `make gates`. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's nets of the whole lists, the dmp calculators put Ceff 20.9% to 22.8% above the equivalent capacitor in the median by corner and up to 50.4% above it, because they load each receiver with its Liberty `capacitance`, where ASKEW's median lies within 0.9% and its worst at -5.45% (report ASKEW, OpenSTA and ngspice, on the record of key 13e03a0426e295ac). `make gates` compares every point of the record, and CI the sample's fresh points. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
 
 The study `python -m askew.studies.ceff_candidates` runs candidate drivers on the gate's points and equivalent capacitors and writes `reports/ceff_candidates.md`.
 
@@ -204,4 +224,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs both gates, the report of each corner and the OpenSTA comparison, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It is held to 30 minutes on eight cores, half of its 60-minute limit. On a clean clone with an empty HOME it took 1275 s on eight cores at commit a1e6144 (the sample's characterisation 112 s, the gates with their report 869 s), against 837 s at a7f43db before the fixture's own nets joined the lists, and 5858 s on two cores (taskset) at the same commit (characterisation 348 s, gates 5129 s). Note that this is beyond the 60 minutes that CI may take: on two cores the gates' direct runs and the model pool share the two cores, and the gates take six times as long as on eight. It stands in `signoff/pending` as `ci:two_core_time`. The gates simulate 11,385 ngspice runs for their 1672 points, 1926 of them into full nets because a point of an envelope group runs every state, and the OpenSTA comparison runs on every point. At that commit the gates hold 125 of the 138 Ceff claims, 135 of the 138 driver-delay claims, all 138 load-delay claims and 3 of the 138 load-slew claims, and `signoff/pending` holds 151 `drive:` rows.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. @CI_TIME@
