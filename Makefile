@@ -11,7 +11,7 @@ ASKEW := $(VENV)/bin/askew
 # committed record and the misses
 all: $(VENV)/.installed
 	$(ASKEW) run --corner $(CORNER)
-	$(ASKEW) gate key claims
+	$(ASKEW) gate key claims --before-resistive
 	$(ASKEW) report --gates
 	$(ASKEW) misses
 
@@ -62,12 +62,13 @@ studies: $(VENV)/.installed
 	$(VENV)/bin/python -m askew.studies.second_review
 	$(VENV)/bin/python -m askew.studies.pi_models
 	$(VENV)/bin/python -m askew.studies.ceff_candidates
+	$(VENV)/bin/python -m askew.studies.ceff_split
 	$(VENV)/bin/python -m askew.studies.load_candidates
 
 # Renew the record of the gate lists and the whole fixture list: the points whose runs changed run again in
 # ngspice and the model at every point, then the sample list, the reports and OpenSTA on every point
 gates: $(VENV)/.installed
-	$(ASKEW) gate record
+	$(ASKEW) gate record --before-resistive
 	$(VENV)/bin/python -m askew.record --sample
 	$(ASKEW) report --gates
 	$(ASKEW) compare

@@ -243,8 +243,8 @@ def termination_text(source_resistance, load_resistance):
 
 METAL_LINES = ((100, 10), (300, 10), (1000, 20), (2000, 20), (3000, 30))
 RANDOM_TREES = ((2, 1), (5, 2), (8, 3))
-# Lines of 100 fF as resistive as the weaker drivers, in kohm
-RESISTIVE_LINES = (2, 5, 10)
+# Lines of 100 fF as resistive as the weaker drivers and several times more, in kohm
+RESISTIVE_LINES = (2, 5, 10, 20, 50)
 
 
 def _length_name(microns):

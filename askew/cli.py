@@ -509,6 +509,8 @@ def judge_record(args, library, rows, revision):
     facts = {"record": str(args.record), "record_commit": saved.revision, "key": saved.key, "record_run": saved.run}
     command = "askew gate claims"
     passed = True
+    if args.before_resistive:
+        facts["before"] = before_resistive(library, points, outcomes, rows)
     for name, report in (("ceff", gate.report_text), ("loads", gate.loads_report_text)):
         verdict = gate.judge(outcomes, rows, library.arcs(), name)
         verdict.problems += [f"{key} has a row in the record but is on no list" for key in stale]
@@ -519,6 +521,28 @@ def judge_record(args, library, rows, revision):
     write_gate("fixture", fixture, verdict, gate_facts("fixture", command, revision, **facts), args.out,
                histograms.fixture_report)
     return passed
+
+
+def before_resistive(library, points, outcomes, rows):
+    """Claims held by corner and kind on the record, over the lists as they stood before the resistive-line
+    places and the points of their draw (with the whole fixture list), and over all the points now."""
+    from . import gate, gatelist
+
+    earlier = {point.key for point in gatelist.points(library, resistive=False) + gatelist.own_points(library)[0]}
+    listed = {point.key for point in points}
+    missing = sorted(earlier - listed)
+    if missing:
+        raise RecordError(f"{len(missing)} points of the earlier lists are not on the lists (first {missing[0]})")
+    found = {}
+    for name, chosen in (("before", [outcome for outcome in outcomes if outcome.point.key in earlier]),
+                         ("after", outcomes)):
+        verdict = gate.judge(chosen, rows, library.arcs(), "sample")
+        if verdict.problems:
+            raise RecordError(f"the claims {name} the resistive-line places: {verdict.problems[0]}")
+        counts = gate.claim_counts([gate.claim_record(claim) for claim in verdict.claims])
+        found[name] = {"points": len(chosen),
+                       "counts": [[corner, kind, held, left] for (corner, kind), (held, left) in sorted(counts.items())]}
+    return found
 
 
 def sample_gate(args, kit, library, rows, revision):
@@ -728,6 +752,9 @@ def main(argv=None):
     sub.add_argument("--record", default="tests/gates/record.csv")
     sub.add_argument("--sample-list", default="tests/gates/sample.csv")
     sub.add_argument("--fresh", action="store_true", help="with record: run every point, keeping nothing recorded")
+    sub.add_argument("--before-resistive", action="store_true",
+                     help="with claims or record: count the claims held on the lists as they stood before the "
+                     "resistive-line places too, for the Ceff report")
     written_options(sub)
     sub.add_argument("--out", default="build/reports", help="folder for NAME.json and NAME.md")
     sub.set_defaults(handler=cmd_gate)

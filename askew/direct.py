@@ -22,6 +22,10 @@ SPREAD = 1e-3
 SPREAD_SLOPE = 1e-2
 # Allowance for each receiving cell's input, for the stop time only
 RECEIVER_ALLOWANCE = 10e-15
+# A resistive net settles with its own time constant too: the stop time covers this many times the net's whole
+# resistance times its capacitance where that is longer than the driver's share. The driver's share alone left
+# 1.2% of the swing at the far end of the 50 kohm line driven by sg13g2_nor3_1 at slow_1p08V_125C
+NET_SETTLE = 6
 
 
 class DirectError(RuntimeError):
@@ -109,8 +113,9 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
                            f"{receiver.cell.name}", f"Cout{number} out{number} 0 {load!r}"]
         total += RECEIVER_ALLOWANCE
 
-    # Stop time from the net's total capacitance against the driver's largest table load
-    tstop = tdelay + tramp + SETTLE_FLOOR + SETTLE_AT_MAX_LOAD * total / (cell.max_capacitance * header.cap_scale)
+    # Stop time from the net's total capacitance against the driver's largest table load, or from the net's own
+    # resistance where that is longer
+    tstop = tdelay + tramp + SETTLE_FLOOR + settle_time(net, total, cell.max_capacitance * header.cap_scale)
     tmax = tramp / STEPS_PER_RAMP
     thresholds = header.thresholds
     v_out = vdd * thresholds[f"output_threshold_pct_{out_edge}"] / 100
@@ -168,6 +173,14 @@ def net_job(kit, corner, header, cell, pin, state, sense, out_edge, slew, net, r
     return Job(deck=f"net {cell.name} {case}", corner=corner.name,
                point=f"{pin}->{out} {out_edge} when {when_string(state) or 'none'} slew {slew:g} into {case}",
                family=family, text=text, params=params, readback=readback, settle=settle)
+
+
+def settle_time(net, total, max_capacitance):
+    """The share of a direct run's stop time that lets the driver and the net settle, in seconds: the driver's
+    share at the total capacitance (with the receivers' allowance), or NET_SETTLE times the net's whole
+    resistance times that capacitance where that is longer."""
+    resistance = float(sum(element.value for element in net.resistors))
+    return max(SETTLE_AT_MAX_LOAD * total / max_capacitance, NET_SETTLE * resistance * total)
 
 
 def time_steps(result):

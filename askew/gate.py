@@ -417,7 +417,31 @@ def report_text(data):
                   "slew and Ceff, which NLDM timing propagates. The direct run's slew at the driver pin lies "
                   f"{_percent(min(pin_slews))} to {_percent(max(pin_slews))} (median "
                   f"{_percent(median(pin_slews))}) from it over these points, so it is not the pin's slew."]
-    return "\n".join(lines + _misses(data)) + "\n"
+    return "\n".join(lines + before_section(data) + _misses(data)) + "\n"
+
+
+def before_section(data):
+    """Claims held by corner and kind before and after the resistive-line places, where the run counted them."""
+    before = data.get("before")
+    if before is None:
+        return []
+    lines = ["", "## Claims before and after the resistive-line places", "",
+             "Every claim's fixed set gained two places, 0.05 ns and 0.9 ns into the line of 2, 5, 10, 20 or 50 "
+             "kohm nearest four times its driver's resistance, and the lists gained the three points of the draw "
+             f"that found the Ceff misses there. Both columns are judged on the same record, over the "
+             f"{before['before']['points']} points as they stood before (the lists less the resistive-line places "
+             f"and the draw's points, and the whole fixture list) and over all {before['after']['points']} points "
+             "now, "
+             "every kind of figure on the points of both gates.", "",
+             "| corner | kind | claims | held before | held after | left out after |", "|---|---|---|---|---|---|"]
+    earlier = {(corner, kind): (held, left) for corner, kind, held, left in before["before"]["counts"]}
+    for corner, kind, held, left in before["after"]["counts"]:
+        was = earlier.get((corner, kind))
+        if was is None or sum(was) != held + left:
+            raise ReportError(f"the claims of {kind} at {corner} before the resistive-line places are not the "
+                              "claims after them")
+        lines.append(f"| {corner} | {KINDS[kind]} | {held + left} | {was[0]} | {held} | {left} |")
+    return lines
 
 
 def run_text(data):

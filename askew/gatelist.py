@@ -23,6 +23,10 @@ LONGEST = ("metal2_3mm", "metal2_2mm", "metal2_1mm", "metal2_300um", "metal2_100
 LINES = ("metal2_100um", "metal2_300um", "metal2_1mm", "metal2_2mm", "metal2_3mm", "line_2kohm", "line_5kohm",
          "line_10kohm")
 TREES = ("tree_balanced_4", "tree_balanced_2")
+# Lines of 100 fF from the least to the most resistive, of which a claim takes the one nearest four times its
+# driver's resistance in ratio at both ends of the slew range
+RESISTIVE = ("line_2kohm", "line_5kohm", "line_10kohm", "line_20kohm", "line_50kohm")
+RESISTIVE_RATIO = 4
 SHORT = ("metal2_100um",)
 # The routed fixture, whose nets a claim takes from the largest down
 FIXTURE = "mac8"
@@ -50,6 +54,10 @@ FOUND = (Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.05, "tree_b
          Point("slow_1p08V_125C", "sg13g2_mux2_2", "A1", "", "rise", 0.05, "tree_balanced_2"),
          Point("fast_1p32V_m40C", "sg13g2_mux2_2", "S", "!A0&A1", "rise", 0.9, "tree_balanced_8"),
          Point("typ_1p20V_25C", "sg13g2_xnor2_1", "A", "!B", "fall", 0.25, "tree_balanced_4"))
+# Points of a draw of 48 unlisted points (seed 20261222) whose Ceff missed into the 10 kohm line
+RESISTIVE_FOUND = (Point("slow_1p08V_125C", "sg13g2_a21oi_2", "B1", "A1&!A2", "fall", 0.05, "line_10kohm"),
+                   Point("typ_1p20V_25C", "sg13g2_mux2_2", "S", "A0&!A1", "rise", 0.9, "line_10kohm"),
+                   Point("typ_1p20V_25C", "sg13g2_nand2_1", "A", "", "rise", 0.05, "line_10kohm"))
 
 
 class ListError(ValueError):
@@ -107,24 +115,39 @@ def nearest_lines(resistance, resistances):
     return tuple(sorted(LINES, key=lambda case: abs(math.log(resistances[case] / resistance))))
 
 
-def places(resistance, resistances, fixture):
-    return (Place(FAST_LONGEST, FAST, LONGEST),
+def resistive_lines(resistance, resistances):
+    """The resistive line nearest four times the driver's resistance in ratio, then the less resistive ones from
+    the most resistive down, each in the order in which it gives way; the first of equals."""
+    target = RESISTIVE_RATIO * resistance
+    nearest = min(RESISTIVE, key=lambda case: abs(math.log(resistances[case] / target)))
+    lower = sorted((case for case in RESISTIVE if resistances[case] < resistances[nearest]),
+                   key=lambda case: -resistances[case])
+    return (nearest, *lower)
+
+
+def places(resistance, resistances, fixture, resistive=True):
+    """The fixed set's places; without resistive, the seven that stood before the resistive-line places."""
+    lines = resistive_lines(resistance, resistances)
+    found = (Place(FAST_LONGEST, FAST, LONGEST),
             Place("middle input into the longest line", MIDDLE, LONGEST),
             Place("slow input into the line as resistive as the driver", SLOW,
                   nearest_lines(resistance, resistances)),
             Place(FAST_TREE, FAST, TREES),
             Place("slow input into a receiver-dominated tree", SLOW, TREES),
             Place("middle input into 100 um", MIDDLE, SHORT),
-            Place("middle input into the largest fixture net", MIDDLE, fixture))
+            Place("middle input into the largest fixture net", MIDDLE, fixture),
+            Place("fast input into a line four times as resistive as the driver", FAST, lines),
+            Place("slow input into a line four times as resistive as the driver", SLOW, lines))
+    return found if resistive else found[:7]
 
 
-def fixed_places(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
-    """The seven points that every claim of an arc and edge is judged at, each with the name of its place."""
-    resistances = resistances or {case: line_resistance(case) for case in LINES}
+def fixed_places(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None, resistive=True):
+    """The nine points that every claim of an arc and edge is judged at, each with the name of its place."""
+    resistances = resistances or {case: line_resistance(case) for case in LINES + RESISTIVE}
     fixture = fixture or fixture_nets(library, corner)
     cell = library.cell(corner, driver)
     chosen = []
-    for place in places(driver_resistance(cell, arc, edge), resistances, fixture):
+    for place in places(driver_resistance(cell, arc, edge), resistances, fixture, resistive):
         fitting = [case for case in place.cases
                    if (reach[case] if reach is not None else fits(library, corner, driver, case))]
         if not fitting:
@@ -135,7 +158,7 @@ def fixed_places(library, corner, driver, arc, edge, resistances=None, reach=Non
 
 
 def fixed_set(library, corner, driver, arc, edge, resistances=None, reach=None, fixture=None):
-    """The seven points that every claim of an arc and edge is judged at."""
+    """The nine points that every claim of an arc and edge is judged at."""
     return [point for _, point in fixed_places(library, corner, driver, arc, edge, resistances, reach, fixture)]
 
 
@@ -164,21 +187,21 @@ def first_rotation(library):
     return chosen
 
 
-def required(library, named=False):
+def required(library, named=False, resistive=True):
     """Every written arc and edge's fixed set, by corner, cell, pin, when and edge; with named, each point with
-    the name of its place."""
-    resistances = {case: line_resistance(case) for case in LINES}
+    the name of its place; without resistive, the sets as they stood before the resistive-line places."""
+    resistances = {case: line_resistance(case) for case in LINES + RESISTIVE}
     wanted = {}
     for corner in CORNERS:
         fixture = fixture_nets(library, corner)
         totals = {case: total_capacitance(library, corner, case)
-                  for case in set(LONGEST + LINES + TREES + SHORT + fixture)}
+                  for case in set(LONGEST + LINES + RESISTIVE + TREES + SHORT + fixture)}
         for driver in library.names(corner):
             limit = library.cell(corner, driver).max_capacitance
             reach = {case: total <= limit for case, total in totals.items()}
             for arc in library.cell(corner, driver).arcs:
                 for edge in EDGES:
-                    found = fixed_places(library, corner, driver, arc, edge, resistances, reach, fixture)
+                    found = fixed_places(library, corner, driver, arc, edge, resistances, reach, fixture, resistive)
                     wanted[(corner, driver, arc.pin, arc.when, edge)] = (
                         found if named else [point for _, point in found])
     return wanted
@@ -245,10 +268,11 @@ def reset_points():
             for corner in CORNERS for edge in EDGES for slew in GATE_SLEWS]
 
 
-def points(library):
-    """The gate lists: every claim's fixed set, the first rotation, the points found elsewhere and the clears."""
-    chosen = [point for found_set in required(library).values() for point in found_set]
-    chosen += first_rotation(library) + list(FOUND) + reset_points()
+def points(library, resistive=True):
+    """The gate lists: every claim's fixed set, the first rotation, the points found elsewhere and the clears;
+    without resistive, the lists as they stood before the resistive-line places and the points of their draw."""
+    chosen = [point for found_set in required(library, resistive=resistive).values() for point in found_set]
+    chosen += first_rotation(library) + list(FOUND) + (list(RESISTIVE_FOUND) if resistive else []) + reset_points()
     unique = {}
     for point in chosen:
         unique.setdefault(point.key, point)

@@ -598,6 +598,49 @@ row 1 and rows 7, 8 and 11 were reasoned. This table keeps the review's own numb
        ``tree_reset_4``.
 
 
+Review of the resistive-line points and the next release
+--------------------------------------------------------
+
+A random draw of 48 points that are on no list (seed 20261222) found held Ceff claims missing into the 10 kohm
+line by up to 7.7 times the bound. The plan then gave every claim points into a line several times as resistive
+as its driver, and put the next release after the load-slew claims. One reviewer who saw only the requirements
+and the plan worked both changes on the committed libraries and the gate lists. Of that round, this section
+holds the two findings that the resistive-line work covers; the rows keep the plan's review numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - One 10 kohm line is 0.5 to 1.9 times the resistance of nor3_1 rising (7.9 to 19.9 kohm over the
+       corners) and of nor2_1 rising (5.2 to 13.1 kohm), and 20 to 25 times that of buf_8, so the most
+       resistive line of the fixed set never put a line several times the driver's resistance before 15 rising
+       arcs, and the resistive lines stood only at 0.9 ns.
+     - medium
+     - Cases ``line_20kohm`` and ``line_50kohm`` join the lines of 2, 5 and 10 kohm, all of 100 fF. Every
+       claim's fixed set takes the line nearest four times its driver's resistance in ratio, read from the delay
+       table's slope, at 0.05 ns and at 0.9 ns, and the next less resistive line where ``max_capacitance``
+       excludes it. The three points of the draw stand on both lists.
+     - ``tests/test_gate.py``:
+       ``test_every_claim_takes_the_line_nearest_four_times_its_drivers_resistance_at_both_slew_ends``,
+       ``test_a_synthetic_reach_table_gives_each_claim_both_resistive_points`` and
+       ``test_every_written_arc_and_edge_has_its_full_set_at_every_corner``; the claims judged on the record,
+       which CI's claims step runs.
+   * - 38
+     - The order of work put the next release ahead of the load slews, which were written for 3 of 138
+       claims, and named their remedies only after it.
+     - medium
+     - The receiver windows and both driver currents that follow the input come before the next release, which
+       waits until the load-slew claims are decided. The resistive-line points come first, so that the
+       load-slew candidates are judged on them too.
+     - Not covered yet: the load-slew issue's candidates on every list. No release is cut while
+       ``signoff/pending`` holds a row.
+
 Review of CI on a record
 ------------------------
 

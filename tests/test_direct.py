@@ -242,3 +242,18 @@ def test_a_pin_without_a_named_state_is_refused_by_name(kit, corner):
     net = _nand_net(cell, "sg13g2_dfrbpq_1", "ld1:Q")
     with pytest.raises(direct.DirectError, match="ld1:Q: sg13g2_dfrbpq_1 has no input Q"):
         direct.receivers_of(kit, corner, net)
+
+
+def test_a_resistive_net_settles_for_its_own_time_and_a_short_one_for_the_drivers():
+    # 100 fF and 10 fF of receivers against a driver of 0.3 pF: the driver's share is 30 ns x 110 / 300 = 11 ns
+    total, largest = 110e-15, 0.3e-12
+    driver = direct.SETTLE_AT_MAX_LOAD * total / largest
+    assert driver == pytest.approx(11e-9)
+    line = cases.uniform_line(50_000, 100e-15, 20)
+    assert direct.settle_time(line, total, largest) == pytest.approx(direct.NET_SETTLE * 50e3 * total)
+    # Just below and just above the resistance where the net's share takes over
+    edge = driver / (direct.NET_SETTLE * total)
+    below = cases.uniform_line(edge * 0.999, 100e-15, 20)
+    above = cases.uniform_line(edge * 1.001, 100e-15, 20)
+    assert direct.settle_time(below, total, largest) == driver
+    assert direct.settle_time(above, total, largest) == pytest.approx(driver * 1.001)

@@ -1,5 +1,7 @@
 # Ceff and unseen-point gates: their lists and their judgement of claims
 
+import math
+
 import pytest
 
 from askew import gate, gatelist
@@ -252,13 +254,14 @@ def test_every_written_arc_and_edge_has_its_full_set_at_every_corner(library, fi
     for corner, cell, pin, when in library.arcs():
         for edge in gatelist.EDGES:
             points = fixed[(corner, cell, pin, when, edge)]
-            assert [point.slew for point in points] == [0.05, 0.25, 0.9, 0.05, 0.9, 0.25, 0.25]
+            assert [point.slew for point in points] == [0.05, 0.25, 0.9, 0.05, 0.9, 0.25, 0.25, 0.05, 0.9]
             assert points[0].case == points[1].case == "metal2_3mm"
             assert points[3].case == points[4].case == "tree_balanced_4" and points[5].case == "metal2_100um"
             assert points[2].case in gatelist.LINES
             assert points[6].case == "mac8.clknet_0_clk"
+            assert points[7].case == points[8].case and points[7].case in gatelist.RESISTIVE
             assert all(point.key in listed for point in points), (corner, cell, pin, when, edge)
-    print(f"{len(fixed)} arc-edges with seven points each")
+    print(f"{len(fixed)} arc-edges with nine points each")
 
 
 def test_the_fixture_nets_go_largest_first_and_give_way_beyond_max_capacitance(library):
@@ -268,9 +271,9 @@ def test_the_fixture_nets_go_largest_first_and_give_way_beyond_max_capacitance(l
     assert len(order) == 254 and totals == sorted(totals, reverse=True)
     cell = library.cell(TYP, "sg13g2_nor3_1")
     arc = cell.arc("A", "")
-    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES}
-    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.TREES + gatelist.SHORT
-                                        + order)}
+    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES + gatelist.RESISTIVE}
+    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.RESISTIVE + gatelist.TREES
+                                        + gatelist.SHORT + order)}
     reach[order[0]] = False
     points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, order)
     assert points[6].case == order[1]
@@ -307,18 +310,55 @@ def test_nearest_line_in_both_orders_of_equal_ratios():
     assert gatelist.nearest_lines(10.0**3.6, resistances)[0] == gatelist.LINES[4]
 
 
+def test_every_claim_takes_the_line_nearest_four_times_its_drivers_resistance_at_both_slew_ends():
+    resistances = {"line_2kohm": 2e3, "line_5kohm": 5e3, "line_10kohm": 10e3, "line_20kohm": 20e3,
+                   "line_50kohm": 50e3}
+    assert gatelist.resistive_lines(2.5e3, resistances)[0] == "line_10kohm"
+    assert gatelist.resistive_lines(12e3, resistances)[0] == "line_50kohm"
+    assert gatelist.resistive_lines(12e3, resistances) == ("line_50kohm", "line_20kohm", "line_10kohm",
+                                                           "line_5kohm", "line_2kohm")
+    # Equal ratios either side take the less resistive line
+    assert gatelist.resistive_lines(math.sqrt(10e3 * 20e3) / 4, resistances)[0] == "line_10kohm"
+
+
+def _named(library, reach):
+    corner, driver = TYP, "sg13g2_inv_2"
+    cell = library.cell(corner, driver)
+    arc = cell.arcs[0]
+    return {name: point for name, point in gatelist.fixed_places(library, corner, driver, arc, "rise", reach=reach)}
+
+
+def test_a_synthetic_reach_table_gives_each_claim_both_resistive_points(library, monkeypatch):
+    # inv_2 rising at typ reads as a driver of 2.5 kohm, then of 12 kohm
+    for resistance, wanted in ((2.5e3, "line_10kohm"), (12e3, "line_50kohm")):
+        monkeypatch.setattr(gatelist, "driver_resistance", lambda cell, arc, edge, value=resistance: value)
+        reach = dict.fromkeys(gatelist.LONGEST + gatelist.LINES + gatelist.RESISTIVE + gatelist.TREES
+                              + gatelist.SHORT + gatelist.fixture_nets(library, TYP), True)
+        named = _named(library, reach)
+        fast = named["fast input into a line four times as resistive as the driver"]
+        slow = named["slow input into a line four times as resistive as the driver"]
+        assert (fast.case, fast.slew) == (wanted, 0.05) and (slow.case, slow.slew) == (wanted, 0.9)
+        # Where max_capacitance excludes the line, the next less resistive one
+        reach[wanted] = False
+        named = _named(library, reach)
+        lower = "line_5kohm" if wanted == "line_10kohm" else "line_20kohm"
+        assert named["fast input into a line four times as resistive as the driver"].case == lower
+        assert named["slow input into a line four times as resistive as the driver"].case == lower
+
 def test_a_case_beyond_max_capacitance_gives_way_to_the_next_that_fits(library):
     cell = library.cell(TYP, "sg13g2_nor3_1")
     arc = cell.arc("A", "")
-    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES}
-    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.TREES + gatelist.SHORT)}
-    reach.update(metal2_3mm=False, line_10kohm=False, tree_balanced_4=False)
+    resistances = {case: gatelist.line_resistance(case) for case in gatelist.LINES + gatelist.RESISTIVE}
+    reach = {case: True for case in set(gatelist.LONGEST + gatelist.LINES + gatelist.RESISTIVE + gatelist.TREES
+                                        + gatelist.SHORT)}
+    reach.update(metal2_3mm=False, line_10kohm=False, tree_balanced_4=False, line_50kohm=False)
     fixture = ("mac8._0003_",)
     reach.update({fixture[0]: True})
     points = gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, fixture)
     print([point.key for point in points])
     assert [point.case for point in points] == ["metal2_2mm", "metal2_2mm", "line_5kohm", "tree_balanced_2",
-                                               "tree_balanced_2", "metal2_100um", "mac8._0003_"]
+                                               "tree_balanced_2", "metal2_100um", "mac8._0003_", "line_20kohm",
+                                               "line_20kohm"]
     reach.update(metal2_100um=False)
     with pytest.raises(gatelist.ListError, match="middle input into 100 um"):
         gatelist.fixed_set(library, TYP, "sg13g2_nor3_1", arc, "rise", resistances, reach, fixture)
@@ -495,3 +535,23 @@ def test_a_driver_that_no_fixture_net_fits_fails_the_generator(library, monkeypa
     monkeypatch.setattr(gatelist, "total_capacitance", lambda lib, corner, case: 100.0)
     with pytest.raises(gatelist.ListError, match="no fixture net lies within its max_capacitance"):
         gatelist.own_points(library)
+
+
+def test_the_claims_before_and_after_the_resistive_places_in_both_orders():
+    data = {"before": {"before": {"points": 3, "counts": [[TYP, "ceff", 2, 0], [SLOW, "ceff", 1, 1]]},
+                       "after": {"points": 5, "counts": [[TYP, "ceff", 1, 1], [SLOW, "ceff", 2, 0]]}}}
+    text = "\n".join(gate.before_section(data))
+    print(text)
+    # Held before and after each keep their own corner, where one fell and the other rose
+    assert f"| {TYP} | Ceff | 2 | 2 | 1 | 1 |" in text and f"| {SLOW} | Ceff | 2 | 1 | 2 | 0 |" in text
+    assert gate.before_section({}) == []
+
+
+def test_claims_before_that_are_not_the_claims_after_fail():
+    data = {"before": {"before": {"points": 3, "counts": [[TYP, "ceff", 1, 0]]},
+                       "after": {"points": 5, "counts": [[TYP, "ceff", 1, 1]]}}}
+    with pytest.raises(gate.ReportError, match="are not the claims after them"):
+        gate.before_section(data)
+    data["before"]["before"]["counts"] = []
+    with pytest.raises(gate.ReportError, match="are not the claims after them"):
+        gate.before_section(data)

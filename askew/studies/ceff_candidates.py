@@ -322,7 +322,7 @@ def main(argv=None):
         written = text(json.loads(GATE.read_text()), saved["results"], saved["commit"]).split("\n", 3)
         written[3:] = ["", f"The text was written again from the run's saved results by `{COMMAND} --saved` at "
                            f"commit {commit()}.", "", written[3].lstrip("\n")]
-        REPORT.write_text("\n".join(written))
+        _write("\n".join(written))
         print(f"wrote {REPORT} from {RESULTS}")
         return
     workers = int(argv[0]) if argv else None
@@ -330,8 +330,16 @@ def main(argv=None):
     revision = commit()
     gate, results = study(workers or default_workers())
     RESULTS.write_text(json.dumps({"commit": revision, "results": results}, indent=1) + "\n")
-    REPORT.write_text(text(gate, results, revision))
+    _write(text(gate, results, revision))
     print(f"wrote {REPORT} and {RESULTS}")
+
+
+def _write(written):
+    """The report, keeping the section that the split study on the resistive lines wrote into it."""
+    from .ceff_split import HEADING
+    kept = REPORT.read_text() if REPORT.is_file() else ""
+    section = kept[kept.index(HEADING):] if HEADING in kept else ""
+    REPORT.write_text(written.rstrip("\n") + "\n\n" + section if section else written)
 
 
 if __name__ == "__main__":

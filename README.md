@@ -42,7 +42,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew misses` | prints the claims left out and the nets refused by the last gate run, by name, with their measured errors |
 | `askew compare [--gate G] [--list L]` | runs OpenSTA's four delay calculators on the points of a gate run (by default `build/reports/ceff.json`, or only those of a list) and writes `build/reports/opensta.md` |
 | `make gates` | runs `askew gate record`, writes the sample list (`python -m askew.record --sample`), the reports of each corner and OpenSTA on the sample's points |
-| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` and `reports/load_candidates.md` |
+| `make studies` | writes `reports/pvl_awe.md`, `reports/pvl_scaling.md`, `reports/second_review.md`, `reports/pi_models.md` and, from the last gate run, `reports/ceff_candidates.md` with the split of the Ceff error on the resistive lines, and `reports/load_candidates.md` |
 | `python -m askew.studies.host_tolerance` | runs the sample afresh under other OpenBLAS kernels and writes `reports/host_tolerance.md` |
 
 ## Characterisation
@@ -82,7 +82,7 @@ A case is one SPEF file in `tests/cases` with one `*D_NET` named `net1`, a drive
 | `metal2_100um`, `_300um`, `_1mm`, `_2mm`, `_3mm` | uniform Metal2 lines in 10, 10, 20, 20 and 30 pi sections |
 | `tree_random_2_seed1`, `tree_random_5_seed2`, `tree_random_8_seed3` | Metal2 trees: each receiver ends a segment of 30 to 500 um grown from a random point of the tree, in sections of 50 um and the rest |
 | `tree_balanced_2`, `_4`, `_8` | binary trees of 100 ohm segments, 1 fF at each branch point and 2 fF at each receiver |
-| `line_2kohm` | 2 kohm and 100 fF in 20 pi sections, a line as resistive as the inv_2 driving it |
+| `line_2kohm`, `_5kohm`, `_10kohm`, `_20kohm`, `_50kohm` | uniform lines of 100 fF in 20 pi sections; 2 kohm is as resistive as an inv_2 driving it, and 50 kohm four times as resistive as the weakest driver arc |
 | `rlc_metal2_1mm` | 1 mm of Metal2 with 1 nH in 10 half-sections (C/2, R, L, C/2), so the driver pin carries capacitance |
 | `ref_rc_line` | 60 sections of 10 ohm and 10 fF, 50 ohm source, 1 Mohm load |
 | `ref_rlc_line` | 20 sections of 2 ohm, 1 nH and 1 pF, 25 ohm source, 50 ohm load |
@@ -133,7 +133,7 @@ Ceff is the single capacitor that the driver sees in place of the net, up to its
 
 An envelope group (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) has no single state, so every state is modelled on its own, with its own tables from `libs/CORNER/states` and its own characteristic, and every state has its own direct runs and equivalent capacitor. Each figure of the point is then the largest over the states, on its own: Ceff against the largest equivalent capacitor, the driver delay against the largest driver delay, and each receiver's delay and slew against the largest of that receiver. A state whose model fails fails the point, and the rule names the state.
 
-Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level in its named receiver state with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the state. Every receiver's output must start within 1% of one rail and end within 1% of the other, so a receiver whose side inputs block it stops the run. The equivalent capacitor is found by secant steps on a lumped load, from the total capacitance and half of it, at most 20 steps, until the driver's 50% delay matches the full net's within 0.05%.
+Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the driver's transistor netlist, every receiver at transistor level in its named receiver state with its output into its smallest table load, the switching input as the ramp at the input slew and the side inputs at the state. Every receiver's output must start within 1% of one rail and end within 1% of the other, so a receiver whose side inputs block it stops the run. A run lasts past the input's edge for 2 ns and the longer of 30 ns times the total capacitance over the driver's `max_capacitance` and six times the net's whole resistance times that capacitance. The second term serves the lines of 50 kohm, whose far end the first alone left 1.2% short of the rail behind sg13g2_nor3_1 at slow_1p08V_125C. The equivalent capacitor is the lumped load whose driver 50% delay matches the full net's within 0.05%. Its search starts at ASKEW's Ceff and takes at most 20 runs (see the record below).
 
 ### Load delays and slews
 
@@ -157,7 +157,7 @@ The gates judge Ceff against the equivalent capacitor, and the driver delay and 
 | slew (input, ns) | 0.25 |
 | case | metal2_2mm |
 
-ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay, load delay and load slew for one written arc: corner, cell, pin, `when` and output edge. Every claim is judged at the same fixed set of seven points:
+ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay, load delay and load slew for one written arc: corner, cell, pin, `when` and output edge. Every claim is judged at the same fixed set of nine points:
 
 | input slew (ns) | case | gives way, where the driver's `max_capacitance` excludes it, to |
 |---|---|---|
@@ -168,14 +168,16 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 | 0.9 | `tree_balanced_4` | `tree_balanced_2` |
 | 0.25 | `metal2_100um` | none |
 | 0.25 | the fixture net of the largest capacitance with its receivers' pins (`mac8.clknet_0_clk`, the clock root with eight sg13g2_buf_8 pins) | the next largest fixture net |
+| 0.05 | the line of 2, 5, 10, 20 or 50 kohm nearest four times the driver's resistance | the next less resistive line |
+| 0.9 | that line | the next less resistive line |
 
-The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
+The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The resistive line is the line of 100 fF (2, 5, 10, 20 or 50 kohm) nearest four times the driver's resistance in ratio, the less resistive of two at equal ratios. The drivers' resistances run from about 0.45 kohm (sg13g2_buf_8) to 20 kohm (sg13g2_nor3_1 rising at slow_1p08V_125C), so no one line is several times as resistive as every driver; a random draw of 48 points on no list (seed 20261222) found held Ceff claims missing into the 10 kohm line by up to +38.5%, where only the line nearest the driver's own resistance stood on the lists, at 0.9 ns. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, the three points of that draw of 48 whose Ceff missed into the 10 kohm line, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
 
-The routed fixture's own nets come in through the whole fixture list, which is generated from the fixture and the written library and never committed: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. Every claim is judged on the gate lists and the whole fixture list together, 5950 points.
+The routed fixture's own nets come in through the whole fixture list, which is generated from the fixture and the written library and never committed: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. Every claim is judged on the gate lists (1476 points) and the whole fixture list together, 6222 points.
 
 #### The record
 
-A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,627,321 bytes now).
+A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,685,382 bytes now).
 
 A point's digest is the SHA-256 of the deck texts of its runs (the direct run of every side state, and its lumped run at the total capacitance, whose text differs from every other load of its search only in the load) with the schema, ngspice's version and the content of every model file that they include, as the cache key is. The record's key is the digest of four parts: the model's sources (`askew/*.py` but the modules that only list, judge, report or compare, and `askew/decks`), the written libraries, the texts of the gate lists and the whole fixture list, and the points' digests. A renewal keeps the recorded figures of the runs into the full net of every point whose digest is unchanged and runs only the others in ngspice. It runs the model, the runs into Ceff and the equivalent-capacitor searches, which start at Ceff, at every point, so a change to the model alone costs the model's own time and about two lumped runs a side state of a point. `askew gate record --fresh` runs every point. From a cold cache and with no record, `make gates` (`askew gate record --fresh --no-cache`) simulated 18,839 ngspice runs in 5448 s on eight workers, 40,449 s of them in ngspice. A renewal after a change to the model alone (`askew gate record --no-cache`, with no point's runs changed) simulated 12,635 runs in 1233 s on eight workers, of which 2545 s were in ngspice and the rest the model's own time, and wrote the same figures at every point (record key 13e03a0426e295ac).
 
@@ -194,12 +196,25 @@ So a change to the model, the libraries, the lists or any net lands with its own
 Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
 
 ```
-drive:ceff:typ_1p20V_25C:sg13g2_buf_8:A/rise  Ceff +11.04% at 0.05 ns into metal2_3mm (73.70 fF against an equivalent capacitor of 66.37 fF); 3 of 26 points miss; ...
+drive:ceff:typ_1p20V_25C:sg13g2_buf_8:A/rise  Ceff +11.10% at 0.05 ns into metal2_3mm (73.70 fF against an equivalent capacitor of 66.33 fF); 3 of 53 points miss; ...
 ```
 
 The worst point is the one of greatest share of its bound, and a point where the driver model failed (`no Ceff (bracket)`, `no load figures (several crossings)`) ranks above any figure. A failure of the net's own model (an invalid pi model, a breakdown, a right-half-plane pole, an order that does not converge, or a pin without capacitance) belongs to the net: it stands as one row `reduce:NET` that starts with the rule, `askew drive` refuses that net by name, and the drivers' claims are judged on their other points.
 
 Each gate fails on a claim that misses without its row, a row whose text or figures differ from the run (each decimal figure may move by 0.011 or 0.02%, as a rerun on another host can), a row for a claim that holds at every point or that names no written arc, a garbled `drive:` row, a missing or stale `reduce:` row of a net on its list, a failed ngspice run, a point that cannot be set up (a garbled list row, a case beyond the driver's `max_capacitance`), a written arc or corner with no point, and a driver and corner with no judged point. The claims step writes `build/reports/ceff.json`, `loads.json`, `fixture.json` and their reports, each with its claims held and left out, and the sample step writes `sample.json`. `askew report --gates` writes the histograms of Ceff, driver delay, load delay and load slew errors for each corner, with each driver's median and worst error, the budget's shares and the claims held and left out of each kind, to `build/reports/CORNER.md` and `CORNER.png`, with a section on the fixture nets alone, and prints the misses, which `askew misses` prints too: every claim left out and every net refused, with its measured error. `make reports` copies the text reports to `reports/`.
+
+#### Claims on the resistive lines
+
+The resistive-line places added 272 points, and the renewal that ran them in ngspice simulated 13,747 runs in 1806 s on six workers (record key b427b1875adb6eb0). On the same record, the claims held before and after them are (report Ceff against direct runs, the claims before and after the resistive-line places):
+
+| kind | held before, of 138 | held after, of 138 |
+|---|---|---|
+| Ceff | 125 | 6 |
+| driver delay | 135 | 26 |
+| load delay | 138 | 108 |
+| load slew | 3 | 3 |
+
+Almost every Ceff claim misses at 0.05 ns into the line four times as resistive as its driver, by up to +87%, and the driver delay follows it. `python -m askew.studies.ceff_split` splits the error on the 464 side states of the lists' resistive-line points (report Ceff driver candidates, the split on the resistive lines). ngspice's own driver current, taken through a source of zero volts at the pin, balances into the full net within -9.7% of the equivalent capacitor (median -2.1%), and into the PVL driving-point model within -10.1% (median -2.3%). Into the pi model the same current lands +13% (20 kohm) and +23% (50 kohm) high at the median and up to +87%, so the pi model causes most of the error on the most resistive lines. ASKEW's source into the driving-point model still misses 5% at 129 states (worst +21.6%), because its current, which follows the pin voltage alone, differs from ngspice's by 45% of the mean current (RMS, median). The charge balance and the delay match into the driving-point model were each run as a whole model on all 6222 points. Each holds 68 claims that the written model does not, and loses 19 that it holds (Ceff 23, driver delay 64, load delay 102 and load slew 3 claims), so neither was adopted, and Ceff stays the charge balance into the pi model.
 
 ### OpenSTA beside ASKEW
 
