@@ -841,6 +841,12 @@ def candidate_text(found):
         if counts:
             held = " | ".join(str(methods[method]["kinds"][kind]["candidate"]) for method in methods)
             lines.append(f"| {gate.KINDS[kind]} | {counts['claims']} | {counts['written']} | {held} |")
+    losing = [NAMES[method] for method, found_method in methods.items() if found_method["lost"]]
+    if found["cases"]:
+        lines += ["", "A candidate is adopted only on a run of every point of the lists."]
+    elif losing:
+        lines += ["", f"The {' and the '.join(losing)} lose claims that the written model holds, so "
+                  f"{'neither is' if len(losing) > 1 else 'it is not'} adopted."]
     for method, found_method in methods.items():
         for name, keys in ((f"held by the {NAMES[method]} alone", found_method["gained"]),
                            (f"held by the written model and not by the {NAMES[method]}", found_method["lost"])):
@@ -856,6 +862,13 @@ def main(argv=None):
     if argv and argv[0] == "--saved":
         found = json.loads(RESULTS.read_text())
         saved, rows, whole = record.read(record.RECORD), found["rows"], found["candidate"]
+        # Name the run's commit, and the commit that wrote the text again
+        section = text(saved, rows, found["commit"]).split("\n", 3)
+        section[3:] = ["", f"The text was written again from the run's saved results by `{COMMAND} --saved` at "
+                           f"commit {revision}.", section[3]]
+        write_section("\n".join(section) + "\n".join(candidate_text(whole)) + "\n")
+        print(f"wrote the split into {REPORT} from {RESULTS}")
+        return
     else:
         numbers = [word for word in argv if not word.startswith("--")]
         workers = int(numbers[0]) if numbers else default_workers()
