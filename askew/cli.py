@@ -16,6 +16,7 @@ from .mna import MnaError
 from .mapping import MappingError
 from .ngspice import SpiceError
 from .pending import PendingError
+from .project import ROOT, ProjectError, required, shown
 from .drive import GateError
 from .written import WrittenError
 from .gate import ReportError
@@ -41,14 +42,17 @@ BENCH_LOADS = [0.001, 0.078, 0.36]
 OUTSIDE_GIT = "none (run outside a git checkout)"
 
 
-def commit():
-    """The commit that runs, for the line that names it ("at commit ..."), and whether the tree was changed."""
+def commit(root=ROOT):
+    """The commit that runs, for the line that names it ("at commit ..."), and whether the tree was changed.
+
+    Git is asked in the project's root, so that a run from any folder names the commit of the code that runs.
+    """
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
+                              check=True, cwd=root).stdout.strip()
         # The reports are what a run writes, so they do not make the tree dirty
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+                               capture_output=True, text=True, check=True, cwd=root).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return OUTSIDE_GIT
     return f"{head} with uncommitted changes" if dirty else head
@@ -79,6 +83,8 @@ def characterise_corner(corner, cells, out, run, cache, workers, summary=None):
     from .runner import Runner
 
     kit = Kit()
+    kit.corner(corner)
+    kit.check_cells(cells)
     command = f"askew characterise --corner {corner} --cells {' '.join(cells)}"
     # The commit that runs, taken before the run, as a long run outlasts edits to the tree
     revision = commit()
@@ -216,12 +222,14 @@ def cmd_reduce(args):
 def cmd_pending_arcs(args):
     from .pending import main_arcs
 
+    required(args.pending, "the pending list", "name another with --pending")
     return main_arcs(args.summary or sorted(REPORTS.glob("characterisation_*.json")), args.pending)
 
 
 def cmd_map(args):
     from .mapping import check_corner
 
+    required(args.libs, "the folder of the written libraries", "name another with --libs")
     for corner in args.corners:
         used = check_corner(corner, libraries=args.libs)
         for top, counts in used.items():
@@ -264,6 +272,8 @@ def gate_reports(folder, out):
 def cmd_misses(args):
     from . import histograms
 
+    required(Path(args.folder) / "ceff.json", "the last gate run's", "run askew gate first, or name its folder with "
+             "--folder")
     print(histograms.misses_text([histograms.read_gate(Path(args.folder) / f"{name}.json")
                                   for name in ("ceff", "loads")]))
 
@@ -282,10 +292,12 @@ def cmd_run(args):
     from .cases import FOLDER as CASES
     from .points import SETUP_ERRORS, model_points
     from .pending import read_rows
-    from .runner import Runner
+    from .runner import Progress, Runner
     from .written import WrittenLibrary
 
     kit = Kit()
+    kit.check_cells(args.drivers)
+    written_inputs(args)
     revision = commit()
     rows = read_rows(args.pending)
     library = WrittenLibrary(args.libs)
@@ -295,10 +307,11 @@ def cmd_run(args):
 
     # Set up every point; a net refused or beyond a driver's max_capacitance is skipped with its reason
     plans, items, skipped = [], [], []
+    counter = Progress(len(names), label="cases set up with every driver")
     for name in names:
         for driver in args.drivers:
             if f"reduce:{name}" in rows:
-                skipped.append((name, driver, f"refused: it stands in {args.pending} as reduce:{name}"))
+                skipped.append((name, driver, f"refused: it stands in {shown(args.pending)} as reduce:{name}"))
                 continue
             prepared = reduced.prepare(name, driver, corner=args.corner, out=args.out, libraries=args.libs)
             if prepared.reduction.pi is None:
@@ -316,6 +329,7 @@ def cmd_run(args):
                 raise GateError(str(error)) from error
             plans.append((prepared, points, len(items)))
             items += found
+        counter.advance()
     print(f"{len(plans)} nets with a driver at {args.corner}, {len(items)} points; {len(skipped)} skipped")
 
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
@@ -363,7 +377,7 @@ def cmd_receivers(args):
     revision = commit()
     # Every input pin of each cell that the nets reach, so that a design's netlist finds all of them
     pins = reached_pins(args.spef, set(CELLS))
-    command = f"askew receivers --spef {' '.join(args.spef)}"
+    command = f"askew receivers --spef {' '.join(shown(path) for path in args.spef)}"
     print(f"receiver models of every input pin of {len(pins)} cells, which the nets reach at "
           f"{sum(len(each) for each in pins.values())} pins")
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
@@ -418,8 +432,11 @@ def list_gate(args):
     from .written import WrittenLibrary
 
     kit = Kit()
+    written_inputs(args)
     revision = commit()
     gates = {"ceff": (args.ceff_list, gate.report_text), "loads": (args.loads_list, gate.loads_report_text)}
+    for name in args.names:
+        required(gates[name][0], f"the {name} gate list", f"name another with --{name}-list")
     library = WrittenLibrary(args.libs)
     lists = {name: read_points(gates[name][0]) for name in args.names}
     union = {}
@@ -442,7 +459,7 @@ def list_gate(args):
         path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
         verdict = gate.judge(chosen, rows, library.arcs(), name)
-        facts = gate_facts(name, f"askew gate {' '.join(args.names)}", revision, list=str(path),
+        facts = gate_facts(name, f"askew gate {' '.join(args.names)}", revision, list=shown(path),
                            points_run=len(union), **stats)
         if not write_gate(name, chosen, verdict, facts, args.out, report):
             failed.append(name)
@@ -461,7 +478,7 @@ def digests_now(args, kit, library, runner):
     prepared = settings_of(kit, library, points)
     by_index = record.point_digests(kit, prepared[0], runner.version)
     digests = {point.key: by_index.get(index, "") for index, point in enumerate(points)}
-    return points, prepared, digests, record.parts(texts, digests, libraries=args.libs)
+    return points, prepared, digests, record.parts(texts, digests, libraries=Path(args.libs).absolute())
 
 
 def renew_record(args, kit, library, revision):
@@ -501,22 +518,28 @@ def judge_record(args, library, rows, revision):
     from . import gate, histograms, record
     from .gatelist import own_points
 
+    start = time.perf_counter()
     saved = record.read(args.record)
     points, _ = record.gate_lists(library, (args.ceff_list, args.loads_list))
     outcomes = record.outcomes(saved, points)
+    print(f"claims: {len(outcomes)} points of the lists read from {shown(args.record)}, "
+          f"{time.perf_counter() - start:.0f} s")
     listed = {point.key for point in points}
     stale = sorted(key for key in saved.rows if key not in listed)
-    facts = {"record": str(args.record), "record_commit": saved.revision, "key": saved.key, "record_run": saved.run}
+    facts = {"record": shown(args.record), "record_commit": saved.revision, "key": saved.key,
+             "record_run": saved.run}
     command = "askew gate claims"
     passed = True
     if args.before_resistive:
         facts["before"] = before_resistive(library, points, outcomes, rows)
     for name, report in (("ceff", gate.report_text), ("loads", gate.loads_report_text)):
+        print(f"claims: judging the {name} gate on {len(outcomes)} points, {time.perf_counter() - start:.0f} s")
         verdict = gate.judge(outcomes, rows, library.arcs(), name)
         verdict.problems += [f"{key} has a row in the record but is on no list" for key in stale]
         passed &= write_gate(name, outcomes, verdict, gate_facts(name, command, revision, **facts), args.out, report)
     whole = {point.key for point in own_points(library)[0]}
     fixture = [outcome for outcome in outcomes if outcome.point.key in whole]
+    print(f"claims: measuring the fixture nets' {len(fixture)} points, {time.perf_counter() - start:.0f} s")
     verdict = gate.judge(fixture, rows, library.arcs(), "fixture")
     write_gate("fixture", fixture, verdict, gate_facts("fixture", command, revision, **facts), args.out,
                histograms.fixture_report)
@@ -553,8 +576,8 @@ def sample_gate(args, kit, library, rows, revision):
     from .runner import Runner
 
     saved = record.read(args.record)
-    sample = read_points(args.sample_list)
-    print(f"sample: {len(sample)} points of {args.sample_list} run afresh")
+    sample = read_points(required(args.sample_list, "the sample list", "name another with --sample-list"))
+    print(f"sample: {len(sample)} points of {shown(args.sample_list)} run afresh")
     start = time.perf_counter()
     with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
                 workers=args.workers) as runner:
@@ -567,7 +590,7 @@ def sample_gate(args, kit, library, rows, revision):
     verdict.problems = problems
     out = Path(args.out) / "sample.json"
     gate.write_json(out, outcomes, verdict, gate_facts("sample", "askew gate sample", revision,
-                                                        list=str(args.sample_list), key=saved.key,
+                                                        list=shown(args.sample_list), key=saved.key,
                                                         tolerance=record.HOST_TOLERANCE, **stats))
     for problem in problems:
         print(f"sample: {problem}")
@@ -584,6 +607,12 @@ def record_gate(args):
     from .written import WrittenLibrary
 
     kit = Kit()
+    written_inputs(args)
+    if set(args.names) & {"record", "key", "claims"}:
+        required(args.ceff_list, "the ceff gate list", "name another with --ceff-list")
+        required(args.loads_list, "the loads gate list", "name another with --loads-list")
+    if set(args.names) & {"key", "claims", "sample"}:
+        required(args.record, "the record", "run make gates, or name another with --record")
     revision = commit()
     library = WrittenLibrary(args.libs)
     rows = read_rows(args.pending)
@@ -642,13 +671,15 @@ def cmd_drive(args):
     from .written import WrittenLibrary
 
     kit = Kit()
+    kit.check_cells([args.driver])
+    written_inputs(args)
     revision = commit()
     rows = read_rows(args.pending)
 
     # A net whose own model failed is refused before anything is written for it
     name = cases.case_name(args.case, args.net)
     if f"reduce:{name}" in rows:
-        raise GateError(f"net {name} is refused: it stands in {args.pending} as reduce:{name} "
+        raise GateError(f"net {name} is refused: it stands in {shown(args.pending)} as reduce:{name} "
                         f"({rows[f'reduce:{name}']})")
     prepared = reduced.prepare(args.case, args.driver, corner=args.corner, out=args.out, libraries=args.libs,
                                net_name=args.net)
@@ -672,10 +703,20 @@ def cmd_drive(args):
     return 0
 
 
+def written_inputs(args):
+    """Fail before any run where the written libraries or the pending list are missing."""
+    required(args.libs, "the folder of the written libraries", "name another with --libs")
+    required(args.pending, "the pending list", "name another with --pending")
+
+
 def written_options(sub):
-    """Options of the commands that model points from the written library and run ngspice."""
-    sub.add_argument("--libs", default="libs", help="folder of the written library (CORNER/CELL.lib)")
-    sub.add_argument("--pending", default="signoff/pending")
+    """Options of the commands that model points from the written library and run ngspice.
+
+    The defaults are the project's own files wherever the command runs, and a path given is taken from the
+    working folder.
+    """
+    sub.add_argument("--libs", default=ROOT / "libs", help="folder of the written library (CORNER/CELL.lib)")
+    sub.add_argument("--pending", default=ROOT / "signoff" / "pending")
     sub.add_argument("--run", default="build/run")
     sub.add_argument("--cache", default="build/cache")
     sub.add_argument("--no-cache", action="store_true")
@@ -734,12 +775,12 @@ def main(argv=None):
 
     sub = commands.add_parser("map", help="merge each corner's Liberty and map a small design with Yosys")
     sub.add_argument("--corners", nargs="+", default=CORNERS)
-    sub.add_argument("--libs", default="libs", help="folder that holds CORNER/CELL.lib")
+    sub.add_argument("--libs", default=ROOT / "libs", help="folder that holds CORNER/CELL.lib")
     sub.set_defaults(handler=cmd_map)
 
     sub = commands.add_parser("pending-arcs", help="check the arc rows of signoff/pending against a run")
     sub.add_argument("--summary", nargs="+", help="default: every build/reports/characterisation_*.json")
-    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--pending", default=ROOT / "signoff" / "pending")
     sub.set_defaults(handler=cmd_pending_arcs)
 
     sub = commands.add_parser("gate", help="judge Ceff and the load figures against direct runs: on the record of "
@@ -747,10 +788,10 @@ def main(argv=None):
     sub.add_argument("names", nargs="+", choices=["ceff", "loads"] + list(RECORD_STEPS),
                      help="record: run the lists where their runs changed and write the record (make gates); key, "
                      "claims, sample: CI's steps on the record; ceff, loads: a list run afresh")
-    sub.add_argument("--ceff-list", default="tests/gates/ceff.csv")
-    sub.add_argument("--loads-list", default="tests/gates/loads.csv")
-    sub.add_argument("--record", default="tests/gates/record.csv")
-    sub.add_argument("--sample-list", default="tests/gates/sample.csv")
+    sub.add_argument("--ceff-list", default=ROOT / "tests" / "gates" / "ceff.csv")
+    sub.add_argument("--loads-list", default=ROOT / "tests" / "gates" / "loads.csv")
+    sub.add_argument("--record", default=ROOT / "tests" / "gates" / "record.csv")
+    sub.add_argument("--sample-list", default=ROOT / "tests" / "gates" / "sample.csv")
     sub.add_argument("--fresh", action="store_true", help="with record: run every point, keeping nothing recorded")
     sub.add_argument("--before-resistive", action="store_true",
                      help="with claims or record: count the claims held on the lists as they stood before the "
@@ -787,7 +828,7 @@ def main(argv=None):
     sub.set_defaults(handler=cmd_run)
 
     sub = commands.add_parser("receivers", help="receiver-only Liberty of the cells that fixture nets reach")
-    sub.add_argument("--spef", nargs="+", default=["tests/fixtures/mac8/mac8.spef"])
+    sub.add_argument("--spef", nargs="+", default=[ROOT / "tests" / "fixtures" / "mac8" / "mac8.spef"])
     sub.add_argument("--corners", nargs="+", default=CORNERS)
     sub.add_argument("--out", default="build/lib", help="folder of CORNER/receivers/CELL.lib")
     sub.add_argument("--run", default="build/run")
@@ -814,7 +855,7 @@ def main(argv=None):
         return args.handler(args) or 0
     except (CompareError, KitError, SpiceError, CharacterisationError, CaseError, SpefError, MnaError, Breakdown,
             SingularMatrix, ReducedError, ReceiverError, LibertyError, PendingError, MappingError, GateError,
-            WrittenError, ReportError, RecordError) as error:
+            WrittenError, ReportError, RecordError, ProjectError) as error:
         print(f"askew: {error}", file=sys.stderr)
         return 1
 

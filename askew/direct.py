@@ -2,18 +2,16 @@
 
 import hashlib
 import math
-from dataclasses import dataclass
 from importlib.resources import files
 from string import Template
 
 from .characterise import OPTIONS, RAMP_DELAY, SETTLE_AT_MAX_LOAD, SETTLE_FLOOR, SETTLE_SHARE, STEPS_PER_RAMP
 from .characterise import edge_commands, edges, measure, nldm_job, side_inputs
-from .logic import Function, when_string
-from .receivers import PULSE, SEQUENTIAL_DELAY, ReceiverError, clear_output, named_state, pulse_source, receiver_cell
+from .logic import when_string
+from .receivers import PULSE, SEQUENTIAL_DELAY, clear_output, pulse_source
 from .ngspice import Job
 
 DECK = Template(files("askew").joinpath("decks/net.sp").read_text())
-DEFAULT_RECEIVER = ("sg13g2_inv_2", "A")
 # The search on a lumped load stops at 0.05% of the full net's delay, within 20 steps
 MATCH_SHARE = 5e-4
 MOST_STEPS = 20
@@ -30,35 +28,6 @@ NET_SETTLE = 6
 
 class DirectError(RuntimeError):
     pass
-
-
-@dataclass
-class Receiver:
-    pin: str
-    cell: object
-    input: str
-    state: dict
-
-    def settled_output(self, in_edge):
-        """Whether a combinational receiver's output ends high once its input has made the edge."""
-        level = 1 if in_edge == "rise" else 0
-        return Function(self.cell.function)({**self.state, self.input: level})
-
-
-def receivers_of(kit, corner_name, net):
-    """Each load pin of the net as the kit cell that receives it (by its *D, else sg13g2_inv_2 pin A), with the
-    named receiver state of its pin."""
-    found = []
-    for name in net.receivers:
-        cell_name = net.pins[name].cell or DEFAULT_RECEIVER[0]
-        _, _, pin = name.rpartition(":")
-        try:
-            cell = receiver_cell(kit, corner_name, cell_name)
-            state = named_state(cell, pin)
-        except ReceiverError as error:
-            raise DirectError(f"load {name}: {error}") from error
-        found.append(Receiver(pin=name, cell=cell, input=pin, state=state))
-    return found
 
 
 def _nodes(net, driver_output, receivers):

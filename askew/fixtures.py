@@ -5,8 +5,9 @@ import sys
 from pathlib import Path
 
 from . import spef
+from .project import ROOT
 
-FIXTURES = Path("tests/fixtures")
+FIXTURES = ROOT / "tests" / "fixtures"
 RESULTS = Path("build/flow/mac8/results/ihp-sg13g2/mac8/base")
 # Nets whose driver is one of the characterised cells
 DRIVERS = ("sg13g2_buf_8", "sg13g2_inv_2", "sg13g2_a21oi_2", "sg13g2_nor3_1", "sg13g2_mux2_2", "sg13g2_xnor2_1",

@@ -8,9 +8,10 @@ from statistics import median
 
 from .drive import GateError, Point
 from .drive import claim_key as point_claim
+from .project import ROOT
 
-CEFF_LIST = Path("tests/gates/ceff.csv")
-LOADS_LIST = Path("tests/gates/loads.csv")
+CEFF_LIST = ROOT / "tests" / "gates" / "ceff.csv"
+LOADS_LIST = ROOT / "tests" / "gates" / "loads.csv"
 BOUND = 0.05
 # The unseen-point gate holds each figure to 5% or 2 ps, whichever is larger
 LOAD_FLOOR = 2e-12

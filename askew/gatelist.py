@@ -7,10 +7,11 @@ from dataclasses import dataclass
 
 from . import cases
 from .drive import COLUMNS, GATE_SLEWS, Point, write_points
+from .project import ROOT
 from .written import WrittenLibrary
 
 GENERATOR = "python -m askew.gatelist"
-TARGETS = ("tests/gates/ceff.csv", "tests/gates/loads.csv")
+TARGETS = (ROOT / "tests" / "gates" / "ceff.csv", ROOT / "tests" / "gates" / "loads.csv")
 # A flip-flop's clear on its active edge, which no fixture net reaches, driven by inv_2 at every corner
 RESET_CASE = "tree_reset_4"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")

@@ -271,7 +271,9 @@ class Kit:
         if not root:
             raise KitError("PDK_ROOT is not set")
         self.name = name
-        self.path = Path(root) / name
+        # A relative PDK_ROOT is taken from the folder that starts ASKEW, because each session runs in a folder
+        # of its own
+        self.path = Path(root).absolute() / name
         if not (self.path / "libs.tech" / "ngspice").is_dir():
             raise KitError(f"kit {name} not found under {root}")
         self.ngspice = self.path / "libs.tech" / "ngspice"
@@ -334,6 +336,14 @@ class Kit:
         return path
 
     # Netlist and layout views
+
+    def check_cells(self, names):
+        """Fail on a name that is no cell of the kit, before anything is run or written for it."""
+        text = self.cell_spice.read_text()
+        for name in names:
+            if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M | re.I):
+                raise KitError(f"{name} is not a cell of the kit {self.name} ({self.cell_spice.name} has no "
+                               f"subcircuit {name})")
 
     def ports(self, name):
         text = self.cell_spice.read_text()

@@ -7,6 +7,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .project import ROOT
+
 YOSYS = "yosys"
 DESIGNS = {"adder4": "adder4.v", "mux_tree": "mux_tree.v"}
 # A watchdog only; each design maps in about a second
@@ -117,7 +119,7 @@ def cells_used(output):
     return counts
 
 
-def check_corner(corner, libraries="libs", out="build/lib/merged", folder="build/mapping"):
+def check_corner(corner, libraries=ROOT / "libs", out="build/lib/merged", folder="build/mapping"):
     cell_files = sorted(Path(libraries, corner).glob("*.lib"))
     merged = merge(cell_files, corner, Path(out) / f"{corner}.lib")
     return {top: map_design(cell_files, merged, top, Path(folder) / corner) for top in DESIGNS}

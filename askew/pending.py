@@ -3,7 +3,9 @@
 import json
 from pathlib import Path
 
-PENDING = Path("signoff/pending")
+from .project import ROOT
+
+PENDING = ROOT / "signoff" / "pending"
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
 

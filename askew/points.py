@@ -1,6 +1,6 @@
 # Model and direct runs of gate points
 
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from multiprocessing import get_context
 
@@ -11,9 +11,12 @@ from .direct import DirectError
 from .drive import GateError, Point
 from .kit import KitError
 from .logic import when_string
+from .receivers import ReceiverError
+from .runner import PROGRESS_SECONDS, Progress
 from .written import WrittenError
 
-SETUP_ERRORS = (GateError, CaseError, CharacterisationError, DirectError, KitError, WrittenError, KeyError)
+SETUP_ERRORS = (GateError, CaseError, CharacterisationError, DirectError, KitError, ReceiverError, WrittenError,
+                KeyError)
 
 
 @dataclass
@@ -41,16 +44,28 @@ def _own(task):
     return drive.own_point(*task)
 
 
-def settings_of(kit, library, points):
+def settings_of(kit, library, points, progress=print):
     """Each point's setting by its index, and the outcomes with the error of each point that cannot be set up."""
     outcomes = [Outcome(point) for point in points]
     settings = {}
+    counter = Progress(len(points), label="points set up", report=progress)
     for index, point in enumerate(points):
         try:
             settings[index] = drive.setting(kit, library, point)
         except SETUP_ERRORS as error:
             outcomes[index].error = f"{type(error).__name__}: {error}"
+        counter.advance()
     return settings, outcomes
+
+
+def gathered(futures, runner, label, progress=print):
+    """Each future's result by its key, reporting how many are done as they finish."""
+    counter = Progress(len(futures), runner, label, progress)
+    waiting = set(futures.values())
+    while waiting:
+        finished, waiting = wait(waiting, timeout=PROGRESS_SECONDS, return_when=FIRST_COMPLETED)
+        counter.advance(len(finished))
+    return {key: future.result() for key, future in futures.items()}
 
 
 def run_points(kit, library, points, runner, workers=1, progress=print, reuse=None, prepared=None):
@@ -63,7 +78,7 @@ def run_points(kit, library, points, runner, workers=1, progress=print, reuse=No
     for the same points.
     """
     reuse = reuse or {}
-    settings, outcomes = prepared or settings_of(kit, library, points)
+    settings, outcomes = prepared or settings_of(kit, library, points, progress)
     items = drive.by_state(settings)
 
     # Ceff of every state of every point in a pool, while the direct runs go on
@@ -79,7 +94,7 @@ def run_points(kit, library, points, runner, workers=1, progress=print, reuse=No
         if key[0] in reuse:
             directs[key] = drive.recorded_state(reuse[key[0]], items[key])
     progress(f"models of {len(items)} states of points")
-    models = {key: future.result() for key, future in futures.items()}
+    models = gathered(futures, runner, "models done", progress)
 
     # Runs into Ceff: the driver model on its own, and the first load of each equivalent search
     own = [key for key in items if models[key].ceff is not None]
@@ -112,8 +127,9 @@ def run_points(kit, library, points, runner, workers=1, progress=print, reuse=No
             failed.setdefault(key[0], f"equivalent search: {load}")
         else:
             directs[key].equivalent = load * items[key].written.cap_unit
-    for key, future in own_futures.items():
-        models[key].own_loads, models[key].own_miss = future.result()
+    progress(f"load figures of the driver model on its own at {len(own_futures)} states of points")
+    for key, found in gathered(own_futures, runner, "load figures done", progress).items():
+        models[key].own_loads, models[key].own_miss = found
     pool.shutdown()
 
     # Each point's figures, the largest over its states
@@ -166,11 +182,12 @@ def start_models(kit, items, runner, workers, progress=print):
     return pool, futures, tasks
 
 
-def model_points(kit, items, runner, workers):
+def model_points(kit, items, runner, workers, progress=print):
     """The model of every item, an envelope group's the largest of each figure over its states."""
-    pool, futures, _ = start_models(kit, drive.by_state(dict(enumerate(items))), runner, workers)
+    pool, futures, _ = start_models(kit, drive.by_state(dict(enumerate(items))), runner, workers, progress)
+    progress(f"models of {len(futures)} states of points")
     try:
-        found = {key: future.result() for key, future in futures.items()}
+        found = gathered(futures, runner, "models done", progress)
     finally:
         pool.shutdown()
     return [drive.combine_models(models) for models in drive.by_point(found, len(items))]

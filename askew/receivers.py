@@ -16,6 +16,8 @@ from .logic import Function, FunctionError, receiver_state
 DECK = Template(files("askew").joinpath("decks/nldm.sp").read_text())
 GENERATOR = "askew.receivers"
 FOLDER = "receivers"
+# A load pin of a net that names no cell
+DEFAULT_RECEIVER = ("sg13g2_inv_2", "A")
 # A sequential receiver's state settles before its input moves
 SEQUENTIAL_DELAY = 2e-9
 # A side input held at PULSE takes one pulse before the input moves, from PULSE_START to PULSE_END with edges
@@ -124,6 +126,35 @@ def named_state(cell, pin):
         return {cell.data: 1, cell.clock: PULSE}
     raise ReceiverError(f"{cell.name} pin {pin} has no named receiver state (a flip-flop's data, clock and clear "
                         "pins have one)")
+
+
+@dataclass
+class Receiver:
+    pin: str
+    cell: object
+    input: str
+    state: dict
+
+    def settled_output(self, in_edge):
+        """Whether a combinational receiver's output ends high once its input has made the edge."""
+        level = 1 if in_edge == "rise" else 0
+        return Function(self.cell.function)({**self.state, self.input: level})
+
+
+def receivers_of(kit, corner_name, net):
+    """Each load pin of the net as the kit cell that receives it (by its *D, else sg13g2_inv_2 pin A), with the
+    named receiver state of its pin."""
+    found = []
+    for name in net.receivers:
+        cell_name = net.pins[name].cell or DEFAULT_RECEIVER[0]
+        _, _, pin = name.rpartition(":")
+        try:
+            cell = receiver_cell(kit, corner_name, cell_name)
+            state = named_state(cell, pin)
+        except ReceiverError as error:
+            raise ReceiverError(f"load {name}: {error}") from error
+        found.append(Receiver(pin=name, cell=cell, input=pin, state=state))
+    return found
 
 
 def pulse_source(name, node, vdd):

@@ -14,10 +14,13 @@ from .drive import Direct, GateError, Model, read_points, write_points
 from .gate import ALL_KINDS, net_failure, point_claim, point_figures
 from .points import Outcome
 from .gatelist import FAST_LONGEST, FAST_TREE, list_text, own_points, required
+from .project import ROOT
+from .runner import Progress
 
-RECORD = Path("tests/gates/record.csv")
-SAMPLE = Path("tests/gates/sample.csv")
-LISTS = (Path("tests/gates/ceff.csv"), Path("tests/gates/loads.csv"))
+GATES = ROOT / "tests" / "gates"
+RECORD = GATES / "record.csv"
+SAMPLE = GATES / "sample.csv"
+LISTS = (GATES / "ceff.csv", GATES / "loads.csv")
 GENERATOR = "askew gate record"
 # What a point's figures depend on, besides the runs that its digest names
 MODEL_SOURCES = ("askew/*.py", "askew/decks/*")
@@ -77,15 +80,18 @@ def state_jobs(kit, item):
     return [drive.net_job(kit, item), lumped]
 
 
-def point_digests(kit, settings, version):
+def point_digests(kit, settings, version, progress=print):
     """Each set-up point's digest of the deck texts of its runs, with the schema, ngspice's version and the
     content of every model file that they include, by the point's index."""
     head = cache.prefix(version, kit.model_digest())
     found = {}
-    for (index, _), item in sorted(drive.by_state(settings).items()):
+    states = sorted(drive.by_state(settings).items())
+    counter = Progress(len(states), label="states of points digested", report=progress)
+    for (index, _), item in states:
         digest = found.setdefault(index, hashlib.sha256(head.encode()))
         for job in state_jobs(kit, item):
             digest.update(job.text.encode() + b"\0")
+        counter.advance()
     return {index: digest.hexdigest()[:16] for index, digest in found.items()}
 
 
@@ -99,7 +105,7 @@ def _files_digest(root, patterns, excluded=()):
     return digest.hexdigest()[:16]
 
 
-def parts(texts, digests, root=Path("."), libraries=Path("libs")):
+def parts(texts, digests, root=ROOT, libraries=Path("libs")):
     """The digests that make the record's key: the model's sources, the written libraries, the lists' texts and
     the points' digests (a dict of point key to digest)."""
     lists = hashlib.sha256("\0".join(texts).encode()).hexdigest()[:16]

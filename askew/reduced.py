@@ -6,8 +6,9 @@ from pathlib import Path
 
 from . import cases, liberty, pimodel, spef, sta
 from .kit import DEFAULT_CORNER
+from .project import ROOT
 
-LIBRARIES = Path("libs")
+LIBRARIES = ROOT / "libs"
 DEFAULT_RECEIVER = "sg13g2_inv_2"
 
 

@@ -1,6 +1,6 @@
 # NLDM grid refinement
 
-from .liberty import bilinear
+from .lookup import bilinear
 
 # Interpolation's share of the budget: 1% or 0.5 ps (ns here), five halvings of a kit interval at most
 LIMIT_PCT = 1.0

@@ -3,7 +3,7 @@
 import math
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from multiprocessing import get_context
 from pathlib import Path
 
@@ -11,9 +11,10 @@ from .cache import Cache
 from .ngspice import SpiceError, Session
 
 _session = None
-# Jobs that a worker takes at once, and when a run of many jobs reports how far it is
+# Jobs that a worker takes at once at most
 PART = 32
-PROGRESS_FROM = 200
+# A long run reports how far it is at every 5% of its points, and at least once a minute
+PROGRESS_SHARE = 0.05
 PROGRESS_SECONDS = 60
 
 
@@ -61,6 +62,31 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
+class Progress:
+    """Points done of a total, with the ngspice runs so far and the time since the runner started."""
+
+    def __init__(self, total, runner=None, label="points done", report=print, done=0):
+        self.total = total
+        self.runner = runner
+        self.label = label
+        self.report = report
+        self.done = done
+        self.start = getattr(runner, "started", None) or time.perf_counter()
+        self.step = max(1, math.ceil(total * PROGRESS_SHARE))
+        self.following = (done // self.step + 1) * self.step
+        self.reported = time.perf_counter()
+
+    def advance(self, count=1):
+        self.done += count
+        now = time.perf_counter()
+        if self.done < min(self.following, self.total) and now - self.reported < PROGRESS_SECONDS:
+            return
+        self.following = (self.done // self.step + 1) * self.step
+        self.reported = now
+        runs = f", {self.runner.simulated} ngspice runs so far" if hasattr(self.runner, "simulated") else ""
+        self.report(f"  {self.done} of {self.total} {self.label}{runs}, {now - self.start:.0f} s")
+
+
 def plan(sizes, workers, held):
     """Workers for each family, in proportion to its points, keeping a worker on the family it holds."""
     total = sum(sizes.values())
@@ -101,6 +127,7 @@ class Runner:
                  progress=print):
         self.kit = kit
         self.progress = progress
+        self.started = time.perf_counter()
         self.folder = str(Path(folder).resolve())
         self.workers = workers or default_workers()
         self.executor = executor
@@ -145,15 +172,16 @@ class Runner:
 
         dispatched = []
         owners = plan({family: len(indices) for family, indices in groups.items()}, self.workers, self.held)
+        part_size = max(1, min(PART, int(len(todo) * PROGRESS_SHARE)))
         for family, indices in groups.items():
             workers = owners[family]
             size = math.ceil(len(indices) / len(workers))
             for number, worker in enumerate(workers):
                 chunk = indices[number * size:(number + 1) * size]
                 # A worker's single process takes its parts in turn and keeps its deck, and the parts let a
-                # long run report its progress
-                for first in range(0, len(chunk), PART):
-                    part = chunk[first:first + PART]
+                # run report its progress at every 5% of its points
+                for first in range(0, len(chunk), part_size):
+                    part = chunk[first:first + part_size]
                     future = self.pools[worker].submit(_run, ([jobs[i] for i in part], *context))
                     dispatched.append((part, future))
                 if chunk:
@@ -176,34 +204,41 @@ class Runner:
         errors = []
         dispatched = self._dispatch(jobs, todo)
         chunks = {future: chunk for chunk, future in dispatched}
-        done, reported = 0, time.perf_counter()
-        for future in as_completed(chunks):
-            chunk = chunks[future]
-            done += len(chunk)
-            if self.progress and len(todo) >= PROGRESS_FROM and (
-                    time.perf_counter() - reported >= PROGRESS_SECONDS or done == len(todo)):
-                reported = time.perf_counter()
-                self.progress(f"  {done} of {len(todo)} runs simulated, {reported - start:.0f} s")
-            for index, result in zip(chunk, future.result()):
-                self.simulated += 1
-                self.loads += result["loads"]
-                self.sim_seconds += result["seconds"]
-                if "error" in result:
-                    errors.append(result["error"])
-                    continue
-                # Cache what the deck gave, under the deck that gave it, not how long this run took
-                deck = jobs[index].text
-                if "retried" in result:
-                    self.retried += 1
-                    deck = jobs[index].retry.text
-                if self.cache:
-                    self.cache.put(deck, {key: result[key] for key in ("measures", "readback", "vectors")
-                                          if key in result})
-                results[index] = result
+        progress = None
+        if self.progress:
+            progress = Progress(len(jobs), self, report=self.progress, done=len(jobs) - len(todo))
+        waiting = set(chunks)
+        while waiting:
+            finished, waiting = wait(waiting, timeout=PROGRESS_SECONDS, return_when=FIRST_COMPLETED)
+            if progress and not finished:
+                progress.advance(0)
+            for future in [future for future in chunks if future in finished]:
+                self._collect(jobs, chunks[future], future.result(), results, errors)
+                if progress:
+                    progress.advance(len(chunks[future]))
         self.wall_seconds += time.perf_counter() - start
         if errors:
             raise SpiceError(f"{len(errors)} of {len(jobs)} points failed:\n" + "\n".join(errors))
         return results
+
+    def _collect(self, jobs, chunk, found, results, errors):
+        """Count a finished chunk's runs, and cache and keep each result, or its error."""
+        for index, result in zip(chunk, found):
+            self.simulated += 1
+            self.loads += result["loads"]
+            self.sim_seconds += result["seconds"]
+            if "error" in result:
+                errors.append(result["error"])
+                continue
+            # Cache what the deck gave, under the deck that gave it, not how long this run took
+            deck = jobs[index].text
+            if "retried" in result:
+                self.retried += 1
+                deck = jobs[index].retry.text
+            if self.cache:
+                self.cache.put(deck, {key: result[key] for key in ("measures", "readback", "vectors")
+                                      if key in result})
+            results[index] = result
 
     @property
     def hits(self):

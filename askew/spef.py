@@ -116,9 +116,21 @@ class Spef:
             if len(self.nets) != 1:
                 raise SpefError(f"{self.source}: {len(self.nets)} nets, name one")
             return next(iter(self.nets.values()))
-        if name not in self.nets:
-            raise SpefError(f"{self.source}: no net {name}")
-        return self.nets[name]
+        if name in self.nets:
+            return self.nets[name]
+
+        # Match a hierarchical name with its divider escaped or plain, as IEEE 1481 allows both
+        found = [key for key in self.nets if plain_name(key) == plain_name(name)]
+        if len(found) > 1:
+            raise SpefError(f"{self.source}: net {name} may be any of {', '.join(found)}")
+        if not found:
+            raise SpefError(f"{self.source}: no net {name}, escaped or plain")
+        return self.nets[found[0]]
+
+
+def plain_name(name):
+    """A name with its escapes taken out, so that an escaped divider reads as a plain one."""
+    return re.sub(r"\\(.)", r"\1", name)
 
 
 # Reader

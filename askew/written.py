@@ -3,9 +3,10 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import liberty
+from .lookup import interval, lookup
+from .project import ROOT
 
-LIBS = Path("libs")
+LIBS = ROOT / "libs"
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -30,7 +31,7 @@ class Table:
     values: list
 
     def at(self, slew, load):
-        return liberty.lookup(self.slews, self.loads, self.values, slew, load)
+        return lookup(self.slews, self.loads, self.values, slew, load)
 
 
 @dataclass
@@ -72,7 +73,7 @@ class WrittenCell:
         if key not in self.receivers:
             raise WrittenError(f"{self.name} at {self.corner}: pin {pin} has no receiver_capacitance{which}_{edge}")
         slews, values = self.receivers[key]
-        index = liberty.interval(slews, slew)
+        index = interval(slews, slew)
         share = (slew - slews[index]) / (slews[index + 1] - slews[index])
         return values[index] + share * (values[index + 1] - values[index])
 

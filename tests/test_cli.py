@@ -5,10 +5,31 @@ from askew.report import ci_text
 
 
 def test_a_run_outside_a_git_checkout_says_so(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    print(f"commit outside a checkout: {cli.commit()}")
-    assert cli.commit() == cli.OUTSIDE_GIT
+    print(f"commit of a project outside a checkout: {cli.commit(tmp_path)}")
+    assert cli.commit(tmp_path) == cli.OUTSIDE_GIT
     assert "outside a git checkout" in cli.OUTSIDE_GIT
+
+    # A run from another folder names the commit of the project's checkout
+    monkeypatch.chdir(tmp_path)
+    print(f"commit from {tmp_path}: {cli.commit()}")
+    assert cli.commit() != cli.OUTSIDE_GIT
+
+
+def test_a_missing_project_file_is_named_with_the_option_that_names_another(tmp_path, capsys):
+    missing = tmp_path / "none"
+    for arguments, option in ((["misses", "--folder", str(missing)], "--folder"),
+                              (["gate", "claims", "--record", str(missing / "record.csv")], "--record"),
+                              (["gate", "claims", "--pending", str(missing / "pending")], "--pending"),
+                              (["gate", "ceff", "--ceff-list", str(missing / "ceff.csv")], "--ceff-list"),
+                              (["gate", "sample", "--sample-list", str(missing / "sample.csv"), "--run",
+                                str(tmp_path / "run")], "--sample-list"),
+                              (["pending-arcs", "--pending", str(missing / "pending")], "--pending"),
+                              (["map", "--libs", str(missing)], "--libs")):
+        status = cli.main(arguments)
+        error = capsys.readouterr().err
+        print(f"askew {' '.join(arguments[:2])}: {error}", end="")
+        assert status == 1 and str(missing) in error
+        assert f"name another with {option}" in error or f"name its folder with {option}" in error
 
 
 def test_ci_time_names_each_run_by_its_commit_and_cores():

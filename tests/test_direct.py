@@ -7,6 +7,7 @@ import pytest
 from askew import cases, direct
 from askew.cases import DRIVER, Builder
 from askew.characterise import measure, nldm_job
+from askew.receivers import Receiver, ReceiverError, receiver_cell, receivers_of
 from askew.spef import renamed_driver
 from askew.written import WrittenLibrary
 
@@ -134,7 +135,7 @@ def test_equivalent_capacitor_of_the_1mm_line(session, kit, corner):
     cell = kit.cell(corner, "sg13g2_inv_2")
     net, _ = cases.load("metal2_1mm")
     net = renamed_driver(net, "drv:Y", cell.name)
-    receivers = direct.receivers_of(kit, corner, net)
+    receivers = receivers_of(kit, corner, net)
     job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers,
                          "metal2_1mm")
     (target, _), loads = direct.net_figures(session.run(job), header, "fall", len(receivers))
@@ -171,7 +172,7 @@ def test_a_nand2_receiver_switches_its_output(session, kit, corner):
     typ, header = kit.corner(corner), kit.header(corner)
     cell = kit.cell(corner, "sg13g2_inv_2")
     net = _nand_net(cell)
-    receivers = direct.receivers_of(kit, corner, net)
+    receivers = receivers_of(kit, corner, net)
     assert [(receiver.cell.name, receiver.input, receiver.state) for receiver in receivers] == [
         ("sg13g2_nand2_1", "A", {"B": 1})]
     job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers, "nand")
@@ -188,7 +189,7 @@ def test_a_nand2_receiver_switches_its_output(session, kit, corner):
     assert result["measures"]["vswitch1"] == pytest.approx(1.2, abs=0.012)
 
     # With B held low, as the runs were before, the output never switches and the run stops
-    blocked = [direct.Receiver(pin=receiver.pin, cell=receiver.cell, input=receiver.input, state={"B": 0})
+    blocked = [Receiver(pin=receiver.pin, cell=receiver.cell, input=receiver.input, state={"B": 0})
                for receiver in receivers]
     job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, blocked, "nand")
     with pytest.raises(SpiceError, match="vbefore1"):
@@ -201,15 +202,15 @@ def test_a_receiver_pin_that_never_switches_the_output_is_refused(kit, corner, m
     print("a made-up receiver whose function ignores its pin has no named state")
     cell = kit.cell(corner, "sg13g2_inv_2")
     net = _nand_net(cell)
-    original = direct.receiver_cell
+    original = receiver_cell
 
     def cells(kit, corner_name, name):
         found = original(kit, corner_name, name)
         return replace(found, function="B") if name == "sg13g2_nand2_1" else found
 
-    monkeypatch.setattr(direct, "receiver_cell", cells)
-    with pytest.raises(direct.DirectError, match="ld1:A: sg13g2_nand2_1 pin A has no named receiver state"):
-        direct.receivers_of(kit, corner, net)
+    monkeypatch.setattr("askew.receivers.receiver_cell", cells)
+    with pytest.raises(ReceiverError, match="ld1:A: sg13g2_nand2_1 pin A has no named receiver state"):
+        receivers_of(kit, corner, net)
 
 
 def test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run(session, kit, corner):
@@ -221,7 +222,7 @@ def test_a_flip_flop_reset_takes_its_active_edge_in_a_direct_run(session, kit, c
     typ, header = kit.corner(corner), kit.header(corner)
     cell = kit.cell(corner, "sg13g2_inv_2")
     net = _nand_net(cell, "sg13g2_dfrbpq_1", "ld1:RESET_B")
-    receivers = direct.receivers_of(kit, corner, net)
+    receivers = receivers_of(kit, corner, net)
     assert receivers[0].state == {"D": 1, "CLK": "pulse"}
     job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers, "reset")
     assert job.settle["vqbefore1"] == (pytest.approx(1.2), pytest.approx(0.012))
@@ -240,8 +241,8 @@ def test_a_pin_without_a_named_state_is_refused_by_name(kit, corner):
     print("a net into sg13g2_dfrbpq_1 Q, an output, which has no named receiver state")
     cell = kit.cell(corner, "sg13g2_inv_2")
     net = _nand_net(cell, "sg13g2_dfrbpq_1", "ld1:Q")
-    with pytest.raises(direct.DirectError, match="ld1:Q: sg13g2_dfrbpq_1 has no input Q"):
-        direct.receivers_of(kit, corner, net)
+    with pytest.raises(ReceiverError, match="ld1:Q: sg13g2_dfrbpq_1 has no input Q"):
+        receivers_of(kit, corner, net)
 
 
 def test_a_resistive_net_settles_for_its_own_time_and_a_short_one_for_the_drivers():

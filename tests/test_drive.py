@@ -1,6 +1,7 @@
 # askew drive and askew gate on a small written library
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -10,10 +11,12 @@ from askew.points import run_points
 from askew.cli import main
 from askew.drive import Point
 from askew.ngspice import SpiceError
+from askew.project import ROOT
 from askew.written import WrittenLibrary
 
 TYP = "typ_1p20V_25C"
 LIST = "corner,driver,pin,when,edge,slew,case\n"
+PROGRESS = re.compile(r"  \d+ of \d+ [a-z ]+( done| set up)(, \d+ ngspice runs so far)?, \d+ s")
 
 
 @pytest.fixture
@@ -51,8 +54,8 @@ def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library
 
     # The listed claim is written as '-' and named; the load delay of the same point is written
     assert loads[1][6] == "-" and float(loads[1][5]) > 0 and loads[0][6] != "-"
-    assert f"# {left}  load slew of ld1:A +9.99%" in text
-    assert "table's transition at the input slew and Ceff" in text
+    assert f"# {left}  worst point measured on the gate lists, into metal2_1mm: load slew of ld1:A +9.99%" in text
+    assert "table's transition at the input slew and Ceff" in text and "edge is the output's edge" in text
 
     # The receiver comes after the driver, and its slew lies above the driver's table transition
     assert float(loads[0][5]) > float(rows[0][9]) and float(loads[0][6]) > float(rows[0][10])
@@ -78,7 +81,7 @@ def test_drive_refuses_a_net_whose_reduction_failed(tmp_path, library):
     assert not (tmp_path / "out" / TYP / "ref_rlc_line" / "sg13g2_buf_8" / "ceff.txt").exists()
 
 
-def test_gate_on_a_small_library(tmp_path, library):
+def test_gate_on_a_small_library(tmp_path, library, capsys):
     listed = tmp_path / "ceff.csv"
     listed.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_1mm\n{TYP},sg13g2_inv_2,A,,fall,0.05,line_2kohm\n")
     pending = tmp_path / "pending"
@@ -87,6 +90,15 @@ def test_gate_on_a_small_library(tmp_path, library):
     arguments = ["gate", "ceff", "loads", "--ceff-list", str(listed), "--loads-list", str(listed), "--pending",
                  str(pending), "--out", str(tmp_path)]
     assert main(arguments + options(tmp_path, library)) == 0
+
+    # The two points report their progress before the gate's result
+    printed = capsys.readouterr().out.splitlines()
+    print("\n".join(printed))
+    result = next(number for number, line in enumerate(printed) if line.startswith("ceff gate:"))
+    progress = [line for line in printed[:result] if PROGRESS.fullmatch(line)]
+    assert any(" of 2 points set up" in line for line in progress)
+    assert any(line.startswith("  2 of 2 models done, ") for line in progress)
+    assert any("ngspice runs so far" in line for line in progress)
     data = json.loads(out.read_text())
     ratios = [point["ratio"] for point in data["points"]]
     print(ratios, data["simulated"])
@@ -166,3 +178,56 @@ def test_a_record_on_a_small_library_then_its_key_claims_and_sample(tmp_path, li
     saved.write_text("\n".join(lines) + "\n")
     assert main(["gate", "claims"] + arguments) == 0
     assert main(["gate", "sample"] + arguments) == 1
+
+
+def hierarchical_spef(path):
+    """metal2_100um as a net whose name escapes its divider, in a file that holds a second net beside it."""
+    text = (ROOT / "tests" / "cases" / "metal2_100um.spef").read_text()
+    head, _, body = text.partition("*D_NET")
+    first = ("*D_NET" + body).replace("net1", r"_165_\/_049_")
+    second = first.replace(r"_165_\/_049_", r"_165_\/_050_").replace("drv:Z", "drv2:Z").replace("ld1:A", "ld2:A")
+    path.parent.mkdir(parents=True)
+    path.write_text(head + first + "\n" + second)
+    return path
+
+
+def test_drive_runs_from_any_folder_with_the_project_files(tmp_path, monkeypatch, capsys):
+    spef = hierarchical_spef(tmp_path / "nets" / "design.spef")
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    print(f"askew drive from {elsewhere}, on a net named plain in a file whose divider is escaped")
+    arguments = ["drive", str(spef), "--net", "_165_/_049_", "--driver", "sg13g2_inv_2", "--corner", TYP,
+                 "--slews", "0.25", "--no-cache", "--workers", "1"]
+    assert main(arguments) == 0
+    folder = elsewhere / "build" / "out" / TYP / "design__165___049_" / "sg13g2_inv_2"
+    text = (folder / "ceff.txt").read_text()
+    print(text)
+    assert (folder / "design__165___049__reduced.spef").is_file()
+    assert "at commit none" not in text.splitlines()[0]
+    rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
+    assert [row[2] for row in rows if len(row) == 11] == ["rise", "fall"]
+    assert [row[4] for row in rows if len(row) == 8] == ["ld1:A", "ld1:A"]
+
+    # Libraries named to a missing folder fail by name before anything runs
+    capsys.readouterr()
+    assert main(arguments + ["--libs", "nolibs", "--out", "other"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "the folder of the written libraries nolibs is missing; name another with --libs" in error
+    assert not (elsewhere / "other").exists()
+
+
+def test_a_driver_that_the_kit_does_not_hold_is_refused_before_any_run(tmp_path, library, capsys):
+    out = tmp_path / "out"
+    for arguments in (["drive", "metal2_100um", "--driver", "sg13g2_nokit_1", "--out", str(out)]
+                      + options(tmp_path, library),
+                      ["characterise", "--cells", "sg13g2_nokit_1", "--out", str(out), "--run", str(tmp_path / "run"),
+                       "--summary", str(tmp_path / "summary.json")],
+                      ["run", "--drivers", "sg13g2_nokit_1", "--cases", "metal2_100um", "--out", str(out)]
+                      + options(tmp_path, library)):
+        assert main(arguments) == 1
+        error = capsys.readouterr().err
+        print(f"askew {arguments[0]}: {error}")
+        assert "sg13g2_nokit_1 is not a cell of the kit ihp-sg13g2" in error
+        assert not (tmp_path / "run").exists() and not out.exists() and not (tmp_path / "summary.json").exists()

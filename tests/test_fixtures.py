@@ -114,6 +114,7 @@ def test_a_fixture_net_in_a_direct_run_matches_a_deck_of_its_own(session, kit, c
     import subprocess
 
     from askew import cases, direct
+    from askew.receivers import receivers_of
     from askew.spef import renamed_driver
 
     print("sg13g2_inv_2 at 0.25 ns, falling, into fixture net _0003_ and the D pin of an sg13g2_dfrbpq_1")
@@ -121,7 +122,7 @@ def test_a_fixture_net_in_a_direct_run_matches_a_deck_of_its_own(session, kit, c
     cell = kit.cell(corner, "sg13g2_inv_2")
     net, _ = cases.load(SPEF, net="_0003_")
     net = renamed_driver(net, "drv:Y", cell.name)
-    receivers = direct.receivers_of(kit, corner, net)
+    receivers = receivers_of(kit, corner, net)
     assert [(receiver.cell.name, receiver.input, receiver.state) for receiver in receivers] == [
         ("sg13g2_dfrbpq_1", "D", {"RESET_B": 1, "CLK": 0})]
     job = direct.net_job(kit, typ, header, cell, "A", {}, "negative_unate", "fall", 0.25, net, receivers, "_0003_")

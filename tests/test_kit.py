@@ -103,6 +103,22 @@ def test_missing_cell_fails(kit):
         kit.cell("typ_1p20V_25C", "sg13g2_nocell")
 
 
+def test_a_name_that_is_no_cell_of_the_kit_is_refused(kit):
+    kit.check_cells(["sg13g2_inv_2", "sg13g2_buf_8"])
+    print("sg13g2_inv_2 is a cell, and sg13g2_inv is only the start of one's name")
+    for name in ("sg13g2_nokit_1", "sg13g2_inv"):
+        with pytest.raises(KitError, match=f"{name} is not a cell of the kit ihp-sg13g2"):
+            kit.check_cells(["sg13g2_inv_2", name])
+
+
+def test_a_relative_kit_root_is_taken_from_the_folder_that_starts(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(kit.path.parent.parent)
+    found = Kit(root=kit.path.parent.name)
+    monkeypatch.chdir(tmp_path)
+    print(f"PDK_ROOT {kit.path.parent.name} from {kit.path.parent.parent}: {found.path}")
+    assert found.path == kit.path.parent.absolute() / kit.name and found.spiceinit.is_file()
+
+
 def test_metal2_from_the_tech_lef(kit):
     layer = kit.wire_layer("Metal2")
     print(layer)

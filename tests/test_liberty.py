@@ -7,7 +7,8 @@ from liberty.parser import parse_liberty
 
 from askew.characterise import ArcModel, CellModel, TableSet
 from askew import liberty
-from askew.liberty import GENERATOR, lookup, write_cell
+from askew.liberty import GENERATOR, write_cell
+from askew.lookup import lookup
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from askew.liberty import interval, lookup
+from askew.lookup import interval, lookup
 
 # Every corner differs, and the table is not bilinear as a whole
 SLEWS = [0.1, 0.3, 0.7]

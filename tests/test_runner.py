@@ -93,3 +93,42 @@ def test_second_deck_agrees_with_the_first(session, kit, corner):
     print(f"  trapezoidal {first[:2]}, Gear {second[:2]}")
     assert "method=gear" in job.retry.text and "method=gear" not in job.text
     assert second[0] == pytest.approx(first[0], rel=1e-3) and second[1] == pytest.approx(first[1], rel=1e-3)
+
+
+def test_progress_reports_at_every_twentieth_of_the_points():
+    from types import SimpleNamespace
+
+    from askew.runner import Progress
+
+    lines = []
+    runner = SimpleNamespace(simulated=7, started=None)
+    counter = Progress(40, runner, report=lines.append)
+    counter.advance()
+    print("one point of 40 is short of the first twentieth, two reach it")
+    assert lines == []
+    counter.advance()
+    assert lines == ["  2 of 40 points done, 7 ngspice runs so far, 0 s"]
+
+    # A jump over several steps reports once, and the last point always reports
+    counter.advance(37)
+    counter.advance()
+    print(lines)
+    assert [line.split(",")[0] for line in lines] == ["  2 of 40 points done", "  39 of 40 points done",
+                                                      "  40 of 40 points done"]
+
+
+def test_progress_reports_each_point_of_a_short_run_and_after_a_minute_without_one(monkeypatch):
+    from askew import runner as runs
+
+    lines = []
+    counter = runs.Progress(2, label="models done", report=lines.append)
+    counter.advance()
+    counter.advance()
+    assert lines == ["  1 of 2 models done, 0 s", "  2 of 2 models done, 0 s"]
+    lines.clear()
+    counter = runs.Progress(100, report=lines.append)
+    counter.advance(0)
+    assert lines == []
+    monkeypatch.setattr(runs, "PROGRESS_SECONDS", 0)
+    counter.advance(0)
+    assert lines == ["  0 of 100 points done, 0 s"]

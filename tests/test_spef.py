@@ -1,5 +1,6 @@
 # SPEF reader and writer
 
+import re
 from fractions import Fraction
 
 import pytest
@@ -145,3 +146,54 @@ def test_missing_file_fails():
 def test_empty_file_fails():
     with pytest.raises(SpefError):
         spef.parse(HEADER.format(**PLAIN))
+
+
+HIERARCHICAL = r"""
+*D_NET _165_\/_049_ 2
+
+*CONN
+*I u1:Z O
+*I u2:A I
+
+*CAP
+1 u2:A 2
+
+*RES
+1 u1:Z u2:A 100
+
+*END
+
+*D_NET _165_\/_050_ 3
+
+*CONN
+*I u3:Z O
+*I u4:A I
+
+*CAP
+1 u4:A 3
+
+*RES
+1 u3:Z u4:A 100
+
+*END
+"""
+
+
+def test_a_hierarchical_net_is_named_with_its_divider_escaped_or_plain():
+    parsed = spef.parse(text(body=HIERARCHICAL), "design.spef")
+    escaped, plain = parsed.net(r"_165_\/_049_"), parsed.net("_165_/_049_")
+    print(f"{escaped.name} and {plain.name}, driven from {plain.driver}")
+    assert escaped is plain and plain.driver == "u1:Z"
+    assert parsed.net("_165_/_050_").driver == "u3:Z"
+    assert cases.case_name("design.spef", r"_165_\/_049_") == cases.case_name("design.spef", "_165_/_049_")
+    for name in ("_165_/_051_", r"_165_\/_051_", "_165__049_", "_165_"):
+        with pytest.raises(SpefError, match=re.escape(f"no net {name}, escaped or plain")):
+            parsed.net(name)
+
+
+def test_a_name_that_two_nets_share_once_plain_fails():
+    body = HIERARCHICAL.replace(r"_165_\/_050_", "_165_/_049_")
+    parsed = spef.parse(text(body=body), "design.spef")
+    assert parsed.net("_165_/_049_").driver == "u3:Z" and parsed.net(r"_165_\/_049_").driver == "u1:Z"
+    with pytest.raises(SpefError, match="may be any of"):
+        parsed.net(r"\_165_/_049_")

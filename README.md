@@ -13,6 +13,8 @@ make test
 
 The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate key claims` checks that the committed record of the gate lists was made from this checkout and judges every claim on it, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and an empty HOME, `make` took 400 s at commit a243009, with its install.
 
+You can run `askew` from any folder. By default it reads the project's own files (`libs`, `signoff/pending`, `tests/cases`, `tests/fixtures` and the lists and record in `tests/gates`) from the checkout that it is installed from, which is the folder above the `askew` package. A path that you give on the command line is taken from the working folder, and the outputs (`build/out`, `build/reports`, `build/run` and `build/cache`) go to the working folder too. Where a file that a command reads is missing, the message names the file and the option that names another, such as `--libs` or `--pending`. The commit named in the outputs is that of the checkout, wherever the command runs.
+
 The characterisation has its own target, `make characterisation`, which characterises every cell at every corner into `build/lib` with all cores and the cache, benches the session and writes its report to `build/reports`. From a cold cache it takes about 51 minutes on seven workers (section Characterisation). `make libs` and `make reports` copy a run's Liberty and reports over the committed ones, which name the command and commit of that run. In a fresh checkout `make reports` writes `reports/characterisation.md` from the committed run summaries, and names the gate reports that it needs where `make` and `make gates` have not run.
 
 Sign-off needs the command `signoff`, which is installed on the project's machines and is not part of this repository. Run it as `signoff run signoff/askew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the project is not signed off until that list is empty.
@@ -141,7 +143,9 @@ The same current source, fitted at Ceff, drives the pi model of the net, which g
 
 Each receiver takes its `receiver_capacitance1` up to its own 50% point and its `receiver_capacitance2` after it. The second response comes from the pi model and the transfers with every receiver at `receiver_capacitance2`, and is shifted in time to meet the first at 50%. The slew's crossing before 50% is taken on the first response and the one after it on the shifted second, on either edge, because ASKEW works in progress along the edge. Driving the pin from the second pi model lets a receiver close to the pin slow the pin's second half too. The study `python -m askew.studies.load_candidates` sets this beside the model that drives both responses from the first pin waveform, and writes `reports/load_candidates.md`.
 
-`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, and a point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it.
+`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
+
+In a SPEF file of several nets, `--net` names the net. A hierarchical name may be given with its divider escaped or plain (`_165_\/_049_` or `_165_/_049_`), as IEEE 1481 allows both, and both select the same net and the same output folder. A name that matches no net in either spelling fails.
 
 ### Gates
 
@@ -227,6 +231,8 @@ The study `python -m askew.studies.ceff_candidates` runs candidate drivers on th
 ngspice runs through libngspice, one session for each worker process. The number of workers is the number of cores that the process may use (`os.sched_getaffinity`). Each worker has a run folder of its own that holds the kit's `.spiceinit`, and `PDK=ihp-sg13g2` is set before the library is initialised, because the machine's default `PDK` names another kit. `set num_threads=1` is given before any circuit is loaded, because ngspice ignores `OMP_NUM_THREADS` and would use two threads per session.
 
 A session loads a cell's deck and reaches every further point of it with `alterparam`, then `reset`, then `alter`, because `reset` undoes earlier `alter` commands. `alterparam` only reaches the deck that was loaded last, so a session reloads when its next point belongs to another cell, pin or corner. The runner sorts the points by deck to keep this rare, and the report counts the loads. Every altered value is read back and compared before `tran`. An error line from ngspice, a failed measure or an output that has not settled within 1% of its rail ends the point with an error that names the deck, the corner and the point.
+
+Every batch of runs reports the points done of its total, the ngspice runs so far and the elapsed time, at every 5% of its points and at least once a minute. The set-up of the gate points, the digests of the record's key and the Ceff models report in the same way, and the claims step names each of its steps with its time, so `make`, `make gates` and CI's gate step show how far they are.
 
 Results are cached in `build/cache`, one JSON file per key. The key is the SHA-256 of the rendered deck, the ngspice version, every model file that the deck includes and a schema number. Files are written beside their target and renamed, and a failed run is never cached.
 
