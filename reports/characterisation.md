@@ -50,7 +50,9 @@ Each corner's summary keeps the run before its last one of the same command, so 
 | commit | cores | wall time (s) | characterisation of the sample (s) | gates (s) |
 |---|---|---|---|---|
 | a243009f6126 | 2 | 1791 | 406 | 968 |
+| 84cfc5f3fa3f | 2 | 2153 | 477 | 1136 |
 | a243009f6126 | 8 | 940 | 175 | 300 |
+| 84cfc5f3fa3f | 8 | 892 | 164 | 315 |
 
 ## Grids
 
