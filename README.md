@@ -183,7 +183,7 @@ The routed fixture's own nets come in through the whole fixture list, which is g
 
 A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,685,382 bytes now).
 
-A point's digest is the SHA-256 of the deck texts of its runs (the direct run of every side state, and its lumped run at the total capacitance, whose text differs from every other load of its search only in the load) with the schema, ngspice's version and the content of every model file that they include, as the cache key is. The record's key is the digest of four parts: the model's sources (`askew/*.py` but the modules that only list, judge, report or compare, and `askew/decks`), the written libraries, the texts of the gate lists and the whole fixture list, and the points' digests. A renewal keeps the recorded figures of the runs into the full net of every point whose digest is unchanged and runs only the others in ngspice. It runs the model, the runs into Ceff and the equivalent-capacitor searches, which start at Ceff, at every point, so a change to the model alone costs the model's own time and about two lumped runs a side state of a point. `askew gate record --fresh` runs every point. From a cold cache and with no record, `make gates` (`askew gate record --fresh --no-cache`) simulated 18,839 ngspice runs in 5448 s on eight workers, 40,449 s of them in ngspice. A renewal after a change to the model alone (`askew gate record --no-cache`, with no point's runs changed) simulated 12,635 runs in 1233 s on eight workers, of which 2545 s were in ngspice and the rest the model's own time, and wrote the same figures at every point (record key 13e03a0426e295ac).
+A point's digest is the SHA-256 of the deck texts of its runs (the direct run of every side state, and its lumped run at the total capacitance, whose text differs from every other load of its search only in the load) with the schema, ngspice's version and the content of every model file that they include, as the cache key is. The record's key is the digest of four parts: the model's sources (`askew/*.py` but the modules that only list, judge, report or compare, and `askew/decks`), the written libraries, the texts of the gate lists and the whole fixture list, and the points' digests. A renewal keeps the recorded figures of the runs into the full net of every point whose digest is unchanged and runs only the others in ngspice. It runs the model, the runs into Ceff and the equivalent-capacitor searches, which start at Ceff, at every point, so a change to the model alone costs the model's own time and about two lumped runs a side state of a point. `askew gate record --fresh` runs every point. From a cold cache and with no record, `make gates` (`askew gate record --fresh --no-cache`) simulated 18,839 ngspice runs in 5448 s on eight workers, 40,449 s of them in ngspice. A renewal after a change to the model alone (`askew gate record --no-cache`, with no point's runs changed) simulated 12,635 runs in 1233 s on eight workers, of which 2545 s were in ngspice and the rest the model's own time, and wrote the same figures at every point (record key 13e03a0426e295ac). The renewal after the modules were split to break their import circle, with no figure changed, ran no point in ngspice and wrote the same figures at every point in 2523 s on four workers, with 13,427 runs (record key a6a4498a4890096c).
 
 The equivalent capacitor's search starts at ASKEW's Ceff, whose run into Ceff is its first step, and takes as its second load a Newton step with the slope of the written delay table, then secant steps, each at most doubling or halving the load, until a tried load matches the full net's delay within 0.05%, at most 20 runs. It gives the root of the line through its last two loads, so that where it started moves the result by far less than the 0.05% (a point without Ceff starts at its total capacitance). With the cold run's 6204 side states of points, the searches took 12,491 lumped runs, 2.01 a state with its run into Ceff (6204 runs into Ceff, 6204 Newton steps and 83 secant steps). On the CI lists at commit d766c91, the searches from the total capacitance and half of it took 4.4 lumped runs a point, and the run into Ceff came on top of them.
 
