@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate key claims` checks that the committed record of the gate lists was made from this checkout and judges every claim on it, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and an empty HOME, `make` took 400 s at commit a243009, with its install.
+The first command installs ASKEW into `.venv` and runs the main job on the committed libraries at typ_1p20V_25C. `askew run` drives every case of `tests/cases` with each of the six drivers and writes, for each pair, the reduced SPEF and `ceff.txt` with Ceff and the driver and load figures under `build/out/typ_1p20V_25C/CASE/DRIVER/`, with an index in `build/out/typ_1p20V_25C/run.txt`. Then `askew gate key claims` checks that the committed record of the gate lists was made from this checkout and judges every claim on it, `askew report --gates` writes the histograms to `build/reports`, and `askew misses` prints every claim left out with its measured error. The second command runs the tests. Neither changes a committed file. On a fresh clone with eight cores and an empty HOME, `make` took 436 s at commit 3e156ce, with its install, against 400 s at commit a243009 before the resistive-line points.
 
 You can run `askew` from any folder. By default it reads the project's own files (`libs`, `signoff/pending`, `tests/cases`, `tests/fixtures` and the lists and record in `tests/gates`) from the checkout that it is installed from, which is the folder above the `askew` package. A path that you give on the command line is taken from the working folder, and the outputs (`build/out`, `build/reports`, `build/run` and `build/cache`) go to the working folder too. Where a file that a command reads is missing, the message names the file and the option that names another, such as `--libs` or `--pending`. The commit named in the outputs is that of the checkout, wherever the command runs.
 
@@ -245,4 +245,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. On a clean clone with an empty HOME, CI took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. On a clean clone with an empty HOME, CI took 1945 s on two cores under `taskset -c 0,1` at commit 3e156ce, with the progress lines (the sample's characterisation 360 s, the gates 1097 s), with nothing else running. It took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.
