@@ -24,16 +24,17 @@ test: $(VENV)/.installed
 	$(VENV)/bin/pytest
 
 # Characterise every cell at every corner into build/lib, bench the session and write the report, then the
-# receiver models of the other cells that the fixture's nets reach
+# receiver models of the other cells that the fixture's nets reach, and the slew windows of every modelled pin
 characterisation: $(VENV)/.installed
 	$(ASKEW) characterise-all
 	$(ASKEW) receivers
+	$(ASKEW) windows --lib build/lib
 
 # Copy a fresh build of every corner over the committed libraries, with each state's tables and the
 # receiver-only files
 libs:
 	for folder in build/lib/*_*C; do \
-	    corner=libs/$$(basename $$folder); cp $$folder/*.lib $$corner/ && \
+	    corner=libs/$$(basename $$folder); cp $$folder/*.lib $$folder/windows.csv $$corner/ && \
 	    for part in states receivers; do \
 	        if ls $$folder/$$part/*.lib >/dev/null 2>&1; then \
 	            mkdir -p $$corner/$$part && rm -f $$corner/$$part/*.lib && cp $$folder/$$part/*.lib $$corner/$$part/; \

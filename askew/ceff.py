@@ -4,9 +4,9 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
+from . import piecewise
 from .pimodel import InvalidPiModel
 
 FEMTO = 1e-15
@@ -16,10 +16,6 @@ TOLERANCE = 1e-4
 # The level fit runs close to machine precision, so its noise stays far below the 0.01% of the outer root
 LEVEL_RTOL = 1e-14
 LEVEL_ITERATIONS = 200
-WAVEFORM_RTOL = 1e-10
-# The lag of a nearly lumped net lies far below 1e-10 and its sign decides the bracket at the total C,
-# so the absolute tolerance is kept tiny
-WAVEFORM_ATOL = 1e-16
 # A swept characteristic may stop this close to a rail, and Idc is held at its end value beyond it
 RAIL_TOLERANCE = 1e-9
 
@@ -135,51 +131,28 @@ class Source:
         return self.start + capacitance * self.vdd * self.output.reciprocal_integral(self.level, 0.0, u)
 
     def pi_crossing(self, pi, middle=0.5):
+        """Time, pin progress and lag where the pin crosses middle in the pi model."""
         near, resistance, far = float(pi.near), float(pi.resistance), float(pi.far)
-        vdd = self.vdd
-        if resistance == 0 or far == 0:
+        lumped = resistance == 0 or far == 0
+        if not (lumped or near > 0):
+            raise CeffMiss("pin without capacitance", "a current source cannot drive a pin whose near C is zero")
+        check_pi(pi)
+        pieces = piecewise.knots(self)
+        if lumped:
             return PinCrossing(time=self.capacitor_crossing(near + far, middle), pin=middle, lag=0.0)
-        if not near > 0:
-            raise CeffMiss("pin without capacitance",
-                           "a current source cannot drive a pin whose near C is zero")
 
-        # Bound the crossing time
-        # Before the crossing the source gives at least floor, and the net holds less charge than
-        # its total C at the threshold, so the pin crosses before total C x VDD x middle / floor.
+        # Bound the crossing by the least current before it
         floor = min(self.level, self.output.lowest(0.0, middle))
         if not floor > 0:
             raise CeffMiss("50% crossing", f"the source current falls to {floor:.4g} A before the pin reaches "
                                            f"{middle:g} of VDD")
-        scale = (near + far) * vdd * middle / floor
-
-        # Integrate pin progress and its lead over the far node in time scaled to the bound
-        def rate(time, state):
-            pin, lag = state
-            net = self.current(pin) - lag * vdd / resistance
-            return [scale * net / (near * vdd), scale * (net / (near * vdd) - lag / (resistance * far))]
-
-        def jacobian(time, state):
-            slope = self.output.slope(state[0]) if self.output.at(state[0]) < self.level else 0.0
-            inner = -1 / (resistance * near)
-            return scale * np.array([[slope / (near * vdd), inner],
-                                     [slope / (near * vdd), inner - 1 / (resistance * far)]])
-
-        def crossing(time, state):
-            return state[0] - middle
-        crossing.terminal = True
-        crossing.direction = 1
-
-        # Let the span run slightly past the bound, because a nearly lumped net crosses just below it.
-        # LSODA is used because a nearly lumped net is stiff, and Radau takes ten times as long there.
-        solution = solve_ivp(rate, (0.0, 1.001), [0.0, 0.0], method="LSODA", jac=jacobian, events=crossing,
-                             rtol=WAVEFORM_RTOL, atol=WAVEFORM_ATOL)
-        if solution.status == -1:
-            raise CeffMiss("50% crossing", f"integration of the pi model failed ({solution.message})")
-        if len(solution.t_events[0]) == 0:
+        bound = (near + far) * self.vdd * middle / floor
+        time, reached, lag = piecewise.march(pieces, near, resistance, far, self.vdd, middle,
+                                             piecewise.BOUND_MARGIN * bound)
+        if not reached:
             raise CeffMiss("50% crossing", f"the pin does not reach {middle:g} of VDD within the bound of "
-                                           f"{scale / PICO:.4g} ps")
-        pin, lag = solution.y_events[0][0]
-        return PinCrossing(time=self.start + scale * solution.t_events[0][0], pin=float(pin), lag=float(lag))
+                                           f"{bound / PICO:.4g} ps")
+        return PinCrossing(time=self.start + time, pin=middle, lag=lag)
 
 
 def fit_source(output, capacitance, delay, slew, vdd, thresholds=Thresholds()):

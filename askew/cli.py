@@ -390,6 +390,26 @@ def cmd_receivers(args):
     return 0
 
 
+def cmd_windows(args):
+    from .runner import Runner
+    from .windows import characterise_windows, windows_text
+    from .written import WINDOWS
+
+    kit = Kit()
+    revision = commit()
+    command = f"askew windows --lib {shown(Path(args.lib))}"
+    with Runner(kit, folder=args.run, cache_folder=None if args.no_cache else args.cache,
+                workers=args.workers) as runner:
+        for corner in args.corners:
+            rows = characterise_windows(kit, corner, args.lib, runner)
+            path = Path(args.out) / corner / WINDOWS
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(windows_text(rows, command, revision))
+            print(f"  wrote {path} ({len(rows)} rows)")
+    print(f"at commit {revision}")
+    return 0
+
+
 RECORD_STEPS = ("record", "key", "claims", "sample")
 
 
@@ -836,6 +856,16 @@ def main(argv=None):
     sub.add_argument("--no-cache", action="store_true")
     sub.add_argument("--workers", type=int)
     sub.set_defaults(handler=cmd_receivers)
+
+    sub = commands.add_parser("windows", help="receiver capacitance over the slew windows of every modelled input pin")
+    sub.add_argument("--lib", default=str(ROOT / "libs"), help="folder of CORNER/CELL.lib and CORNER/receivers/CELL.lib")
+    sub.add_argument("--corners", nargs="+", default=CORNERS)
+    sub.add_argument("--out", default="build/lib", help="folder of CORNER/windows.csv")
+    sub.add_argument("--run", default="build/run")
+    sub.add_argument("--cache", default="build/cache")
+    sub.add_argument("--no-cache", action="store_true")
+    sub.add_argument("--workers", type=int)
+    sub.set_defaults(handler=cmd_windows)
 
     sub = commands.add_parser("characterise-all",
                               help="characterise every cell at every corner, bench and write the report")

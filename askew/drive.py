@@ -13,7 +13,8 @@ from .logic import when_string
 from .pimodel import InvalidPiModel
 from .receivers import receivers_of
 from .spef import renamed_driver
-from .written import compact_when
+from .windows import edge_window
+from .written import compact_when, window_at
 
 COLUMNS = ("corner", "driver", "pin", "when", "edge", "slew", "case")
 GATE_SLEWS = (0.05, 0.25, 0.9)
@@ -121,6 +122,7 @@ class Setting:
     receiver_cells: dict
     total: float
     state_arcs: list = field(default_factory=list)
+    windows: dict = field(default_factory=dict)
 
 
 def state_items(item):
@@ -169,21 +171,18 @@ def setting(kit, library, point, net=None):
     else:
         state_arcs = [(state, library.state_arc(point.corner, point.driver, point.pin, when_string(state)))
                       for state in states]
+    windows = {receiver.pin: library.window_table(point.corner, receiver.cell.name, receiver.input, point.edge)
+               for receiver in receivers}
     return Setting(point, kit_cell, written, written_arc, arc.timing_sense, states, net, receivers, pins, cells,
-                   total, state_arcs)
+                   total, state_arcs, windows)
 
 
 # Model side
 
 def thresholds(header, edge):
-    """The header's output thresholds as progress along the edge, which runs down from VDD on a fall."""
-    values = header.thresholds
-    lower = values[f"slew_lower_threshold_pct_{edge}"] / 100
-    upper = values[f"slew_upper_threshold_pct_{edge}"] / 100
-    middle = values[f"output_threshold_pct_{edge}"] / 100
-    if edge == "fall":
-        lower, upper, middle = 1 - upper, 1 - lower, 1 - middle
-    return ceff.Thresholds(lower=lower, upper=upper, middle=middle, derate=header.slew_derate)
+    """The header's output thresholds as progress along the edge, with the slew derate."""
+    window = edge_window(header, edge)
+    return ceff.Thresholds(lower=window.first, upper=window.last, middle=window.middle, derate=header.slew_derate)
 
 
 def characteristic_jobs(kit, settings):
@@ -231,36 +230,53 @@ class Model:
     states: dict = field(default_factory=dict)
 
 
+@dataclass
+class ReceiverLoads:
+    """Every receiver's capacitance in farads for each part of its edge: receiver_capacitance1 up to its 50% point
+    for the delay, and the capacitance over each half of the slew window for the slew."""
+    delay: dict
+    first: dict
+    second: dict
+
+
 def receiver_loads(item, estimate):
-    """Every receiver at receiver_capacitance1 and at receiver_capacitance2, in farads, at a slew."""
+    """Every receiver's capacitances at an input slew."""
     point, cap = item.point, item.written.cap_unit
-    first, second = {}, {}
+    made = ReceiverLoads({}, {}, {})
     for receiver in item.receivers:
         cell = item.receiver_cells[receiver.pin]
-        first[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate) * cap)
-        second[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate, 2) * cap)
-    return first, second
+        made.delay[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate) * cap)
+        first, second = window_at(item.windows[receiver.pin], estimate)
+        made.first[receiver.pin] = Fraction(first * cap)
+        made.second[receiver.pin] = Fraction(second * cap)
+    return made
 
 
 def setting_loads(item):
-    """The receivers' capacitances at the driver's table slew into the whole net, and the pi model with the first."""
+    """The receivers' capacitances at the driver's table slew into the whole net, and the pi model with those of
+    the delay."""
     transitions = item.arc.transition(item.point.edge)
-    first, second = receiver_loads(item, transitions.at(item.point.slew, item.total))
-    return first, second, pimodel.reduce_net(item.net, first)
+    found = receiver_loads(item, transitions.at(item.point.slew, item.total))
+    return found, pimodel.reduce_net(item.net, found.delay)
 
 
-def load_waveforms(item, pi, first, second, output, capacitance, delay, slew, vdd, edges, second_pin=True):
+def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges):
     """Delay and slew of every receiver from the source fitted to a delay and slew at a capacitor.
 
-    The source drives the pi model twice, with the receivers at receiver_capacitance1 (pi) and at
-    receiver_capacitance2, so that a receiver near the pin slows the pin's second half too. With second_pin
-    false the second response takes the first pin waveform, as the load candidates study measures.
+    The source drives the pi model of the net with each set of receiver loads, the one of the delay (pi) and those
+    of both halves of the slew window, so that a receiver near the pin changes the pin's waveform too.
     """
     source = ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
+    parts = (found.delay, found.first, found.second)
     pins = []
-    for model in (pi, pimodel.reduce_net(item.net, second).pi if second_pin else pi):
+    for index, loads in enumerate(parts):
+        same = [earlier for earlier in range(index) if parts[earlier] == loads]
+        if same:
+            pins.append(pins[same[0]])
+            continue
+        model = pi if index == 0 else pimodel.reduce_net(item.net, loads).pi
         if model is None:
-            raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at receiver_capacitance2")
+            raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their window capacitance")
         rise = source.pi_crossing(model, edges.middle).time - source.start
         pin = waveforms.pin_waveform(source, model, waveforms.PIN_SPAN * rise
                                      + waveforms.POLE_SPAN * float(model.resistance * model.far))
@@ -268,7 +284,7 @@ def load_waveforms(item, pi, first, second, output, capacitance, delay, slew, vd
         pins.append(pin)
     found = []
     for receiver in item.receivers:
-        figures = waveforms.load_figures(item.net, first, second, receiver.pin, *pins, edges)
+        figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges)
         found.append({"pin": receiver.pin, "delay": figures.delay, "slew": figures.slew, "order": figures.order,
                       "flags": figures.flags})
     return found
@@ -282,8 +298,8 @@ def model_point(item, header, vdd, output):
     made = Model(state=when_string(output.state) or "none")
 
     # Pi model with the receivers at receiver_capacitance1
-    first, second, reduction = setting_loads(item)
-    made.receiver_capacitance = [float(value) / cap for value in first.values()]
+    found, reduction = setting_loads(item)
+    made.receiver_capacitance = [float(value) / cap for value in found.delay.values()]
     if reduction.pi is None:
         made.rule, made.detail = "invalid pi model", reduction.invalid
         return made
@@ -308,8 +324,7 @@ def model_point(item, header, vdd, output):
 
     # Load waveforms from the source fitted at Ceff
     try:
-        made.loads = load_waveforms(item, pi, first, second, output, result.ceff, result.delay, result.slew, vdd,
-                                    edges)
+        made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges)
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         made.load_rule, made.load_detail = miss.rule, miss.detail
     return made
@@ -317,9 +332,9 @@ def model_point(item, header, vdd, output):
 
 def own_point(item, header, vdd, output, capacitance, delay, slew):
     """Load figures with the source fitted to ngspice's own delay and slew at Ceff, without the table."""
-    first, second, reduction = setting_loads(item)
+    found, reduction = setting_loads(item)
     try:
-        return load_waveforms(item, reduction.pi, first, second, output, capacitance, delay, slew, vdd,
+        return load_waveforms(item, reduction.pi, found, output, capacitance, delay, slew, vdd,
                               thresholds(header, item.point.edge)), None
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         return [], f"{miss.rule}: {miss.detail}"

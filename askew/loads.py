@@ -1,14 +1,15 @@
 # Load waveforms from the driver's current source
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.integrate import solve_ivp
 from scipy.signal import lfilter
 
-from . import lanczos
-from .ceff import CeffMiss
+from . import lanczos, piecewise
+from .ceff import CeffMiss, check_pi
 from .lanczos import Breakdown
+from .pimodel import InvalidPiModel
 from .mna import assemble
 
 SAMPLES = 20001
@@ -20,8 +21,6 @@ ORDER_SHARE = 1e-3
 # constants of their slowest pole beyond it
 PIN_SPAN = 40
 POLE_SPAN = 12
-RTOL = 1e-9
-ATOL = 1e-12
 
 
 class LoadMiss(CeffMiss):
@@ -67,25 +66,26 @@ class Waveform:
 def pin_waveform(source, pi, span, samples=SAMPLES):
     """The pin's progress when the source drives the pi model, from the source's start over span seconds."""
     near, resistance, far = float(pi.near), float(pi.resistance), float(pi.far)
-    vdd = source.vdd
     if not near > 0:
         raise LoadMiss("pin without capacitance", "a current source cannot drive a pin whose near C is zero")
-    lumped = resistance == 0 or far == 0
-    if lumped:
-        near = near + far
-
-    def rate(time, state):
-        pin, lag = state
-        if lumped:
-            return [source.current(min(pin, 1.0)) / (near * vdd), 0.0]
-        net = source.current(min(pin, 1.0)) - lag * vdd / resistance
-        return [net / (near * vdd), net / (near * vdd) - lag / (resistance * far)]
-
-    solution = solve_ivp(rate, (0.0, span), [0.0, 0.0], method="LSODA", dense_output=True, rtol=RTOL, atol=ATOL)
-    if solution.status != 0:
-        raise LoadMiss("pin waveform", f"integration of the pi model failed ({solution.message})")
+    try:
+        check_pi(pi)
+    except InvalidPiModel as error:
+        raise LoadMiss("invalid pi model", str(error)) from error
+    if not (math.isfinite(span) and span > 0):
+        raise ValueError(f"the span {span:g} s is not a positive time")
+    pieces = piecewise.knots(source)
     step = span / (samples - 1)
-    progress = solution.sol(step * np.arange(samples))[0]
+
+    # Sample the closed form of the piece that holds each time
+    if resistance == 0 or far == 0:
+        starts, begins, rates, speeds = piecewise.lumped_pieces(pieces, near + far, source.vdd, span)
+        progress = piecewise.sampled(starts, begins, [(rates, speeds)], step, samples)
+    else:
+        record = []
+        piecewise.march(pieces, near, resistance, far, source.vdd, math.inf, span, record)
+        starts, begins, slow, fast, pin_slow, pin_fast = np.array(record).T
+        progress = piecewise.sampled(starts, begins, [(slow, pin_slow), (fast, pin_fast)], step, samples)
     return Waveform(start=source.start, step=step, progress=np.minimum(progress, 1.0))
 
 
@@ -166,30 +166,38 @@ def grown_response(net, loads, receiver, pin, middle):
     raise LoadMiss("order", f"{receiver}: {detail}" + (f"; flagged: {'; '.join(flags)}" if flags else ""))
 
 
-def spliced(first, second, lower, middle, upper, name="load"):
-    """Delay and slew of a receiver whose capacitance changes at its 50% point.
-
-    The second response is shifted in time to meet the first at 50%; the slew crossing before that point is
-    taken on the first, and the one after it on the shifted second.
-    """
-    meet = first.single(middle, name)
-    shift = meet - second.single(middle, name)
-    before = first.crossing(lower, name)
-    after = [time + shift for time in second.crossings(upper) if time + shift >= meet]
-    if not after:
-        raise LoadMiss("crossing", f"the {name} does not reach {upper:g} of the swing after its 50% point")
-    return meet, after[0] - before
-
-
-def load_figures(net, first_loads, second_loads, receiver, first_pin, second_pin, thresholds):
+def load_figures(net, parts, receiver, pins, thresholds):
     """Delay (from the delay frame's zero) and slew of a receiver, in seconds.
 
-    first_loads hold every receiver at receiver_capacitance1 and second_loads at receiver_capacitance2, and
-    each pin waveform comes from the pi model with the same loads. Thresholds are progress along the edge, so
-    the slew's later crossing is the one after the 50% point on either edge.
+    parts are three sets of receiver loads, each with its pin waveform from the pi model with the same loads: the
+    delay's, and those of the slew window's first and second half. The slew is the time from the first threshold
+    to 50% on the second response and from 50% to the last threshold on the third. Thresholds are progress along
+    the edge, so the slew's later crossing is the one after the 50% point on either edge.
     """
     lower, middle, upper = thresholds.lower, thresholds.middle, thresholds.upper
-    first, order, delays, flags = grown_response(net, first_loads, receiver, first_pin, middle)
-    second, _, _, more = grown_response(net, second_loads, receiver, second_pin, middle)
-    delay, slew = spliced(first, second, lower, middle, upper, f"load {receiver}")
-    return LoadFigures(delay=delay, slew=slew / thresholds.derate, order=order, delays=delays, flags=flags + more)
+    name = f"load {receiver}"
+    responses, flags = [], []
+    for index, (loads, pin) in enumerate(zip(parts, pins)):
+        same = [earlier for earlier in range(index) if parts[earlier] == loads]
+        if same:
+            responses.append(responses[same[0]])
+            continue
+        waveform, order, delays, more = grown_response(net, loads, receiver, pin, middle)
+        responses.append((waveform, order, delays))
+        flags += more
+    (delay_wave, order, delays), (first, _, _), (second, _, _) = responses
+    delay = delay_wave.single(middle, name)
+
+    # First half of the slew, up to the 50% point
+    meet = first.single(middle, name)
+    before = [time for time in first.crossings(lower) if time <= meet]
+    if not before:
+        raise LoadMiss("crossing", f"the {name} does not reach {lower:g} of the swing before its 50% point")
+
+    # Second half, after it
+    meet_second = second.single(middle, name)
+    after = [time for time in second.crossings(upper) if time >= meet_second]
+    if not after:
+        raise LoadMiss("crossing", f"the {name} does not reach {upper:g} of the swing after its 50% point")
+    slew = (meet - before[0]) + (after[0] - meet_second)
+    return LoadFigures(delay=delay, slew=slew / thresholds.derate, order=order, delays=delays, flags=flags)

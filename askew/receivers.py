@@ -171,13 +171,21 @@ def clear_output(cell, pin, in_edge, vdd):
     return (vdd if in_edge == active else 0.0), 0.0
 
 
-def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
-    """One ramp into a receiver pin in its named state, with its output on the smallest table load."""
+def ramp_start(cell):
+    """When the input of a receiver run starts to move, in seconds."""
+    return SEQUENTIAL_DELAY if cell.sequential else RAMP_DELAY
+
+
+def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew, measures=(), kind="receiver"):
+    """One ramp into a receiver pin in its named state, with its output on the smallest table load.
+
+    measures are further measure commands, and kind names the deck and its family.
+    """
     from .ngspice import Job
 
     vdd = corner.vdd
     tramp = header.ramp_time(slew, in_edge) * header.time_scale
-    tdelay = SEQUENTIAL_DELAY if cell.sequential else RAMP_DELAY
+    tdelay = ramp_start(cell)
     vstart, vend = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     tstop = tdelay + tramp + SETTLE_FLOOR
     tmax = tramp / STEPS_PER_RAMP
@@ -194,6 +202,7 @@ def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
         f"meas tran qin integ i(vin) from={tdelay:.9g} to={tstop:.6g}",
         f"meas tran qhalf integ i(vin) from={tdelay:.9g} to={t_in:.9g}",
         f"meas tran vsettle find v({pin}) at={tstop * 0.9999:.6g}",
+        *measures,
     ]
     settle = {"vsettle": (vend, SETTLE_SHARE * vdd)}
     # A clear's output must be high before its active edge and low after it
@@ -207,8 +216,8 @@ def receiver_job(kit, corner, header, cell, pin, state, in_edge, slew):
         vend=repr(vend), tdelay=repr(tdelay), tramp=repr(tramp), side_params="", section=corner.section,
         temp=f"{corner.temp:g}", options=OPTIONS, pin=pin, side_sources=sources, ports=ports, cell=cell.name,
         output=cell.output, cload=repr(cell.smallest_load * header.cap_scale), control="\n".join(control))
-    family = hashlib.sha256(f"receiver {cell.name} {pin} {corner.name} {sorted(state.items())}".encode()).hexdigest()[:16]
-    return Job(deck=f"receiver {cell.name}", corner=corner.name, point=f"{pin} {in_edge} slew {slew:g}",
+    family = hashlib.sha256(f"{kind} {cell.name} {pin} {corner.name} {sorted(state.items())}".encode()).hexdigest()[:16]
+    return Job(deck=f"{kind} {cell.name}", corner=corner.name, point=f"{pin} {in_edge} slew {slew:g}",
                family=family, text=text, params={"vstart": vstart, "vend": vend, "tramp": tramp},
                readback={"@vin[pwl]": [0.0, vstart, tdelay, vstart, tdelay + tramp, vend]},
                settle=settle)

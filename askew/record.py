@@ -24,7 +24,7 @@ LISTS = (GATES / "ceff.csv", GATES / "loads.csv")
 GENERATOR = "askew gate record"
 # What a point's figures depend on, besides the runs that its digest names
 MODEL_SOURCES = ("askew/*.py", "askew/decks/*")
-LIBRARIES = ("*/*.lib", "*/receivers/*.lib", "*/states/*.lib")
+LIBRARIES = ("*/*.lib", "*/receivers/*.lib", "*/states/*.lib", "*/windows.csv")
 KEY_EXCLUDED = ("askew/gatelist.py", "askew/gate.py", "askew/record.py", "askew/sta.py", "askew/cli.py",
                 "askew/histograms.py", "askew/report.py", "askew/compare.py", "askew/pending.py", "askew/bench.py",
                 "askew/mapping.py", "askew/fixtures.py")

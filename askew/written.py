@@ -1,5 +1,6 @@
 # Written library as read back
 
+import csv
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,7 +13,16 @@ CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+WINDOWS = "windows.csv"
+WINDOW_COLUMNS = ("cell", "pin", "edge", "slew", "first", "second")
+EDGES = ("rise", "fall")
+
+
 class WrittenError(ValueError):
+    pass
+
+
+class WindowError(WrittenError):
     pass
 
 
@@ -190,6 +200,7 @@ class WrittenLibrary:
     def __init__(self, folder=LIBS):
         self.folder = Path(folder)
         self.files = {}
+        self.windows = {}
 
     def _read(self, path, corner):
         if path not in self.files:
@@ -217,6 +228,16 @@ class WrittenLibrary:
             raise WrittenError(f"{name} pin {pin} has no receiver model at {corner}: its file has no pin {pin}")
         return cell
 
+    def window_table(self, corner, name, pin, edge):
+        """A receiver pin's capacitance over both halves of the slew window of its input edge, in library units,
+        over input slew."""
+        if corner not in self.windows:
+            self.windows[corner] = read_windows(self.folder / corner / WINDOWS)
+        table = self.windows[corner].get((name, pin, edge))
+        if table is None:
+            raise WrittenError(f"{name} pin {pin} has no {edge} window capacitance at {corner}")
+        return table
+
     def state_arc(self, corner, name, pin, state_when):
         """One side state's own tables of an envelope group, from CORNER/states/CELL.lib."""
         path = self.folder / corner / "states" / f"{name}.lib"
@@ -232,3 +253,41 @@ class WrittenLibrary:
                 for arc in self.cell(corner, name).arcs:
                     found.append((corner, name, arc.pin, arc.when))
         return found
+
+
+def read_windows(path):
+    """(cell, pin, edge): (slews, firsts, seconds), the slews rising; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise WindowError(f"window capacitances {path} are missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or tuple(rows[0]) != WINDOW_COLUMNS:
+        raise WindowError(f"{path}: the first row must be the header {','.join(WINDOW_COLUMNS)}")
+    found = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(WINDOW_COLUMNS) or row[2] not in EDGES:
+            raise WindowError(f"{path}: row {number} is garbled ({','.join(row)})")
+        try:
+            slew, first, second = (float(value) for value in row[3:])
+        except ValueError:
+            raise WindowError(f"{path}: row {number} holds a value that is not a number ({','.join(row)})") from None
+        if not (slew > 0 and first > 0 and second > 0):
+            raise WindowError(f"{path}: row {number} holds a value that is not positive ({','.join(row)})")
+        entry = found.setdefault((row[0], row[1], row[2]), ([], [], []))
+        if entry[0] and slew <= entry[0][-1]:
+            raise WindowError(f"{path}: row {number}: the slews of {row[0]} {row[1]} {row[2]} do not rise")
+        for values, value in zip(entry, (slew, first, second)):
+            values.append(value)
+    short = [" ".join(key) for key, entry in found.items() if len(entry[0]) < 2]
+    if short:
+        raise WindowError(f"{path}: {', '.join(short)} hold fewer than two slews")
+    return found
+
+
+def window_at(table, slew):
+    """Both window capacitances at an input slew, linear between the table's slews and beyond its ends."""
+    slews, firsts, seconds = table
+    index = interval(slews, slew)
+    share = (slew - slews[index]) / (slews[index + 1] - slews[index])
+    return tuple(values[index] + share * (values[index + 1] - values[index]) for values in (firsts, seconds))

@@ -24,6 +24,7 @@ def library(tmp_path):
     folder = tmp_path / "libs" / TYP
     folder.mkdir(parents=True)
     shutil.copy(f"libs/{TYP}/sg13g2_inv_2.lib", folder)
+    shutil.copy(f"libs/{TYP}/windows.csv", folder)
     return tmp_path / "libs"
 
 

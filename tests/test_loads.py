@@ -6,6 +6,7 @@ from fractions import Fraction
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from askew import loads
 from askew.cases import DRIVER, Builder
@@ -99,28 +100,51 @@ def test_two_crossings_are_a_miss():
         Waveform(0.0, 1 * PICO, np.array([0.0, 0.2, 0.4])).single(0.5)
 
 
-def exponential(tau, span=400 * PICO, samples=40001):
-    step = span / (samples - 1)
-    return Waveform(start=0.0, step=step, progress=1 - np.exp(-step * np.arange(samples) / tau))
+def ramp_response(tau, ramp, level):
+    """When a unit ramp of the given length, through R into C of time constant tau, reaches level."""
+    def value(time):
+        if time <= ramp:
+            return (time - tau * (1 - math.exp(-time / tau))) / ramp
+        return 1 - tau / ramp * math.exp(-time / tau) * math.expm1(ramp / tau)
+    return brentq(lambda time: value(time) - level, 0.0, ramp + 50 * tau, xtol=1e-20, rtol=1e-13)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_spliced_slew_against_the_hand_calculation(edge):
-    first, second = 10 * PICO, 14 * PICO
+def test_two_windows_through_one_section_against_the_hand_calculation(edge):
+    resistance, ramp = 2e3, 60 * PICO
+    delay_load, first_load, second_load = 8 * FEMTO, 6 * FEMTO, 11 * FEMTO
     # Unequal slew thresholds, 30% and 90% of VDD, so that a swapped edge gives another slew
     lower, upper = 0.3, 0.9
     if edge == "fall":
         lower, upper = 1 - upper, 1 - lower
     thresholds = Thresholds(lower=lower, upper=upper, middle=0.5)
-    delay, slew = loads.spliced(exponential(first), exponential(second), thresholds.lower, thresholds.middle,
-                                thresholds.upper)
+    span, samples = 400 * PICO, 40001
+    step = span / (samples - 1)
+    pin = Waveform(start=0.0, step=step, progress=np.minimum(step * np.arange(samples) / ramp, 1.0))
+    parts = tuple({RECEIVER: Fraction(load)} for load in (delay_load, first_load, second_load))
+    found = loads.load_figures(one_section(resistance, 0), parts, RECEIVER, [pin] * 3, thresholds)
 
-    # The first response up to 50%, then the second shifted to meet it there
-    meet = first * math.log(2)
-    hand = meet + second * (math.log(1 / (1 - upper)) - math.log(2)) - first * math.log(1 / (1 - lower))
-    print(f"{edge}: slew {slew / PICO:.4f} ps against {hand / PICO:.4f} ps on paper")
-    assert delay == pytest.approx(meet, rel=1e-6) and slew == pytest.approx(hand, rel=1e-5)
-    assert hand != pytest.approx(second * math.log((1 - lower) / (1 - upper)), rel=1e-2)
+    # Delay on the delay's capacitor, each half of the slew on its own window's
+    tau = [resistance * load for load in (delay_load, first_load, second_load)]
+    delay = ramp_response(tau[0], ramp, 0.5)
+    slew = (ramp_response(tau[1], ramp, 0.5) - ramp_response(tau[1], ramp, lower)
+            + ramp_response(tau[2], ramp, upper) - ramp_response(tau[2], ramp, 0.5))
+    print(f"{edge}: delay {found.delay / PICO:.4f} ps and slew {found.slew / PICO:.4f} ps against "
+          f"{delay / PICO:.4f} ps and {slew / PICO:.4f} ps on paper")
+    assert found.delay == pytest.approx(delay, rel=1e-5) and found.slew == pytest.approx(slew, rel=1e-4)
+
+    # The windows swapped between the halves give another slew
+    swapped = (ramp_response(tau[2], ramp, 0.5) - ramp_response(tau[2], ramp, lower)
+               + ramp_response(tau[1], ramp, upper) - ramp_response(tau[1], ramp, 0.5))
+    assert found.slew != pytest.approx(swapped, rel=1e-2)
+
+
+def test_a_response_that_misses_its_last_threshold_after_50_percent_is_a_miss():
+    step = 1 * PICO
+    pin = Waveform(start=0.0, step=step, progress=np.minimum(step * np.arange(2001) / (60 * PICO), 0.85))
+    parts = tuple({RECEIVER: Fraction(load)} for load in (8 * FEMTO, 6 * FEMTO, 11 * FEMTO))
+    with pytest.raises(LoadMiss, match="does not reach 0.9 of the swing"):
+        loads.load_figures(one_section(2e3, 0), parts, RECEIVER, [pin] * 3, Thresholds(0.3, 0.9, 0.5))
 
 
 def test_order_grows_until_two_orders_agree(monkeypatch):

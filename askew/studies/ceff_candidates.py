@@ -194,7 +194,7 @@ def _candidate(task):
     point, arc = item.point, item.arc
     time, cap = item.written.time_unit, item.written.cap_unit
     delays, transitions = arc.delay(point.edge), arc.transition(point.edge)
-    _, _, reduction = drive.setting_loads(item)
+    _, reduction = drive.setting_loads(item)
     if reduction.pi is None:
         return {"key": point.key, "miss": f"invalid pi model: {reduction.invalid}"}
 

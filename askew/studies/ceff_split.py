@@ -361,7 +361,7 @@ class DrivingPoint:
                                            f"{middle:g} of VDD")
         horizon = 1.01 * total * vdd * middle / floor
         solution = solve_ivp(rate, (0.0, horizon), np.zeros(count + 1), method="LSODA", events=crossing,
-                             rtol=ceff.WAVEFORM_RTOL, atol=ceff.WAVEFORM_ATOL * floor)
+                             rtol=RTOL, atol=ATOL * floor)
         if solution.status == -1:
             raise CeffMiss("50% crossing", f"integration of the driving-point model failed ({solution.message})")
         if len(solution.t_events[0]) == 0:
@@ -479,7 +479,8 @@ def _split(task):
     point = item.point
     trace = Trace(*(np.asarray(each) for each in trace_data))
     middle = drive.thresholds(header, point.edge).middle
-    first, _, reduction = drive.setting_loads(item)
+    loads, reduction = drive.setting_loads(item)
+    first = loads.delay
     pi = reduction.pi
     time, cap = item.written.time_unit, item.written.cap_unit
     delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
@@ -590,7 +591,8 @@ def candidate_models(item, header, vdd, output):
     time, cap = written.time_unit, written.cap_unit
     delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
     state = when_string(output.state) or "none"
-    first, second, reduction = drive.setting_loads(item)
+    loads, reduction = drive.setting_loads(item)
+    first = loads.delay
     if reduction.pi is None:
         made = drive.Model(state=state, rule="invalid pi model", detail=reduction.invalid)
         return made, made
@@ -619,8 +621,8 @@ def candidate_models(item, header, vdd, output):
         made.ceff, made.delay, made.slew = capacitance, delay(capacitance), transition(capacitance)
         made.match = result.delay_match
         try:
-            made.loads = drive.load_waveforms(item, pi, first, second, output, capacitance, made.delay, made.slew,
-                                              vdd, thresholds)
+            made.loads = drive.load_waveforms(item, pi, loads, output, capacitance, made.delay, made.slew, vdd,
+                                              thresholds)
         except (waveforms.LoadMiss, CeffMiss) as miss:
             made.load_rule, made.load_detail = miss.rule, miss.detail
         found.append(made)
