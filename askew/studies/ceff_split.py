@@ -65,6 +65,20 @@ def probe_job(kit, item):
     return replace(job, retry=replace(job, deck=f"{job.deck} gear", family=f"{job.family} gear", text=text))
 
 
+def run_probes(runner, jobs, progress=print):
+    """The keys whose probe ran with their results, and the labels of the probes that failed by key."""
+    try:
+        return list(jobs), runner.run(list(jobs.values())), {}
+    except SpiceError as error:
+        # Keep the states whose probe ran, from the cache, and list the others with their errors
+        failed = {key: job.label for key, job in jobs.items() if job.label in str(error)}
+        if not failed:
+            raise
+        keys = [key for key in jobs if key not in failed]
+        progress(f"{len(failed)} probe runs failed: {error}")
+        return keys, runner.run([jobs[key] for key in keys]), failed
+
+
 def _probed(job, item):
     output = item.kit_cell.output
     lines = job.text.splitlines()
@@ -511,33 +525,27 @@ def _model(task):
     return drive.model_point(*task)
 
 
+def split_items(kit, library, points, progress=print):
+    """Every side state of the points by its key; a point that cannot be set up fails."""
+    settings, outcomes = settings_of(kit, library, points, progress)
+    failed = [outcome for outcome in outcomes if outcome.error]
+    if failed:
+        raise SplitError(f"{failed[0].point.key}: {failed[0].error}")
+    return drive.by_state(settings)
+
+
 def study(workers, progress=print, points=None):
     """The split of every resistive-line point of the lists, or of the points given."""
     kit, library = Kit(), WrittenLibrary()
     saved = record.read(record.RECORD)
     points = points or resistive_points(saved, library)
-    settings, outcomes = settings_of(kit, library, points)
-    failed = [outcome for outcome in outcomes if outcome.error]
-    if failed:
-        raise SplitError(f"{failed[0].point.key}: {failed[0].error}")
-    items = drive.by_state(settings)
+    items = split_items(kit, library, points, progress)
     keys = list(items)
     progress(f"{len(points)} resistive-line points of the lists, {len(items)} side states")
     with Runner(kit, folder="build/split", cache_folder="build/cache", workers=workers) as runner:
         outputs = state_outputs(kit, items, runner, progress)
         progress(f"{len(keys)} direct runs with a probe of the driver's current")
-        jobs = {key: probe_job(kit, items[key]) for key in keys}
-        failed = {}
-        try:
-            results = runner.run(list(jobs.values()))
-        except SpiceError as error:
-            # Keep the states whose probe ran, from the cache, and list the others with their errors
-            failed = {key: job.label for key, job in jobs.items() if job.label in str(error)}
-            if not failed:
-                raise
-            keys = [key for key in keys if key not in failed]
-            results = runner.run([jobs[key] for key in keys])
-            progress(f"{len(failed)} probe runs failed: {error}")
+        keys, results, failed = run_probes(runner, {key: probe_job(kit, items[key]) for key in keys}, progress)
         directs, traces = {}, {}
         for key, result in zip(keys, results):
             item = items[key]

@@ -1,5 +1,7 @@
 # Receiver models of the load waveforms on the whole gate lists
 
+import argparse
+import shutil
 import sys
 import time
 from collections import Counter
@@ -9,7 +11,9 @@ from fractions import Fraction
 from multiprocessing import get_context
 from pathlib import Path
 
-from .. import ceff, drive, record
+import numpy as np
+
+from .. import ceff, direct, drive, record
 from .. import loads as waveforms
 from ..cli import commit
 from ..gate import judge
@@ -17,6 +21,7 @@ from ..kit import Kit
 from ..points import state_outputs
 from ..runner import Progress, Runner, default_workers
 from ..written import WrittenLibrary, window_at
+from .ceff_split import probe_job, run_probes, split_items, trace_of
 
 COMMAND = "python -m askew.studies.load_candidates"
 REPORT = Path("reports/load_candidates.md")
@@ -26,6 +31,12 @@ CANDIDATES = {
     "own": "each half of the slew window, at the receiver's own modelled slew",
 }
 KINDS = ("load_delay", "load_slew")
+SPLIT_LIST = record.GATES / "loads.csv"
+# Pin crossings compared, as progress along the edge, and the samples of ngspice's pin on a uniform grid
+PIN_LEVELS = (0.2, 0.5, 0.8, 0.9)
+TRACE_SAMPLES = 80001
+SPLIT_HEAD = "## The split of the load-slew error"
+SPLIT_CACHE = Path("build/split/cache")
 
 
 def present_loads(item, estimate):
@@ -72,6 +83,17 @@ def _candidates(task):
     return model, found, seconds
 
 
+def pooled(function, tasks, workers, label, progress=print):
+    """The function's result for every task by its key, in a pool, reporting how many are done."""
+    counter = Progress(len(tasks), label=label, report=progress)
+    found = {}
+    with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
+        for key, result in zip(tasks, pool.map(function, tasks.values(), chunksize=2)):
+            found[key] = result
+            counter.advance()
+    return found
+
+
 def study(workers, progress=print):
     kit, library = Kit(), WrittenLibrary()
     recorded = record.read()
@@ -85,12 +107,7 @@ def study(workers, progress=print):
     tasks = {key: (item, kit.header(item.point.corner), kit.corner(item.point.corner).vdd, outputs[key][0])
              for key, item in items.items()}
     progress(f"models of {len(tasks)} states of {len(chosen)} points, three receiver models each")
-    counter = Progress(len(tasks), label="states done", report=progress)
-    found = {}
-    with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
-        for key, result in zip(tasks, pool.map(_candidates, tasks.values(), chunksize=4)):
-            found[key] = result
-            counter.advance()
+    found = pooled(_candidates, tasks, workers, "states done", progress)
     return kit, library, points, outcomes, chosen, found
 
 
@@ -184,14 +201,178 @@ def text(recorded, tables, seconds, revision):
     return "\n".join(lines) + "\n"
 
 
+# The split of the load-slew error
+
+def traced_pin(time_points, progress, start):
+    """ngspice's pin on a uniform grid, in the delay frame whose zero is the input's 50% crossing at start."""
+    grid = np.linspace(time_points[0], time_points[-1], TRACE_SAMPLES)
+    return waveforms.Waveform(start=time_points[0] - start, step=grid[1] - grid[0],
+                              progress=np.interp(grid, time_points, progress))
+
+
+def pin_intervals(waveform):
+    """The pin's 50% time in the delay frame and its times from 20% to 50%, 50% to 80% and 50% to 90%."""
+    found = {level: waveform.crossing(level, "driver pin") for level in PIN_LEVELS}
+    return (found[0.5], found[0.5] - found[0.2], found[0.8] - found[0.5], found[0.9] - found[0.5])
+
+
+def _split(task):
+    """One state: ngspice's pin through ASKEW's transfers and receivers, and ASKEW's pin against ngspice's."""
+    item, header, vdd, output, time_points, progress, start = task
+    edges = drive.thresholds(header, item.point.edge)
+    started = time.perf_counter()
+    model = drive.model_point(item, header, vdd, output)
+    seconds = time.perf_counter() - started
+    if model.ceff is None or model.load_rule:
+        return {"rule": model.rule or model.load_rule, "seconds": seconds}
+    found, _ = drive.setting_loads(item)
+    parts = (found.delay, found.first, found.second)
+    real = traced_pin(time_points, progress, start)
+    try:
+        through = [waveforms.load_figures(item.net, parts, receiver.pin, [real] * 3, edges)
+                   for receiver in item.receivers]
+        source = ceff.fit_source(output, model.ceff, model.delay, model.slew, vdd, edges)
+        own = []
+        for loads in parts:
+            pi = drive.pimodel.reduce_net(item.net, loads).pi
+            rise = source.pi_crossing(pi, edges.middle).time - source.start
+            own.append(pin_intervals(waveforms.pin_waveform(
+                source, pi, waveforms.PIN_SPAN * rise + waveforms.POLE_SPAN * float(pi.resistance * pi.far))))
+        return {"seconds": seconds, "model": [(load["delay"], load["slew"]) for load in model.loads],
+                "through": [(figures.delay, figures.slew) for figures in through],
+                "pin_model": (own[0][0], own[1][1], own[2][2], own[2][3]), "pin_real": pin_intervals(real)}
+    except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
+        return {"rule": miss.rule, "seconds": seconds}
+
+
+def split(workers, progress=print, points=None):
+    """The split on every state of the loads list whose net has receivers, or of the points given."""
+    kit, library = Kit(), WrittenLibrary()
+    points = points or [point for point in drive.read_points(SPLIT_LIST) if record.receiver_pins(point.case)]
+    items = split_items(kit, library, points, progress)
+    keys = list(items)
+    progress(f"{len(points)} points of {SPLIT_LIST.name} with receivers, {len(keys)} side states")
+    # Run every probe afresh into a cache of this run alone, so that each run's time is measured here and a
+    # second pass after a failed probe takes the others from it
+    shutil.rmtree(SPLIT_CACHE, ignore_errors=True)
+    with Runner(kit, folder="build/split", cache_folder=SPLIT_CACHE, workers=workers) as runner:
+        outputs = state_outputs(kit, items, runner, progress)
+        keys, results, failed = run_probes(runner, {key: probe_job(kit, items[key]) for key in keys}, progress)
+    tasks, measured, runs = {}, {}, {}
+    for key, result in zip(keys, results):
+        runs[key] = result["seconds"]
+        item = items[key]
+        header, vdd = kit.header(item.point.corner), kit.corner(item.point.corner).vdd
+        trace = trace_of(result, vdd, item.point.edge)
+        _, loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
+        measured[key] = [(delay * item.written.time_unit, slew * item.written.time_unit) for delay, slew in loads]
+        tasks[key] = (item, header, vdd, outputs[key][0], trace.time, trace.progress, result["measures"]["tin"])
+    progress(f"the split of {len(tasks)} side states")
+    found = pooled(_split, tasks, workers, "states split", progress)
+    rows = []
+    for key, result in found.items():
+        item = items[key]
+        rows.append({"key": item.point.key, "class": net_class(item.point.case), "direct": measured[key],
+                     "run_seconds": runs[key], **result})
+    return rows, [items[key].point.key for key in failed]
+
+
+def _error(value, reference):
+    return value / reference - 1
+
+
+def _held(value, reference):
+    return abs(value - reference) <= max(0.05 * reference, 2e-12)
+
+
+def _range(values, scale=100, unit="%"):
+    if not values:
+        return "none"
+    ordered = sorted(values)
+    return (f"{ordered[len(ordered) // 2] * scale:+.2f}{unit}, {ordered[0] * scale:+.2f}{unit} to "
+            f"{ordered[-1] * scale:+.2f}{unit}")
+
+
+def split_text(rows, failed, revision):
+    groups = sorted({row["class"] for row in rows})
+    lines = [
+        SPLIT_HEAD,
+        "",
+        f"Generated by `{COMMAND} --split` at commit {revision}, on every point of the loads list whose net has "
+        "receivers, each side state with its own direct run. Each direct run carries a probe at the driver's "
+        "output, which returns ngspice's pin waveform. Three figures are set side by side for every receiver: "
+        "ASKEW's load slew, the load slew of ngspice's own pin waveform through ASKEW's transfers and receiver "
+        "windows, and the slew of the direct run. ASKEW's pin is then set against ngspice's at its 50% time, "
+        "with every receiver at `receiver_capacitance1`, and over 20% to 50%, 50% to 80% and 50% to 90% of the "
+        "edge, each with the receivers at the window that the slew takes for that part. The receivers' charge "
+        "over each window in the direct runs is not measured yet.",
+        "",
+        "| net class | receivers | ASKEW's load slew within the bound | ngspice's pin through ASKEW's transfers, "
+        "within the bound | ASKEW's load slew, median and range | ngspice's pin through the transfers |",
+        "|---|---|---|---|---|---|",
+    ]
+    pins = {}
+    for group in groups:
+        model, through = [], []
+        for row in rows:
+            if row["class"] != group or "rule" in row:
+                continue
+            for own, real, reference in zip(row["model"], row["through"], row["direct"]):
+                model.append((own[1], reference[1]))
+                through.append((real[1], reference[1]))
+            pins.setdefault(group, []).append((row["pin_model"], row["pin_real"]))
+        lines.append(f"| {group} | {len(model)} | {sum(_held(*pair) for pair in model)} | "
+                     f"{sum(_held(*pair) for pair in through)} | {_range([_error(*pair) for pair in model])} | "
+                     f"{_range([_error(*pair) for pair in through])} |")
+    lines += ["", "ASKEW's pin against ngspice's, median and range over the side states:", "",
+              "| net class | states | 50% time (ps) | 20% to 50% | 50% to 80% | 50% to 90% |", "|---|---|---|---|---|---|"]
+    for group, found in sorted(pins.items()):
+        cells = [_range([own[0] - real[0] for own, real in found], 1e12, "")]
+        cells += [_range([_error(own[index], real[index]) for own, real in found]) for index in (1, 2, 3)]
+        lines.append(f"| {group} | {len(found)} | " + " | ".join(cells) + " |")
+    lines += ["", "Model time against the direct runs on the same side states, in this run (the model on one core, "
+              "after its DC characteristic; each direct run is the probed run, one thread of ngspice, run afresh in "
+              "the same run):", "",
+              "| net class | states | model, median and longest (ms) | direct run, median and longest (ms) |",
+              "|---|---|---|---|"]
+    for group in groups:
+        model = sorted(row["seconds"] for row in rows if row["class"] == group)
+        runs = sorted(row["run_seconds"] for row in rows if row["class"] == group)
+        lines.append(f"| {group} | {len(model)} | {model[len(model) // 2] * 1e3:.0f}, {model[-1] * 1e3:.0f} | "
+                     f"{runs[len(runs) // 2] * 1e3:.0f}, {runs[-1] * 1e3:.0f} |")
+    missed = [row for row in rows if "rule" in row]
+    lines += ["", f"{len(missed)} side states have no load figures from the model and are left out of both tables"
+              + (f" ({', '.join(sorted({row['rule'] for row in missed}))})" if missed else "") + "."]
+    if failed:
+        lines.append(f"The probe runs of {len(failed)} side states failed, so they are not split: {', '.join(failed)}.")
+    return "\n".join(lines) + "\n"
+
+
+def write_section(section):
+    """Put the split's section at the end of the report, in place of the one there."""
+    found = REPORT.read_text() if REPORT.is_file() else ""
+    REPORT.write_text(found.split(SPLIT_HEAD)[0].rstrip() + "\n\n" + section)
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("workers", nargs="?", type=int, default=default_workers())
+    parser.add_argument("--split", action="store_true", help="run the split on the loads list instead")
+    args = parser.parse_args(argv)
     revision = commit()
-    workers = int(argv[0]) if argv else default_workers()
-    kit, library, points, outcomes, chosen, found = study(workers)
+    if args.split:
+        rows, failed = split(args.workers)
+        write_section(split_text(rows, failed, revision))
+        print(REPORT.read_text())
+        print(f"wrote {REPORT}")
+        return 0
+    kit, library, points, outcomes, chosen, found = study(args.workers)
     recorded = record.read()
     tables = {name: tallies(candidate_outcomes(outcomes, chosen, found, name), library) for name in CANDIDATES}
     seconds = [value for _, _, value in found.values()]
-    REPORT.write_text(text(recorded, tables, seconds, revision))
+    found = REPORT.read_text() if REPORT.is_file() else ""
+    section = SPLIT_HEAD + found.split(SPLIT_HEAD, 1)[1] if SPLIT_HEAD in found else ""
+    REPORT.write_text(text(recorded, tables, seconds, revision) + ("\n" + section if section else ""))
     print(REPORT.read_text())
     print(f"wrote {REPORT}")
 
