@@ -31,6 +31,7 @@ Sign-off needs the command `signoff`, which is installed on the project's machin
 | `askew run [--corner C]` | drives every case with every driver from the committed libraries and writes each reduced SPEF and `ceff.txt` under `build/out/C/` (`make` runs it, then the gates and the misses) |
 | `askew map` | merges each corner's committed Liberty into `build/lib/merged/CORNER.lib` and maps a 4-bit adder and an 8:1 multiplexer tree onto it with Yosys |
 | `askew receivers` | writes the receiver models of every input pin of each cell that the fixture's nets reach and that ASKEW does not characterise in full, at the three corners, to `build/lib/CORNER/receivers/CELL.lib` (`make characterisation` runs it) |
+| `askew windows` | writes the input capacitance over both halves of the slew window of every input pin of every written and receiver-only cell, at each edge and input slew of the kit's tables and at the three corners, to `build/lib/CORNER/windows.csv` (`make characterisation` runs it, and `make libs` copies it to `libs/`) |
 | `askew reduce CASE [--order Q] [--expand-at HZ] [--exact]` | reduces a case by PVL and prints, for each receiver, the moments, the order reached, the poles, the residues and any flag |
 | `askew reduce CASE --driver CELL [--corner C]` | fits the pi model of the case for that driver and writes its reduced SPEF, its full net and a Verilog netlist under `build/out/C/CASE/CELL/` |
 | `make libs` | copies `build/lib/CORNER`, with its `states` folder, over the committed `libs/CORNER` |
@@ -139,9 +140,9 @@ Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the
 
 ### Load delays and slews
 
-The same current source, fitted at Ceff, drives the pi model of the net, which gives the driver pin's waveform. Each receiver's waveform is the pin's waveform through the PVL model of the voltage transfer from the pin to the receiver, in closed form from its poles and residues for a waveform that is linear between samples. Because the voltage transfer times the driving-point impedance is the transfer impedance, this is the source current through the transfer impedance. The order grows from 2 until two successive orders agree on the load delay within 0.1%, up to 12. A model with a right-half-plane pole is flagged and never used, and the order grows past it. A pi model without near C is refused, and a pin or load waveform that crosses 50% more than once is a miss.
+The same current source, fitted at Ceff, drives the pi model of the net, which gives the driver pin's waveform. On each piece of the source's characteristic the current is linear in the pin's progress, so the pi model is a linear system of two states there, and the pin's waveform and its 50% crossing are taken in closed form piece by piece (`askew/piecewise.py`). A waveform of 20001 samples takes about 2 ms and a crossing 0.5 ms, where an LSODA integration with Python callbacks took 60 to 310 ms and 3 to 33 ms; `tests/test_piecewise.py` keeps that integration as the second method, and the two agree to 1.2e-8 on three points of the lists. Each receiver's waveform is the pin's waveform through the PVL model of the voltage transfer from the pin to the receiver, in closed form from its poles and residues for a waveform that is linear between samples. Because the voltage transfer times the driving-point impedance is the transfer impedance, this is the source current through the transfer impedance. The order grows from 2 until two successive orders agree on the load delay within 0.1%, up to 12. A model with a right-half-plane pole is flagged and never used, and the order grows past it. A pi model without near C is refused, and a pin or load waveform that crosses 50% more than once is a miss.
 
-Each receiver takes its `receiver_capacitance1` up to its own 50% point and its `receiver_capacitance2` after it. The second response comes from the pi model and the transfers with every receiver at `receiver_capacitance2`, and is shifted in time to meet the first at 50%. The slew's crossing before 50% is taken on the first response and the one after it on the shifted second, on either edge, because ASKEW works in progress along the edge. Driving the pin from the second pi model lets a receiver close to the pin slow the pin's second half too. The study `python -m askew.studies.load_candidates` sets this beside the model that drives both responses from the first pin waveform, and writes `reports/load_candidates.md`.
+Each receiver takes its `receiver_capacitance1` up to its own 50% point for the delay. The slew is taken from two more responses, each with every receiver at its capacitance over one half of the slew window: from the slew's first threshold to 50% of the swing, and from 50% to its last threshold. The slew is the time from the first threshold to 50% on the first of these and from 50% to the last threshold on the second, on either edge, because ASKEW works in progress along the edge. Each set of loads drives its own pi model, so a receiver close to the pin changes the pin's waveform too. The window capacitances are ASKEW's own data beside the Liberty: `askew windows` runs a ramp into every input pin of every modelled cell in its named receiver state, with its output on the smallest table load, at each edge and input slew of the kit's tables, and writes the input charge over each half of the window divided by that half's swing to `libs/CORNER/windows.csv`. They are looked up at the driver's table transition into the whole net, as `receiver_capacitance1` is. `receiver_capacitance2` counts the charge from 50% to 100% of the swing, which the slew does not see: on sg13g2_inv_2 A at typ_1p20V_25C and 0.174 ns the window from 50% to 80% holds 10.56 fF, and an integrator of the input current in a second deck agrees to 0.002 fF on both edges (`tests/test_windows.py`). The study `python -m askew.studies.load_candidates` sets the windows beside `receiver_capacitance1` and `2`, and beside the windows taken at each receiver's own modelled slew, on every point of the record, and writes `reports/load_candidates.md`.
 
 `askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
 
