@@ -37,6 +37,9 @@ PIN_LEVELS = (0.2, 0.5, 0.8, 0.9)
 TRACE_SAMPLES = 80001
 SPLIT_HEAD = "## The split of the load-slew error"
 SPLIT_CACHE = Path("build/split/cache")
+# Probes run in batches, so that a failed probe costs the run times of its own batch alone: the others of the batch
+# come from the cache on the second pass, which keeps no times
+SPLIT_BATCH = 240
 
 
 def present_loads(item, estimate):
@@ -257,10 +260,18 @@ def split(workers, progress=print, points=None):
     shutil.rmtree(SPLIT_CACHE, ignore_errors=True)
     with Runner(kit, folder="build/split", cache_folder=SPLIT_CACHE, workers=workers) as runner:
         outputs = state_outputs(kit, items, runner, progress)
-        keys, results, failed = run_probes(runner, {key: probe_job(kit, items[key]) for key in keys}, progress)
+        jobs = {key: probe_job(kit, items[key]) for key in keys}
+        keys, results, failed = [], [], {}
+        for first in range(0, len(jobs), SPLIT_BATCH):
+            batch = {key: jobs[key] for key in list(jobs)[first:first + SPLIT_BATCH]}
+            progress(f"probe runs {first + 1} to {first + len(batch)} of {len(jobs)}")
+            found = run_probes(runner, batch, progress)
+            keys += found[0]
+            results += found[1]
+            failed |= found[2]
     tasks, measured, runs = {}, {}, {}
     for key, result in zip(keys, results):
-        runs[key] = result["seconds"]
+        runs[key] = result.get("seconds")
         item = items[key]
         header, vdd = kit.header(item.point.corner), kit.corner(item.point.corner).vdd
         trace = trace_of(result, vdd, item.point.edge)
@@ -336,10 +347,18 @@ def split_text(rows, failed, revision):
               "| net class | states | model, median and longest (ms) | direct run, median and longest (ms) |",
               "|---|---|---|---|"]
     for group in groups:
-        model = sorted(row["seconds"] for row in rows if row["class"] == group)
-        runs = sorted(row["run_seconds"] for row in rows if row["class"] == group)
+        timed = [row for row in rows if row["class"] == group and row["run_seconds"] is not None]
+        if not timed:
+            lines.append(f"| {group} | 0 | none | none |")
+            continue
+        model = sorted(row["seconds"] for row in timed)
+        runs = sorted(row["run_seconds"] for row in timed)
         lines.append(f"| {group} | {len(model)} | {model[len(model) // 2] * 1e3:.0f}, {model[-1] * 1e3:.0f} | "
                      f"{runs[len(runs) // 2] * 1e3:.0f}, {runs[-1] * 1e3:.0f} |")
+    untimed = sum(row["run_seconds"] is None for row in rows)
+    if untimed:
+        lines += ["", f"{untimed} side states share a batch with a failed probe, so their runs came from the cache "
+                      "of this run and carry no time; they are left out of this table."]
     missed = [row for row in rows if "rule" in row]
     lines += ["", f"{len(missed)} side states have no load figures from the model and are left out of both tables"
               + (f" ({', '.join(sorted({row['rule'] for row in missed}))})" if missed else "") + "."]
