@@ -221,6 +221,12 @@ The resistive-line places added 272 points, and the renewal that ran them in ngs
 
 Almost every Ceff claim misses at 0.05 ns into the line four times as resistive as its driver, by up to +87%, and the driver delay follows it. `python -m askew.studies.ceff_split` splits the error on the 464 side states of the lists' resistive-line points (report Ceff driver candidates, the split on the resistive lines). ngspice's own driver current, taken through a source of zero volts at the pin, balances into the full net within -9.7% of the equivalent capacitor (median -2.1%), and into the PVL driving-point model within -10.1% (median -2.3%). Into the pi model the same current lands +13% (20 kohm) and +23% (50 kohm) high at the median and up to +87%, so the pi model causes most of the error on the most resistive lines. ASKEW's source into the driving-point model still misses 5% at 129 states (worst +21.6%), because its current, which follows the pin voltage alone, differs from ngspice's by 45% of the mean current (RMS, median). The charge balance and the delay match into the driving-point model were each run as a whole model on all 6222 points. Each holds 68 claims that the written model does not, and loses 19 that it holds (Ceff 23, driver delay 64, load delay 102 and load slew 3 claims), so neither was adopted, and Ceff stays the charge balance into the pi model.
 
+#### Claims on the slew windows
+
+The renewal on the slew windows ran the model at every point and the runs into Ceff and the searches afresh, 13,427 runs in 725 s on eight workers (record key 9cb283cfd54e86fe). Ceff, driver delay and load delay hold the same 6, 26 and 108 claims, because the delay still takes every receiver at `receiver_capacitance1`. Load slew holds 4 claims where it held 3: the windows gain four (slow_1p08V_125C sg13g2_mux2_2 S falling in both states, sg13g2_xnor2_1 B[A] falling, typ_1p20V_25C sg13g2_mux2_2 S[A0&!A1] falling) and lose three (sg13g2_mux2_2 A0 falling at slow_1p08V_125C, and A0 and A1 falling at typ_1p20V_25C). Over the receivers of the whole record, the windows put 9246 of 14,237 load slews within the bound, against 5813 for `receiver_capacitance1` and `2` (report Receiver models of the load waveforms).
+
+The split on the loads list (the same report, run at commit 2f1927c) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's pin lies within 3.1 ps of ngspice's 50% time at the median of every class, but its time from 50% to 80% of the edge ranges from -42% to +126%. A driver current that follows the input is the remedy that the architecture names, and it is not built yet (`part:input_following_driver` in `signoff/pending`).
+
 ### OpenSTA beside ASKEW
 
 `askew compare` sets OpenSTA 3.1.0 beside ASKEW and the direct runs on the points of a gate run: the sample's fresh run in CI, and the sample's points of the record in `make gates`. For each point it writes a Verilog netlist of the driver and its receivers and a Tcl script that reads ASKEW's Liberty for the corner and the case's full `*D_NET`, sets the input slew on the driver's input, and holds the side inputs with `set_case_analysis` at the state of the direct run (for an envelope group, the state of the largest driver delay in the direct runs). For each calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`) it runs `report_dcalc -digits 6` on the driver's arc, which gives the pi model and Ceff of the dmp calculators, and `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` through each receiver, which gives the driver delay and slew at the pin and each receiver's arrival and slew. A line that is not parsed, a warning or error from `sta`, a missing section and a dmp calculator without Ceff on a net with parasitics each fail the point. Note that `report_dcalc` prints no `when`, and prints the groups of a pin in another order than the file (sg13g2_a21oi_2 B1), so printed blocks and written groups are paired by the gap between the printed delay and the group's delay table at the block's Ceff, smallest gap first, each once. An envelope group and the state that it follows at a point give nearly one delay, and the pairing still gives each its own block. The report `build/reports/opensta.md` gives, for each driver, corner and edge, the median and worst error of ASKEW and of each calculator against the direct runs in driver delay, load delay and load slew, and how often ASKEW is closer, and the same errors on the fixture nets alone for each corner. On the fixture's nets of the whole lists, the dmp calculators put Ceff 20.9% to 22.8% above the equivalent capacitor in the median by corner and up to 50.4% above it, because they load each receiver with its Liberty `capacitance`, where ASKEW's median lies within 0.9% and its worst at -5.45% (report ASKEW, OpenSTA and ngspice, on the record of key 13e03a0426e295ac). `make gates` compares every point of the record, and CI the sample's fresh points. CI runs it after the gates and fails only where a point cannot be compared. Note that OpenSTA 3.1.0 drops a `*D_NET` that holds `*INDUC`, so on `rlc_metal2_1mm` its calculators see the receiver's pin alone and print no pi model.
