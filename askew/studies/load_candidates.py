@@ -140,15 +140,16 @@ def net_class(case):
     return case
 
 
-def tallies(outcomes, library):
-    """Claims held by kind and corner, and receiver slews within the bound by net class."""
+def tallies(outcomes, library, delays=False):
+    """Claims held by kind and corner, and receiver slews within the bound by net class; with delays, the
+    receiver delays within the bound too."""
     verdict = judge(outcomes, {}, library.arcs(), "fixture")
     claims = Counter()
     for claim in verdict.claims:
         corner = claim.key.split(":")[2]
         claims[(claim.kind, corner, "all")] += 1
         claims[(claim.kind, corner, "held")] += claim.held
-    slews = Counter()
+    slews, receivers = Counter(), Counter()
     for outcome in outcomes:
         model, direct = outcome.model, outcome.direct
         if outcome.error or model is None or direct is None or model.rule:
@@ -156,12 +157,14 @@ def tallies(outcomes, library):
         group = net_class(outcome.point.case)
         if model.load_rule:
             slews[(group, "all")] += len(direct.loads)
+            receivers["all"] += len(direct.loads)
             continue
-        for load, (_, slew) in zip(model.loads, direct.loads):
-            reference = slew * 1e-9
+        for load, (delay, slew) in zip(model.loads, direct.loads):
             slews[(group, "all")] += 1
-            slews[(group, "held")] += abs(load["slew"] - reference) <= max(0.05 * reference, 2e-12)
-    return claims, slews
+            slews[(group, "held")] += _held(load["slew"], slew * 1e-9)
+            receivers["all"] += 1
+            receivers["held"] += _held(load["delay"], delay * 1e-9)
+    return (claims, slews, receivers) if delays else (claims, slews)
 
 
 def text(recorded, tables, seconds, revision):
@@ -367,6 +370,21 @@ def split_text(rows, failed, revision):
     return "\n".join(lines) + "\n"
 
 
+def put_section(head, section):
+    """Put a section in the report in place of the one under the same head, else ahead of the split's."""
+    found = REPORT.read_text() if REPORT.is_file() else ""
+    parts = found.split("\n## ")
+    sections = [parts[0]] + ["## " + part for part in parts[1:]]
+    for number, part in enumerate(sections):
+        if part.startswith(head):
+            sections[number] = section.rstrip() + "\n"
+            break
+    else:
+        place = next((number for number, part in enumerate(sections) if part.startswith(SPLIT_HEAD)), len(sections))
+        sections.insert(place, section.rstrip() + "\n")
+    REPORT.write_text("\n".join(part.rstrip() + "\n" for part in sections))
+
+
 def write_section(section):
     """Put the split's section at the end of the report, in place of the one there."""
     found = REPORT.read_text() if REPORT.is_file() else ""
@@ -389,9 +407,10 @@ def main(argv=None):
     recorded = record.read()
     tables = {name: tallies(candidate_outcomes(outcomes, chosen, found, name), library) for name in CANDIDATES}
     seconds = [value for _, _, value in found.values()]
+    # Keep the sections that the other steps wrote
     found = REPORT.read_text() if REPORT.is_file() else ""
-    section = SPLIT_HEAD + found.split(SPLIT_HEAD, 1)[1] if SPLIT_HEAD in found else ""
-    REPORT.write_text(text(recorded, tables, seconds, revision) + ("\n" + section if section else ""))
+    kept = ["## " + part for part in found.split("\n## ")[1:]]
+    REPORT.write_text("\n".join([text(recorded, tables, seconds, revision)] + kept))
     print(REPORT.read_text())
     print(f"wrote {REPORT}")
 
