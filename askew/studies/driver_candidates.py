@@ -150,7 +150,8 @@ def dc_table(result, item, vdd):
 
 
 class InputDriven:
-    """k Idc(p(t - s), u), with the input's progress p a ramp that crosses its threshold at t = s."""
+    """k Idc(p(t), u) in the source's own frame, where the input's progress p crosses its threshold at t = 0; the
+    source's frame lies s later than the delay frame."""
 
     def __init__(self, table, ramp, threshold):
         self.inputs, self.output, self.current = table
@@ -161,7 +162,7 @@ class InputDriven:
 
     def levels(self, times):
         """For each time, the two table rows around the input's progress and the share between them."""
-        progress = np.clip(self.threshold + (np.asarray(times) - self.shift) / self.ramp, 0.0, 1.0)
+        progress = np.clip(self.threshold + np.asarray(times) / self.ramp, 0.0, 1.0)
         index = np.clip(np.searchsorted(self.inputs, progress, side="right") - 1, 0, len(self.inputs) - 2)
         share = (progress - self.inputs[index]) / (self.inputs[index + 1] - self.inputs[index])
         return index.tolist(), share.tolist()
@@ -190,10 +191,13 @@ def lumped_figures(source, capacitance, vdd, start, span, edges):
 
 
 def fit_input_driven(source, capacitance, delay, slew, vdd, edges, start, span):
-    """k by the table slew at Ceff, then s by its delay."""
+    """k by the table slew at Ceff, then s by its delay.
+
+    The span of each trial grows as k falls below 1, so that a weak trial still crosses every threshold.
+    """
     def excess(scale):
         source.scale = scale
-        return lumped_figures(source, capacitance, vdd, start, span, edges)[1] - slew
+        return lumped_figures(source, capacitance, vdd, start, span / min(scale, 1.0), edges)[1] - slew
 
     low, high = 0.05, 20.0
     try:
@@ -202,8 +206,8 @@ def fit_input_driven(source, capacitance, delay, slew, vdd, edges, start, span):
         source.scale = brentq(excess, low, high, rtol=1e-6)
     except waveforms.LoadMiss as miss:
         raise DriverMiss("dc fit", miss.detail) from miss
-    middle, _ = lumped_figures(source, capacitance, vdd, start, span, edges)
-    source.shift += delay - middle
+    middle, _ = lumped_figures(source, capacitance, vdd, start, span / min(source.scale, 1.0), edges)
+    source.shift = delay - middle
     return source.scale
 
 
@@ -268,7 +272,7 @@ def _candidates(task):
         tail = float(max(pi.resistance * pi.far for pi in models))
         span += waveforms.POLE_SPAN * tail
         times = start + span / STEPS * np.arange(STEPS + 1)
-        pins = [stepped_pin(source.function(times), pi, vdd, start, span) for pi in models]
+        pins = [stepped_pin(source.function(times), pi, vdd, start + source.shift, span) for pi in models]
         found["dc"] = (figures_from(item, parts, pins, edges), None, None)
     except waveforms.LoadMiss as miss:
         found["dc"] = ([], miss.rule, miss.detail)
