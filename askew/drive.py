@@ -282,9 +282,9 @@ def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges
                                      + waveforms.POLE_SPAN * float(model.resistance * model.far))
         pin.single(edges.middle, "driver pin")
         pins.append(pin)
-    found = []
+    found, shared = [], {}
     for receiver in item.receivers:
-        figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges)
+        figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges, shared)
         found.append({"pin": receiver.pin, "delay": figures.delay, "slew": figures.slew, "order": figures.order,
                       "flags": figures.flags})
     return found

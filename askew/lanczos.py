@@ -120,15 +120,33 @@ class ExactBackend:
         return Fraction(value)
 
 
-class FloatBackend:
-    """float64 with one sparse LU of K = G + s0 C, reused for K^T."""
-    exact = False
+class Factored:
+    """One sparse LU of K = G + s0 C of a net, and its solves at the check points, for every output and order."""
 
-    def __init__(self, G, C, b, l, s0=0.0):
+    def __init__(self, G, C, b, s0=0.0):
         self.G, self.C = G.tocsc(), C.tocsc()
-        self.b, self.l = np.asarray(b, dtype=float), np.asarray(l, dtype=float)
+        self.b = np.asarray(b, dtype=float)
         self.s0 = float(s0)
         self.factors = splu((self.G + self.s0 * self.C).tocsc())
+        self.solutions = {}
+
+    def solution(self, s):
+        """K(s)^-1 b at a check point."""
+        if s not in self.solutions:
+            factors = splu((self.G + s * self.C).tocsc().astype(complex))
+            self.solutions[s] = factors.solve(self.b.astype(complex))
+        return self.solutions[s]
+
+
+class FloatBackend:
+    """float64 with one sparse LU of K = G + s0 C, reused for K^T; factored, where given, shares it."""
+    exact = False
+
+    def __init__(self, G, C, b, l, s0=0.0, factored=None):
+        self.shared = factored or Factored(G, C, b, s0)
+        self.G, self.C, self.b, self.s0 = self.shared.G, self.shared.C, self.shared.b, self.shared.s0
+        self.l = np.asarray(l, dtype=float)
+        self.factors = self.shared.factors
         self.solved = {}
 
     def start(self):
@@ -154,8 +172,7 @@ class FloatBackend:
 
     def transfer(self, s):
         if s not in self.solved:
-            factors = splu((self.G + s * self.C).tocsc().astype(complex))
-            self.solved[s] = np.dot(self.l, factors.solve(self.b.astype(complex)))
+            self.solved[s] = np.dot(self.l, self.shared.solution(s))
         return self.solved[s]
 
     def convert(self, value):
@@ -324,8 +341,16 @@ def pvl(backend, q):
     return model(ending)
 
 
-def reduce(system, output, q, s0=0, exact=False):
+def reduce(system, output, q, s0=0, exact=False, factored=None):
+    """PVL model of order q from the system's input to one output; factored shares one float LU between calls."""
     if exact:
         return pvl(ExactBackend(*system.exact(output), s0=Fraction(s0)), q)
-    return pvl(FloatBackend(*system.sparse(output), s0=s0), q)
+    G, C, b, l = system.sparse(output) if factored is None else (None, None, None, system.output_vector(output))
+    return pvl(FloatBackend(G, C, b, l, s0=s0, factored=factored), q)
+
+
+def factored(system, s0=0):
+    """The float LU of a system, for reduce's calls on each of its outputs."""
+    G, C, b, _ = system.sparse(next(iter(system.outputs)))
+    return Factored(G, C, b, s0)
 

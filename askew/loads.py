@@ -123,11 +123,23 @@ class LoadFigures:
     flags: list
 
 
-def transfer(net, loads, receiver, order):
-    """PVL model of the voltage transfer from the driver pin to a receiver; a right-half-plane pole is a miss."""
+@dataclass
+class Assembled:
+    """A net stamped with one set of receiver loads, and its float LU, for every receiver and order."""
+    system: object
+    factored: object
+
+
+def assembled(net, loads):
     system = assemble(net, loads=loads)
+    return Assembled(system, lanczos.factored(system))
+
+
+def transfer(net, loads, receiver, order, shared=None):
+    """PVL model of the voltage transfer from the driver pin to a receiver; a right-half-plane pole is a miss."""
+    shared = shared or assembled(net, loads)
     try:
-        model = lanczos.reduce(system, receiver, order)
+        model = lanczos.reduce(shared.system, receiver, order, factored=shared.factored)
     except Breakdown as error:
         raise LoadMiss("breakdown", f"{receiver}: {error}") from error
     if model.unstable_poles:
@@ -135,15 +147,16 @@ def transfer(net, loads, receiver, order):
     return model
 
 
-def grown_response(net, loads, receiver, pin, middle):
+def grown_response(net, loads, receiver, pin, middle, shared=None):
     """The receiver's waveform at the lowest order from 2 whose 50% time agrees with the order below it.
 
     A model with a right-half-plane pole is flagged and never used, and the order grows past it.
     """
+    shared = shared or assembled(net, loads)
     delays, flags, before = [], [], None
     for order in range(FIRST_ORDER, LAST_ORDER + 1):
         try:
-            model = transfer(net, loads, receiver, order)
+            model = transfer(net, loads, receiver, order, shared)
         except LoadMiss as miss:
             if miss.rule != "right-half-plane pole":
                 raise
@@ -166,11 +179,12 @@ def grown_response(net, loads, receiver, pin, middle):
     raise LoadMiss("order", f"{receiver}: {detail}" + (f"; flagged: {'; '.join(flags)}" if flags else ""))
 
 
-def load_figures(net, parts, receiver, pins, thresholds):
+def load_figures(net, parts, receiver, pins, thresholds, shared=None):
     """Delay (from the delay frame's zero) and slew of a receiver, in seconds.
 
     parts are three sets of receiver loads, each with its pin waveform from the pi model with the same loads: the
-    delay's, and those of the slew window's first and second half. The slew is the time from the first threshold
+    delay's, and those of the slew window's first and second half. shared, where given, holds each part's
+    assembled net by its index, and is filled where a part has none yet. The slew is the time from the first threshold
     to 50% on the second response and from 50% to the last threshold on the third. Thresholds are progress along
     the edge, so the slew's later crossing is the one after the 50% point on either edge.
     """
@@ -182,7 +196,10 @@ def load_figures(net, parts, receiver, pins, thresholds):
         if same:
             responses.append(responses[same[0]])
             continue
-        waveform, order, delays, more = grown_response(net, loads, receiver, pin, middle)
+        if shared is not None and index not in shared:
+            shared[index] = assembled(net, loads)
+        waveform, order, delays, more = grown_response(net, loads, receiver, pin, middle,
+                                                       None if shared is None else shared[index])
         responses.append((waveform, order, delays))
         flags += more
     (delay_wave, order, delays), (first, _, _), (second, _, _) = responses

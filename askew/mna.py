@@ -51,7 +51,10 @@ class System:
 
     def sparse(self, output):
         return (self._matrix(self.conductance), self._matrix(self.capacitance),
-                self._vector(self.inputs, float), self._vector(self.output(output), float))
+                self._vector(self.inputs, float), self.output_vector(output))
+
+    def output_vector(self, output):
+        return self._vector(self.output(output), float)
 
     def _matrix(self, entries):
         rows = [row for row, _ in entries]

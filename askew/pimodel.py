@@ -76,9 +76,9 @@ def fit(y1, y2, y3, tau):
     return PiModel(near=near, resistance=resistance, far=far)
 
 
-def admittance_backend(net, loads, exact):
+def admittance_backend(net, loads, exact, system=None):
     """Lanczos back end for Y(s)/s at s0 = 0 (input b' = -C G^-1 b, output the source current), and y0."""
-    system = assemble(net, loads=loads)
+    system = system or assemble(net, loads=loads)
     if exact:
         G, C, b, l = system.exact(SOURCE)
         dc = lanczos.dense_solve(G, b)
@@ -88,21 +88,22 @@ def admittance_backend(net, loads, exact):
     return lanczos.FloatBackend(G, C, -(C @ dc), l, s0=0.0), float(np.dot(l, dc))
 
 
-def admittance_model(net, loads, exact=False, q=2):
+def admittance_model(net, loads, exact=False, q=2, system=None):
     """PVL model of Y(s)/s, whose moments are y1, y2, ..., and y0 of Y(s) itself."""
-    backend, y0 = admittance_backend(net, loads, exact)
+    backend, y0 = admittance_backend(net, loads, exact, system)
     return lanczos.pvl(backend, q), y0
 
 
-def elmore_delays(net, loads, exact=False):
-    """-m1 of the transfer function from the driver pin to each receiver."""
-    system = assemble(net, loads=loads)
+def elmore_delays(net, loads, exact=False, system=None):
+    """-m1 of the transfer function from the driver pin to each receiver, from one LU of the net."""
+    system = system or assemble(net, loads=loads)
+    shared = None if exact or not net.receivers else lanczos.factored(system)
     delays = {}
     for pin in net.receivers:
         if exact:
             backend = lanczos.ExactBackend(*system.exact(pin), s0=Fraction(0))
         else:
-            backend = lanczos.FloatBackend(*system.sparse(pin), s0=0.0)
+            backend = lanczos.FloatBackend(None, None, None, system.output_vector(pin), factored=shared)
         m0, m1 = awe.moments(backend, 2)
         delays[pin] = -m1 / m0
     return delays
@@ -110,7 +111,8 @@ def elmore_delays(net, loads, exact=False):
 
 def reduce_net(net, loads, exact=False):
     """Admittance moments y1 to y4, the pi model or the reason it is invalid, and Elmore delays."""
-    model, y0 = admittance_model(net, loads, exact)
+    system = assemble(net, loads=loads)
+    model, y0 = admittance_model(net, loads, exact, system=system)
     admittance = [y0] + list(model.moments(4))
     pi, invalid = None, None
     tau = time_constant(net, loads)
@@ -119,5 +121,5 @@ def reduce_net(net, loads, exact=False):
     except InvalidPiModel as error:
         invalid = str(error)
     return Reduction(net=net, loads=dict(loads), admittance=admittance, pi=pi, invalid=invalid,
-                     elmore=elmore_delays(net, loads, exact), ending=model.ending)
+                     elmore=elmore_delays(net, loads, exact, system), ending=model.ending)
 

@@ -164,3 +164,30 @@ def test_order_grows_until_two_orders_agree(monkeypatch):
     monkeypatch.setattr(loads, "LAST_ORDER", order - 1)
     with pytest.raises(LoadMiss, match="order"):
         loads.grown_response(net, loads_at, "ld1:A", pin, 0.5)
+
+
+def test_every_receiver_and_order_shares_one_factored_net_per_set_of_loads(monkeypatch):
+    from askew import cases, lanczos
+
+    net, _ = cases.load("tree_balanced_4")
+    first = {pin: Fraction(5, 10**15) for pin in net.receivers}
+    second = {pin: Fraction(9, 10**15) for pin in net.receivers}
+    parts = (first, dict(first), second)
+    source = Source(OutputCurrent([0.0, 1.0], [1e-3, 1e-3]), 0.5e-3, 0.0, VDD)
+    pin = loads.pin_waveform(source, PiModel(20 * FEMTO, 300.0, 40 * FEMTO), 2000 * PICO)
+    thresholds = Thresholds(0.2, 0.8, 0.5)
+    alone = [loads.load_figures(net, parts, receiver, [pin] * 3, thresholds) for receiver in net.receivers]
+
+    # Count the factorisations with the sets shared between receivers
+    made = []
+    original = lanczos.Factored.__init__
+
+    def counted(self, *arguments, **options):
+        made.append(1)
+        original(self, *arguments, **options)
+    monkeypatch.setattr(lanczos.Factored, "__init__", counted)
+    shared = {}
+    together = [loads.load_figures(net, parts, receiver, [pin] * 3, thresholds, shared) for receiver in net.receivers]
+    print(f"{len(made)} factorisations for {len(net.receivers)} receivers and two distinct sets of loads")
+    assert len(made) == 2 and sorted(shared) == [0, 2]
+    assert [(found.delay, found.slew) for found in together] == [(found.delay, found.slew) for found in alone]
