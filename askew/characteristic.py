@@ -28,6 +28,8 @@ class Characteristic:
     progress: np.ndarray
     current: np.ndarray
     state: dict = field(default_factory=dict)
+    # The DC table over the input's voltage too, where the current that follows the input is wanted
+    table: object = None
 
     @property
     def label(self):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from pathlib import Path
 
-from . import cases, ceff, characteristic, direct, pimodel
+from . import cases, ceff, characteristic, direct, follower, pimodel
 from . import loads as waveforms
 from .characterise import edges, measure, nldm_job, timing_arcs
 from .logic import when_string
@@ -260,28 +260,43 @@ def setting_loads(item):
     return found, pimodel.reduce_net(item.net, found.delay)
 
 
-def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges):
+def present_pin(source, model, edges):
+    """The pin's waveform when the source that follows the pin voltage alone drives a pi model."""
+    rise = source.pi_crossing(model, edges.middle).time - source.start
+    pin = waveforms.pin_waveform(source, model, waveforms.PIN_SPAN * rise
+                                 + waveforms.POLE_SPAN * float(model.resistance * model.far))
+    pin.single(edges.middle, "driver pin")
+    return pin
+
+
+def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges, header=None):
     """Delay and slew of every receiver from the source fitted to a delay and slew at a capacitor.
 
     The source drives the pi model of the net with each set of receiver loads, the one of the delay (pi) and those
-    of both halves of the slew window, so that a receiver near the pin changes the pin's waveform too.
+    of both halves of the slew window, so that a receiver near the pin changes the pin's waveform too. Where the
+    characteristic carries its DC table over the input's voltage too, the delay's pin waveform comes from the
+    current that follows the input ramp, fitted at the same capacitor, and the slew's stay with the source.
     """
     source = ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
     parts = (found.delay, found.first, found.second)
-    pins = []
-    for index, loads in enumerate(parts):
-        same = [earlier for earlier in range(index) if parts[earlier] == loads]
-        if same:
-            pins.append(pins[same[0]])
-            continue
-        model = pi if index == 0 else pimodel.reduce_net(item.net, loads).pi
+    models = [pi]
+    for loads in parts[1:]:
+        model = pimodel.reduce_net(item.net, loads).pi
         if model is None:
             raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their window capacitance")
-        rise = source.pi_crossing(model, edges.middle).time - source.start
-        pin = waveforms.pin_waveform(source, model, waveforms.PIN_SPAN * rise
-                                     + waveforms.POLE_SPAN * float(model.resistance * model.far))
-        pin.single(edges.middle, "driver pin")
-        pins.append(pin)
+        models.append(model)
+    table = getattr(output, "table", None)
+    if table is not None and header is None:
+        raise GateError(f"{item.point.key}: the current that follows the input needs the library header")
+    pins = []
+    for index, model in enumerate(models):
+        same = [earlier for earlier in range(1, index) if parts[earlier] == parts[index]]
+        if same:
+            pins.append(pins[same[0]])
+        elif index == 0 and table is not None:
+            pins += follower.pins(item, header, table, [pi], capacitance, delay, slew, vdd, edges)
+        else:
+            pins.append(present_pin(source, model, edges))
     found, shared = [], {}
     for receiver in item.receivers:
         figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges, shared)
@@ -324,7 +339,8 @@ def model_point(item, header, vdd, output):
 
     # Load waveforms from the source fitted at Ceff
     try:
-        made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges)
+        made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges,
+                                    header)
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         made.load_rule, made.load_detail = miss.rule, miss.detail
     return made
@@ -335,7 +351,7 @@ def own_point(item, header, vdd, output, capacitance, delay, slew):
     found, reduction = setting_loads(item)
     try:
         return load_waveforms(item, reduction.pi, found, output, capacitance, delay, slew, vdd,
-                              thresholds(header, item.point.edge)), None
+                              thresholds(header, item.point.edge), header), None
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         return [], f"{miss.rule}: {miss.detail}"
 

@@ -4,7 +4,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from multiprocessing import get_context
 
-from . import characteristic, drive
+from . import characteristic, drive, follower
 from .cases import CaseError
 from .characterise import CharacterisationError, edges, measure, nldm_job
 from .direct import DirectError
@@ -145,14 +145,21 @@ def run_points(kit, library, points, runner, workers=1, progress=print, reuse=No
 
 
 def state_outputs(kit, items, runner, progress=print):
-    """The DC output characteristic of every state of each item, by the item's key in items."""
+    """The DC output characteristic of every state of each item, by the item's key in items, each with its DC table
+    over the input's voltage too."""
     jobs = drive.characteristic_jobs(kit, items.values())
-    progress(f"{len(jobs)} DC output characteristics")
+    senses = {(item.point.corner, item.point.driver, item.point.pin, when_string(state), item.point.edge): item.sense
+              for item in items.values() for state in item.states}
+    progress(f"{len(jobs)} DC output characteristics, each over the input's voltage too")
+    tables = [follower.table_job(job, kit.corner(key[0]).vdd) for key, (job, _, _) in jobs.items()]
+    results = runner.run([job for job, _, _ in jobs.values()] + tables)
     found = {}
-    for (key, (_, state, cell)), result in zip(jobs.items(), runner.run([job for job, _, _ in jobs.values()])):
+    for (key, (_, state, cell)), result, table in zip(jobs.items(), results, results[len(jobs):]):
         corner_name, _, pin, _, edge = key
-        made = characteristic.read_characteristic(result, kit.corner(corner_name), cell, pin, state, edge)
+        corner = kit.corner(corner_name)
+        made = characteristic.read_characteristic(result, corner, cell, pin, state, edge)
         characteristic.check_positive(made, kit.header(corner_name))
+        made.table = follower.read_table(table, made, cell, senses[key], corner.vdd)
         found[key] = made
     return {index: [found[(item.point.corner, item.point.driver, item.point.pin, when_string(state),
                            item.point.edge)] for state in item.states]

@@ -5,12 +5,10 @@ import sys
 from dataclasses import replace
 
 import numpy as np
-from scipy.linalg import expm
-from scipy.optimize import brentq
-
-from .. import ceff, characteristic, drive, pimodel, record
+from .. import ceff, drive, follower, pimodel, record
 from .. import loads as waveforms
-from ..characterise import edges as input_edge, nldm_job
+from ..characterise import nldm_job
+from ..follower import stepped_pin
 from ..cli import commit
 from ..kit import Kit
 from ..points import state_outputs
@@ -21,52 +19,19 @@ from .load_candidates import REPORT, candidate_outcomes, pooled, put_section, ta
 COMMAND = "python -m askew.studies.driver_candidates"
 HEAD = "## Driver currents that follow the input"
 CANDIDATES = {
-    "present": "min(I, Idc(u)), I and its start fitted to the table at Ceff (written)",
+    "present": "(a) for the delay's pin and min(I, Idc(u)) for the slew's pins (written)",
+    "pin": "min(I, Idc(u)), I and its start fitted to the table at Ceff, for every pin",
     "dc": "(a) k Idc(vin(t - s), u): the DC current over input and output voltage, driven by the input ramp, with k "
-          "and s fitted to the table at Ceff",
+          "and s fitted to the table at Ceff, for every pin",
     "ccs": "(b) the output current of ASKEW's own run at the point's slew into Ceff, times Idc(u) / Idc(u of that run)",
     "ccs_open": "(b) the output current of the same run, whatever the pin's voltage",
 }
-STEPS = 20000
-LUMPED_STEPS = 8000
-DC_INPUTS = 48
+STEPS = follower.STEPS
 # Once the reference run's DC current falls below this share of its start, its level is held
 LEVEL_FLOOR = 0.05
 
 
-class DriverMiss(waveforms.LoadMiss):
-    pass
-
-
-# Stepping the pi model
-
-def stepper(pi, vdd, step):
-    """Exact update of pin progress and lag over one step with the source current held."""
-    near, resistance, far = float(pi.near), float(pi.resistance), float(pi.far)
-    if resistance == 0 or far == 0:
-        return (1.0, 0.0, step / ((near + far) * vdd), 0.0, 1.0, 0.0)
-    matrix = np.array([[0.0, -1 / (resistance * near), 1 / (near * vdd)],
-                       [0.0, -1 / (resistance * near) - 1 / (resistance * far), 1 / (near * vdd)],
-                       [0.0, 0.0, 0.0]])
-    exact = expm(matrix * step)
-    return (exact[0, 0], exact[0, 1], exact[0, 2], exact[1, 0], exact[1, 1], exact[1, 2])
-
-
-def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
-    """The pin's progress when current(n, pin) drives the pi model from start over span seconds."""
-    if not float(pi.near) > 0:
-        raise DriverMiss("pin without capacitance", "a current source cannot drive a pin whose near C is zero")
-    step = span / steps
-    pin_pin, pin_lag, pin_in, lag_pin, lag_lag, lag_in = stepper(pi, vdd, step)
-    pin = lag = 0.0
-    found = [0.0]
-    for number in range(steps):
-        drive_current = current(number, pin)
-        pin, lag = (pin_pin * pin + pin_lag * lag + pin_in * drive_current,
-                    lag_pin * pin + lag_lag * lag + lag_in * drive_current)
-        found.append(pin)
-    return waveforms.Waveform(start=start, step=step, progress=np.minimum(np.array(found), 1.0))
-
+# The DC shape
 
 def shape(output):
     """Idc(u) as a fast scalar lookup, held at its ends."""
@@ -117,100 +82,6 @@ def run_levels(grid, progress, current, at):
     return levels
 
 
-# (a) The DC current over input and output voltage
-
-def dc_job(kit, item):
-    point = item.point
-    corner, header = kit.corner(point.corner), kit.header(point.corner)
-    job = characteristic.characteristic_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense,
-                                            point.edge)
-    lines = job.text.splitlines()
-    sweep = [number for number, line in enumerate(lines) if line.startswith("dc vout")]
-    if len(sweep) != 1:
-        raise DriverMiss("dc table", f"{point.key}: the DC deck has {len(sweep)} sweeps of the output")
-    lines[sweep[0]] += f" vin 0.0 {corner.vdd!r} {corner.vdd / DC_INPUTS!r}"
-    return replace(job, deck=f"{job.deck} input", family=f"{job.family} input", text="\n".join(lines) + "\n")
-
-
-def dc_table(result, item, vdd):
-    """Input progress, output progress and the current along the edge at each pair."""
-    columns = characteristic.STEPS + 1
-    voltage = np.asarray(result["vectors"][characteristic.voltage_vector(item.kit_cell)], dtype=float)
-    current = np.asarray(result["vectors"][characteristic.CURRENT_VECTOR], dtype=float)
-    if voltage.shape != ((DC_INPUTS + 1) * columns,) or current.shape != voltage.shape:
-        raise DriverMiss("dc table", f"{item.point.key}: the DC table holds {voltage.shape} values")
-    voltage, current = voltage.reshape(DC_INPUTS + 1, columns), current.reshape(DC_INPUTS + 1, columns)
-    edge = item.point.edge
-    output = voltage[0] / vdd if edge == "rise" else 1 - voltage[0] / vdd
-    current = current if edge == "rise" else -current
-    # Order the rows by the input's progress along its own edge
-    if input_edge(item.sense, edge) == "fall":
-        current = current[::-1]
-    return np.linspace(0.0, 1.0, DC_INPUTS + 1), output, current
-
-
-class InputDriven:
-    """k Idc(p(t), u) in the source's own frame, where the input's progress p crosses its threshold at t = 0; the
-    source's frame lies s later than the delay frame."""
-
-    def __init__(self, table, ramp, threshold):
-        self.inputs, self.output, self.current = table
-        self.ramp, self.threshold = ramp, threshold
-        self.scale, self.shift = 1.0, 0.0
-        self.rows = [row.tolist() for row in self.current]
-        self.progress = self.output.tolist()
-
-    def levels(self, times):
-        """For each time, the two table rows around the input's progress and the share between them."""
-        progress = np.clip(self.threshold + np.asarray(times) / self.ramp, 0.0, 1.0)
-        index = np.clip(np.searchsorted(self.inputs, progress, side="right") - 1, 0, len(self.inputs) - 2)
-        share = (progress - self.inputs[index]) / (self.inputs[index + 1] - self.inputs[index])
-        return index.tolist(), share.tolist()
-
-    def function(self, times):
-        index, share = self.levels(times)
-        rows, progress, scale = self.rows, self.progress, self.scale
-        last = len(progress) - 2
-
-        def current(number, u):
-            u = min(max(u, 0.0), 1.0)
-            column = min(max(bisect.bisect_right(progress, u) - 1, 0), last)
-            weight = (u - progress[column]) / (progress[column + 1] - progress[column])
-            low, high = rows[index[number]], rows[index[number] + 1]
-            below = low[column] + weight * (low[column + 1] - low[column])
-            above = high[column] + weight * (high[column + 1] - high[column])
-            return scale * (below + share[number] * (above - below))
-        return current
-
-
-def lumped_figures(source, capacitance, vdd, start, span, edges):
-    times = start + span / LUMPED_STEPS * np.arange(LUMPED_STEPS + 1)
-    pin = stepped_pin(source.function(times), pimodel.PiModel(capacitance, 0.0, 0.0), vdd, start, span, LUMPED_STEPS)
-    middle = pin.crossing(edges.middle, "capacitor")
-    return middle, (pin.crossing(edges.upper, "capacitor") - pin.crossing(edges.lower, "capacitor")) / edges.derate
-
-
-def fit_input_driven(source, capacitance, delay, slew, vdd, edges, start, span):
-    """k by the table slew at Ceff, then s by its delay.
-
-    The span of each trial grows as k falls below 1, so that a weak trial still crosses every threshold.
-    """
-    def excess(scale):
-        source.scale = scale
-        return lumped_figures(source, capacitance, vdd, start, span / min(scale, 1.0), edges)[1] - slew
-
-    low, high = 0.05, 20.0
-    try:
-        if excess(low) * excess(high) > 0:
-            raise DriverMiss("dc fit", f"no scale from {low} to {high} reaches the table slew")
-        source.scale = brentq(excess, low, high, rtol=1e-6)
-    except waveforms.LoadMiss as miss:
-        raise DriverMiss("dc fit", miss.detail) from miss
-    middle, _ = lumped_figures(source, capacitance, vdd, start, span / min(source.scale, 1.0), edges)
-    source.shift = delay - middle
-    return source.scale
-
-
 # Load figures of each candidate
 
 def figures_from(item, parts, pins, edges):
@@ -223,7 +94,7 @@ def figures_from(item, parts, pins, edges):
 
 
 def _candidates(task):
-    item, header, vdd, output, model, run, table = task
+    item, header, vdd, output, model, run = task
     point = item.point
     edges = drive.thresholds(header, point.edge)
     found = {"present": (model.loads, model.load_rule, model.load_detail)}
@@ -261,18 +132,17 @@ def _candidates(task):
         for name in ("ccs", "ccs_open"):
             found[name] = ([], "run", str(error))
 
-    # (a) from the DC table, fitted at Ceff
-    ramp = header.ramp_time(point.slew, input_edge(item.sense, point.edge)) * header.time_scale
-    threshold = header.thresholds[f"input_threshold_pct_{input_edge(item.sense, point.edge)}"] / 100
+    # The source that follows the pin alone, for every pin
     try:
-        source = InputDriven(table, ramp, threshold)
-        start = -threshold * ramp - 0.1 * ramp
-        span = ramp + waveforms.PIN_SPAN * (model.delay + model.slew)
-        fit_input_driven(source, model.ceff, model.delay, model.slew, vdd, edges, start, span)
-        tail = float(max(pi.resistance * pi.far for pi in models))
-        span += waveforms.POLE_SPAN * tail
-        times = start + span / STEPS * np.arange(STEPS + 1)
-        pins = [stepped_pin(source.function(times), pi, vdd, start + source.shift, span) for pi in models]
+        plain = replace(output, table=None)
+        found["pin"] = (drive.load_waveforms(item, models[0], loads, plain, model.ceff, model.delay, model.slew, vdd,
+                                             edges, header), None, None)
+    except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
+        found["pin"] = ([], miss.rule, miss.detail)
+
+    # (a) from the DC table, fitted at Ceff, for every pin
+    try:
+        pins = follower.pins(item, header, output.table, models, model.ceff, model.delay, model.slew, vdd, edges)
         found["dc"] = (figures_from(item, parts, pins, edges), None, None)
     except waveforms.LoadMiss as miss:
         found["dc"] = ([], miss.rule, miss.detail)
@@ -299,22 +169,13 @@ def study(workers, progress=print, only=None):
                  for key, item in items.items()}
         progress(f"models of {len(tasks)} states")
         models = pooled(_model, tasks, workers, "models done", progress)
-        tables = {}
-        progress("DC tables over input and output voltage")
-        jobs = {}
-        for key, item in items.items():
-            jobs.setdefault((item.point.corner, item.point.driver, item.point.pin, key[1], item.point.edge,
-                             str(item.states[0])), []).append(key)
-        for keys, result in zip(jobs.values(), runner.run([dc_job(kit, items[keys[0]]) for keys in jobs.values()])):
-            for key in keys:
-                tables[key] = dc_table(result, items[key], kit.corner(items[key].point.corner).vdd)
         runs = {}
         with_ceff = [key for key in items if models[key].ceff is not None]
         progress(f"{len(with_ceff)} runs into Ceff with the output's waveform")
         for key, result in zip(with_ceff, runner.run([trajectory_job(kit, items[key], models[key].ceff)
                                                       for key in with_ceff])):
             runs[key] = result
-    candidate_tasks = {key: tasks[key] + (models[key], runs.get(key), tables[key]) for key in items}
+    candidate_tasks = {key: tasks[key] + (models[key], runs.get(key)) for key in items}
     progress(f"driver candidates of {len(candidate_tasks)} states")
     found = pooled(_candidates, candidate_tasks, workers, "states done", progress)
     merged = {key: (models[key], found[key], 0.0) for key in items}
@@ -336,8 +197,8 @@ def text(recorded, tables, revision):
         "cell takes its whole DC transfer, so its output stage sees its first stage at DC. (b) takes the output "
         "current of ASKEW's own run at the point's slew into Ceff, the current that CCS tables would hold at that "
         "point, and either scales it by the DC current at the pin over the DC current at that run's output, or "
-        "drives the pin with it whatever the pin's voltage. (b) thus needs no interpolation between table runs, so "
-        "it is the best that CCS tables could do.",
+        "drives the pin with it whatever the pin's voltage. (b) thus carries no error of interpolation between "
+        "table runs.",
         "",
         "| driver current | " + " | ".join(f"load slew claims at {corner}" for corner in corners)
         + " | load delay claims | receiver slews within the bound | receiver delays within the bound |",

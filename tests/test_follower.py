@@ -1,0 +1,146 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from askew import ceff, characteristic, drive, follower
+from askew.characterise import CharacterisationError, nldm_job
+from askew.ceff import Thresholds
+from askew.follower import FollowerMiss, InputDriven, InputTable, fit, lumped_figures, stepped_pin
+from askew.loads import Waveform
+from askew.pimodel import PiModel
+from askew.points import state_outputs
+from askew.runner import Runner
+from askew.written import WrittenLibrary
+
+FEMTO, PICO, VDD = 1e-15, 1e-12, 1.2
+CORNER = "typ_1p20V_25C"
+
+
+def table(rows):
+    rows = np.asarray(rows, dtype=float)
+    return InputTable("test", np.linspace(0.0, 1.0, len(rows)), np.linspace(0.0, 1.0, len(rows[0])), rows)
+
+
+def test_a_constant_current_into_one_capacitor_is_a_ramp():
+    pin = stepped_pin(lambda number, u: 0.2e-3, PiModel(50 * FEMTO, 0.0, 0.0), VDD, -10 * PICO, 400 * PICO, 4000)
+    # 0.2 mA into 50 fF moves 1.2 V in 300 ps
+    assert pin.crossing(0.5) == pytest.approx(-10 * PICO + 150 * PICO, rel=1e-9)
+
+
+def test_a_constant_current_into_a_pi_model_against_the_two_pole_solution():
+    near, resistance, far, current = 20 * FEMTO, 1e3, 80 * FEMTO, 0.3e-3
+    pin = stepped_pin(lambda number, u: current, PiModel(near, resistance, far), VDD, 0.0, 100 * PICO, 2000)
+    total, tau = near + far, resistance * near * far / (near + far)
+    hand = (current * pin.time / total + current * resistance * far ** 2 / total ** 2 * -np.expm1(-pin.time / tau))
+    inside = hand / VDD < 1
+    print(f"largest difference {np.max(np.abs(pin.progress - hand / VDD)[inside]):.1e}")
+    assert np.max(np.abs(pin.progress - hand / VDD)[inside]) < 1e-12
+
+
+def test_a_pin_without_capacitance_is_refused():
+    with pytest.raises(FollowerMiss, match="pin without capacitance"):
+        stepped_pin(lambda number, u: 1e-3, PiModel(0.0, 100.0, 80 * FEMTO), VDD, 0.0, 100 * PICO, 100)
+
+
+def test_the_current_is_bilinear_between_rows_in_the_sources_frame():
+    source = InputDriven(table([[0.0, 0.0, 0.0], [2e-4, 1e-4, 0.0], [4e-4, 3e-4, 0.0]]), ramp=100 * PICO,
+                         threshold=0.5)
+    # At t = 0 the input is halfway, on the middle row; 25 ps later it is halfway between rows two and three
+    current = source.function(np.array([0.0, 25 * PICO, 1e-9]))
+    assert current(0, 0.25) == pytest.approx(1.5e-4)
+    assert current(1, 0.25) == pytest.approx(1.5e-4 + 0.5 * (3.5e-4 - 1.5e-4))
+    assert current(2, 0.5) == pytest.approx(3e-4)
+
+
+def test_the_fit_of_a_constant_current_against_the_hand_calculation():
+    current = 0.2e-3
+    source = InputDriven(table([[current] * 3] * 3), ramp=50 * PICO, threshold=0.5)
+    edges, capacitance = Thresholds(0.2, 0.8, 0.5), 40 * FEMTO
+    slew, delay = 150 * PICO, 90 * PICO
+    scale = fit(source, capacitance, delay, slew, VDD, edges, -100 * PICO, 2000 * PICO)
+    # A current k I moves 60% of the swing in the slew, and the shift puts 50% at the delay
+    assert scale == pytest.approx(0.6 * capacitance * VDD / (current * slew), rel=1e-4)
+    middle, found = lumped_figures(source, capacitance, VDD, -100 * PICO, 2000 * PICO, edges)
+    assert middle + source.shift == pytest.approx(delay, rel=1e-4) and found == pytest.approx(slew, rel=1e-4)
+
+
+def test_a_slew_that_no_scale_reaches_is_a_miss():
+    source = InputDriven(table([[0.2e-3] * 3] * 3), ramp=50 * PICO, threshold=0.5)
+    with pytest.raises(FollowerMiss, match="no scale"):
+        fit(source, 40 * FEMTO, 90 * PICO, 0.01 * PICO, VDD, Thresholds(0.2, 0.8, 0.5), -100 * PICO, 2000 * PICO)
+
+
+class Made:
+    label, edge = "inv_2 A", "rise"
+
+
+class Cell:
+    output = "Y"
+
+
+def swept(rows, columns, voltage=None):
+    voltage = np.tile(np.linspace(0.0, VDD, columns), rows) if voltage is None else voltage
+    return {"vectors": {"v(y)": voltage, "i(vout)": np.repeat(np.arange(rows, dtype=float), columns)}}
+
+
+def test_a_table_that_is_short_missing_or_not_monotonic_fails_and_a_falling_input_reverses_its_rows():
+    rows, columns = follower.INPUTS + 1, characteristic.STEPS + 1
+    with pytest.raises(CharacterisationError, match="does not hold"):
+        follower.read_table(swept(3, 10), Made(), Cell(), "negative_unate", VDD)
+    with pytest.raises(CharacterisationError, match="no vectors"):
+        follower.read_table({}, Made(), Cell(), "negative_unate", VDD)
+    backwards = np.tile(np.linspace(VDD, 0.0, columns), rows)
+    with pytest.raises(CharacterisationError, match="does not rise"):
+        follower.read_table(swept(rows, columns, backwards), Made(), Cell(), "negative_unate", VDD)
+
+    # A rising output of an inverting cell follows a falling input, so the last swept row comes first
+    found = follower.read_table(swept(rows, columns), Made(), Cell(), "negative_unate", VDD)
+    assert found.current[0][0] == rows - 1 and found.current[-1][0] == 0
+    found = follower.read_table(swept(rows, columns), Made(), Cell(), "positive_unate", VDD)
+    assert found.current[0][0] == 0
+
+
+def test_the_pin_against_a_second_simulation_of_the_cell_into_the_pi_model(kit, tmp_path):
+    # The second simulation: the cell's own transistors drive the pi model as a circuit at the same input slew
+    library = WrittenLibrary()
+    point = drive.Point(CORNER, "sg13g2_inv_2", "A", "", "fall", 0.9, "metal2_1mm")
+    item = drive.setting(kit, library, point)
+    header, corner = kit.header(CORNER), kit.corner(CORNER)
+    pi = PiModel(20 * FEMTO, 2000.0, 40 * FEMTO)
+    with Runner(kit, folder=str(tmp_path / "run"), cache_folder=None, workers=1) as runner:
+        output = state_outputs(kit, {0: item}, runner)[0][0]
+        job = nldm_job(kit, corner, header, item.kit_cell, "A", item.states[0], item.sense, "fall", 0.9, 0.06)
+        lines = [line for line in job.text.splitlines() if not line.startswith("Cload")]
+        out = item.kit_cell.output
+        lines[lines.index(".control"):lines.index(".control")] = [
+            f"Cnear {out} 0 {float(pi.near)!r}", f"Rpi {out} farnode {float(pi.resistance)!r}",
+            f"Cfar farnode 0 {float(pi.far)!r}"]
+        lines[lines.index(".endc"):lines.index(".endc")] = [f"let vout = v({out.lower()})"]
+        circuit = replace(job, text="\n".join(lines) + "\n", family=f"{job.family} pi", vectors=("time", "vout"),
+                          alters={}, readback={}, retry=None)
+        result, = runner.run([circuit])
+    time = np.asarray(result["vectors"]["time"]) - result["measures"]["tin"]
+    progress = 1 - np.asarray(result["vectors"]["vout"]) / corner.vdd
+    grid = np.linspace(time[0], time[-1], 40001)
+    real = Waveform(start=grid[0], step=grid[1] - grid[0], progress=np.interp(grid, time, progress))
+
+    # The model at the Ceff of the same pi model, fitted to the written table
+    edges = drive.thresholds(header, "fall")
+    written = item.written
+    delay = lambda load: item.arc.delay("fall").at(0.9, load / written.cap_unit) * written.time_unit
+    slew = lambda load: item.arc.transition("fall").at(0.9, load / written.cap_unit) * written.time_unit
+    capacitance = ceff.effective_capacitance(output, pi, delay, slew, corner.vdd, edges).ceff
+    pin, = follower.pins(item, header, output.table, [pi], capacitance, delay(capacitance),
+                              slew(capacitance), corner.vdd, edges)
+
+    def spans(waveform):
+        times = [waveform.crossing(level) for level in (0.2, 0.5, 0.8)]
+        return times[1] - times[0], times[2] - times[1]
+    model, measured = spans(pin), spans(real)
+    present = spans(drive.present_pin(ceff.fit_source(output, capacitance, delay(capacitance), slew(capacitance),
+                                                      corner.vdd, edges), pi, edges))
+    print(f"20% to 50% {model[0] / PICO:.2f} ps against {measured[0] / PICO:.2f} ps, 50% to 80% "
+          f"{model[1] / PICO:.2f} ps against {measured[1] / PICO:.2f} ps in the circuit; the source that follows "
+          f"the pin alone gives {present[0] / PICO:.2f} ps and {present[1] / PICO:.2f} ps")
+    assert model == pytest.approx(measured, rel=0.03)
