@@ -1,6 +1,5 @@
 # Driver current that follows the input
 
-import bisect
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -12,10 +11,11 @@ from .characterise import CharacterisationError, edges as input_edge
 from .loads import PIN_SPAN, POLE_SPAN, LoadMiss, Waveform
 
 INPUTS = 48
-STEPS = 20000
-LUMPED_STEPS = 8000
-# Bracket of the scale on the DC current in the fit to the table
+STEPS = 8000
+LUMPED_STEPS = 2000
+# Range of the scale on the DC current in the fit to the table, and the steps that look for a bracket in it
 SCALES = (0.05, 20.0)
+BRACKET_STEPS = 8
 
 
 class FollowerMiss(LoadMiss):
@@ -66,6 +66,8 @@ def read_table(result, made, cell, sense, vdd):
         progress, current = 1 - voltage[0] / vdd, -current
     if np.any(np.diff(progress) <= 0) or abs(progress[0]) > 1e-9 or abs(progress[-1] - 1) > 1e-9:
         raise CharacterisationError(f"{made.label}: the DC table's output does not rise from rail to rail")
+    if not np.allclose(np.diff(progress), 1 / (columns - 1), rtol=1e-6):
+        raise CharacterisationError(f"{made.label}: the DC table's output does not lie on a uniform grid")
 
     # Order the rows by the input's progress along its own edge
     if input_edge(sense, made.edge) == "fall":
@@ -91,17 +93,18 @@ class InputDriven:
         index = np.clip(np.searchsorted(self.inputs, progress, side="right") - 1, 0, len(self.inputs) - 2)
         share = ((progress - self.inputs[index]) / (self.inputs[index + 1] - self.inputs[index])).tolist()
         index = index.tolist()
-        rows, columns, scale = self.rows, self.progress, self.scale
-        last = len(columns) - 2
+        rows, scale = self.rows, self.scale
+        last = len(self.progress) - 1
 
+        # The output's progress lies on a uniform grid, so its column is found by arithmetic
         def current(number, u):
-            u = min(max(u, 0.0), 1.0)
-            column = min(max(bisect.bisect_right(columns, u) - 1, 0), last)
-            weight = (u - columns[column]) / (columns[column + 1] - columns[column])
-            low, high = rows[index[number]], rows[index[number] + 1]
+            place = u * last
+            column = int(place) if 0.0 < place < last else (0 if place <= 0.0 else last - 1)
+            weight = place - column if 0.0 < place < last else (0.0 if place <= 0.0 else 1.0)
+            low, high, part = rows[index[number]], rows[index[number] + 1], share[number]
             below = low[column] + weight * (low[column + 1] - low[column])
             above = high[column] + weight * (high[column + 1] - high[column])
-            return scale * (below + share[number] * (above - below))
+            return scale * (below + part * (above - below))
         return current
 
 
@@ -118,7 +121,11 @@ def stepper(pi, vdd, step):
 
 
 def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
-    """The pin's progress when current(n, pin) drives the pi model from start over span seconds."""
+    """The pin's progress when current(n, pin) drives the pi model from start over span seconds.
+
+    Each step is exact for the pi model with the current held at the mean of its value at the step's start and at
+    the predicted end, which keeps the scheme second order in the step.
+    """
     if not float(pi.near) > 0:
         raise FollowerMiss("pin without capacitance", "a current source cannot drive a pin whose near C is zero")
     step = span / steps
@@ -126,8 +133,10 @@ def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
     pin = lag = 0.0
     found = [0.0]
     for number in range(steps):
-        drive = current(number, pin)
-        pin, lag = pin_pin * pin + pin_lag * lag + pin_in * drive, lag_pin * pin + lag_lag * lag + lag_in * drive
+        now = current(number, pin)
+        held = pin_pin * pin + pin_lag * lag
+        drive = 0.5 * (now + current(number + 1, held + pin_in * now))
+        pin, lag = held + pin_in * drive, lag_pin * pin + lag_lag * lag + lag_in * drive
         found.append(pin)
     return Waveform(start=start, step=step, progress=np.minimum(np.array(found), 1.0))
 
@@ -145,7 +154,10 @@ def lumped_figures(source, capacitance, vdd, start, span, edges):
 def fit(source, capacitance, delay, slew, vdd, edges, start, span):
     """k by the table slew at Ceff, then the shift by its delay.
 
-    The span of each trial grows as k falls below 1, so that a weak trial still crosses every threshold.
+    The slew falls about as 1 / k where the current limits it, so the bracket is looked for from k = 1 by that
+    ratio, at least 1.25 and squared at every further step, because a slew that the input ramp limits moves little
+    with k. Brent's method then closes in. The span of each trial grows as k falls below 1, so that a weak trial
+    still crosses every threshold.
     """
     def excess(scale):
         source.scale = scale
@@ -153,9 +165,19 @@ def fit(source, capacitance, delay, slew, vdd, edges, start, span):
 
     low, high = SCALES
     try:
-        if excess(low) * excess(high) > 0:
+        scale, found = 1.0, excess(1.0)
+        ratio = (found + slew) / slew
+        factor = max(ratio, 1.25) if found > 0 else min(ratio, 0.8)
+        trial = value = None
+        for _ in range(BRACKET_STEPS):
+            trial = min(max(scale * factor, low), high)
+            value = excess(trial)
+            if value * found <= 0 or trial in (low, high):
+                break
+            scale, found, factor = trial, value, factor * factor
+        if value is None or value * found > 0:
             raise FollowerMiss("input fit", f"no scale from {low} to {high} reaches the table slew")
-        source.scale = brentq(excess, low, high, rtol=1e-6)
+        source.scale = brentq(excess, min(scale, trial), max(scale, trial), rtol=1e-6)
     except LoadMiss as miss:
         if isinstance(miss, FollowerMiss):
             raise

@@ -93,6 +93,9 @@ def test_a_table_that_is_short_missing_or_not_monotonic_fails_and_a_falling_inpu
     backwards = np.tile(np.linspace(VDD, 0.0, columns), rows)
     with pytest.raises(CharacterisationError, match="does not rise"):
         follower.read_table(swept(rows, columns, backwards), Made(), Cell(), "negative_unate", VDD)
+    bent = np.tile(VDD * np.linspace(0.0, 1.0, columns) ** 2, rows)
+    with pytest.raises(CharacterisationError, match="uniform grid"):
+        follower.read_table(swept(rows, columns, bent), Made(), Cell(), "negative_unate", VDD)
 
     # A rising output of an inverting cell follows a falling input, so the last swept row comes first
     found = follower.read_table(swept(rows, columns), Made(), Cell(), "negative_unate", VDD)
@@ -144,3 +147,16 @@ def test_the_pin_against_a_second_simulation_of_the_cell_into_the_pi_model(kit, 
           f"{model[1] / PICO:.2f} ps against {measured[1] / PICO:.2f} ps in the circuit; the source that follows "
           f"the pin alone gives {present[0] / PICO:.2f} ps and {present[1] / PICO:.2f} ps")
     assert model == pytest.approx(measured, rel=0.03)
+
+
+@pytest.mark.parametrize("needed, reached", [(19.5, True), (20.5, False), (0.052, True), (0.048, False)])
+def test_a_scale_just_inside_or_past_either_end_of_its_range(needed, reached):
+    current, capacitance = 0.2e-3, 40 * FEMTO
+    source = InputDriven(table([[current] * 3] * 3), ramp=50 * PICO, threshold=0.5)
+    slew = 0.6 * capacitance * VDD / (current * needed)
+    arguments = (source, capacitance, 90 * PICO, slew, VDD, Thresholds(0.2, 0.8, 0.5), -100 * PICO, 2000 * PICO)
+    if reached:
+        assert fit(*arguments) == pytest.approx(needed, rel=1e-4)
+    else:
+        with pytest.raises(FollowerMiss, match="no scale"):
+            fit(*arguments)
