@@ -638,12 +638,15 @@ holds the two findings that the resistive-line work covers; the rows keep the pl
      - The receiver windows and both driver currents that follow the input come before the next release, which
        waits until the load-slew claims are decided. The resistive-line points come first, so that the
        load-slew candidates are judged on them too.
-     - In part. The receiver windows were measured as a whole against ``receiver_capacitance1`` and ``2``
-       on every point of the record, and were kept because they hold more load-slew claims (report Receiver
-       models of the load waveforms). ``tests/test_windows.py`` checks the windows of sg13g2_inv_2 A against a
-       circuit integrator, and ``tests/test_loads.py`` the slew through two windows against a hand calculation.
-       The driver currents that follow the input are not built yet. No release is cut while
-       ``signoff/pending`` holds a row.
+     - The receiver windows were measured as a whole against ``receiver_capacitance1`` and ``2`` on every
+       point of the record, and were kept because they hold more load-slew claims. Both driver currents that
+       follow the input, the DC table driven by the input ramp and the current of ASKEW's own run into Ceff,
+       were measured the same way. Neither holds a load-slew claim, and the DC table now gives the delay's pin
+       because it holds more load-delay claims (report Receiver models of the load waveforms).
+       ``tests/test_windows.py`` checks the windows of sg13g2_inv_2 A against a circuit integrator,
+       ``tests/test_loads.py`` the slew through two windows against a hand calculation, and
+       ``tests/test_follower.py`` the pin of the DC table against the cell driving a pi model in a second deck.
+       No release is cut while ``signoff/pending`` holds a row.
 
 Review of CI on a record
 ------------------------
