@@ -630,7 +630,7 @@ def candidate_models(item, header, vdd, output):
         made.match = result.delay_match
         try:
             made.loads = drive.load_waveforms(item, pi, loads, output, capacitance, made.delay, made.slew, vdd,
-                                              thresholds)
+                                              thresholds, header)
         except (waveforms.LoadMiss, CeffMiss) as miss:
             made.load_rule, made.load_detail = miss.rule, miss.detail
         found.append(made)

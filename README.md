@@ -225,11 +225,13 @@ The resistive-line places added 272 points, and the renewal that ran them in ngs
 
 Almost every Ceff claim misses at 0.05 ns into the line four times as resistive as its driver, by up to +87%, and the driver delay follows it. `python -m askew.studies.ceff_split` splits the error on the 464 side states of the lists' resistive-line points (report Ceff driver candidates, the split on the resistive lines). ngspice's own driver current, taken through a source of zero volts at the pin, balances into the full net within -9.7% of the equivalent capacitor (median -2.1%), and into the PVL driving-point model within -10.1% (median -2.3%). Into the pi model the same current lands +13% (20 kohm) and +23% (50 kohm) high at the median and up to +87%, so the pi model causes most of the error on the most resistive lines. ASKEW's source into the driving-point model still misses 5% at 129 states (worst +21.6%), because its current, which follows the pin voltage alone, differs from ngspice's by 45% of the mean current (RMS, median). The charge balance and the delay match into the driving-point model were each run as a whole model on all 6222 points. Each holds 68 claims that the written model does not, and loses 19 that it holds (Ceff 23, driver delay 64, load delay 102 and load slew 3 claims), so neither was adopted, and Ceff stays the charge balance into the pi model.
 
-#### Claims on the slew windows
+#### Claims on the slew windows and the delay's pin
 
-The renewal on the slew windows ran the model at every point and the runs into Ceff and the searches afresh, 13,427 runs in 725 s on eight workers (record key 9cb283cfd54e86fe). Ceff, driver delay and load delay hold the same 6, 26 and 108 claims, because the delay still takes every receiver at `receiver_capacitance1`. Load slew holds 4 claims where it held 3: the windows gain four (slow_1p08V_125C sg13g2_mux2_2 S falling in both states, sg13g2_xnor2_1 B[A] falling, typ_1p20V_25C sg13g2_mux2_2 S[A0&!A1] falling) and lose three (sg13g2_mux2_2 A0 falling at slow_1p08V_125C, and A0 and A1 falling at typ_1p20V_25C). Over the receivers of the whole record, the windows put 9246 of 14,237 load slews within the bound, against 5813 for `receiver_capacitance1` and `2` (report Receiver models of the load waveforms).
+The renewal on the slew windows ran the model at every point and the runs into Ceff and the searches afresh, 13,427 runs in 725 s on eight workers (record key 9cb283cfd54e86fe). Ceff, driver delay and load delay held the same 6, 26 and 108 claims, because the delay still takes every receiver at `receiver_capacitance1`. Load slew held 4 claims where it held 3: the windows gain four (slow_1p08V_125C sg13g2_mux2_2 S falling in both states, sg13g2_xnor2_1 B[A] falling, typ_1p20V_25C sg13g2_mux2_2 S[A0&!A1] falling) and lose three (sg13g2_mux2_2 A0 falling at slow_1p08V_125C, and A0 and A1 falling at typ_1p20V_25C). Over the receivers of the whole record, the windows put 9246 of 14,237 load slews within the bound, against 5813 for `receiver_capacitance1` and `2` (report Receiver models of the load waveforms).
 
-The split on the loads list (the same report, run at commit 2f1927c) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's pin lies within 3.1 ps of ngspice's 50% time at the median of every class, but its time from 50% to 80% of the edge ranges from -42% to +126%. A driver current that follows the input is the remedy that the architecture names, and it is not built yet (`part:input_following_driver` in `signoff/pending`).
+The renewal with the delay's pin from the current that follows the input simulated 13,571 runs in 1105 s on eight workers (record key 323d9508b78f2246). Ceff, driver delay and load slew hold the same 6, 26 and 4 claims, and load delay holds 128 where it held 108. It gains 30 claims and loses 10, every one of them a two-stage cell (sg13g2_buf_8 A at slow_1p08V_125C and typ_1p20V_25C, sg13g2_mux2_2 A0 and A1 falling at every corner) at 0.05 ns into a resistive line, 5.2% to 6.4% long. Such a cell takes its whole DC transfer, in which its output stage sees its first stage at DC.
+
+The split on the loads list (the same report) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's slew pins lie within 3.1 ps of ngspice's 50% time at the median of every class, but their time from 50% to 80% of the edge ranges from -42% to +126%. Neither current that follows the input holds a load-slew claim on the record, so the slew's pins stay with the source.
 
 ### OpenSTA beside ASKEW
 
