@@ -231,7 +231,7 @@ The renewal on the slew windows ran the model at every point and the runs into C
 
 The renewal with the delay's pin from the current that follows the input simulated 13,571 runs in 1105 s on eight workers (record key 323d9508b78f2246). Ceff, driver delay and load slew hold the same 6, 26 and 4 claims, and load delay holds 128 where it held 108. It gains 30 claims and loses 10, every one of them a two-stage cell (sg13g2_buf_8 A at slow_1p08V_125C and typ_1p20V_25C, sg13g2_mux2_2 A0 and A1 falling at every corner) at 0.05 ns into a resistive line, 5.2% to 6.4% long. Such a cell takes its whole DC transfer, in which its output stage sees its first stage at DC.
 
-The split on the loads list (the same report) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's slew pins lie within 3.1 ps of ngspice's 50% time at the median of every class, but their time from 50% to 80% of the edge ranges from -42% to +126%. Neither current that follows the input holds a load-slew claim on the record, so the slew's pins stay with the source.
+The split on the loads list (the same report) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's delay pin lies within 2.3 ps of ngspice's 50% time at the median of every class, but the slew pins' time from 50% to 80% of the edge ranges from -42% to +126%. Neither current that follows the input holds a load-slew claim on the record, so the slew's pins stay with the source.
 
 ### OpenSTA beside ASKEW
 
