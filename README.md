@@ -144,7 +144,7 @@ The same current source, fitted at Ceff, drives the pi model of the net, which g
 
 Each receiver takes its `receiver_capacitance1` up to its own 50% point for the delay. The slew is taken from two more responses, each with every receiver at its capacitance over one half of the slew window: from the slew's first threshold to 50% of the swing, and from 50% to its last threshold. The slew is the time from the first threshold to 50% on the first of these and from 50% to the last threshold on the second, on either edge, because ASKEW works in progress along the edge. Each set of loads drives its own pi model, so a receiver close to the pin changes the pin's waveform too. The window capacitances are ASKEW's own data beside the Liberty: `askew windows` runs a ramp into every input pin of every modelled cell in its named receiver state, with its output on the smallest table load, at each edge and input slew of the kit's tables, and writes the input charge over each half of the window divided by that half's swing to `libs/CORNER/windows.csv`. They are looked up at the driver's table transition into the whole net, as `receiver_capacitance1` is. `receiver_capacitance2` counts the charge from 50% to 100% of the swing, which the slew does not see: on sg13g2_inv_2 A at typ_1p20V_25C and 0.174 ns the window from 50% to 80% holds 10.56 fF, and an integrator of the input current in a second deck agrees to 0.002 fF on both edges (`tests/test_windows.py`). The study `python -m askew.studies.load_candidates` sets the windows beside `receiver_capacitance1` and `2`, and beside the windows taken at each receiver's own modelled slew, on every point of the record, and writes `reports/load_candidates.md`.
 
-The delay's pin waveform comes from a current that follows the input (`askew/follower.py`). One nested DC sweep for each arc, side state and edge gives the cell's output current over the switching input's voltage (49 levels) and the output's (241 levels), with the side inputs at the state. The input ramp of the point's slew drives that table, and the current is scaled by k and shifted in time by s so that it reproduces the written table's slew and delay into Ceff. The fit takes k by Brent's method between 0.05 and 20, and a slew that no k reaches is a miss. The two-state pi model is stepped exactly over 8000 steps, with the current held at the mean of its value at each step's start and at the predicted end. A two-stage cell takes its whole DC transfer, so its output stage sees its first stage at DC. The slew's two pin waveforms stay with the source min(I, Idc(u)), because that holds more load-slew claims.
+The delay's pin waveform comes from a current that follows the input (`askew/follower.py`). One nested DC sweep for each arc, side state and edge gives the cell's output current over the switching input's voltage (49 levels) and the output's (241 levels), with the side inputs at the state. The input ramp of the point's slew drives that table, and the current is scaled by k and shifted in time by s so that it reproduces the written table's slew and delay into Ceff. The fit looks for a bracket of k from 1 by the ratio of the slews, within 0.05 to 20, and closes in by Brent's method, and a slew that no k in that range reaches is a miss. The two-state pi model is stepped exactly over 8000 steps, with the current held at the mean of its value at each step's start and at the predicted end. A two-stage cell takes its whole DC transfer, so its output stage sees its first stage at DC. The slew's two pin waveforms stay with the source min(I, Idc(u)), because that holds more load-slew claims.
 
 The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input, run at commit af348d7). Two currents were set against the source, each for every pin. One is (a), the DC table driven by the input ramp. The other is (b), the output current of ASKEW's own run at the point's slew into Ceff, either scaled by Idc at the pin over Idc at that run's output, or driving the pin whatever its voltage. (b) stands for CCS tables without their error of interpolation. Neither holds a single load-slew claim where the source holds 4. For load delays, (a) holds 125 claims and the scaled (b) all 138, against 108 for the source. The delay takes pin 0 alone and the slew pins 1 and 2 alone, so the chosen mix has exactly the load delays of (a) and the load slews of the source from the same runs. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write. Into a pi model of 20 fF, 2 kohm and 40 fF behind sg13g2_inv_2 A falling at 0.9 ns, (a) gives 147.42 ps from 20% to 50% and 112.38 ps from 50% to 80%. The cell's own transistors in a second deck give 147.18 ps and 112.55 ps, and the source 144.32 ps and 151.19 ps (`tests/test_follower.py`).
 
