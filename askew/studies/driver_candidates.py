@@ -5,16 +5,14 @@ import sys
 from dataclasses import replace
 
 import numpy as np
-from .. import ceff, drive, follower, pimodel, record
+from .. import ceff, drive, follower, pimodel
 from .. import loads as waveforms
 from ..characterise import nldm_job
 from ..follower import stepped_pin
 from ..cli import commit
-from ..kit import Kit
 from ..points import state_outputs
 from ..runner import Runner, default_workers
-from ..written import WrittenLibrary
-from .load_candidates import REPORT, candidate_outcomes, pooled, put_section, tallies
+from .load_candidates import REPORT, candidate_outcomes, pooled, put_section, recorded_states, tallies
 
 COMMAND = "python -m askew.studies.driver_candidates"
 HEAD = "## Driver currents that follow the input"
@@ -155,14 +153,7 @@ def _model(task):
 
 def study(workers, progress=print, only=None):
     """Every candidate on every point of the record that has a Ceff, or on the points of only."""
-    kit, library = Kit(), WrittenLibrary()
-    recorded = record.read()
-    points, _ = record.gate_lists(library)
-    outcomes = record.outcomes(recorded, points)
-    chosen = [index for index, outcome in enumerate(outcomes) if outcome.model and outcome.model.ceff is not None
-              and (only is None or outcome.point.key in only)]
-    settings = {index: drive.setting(kit, library, outcomes[index].point) for index in chosen}
-    items = drive.by_state(settings)
+    kit, library, recorded, _, outcomes, chosen, items = recorded_states(only)
     with Runner(kit, folder="build/run", cache_folder="build/cache", workers=workers) as runner:
         outputs = state_outputs(kit, items, runner, progress)
         tasks = {key: (item, kit.header(item.point.corner), kit.corner(item.point.corner).vdd, outputs[key][0])

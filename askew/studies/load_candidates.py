@@ -97,14 +97,21 @@ def pooled(function, tasks, workers, label, progress=print):
     return found
 
 
-def study(workers, progress=print):
+def recorded_states(only=None):
+    """The record's outcomes of every point of the lists, the indices of those with a Ceff (or of those among
+    only), and each side state of them by its key."""
     kit, library = Kit(), WrittenLibrary()
     recorded = record.read()
     points, _ = record.gate_lists(library)
     outcomes = record.outcomes(recorded, points)
-    chosen = [index for index, outcome in enumerate(outcomes) if outcome.model and outcome.model.ceff is not None]
-    settings = {index: drive.setting(kit, library, outcomes[index].point) for index in chosen}
-    items = drive.by_state(settings)
+    chosen = [index for index, outcome in enumerate(outcomes) if outcome.model and outcome.model.ceff is not None
+              and (only is None or outcome.point.key in only)]
+    items = drive.by_state({index: drive.setting(kit, library, outcomes[index].point) for index in chosen})
+    return kit, library, recorded, points, outcomes, chosen, items
+
+
+def study(workers, progress=print):
+    kit, library, _, points, outcomes, chosen, items = recorded_states()
     with Runner(kit, folder="build/run", cache_folder="build/cache", workers=workers) as runner:
         outputs = state_outputs(kit, items, runner, progress)
     tasks = {key: (item, kit.header(item.point.corner), kit.corner(item.point.corner).vdd, outputs[key][0])
