@@ -183,16 +183,18 @@ def load_figures(net, parts, receiver, pins, thresholds, shared=None):
     """Delay (from the delay frame's zero) and slew of a receiver, in seconds.
 
     parts are three sets of receiver loads, each with its pin waveform from the pi model with the same loads: the
-    delay's, and those of the slew window's first and second half. shared, where given, holds each part's
-    assembled net by its index, and is filled where a part has none yet. The slew is the time from the first threshold
-    to 50% on the second response and from 50% to the last threshold on the third. Thresholds are progress along
-    the edge, so the slew's later crossing is the one after the 50% point on either edge.
+    delay's, and those of the slew window's first and second half. A part takes an earlier part's response only
+    where both loads and pin waveform are the same, because the delay's pin may come from another current. shared,
+    where given, holds each part's assembled net by its index, and is filled where a part has none yet. The slew
+    is the time from the first threshold to 50% on the second response and from 50% to the last threshold on the
+    third. Thresholds are progress along the edge, so the slew's later crossing is the one after the 50% point on
+    either edge.
     """
     lower, middle, upper = thresholds.lower, thresholds.middle, thresholds.upper
     name = f"load {receiver}"
     responses, flags = [], []
     for index, (loads, pin) in enumerate(zip(parts, pins)):
-        same = [earlier for earlier in range(index) if parts[earlier] == loads]
+        same = [earlier for earlier in range(index) if parts[earlier] == loads and pins[earlier] is pin]
         if same:
             responses.append(responses[same[0]])
             continue

@@ -191,3 +191,16 @@ def test_every_receiver_and_order_shares_one_factored_net_per_set_of_loads(monke
     print(f"{len(made)} factorisations for {len(net.receivers)} receivers and two distinct sets of loads")
     assert len(made) == 2 and sorted(shared) == [0, 2]
     assert [(found.delay, found.slew) for found in together] == [(found.delay, found.slew) for found in alone]
+
+
+def test_a_part_with_the_delays_loads_but_its_own_pin_takes_its_own_response():
+    net = one_section(2e3, 0)
+    loads_at = {RECEIVER: Fraction(8, 10**15)}
+    step = 1 * PICO
+    slow = Waveform(start=0.0, step=step, progress=np.minimum(step * np.arange(4001) / (200 * PICO), 1.0))
+    fast = Waveform(start=0.0, step=step, progress=np.minimum(step * np.arange(4001) / (50 * PICO), 1.0))
+    thresholds = Thresholds(0.2, 0.8, 0.5)
+    mixed = loads.load_figures(net, (loads_at,) * 3, RECEIVER, [slow, fast, fast], thresholds)
+    alone = loads.load_figures(net, (loads_at,) * 3, RECEIVER, [fast] * 3, thresholds)
+    # The delay follows the slow pin and the slew the fast one, as if each part stood alone
+    assert mixed.slew == pytest.approx(alone.slew, rel=1e-9) and mixed.delay > alone.delay + 50 * PICO
