@@ -269,34 +269,47 @@ def present_pin(source, model, edges):
     return pin
 
 
-def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges, header=None):
+def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges, header):
     """Delay and slew of every receiver from the source fitted to a delay and slew at a capacitor.
 
     The source drives the pi model of the net with each set of receiver loads, the one of the delay (pi) and those
     of both halves of the slew window, so that a receiver near the pin changes the pin's waveform too. Where the
-    characteristic carries its DC table over the input's voltage too, the delay's pin waveform comes from the
-    current that follows the input ramp, fitted at the same capacitor, and the slew's stay with the source.
+    characteristic carries its DC table over the input's voltage too, the pin waveforms come from the current that
+    follows the input, fitted at the same capacitor. A cell with an output stage takes that current for the delay's
+    pin alone and keeps the source for the slew's, because a ramp at the stage's input gives too short a tail.
     """
-    source = ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
     parts = (found.delay, found.first, found.second)
-    models = [pi]
-    for loads in parts[1:]:
-        model = pimodel.reduce_net(item.net, loads).pi
-        if model is None:
-            raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their window capacitance")
-        models.append(model)
-    table = getattr(output, "table", None)
-    if table is not None and header is None:
-        raise GateError(f"{item.point.key}: the current that follows the input needs the library header")
-    pins = []
-    for index, model in enumerate(models):
-        same = [earlier for earlier in range(1, index) if parts[earlier] == parts[index]]
-        if same:
-            pins.append(pins[same[0]])
-        elif index == 0 and table is not None:
-            pins += follower.pins(item, header, table, [pi], capacitance, delay, slew, vdd, edges)
+    models = []
+    for index, loads in enumerate(parts):
+        same = [earlier for earlier in range(index) if parts[earlier] == loads]
+        if index == 0:
+            models.append(pi)
+        elif same:
+            models.append(models[same[0]])
         else:
-            pins.append(present_pin(source, model, edges))
+            model = pimodel.reduce_net(item.net, loads).pi
+            if model is None:
+                raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their window capacitance")
+            models.append(model)
+
+    # Take each distinct pi model's pin once, from the current that follows the input where it may
+    table = getattr(output, "table", None)
+    following = [table is not None and (index == 0 or table.stage is None) for index in range(len(models))]
+    source = None if all(following) else ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
+    wanted = {}
+    for index, model in enumerate(models):
+        wanted.setdefault((id(model), following[index]), (model, following[index]))
+    found_pins = {}
+    follows = [key for key, (_, follow) in wanted.items() if follow]
+    if follows:
+        made = follower.pins(item, header, table, [wanted[key][0] for key in follows], capacitance, delay, slew,
+                             vdd, edges)
+        found_pins.update(zip(follows, made))
+    for key, (model, follow) in wanted.items():
+        if not follow:
+            found_pins[key] = present_pin(source, model, edges)
+    pins = [found_pins[(id(model), following[index])] for index, model in enumerate(models)]
+
     found, shared = [], {}
     for receiver in item.receivers:
         figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges, shared)

@@ -1,5 +1,6 @@
 # Driver current that follows the input
 
+import re
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -9,13 +10,17 @@ from scipy.optimize import brentq
 from . import characteristic
 from .characterise import CharacterisationError, edges as input_edge
 from .loads import PIN_SPAN, POLE_SPAN, LoadMiss, Waveform
+from .pimodel import PiModel
 
 INPUTS = 48
 STEPS = 8000
 LUMPED_STEPS = 2000
-# Range of the scale on the DC current in the fit to the table, and the steps that look for a bracket in it
-SCALES = (0.05, 20.0)
-BRACKET_STEPS = 8
+# Range of the cell's own capacitance at its output in the fit to the table, as shares of the capacitor fitted at
+OWN_SHARES = (-0.5, 20.0)
+# Range of an output stage's input ramp in the fit, as shares of the cell's input ramp
+RAMP_SHARES = (1e-3, 20.0)
+# Stage deck's port and source on the output stage's input net
+STAGE_PORT = "stagein"
 
 
 class FollowerMiss(LoadMiss):
@@ -29,22 +34,78 @@ class InputTable:
     inputs: np.ndarray
     progress: np.ndarray
     current: np.ndarray
+    # The output stage's input net where the rows follow it in place of the cell's input
+    stage: str | None = None
+
+
+# The output stage
+
+@dataclass
+class Stage:
+    net: str
+    subcircuit: str
+
+
+def output_stage(text, cell):
+    """The output stage of a cell whose output is driven by an inverter of one internal net, or None.
+
+    The stage is returned as a copy of the cell's subcircuit with that net as one more port, so that a deck can hold
+    the net at a voltage. A subcircuit that is missing or holds a garbled device line fails.
+    """
+    match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise CharacterisationError(f"{cell.name}: no subcircuit of that name in the cell netlist")
+    ports = match.group(1).split()
+    devices = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    gates, rails = set(), set()
+    for line in devices:
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0].upper() not in "XM":
+            raise CharacterisationError(f"{cell.name}: garbled device line in the cell netlist: {line}")
+        drain, gate, source = fields[1:4]
+        if cell.output in (drain, source):
+            gates.add(gate)
+            rails.add(source if drain == cell.output else drain)
+    if not gates:
+        raise CharacterisationError(f"{cell.name}: no device of the cell netlist reaches output {cell.output}")
+    supplies = {port for port in ports if port.upper() in ("VDD", "VSS")}
+    if len(gates) != 1 or gates & set(ports) or not rails <= supplies:
+        return None
+    net, = gates
+    body = "\n".join(devices)
+    return Stage(net, f".subckt {cell.name}_stage {' '.join(ports)} {net}\n{body}\n.ends")
 
 
 # The DC table over input and output voltage
 
-def table_job(job, vdd):
-    """The DC characteristic's job with the switching input swept too, in an outer loop."""
+def table_job(job, vdd, cell, stage=None):
+    """The DC characteristic's job with the switching input swept too, in an outer loop; for a cell with an output
+    stage, its input net is swept in place of the cell's input, with a copy of the cell that has the net as a
+    port."""
     lines = job.text.splitlines()
     sweep = [number for number, line in enumerate(lines) if line.startswith("dc vout")]
     if len(sweep) != 1:
         raise CharacterisationError(f"{job.label}: the DC deck has {len(sweep)} sweeps of the output")
-    lines[sweep[0]] += f" vin 0.0 {vdd!r} {vdd / INPUTS!r}"
-    return replace(job, deck=f"{job.deck} input", family=f"{job.family} input", text="\n".join(lines) + "\n")
+    if stage is None:
+        lines[sweep[0]] += f" vin 0.0 {vdd!r} {vdd / INPUTS!r}"
+        return replace(job, deck=f"{job.deck} input", family=f"{job.family} input", text="\n".join(lines) + "\n")
+
+    # Hold the stage's input net with its own source, through the copy of the cell
+    includes = [number for number, line in enumerate(lines) if line.startswith(".include")]
+    instances = [number for number, line in enumerate(lines) if line.startswith("X1 ")]
+    if len(includes) != 1 or len(instances) != 1 or not lines[instances[0]].endswith(f" {cell.name}"):
+        raise CharacterisationError(f"{job.label}: the DC deck has no single include and cell instance")
+    lines[sweep[0]] += f" v{STAGE_PORT} 0.0 {vdd!r} {vdd / INPUTS!r}"
+    number = instances[0]
+    lines[number] = f"{lines[number][:-len(cell.name)]}{STAGE_PORT} {cell.name}_stage"
+    lines.insert(number + 1, f"V{STAGE_PORT} {STAGE_PORT} 0 0")
+    lines.insert(includes[0] + 1, stage.subcircuit)
+    return replace(job, deck=f"{job.deck} stage", family=f"{job.family} stage", text="\n".join(lines) + "\n")
 
 
-def read_table(result, made, cell, sense, vdd):
-    """The table of a characteristic's arc, state and edge; a missing, short, garbled or non-monotonic sweep fails."""
+def read_table(result, made, cell, sense, vdd, stage=None):
+    """The table of a characteristic's arc, state and edge; a missing, short, garbled or non-monotonic sweep fails.
+    With a stage, the rows follow the stage's input net, which an inverter's output answers."""
     columns = characteristic.STEPS + 1
     vectors = result.get("vectors") if isinstance(result, dict) else None
     if not isinstance(vectors, dict):
@@ -70,22 +131,23 @@ def read_table(result, made, cell, sense, vdd):
         raise CharacterisationError(f"{made.label}: the DC table's output does not lie on a uniform grid")
 
     # Order the rows by the input's progress along its own edge
-    if input_edge(sense, made.edge) == "fall":
+    if input_edge("negative_unate" if stage else sense, made.edge) == "fall":
         current = current[::-1]
-    return InputTable(made.label, np.linspace(0.0, 1.0, INPUTS + 1), progress, current)
+    return InputTable(made.label, np.linspace(0.0, 1.0, INPUTS + 1), progress, current,
+                      stage.net if stage else None)
 
 
 # The source and its fit
 
 class InputDriven:
-    """k Idc(p(t), u) in the source's own frame, where the input's progress p crosses its threshold at t = 0; the
-    source's frame lies shift later than the delay frame."""
+    """Idc(p(t), u) in the source's own frame, where the input's progress p crosses its threshold at t = 0 and runs
+    from rail to rail in ramp seconds; the source's frame lies shift later than the delay frame."""
 
     def __init__(self, table, ramp, threshold):
         self.inputs, self.progress = table.inputs, table.progress.tolist()
         self.rows = [row.tolist() for row in table.current]
         self.ramp, self.threshold = ramp, threshold
-        self.scale, self.shift = 1.0, 0.0
+        self.shift = 0.0
 
     def function(self, times):
         """current(n, u) at the nth of the times, for a pin at progress u."""
@@ -93,7 +155,7 @@ class InputDriven:
         index = np.clip(np.searchsorted(self.inputs, progress, side="right") - 1, 0, len(self.inputs) - 2)
         share = ((progress - self.inputs[index]) / (self.inputs[index + 1] - self.inputs[index])).tolist()
         index = index.tolist()
-        rows, scale = self.rows, self.scale
+        rows = self.rows
         last = len(self.progress) - 1
 
         # The output's progress lies on a uniform grid, so its column is found by arithmetic
@@ -104,7 +166,7 @@ class InputDriven:
             low, high, part = rows[index[number]], rows[index[number] + 1], share[number]
             below = low[column] + weight * (low[column + 1] - low[column])
             above = high[column] + weight * (high[column + 1] - high[column])
-            return scale * (below + part * (above - below))
+            return below + part * (above - below)
         return current
 
 
@@ -143,64 +205,89 @@ def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
 
 def lumped_figures(source, capacitance, vdd, start, span, edges):
     """The 50% time in the source's frame and the slew into one capacitor."""
-    from .pimodel import PiModel
-
     times = start + span / LUMPED_STEPS * np.arange(LUMPED_STEPS + 1)
     pin = stepped_pin(source.function(times), PiModel(capacitance, 0.0, 0.0), vdd, start, span, LUMPED_STEPS)
     middle = pin.crossing(edges.middle, "capacitor")
     return middle, (pin.crossing(edges.upper, "capacitor") - pin.crossing(edges.lower, "capacitor")) / edges.derate
 
 
-def fit(source, capacitance, delay, slew, vdd, edges, start, span):
-    """k by the table slew at Ceff, then the shift by its delay.
+def fit_own(source, capacitance, delay, slew, vdd, edges, start, span):
+    """The cell's own capacitance at its output by the table slew at a capacitor, then the shift by its delay.
 
-    The slew falls about as 1 / k where the current limits it, so the bracket is looked for from k = 1 by that
-    ratio, at least 1.25 and squared at every further step, because a slew that the input ramp limits moves little
-    with k. Brent's method then closes in. The span of each trial grows as k falls below 1, so that a weak trial
-    still crosses every threshold.
+    The DC current is taken whole, and the capacitance that the cell adds to its output, which the DC sweep does not
+    see, is found as the capacitor that the current must drive beside the one fitted at. The slew rises with it, so
+    Brent's method works on its share of that capacitor.
     """
-    def excess(scale):
-        source.scale = scale
-        return lumped_figures(source, capacitance, vdd, start, span / min(scale, 1.0), edges)[1] - slew
+    def figures(share):
+        total = capacitance * (1 + share)
+        return lumped_figures(source, total, vdd, start, span * max(1 + share, 1.0), edges)
 
-    low, high = SCALES
+    low, high = OWN_SHARES
+    share = _solve(lambda share: figures(share)[1] - slew, low, high, "own capacitance")
+    middle, _ = figures(share)
+    source.shift = delay - middle
+    return capacitance * share
+
+
+def fit_stage(source, capacitance, delay, slew, vdd, edges, span):
+    """The output stage's input ramp by the table slew at a capacitor, then the shift by its delay.
+
+    The stage's input net is taken as a ramp from rail to rail, whose time the first stage sets and the fit finds.
+    The slew rises with it, so Brent's method works on its share of the cell's input ramp.
+    """
+    ramp = source.ramp
+
+    def figures(share):
+        source.ramp = ramp * share
+        return lumped_figures(source, capacitance, vdd, -(source.threshold + 0.1) * source.ramp,
+                              span + source.ramp, edges)
+
+    low, high = RAMP_SHARES
+    share = _solve(lambda share: figures(share)[1] - slew, low, high, "stage input ramp")
+    middle, _ = figures(share)
+    source.shift = delay - middle
+    return source.ramp
+
+
+def _solve(excess, low, high, name):
     try:
-        scale, found = 1.0, excess(1.0)
-        ratio = (found + slew) / slew
-        factor = max(ratio, 1.25) if found > 0 else min(ratio, 0.8)
-        trial = value = None
-        for _ in range(BRACKET_STEPS):
-            trial = min(max(scale * factor, low), high)
-            value = excess(trial)
-            if value * found <= 0 or trial in (low, high):
-                break
-            scale, found, factor = trial, value, factor * factor
-        if value is None or value * found > 0:
-            raise FollowerMiss("input fit", f"no scale from {low} to {high} reaches the table slew")
-        source.scale = brentq(excess, min(scale, trial), max(scale, trial), rtol=1e-6)
+        below, above = excess(low), excess(high)
+        if below > 0 or above < 0:
+            raise FollowerMiss("input fit", f"no {name} from {low:g} to {high:g} of its scale reaches the table slew")
+        return brentq(excess, low, high, xtol=1e-9, rtol=1e-9)
     except LoadMiss as miss:
         if isinstance(miss, FollowerMiss):
             raise
         raise FollowerMiss("input fit", miss.detail) from miss
-    middle, _ = lumped_figures(source, capacitance, vdd, start, span / min(source.scale, 1.0), edges)
-    source.shift = delay - middle
-    return source.scale
 
 
 def pins(item, header, table, models, capacitance, delay, slew, vdd, edges):
-    """The pin's waveform into each pi model from the input-driven source fitted to the table at a capacitor."""
+    """The pin's waveform into each pi model from the input-driven source fitted to the table at a capacitor.
+
+    A cell that drives its output from one stage takes its own capacitance beside each pi model's near C. A cell
+    with an output stage takes its stage's input ramp from the fit instead, because its own capacitance then sits
+    behind that stage.
+    """
     edge = input_edge(item.sense, item.point.edge)
     ramp = header.ramp_time(item.point.slew, edge) * header.time_scale
-    threshold = header.thresholds[f"input_threshold_pct_{edge}"] / 100
-    source = InputDriven(table, ramp, threshold)
-
-    # Start before the input moves, and run well past the table's edge and the slowest net
-    start = -(threshold + 0.1) * ramp
     span = ramp + PIN_SPAN * (delay + slew)
-    fit(source, capacitance, delay, slew, vdd, edges, start, span)
+    if table.stage is None:
+        threshold = header.thresholds[f"input_threshold_pct_{edge}"] / 100
+        source = InputDriven(table, ramp, threshold)
+        start = -(threshold + 0.1) * ramp
+        own = fit_own(source, capacitance, delay, slew, vdd, edges, start, span)
+        span *= max(1 + own / capacitance, 1.0)
+    else:
+        source = InputDriven(table, ramp, 0.5)
+        fit_stage(source, capacitance, delay, slew, vdd, edges, span)
+        start, own = -0.6 * source.ramp, 0.0
+        span += source.ramp
+
+    # Run well past the table's edge and the slowest net
     span += POLE_SPAN * max(float(model.resistance * model.far) for model in models)
     function = source.function(start + span / STEPS * np.arange(STEPS + 1))
-    pins = [stepped_pin(function, model, vdd, start + source.shift, span) for model in models]
+    pins = [stepped_pin(function, PiModel(float(model.near) + own, model.resistance, model.far), vdd,
+                        start + source.shift, span) for model in models]
     for pin in pins:
         pin.single(edges.middle, "driver pin")
     return pins

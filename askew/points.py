@@ -146,12 +146,15 @@ def run_points(kit, library, points, runner, workers=1, progress=print, reuse=No
 
 def state_outputs(kit, items, runner, progress=print):
     """The DC output characteristic of every state of each item, by the item's key in items, each with its DC table
-    over the input's voltage too."""
+    over the input's voltage too, or over its output stage's input where the cell has one."""
     jobs = drive.characteristic_jobs(kit, items.values())
     senses = {(item.point.corner, item.point.driver, item.point.pin, when_string(state), item.point.edge): item.sense
               for item in items.values() for state in item.states}
     progress(f"{len(jobs)} DC output characteristics, each over the input's voltage too")
-    tables = [follower.table_job(job, kit.corner(key[0]).vdd) for key, (job, _, _) in jobs.items()]
+    netlist = kit.cell_spice.read_text()
+    stages = {key: follower.output_stage(netlist, cell) for key, (_, _, cell) in jobs.items()}
+    tables = [follower.table_job(job, kit.corner(key[0]).vdd, cell, stages[key])
+              for key, (job, _, cell) in jobs.items()]
     results = runner.run([job for job, _, _ in jobs.values()] + tables)
     found = {}
     for (key, (_, state, cell)), result, table in zip(jobs.items(), results, results[len(jobs):]):
@@ -159,7 +162,7 @@ def state_outputs(kit, items, runner, progress=print):
         corner = kit.corner(corner_name)
         made = characteristic.read_characteristic(result, corner, cell, pin, state, edge)
         characteristic.check_positive(made, kit.header(corner_name))
-        made.table = follower.read_table(table, made, cell, senses[key], corner.vdd)
+        made.table = follower.read_table(table, made, cell, senses[key], corner.vdd, stages[key])
         found[key] = made
     return {index: [found[(item.point.corner, item.point.driver, item.point.pin, when_string(state),
                            item.point.edge)] for state in item.states]

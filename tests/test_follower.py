@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 
 import numpy as np
@@ -6,7 +7,7 @@ import pytest
 from askew import ceff, characteristic, drive, follower
 from askew.characterise import CharacterisationError, nldm_job
 from askew.ceff import Thresholds
-from askew.follower import FollowerMiss, InputDriven, InputTable, fit, lumped_figures, stepped_pin
+from askew.follower import FollowerMiss, InputDriven, InputTable, fit_own, fit_stage, lumped_figures, stepped_pin
 from askew.loads import Waveform
 from askew.pimodel import PiModel
 from askew.points import state_outputs
@@ -53,24 +54,6 @@ def test_the_current_is_bilinear_between_rows_in_the_sources_frame():
     assert current(2, 0.5) == pytest.approx(3e-4)
 
 
-def test_the_fit_of_a_constant_current_against_the_hand_calculation():
-    current = 0.2e-3
-    source = InputDriven(table([[current] * 3] * 3), ramp=50 * PICO, threshold=0.5)
-    edges, capacitance = Thresholds(0.2, 0.8, 0.5), 40 * FEMTO
-    slew, delay = 150 * PICO, 90 * PICO
-    scale = fit(source, capacitance, delay, slew, VDD, edges, -100 * PICO, 2000 * PICO)
-    # A current k I moves 60% of the swing in the slew, and the shift puts 50% at the delay
-    assert scale == pytest.approx(0.6 * capacitance * VDD / (current * slew), rel=1e-4)
-    middle, found = lumped_figures(source, capacitance, VDD, -100 * PICO, 2000 * PICO, edges)
-    assert middle + source.shift == pytest.approx(delay, rel=1e-4) and found == pytest.approx(slew, rel=1e-4)
-
-
-def test_a_slew_that_no_scale_reaches_is_a_miss():
-    source = InputDriven(table([[0.2e-3] * 3] * 3), ramp=50 * PICO, threshold=0.5)
-    with pytest.raises(FollowerMiss, match="no scale"):
-        fit(source, 40 * FEMTO, 90 * PICO, 0.01 * PICO, VDD, Thresholds(0.2, 0.8, 0.5), -100 * PICO, 2000 * PICO)
-
-
 class Made:
     label, edge = "inv_2 A", "rise"
 
@@ -104,16 +87,25 @@ def test_a_table_that_is_short_missing_or_not_monotonic_fails_and_a_falling_inpu
     assert found.current[0][0] == 0
 
 
-def test_the_pin_against_a_second_simulation_of_the_cell_into_the_pi_model(kit, tmp_path):
-    # The second simulation: the cell's own transistors drive the pi model as a circuit at the same input slew
+# Second simulations: the cell's own transistors drive the pi model as a circuit at the same input slew, and the
+# closest figures of the model's pin are the 50% time and, for a one-stage cell, its spans either side
+SECOND = {
+    "sg13g2_inv_2": (drive.Point(CORNER, "sg13g2_inv_2", "A", "", "fall", 0.9, "metal2_1mm"), 0.03),
+    "sg13g2_buf_8": (drive.Point(CORNER, "sg13g2_buf_8", "A", "", "fall", 0.25, "metal2_1mm"), None),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(SECOND))
+def test_the_pin_against_a_second_simulation_of_the_cell_into_the_pi_model(kit, tmp_path, cell):
+    point, spread = SECOND[cell]
     library = WrittenLibrary()
-    point = drive.Point(CORNER, "sg13g2_inv_2", "A", "", "fall", 0.9, "metal2_1mm")
     item = drive.setting(kit, library, point)
     header, corner = kit.header(CORNER), kit.corner(CORNER)
     pi = PiModel(20 * FEMTO, 2000.0, 40 * FEMTO)
     with Runner(kit, folder=str(tmp_path / "run"), cache_folder=None, workers=1) as runner:
         output = state_outputs(kit, {0: item}, runner)[0][0]
-        job = nldm_job(kit, corner, header, item.kit_cell, "A", item.states[0], item.sense, "fall", 0.9, 0.06)
+        job = nldm_job(kit, corner, header, item.kit_cell, point.pin, item.states[0], item.sense, point.edge,
+                       point.slew, 0.06)
         lines = [line for line in job.text.splitlines() if not line.startswith("Cload")]
         out = item.kit_cell.output
         lines[lines.index(".control"):lines.index(".control")] = [
@@ -129,34 +121,125 @@ def test_the_pin_against_a_second_simulation_of_the_cell_into_the_pi_model(kit, 
     real = Waveform(start=grid[0], step=grid[1] - grid[0], progress=np.interp(grid, time, progress))
 
     # The model at the Ceff of the same pi model, fitted to the written table
-    edges = drive.thresholds(header, "fall")
+    edges = drive.thresholds(header, point.edge)
     written = item.written
-    delay = lambda load: item.arc.delay("fall").at(0.9, load / written.cap_unit) * written.time_unit
-    slew = lambda load: item.arc.transition("fall").at(0.9, load / written.cap_unit) * written.time_unit
+    delay = lambda load: item.arc.delay(point.edge).at(point.slew, load / written.cap_unit) * written.time_unit
+    slew = lambda load: item.arc.transition(point.edge).at(point.slew, load / written.cap_unit) * written.time_unit
     capacitance = ceff.effective_capacitance(output, pi, delay, slew, corner.vdd, edges).ceff
-    pin, = follower.pins(item, header, output.table, [pi], capacitance, delay(capacitance),
-                              slew(capacitance), corner.vdd, edges)
+    pin, = follower.pins(item, header, output.table, [pi], capacitance, delay(capacitance), slew(capacitance),
+                         corner.vdd, edges)
 
     def spans(waveform):
         times = [waveform.crossing(level) for level in (0.2, 0.5, 0.8)]
-        return times[1] - times[0], times[2] - times[1]
+        return times[1], times[1] - times[0], times[2] - times[1]
     model, measured = spans(pin), spans(real)
     present = spans(drive.present_pin(ceff.fit_source(output, capacitance, delay(capacitance), slew(capacitance),
                                                       corner.vdd, edges), pi, edges))
-    print(f"20% to 50% {model[0] / PICO:.2f} ps against {measured[0] / PICO:.2f} ps, 50% to 80% "
-          f"{model[1] / PICO:.2f} ps against {measured[1] / PICO:.2f} ps in the circuit; the source that follows "
-          f"the pin alone gives {present[0] / PICO:.2f} ps and {present[1] / PICO:.2f} ps")
-    assert model == pytest.approx(measured, rel=0.03)
+    print(f"{cell}: 50% at {model[0] / PICO:.2f} ps against {measured[0] / PICO:.2f} ps, 20% to 50% "
+          f"{model[1] / PICO:.2f} ps against {measured[1] / PICO:.2f} ps, 50% to 80% {model[2] / PICO:.2f} ps "
+          f"against {measured[2] / PICO:.2f} ps in the circuit; the source that follows the pin alone gives "
+          f"{present[1] / PICO:.2f} ps and {present[2] / PICO:.2f} ps")
+    assert output.table.stage == (None if spread else "net1")
+    assert model[0] == pytest.approx(measured[0], rel=0.01)
+    if spread:
+        assert model[1:] == pytest.approx(measured[1:], rel=spread)
 
 
-@pytest.mark.parametrize("needed, reached", [(19.5, True), (20.5, False), (0.052, True), (0.048, False)])
-def test_a_scale_just_inside_or_past_either_end_of_its_range(needed, reached):
+# The fits of the current that follows the input
+
+def test_the_own_capacitance_of_a_constant_current_against_the_hand_calculation():
+    current = 0.2e-3
+    source = InputDriven(table([[current] * 3] * 3), ramp=50 * PICO, threshold=0.5)
+    edges, capacitance = Thresholds(0.2, 0.8, 0.5), 40 * FEMTO
+    slew, delay = 150 * PICO, 90 * PICO
+    own = fit_own(source, capacitance, delay, slew, VDD, edges, -100 * PICO, 2000 * PICO)
+    # The current moves 60% of the swing of both capacitors in the slew, and the shift puts 50% at the delay
+    assert own == pytest.approx(current * slew / (0.6 * VDD) - capacitance, rel=1e-4)
+    middle, found = lumped_figures(source, capacitance + own, VDD, -100 * PICO, 2000 * PICO, edges)
+    assert middle + source.shift == pytest.approx(delay, rel=1e-4) and found == pytest.approx(slew, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, reached", [(19.5, True), (20.5, False), (-0.48, True), (-0.52, False)])
+def test_an_own_capacitance_just_inside_or_past_either_end_of_its_range(share, reached):
     current, capacitance = 0.2e-3, 40 * FEMTO
     source = InputDriven(table([[current] * 3] * 3), ramp=50 * PICO, threshold=0.5)
-    slew = 0.6 * capacitance * VDD / (current * needed)
-    arguments = (source, capacitance, 90 * PICO, slew, VDD, Thresholds(0.2, 0.8, 0.5), -100 * PICO, 2000 * PICO)
+    slew = 0.6 * capacitance * (1 + share) * VDD / current
+    arguments = (source, capacitance, 90 * PICO, slew, VDD, Thresholds(0.2, 0.8, 0.5), -100 * PICO, 4000 * PICO)
     if reached:
-        assert fit(*arguments) == pytest.approx(needed, rel=1e-4)
+        assert fit_own(*arguments) == pytest.approx(share * capacitance, rel=1e-4)
     else:
-        with pytest.raises(FollowerMiss, match="no scale"):
-            fit(*arguments)
+        with pytest.raises(FollowerMiss, match="no own capacitance"):
+            fit_own(*arguments)
+
+
+def stage_slew(ramp, current, capacitance, edges):
+    """A current that rises with the stage's input, into one capacitor, crosses both thresholds within the ramp,
+    where the output's progress is current (t - t0)^2 / (2 ramp C V)."""
+    return math.sqrt(2 * ramp * capacitance * VDD / current) * (math.sqrt(edges.upper) - math.sqrt(edges.lower))
+
+
+def test_the_stage_ramp_of_a_rising_current_against_the_hand_calculation():
+    current, capacitance, edges = 0.2e-3, 40 * FEMTO, Thresholds(0.2, 0.8, 0.5)
+    source = InputDriven(table([[0.0] * 3, [current / 2] * 3, [current] * 3]), ramp=100 * PICO, threshold=0.5)
+    slew = stage_slew(500 * PICO, current, capacitance, edges)
+    assert fit_stage(source, capacitance, 300 * PICO, slew, VDD, edges, 2000 * PICO) == pytest.approx(500 * PICO,
+                                                                                                      rel=1e-3)
+    middle, found = lumped_figures(source, capacitance, VDD, -0.6 * source.ramp, 2000 * PICO + source.ramp, edges)
+    assert middle + source.shift == pytest.approx(300 * PICO, rel=1e-4) and found == pytest.approx(slew, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, reached", [(19.5, True), (20.5, False)])
+def test_a_stage_ramp_just_inside_or_past_its_longest(share, reached):
+    current, capacitance, edges = 0.2e-3, 40 * FEMTO, Thresholds(0.2, 0.8, 0.5)
+    source = InputDriven(table([[0.0] * 3, [current / 2] * 3, [current] * 3]), ramp=100 * PICO, threshold=0.5)
+    arguments = (source, capacitance, 300 * PICO, stage_slew(share * 100 * PICO, current, capacitance, edges), VDD,
+                 edges, 4000 * PICO)
+    if reached:
+        assert fit_stage(*arguments) == pytest.approx(share * 100 * PICO, rel=1e-3)
+    else:
+        with pytest.raises(FollowerMiss, match="no stage input ramp"):
+            fit_stage(*arguments)
+
+
+def test_a_slew_faster_than_a_step_at_the_stage_input_is_a_miss():
+    current, capacitance, edges = 0.2e-3, 40 * FEMTO, Thresholds(0.2, 0.8, 0.5)
+    source = InputDriven(table([[0.0] * 3, [current / 2] * 3, [current] * 3]), ramp=100 * PICO, threshold=0.5)
+    # A step gives 0.6 C V / I = 144 ps
+    with pytest.raises(FollowerMiss, match="no stage input ramp"):
+        fit_stage(source, capacitance, 300 * PICO, 140 * PICO, VDD, edges, 2000 * PICO)
+
+
+# The output stage
+
+@pytest.mark.parametrize("cell, net", [("sg13g2_buf_8", "net1"), ("sg13g2_mux2_2", "net6"),
+                                       ("sg13g2_xnor2_1", None), ("sg13g2_inv_2", None)])
+def test_the_output_stage_of_a_cell_from_its_netlist(kit, cell, net):
+    found = follower.output_stage(kit.cell_spice.read_text(), kit.cell(CORNER, cell))
+    assert (found.net if found else None) == net
+    if found:
+        assert found.subcircuit.splitlines()[0].endswith(f" {net}") and found.subcircuit.endswith(".ends")
+
+
+def test_a_missing_or_garbled_subcircuit_fails(kit):
+    cell = kit.cell(CORNER, "sg13g2_inv_2")
+    text = kit.cell_spice.read_text()
+    with pytest.raises(CharacterisationError, match="no subcircuit"):
+        follower.output_stage(text.replace(".subckt sg13g2_inv_2 ", ".subckt sg13g2_nocell "), cell)
+    garbled = ".subckt sg13g2_inv_2 Y A VDD VSS\nXN0 Y A\n.ends\n"
+    with pytest.raises(CharacterisationError, match="garbled device line"):
+        follower.output_stage(garbled, cell)
+    unreached = ".subckt sg13g2_inv_2 Y A VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=1u\n.ends\n"
+    with pytest.raises(CharacterisationError, match="reaches output Y"):
+        follower.output_stage(unreached, cell)
+
+
+def test_the_stage_deck_sweeps_the_stage_input_through_a_copy_of_the_cell(kit):
+    corner, header = kit.corner(CORNER), kit.header(CORNER)
+    cell = kit.cell(CORNER, "sg13g2_buf_8")
+    stage = follower.output_stage(kit.cell_spice.read_text(), cell)
+    job = characteristic.characteristic_job(kit, corner, header, cell, "A", {}, "positive_unate", "fall")
+    lines = follower.table_job(job, corner.vdd, cell, stage).text.splitlines()
+    assert "X1 X A VDD VSS stagein sg13g2_buf_8_stage" in lines and "Vstagein stagein 0 0" in lines
+    assert ".subckt sg13g2_buf_8_stage X A VDD VSS net1" in lines
+    sweep, = [line for line in lines if line.startswith("dc vout")]
+    assert sweep.endswith(f" vstagein 0.0 {corner.vdd!r} {corner.vdd / follower.INPUTS!r}")

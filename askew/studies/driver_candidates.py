@@ -5,10 +5,14 @@ import sys
 from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import brentq
+
 from .. import ceff, drive, follower, pimodel
 from .. import loads as waveforms
-from ..characterise import nldm_job
-from ..follower import stepped_pin
+from ..characterise import edges as input_edge, nldm_job
+from ..follower import FollowerMiss, InputDriven, lumped_figures, stepped_pin
+from ..loads import PIN_SPAN
+from ..logic import when_string
 from ..cli import commit
 from ..points import state_outputs
 from ..runner import Runner, default_workers
@@ -17,16 +21,87 @@ from .load_candidates import REPORT, candidate_outcomes, pooled, put_section, re
 COMMAND = "python -m askew.studies.driver_candidates"
 HEAD = "## Driver currents that follow the input"
 CANDIDATES = {
-    "present": "(a) for the delay's pin and min(I, Idc(u)) for the slew's pins (written)",
+    "present": "(a) with the cell's own capacitance, or with its output stage's input ramp, for the delay's pin and "
+               "for a one-stage cell's slew pins, and min(I, Idc(u)) for an output stage's slew pins (written)",
+    "following": "(a) with the cell's own capacitance, or with its output stage's input ramp, for every pin",
     "pin": "min(I, Idc(u)), I and its start fitted to the table at Ceff, for every pin",
     "dc": "(a) k Idc(vin(t - s), u): the DC current over input and output voltage, driven by the input ramp, with k "
-          "and s fitted to the table at Ceff, for every pin",
+          "and s fitted to the table at Ceff, for every pin, a cell with an output stage taking its whole DC "
+          "transfer",
     "ccs": "(b) the output current of ASKEW's own run at the point's slew into Ceff, times Idc(u) / Idc(u of that run)",
     "ccs_open": "(b) the output current of the same run, whatever the pin's voltage",
 }
 STEPS = follower.STEPS
 # Once the reference run's DC current falls below this share of its start, its level is held
 LEVEL_FLOOR = 0.05
+# Range of the scale on the DC current in candidate (a) k, and the steps that look for a bracket in it
+SCALES = (0.05, 20.0)
+BRACKET_STEPS = 8
+
+
+# (a) k: the DC current scaled to the table
+
+class Scaled(InputDriven):
+    """k Idc(p(t), u), the input-driven source under a scale k."""
+
+    def __init__(self, table, ramp, threshold):
+        super().__init__(table, ramp, threshold)
+        self.scale = 1.0
+
+    def function(self, times):
+        current = super().function(times)
+        scale = self.scale
+        return lambda number, u: scale * current(number, u)
+
+
+def fit_scale(source, capacitance, delay, slew, vdd, edges, start, span):
+    """k by the table slew at Ceff, then the shift by its delay.
+
+    The slew falls about as 1 / k where the current limits it, so the bracket is looked for from k = 1 by that
+    ratio, at least 1.25 and squared at every further step, because a slew that the input ramp limits moves little
+    with k. Brent's method then closes in. The span of each trial grows as k falls below 1, so that a weak trial
+    still crosses every threshold.
+    """
+    def excess(scale):
+        source.scale = scale
+        return lumped_figures(source, capacitance, vdd, start, span / min(scale, 1.0), edges)[1] - slew
+
+    low, high = SCALES
+    try:
+        scale, found = 1.0, excess(1.0)
+        ratio = (found + slew) / slew
+        factor = max(ratio, 1.25) if found > 0 else min(ratio, 0.8)
+        trial = value = None
+        for _ in range(BRACKET_STEPS):
+            trial = min(max(scale * factor, low), high)
+            value = excess(trial)
+            if value * found <= 0 or trial in (low, high):
+                break
+            scale, found, factor = trial, value, factor * factor
+        if value is None or value * found > 0:
+            raise FollowerMiss("input fit", f"no scale from {low} to {high} reaches the table slew")
+        source.scale = brentq(excess, min(scale, trial), max(scale, trial), rtol=1e-6)
+    except waveforms.LoadMiss as miss:
+        if isinstance(miss, FollowerMiss):
+            raise
+        raise FollowerMiss("input fit", miss.detail) from miss
+    middle, _ = lumped_figures(source, capacitance, vdd, start, span / min(source.scale, 1.0), edges)
+    source.shift = delay - middle
+    return source.scale
+
+
+def scaled_pins(item, header, table, models, capacitance, delay, slew, vdd, edges):
+    """The pins of candidate (a) k into each pi model."""
+    edge = input_edge(item.sense, item.point.edge)
+    ramp = header.ramp_time(item.point.slew, edge) * header.time_scale
+    threshold = header.thresholds[f"input_threshold_pct_{edge}"] / 100
+    source = Scaled(table, ramp, threshold)
+    start = -(threshold + 0.1) * ramp
+    span = ramp + PIN_SPAN * (delay + slew)
+    fit_scale(source, capacitance, delay, slew, vdd, edges, start, span)
+    span += waveforms.POLE_SPAN * max(float(model.resistance * model.far) for model in models)
+    function = source.function(start + span / STEPS * np.arange(STEPS + 1))
+    return [stepped_pin(function, model, vdd, start + source.shift, span) for model in models]
 
 
 # The DC shape
@@ -92,7 +167,7 @@ def figures_from(item, parts, pins, edges):
 
 
 def _candidates(task):
-    item, header, vdd, output, model, run = task
+    item, header, vdd, output, model, run, whole = task
     point = item.point
     edges = drive.thresholds(header, point.edge)
     found = {"present": (model.loads, model.load_rule, model.load_detail)}
@@ -141,10 +216,37 @@ def _candidates(task):
     # (a) from the DC table, fitted at Ceff, for every pin
     try:
         pins = follower.pins(item, header, output.table, models, model.ceff, model.delay, model.slew, vdd, edges)
+        found["following"] = (figures_from(item, parts, pins, edges), None, None)
+    except waveforms.LoadMiss as miss:
+        found["following"] = ([], miss.rule, miss.detail)
+    try:
+        pins = scaled_pins(item, header, whole, models, model.ceff, model.delay, model.slew, vdd, edges)
         found["dc"] = (figures_from(item, parts, pins, edges), None, None)
     except waveforms.LoadMiss as miss:
         found["dc"] = ([], miss.rule, miss.detail)
     return found
+
+
+def whole_tables(kit, items, outputs, runner, progress=print):
+    """Each state's DC table over the cell's input, which a cell with an output stage needs run apart."""
+    keys = {index: state_key(item) for index, item in items.items()}
+    owners = {keys[index]: index for index in items}
+    staged = {key: entry for key, entry in drive.characteristic_jobs(kit, items.values()).items()
+              if outputs[owners[key]][0].table.stage is not None}
+    progress(f"{len(staged)} DC tables over the input of cells with an output stage")
+    results = runner.run([follower.table_job(job, kit.corner(key[0]).vdd, cell)
+                          for key, (job, _, cell) in staged.items()])
+    found = {}
+    for (key, (_, _, cell)), result in zip(staged.items(), results):
+        index = owners[key]
+        found[key] = follower.read_table(result, outputs[index][0], cell, items[index].sense,
+                                         kit.corner(key[0]).vdd)
+    return {index: found.get(keys[index], outputs[index][0].table) for index in items}
+
+
+def state_key(item):
+    point = item.point
+    return point.corner, point.driver, point.pin, when_string(item.states[0]), point.edge
 
 
 def _model(task):
@@ -166,7 +268,8 @@ def study(workers, progress=print, only=None):
         for key, result in zip(with_ceff, runner.run([trajectory_job(kit, items[key], models[key].ceff)
                                                       for key in with_ceff])):
             runs[key] = result
-    candidate_tasks = {key: tasks[key] + (models[key], runs.get(key)) for key in items}
+        whole = whole_tables(kit, items, outputs, runner, progress)
+    candidate_tasks = {key: tasks[key] + (models[key], runs.get(key), whole[key]) for key in items}
     progress(f"driver candidates of {len(candidate_tasks)} states")
     found = pooled(_candidates, candidate_tasks, workers, "states done", progress)
     merged = {key: (models[key], found[key], 0.0) for key in items}
@@ -183,9 +286,12 @@ def text(recorded, tables, revision):
         "Each candidate drives the same pi models with the receivers at `receiver_capacitance1` for the delay and at "
         "each half of the slew window for the slew, and Ceff stays the written charge balance. (a) is the cell's DC "
         "current over input and output voltage from one nested sweep for each arc, state and edge, driven by the "
-        "input ramp of the point's slew. It is fitted to the table at Ceff by a scale k on the current and a shift s "
-        "in time, because the current that the DC sweep gives moves a capacitor faster than the table. A two-stage "
-        "cell takes its whole DC transfer, so its output stage sees its first stage at DC. (b) takes the output "
+        "input ramp of the point's slew. The DC sweep does not see the capacitance that the cell adds to its own "
+        "output, so (a) is fitted to the table at Ceff by that capacitance, which then sits beside the near C of "
+        "every pi model, and by a shift s in time. A cell whose output is driven by an inverter of one internal net "
+        "(sg13g2_buf_8 and sg13g2_mux2_2) takes that output stage's own DC current over its input net and its "
+        "output, with the net's ramp time fitted in place of the capacitance. (a) k takes the whole cell's DC "
+        "current, scaled by k in place of the capacitance. (b) takes the output "
         "current of ASKEW's own run at the point's slew into Ceff, the current that CCS tables would hold at that "
         "point, and either scales it by the DC current at the pin over the DC current at that run's output, or "
         "drives the pin with it whatever the pin's voltage. (b) thus carries no error of interpolation between "
