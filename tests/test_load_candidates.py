@@ -49,7 +49,7 @@ def test_net_classes():
 
 
 def row(group, model, through, direct, pin_model=(0.0, 1.0, 1.0, 1.0), pin_real=(0.0, 1.0, 1.0, 1.0)):
-    return {"key": group, "class": group, "model": model, "through": through, "direct": direct,
+    return {"key": f"typ_1p20V_25C:sg13g2_inv_2:A/fall:0.25:{group}", "class": group, "model": model, "through": through, "direct": direct,
             "pin_model": pin_model, "pin_real": pin_real, "seconds": 0.1, "run_seconds": 0.7}
 
 
@@ -62,6 +62,9 @@ def test_the_split_counts_each_receiver_within_the_bound_and_the_pins_median():
     assert line.startswith("| trees | 3 | 2 | 2 |")
     pins = next(line for line in text.splitlines() if line.startswith("| trees | 2 |"))
     assert "+2.00, -1.00 to +2.00" in pins and "+10.00%, -10.00% to +10.00%" in pins
+    # The same two states by their driver
+    by_driver = next(line for line in text.splitlines() if line.startswith("| sg13g2_inv_2 | 2 |"))
+    assert by_driver.split("|")[3:] == pins.split("|")[3:]
 
 
 def test_a_row_without_its_figures_fails():

@@ -310,6 +310,14 @@ def text(recorded, tables, revision):
         every = sum(value for (_, kind), value in slews.items() if kind == "all")
         lines.append(f"| {CANDIDATES[name]} | " + " | ".join(cells) + f" | {delays[0]} of {delays[1]} | "
                      f"{held} of {every} | {receivers['held']} of {receivers['all']} |")
+
+    # Receiver slews by net class
+    groups = sorted({group for _, slews, _ in tables.values() for group, _ in slews})
+    lines += ["", "Receiver slews within the bound, by net class:", "",
+              "| driver current | " + " | ".join(groups) + " |", "|---|" + "---|" * len(groups)]
+    for name, (_, slews, _) in tables.items():
+        lines.append(f"| {CANDIDATES[name]} | "
+                     + " | ".join(f"{slews[(group, 'held')]} of {slews[(group, 'all')]}" for group in groups) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -245,13 +245,13 @@ def _split(task):
     try:
         through = [waveforms.load_figures(item.net, parts, receiver.pin, [real] * 3, edges)
                    for receiver in item.receivers]
-        # ASKEW's pins as the model takes them: the delay's from the current that follows the input, where the
-        # characteristic has its table, and the slew's from the source
+        # ASKEW's pins as the model takes them: from the current that follows the input, where the characteristic
+        # has its table, but for the slew's pins of a cell with an output stage, which take the source
         source = ceff.fit_source(output, model.ceff, model.delay, model.slew, vdd, edges)
         own = []
         for index, loads in enumerate(parts):
             pi = drive.pimodel.reduce_net(item.net, loads).pi
-            if index == 0 and output.table is not None:
+            if output.table is not None and (index == 0 or output.table.stage is None):
                 pin, = follower.pins(item, header, output.table, [pi], model.ceff, model.delay, model.slew, vdd, edges)
             else:
                 pin = drive.present_pin(source, pi, edges)
@@ -319,6 +319,11 @@ def _range(values, scale=100, unit="%"):
             f"{ordered[-1] * scale:+.2f}{unit}")
 
 
+def _pin_cells(found):
+    cells = [_range([own[0] - real[0] for own, real in found], 1e12, "")]
+    return cells + [_range([_error(own[index], real[index]) for own, real in found]) for index in (1, 2, 3)]
+
+
 def split_text(rows, failed, revision):
     groups = sorted({row["class"] for row in rows})
     lines = [
@@ -329,16 +334,17 @@ def split_text(rows, failed, revision):
         "output, which returns ngspice's pin waveform. Three figures are set side by side for every receiver: "
         "ASKEW's load slew, the load slew of ngspice's own pin waveform through ASKEW's transfers and receiver "
         "windows, and the slew of the direct run. ASKEW's pin is then set against ngspice's at its 50% time, "
-        "with every receiver at `receiver_capacitance1` and the current that follows the input, and over 20% to 50%, "
-        "50% to 80% and 50% to 90% of the edge, each with the receivers at the window that the slew takes for that "
-        "part and the source min(I, Idc(u)). The receivers' charge "
-        "over each window in the direct runs is not measured yet.",
+        "with every receiver at `receiver_capacitance1`, and over 20% to 50%, 50% to 80% and 50% to 90% of the "
+        "edge, each with the receivers at the window that the slew takes for that part. Each pin comes from the "
+        "current that follows the input, but the slew's pins of a cell with an output stage, which come from the "
+        "source min(I, Idc(u)), as the model takes them. The receivers' charge over each window in the direct runs "
+        "is not measured yet.",
         "",
         "| net class | receivers | ASKEW's load slew within the bound | ngspice's pin through ASKEW's transfers, "
         "within the bound | ASKEW's load slew, median and range | ngspice's pin through the transfers |",
         "|---|---|---|---|---|---|",
     ]
-    pins = {}
+    pins, drivers = {}, {}
     for group in groups:
         model, through = [], []
         for row in rows:
@@ -348,15 +354,18 @@ def split_text(rows, failed, revision):
                 model.append((own[1], reference[1]))
                 through.append((real[1], reference[1]))
             pins.setdefault(group, []).append((row["pin_model"], row["pin_real"]))
+            drivers.setdefault(row["key"].split(":")[1], []).append((row["pin_model"], row["pin_real"]))
         lines.append(f"| {group} | {len(model)} | {sum(_held(*pair) for pair in model)} | "
                      f"{sum(_held(*pair) for pair in through)} | {_range([_error(*pair) for pair in model])} | "
                      f"{_range([_error(*pair) for pair in through])} |")
     lines += ["", "ASKEW's pin against ngspice's, median and range over the side states:", "",
               "| net class | states | 50% time (ps) | 20% to 50% | 50% to 80% | 50% to 90% |", "|---|---|---|---|---|---|"]
     for group, found in sorted(pins.items()):
-        cells = [_range([own[0] - real[0] for own, real in found], 1e12, "")]
-        cells += [_range([_error(own[index], real[index]) for own, real in found]) for index in (1, 2, 3)]
-        lines.append(f"| {group} | {len(found)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {group} | {len(found)} | " + " | ".join(_pin_cells(found)) + " |")
+    lines += ["", "The same by driver:", "",
+              "| driver | states | 50% time (ps) | 20% to 50% | 50% to 80% | 50% to 90% |", "|---|---|---|---|---|---|"]
+    for driver, found in sorted(drivers.items()):
+        lines.append(f"| {driver} | {len(found)} | " + " | ".join(_pin_cells(found)) + " |")
     lines += ["", "Model time against the direct runs on the same side states, in this run (the model on one core, "
               "after its DC characteristic; each direct run is the probed run, one thread of ngspice, run afresh in "
               "the same run):", "",
