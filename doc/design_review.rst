@@ -641,11 +641,13 @@ holds the two findings that the resistive-line work covers; the rows keep the pl
      - The receiver windows were measured as a whole against ``receiver_capacitance1`` and ``2`` on every
        point of the record, and were kept because they hold more load-slew claims. Both driver currents that
        follow the input, the DC table driven by the input ramp and the current of ASKEW's own run into Ceff,
-       were measured the same way. Neither holds a load-slew claim, and the DC table now gives the delay's pin
-       because it holds more load-delay claims (report Receiver models of the load waveforms).
-       ``tests/test_windows.py`` checks the windows of sg13g2_inv_2 A against a circuit integrator,
-       ``tests/test_loads.py`` the slew through two windows against a hand calculation, and
-       ``tests/test_follower.py`` the pin of the DC table against the cell driving a pi model in a second deck.
+       were measured the same way. The DC table, fitted by the cell's own output capacitance and, for a cell
+       with an output stage, swept over that stage's input net, gives every pin of a one-stage cell and the
+       delay's pin of the others. The renewal with it holds 138 load-delay and 7 load-slew claims, against 128
+       and 4 (report Receiver models of the load waveforms). ``tests/test_windows.py`` checks the windows of
+       sg13g2_inv_2 A against a circuit integrator, ``tests/test_loads.py`` the slew through two windows against
+       a hand calculation, and ``tests/test_follower.py`` the pins of sg13g2_inv_2 and sg13g2_buf_8 against the
+       cell driving a pi model in a second deck.
        No release is cut while ``signoff/pending`` holds a row.
 
 Review of CI on a record

@@ -243,3 +243,13 @@ def test_the_stage_deck_sweeps_the_stage_input_through_a_copy_of_the_cell(kit):
     assert ".subckt sg13g2_buf_8_stage X A VDD VSS net1" in lines
     sweep, = [line for line in lines if line.startswith("dc vout")]
     assert sweep.endswith(f" vstagein 0.0 {corner.vdd!r} {corner.vdd / follower.INPUTS!r}")
+
+
+def test_a_stage_table_orders_its_rows_by_the_stage_input_whatever_the_cells_sense():
+    rows, columns = follower.INPUTS + 1, characteristic.STEPS + 1
+    stage = follower.Stage("net1", ".subckt cell_stage Y A VDD VSS net1\n.ends")
+    # The stage is an inverter, so a rising output follows a falling stage input even in a buffer
+    found = follower.read_table(swept(rows, columns), Made(), Cell(), "positive_unate", VDD, stage)
+    assert found.current[0][0] == rows - 1 and found.stage == "net1"
+    with pytest.raises(CharacterisationError, match="does not hold"):
+        follower.read_table(swept(3, 10), Made(), Cell(), "positive_unate", VDD, stage)
