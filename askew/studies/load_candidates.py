@@ -21,7 +21,7 @@ from ..kit import Kit
 from ..points import state_outputs
 from ..runner import Progress, Runner, default_workers
 from ..written import WrittenLibrary, window_at
-from .ceff_split import probe_job, run_probes, split_items, trace_of
+from .ceff_split import SplitError, probe_job, run_probes, split_items, trace_of
 
 COMMAND = "python -m askew.studies.load_candidates"
 REPORT = Path("reports/load_candidates.md")
@@ -230,6 +230,71 @@ def pin_intervals(waveform):
     return (found[0.5], found[0.5] - found[0.2], found[0.8] - found[0.5], found[0.9] - found[0.5])
 
 
+# (c) The receivers' charge over each window in the direct runs
+
+def receiver_probed(job, count):
+    """A probed direct run whose every receiver takes its input through a source of zero volts, which returns
+    the receiver's input current and voltage; the retry deck takes the same probes."""
+    lines = job.text.splitlines()
+    end = lines.index(".endc")
+    added, vectors = [], []
+    for number in range(1, count + 1):
+        node = f"load{number}"
+        found = [index for index, line in enumerate(lines) if line.startswith(f"X{number + 1} ")]
+        if len(found) != 1 or lines[found[0]].split().count(node) != 1:
+            raise SplitError(f"{job.label}: receiver {number} does not take its input from {node} once")
+        words = lines[found[0]].split()
+        words[words.index(node)] = f"rin{number}"
+        lines[found[0]] = " ".join(words)
+        lines.insert(found[0] + 1, f"vrin{number} {node} rin{number} 0")
+        end += 1
+        added += [f"let irin{number} = i(vrin{number})", f"let vrin{number} = v({node})"]
+        vectors += [f"irin{number}", f"vrin{number}"]
+    lines[end:end] = added
+    probed = replace(job, deck=f"{job.deck} receivers", family=f"{job.family} receivers",
+                     text="\n".join(lines) + "\n", vectors=tuple(job.vectors) + tuple(vectors))
+    if job.retry is not None:
+        probed = replace(probed, retry=receiver_probed(replace(job.retry, retry=None), count))
+    return probed
+
+
+def receiver_windows(result, count, vdd, edge, edges):
+    """Each receiver's input charge over the slew window's halves in a direct run, each over its half's swing.
+
+    The current runs into the receiver from the net, so a falling edge takes its charge with the sign turned, and
+    each half lies between the input's crossings of its two levels. A missing vector or a level never crossed
+    fails."""
+    vectors = result["vectors"]
+    time = np.asarray(vectors["time"], dtype=float)
+    found = []
+    for number in range(1, count + 1):
+        try:
+            current = np.asarray(vectors[f"irin{number}"], dtype=float)
+            voltage = np.asarray(vectors[f"vrin{number}"], dtype=float)
+        except KeyError as error:
+            raise SplitError(f"receiver {number} has no probe vector {error}") from error
+        progress = voltage / vdd if edge == "rise" else 1 - voltage / vdd
+        into = current if edge == "rise" else -current
+        times = [_first_crossing(time, progress, level, number) for level in (edges.lower, edges.middle, edges.upper)]
+        halves = []
+        for (start, stop), swing in zip(((times[0], times[1]), (times[1], times[2])),
+                                        (edges.middle - edges.lower, edges.upper - edges.middle)):
+            inside = (time > start) & (time < stop)
+            grid = np.concatenate(([start], time[inside], [stop]))
+            values = np.interp(grid, time, into)
+            halves.append(float(np.trapezoid(values, grid)) / (swing * vdd))
+        found.append(tuple(halves))
+    return found
+
+
+def _first_crossing(time, progress, level, number):
+    index = int(np.argmax(progress >= level))
+    if progress[index] < level or index == 0:
+        raise SplitError(f"receiver {number}'s input does not cross {level:g}")
+    low, high = progress[index - 1], progress[index]
+    return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+
+
 def _split(task):
     """One state: ngspice's pin through ASKEW's transfers and receivers, and ASKEW's pin against ngspice's."""
     item, header, vdd, output, time_points, progress, start = task
@@ -275,7 +340,7 @@ def split(workers, progress=print, points=None):
     shutil.rmtree(SPLIT_CACHE, ignore_errors=True)
     with Runner(kit, folder="build/split", cache_folder=SPLIT_CACHE, workers=workers) as runner:
         outputs = state_outputs(kit, items, runner, progress)
-        jobs = {key: probe_job(kit, items[key]) for key in keys}
+        jobs = {key: receiver_probed(probe_job(kit, items[key]), len(items[key].receivers)) for key in keys}
         keys, results, failed = [], [], {}
         for first in range(0, len(jobs), SPLIT_BATCH):
             batch = {key: jobs[key] for key in list(jobs)[first:first + SPLIT_BATCH]}
@@ -284,7 +349,7 @@ def split(workers, progress=print, points=None):
             keys += found[0]
             results += found[1]
             failed |= found[2]
-    tasks, measured, runs = {}, {}, {}
+    tasks, measured, runs, windows = {}, {}, {}, {}
     for key, result in zip(keys, results):
         runs[key] = result.get("seconds")
         item = items[key]
@@ -292,14 +357,19 @@ def split(workers, progress=print, points=None):
         trace = trace_of(result, vdd, item.point.edge)
         _, loads = direct.net_figures(result, header, item.point.edge, len(item.receivers))
         measured[key] = [(delay * item.written.time_unit, slew * item.written.time_unit) for delay, slew in loads]
+        windows[key] = receiver_windows(result, len(item.receivers), vdd, item.point.edge,
+                                        drive.thresholds(header, item.point.edge))
         tasks[key] = (item, header, vdd, outputs[key][0], trace.time, trace.progress, result["measures"]["tin"])
     progress(f"the split of {len(tasks)} side states")
     found = pooled(_split, tasks, workers, "states split", progress)
     rows = []
     for key, result in found.items():
         item = items[key]
+        loads, _ = drive.setting_loads(item)
+        model_windows = [(float(loads.first[receiver.pin]), float(loads.second[receiver.pin]))
+                         for receiver in item.receivers]
         rows.append({"key": item.point.key, "class": net_class(item.point.case), "direct": measured[key],
-                     "run_seconds": runs[key], **result})
+                     "run_seconds": runs[key], "windows": list(zip(model_windows, windows[key])), **result})
     return rows, [items[key].point.key for key in failed]
 
 
@@ -337,8 +407,8 @@ def split_text(rows, failed, revision):
         "with every receiver at `receiver_capacitance1`, and over 20% to 50%, 50% to 80% and 50% to 90% of the "
         "edge, each with the receivers at the window that the slew takes for that part. Each pin comes from the "
         "current that follows the input, but the slew's pins of a cell with an output stage, which come from the "
-        "source min(I, Idc(u)), as the model takes them. The receivers' charge over each window in the direct runs "
-        "is not measured yet.",
+        "source min(I, Idc(u)), as the model takes them. Each receiver takes its input through a source of zero "
+        "volts in the direct run, whose current gives the receiver's charge over each half of the slew window.",
         "",
         "| net class | receivers | ASKEW's load slew within the bound | ngspice's pin through ASKEW's transfers, "
         "within the bound | ASKEW's load slew, median and range | ngspice's pin through the transfers |",
@@ -358,6 +428,13 @@ def split_text(rows, failed, revision):
         lines.append(f"| {group} | {len(model)} | {sum(_held(*pair) for pair in model)} | "
                      f"{sum(_held(*pair) for pair in through)} | {_range([_error(*pair) for pair in model])} | "
                      f"{_range([_error(*pair) for pair in through])} |")
+    lines += ["", "The receivers' window capacitances that the model takes, against each receiver's input charge over the "
+              "same half of its own slew window in the direct run, over that half's swing:", "",
+              "| net class | receivers | first threshold to 50% | 50% to last threshold |", "|---|---|---|---|"]
+    for group in groups:
+        pairs = [pair for row in rows if row["class"] == group for pair in row["windows"]]
+        lines.append(f"| {group} | {len(pairs)} | {_range([_error(model[0], real[0]) for model, real in pairs])} | "
+                     f"{_range([_error(model[1], real[1]) for model, real in pairs])} |")
     lines += ["", "ASKEW's pin against ngspice's, median and range over the side states:", "",
               "| net class | states | 50% time (ps) | 20% to 50% | 50% to 80% | 50% to 90% |", "|---|---|---|---|---|---|"]
     for group, found in sorted(pins.items()):
