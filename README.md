@@ -144,9 +144,13 @@ The same current source, fitted at Ceff, drives the pi model of the net, which g
 
 Each receiver takes its `receiver_capacitance1` up to its own 50% point for the delay. The slew is taken from two more responses, each with every receiver at its capacitance over one half of the slew window: from the slew's first threshold to 50% of the swing, and from 50% to its last threshold. The slew is the time from the first threshold to 50% on the first of these and from 50% to the last threshold on the second, on either edge, because ASKEW works in progress along the edge. Each set of loads drives its own pi model, so a receiver close to the pin changes the pin's waveform too. The window capacitances are ASKEW's own data beside the Liberty: `askew windows` runs a ramp into every input pin of every modelled cell in its named receiver state, with its output on the smallest table load, at each edge and input slew of the kit's tables, and writes the input charge over each half of the window divided by that half's swing to `libs/CORNER/windows.csv`. They are looked up at the driver's table transition into the whole net, as `receiver_capacitance1` is. `receiver_capacitance2` counts the charge from 50% to 100% of the swing, which the slew does not see: on sg13g2_inv_2 A at typ_1p20V_25C and 0.174 ns the window from 50% to 80% holds 10.56 fF, and an integrator of the input current in a second deck agrees to 0.002 fF on both edges (`tests/test_windows.py`). The study `python -m askew.studies.load_candidates` sets the windows beside `receiver_capacitance1` and `2`, and beside the windows taken at each receiver's own modelled slew, on every point of the record, and writes `reports/load_candidates.md`.
 
-The delay's pin waveform comes from a current that follows the input (`askew/follower.py`). One nested DC sweep for each arc, side state and edge gives the cell's output current over the switching input's voltage (49 levels) and the output's (241 levels), with the side inputs at the state. The input ramp of the point's slew drives that table, and the current is scaled by k and shifted in time by s so that it reproduces the written table's slew and delay into Ceff. The fit looks for a bracket of k from 1 by the ratio of the slews, within 0.05 to 20, and closes in by Brent's method, and a slew that no k in that range reaches is a miss. The two-state pi model is stepped exactly over 8000 steps, with the current held at the mean of its value at each step's start and at the predicted end. A two-stage cell takes its whole DC transfer, so its output stage sees its first stage at DC. The slew's two pin waveforms stay with the source min(I, Idc(u)), because that holds more load-slew claims.
+The pin waveforms come from a current that follows the input (`askew/follower.py`). One nested DC sweep for each arc, side state and edge gives the cell's output current over the switching input's voltage (49 levels) and the output's (241 levels), with the side inputs at the state. The input ramp of the point's slew drives that table. The DC sweep does not see the capacitance that the cell adds to its own output, so the current drives a capacitance of the cell's own beside the near C of each pi model, and that capacitance and a shift in time are fitted so that the current reproduces the written table's slew and delay into Ceff. The fit works by Brent's method on the capacitance as a share of Ceff, from -0.5 to 20, and a slew that no share in that range reaches is a miss.
 
-The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input, run at commit af348d7). Two currents were set against the source, each for every pin. One is (a), the DC table driven by the input ramp. The other is (b), the output current of ASKEW's own run at the point's slew into Ceff, either scaled by Idc at the pin over Idc at that run's output, or driving the pin whatever its voltage. (b) stands for CCS tables without their error of interpolation. Neither holds a single load-slew claim where the source holds 4. For load delays, (a) holds 125 claims and the scaled (b) all 138, against 108 for the source. The delay takes pin 0 alone and the slew pins 1 and 2 alone, so the chosen mix has exactly the load delays of (a) and the load slews of the source from the same runs. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write. Into a pi model of 20 fF, 2 kohm and 40 fF behind sg13g2_inv_2 A falling at 0.9 ns, (a) gives 147.42 ps from 20% to 50% and 112.38 ps from 50% to 80%. The cell's own transistors in a second deck give 147.18 ps and 112.55 ps, and the source 144.32 ps and 151.19 ps (`tests/test_follower.py`).
+A cell whose output is driven by an inverter of one internal net (sg13g2_buf_8 and sg13g2_mux2_2) is swept over that net in place of its input: the deck holds a copy of the cell's subcircuit with the net as one more port, driven by its own source. The net is taken as a ramp from rail to rail, whose time is fitted in place of the capacitance, from 0.001 to 20 times the input ramp. This stage gives the delay's pin of such a cell. Its two slew pins stay with the source min(I, Idc(u)), because that holds more load-slew claims than the stage, whose straight ramp at its input gives the pin too short a tail. Each pi model is stepped exactly over 8000 steps, with the current held at the mean of its value at each step's start and at the predicted end.
+
+Into a pi model of 20 fF, 2 kohm and 40 fF behind sg13g2_inv_2 A falling at 0.9 ns, the pin gives 147.19 ps from 20% to 50% and 112.04 ps from 50% to 80%. The cell's own transistors in a second deck give 147.18 ps and 112.55 ps, and the source 144.32 ps and 151.19 ps. Behind sg13g2_buf_8 A falling at 0.25 ns, the stage puts the pin's 50% point at 144.15 ps against 143.61 ps in the second deck (`tests/test_follower.py`).
+
+The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input). It was set beside the same current for every pin, the source min(I, Idc(u)) for every pin, the whole DC transfer scaled by k, and the output current of ASKEW's own run at the point's slew into Ceff, scaled by Idc at the pin over Idc at that run's output (b), which stands for CCS tables without their error of interpolation. The chosen mix holds 7 load-slew and 138 load-delay claims. The same current for every pin holds 4 and 138, the source 4 and 108, the scaled DC transfer 0 and 128, and (b) 0 and 138. The mix puts fewer receiver slews within the bound than the source, 8135 of 14,237 against 9246, and the scaled DC transfer puts 9911. The loss lies on the fixture nets (6241 of 11,802 against 7570), whose receivers make most of the load. Claims decide, so the mix is kept, and the loss stands in the report. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write.
 
 `askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
 
@@ -230,6 +234,8 @@ Almost every Ceff claim misses at 0.05 ns into the line four times as resistive 
 The renewal on the slew windows ran the model at every point and the runs into Ceff and the searches afresh, 13,427 runs in 725 s on eight workers (record key 9cb283cfd54e86fe). Ceff, driver delay and load delay held the same 6, 26 and 108 claims, because the delay still takes every receiver at `receiver_capacitance1`. Load slew held 4 claims where it held 3: the windows gain four (slow_1p08V_125C sg13g2_mux2_2 S falling in both states, sg13g2_xnor2_1 B[A] falling, typ_1p20V_25C sg13g2_mux2_2 S[A0&!A1] falling) and lose three (sg13g2_mux2_2 A0 falling at slow_1p08V_125C, and A0 and A1 falling at typ_1p20V_25C). Over the receivers of the whole record, the windows put 9246 of 14,237 load slews within the bound, against 5813 for `receiver_capacitance1` and `2` (report Receiver models of the load waveforms).
 
 The renewal with the delay's pin from the current that follows the input simulated 13,571 runs in 1105 s on eight workers (record key 323d9508b78f2246). Ceff, driver delay and load slew hold the same 6, 26 and 4 claims, and load delay holds 128 where it held 108. It gains 30 claims and loses 10, every one of them a two-stage cell (sg13g2_buf_8 A at slow_1p08V_125C and typ_1p20V_25C, sg13g2_mux2_2 A0 and A1 falling at every corner) at 0.05 ns into a resistive line, 5.2% to 6.4% long. Such a cell takes its whole DC transfer, in which its output stage sees its first stage at DC.
+
+The renewal with every pin of a one-stage cell from the current that follows the input, fitted by the cell's own output capacitance, and with the output stage swept over its own input net, simulated 13,571 runs in 1728 s on eight workers (record key b5c36ce229726b1b). Load delay holds all 138 claims, so the 10 that the whole DC transfer lost hold again, and load slew holds 7 where it held 4. It gains sg13g2_a21oi_2 A1 rising at typ_1p20V_25C and A2 rising at every corner, and loses sg13g2_xnor2_1 B[A] falling at slow_1p08V_125C (-14.00% at 0.9 ns into mac8._0004_). Ceff and the driver delays hold the same 6 and 26 claims, because neither takes the pin. The model's own time grew with the two more pins that it steps, from 1105 s to 1728 s of the renewal.
 
 The split on the loads list (the same report) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's delay pin lies within 2.3 ps of ngspice's 50% time at the median of every class, but the slew pins' time from 50% to 80% of the edge ranges from -42% to +126%. Neither current that follows the input holds a load-slew claim on the record, so the slew's pins stay with the source.
 
