@@ -237,7 +237,7 @@ The renewal with the delay's pin from the current that follows the input simulat
 
 The renewal with every pin of a one-stage cell from the current that follows the input, fitted by the cell's own output capacitance, and with the output stage swept over its own input net, simulated 13,571 runs in 1728 s on eight workers (record key b5c36ce229726b1b). Load delay holds all 138 claims, so the 10 that the whole DC transfer lost hold again, and load slew holds 7 where it held 4. It gains sg13g2_a21oi_2 A1 rising at typ_1p20V_25C and A2 rising at every corner, and loses sg13g2_xnor2_1 B[A] falling at slow_1p08V_125C (-14.00% at 0.9 ns into mac8._0004_). Ceff and the driver delays hold the same 6 and 26 claims, because neither takes the pin. The model's own time grew with the two more pins that it steps, from 1105 s to 1728 s of the renewal.
 
-The split on the loads list (the same report) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3987 of 4133 receiver slews, where ASKEW's own pin holds 2787, so what remains is the driver model's pin waveform and not the reduction or the receivers. ASKEW's delay pin lies within 2.3 ps of ngspice's 50% time at the median of every class, but the slew pins' time from 50% to 80% of the edge ranges from -42% to +126%. Neither current that follows the input holds a load-slew claim on the record, so the slew's pins stay with the source.
+The split on the loads list (the same report, run at commit 96727bf) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3980 of 4126 receiver slews, where ASKEW's own pin holds 2941, so what remains lies in the pin waveform and not in the reduction. Each receiver in the same runs takes its input through a source of zero volts, which gives its charge over each half of its own slew window. Over the first half the model's window capacitance lies within 0.7% of that charge at the median of every class but the resistive lines (-5.5%). Over the second half it lies 6.9% below on 100 um of Metal2 and 7.6% below on the fixture nets, down to -36% at worst on the trees. These are the nets whose receivers make most of the load, and where ASKEW's pin is short from 50% to 80% of the edge (-7.2% and -6.6% at the median). On the lines the pin lies within 0.3% there at the median. The windows are taken at the driver's table transition, with a straight ramp at the receiver's input, so the next candidate is a window taken with the receiver's own input waveform.
 
 ### OpenSTA beside ASKEW
 
@@ -264,4 +264,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. On a clean clone with an empty HOME, CI took 1945 s on two cores under `taskset -c 0,1` at commit 3e156ce, with the progress lines (the sample's characterisation 360 s, the gates 1097 s), with nothing else running. It took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. On a clean clone with an empty HOME, CI took 1945 s on two cores under `taskset -c 0,1` at commit 3e156ce, with the progress lines (the sample's characterisation 360 s, the gates 1097 s), with nothing else running. It took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. With every pin of a one-stage cell from the current that follows the input, CI took 2150 s on two cores under `taskset -c 0,1` at commit 96727bf with nothing else running (the sample's characterisation 392 s, the gates 1280 s), and 2830 s at commit 1870c2e while a study ran six workers on the other six cores (characterisation 564 s, gates 1622 s). Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.

@@ -52,6 +52,7 @@ Each corner's summary keeps the run before its last one of the same command, so 
 | a243009f6126 | 2 | 1791 | 406 | 968 |
 | 84cfc5f3fa3f | 2 | 2153 | 477 | 1136 |
 | 3e156ce7a901 | 2 | 1945 | 360 | 1097 |
+| 96727bffe18e | 2 | 2150 | 392 | 1280 |
 | a243009f6126 | 8 | 940 | 175 | 300 |
 | 84cfc5f3fa3f | 8 | 892 | 164 | 315 |
 
