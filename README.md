@@ -237,7 +237,7 @@ The renewal with the delay's pin from the current that follows the input simulat
 
 The renewal with every pin of a one-stage cell from the current that follows the input, fitted by the cell's own output capacitance, and with the output stage swept over its own input net, simulated 13,571 runs in 1728 s on eight workers (record key b5c36ce229726b1b). Load delay holds all 138 claims, so the 10 that the whole DC transfer lost hold again, and load slew holds 7 where it held 4. It gains sg13g2_a21oi_2 A1 rising at typ_1p20V_25C and A2 rising at every corner, and loses sg13g2_xnor2_1 B[A] falling at slow_1p08V_125C (-14.00% at 0.9 ns into mac8._0004_). Ceff and the driver delays hold the same 6 and 26 claims, because neither takes the pin. The model's own time grew with the two more pins that it steps, from 1105 s to 1728 s of the renewal.
 
-The split on the loads list (the same report, run at commit 96727bf) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3980 of 4126 receiver slews, where ASKEW's own pin holds 2941, so what remains lies in the pin waveform and not in the reduction. Each receiver in the same runs takes its input through a source of zero volts, which gives its charge over each half of its own slew window. Over the first half the model's window capacitance lies within 0.7% of that charge at the median of every class but the resistive lines (-5.5%). Over the second half it lies 6.9% below on 100 um of Metal2 and 7.6% below on the fixture nets, down to -36% at worst on the trees. These are the nets whose receivers make most of the load, and where ASKEW's pin is short from 50% to 80% of the edge (-7.2% and -6.6% at the median). On the lines the pin lies within 0.3% there at the median. The windows are taken at the driver's table transition, with a straight ramp at the receiver's input, so the next candidate is a window taken with the receiver's own input waveform.
+The split on the loads list (the same report, run at commit 96727bf) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3980 of 4126 receiver slews, where ASKEW's own pin holds 2941, so what remains lies in the pin waveform and not in the reduction. Each receiver in the same runs takes its input through a source of zero volts, which gives its charge over each half of its own slew window. Over the first half the model's window capacitance lies within 0.7% of that charge at the median of every class but the resistive lines (-5.5%). Over the second half it lies 6.9% below on 100 um of Metal2 and 7.6% below on the fixture nets, down to -36% at worst on the trees. These are the nets whose receivers make most of the load, and where ASKEW's pin is short from 50% to 80% of the edge (-7.2% and -6.6% at the median). On the Metal2 and RLC lines the pin lies within 0.1% there at the median. The windows are taken at the driver's table transition, with a straight ramp at the receiver's input, so the next candidate is a window taken with the receiver's own input waveform.
 
 ### OpenSTA beside ASKEW
 
