@@ -150,7 +150,7 @@ A cell whose output is driven by an inverter of one internal net (sg13g2_buf_8 a
 
 Into a pi model of 20 fF, 2 kohm and 40 fF behind sg13g2_inv_2 A falling at 0.9 ns, the pin gives 147.19 ps from 20% to 50% and 112.04 ps from 50% to 80%. The cell's own transistors in a second deck give 147.18 ps and 112.55 ps, and the source 144.32 ps and 151.19 ps. Behind sg13g2_buf_8 A falling at 0.25 ns, the stage puts the pin's 50% point at 144.15 ps against 143.61 ps in the second deck (`tests/test_follower.py`).
 
-The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input). It was set beside the same current for every pin, the source min(I, Idc(u)) for every pin, the whole DC transfer scaled by k, and the output current of ASKEW's own run at the point's slew into Ceff, scaled by Idc at the pin over Idc at that run's output (b), which stands for CCS tables without their error of interpolation. The chosen mix holds 7 load-slew and 138 load-delay claims. The same current for every pin holds 4 and 138, the source 4 and 108, the scaled DC transfer 0 and 128, and (b) 0 and 138. The mix puts fewer receiver slews within the bound than the source, 8135 of 14,237 against 9246, and the scaled DC transfer puts 9911. The loss lies on the fixture nets (6241 of 11,802 against 7570), whose receivers make most of the load. Claims decide, so the mix is kept, and the loss stands in the report. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write.
+The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input, run at commit 36a6bd8 on the record of key b5c36ce229726b1b). It was set beside the same current for every pin, the source min(I, Idc(u)) for every pin, the whole DC transfer scaled by k, and the output current of ASKEW's own run at the point's slew into Ceff, scaled by Idc at the pin over Idc at that run's output (b), which stands for CCS tables without their error of interpolation. The chosen mix holds 7 load-slew and 138 load-delay claims. The same current for every pin holds 4 and 138, the source 4 and 108, the scaled DC transfer 0 and 128, and (b) 0 and 138. The mix puts fewer receiver slews within the bound than the source, 8135 of 14,237 against 9246, and the scaled DC transfer puts 9911. The loss lies on the fixture nets (6241 of 11,802 against 7570), whose receivers make most of the load. Claims decide, so the mix is kept, and the loss stands in the report. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write.
 
 `askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
 
