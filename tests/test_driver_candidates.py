@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from askew.ceff import Thresholds
-from askew.follower import FollowerMiss, InputTable, lumped_figures
+from askew.follower import FollowerMiss, lumped_figures
 from askew.studies.driver_candidates import Scaled, fit_scale, run_levels, shape, trajectory
+from test_follower import table
 
 FEMTO, PICO, VDD = 1e-15, 1e-12, 1.2
 
@@ -38,11 +39,6 @@ def test_a_trajectory_is_put_in_the_delay_frame_with_its_current():
 
 
 # Candidate (a) k
-
-def table(rows):
-    rows = np.asarray(rows, dtype=float)
-    return InputTable("test", np.linspace(0.0, 1.0, len(rows)), np.linspace(0.0, 1.0, len(rows[0])), rows)
-
 
 def test_the_fit_of_a_constant_current_against_the_hand_calculation():
     current = 0.2e-3

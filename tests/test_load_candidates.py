@@ -143,5 +143,5 @@ def test_a_receiver_without_its_probe_or_its_crossing_fails():
     with pytest.raises(SplitError, match="no probe vector"):
         receiver_windows(result, 2, 1.2, "rise", Thresholds(0.2, 0.8, 0.5))
     result["vectors"]["vrin1"] = result["vectors"]["vrin1"] * 0.7
-    with pytest.raises(SplitError, match="does not cross 0.8"):
+    with pytest.raises(SplitError, match="receiver 1's input does not cross 0.8"):
         receiver_windows(result, 1, 1.2, "rise", Thresholds(0.2, 0.8, 0.5))

@@ -21,7 +21,7 @@ from ..kit import Kit
 from ..points import state_outputs
 from ..runner import Progress, Runner, default_workers
 from ..written import WrittenLibrary, window_at
-from .ceff_split import SplitError, probe_job, run_probes, split_items, trace_of
+from .ceff_split import SplitError, Trace, probe_job, run_probes, split_items, trace_of
 
 COMMAND = "python -m askew.studies.load_candidates"
 REPORT = Path("reports/load_candidates.md")
@@ -273,26 +273,20 @@ def receiver_windows(result, count, vdd, edge, edges):
             voltage = np.asarray(vectors[f"vrin{number}"], dtype=float)
         except KeyError as error:
             raise SplitError(f"receiver {number} has no probe vector {error}") from error
-        progress = voltage / vdd if edge == "rise" else 1 - voltage / vdd
-        into = current if edge == "rise" else -current
-        times = [_first_crossing(time, progress, level, number) for level in (edges.lower, edges.middle, edges.upper)]
-        halves = []
-        for (start, stop), swing in zip(((times[0], times[1]), (times[1], times[2])),
-                                        (edges.middle - edges.lower, edges.upper - edges.middle)):
-            inside = (time > start) & (time < stop)
-            grid = np.concatenate(([start], time[inside], [stop]))
-            values = np.interp(grid, time, into)
-            halves.append(float(np.trapezoid(values, grid)) / (swing * vdd))
-        found.append(tuple(halves))
+        if edge == "rise":
+            trace = Trace(time, voltage / vdd, current)
+        else:
+            trace = Trace(time, 1 - voltage / vdd, -current)
+        times = []
+        for level in (edges.lower, edges.middle, edges.upper):
+            try:
+                times.append(trace.crossing(level))
+            except SplitError as error:
+                raise SplitError(f"receiver {number}'s input does not cross {level:g}") from error
+        charges = [trace.charge(moment) for moment in times]
+        found.append(((charges[1] - charges[0]) / ((edges.middle - edges.lower) * vdd),
+                      (charges[2] - charges[1]) / ((edges.upper - edges.middle) * vdd)))
     return found
-
-
-def _first_crossing(time, progress, level, number):
-    index = int(np.argmax(progress >= level))
-    if progress[index] < level or index == 0:
-        raise SplitError(f"receiver {number}'s input does not cross {level:g}")
-    low, high = progress[index - 1], progress[index]
-    return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
 
 
 def _split(task):
