@@ -478,7 +478,7 @@ def list_gate(args):
     for name in args.names:
         path, report = gates[name]
         chosen = [found[point.key] for point in lists[name]]
-        verdict = gate.judge(chosen, rows, library.arcs(), name)
+        verdict = gate.judge(chosen, rows, library.arcs(), name, gate.transition_limits(library, lists[name]))
         facts = gate_facts(name, f"askew gate {' '.join(args.names)}", revision, list=shown(path),
                            points_run=len(union), **stats)
         if not write_gate(name, chosen, verdict, facts, args.out, report):
@@ -550,23 +550,24 @@ def judge_record(args, library, rows, revision):
              "record_run": saved.run}
     command = "askew gate claims"
     passed = True
+    limits = gate.transition_limits(library, points)
     if args.before_resistive:
-        facts["before"] = before_resistive(library, points, outcomes, rows)
+        facts["before"] = before_resistive(library, points, outcomes, rows, limits)
     for name, report in (("ceff", gate.report_text), ("loads", gate.loads_report_text)):
         print(f"claims: judging the {name} gate on {len(outcomes)} points, {time.perf_counter() - start:.0f} s")
-        verdict = gate.judge(outcomes, rows, library.arcs(), name)
+        verdict = gate.judge(outcomes, rows, library.arcs(), name, limits)
         verdict.problems += [f"{key} has a row in the record but is on no list" for key in stale]
         passed &= write_gate(name, outcomes, verdict, gate_facts(name, command, revision, **facts), args.out, report)
     whole = {point.key for point in own_points(library)[0]}
     fixture = [outcome for outcome in outcomes if outcome.point.key in whole]
     print(f"claims: measuring the fixture nets' {len(fixture)} points, {time.perf_counter() - start:.0f} s")
-    verdict = gate.judge(fixture, rows, library.arcs(), "fixture")
+    verdict = gate.judge(fixture, rows, library.arcs(), "fixture", limits)
     write_gate("fixture", fixture, verdict, gate_facts("fixture", command, revision, **facts), args.out,
                histograms.fixture_report)
     return passed
 
 
-def before_resistive(library, points, outcomes, rows):
+def before_resistive(library, points, outcomes, rows, limits):
     """Claims held by corner and kind on the record, over the lists as they stood before the resistive-line
     places and the points of their draw (with the whole fixture list), and over all the points now."""
     from . import gate, gatelist
@@ -579,7 +580,7 @@ def before_resistive(library, points, outcomes, rows):
     found = {}
     for name, chosen in (("before", [outcome for outcome in outcomes if outcome.point.key in earlier]),
                          ("after", outcomes)):
-        verdict = gate.judge(chosen, rows, library.arcs(), "sample")
+        verdict = gate.judge(chosen, rows, library.arcs(), "sample", limits)
         if verdict.problems:
             raise RecordError(f"the claims {name} the resistive-line places: {verdict.problems[0]}")
         counts = gate.claim_counts([gate.claim_record(claim) for claim in verdict.claims])
@@ -605,8 +606,9 @@ def sample_gate(args, kit, library, rows, revision):
         stats = {"simulated": runner.simulated, "cache_hits": runner.hits, "sim_seconds": runner.sim_seconds,
                  "workers": runner.workers, "ngspice": runner.version}
     stats["wall_seconds"] = time.perf_counter() - start
-    problems = record.sample_problems(outcomes, saved, rows)
-    verdict = gate.judge(outcomes, rows, library.arcs(), "sample")
+    limits = gate.transition_limits(library, sample)
+    problems = record.sample_problems(outcomes, saved, rows, limits)
+    verdict = gate.judge(outcomes, rows, library.arcs(), "sample", limits)
     verdict.problems = problems
     out = Path(args.out) / "sample.json"
     gate.write_json(out, outcomes, verdict, gate_facts("sample", "askew gate sample", revision,

@@ -100,8 +100,41 @@ def worst_receiver(found):
     return next(figure for figure in found if figure.excess >= top - TIE)
 
 
-def point_figures(outcome, kinds):
-    """Each kind's figure at a point, the worst receiver for the load kinds; and every ratio for the histograms."""
+def transition_limits(library, points):
+    """Each point's receivers by pin, with the largest input transition in seconds that the receiver's tables
+    serve (its pin's max_transition)."""
+    from . import cases
+
+    found, nets = {}, {}
+    for point in points:
+        if (point.corner, point.case) not in nets:
+            net, _ = cases.load(point.case)
+            limits = {}
+            for name in net.receivers:
+                pin = name.rpartition(":")[2]
+                cell = library.receiver(point.corner, net.pins[name].cell or cases.RECEIVER_CELL, pin)
+                limits[name] = cell.transition_limit(pin) * cell.time_unit
+            nets[(point.corner, point.case)] = limits
+        found[point.key] = nets[(point.corner, point.case)]
+    return found
+
+
+def beyond_limit(point, pin, slew, limits):
+    """Whether a receiver's input transition in the direct run (s) lies past the largest its tables serve, where
+    its delay and slew are not held to the bound; without limits, every receiver is held."""
+    if limits is None:
+        return False
+    if point.key not in limits or pin not in limits[point.key]:
+        raise GateError(f"{point.key}: receiver {pin} has no transition limit")
+    return slew > limits[point.key][pin]
+
+
+def point_figures(outcome, kinds, limits=None):
+    """Each kind's figure at a point, the worst receiver for the load kinds; and every ratio for the histograms.
+
+    limits, from transition_limits, leaves out the load figures of a receiver whose input transition in the direct
+    run lies beyond its pin's max_transition; a point whose receivers all lie beyond it has no load figures.
+    """
     point, model, measured = outcome.point, outcome.model, outcome.direct
     figures, entries = {}, []
     for kind in kinds:
@@ -121,7 +154,10 @@ def point_figures(outcome, kinds):
             field_name, column = ("delay", 0) if kind == "load_delay" else ("slew", 1)
             found = [_measured(kind, point, f"{KINDS[kind]} of {load['pin']}", load[field_name],
                                reference[column] * NANO)
-                     for load, reference in zip(model.loads, measured.loads)]
+                     for load, reference in zip(model.loads, measured.loads)
+                     if not beyond_limit(point, load["pin"], reference[1] * NANO, limits)]
+            if not found:
+                continue
             figures[kind] = worst_receiver(found)
             entries += [(KINDS[kind], figure.ratio) for figure in found]
             continue
@@ -181,6 +217,8 @@ class Verdict:
     groups: dict
     claims: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
+    # Receivers of points with load figures whose input transition lay beyond their max_transition
+    beyond: int = 0
 
     @property
     def passed(self):
@@ -232,10 +270,11 @@ def row_problems(rows, claims, written, kinds):
     return problems
 
 
-def judge(outcomes, rows, written, gate_name=PREFIX):
+def judge(outcomes, rows, written, gate_name=PREFIX, limits=None):
     """Problems that fail the gate, with the claims of its kinds, the points that miss and the groups' figures.
 
-    written holds every written (corner, cell, pin, when); each must appear with both edges.
+    written holds every written (corner, cell, pin, when); each must appear with both edges. limits, from
+    transition_limits, leaves out of the load kinds every receiver beyond its max_transition in the direct run.
     """
     kinds = GATE_KINDS[gate_name]
     measuring = gate_name in MEASURED
@@ -243,6 +282,7 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
 
     # Points
     judged, groups, misses, claims, nets, cases = {}, {}, [], {}, {}, set()
+    beyond = 0
     for outcome in outcomes:
         point = outcome.point
         cases.add(point.case)
@@ -258,7 +298,10 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
             nets.setdefault(point.case, (failed[:2], point.key))
             judged_kinds = tuple(kind for kind in kinds if kind not in failed[2])
         try:
-            figures, entries = point_figures(outcome, judged_kinds)
+            figures, entries = point_figures(outcome, judged_kinds, limits)
+            if {"load_delay", "load_slew"} & set(judged_kinds) and not (outcome.model.rule or outcome.model.load_rule):
+                beyond += sum(beyond_limit(point, load["pin"], reference[1] * NANO, limits)
+                              for load, reference in zip(outcome.model.loads, outcome.direct.loads))
         except GateError as error:
             problems.append(str(error))
             continue
@@ -276,7 +319,7 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
     if measuring:
         return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
                        nets={case: {"rule": rule, "detail": detail, "point": where}
-                             for case, ((rule, detail), where) in nets.items()})
+                             for case, ((rule, detail), where) in nets.items()}, beyond=beyond)
 
     # Claims against their rows
     for key, claim in sorted(claims.items()):
@@ -310,7 +353,7 @@ def judge(outcomes, rows, written, gate_name=PREFIX):
             problems.append(f"no point of {cell} at {corner} was judged")
     return Verdict(problems=problems, judged=judged, misses=misses, groups=groups, claims=list(claims.values()),
                    nets={case: {"rule": rule, "detail": detail, "point": where}
-                         for case, ((rule, detail), where) in nets.items()})
+                         for case, ((rule, detail), where) in nets.items()}, beyond=beyond)
 
 
 def summary(groups):
@@ -344,6 +387,7 @@ def write_json(path, outcomes, verdict, facts):
                       for key, kind, ratio, reason in verdict.misses]
     data["claims"] = [claim_record(claim) for claim in sorted(verdict.claims, key=lambda claim: claim.key)]
     data["nets"] = verdict.nets
+    data["beyond_max_transition"] = verdict.beyond
     data["entries"] = [{"kind": kind, "driver": driver, "corner": corner, "edge": edge, "key": key, "ratio": ratio}
                        for (kind, driver, corner, edge), entries in sorted(verdict.groups.items())
                        for key, ratio in entries]
@@ -506,6 +550,14 @@ def _misses(data):
     return lines
 
 
+def beyond_text(data):
+    count = data.get("beyond_max_transition", 0)
+    if not count:
+        return ""
+    return (f"Of those receivers, {count} took an input transition beyond their pin's max_transition in the direct "
+            "run, so their delay and slew lie beyond the receiver's tables and are not held to the bound. ")
+
+
 def loads_report_text(data):
     """The unseen-point gate's report from what askew gate loads wrote."""
     points = data["points"]
@@ -532,7 +584,8 @@ def loads_report_text(data):
         "largest over the states.",
         "",
         f"{run_text(data)} It judged {len(judged)} of {len(points)} points and {receivers} receivers. "
-        f"{len(data['misses'])} figures miss at points, and {len(data['problems'])} problems were found.",
+        f"{beyond_text(data)}{len(data['misses'])} figures miss at points, and {len(data['problems'])} problems "
+        "were found.",
         "",
         "| driver | corner | edge | points | driver delay median, worst | load delay median, worst "
         "| load slew median, worst |",

@@ -59,6 +59,11 @@ FOUND = (Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.05, "tree_b
 RESISTIVE_FOUND = (Point("slow_1p08V_125C", "sg13g2_a21oi_2", "B1", "A1&!A2", "fall", 0.05, "line_10kohm"),
                    Point("typ_1p20V_25C", "sg13g2_mux2_2", "S", "A0&!A1", "rise", 0.9, "line_10kohm"),
                    Point("typ_1p20V_25C", "sg13g2_nand2_1", "A", "", "rise", 0.05, "line_10kohm"))
+# Cases that askew run writes for every arc and that no fixed place reached: the three most resistive lines at a
+# fast input, where Ceff, the driver delay and the load delay missed, and the two-receiver tree at both ends of
+# the slew range, where the load slews missed
+WRITTEN_CASES = ((FAST, "line_10kohm"), (FAST, "line_20kohm"), (FAST, "line_50kohm"), (FAST, "tree_balanced_2"),
+                 (SLOW, "tree_balanced_2"))
 
 
 class ListError(ValueError):
@@ -264,16 +269,32 @@ def list_text(points):
     return "\n".join(lines) + "\n"
 
 
+def written_case_points(library):
+    """Every written arc and edge at every corner into each of the written cases, where it fits the driver's
+    max_capacitance."""
+    chosen = []
+    for corner in CORNERS:
+        totals = {case: total_capacitance(library, corner, case) for _, case in WRITTEN_CASES}
+        for driver in library.names(corner):
+            limit = library.cell(corner, driver).max_capacitance
+            for arc in library.cell(corner, driver).arcs:
+                chosen += [Point(corner, driver, arc.pin, arc.when, edge, slew, case)
+                           for edge in EDGES for slew, case in WRITTEN_CASES if totals[case] <= limit]
+    return chosen
+
+
 def reset_points():
     return [Point(corner, "sg13g2_inv_2", "A", "", edge, slew, RESET_CASE)
             for corner in CORNERS for edge in EDGES for slew in GATE_SLEWS]
 
 
 def points(library, resistive=True):
-    """The gate lists: every claim's fixed set, the first rotation, the points found elsewhere and the clears;
-    without resistive, the lists as they stood before the resistive-line places and the points of their draw."""
+    """The gate lists: every claim's fixed set, the first rotation, the points found elsewhere, the clears and the
+    written cases; without resistive, the lists as they stood before the resistive-line places and the points of
+    their draw."""
     chosen = [point for found_set in required(library, resistive=resistive).values() for point in found_set]
     chosen += first_rotation(library) + list(FOUND) + (list(RESISTIVE_FOUND) if resistive else []) + reset_points()
+    chosen += written_case_points(library) if resistive else []
     unique = {}
     for point in chosen:
         unique.setdefault(point.key, point)

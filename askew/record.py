@@ -376,10 +376,11 @@ def differences(fresh, recorded, tolerance=HOST_TOLERANCE):
     return found
 
 
-def sample_problems(fresh, record, rows, tolerance=HOST_TOLERANCE):
+def sample_problems(fresh, record, rows, limits=None, tolerance=HOST_TOLERANCE):
     """Each sample point's fresh outcome against its row, and each figure of a written claim held to its bound.
 
-    fresh is a list of outcomes; rows holds the pending rows, whose claims are not written.
+    fresh is a list of outcomes; rows holds the pending rows, whose claims are not written; limits are the
+    receivers' transition limits, as the claims take them.
     """
     problems = []
     for outcome in fresh:
@@ -397,7 +398,7 @@ def sample_problems(fresh, record, rows, tolerance=HOST_TOLERANCE):
         if failed:
             kinds = tuple(kind for kind in kinds if kind not in failed[2])
         try:
-            found, _ = point_figures(outcome, kinds)
+            found, _ = point_figures(outcome, kinds, limits)
         except GateError as error:
             problems.append(str(error))
             continue

@@ -69,6 +69,7 @@ class WrittenCell:
     capacitance: dict
     arcs: list
     receivers: dict = field(default_factory=dict)
+    max_transition: dict = field(default_factory=dict)
 
     def arc(self, pin, when):
         found = [arc for arc in self.arcs if arc.pin == pin and arc.when == when]
@@ -86,6 +87,17 @@ class WrittenCell:
         index = interval(slews, slew)
         share = (slew - slews[index]) / (slews[index + 1] - slews[index])
         return values[index] + share * (values[index + 1] - values[index])
+
+    def transition_limit(self, pin):
+        """The largest input transition that a pin's tables serve, in library units: its max_transition, else
+        the last slew of its receiver tables, where a receiver-only file sets no max_transition."""
+        if pin in self.max_transition:
+            return self.max_transition[pin]
+        slews = [found[-1] for (name, _, _), (found, _) in self.receivers.items() if name == pin]
+        if not slews:
+            raise WrittenError(f"{self.name} at {self.corner}: pin {pin} has neither max_transition nor receiver "
+                               "tables")
+        return max(slews)
 
 
 def _numbers(group, name, where):
@@ -138,7 +150,7 @@ def read_cell(path, corner):
     cap_unit = _unit(library, "capacitive_load_unit", CAP_UNITS, path)
 
     # Input pins and their receiver tables
-    capacitance, receivers, outputs = {}, {}, []
+    capacitance, receivers, outputs, limits = {}, {}, [], {}
     for pin in group.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         direction = str(pin.get("direction", "")).strip('"')
@@ -148,6 +160,13 @@ def read_cell(path, corner):
         if "capacitance" not in pin:
             raise WrittenError(f"{path}: {name}/{pin_name} has no capacitance")
         capacitance[pin_name] = float(pin["capacitance"])
+        if "max_transition" in pin:
+            try:
+                limits[pin_name] = float(pin["max_transition"])
+            except (TypeError, ValueError):
+                raise WrittenError(f"{path}: {name}/{pin_name} max_transition is garbled") from None
+            if not limits[pin_name] > 0:
+                raise WrittenError(f"{path}: {name}/{pin_name} max_transition is not positive")
         for which in (1, 2):
             for edge in ("rise", "fall"):
                 for table in pin.get_groups(f"receiver_capacitance{which}_{edge}"):
@@ -181,7 +200,7 @@ def read_cell(path, corner):
     max_capacitance = float(output["max_capacitance"]) if "max_capacitance" in output else None
     return WrittenCell(name=name, corner=corner, output=str(output.args[0]).strip('"'),
                        max_capacitance=max_capacitance, time_unit=time_unit, cap_unit=cap_unit,
-                       capacitance=capacitance, arcs=arcs, receivers=receivers)
+                       capacitance=capacitance, arcs=arcs, receivers=receivers, max_transition=limits)
 
 
 def receiver_path(folder, corner, name, pin):

@@ -412,6 +412,76 @@ def test_the_worst_receiver_in_both_orders():
                                   "80.00 ps in the direct run)")
 
 
+def two_receivers(first_slew, second_slew):
+    """A point whose second receiver misses its slew by 12.5% and its delay by 10%, each receiver with its own
+    direct slew; both receivers serve input transitions up to 2.5 ns."""
+    item = loads_outcome(100e-12, 150e-12, 80e-12, (100e-12, 150e-12, 80e-12))
+    item.model.loads.append({"pin": "ld2:A", "delay": 165e-12, "slew": 90e-12, "order": 3, "flags": []})
+    item.direct.loads = [(150e-3, first_slew), (150e-3, second_slew)]
+    item.model.loads[1]["slew"] = 1.125 * second_slew * 1e-9
+    limits = {item.point.key: {"ld1:A": 2.5e-9, "ld2:A": 2.5e-9}}
+    return item, limits
+
+
+def test_a_receiver_beyond_its_max_transition_is_not_held():
+    # At the limit it is held, and just past it it is left out
+    item, limits = two_receivers(0.08, 2.5)
+    found = gate.point_figures(item, gate.GATE_KINDS["loads"], limits)[0]
+    assert found["load_slew"].name == "load slew of ld2:A" and found["load_delay"].missed
+    item, limits = two_receivers(0.08, 2.5001)
+    found = gate.point_figures(item, gate.GATE_KINDS["loads"], limits)[0]
+    assert found["load_slew"].name == "load slew of ld1:A" and not found["load_slew"].missed
+    assert not found["load_delay"].missed
+
+    # The receiver left out is the one beyond, in both orders
+    for order in (slice(None), slice(None, None, -1)):
+        item, limits = two_receivers(0.08, 2.6)
+        item.model.loads, item.direct.loads = item.model.loads[order], item.direct.loads[order]
+        found = gate.point_figures(item, gate.GATE_KINDS["loads"], limits)[0]
+        assert found["load_slew"].name == "load slew of ld1:A"
+        verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads", limits)
+        assert verdict.beyond == 1 and all(claim.held for claim in verdict.claims)
+
+    # Without limits every receiver is held
+    item, _ = two_receivers(0.08, 2.6)
+    assert gate.point_figures(item, gate.GATE_KINDS["loads"])[0]["load_slew"].name == "load slew of ld2:A"
+
+
+def test_a_point_whose_receivers_all_lie_beyond_keeps_its_driver_delay_alone():
+    item, limits = two_receivers(2.6, 2.7)
+    found = gate.point_figures(item, gate.GATE_KINDS["loads"], limits)[0]
+    assert list(found) == ["driver_delay"]
+    verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads", limits)
+    assert [claim.kind for claim in verdict.claims] == ["driver_delay"] and verdict.beyond == 2
+
+
+def test_a_receiver_without_its_limit_fails():
+    item, limits = two_receivers(0.08, 0.09)
+    del limits[item.point.key]["ld2:A"]
+    problems = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads", limits).problems
+    print(problems)
+    assert any("receiver ld2:A has no transition limit" in problem for problem in problems)
+
+
+def test_the_transition_limits_of_a_line_and_a_fixture_net(library):
+    points = [Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.05, "line_50kohm"),
+              Point(TYP, "sg13g2_buf_8", "A", "", "rise", 0.25, "mac8.clknet_3_0__leaf_clk")]
+    found = gate.transition_limits(library, points)
+    assert found[points[0].key] == {"ld1:A": pytest.approx(2.5074e-9)}
+    # Flip-flop clock pins, whose receiver-only file ends its tables at the kit's limit
+    assert len(found[points[1].key]) == 5 and all(value == pytest.approx(2.5074e-9)
+                                                  for value in found[points[1].key].values())
+
+
+def test_every_arc_and_edge_takes_the_written_cases_at_every_corner(library):
+    listed = {point.key for point in read_points(gate.LOADS_LIST)}
+    for corner, cell, pin, when in library.arcs():
+        for edge in gatelist.EDGES:
+            for slew, case in gatelist.WRITTEN_CASES:
+                key = Point(corner, cell, pin, when, edge, slew, case).key
+                assert key in listed, key
+
+
 def test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_nets():
     item = loads_outcome(100e-12, 150e-12, 80e-12)
     item.model.load_rule, item.model.load_detail = "several crossings", "the driver pin crosses 0.5 twice"

@@ -240,18 +240,21 @@ def test_a_record_edited_past_its_bound_at_a_sample_point_fails_the_sample_step(
     rows = read_rows()
     sample = {point.key for point in read_points(record.SAMPLE)}
     found = {outcome.point.key: outcome for outcome in outcomes}
-    # A sample point of a written Ceff claim, and a copy of the record that puts its Ceff 6% high
+    # A sample point of a written load-delay claim with one receiver, and a copy of the record that puts its
+    # delay 6% long
     key = next(key for key in sorted(sample)
-               if gate.point_claim("ceff", found[key].point) not in rows and found[key].model.ceff)
+               if gate.point_claim("load_delay", found[key].point) not in rows and len(found[key].model.loads) == 1)
     row = saved.rows[key][1]
-    copy = _edited(tmp_path, record.RECORD, key, "ceff", f"{row['ceff'] * 1.06 / 1e-15:.6g}")
+    (delay, slew), = row["model_loads"]
+    copy = _edited(tmp_path, record.RECORD, key, "model_loads", f"{delay * 1.06 / 1e-12:.6g}/{slew / 1e-12:.6g}")
     # The fresh run stands for ngspice and the model, which give the committed figures within the tolerance
     problems = record.sample_problems([found[key]], record.read(copy), rows)
     print(problems)
-    assert problems and problems[0].startswith(f"{key}: Ceff ")
+    assert problems and problems[0].startswith(f"{key}: delay of receiver 1 ")
 
     # A fresh run past its bound fails on its own, whatever the record says
-    moved = replace(found[key], model=replace(found[key].model, ceff=found[key].direct.equivalent * 1.06))
+    load = found[key].model.loads[0] | {"delay": found[key].direct.loads[0][0] * 1e-9 * 1.06}
+    moved = replace(found[key], model=replace(found[key].model, loads=[load]))
     problems = record.sample_problems([moved], record.read(copy), rows)
     print(problems)
     assert any("misses the written claim" in problem for problem in problems)

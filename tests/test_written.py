@@ -56,8 +56,26 @@ def test_a_written_cell_reads_back(tmp_path):
         cell.arc("A", "")
 
 
+def test_a_pins_transition_limit_is_its_max_transition_else_its_receiver_tables_end(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIBRARY)
+    assert read_cell(path, TYP).transition_limit("A") == pytest.approx(0.7)
+    path.write_text(LIBRARY.replace("capacitance : 0.005;", "capacitance : 0.005;\n      max_transition : 2.5;", 1))
+    assert read_cell(path, TYP).transition_limit("A") == pytest.approx(2.5)
+    path.write_text(LIBRARY.replace("receiver_capacitance1_rise (r)", "receiver_capacitance9_rise (r)", 1))
+    with pytest.raises(WrittenError, match="neither max_transition nor receiver tables"):
+        read_cell(path, TYP).transition_limit("A")
+
+    # The kit's own limit on both kinds of file
+    library = WrittenLibrary()
+    assert library.cell(TYP, "sg13g2_inv_2").transition_limit("A") == pytest.approx(2.5074)
+    assert library.receiver(TYP, "sg13g2_dfrbpq_1", "CLK").transition_limit("CLK") == pytest.approx(2.5074)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('time_unit : "1ns";', 'time_unit : "1s";', "time_unit"),
+    ("capacitance : 0.005;", "capacitance : 0.005;\n      max_transition : fast;", "max_transition is garbled"),
+    ("capacitance : 0.005;", "capacitance : 0.005;\n      max_transition : 0;", "max_transition is not positive"),
     ("capacitive_load_unit (1, pf);", "", "capacitive_load_unit"),
     ("        cell_fall (t)", "        cell_bogus (t)", "0 cell_fall tables"),
     ('values ("0.004, 0.005, 0.0065")', 'values ("0.004, 0.005")', "do not match"),

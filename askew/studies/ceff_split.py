@@ -647,7 +647,8 @@ def _both(task):
 
 def claims_of(outcomes, library):
     """Every claim judged on outcomes, by key, without the pending rows."""
-    verdict = gate.judge(outcomes, {}, library.arcs(), "sample")
+    verdict = gate.judge(outcomes, {}, library.arcs(), "sample",
+                         gate.transition_limits(library, [outcome.point for outcome in outcomes]))
     if verdict.problems:
         raise SplitError(f"the claims cannot be judged: {verdict.problems[0]}")
     return {claim.key: claim for claim in verdict.claims}

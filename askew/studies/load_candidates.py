@@ -16,7 +16,7 @@ import numpy as np
 from .. import ceff, direct, drive, follower, record
 from .. import loads as waveforms
 from ..cli import commit
-from ..gate import judge
+from ..gate import judge, transition_limits
 from ..kit import Kit
 from ..points import state_outputs
 from ..runner import Progress, Runner, default_workers
@@ -150,7 +150,8 @@ def net_class(case):
 def tallies(outcomes, library, delays=False):
     """Claims held by kind and corner, and receiver slews within the bound by net class; with delays, the
     receiver delays within the bound too."""
-    verdict = judge(outcomes, {}, library.arcs(), "fixture")
+    verdict = judge(outcomes, {}, library.arcs(), "fixture",
+                    transition_limits(library, [outcome.point for outcome in outcomes]))
     claims = Counter()
     for claim in verdict.claims:
         corner = claim.key.split(":")[2]

@@ -184,13 +184,13 @@ ASKEW claims its figures per arc and kind. A claim is one of Ceff, driver delay,
 | 0.05 | the line of 2, 5, 10, 20 or 50 kohm nearest four times the driver's resistance | the next less resistive line |
 | 0.9 | that line | the next less resistive line |
 
-The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The resistive line is the line of 100 fF (2, 5, 10, 20 or 50 kohm) nearest four times the driver's resistance in ratio, the less resistive of two at equal ratios. The drivers' resistances run from about 0.45 kohm (sg13g2_buf_8) to 20 kohm (sg13g2_nor3_1 rising at slow_1p08V_125C), so no one line is several times as resistive as every driver; a random draw of 48 points on no list (seed 20261222) found held Ceff claims missing into the 10 kohm line by up to +38.5%, where only the line nearest the driver's own resistance stood on the lists, at 0.9 ns. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, the three points of that draw of 48 whose Ceff missed into the 10 kohm line, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. A test holds the committed lists equal to their generator's output.
+The driver's resistance is the slope of its delay table for the arc and edge between 0.05 and 0.15 pF at a 0.25 ns input, divided by ln 2 (2.03 kohm for sg13g2_inv_2 rising at typ_1p20V_25C). The line as resistive as the driver is the uniform line (Metal2 from 100 um to 3 mm, and `line_2kohm`, `line_5kohm` and `line_10kohm` of 100 fF) whose resistance lies nearest to it in ratio. The resistive line is the line of 100 fF (2, 5, 10, 20 or 50 kohm) nearest four times the driver's resistance in ratio, the less resistive of two at equal ratios. The drivers' resistances run from about 0.45 kohm (sg13g2_buf_8) to 20 kohm (sg13g2_nor3_1 rising at slow_1p08V_125C), so no one line is several times as resistive as every driver; a random draw of 48 points on no list (seed 20261222) found held Ceff claims missing into the 10 kohm line by up to +38.5%, where only the line nearest the driver's own resistance stood on the lists, at 0.9 ns. The lists also keep every point of the first lists (each arc and edge once, with slews and cases in turn, and sg13g2_inv_2 and sg13g2_buf_8 on all slews and edges into seven cases at typ_1p20V_25C and into 1 mm and 3 mm elsewhere), the cases of the design reviews (buf_8 into 3 mm at typ, sg13g2_nor3_1 into 2 mm at slow_1p08V_125C, inv_2 into 100 um, inv_2 into the 2 kohm line, and buf_8 into 2 mm at fast_1p32V_m40C, falling, at 0.9 ns), the four points of a random draw off the lists whose load slews missed, the three points of that draw of 48 whose Ceff missed into the 10 kohm line, and sg13g2_inv_2 into `tree_reset_4` (four flip-flop clears) at every corner, slew and edge. Every written arc and edge also takes, at every corner, a 0.05 ns input into `line_10kohm`, `line_20kohm` and `line_50kohm` and a 0.05 ns and a 0.9 ns input into `tree_balanced_2`. `askew run` writes figures on these cases for every driver, and the fixed set reaches them only where they lie nearest four times the driver's resistance or where `max_capacitance` excludes `tree_balanced_4`. A test holds the committed lists equal to their generator's output.
 
-The routed fixture's own nets come in through the whole fixture list, which is generated from the fixture and the written library and never committed: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. Every claim is judged on the gate lists (1476 points) and the whole fixture list together, 6222 points.
+The routed fixture's own nets come in through the whole fixture list, which is generated from the fixture and the written library and never committed: every net that one of the eight cells drives in the design, driven by that cell, at every corner, input slew and output edge, with a cell's nets taking its written arcs in turn in the file's order (nets beyond the cell's `max_capacitance` are left off first; none is), and for each cell that drives no net of the design (sg13g2_inv_2, sg13g2_a21oi_2, sg13g2_mux2_2) the fixture's nets of largest capacitance within its `max_capacitance`, one for each arc: 4770 points. Every claim is judged on the gate lists (2055 points) and the whole fixture list together, 6801 points.
 
 #### The record
 
-A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,685,382 bytes now).
+A run of every point costs far more than CI may take, so the claims are judged on a record. `make gates` runs `askew gate record`, which runs every point of the gate lists and the whole fixture list and writes one line a point to `tests/gates/record.csv`: the point, the digest of its runs, the direct run's delay, slew, equivalent capacitor, lumped runs, time steps and receivers, each side state's delay, each receiver's delay and slew, and ASKEW's Ceff, delay match, driver delay, transition, the rule of any failure and each receiver's delay and slew, with the driver model's own figures beside them. Figures are kept to six significant digits, in fF and ps, and no waveform goes in. The file names its generator and commit, and is held under 2 MB (1,823,795 bytes now).
 
 A point's digest is the SHA-256 of the deck texts of its runs (the direct run of every side state, and its lumped run at the total capacitance, whose text differs from every other load of its search only in the load) with the schema, ngspice's version and the content of every model file that they include, as the cache key is. The record's key is the digest of four parts: the model's sources (`askew/*.py` but the modules that only list, judge, report or compare, and `askew/decks`), the written libraries, the texts of the gate lists and the whole fixture list, and the points' digests. A renewal keeps the recorded figures of the runs into the full net of every point whose digest is unchanged and runs only the others in ngspice. It runs the model, the runs into Ceff and the equivalent-capacitor searches, which start at Ceff, at every point, so a change to the model alone costs the model's own time and about two lumped runs a side state of a point. `askew gate record --fresh` runs every point. From a cold cache and with no record, `make gates` (`askew gate record --fresh --no-cache`) simulated 18,839 ngspice runs in 5448 s on eight workers, 40,449 s of them in ngspice. A renewal after a change to the model alone (`askew gate record --no-cache`, with no point's runs changed) simulated 12,635 runs in 1233 s on eight workers, of which 2545 s were in ngspice and the rest the model's own time, and wrote the same figures at every point (record key 13e03a0426e295ac). The renewal after the modules were split to break their import circle, with no figure changed, ran no point in ngspice and wrote the same figures at every point in 2523 s on four workers, with 13,427 runs (record key a6a4498a4890096c).
 
@@ -206,7 +206,7 @@ CI's gates run three steps, `askew gate key claims sample`:
 
 So a change to the model, the libraries, the lists or any net lands with its own fresh record. The sample is chosen by class from the fixed sets and never from the record's figures, so that a record that is wrong where claims miss cannot steer it: for every claim's arc and edge, the cheapest point of its fixed set by the record's receivers times time steps, its 0.05 ns point into the longest line and its 0.05 ns point into the receiver-dominated tree, 414 points written by `python -m askew.record --sample`. A claim whose only missing points lie off the sample is not seen by the sample; `tests/test_record.py` prints each such claim. The host tolerance is 1e-4 of each figure (0.01%): the sample run afresh under three other OpenBLAS kernels moved no figure by more than 1.4e-7 of itself, and the record's six digits keep each figure within 5e-6 (report Host tolerance of the sample). Each state's delay, the target of its search on a renewal, keeps twelve digits. A search from another start moved its result by up to 1.5e-4, about the tolerance, so every renewal runs every search again from the Ceff that it records, and the sample's searches start where the record's did.
 
-Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
+Ceff is held to 5% of the equivalent capacitor, and the driver delay and each receiver's delay and slew to 5% or 2 ps of the direct run, whichever is larger. A receiver whose input transition in the direct run exceeds its pin's max_transition (2.5074 ns, the last slew of its receiver tables) lies beyond its tables, and its delay and slew are not held to this bound. At the far end of `line_50kohm` every sg13g2_inv_2 receiver of the record's direct runs is past it, with input transitions from 3.3 ns to 4.0 ns at typ_1p20V_25C, 3.8 ns at fast_1p32V_m40C and 4.4 ns at slow_1p08V_125C. A receiver-only file sets no max_transition, so its pins take the last slew of their receiver tables. At a point, a load kind takes its worst receiver by its share of the bound. A claim holds where every point of it on the list lies within its bound. A claim that misses at any point is left out: `askew drive` writes `-` for it and names its row, the reports count it as left out, and it stands in `signoff/pending` as one row `drive:KIND:CORNER:CELL:PIN[WHEN]/EDGE`, where KIND is `ceff`, `driver_delay`, `load_delay` or `load_slew`. The row states its worst point and the number of points that miss, as the gate prints it, and may go on with its cause:
 
 ```
 drive:ceff:typ_1p20V_25C:sg13g2_buf_8:A/rise  Ceff +11.10% at 0.05 ns into metal2_3mm (73.70 fF against an equivalent capacitor of 66.33 fF); 3 of 53 points miss; ...
@@ -238,6 +238,19 @@ The renewal with the delay's pin from the current that follows the input simulat
 The renewal with every pin of a one-stage cell from the current that follows the input, fitted by the cell's own output capacitance, and with the output stage swept over its own input net, simulated 13,571 runs in 1728 s on eight workers (record key b5c36ce229726b1b). Load delay holds all 138 claims, so the 10 that the whole DC transfer lost hold again, and load slew holds 7 where it held 4. It gains sg13g2_a21oi_2 A1 rising at typ_1p20V_25C and A2 rising at every corner, and loses sg13g2_xnor2_1 B[A] falling at slow_1p08V_125C (-14.00% at 0.9 ns into mac8._0004_). Ceff and the driver delays hold the same 6 and 26 claims, because neither takes the pin. The model's own time grew with the two more pins that it steps, from 1105 s to 1728 s of the renewal.
 
 The split on the loads list (the same report, run at commit 96727bf) drives ASKEW's transfers and receiver windows with ngspice's own pin waveform from a probed direct run. That holds 3980 of 4126 receiver slews, where ASKEW's own pin holds 2941, so what remains lies in the pin waveform and not in the reduction. Each receiver in the same runs takes its input through a source of zero volts, which gives its charge over each half of its own slew window. Over the first half the model's window capacitance lies within 0.7% of that charge at the median of every class but the resistive lines (-5.5%). Over the second half it lies 6.9% below on 100 um of Metal2 and 7.6% below on the fixture nets, down to -36% at worst on the trees. These are the nets whose receivers make most of the load, and where ASKEW's pin is short from 50% to 80% of the edge (-7.2% and -6.6% at the median). On the Metal2 and RLC lines the pin lies within 0.1% there at the median. The windows are taken at the driver's table transition, with a straight ramp at the receiver's input, so the next candidate is a window taken with the receiver's own input waveform.
+
+#### Claims on the written cases
+
+The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). On that record the claims held are:
+
+| kind | held before, of 138 | held after, of 138 |
+|---|---|---|
+| Ceff | 6 | 0 |
+| driver delay | 26 | 0 |
+| load delay | 138 | 137 |
+| load slew | 7 | 3 |
+
+Every Ceff claim misses into `line_20kohm` or `line_50kohm`, where the equivalent capacitor lies below the pi model's near C and so below the charge balance's bracket. The driver delay is the table's at Ceff, so it follows. sg13g2_buf_8 A falling at fast_1p32V_m40C loses its load delay into `line_20kohm` (-5.39% at 0.05 ns), and sg13g2_a21oi_2 A1 and A2 rising lose their load slews into `tree_balanced_2` (down to -5.93% at 0.9 ns). The receivers past max_transition on `line_50kohm` would have left out 29 more load-delay claims, from -5.01% to -6.36% at 0.05 ns.
 
 ### OpenSTA beside ASKEW
 
