@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from pathlib import Path
 
-from . import cases, ceff, characteristic, direct, follower, pimodel
+from . import cases, ceff, characteristic, direct, drivingpoint, follower, lanczos, pimodel
 from . import loads as waveforms
 from .characterise import edges, measure, nldm_job, timing_arcs
 from .logic import when_string
@@ -19,6 +19,8 @@ from .written import compact_when, window_at
 COLUMNS = ("corner", "driver", "pin", "when", "edge", "slew", "case")
 GATE_SLEWS = (0.05, 0.25, 0.9)
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
+# Below this driver delay the bound is its floor of 2 ps, so the order test holds the delay to its share of that
+DELAY_FLOOR = 40e-12
 # A case may be a fixture's net, FIXTURE.NET
 CASE = re.compile(r"^[A-Za-z0-9_]+(\.[A-Za-z0-9_]+)?$")
 WHEN = re.compile(r"^[A-Za-z0-9_!&]*$")
@@ -221,6 +223,8 @@ class Model:
     receiver_capacitance: list = field(default_factory=list)
     rule: str | None = None
     detail: str | None = None
+    delay_rule: str | None = None
+    delay_detail: str | None = None
     loads: list = field(default_factory=list)
     load_rule: str | None = None
     load_detail: str | None = None
@@ -269,14 +273,15 @@ def present_pin(source, model, edges):
     return pin
 
 
-def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges, header):
+def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges, header, fit=None):
     """Delay and slew of every receiver from the source fitted to a delay and slew at a capacitor.
 
     The source drives the pi model of the net with each set of receiver loads, the one of the delay (pi) and those
     of both halves of the slew window, so that a receiver near the pin changes the pin's waveform too. Where the
     characteristic carries its DC table over the input's voltage too, the pin waveforms come from the current that
     follows the input, fitted at the same capacitor. A cell with an output stage takes that current for the delay's
-    pin alone and keeps the source for the slew's, because a ramp at the stage's input gives too short a tail.
+    pin alone and keeps the source for the slew's, because a ramp at the stage's input gives too short a tail. fit,
+    where given, is that current as already fitted.
     """
     parts = (found.delay, found.first, found.second)
     models = []
@@ -303,7 +308,7 @@ def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges
     follows = [key for key, (_, follow) in wanted.items() if follow]
     if follows:
         made = follower.pins(item, header, table, [wanted[key][0] for key in follows], capacitance, delay, slew,
-                             vdd, edges)
+                             vdd, edges, fit)
         found_pins.update(zip(follows, made))
     for key, (model, follow) in wanted.items():
         if not follow:
@@ -316,6 +321,117 @@ def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges
         found.append({"pin": receiver.pin, "delay": figures.delay, "slew": figures.slew, "order": figures.order,
                       "flags": figures.flags})
     return found
+
+
+def driving_point_models(system, driver, expansion):
+    """The driving-point model of a stamped net at each order from the first, each with the order asked for; an
+    order whose model has a right-half-plane pole gives None."""
+    shared = lanczos.factored(system, expansion)
+    for order in range(waveforms.FIRST_ORDER, waveforms.LAST_ORDER + 1):
+        try:
+            yield order, drivingpoint.model_of(system, driver, order, expansion, shared)
+        except drivingpoint.DrivingPointMiss as miss:
+            if miss.rule != "right-half-plane pole":
+                raise
+            yield order, None
+
+
+def own_within(fit, held):
+    """A fitted current whose own capacitance leaves the pin with capacitance of the full net's own; the reduced
+    model's capacitance at high frequency depends on its order, so it cannot decide this."""
+    if fit.own < 0 and not fit.own + held > 0:
+        raise drivingpoint.DrivingPointMiss("pin capacitance", f"the cell's own capacitance of {fit.own:.6g} F "
+                                                               f"takes away the pin's {held:.6g} F")
+    return fit
+
+
+def matched_delay(item, header, vdd, output, loads, pi, start, edges, limit=ceff.LIMIT):
+    """The driver delay, the capacitor of its delay match and the current fitted at start.
+
+    The match is the capacitor at which the current that follows the input, fitted to the written table there,
+    reaches the pin's 50% point in the net's driving-point model with the receivers at loads at the same time as in
+    the capacitor; the driver delay is the table's delay there. The model is expanded at the reciprocal of the
+    table's delay at the net's total capacitance, and its order grows, with the current fitted at start, until two
+    orders agree on the delay within the order test's share of the bound. Both crossings are stepped alike, so that
+    the step's error cancels where the net is nearly lumped.
+    """
+    point, written = item.point, item.written
+    time, cap = written.time_unit, written.cap_unit
+    delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
+
+    def delay(load):
+        return delays.at(point.slew, load / cap) * time
+
+    def slew(load):
+        return transitions.at(point.slew, load / cap) * time
+
+    # Order of the driving-point model, with the current fitted at the start
+    system = drivingpoint.system_of(item.net, loads)
+    held = drivingpoint.pin_capacitance(system, item.net)
+    fit = own_within(following(item, header, vdd, output, start, delay(start), slew(start), edges), held)
+    near, total = float(pi.near), float(pi.near + pi.far)
+    if float(pi.resistance) == 0 or float(pi.far) == 0:
+        return delay(total), total, fit
+    models = {}
+
+    def kept(found):
+        for order, model in found:
+            models[order] = model
+            yield order, model
+    _, order = follower.driving_delay(fit, kept(driving_point_models(system, item.net.driver, 1 / delay(total))),
+                                      vdd, edges.middle, waveforms.ORDER_SHARE, DELAY_FLOOR)
+    model = next(model for model in models.values() if model is not None and model.order == order)
+
+    # Match the delay into the model with the delay into a capacitor
+    def gap(load):
+        trial = own_within(following(item, header, vdd, output, load, delay(load), slew(load), edges), held)
+        return (follower.delay_into(trial, model, vdd, edges.middle)
+                - follower.delay_into(trial, drivingpoint.capacitor(load), vdd, edges.middle))
+
+    match = delay_match(gap, 0.2 * near, total, limit)
+    return delay(match), match, fit
+
+
+def delay_match(gap, lower, upper, limit=ceff.LIMIT):
+    """The capacitor between lower and upper (F) at which gap(C), the pin's delay into the net less its delay into
+    C with the driver set up at C, is zero.
+
+    The delay into the net lies below the delay into its whole capacitance, so the search starts there and halves
+    the capacitor until the gap changes sign, then closes in by Brent's method to 0.01%, in at most limit
+    evaluations in all. A gap that keeps its sign down to lower, or that is not negative at upper, is a miss.
+    """
+    values = {}
+
+    def counted(femto):
+        if femto not in values:
+            if len(values) >= limit:
+                raise ceff.CeffMiss("evaluation limit", f"driver delay match is not found within {limit} evaluations")
+            values[femto] = gap(femto * ceff.FEMTO) / ceff.PICO
+        return values[femto]
+
+    # Halve from the whole capacitance until the gap changes sign
+    high = upper / ceff.FEMTO
+    if counted(high) >= 0:
+        raise ceff.CeffMiss("bracket", f"the driver's delay into the net is {counted(high):+.4g} ps from its delay "
+                                       f"into the whole {high:.6g} fF")
+    low = high
+    while counted(low) < 0:
+        if low <= lower / ceff.FEMTO:
+            raise ceff.CeffMiss("bracket", f"the driver delay match function stays negative down to {low:.6g} fF")
+        high, low = low, max(0.5 * low, lower / ceff.FEMTO)
+    if counted(low) == 0:
+        return low * ceff.FEMTO
+    root, _ = ceff.find_root(counted, low, high, limit=limit + 2, name="driver delay match")
+    return root * ceff.FEMTO
+
+
+def following(item, header, vdd, output, capacitance, delay, slew, edges):
+    """The current that follows the input fitted to the table at a capacitor; a characteristic without its DC
+    table over the input is a miss."""
+    table = getattr(output, "table", None)
+    if table is None:
+        raise follower.FollowerMiss("input fit", "the characteristic carries no DC table over the input")
+    return follower.fitted(item, header, table, capacitance, delay, slew, vdd, edges)
 
 
 def model_point(item, header, vdd, output):
@@ -347,13 +463,18 @@ def model_point(item, header, vdd, output):
         made.rule = getattr(miss, "rule", "invalid pi model")
         made.detail = getattr(miss, "detail", str(miss))
         return made
-    made.ceff, made.delay, made.slew = result.ceff, result.delay, result.slew
-    made.match, made.evaluations = result.delay_match, result.evaluations
+    made.ceff, made.slew, made.evaluations = result.ceff, result.slew, result.evaluations
 
-    # Load waveforms from the source fitted at Ceff
+    # Driver delay by the delay match of the current that follows the input into the driving-point model
+    try:
+        made.delay, made.match, fit = matched_delay(item, header, vdd, output, found.delay, pi, result.ceff, edges)
+    except ceff.CeffMiss as miss:
+        fit, made.match, made.delay_rule, made.delay_detail = None, None, miss.rule, miss.detail
+
+    # Load waveforms from the current fitted at Ceff
     try:
         made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges,
-                                    header)
+                                    header, fit)
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         made.load_rule, made.load_detail = miss.rule, miss.detail
     return made
@@ -438,7 +559,7 @@ def _largest_loads(found):
 def combine_models(models):
     """The model of an envelope group from its states' models: each figure the largest over the states.
 
-    Ceff, its pi model and its match come from the state of largest Ceff, the first of equals. A state whose
+    Ceff and its pi model come from the state of largest Ceff, the first of equals. A state whose
     model failed gives its rule to the point, named with the state.
     """
     if len(models) == 1:
@@ -454,10 +575,15 @@ def combine_models(models):
     for model in models[1:]:
         if model.ceff > widest.ceff:
             widest = model
-    made.ceff, made.match, made.pi = widest.ceff, widest.match, widest.pi
+    made.ceff, made.pi = widest.ceff, widest.pi
+    made.match = _largest([model.match for model in models])
     made.receiver_capacitance = widest.receiver_capacitance
     made.evaluations = sum(model.evaluations for model in models)
-    made.delay = max(model.delay for model in models)
+    failed = [model for model in models if model.delay_rule]
+    if failed:
+        made.delay_rule, made.delay_detail = failed[0].delay_rule, f"state {failed[0].state}: {failed[0].delay_detail}"
+    else:
+        made.delay = max(model.delay for model in models)
     made.slew = max(model.slew for model in models)
     failed = [model for model in models if model.load_rule]
     if failed:
@@ -552,7 +678,7 @@ def drive_points(library, corner, driver, case, slews):
 
 
 def drive_table(points, models, rows, command, revision):
-    """Ceff and the driver at Ceff, then every receiver's delay and slew, of every point.
+    """Ceff, the driver delay and the transition at Ceff, then every receiver's delay and slew, of every point.
 
     A claim that stands in the pending list is written as '-', and its row is named below the tables. A point
     whose model failed is left out with the rule that missed.
@@ -561,6 +687,9 @@ def drive_table(points, models, rows, command, revision):
              "# edge is the output's edge and slew the input slew",
              "# pi model with the receivers at receiver_capacitance1; capacitance in pF, resistance in ohm, "
              "time in ns",
+             "# match is the capacitor into which the current that follows the input, fitted to the written table "
+             "there, reaches the pin's 50% point at the same time as into the net's driving-point model, and delay "
+             "is the written table's delay there",
              "# transition is the written table's transition at the input slew and Ceff, which NLDM timing "
              "propagates; it is not the slew at the driver pin, which is longer on a resistive net",
              f"# {'pin':<4} {'when':<8} {'edge':<4} {'slew':>6} {'near_c':>10} {'r':>10} {'far_c':>10} "
@@ -584,11 +713,14 @@ def drive_table(points, models, rows, command, revision):
         near, resistance, far = model.pi
         match = f"{model.match / 1e-12:10.6f}" if model.match is not None else f"{'miss':>10}"
         head = f"  {point.pin:<4} {point.when or '-':<8} {point.edge:<4} {point.slew:6g}"
+        delay = f"{model.delay / 1e-9:10.6f}" if model.delay is not None else f"{'miss':>10}"
         lines.append(f"{head} {near / 1e-12:10.6f} {resistance:10.3f} {far / 1e-12:10.6f} "
                      + claimed("ceff", point, f"{model.ceff / 1e-12:10.6f}") + " "
-                     + claimed("ceff", point, match) + " "
-                     + claimed("driver_delay", point, f"{model.delay / 1e-9:10.6f}") + " "
+                     + claimed("driver_delay", point, match) + " "
+                     + claimed("driver_delay", point, delay) + " "
                      + claimed("ceff", point, f"{model.slew / 1e-9:10.6f}"))
+        if model.delay_rule:
+            left.append(f"# no driver delay at {point.key} ({model.delay_rule}): {model.delay_detail}")
         if model.load_rule:
             left.append(f"# left out the receivers of {point.key}: no load figures ({model.load_rule}): "
                         f"{model.load_detail}")

@@ -261,12 +261,22 @@ def _solve(excess, low, high, name):
         raise FollowerMiss("input fit", miss.detail) from miss
 
 
-def pins(item, header, table, models, capacitance, delay, slew, vdd, edges):
-    """The pin's waveform into each pi model from the input-driven source fitted to the table at a capacitor.
+@dataclass
+class Fitted:
+    """The input-driven source fitted to the table at a capacitor: its start and span in the delay frame less its
+    shift, and the cell's own capacitance at its output."""
+    source: InputDriven
+    start: float
+    span: float
+    own: float
 
-    A cell that drives its output from one stage takes its own capacitance beside each pi model's near C. A cell
-    with an output stage takes its stage's input ramp from the fit instead, because its own capacitance then sits
-    behind that stage.
+
+def fitted(item, header, table, capacitance, delay, slew, vdd, edges):
+    """The input-driven source fitted to the table's delay and slew at a capacitor.
+
+    A cell that drives its output from one stage takes its own capacitance beside the net. A cell with an output
+    stage takes its stage's input ramp from the fit instead, because its own capacitance then sits behind that
+    stage.
     """
     edge = input_edge(item.sense, item.point.edge)
     ramp = header.ramp_time(item.point.slew, edge) * header.time_scale
@@ -282,12 +292,84 @@ def pins(item, header, table, models, capacitance, delay, slew, vdd, edges):
         fit_stage(source, capacitance, delay, slew, vdd, edges, span)
         start, own = -0.6 * source.ramp, 0.0
         span += source.ramp
+    return Fitted(source, start, span, own)
+
+
+def pins(item, header, table, models, capacitance, delay, slew, vdd, edges, found=None):
+    """The pin's waveform into each pi model from the input-driven source fitted to the table at a capacitor;
+    found, where given, is that fit."""
+    found = found or fitted(item, header, table, capacitance, delay, slew, vdd, edges)
+    source, start, own = found.source, found.start, found.own
 
     # Run well past the table's edge and the slowest net
-    span += POLE_SPAN * max(float(model.resistance * model.far) for model in models)
+    span = found.span + POLE_SPAN * max(float(model.resistance * model.far) for model in models)
     function = source.function(start + span / STEPS * np.arange(STEPS + 1))
     pins = [stepped_pin(function, PiModel(float(model.near) + own, model.resistance, model.far), vdd,
                         start + source.shift, span) for model in models]
     for pin in pins:
         pin.single(edges.middle, "driver pin")
     return pins
+
+
+def crossing(current, model, vdd, start, span, middle, steps=STEPS):
+    """The time at which the pin first reaches middle when current(n, pin) drives a driving-point model from
+    start, over at most span seconds.
+
+    Each step is exact for every mode with the current held at the mean of its value at the step's start and at the
+    predicted end, as the pi model's stepping is.
+    """
+    step = span / steps
+    decay, gain = model.stepper(step)
+    gain = gain / vdd
+    series = model.direct / vdd
+    modes = np.zeros(len(decay), dtype=decay.dtype)
+
+    # A pin that meets a resistor first lies above the modes by the current through it, solved at each time
+    def settled(number, behind):
+        if not series:
+            return behind, current(number, behind)
+
+        def excess(pin):
+            return pin - behind - series * current(number, pin)
+        if not (excess(behind - 1.0) < 0 < excess(behind + 2.0)):
+            raise FollowerMiss("crossing", "the pin's voltage behind its series resistance has no solution")
+        pin = brentq(excess, behind - 1.0, behind + 2.0, xtol=1e-12)
+        return pin, current(number, pin)
+
+    pin, now = settled(0, 0.0)
+    for number in range(steps):
+        held = decay * modes
+        _, predicted = settled(number + 1, float(np.sum(held + gain * now).real))
+        modes = held + gain * (0.5 * (now + predicted))
+        reached, now = settled(number + 1, float(np.sum(modes).real))
+        if reached >= middle:
+            return start + step * (number + (middle - pin) / (reached - pin))
+        pin = reached
+    raise FollowerMiss("crossing", f"the driver pin does not reach {middle:g} of the swing within "
+                                   f"{span / 1e-12:.6g} ps")
+
+
+def delay_into(found, model, vdd, middle):
+    """The pin's first middle crossing in the delay frame when the fitted current drives a driving-point model."""
+    source, start = found.source, found.start
+    function = source.function(start + found.span / STEPS * np.arange(STEPS + 1))
+    return crossing(function, model.with_capacitor(found.own), vdd, start, found.span, middle) + source.shift
+
+
+def driving_delay(found, models, vdd, middle, share, floor=0.0):
+    """The pin's first middle crossing in the delay frame into driving-point models of rising order.
+
+    models gives each order asked for with its model, or with None where the model has a right-half-plane pole;
+    the order grows until two successive stable orders agree within share of the delay, or of floor where the delay
+    is shorter, or a model ends below the order asked for, which makes it exact. Returns the time and the order.
+    """
+    before = None
+    for order, model in models:
+        if model is None:
+            before = None
+            continue
+        time = delay_into(found, model, vdd, middle)
+        if model.order < order or (before is not None and abs(time - before) <= share * max(abs(time), floor)):
+            return time, model.order
+        before = time
+    raise FollowerMiss("order", "the driver pin's crossing into the driving-point model did not settle")

@@ -77,10 +77,15 @@ def net_failure(outcome, kinds):
     model = outcome.model
     if model.rule in NET_RULES:
         return model.rule, model.detail, tuple(kinds)
-    blocked = tuple(kind for kind in kinds if kind in ("load_delay", "load_slew"))
-    if model.rule is None and model.load_rule in NET_RULES and blocked:
-        return model.load_rule, model.load_detail, blocked
-    return None
+    if model.rule is not None:
+        return None
+    found, blocked = None, ()
+    for rule, detail, parts in ((model.delay_rule, model.delay_detail, ("driver_delay",)),
+                                (model.load_rule, model.load_detail, ("load_delay", "load_slew"))):
+        hit = tuple(kind for kind in kinds if kind in parts)
+        if rule in NET_RULES and hit:
+            found, blocked = found or (rule, detail), blocked + hit
+    return (*found, blocked) if found else None
 
 
 def _measured(kind, point, name, value, reference, share=BOUND, floor=LOAD_FLOOR):
@@ -142,6 +147,9 @@ def point_figures(outcome, kinds, limits=None):
             figures[kind] = Figure(kind, point, failure=f"no Ceff ({model.rule})", detail=model.detail)
         elif kind == "ceff":
             figures[kind] = _measured(kind, point, "Ceff", model.ceff, measured.equivalent)
+        elif kind == "driver_delay" and model.delay_rule:
+            figures[kind] = Figure(kind, point, failure=f"no driver delay ({model.delay_rule})",
+                                   detail=model.delay_detail)
         elif kind == "driver_delay":
             figures[kind] = _measured(kind, point, "driver delay", model.delay, measured.delay * NANO)
         elif model.load_rule:
@@ -249,6 +257,21 @@ def coverage_problems(outcomes, written):
     return problems
 
 
+def unjudged_problems(claims, written, kinds, listed):
+    """Every written claim of an arc and edge on the list with no figure judged at any of its points, because its
+    net failed or its receivers lay past max_transition everywhere; askew drive would write it unjudged."""
+    problems = []
+    for corner, cell, pin, when in sorted(written):
+        for edge in ("rise", "fall"):
+            if (corner, cell, pin, when, edge) not in listed:
+                continue
+            for kind in kinds:
+                key = point_claim(kind, Point(corner, cell, pin, when, edge, 0.0, ""))
+                if key not in claims:
+                    problems.append(f"{key} has no judged point, so it would be written unjudged")
+    return problems
+
+
 def row_problems(rows, claims, written, kinds):
     """Rows of this gate's kinds that are garbled, name no written arc, or name no claim of the list."""
     problems = []
@@ -334,6 +357,8 @@ def judge(outcomes, rows, written, gate_name=PREFIX, limits=None):
         elif not same_statement(rows[key], wanted):
             problems.append(f"{key} says '{rows[key]}' where the run says '{wanted}'")
     problems += row_problems(rows, claims, written, kinds)
+    problems += unjudged_problems(claims, written, kinds, {(o.point.corner, o.point.driver, o.point.pin,
+                                                            o.point.when, o.point.edge) for o in outcomes})
 
     # Nets whose own model failed, and their rows
     for case, ((rule, detail), where) in sorted(nets.items()):
@@ -415,7 +440,8 @@ def report_text(data):
     for point in judged:
         group = (point["point"]["driver"], point["point"]["corner"], point["point"]["edge"])
         model, measured = point["model"], point["direct"]
-        delay_errors.setdefault(group, []).append((point["key"], model["delay"] / (measured["delay"] * 1e-9) - 1))
+        if model["delay"] is not None:
+            delay_errors.setdefault(group, []).append((point["key"], model["delay"] / (measured["delay"] * 1e-9) - 1))
         if model["match"] is not None:
             match_errors.setdefault(group, []).append((point["key"], model["match"] / measured["equivalent"] - 1))
     lines = [
@@ -448,13 +474,16 @@ def report_text(data):
     for group in (group for group in data["groups"] if group["kind"] == "Ceff"):
         key = (group["driver"], group["corner"], group["edge"])
         match = worst(match_errors.get(key, []))
-        delay = worst(delay_errors[key])
+        delay = worst(delay_errors.get(key, []))
         worst_point = group["worst_point"].split(":", 2)[2]
         lines.append(f"| {group['driver']} | {group['corner']} | {group['edge']} | {group['points']} | "
                      f"{_percent(group['median'])} | {_percent(group['worst'])} | {worst_point} | "
-                     f"{_percent(match[1]) if match else 'none'} | {_percent(delay[1])} |")
-    lines += ["", "The driver delay is the written table at the input slew and Ceff, against the direct run's "
-              "driver delay. It is judged by the unseen-point gate."]
+                     f"{_percent(match[1]) if match else 'none'} | {_percent(delay[1]) if delay else 'none'} |")
+    lines += ["", "The driver delay is the written table's delay at its delay match, the capacitor at which the "
+              "current that follows the input, fitted to the table there, reaches the pin's 50% point at the same "
+              "time in the net's driving-point model as in the capacitor. It is judged against the direct run's "
+              "driver delay by the unseen-point gate. The delay match error is that capacitor against the "
+              "equivalent capacitor."]
     pin_slews = [point["direct"]["slew"] * NANO / point["model"]["slew"] - 1 for point in judged
                  if point["model"]["slew"] and point["direct"].get("slew")]
     if pin_slews:
@@ -572,13 +601,16 @@ def loads_report_text(data):
         f"Generated by `{data['command']}` at commit {data['commit']}.",
         "",
         "Each point of the unseen-point gate's list drives a case from one written arc of a driver at one "
-        "corner, at an input slew that is no index point. The driver delay is the written table at the input "
-        "slew and Ceff. The load waveforms come from the current source min(I, Idc(u)) fitted at Ceff, which "
-        "drives the pi model. Each receiver's waveform is the pin's waveform through the PVL model of the "
-        "voltage transfer to it, in closed form from its poles and residues, with the order grown from 2 until "
-        "two successive orders agree on the load delay within 0.1%. Each receiver takes its "
-        "`receiver_capacitance1` up to its 50% point and its `receiver_capacitance2` after it, the second "
-        "response shifted to meet the first there. Every figure is held to 5% or 2 ps, whichever is larger, "
+        "corner, at an input slew that is no index point. The driver delay is the written table's delay at its "
+        "delay match, the capacitor at which the current that follows the input, fitted to the table there, "
+        "reaches the pin's 50% point at the same time in the PVL model of the net's driving-point impedance as in "
+        "the capacitor. The load waveforms come from that current fitted at Ceff, or from the source "
+        "min(I, Idc(u)) for an output "
+        "stage's slew, driving the pi model with each set of receiver loads. Each receiver's waveform is the "
+        "pin's waveform through the PVL model of the voltage transfer to it, in closed form from its poles and "
+        "residues, with the order grown from 2 until two successive orders agree on the load delay within 0.1%. "
+        "Each receiver takes its `receiver_capacitance1` for the delay and its capacitance over each half of the "
+        "slew window for the slew. Every figure is held to 5% or 2 ps, whichever is larger, "
         "of the direct run into the full net with every receiver at transistor level in its named state. An "
         "envelope group runs every side state on its own, model and direct run alike, and each figure is the "
         "largest over the states.",

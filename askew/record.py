@@ -32,8 +32,8 @@ PARTS = ("sources", "libraries", "lists", "points")
 # What the run that made the record counted
 RUN = ("points", "renewed", "simulated", "cache_hits", "sim_seconds", "wall_seconds", "workers")
 COLUMNS = ("point", "digest", "error", "delay", "slew", "equivalent", "searched", "time_steps", "receivers",
-           "states", "loads", "ceff", "match", "model_delay", "model_slew", "rule", "detail", "model_loads",
-           "load_rule", "load_detail", "own_delay", "own_loads", "own_miss")
+           "states", "loads", "ceff", "match", "model_delay", "model_slew", "rule", "detail", "delay_rule",
+           "delay_detail", "model_loads", "load_rule", "load_detail", "own_delay", "own_loads", "own_miss")
 # Six significant digits keep a figure to 5e-6 of itself, far inside the bounds and the host tolerance. Each
 # state's delay is the target of its search on a renewal and keeps twelve, so that rounding never moves a
 # search across its own tolerance
@@ -143,6 +143,7 @@ def _row(outcome, digest):
         row |= {"ceff": _number(model.ceff, FEMTO), "match": _number(model.match, FEMTO),
                 "model_delay": _number(model.delay, PICO), "model_slew": _number(model.slew, PICO),
                 "rule": model.rule or "", "detail": model.detail or "",
+                "delay_rule": model.delay_rule or "", "delay_detail": model.delay_detail or "",
                 "model_loads": _pairs([(load["delay"], load["slew"]) for load in model.loads], PICO),
                 "load_rule": model.load_rule or "", "load_detail": model.load_detail or "",
                 "own_delay": _number(model.own_delay, PICO),
@@ -288,6 +289,7 @@ def outcome_of(point, row):
                 raise RecordError(f"{point.key}: {len(loads)} {name} load figures for {len(pins)} receivers")
         outcome.model = Model(ceff=row["ceff"], delay=row["model_delay"], slew=row["model_slew"],
                               match=row["match"], rule=row["rule"] or None, detail=row["detail"] or None,
+                              delay_rule=row["delay_rule"] or None, delay_detail=row["delay_detail"] or None,
                               loads=[{"pin": pin, "delay": delay, "slew": slew, "order": 0, "flags": []}
                                      for pin, (delay, slew) in zip(pins, model_loads)],
                               load_rule=row["load_rule"] or None, load_detail=row["load_detail"] or None,
@@ -353,7 +355,8 @@ def figures(outcome):
         for number, load in enumerate(model.own_loads, start=1):
             values |= {f"delay of receiver {number} on its own": load["delay"],
                        f"slew of receiver {number} on its own": load["slew"]}
-        rules |= {"rule": model.rule or "", "load rule": model.load_rule or "", "own miss": model.own_miss or ""}
+        rules |= {"rule": model.rule or "", "delay rule": model.delay_rule or "", "load rule": model.load_rule or "",
+                  "own miss": model.own_miss or ""}
     return values, rules
 
 

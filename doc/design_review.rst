@@ -702,3 +702,100 @@ steps, receivers and search steps). The rows keep the plan's review numbers.
        record's key, and the key step names the points whose runs changed.
      - ``tests/test_record.py``: ``test_a_changed_case_changes_its_points_digest_and_the_key`` and
        ``test_a_key_that_differs_names_what_changed``.
+
+Review of the driver delay on the driving-point model
+-----------------------------------------------------
+
+Once every arc was judged on the cases that ``askew run`` writes, no Ceff and no driver-delay claim held, and
+the driver delay was moved from the table at Ceff onto the current that follows the input driving the net's
+driving-point model. One reviewer saw only the requirements, the plan and the change, and worked cases in
+ngspice 45 with the kit's netlists on lines of 40 half-sections, with ngspice runs into lumped capacitors in
+place of ASKEW's tables. Rows 45, 48 and 49 were settled by what the change already did and the reviewer
+had not been told.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The charge balance cannot return a capacitor below the pi model's near C (17.56 fF on the 100 fF
+       lines without their receiver), while the review's deck put the equivalent capacitor of sg13g2_buf_8
+       falling at 0.05 ns into ``line_50kohm`` at 4.36 fF at typ_1p20V_25C, so every Ceff claim misses there.
+     - critical
+     - None to Ceff, which stays the requirements' charge balance into the pi model. Each Ceff claim that
+       misses is left out of what ASKEW writes and stands in ``signoff/pending`` with its worst error. The
+       delay match that the reviewer proposed is built for the driver delay and written as ``match``.
+     - The claims step on the record, with the written cases on the lists; ``tests/test_drivingpoint.py``:
+       ``test_the_delay_match_of_a_constant_current_against_the_hand_calculation`` (the match lies 25% below
+       near C on a 20 kohm line, where the charge balance stays above it).
+   * - 43
+     - An output-stage cell has no own capacitance, and its stage's input ramp absorbs the error of a fit at
+       the wrong capacitor: fitted at Ceff, sg13g2_buf_8 A rising at 0.05 ns into ``line_50kohm`` at
+       typ_1p20V_25C gave a driver delay of -10.42% on the record, and sg13g2_mux2_2 down to -6.57%.
+     - major
+     - The driver delay is the table's delay at the delay match, the capacitor at which the current fitted
+       there reaches the pin's 50% point at the same time in the driving-point model as in the capacitor. It
+       is sought from the total capacitance down by halving, then by Brent's method to 0.01%, in at most 30
+       evaluations.
+     - ``tests/test_drivingpoint.py::test_the_driver_delay_against_a_second_simulation_of_the_cell_into_the_net``
+       (sg13g2_buf_8 into ``line_50kohm``: 67.37 ps against 67.47 ps, where the table at Ceff gives
+       74.08 ps); the claims step on the record.
+   * - 44
+     - Whether a negative own capacitance leaves the pin with capacitance was decided on the reduced model,
+       whose capacitance at high frequency depends on its order: -1.76 fF passed at q = 5 on a 10 kohm line
+       whose pin node holds 1.25 fF.
+     - major
+     - A negative own capacitance must leave the pin's node of the full net with capacitance, checked before
+       any order, at Ceff and at every trial of the match.
+     - ``tests/test_drivingpoint.py::test_an_own_capacitance_that_takes_away_the_pins_own_is_a_miss_at_every_order``.
+   * - 45
+     - A receiver past its max_transition is not held, which reaches beyond ``line_50kohm``: nor3_1 A rising
+       at slow_1p08V_125C reaches 5.49 ns into ``metal2_3mm``, so five of its nine fixed points leave the
+       load claims, and a claim could be left with no judged point and be written unjudged.
+     - major
+     - The rule stands, because such a receiver lies beyond its tables. A claim with no judged figure of a
+       kind now fails the gate. On the record only ``line_50kohm`` changes a claim (29 load-delay claims,
+       -5.01% to -6.36%), and the loads report counts the receivers left out.
+     - ``tests/test_gate.py``: ``test_a_receiver_beyond_its_max_transition_is_not_held`` and
+       ``test_a_point_whose_receivers_all_lie_beyond_keeps_its_driver_delay_alone``.
+   * - 46
+     - The load waveforms take the pin from the pi model while the driver delay takes the driving-point
+       model: a receiver one section from the pin of a 50 kohm line is 45% late for inv_2 at typ_1p20V_25C
+       and 0.05 ns.
+     - major
+     - Not mended in this change. The case stands in ``signoff/pending`` as a listed miss, measured at
+       +33.1% on a line of 20 sections against a second deck.
+     - ``tests/test_drivingpoint.py::test_a_receiver_near_the_pin_of_a_resistive_line_against_a_second_simulation``
+       (``miss:pi_pin:line_50kohm_tap``).
+   * - 47
+     - The transition is the table's at Ceff, and Ceff is left out, so a written transition would imply a
+       load 1.45 to 1.80 times the one behind the driver delay.
+     - major
+     - None needed: ``ceff.txt`` withholds the transition with Ceff, and the match with the driver delay.
+     - ``tests/test_drive.py``, the table of a point whose Ceff claim stands in the pending list.
+   * - 48
+     - The order test held the crossing to 0.1% of its time from the current's start, which on inv_2 at
+       0.9 ns into ``line_50kohm`` is 0.49% of the 189.5 ps driver delay.
+     - minor
+     - Successive orders must agree within 0.1% of the driver delay, or of 40 ps for a shorter one, which is
+       the reduction's share of the bound of 5% or 2 ps.
+     - ``tests/test_drivingpoint.py::test_the_order_test_holds_the_delay_to_its_share_or_to_that_of_the_floor``.
+   * - 49
+     - An envelope group's table holds the largest delay and the largest transition over its states, which
+       can come from different states, so a fit to it matches no state.
+     - minor
+     - None needed: every state is fitted to its own tables from ``libs/CORNER/states``, and the group takes
+       the largest driver delay.
+     - ``tests/test_drivingpoint.py::test_an_envelope_group_takes_the_largest_driver_delay_in_both_orders_and_names_a_failed_state``.
+   * - 50
+     - The equivalent capacitor does not lie below near C on every resistive line: on ``line_10kohm`` it
+       was 18.95 fF against a near C of 17.56 fF.
+     - minor
+     - The README gives, for each of the three lines, the share of the record's points whose equivalent
+       capacitor lies below near C (135 of 158 on ``line_50kohm``, 41 of 205 on ``line_10kohm``).
+     - The README's section Claims on the written cases.

@@ -35,7 +35,9 @@ def options(tmp_path, library):
 def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library):
     pending = tmp_path / "pending"
     left = f"drive:load_slew:{TYP}:sg13g2_inv_2:A/fall"
-    pending.write_text(f"{left}  load slew of ld1:A +9.99% at 0.25 ns into metal2_1mm (planted for this test)\n")
+    pending.write_text(f"{left}  load slew of ld1:A +9.99% at 0.25 ns into metal2_1mm (planted for this test)\n"
+                       f"drive:ceff:{TYP}:sg13g2_inv_2:A/fall  Ceff +9.99% (planted for this test)\n"
+                       f"drive:driver_delay:{TYP}:sg13g2_inv_2:A/fall  driver delay +9.99% (planted for this test)\n")
 
     # A net outside tests/cases, given as a SPEF file
     spef = tmp_path / "nets" / "own_net.spef"
@@ -55,6 +57,9 @@ def test_drive_writes_every_edge_and_leaves_out_a_listed_claim(tmp_path, library
 
     # The listed claim is written as '-' and named; the load delay of the same point is written
     assert loads[1][6] == "-" and float(loads[1][5]) > 0 and loads[0][6] != "-"
+    # The transition goes with Ceff and the match with the driver delay, and the pi model stays
+    assert rows[1][7] == rows[1][10] == "-" and rows[1][8] == rows[1][9] == "-" and float(rows[1][4]) > 0
+    assert "match is the capacitor" in text
     assert f"# {left}  worst point measured on the gate lists, into metal2_1mm: load slew of ld1:A +9.99%" in text
     assert "table's transition at the input slew and Ceff" in text and "edge is the output's edge" in text
 

@@ -453,6 +453,11 @@ def test_a_point_whose_receivers_all_lie_beyond_keeps_its_driver_delay_alone():
     assert list(found) == ["driver_delay"]
     verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads", limits)
     assert [claim.kind for claim in verdict.claims] == ["driver_delay"] and verdict.beyond == 2
+    # A claim with no judged point would be written unjudged, so the gate fails
+    print(verdict.problems)
+    assert [problem for problem in verdict.problems if "unjudged" in problem] == [
+        f"drive:{kind}:{TYP}:sg13g2_inv_2:A/rise has no judged point, so it would be written unjudged"
+        for kind in ("load_delay", "load_slew")]
 
 
 def test_a_receiver_without_its_limit_fails():
@@ -467,9 +472,9 @@ def test_the_transition_limits_of_a_line_and_a_fixture_net(library):
     points = [Point(TYP, "sg13g2_inv_2", "A", "", "rise", 0.05, "line_50kohm"),
               Point(TYP, "sg13g2_buf_8", "A", "", "rise", 0.25, "mac8.clknet_3_0__leaf_clk")]
     found = gate.transition_limits(library, points)
-    assert found[points[0].key] == {"ld1:A": pytest.approx(2.5074e-9)}
+    assert found[points[0].key] == {"ld1:A": pytest.approx(2.5074e-9, rel=1e-9, abs=0)}
     # Flip-flop clock pins, whose receiver-only file ends its tables at the kit's limit
-    assert len(found[points[1].key]) == 5 and all(value == pytest.approx(2.5074e-9)
+    assert len(found[points[1].key]) == 5 and all(value == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
                                                   for value in found[points[1].key].values())
 
 
@@ -497,6 +502,28 @@ def test_a_load_failure_of_the_driver_model_misses_and_one_of_the_net_is_the_net
     print(verdict.problems)
     assert [claim.kind for claim in verdict.claims] == ["driver_delay"]
     assert any("add: reduce:metal2_1mm  order:" in problem for problem in verdict.problems)
+
+
+def test_a_driver_delay_that_failed_misses_by_the_driver_or_stands_with_the_net():
+    # A fit of the driver model leaves out its claim, with the rule
+    item = loads_outcome(None, 150e-12, 80e-12)
+    item.model.delay_rule, item.model.delay_detail = "input fit", "no own capacitance reaches the table slew"
+    found = load_figures(item)
+    assert found["driver_delay"].failure == "no driver delay (input fit)" and not found["load_delay"].missed
+    verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads")
+    assert not next(claim for claim in verdict.claims if claim.kind == "driver_delay").held
+
+    # A driving-point model that does not settle belongs to the net, and the loads' own failure joins it
+    item.model.delay_rule = "order"
+    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("order", item.model.delay_detail, ("driver_delay",))
+    item.model.load_rule, item.model.load_detail = "breakdown", "w^T v = 0"
+    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("order", item.model.delay_detail,
+                                                                ("driver_delay", "load_delay", "load_slew"))
+    item.model.delay_rule = "input fit"
+    assert gate.net_failure(item, gate.GATE_KINDS["loads"]) == ("breakdown", "w^T v = 0", ("load_delay", "load_slew"))
+    verdict = gate.judge([item], {}, [(TYP, "sg13g2_inv_2", "A", "")], "loads")
+    assert [claim.kind for claim in verdict.claims] == ["driver_delay"]
+    assert any("add: reduce:metal2_1mm  breakdown:" in problem for problem in verdict.problems)
 
 
 def test_a_garbled_direct_result_fails():

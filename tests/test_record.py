@@ -48,6 +48,15 @@ def test_a_record_reads_back_its_figures_to_six_digits(tmp_path):
         assert [load["pin"] for load in again.model.loads] == [load["pin"] for load in outcome.model.loads]
     assert saved.rows[outcomes[1].point.key][1]["detail"] == "same sign at 10 and 90 fF, over the bracket"
 
+    # A driver delay that failed reads back with its rule, and a fresh one with another rule differs
+    failed = _outcome()
+    failed.model = replace(failed.model, delay=None, delay_rule="input fit", delay_detail="no own capacitance")
+    again = record.outcome_of(failed.point, record.read(_write(tmp_path, [failed])).rows[failed.point.key][1])
+    assert (again.model.delay, again.model.delay_rule, again.model.delay_detail) == (None, "input fit",
+                                                                                     "no own capacitance")
+    other = replace(again, model=replace(again.model, delay_rule="crossing"))
+    assert record.differences(other, again) == ["delay rule 'crossing' where the record has 'input fit'"]
+
     # A state's delay, its search's target on a renewal, reads back to twelve digits
     precise = _outcome()
     precise.direct.delay = precise.direct.states["none"] = 0.0412345678912

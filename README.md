@@ -132,7 +132,9 @@ The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must rea
 
 ## Ceff and direct runs
 
-Ceff is the single capacitor that the driver sees in place of the net, up to its output's 50% point. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`: one DC sweep for each arc, side state, edge and corner, with the switching input at its final level and the side inputs at the state, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay there. The receivers enter the net's pi model at the `receiver_capacitance1` of their pin for the edge, looked up at the driver's table slew into the whole net. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge that the source, fitted at C, delivers into the pi model until the pin reaches 50% and C x VDD / 2. It is found by Brent's method on values in fF to 0.01%, in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. The driver delay and slew are the table values at Ceff. A delay match with the same source is reported beside the charge balance, and the charge balance is the value written, at every point. A missed fit, bracket, evaluation limit or crossing is a miss that says which rule missed, never a default.
+Ceff is the single capacitor that the driver sees in place of the net, up to its output's 50% point. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`: one DC sweep for each arc, side state, edge and corner, with the switching input at its final level and the side inputs at the state, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay there. The receivers enter the net's pi model at the `receiver_capacitance1` of their pin for the edge, looked up at the driver's table slew into the whole net. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge that the source, fitted at C, delivers into the pi model until the pin reaches 50% and C x VDD / 2. It is found by Brent's method on values in fF to 0.01%, in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. The transition is the table's value at Ceff, and `ceff.txt` withholds it with Ceff where Ceff is left out. A missed fit, bracket, evaluation limit or crossing is a miss that says which rule missed, never a default. The pi model cannot carry a line many times as resistive as its driver: the equivalent capacitor then lies below the pi model's near C, which bounds the charge balance from below, and the Ceff claims miss there (section Claims on the written cases).
+
+The driver delay is read from the written table at a capacitor of its own, the delay match, which the current that follows the input (section Load delays and slews) finds in the net's driving-point model (`askew/drive.py`, `askew/drivingpoint.py`). The current is fitted to the written table's delay and slew at a trial capacitor, and the match is the capacitor at which it reaches the driver pin's 50% point at the same time in the driving-point model as in the capacitor, where that time is the table's delay. Both crossings are stepped alike, so that the step's error cancels where the net is nearly lumped. The delay into the net lies below the delay into its whole capacitance, so the match is sought from the total capacitance down, halving until the difference changes sign but no lower than a fifth of the pi model's near C, and then by Brent's method to 0.01%, in at most 30 evaluations in all. `ceff.txt` writes it as `match`. A lumped net takes its total capacitance. The driving-point model is the net stamped with every receiver at its `receiver_capacitance1` and driven at the pin by a current behind a leak of 1 Gohm. PVL reduces the impedance from the pin's current to its voltage, expanded at the reciprocal of the table's delay at the net's total capacitance, and each pole and residue gives a mode of the pin's voltage. Where the pin meets a resistor before any capacitance, as on the balanced trees, the model can keep that resistor as a direct term. The cell's own output capacitance is closed in parallel at the pin by updating the modes, and a negative one must leave the pin's node of the full net with capacitance. Each mode is stepped exactly over 8000 steps of the current's span, with the current held at the mean of its value at the step's start and at the predicted end, and behind a direct term the pin's voltage is solved at every step. With the current fitted at Ceff, the order grows from 2 until two successive stable orders agree on the delay within 0.1% of it, or of 40 ps for a shorter delay, and a model with a pole in the right half plane is passed over. An order that does not settle by 12 is a failure of the net's model. `askew drive` writes no driver delay for a point where this model fails, and names the rule. A receiver near the pin of a resistive line is the one case known to set the two pins apart, because the load waveforms still take the pin from the pi model (`signoff/pending`, `miss:pi_pin:line_50kohm_tap`).
 
 An envelope group (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) has no single state, so every state is modelled on its own, with its own tables from `libs/CORNER/states` and its own characteristic, and every state has its own direct runs and equivalent capacitor. Each figure of the point is then the largest over the states, on its own: Ceff against the largest equivalent capacitor, the driver delay against the largest driver delay, and each receiver's delay and slew against the largest of that receiver. A state whose model fails fails the point, and the rule names the state.
 
@@ -152,7 +154,7 @@ Into a pi model of 20 fF, 2 kohm and 40 fF behind sg13g2_inv_2 A falling at 0.9 
 
 The choice was measured as a whole on every point of the record (report Receiver models of the load waveforms, the driver currents that follow the input, run at commit 36a6bd8 on the record of key b5c36ce229726b1b). It was set beside the same current for every pin, the source min(I, Idc(u)) for every pin, the whole DC transfer scaled by k, and the output current of ASKEW's own run at the point's slew into Ceff, scaled by Idc at the pin over Idc at that run's output (b), which stands for CCS tables without their error of interpolation. The chosen mix holds 7 load-slew and 138 load-delay claims. The same current for every pin holds 4 and 138, the source 4 and 108, the scaled DC transfer 0 and 128, and (b) 0 and 138. The mix puts fewer receiver slews within the bound than the source, 8135 of 14,237 against 9246, and the scaled DC transfer puts 9911. The loss lies on the fixture nets (6241 of 11,802 against 7570), whose receivers make most of the load. Claims decide, so the mix is kept, and the loss stands in the report. (b) needs a run of the cell at each point's slew and Ceff, or CCS tables, which ASKEW does not write.
 
-`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the delay match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
+`askew drive NET --driver CELL --corner C` takes a case name of `tests/cases` or the path of any SPEF file, and writes the net's reduced SPEF, its full net and a Verilog netlist under `build/out/C/NET/CELL/`, with `ceff.txt`. That file gives, for every written arc, edge and input slew (0.05, 0.25 and 0.9 ns unless `--slews` says otherwise), the pi model with the receivers at `receiver_capacitance1`, Ceff, the driver delay's match, the driver delay, and the transition, and then every receiver's delay and slew. The transition is the written table's transition at the input slew and Ceff, which NLDM timing propagates. It is not the slew at the driver pin, which the direct runs put 2.6% to 148% above it over the gate lists, with a median of 29% (report Ceff against direct runs, run at commit 1d03255). The header of the file notes that the edge is the output's and the slew the input's. A claim that stands in `signoff/pending` is written as `-` (the transition with Ceff, and the match with the driver delay) and its row is named at the end of the file, with a note that its worst point was measured on the gate lists and the case of that point, because the row's figures are not errors on the net that you drive. A point whose model failed is left out with the rule that missed. A net that stands there as `reduce:NET`, or whose pi model is invalid, is refused by name before anything is written for it, and a driver that is not a cell of the kit is refused before anything is run.
 
 In a SPEF file of several nets, `--net` names the net. A hierarchical name may be given with its divider escaped or plain (`_165_\/_049_` or `_165_/_049_`), as IEEE 1481 allows both, and both select the same net and the same output folder. A name that matches no net in either spelling fails.
 
@@ -241,16 +243,16 @@ The split on the loads list (the same report, run at commit 96727bf) drives ASKE
 
 #### Claims on the written cases
 
-The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). On that record the claims held are:
+The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). The renewal with the driver delay from its delay match into the driving-point model ran no point in ngspice, took its 15,393 runs into Ceff and searches from the cache and wrote every model in 1014 s on eight workers (record key 7646f23562c4b068). The claims held are:
 
-| kind | held before, of 138 | held after, of 138 |
-|---|---|---|
-| Ceff | 6 | 0 |
-| driver delay | 26 | 0 |
-| load delay | 138 | 137 |
-| load slew | 7 | 3 |
+| kind | before the written cases, of 138 | with them | with the driver delay's match |
+|---|---|---|---|
+| Ceff | 6 | 0 | 0 |
+| driver delay | 26 | 0 | 137 |
+| load delay | 138 | 137 | 137 |
+| load slew | 7 | 3 | 3 |
 
-Every Ceff claim misses into `line_20kohm` or `line_50kohm`, where the equivalent capacitor lies below the pi model's near C and so below the charge balance's bracket. The driver delay is the table's at Ceff, so it follows. sg13g2_buf_8 A falling at fast_1p32V_m40C loses its load delay into `line_20kohm` (-5.39% at 0.05 ns), and sg13g2_a21oi_2 A1 and A2 rising lose their load slews into `tree_balanced_2` (down to -5.93% at 0.9 ns). The receivers past max_transition on `line_50kohm` would have left out 29 more load-delay claims, from -5.01% to -6.36% at 0.05 ns.
+Every Ceff claim misses, and each stands in `signoff/pending` with its worst point. The equivalent capacitor lies below the pi model's near C, which bounds the charge balance from below, at 135 of the 158 points into `line_50kohm`, 95 of 183 into `line_20kohm` and 41 of 205 into `line_10kohm`. While the driver delay was the table's at Ceff it followed, by up to +70.70%. Its delay match puts every driver delay of the record within -2.82% to +4.88% of the direct run, where the model ran, and every driver-delay claim that held before the written cases still holds. The one driver-delay claim left out, sg13g2_inv_2 A falling at slow_1p08V_125C, fails at 0.9 ns into the clock root `mac8.clknet_0_clk`, where the cell's own capacitance comes out at -0.29 fF and the pin's node holds none. sg13g2_buf_8 A falling at fast_1p32V_m40C loses its load delay into `line_20kohm` (-5.39% at 0.05 ns), and sg13g2_a21oi_2 A1 and A2 rising lose their load slews into `tree_balanced_2` (down to -5.93% at 0.9 ns). The receivers past max_transition on `line_50kohm` would have left out 29 more load-delay claims, from -5.01% to -6.36% at 0.05 ns.
 
 ### OpenSTA beside ASKEW
 
