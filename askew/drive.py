@@ -216,6 +216,8 @@ class Model:
     ceff: float | None = None
     delay: float | None = None
     slew: float | None = None
+    # The written table's delay at Ceff, beside ngspice's own run there
+    table_delay: float | None = None
     match: float | None = None
     evaluations: int = 0
     pi: tuple | None = None
@@ -463,7 +465,7 @@ def model_point(item, header, vdd, output):
         made.rule = getattr(miss, "rule", "invalid pi model")
         made.detail = getattr(miss, "detail", str(miss))
         return made
-    made.ceff, made.slew, made.evaluations = result.ceff, result.slew, result.evaluations
+    made.ceff, made.slew, made.table_delay, made.evaluations = result.ceff, result.slew, result.delay, result.evaluations
 
     # Driver delay by the delay match of the current that follows the input into the driving-point model
     try:
@@ -585,6 +587,7 @@ def combine_models(models):
     else:
         made.delay = max(model.delay for model in models)
     made.slew = max(model.slew for model in models)
+    made.table_delay = max(model.table_delay for model in models)
     failed = [model for model in models if model.load_rule]
     if failed:
         made.load_rule, made.load_detail = failed[0].load_rule, f"state {failed[0].state}: {failed[0].load_detail}"

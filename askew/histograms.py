@@ -64,7 +64,7 @@ def own_figures(loads):
         if not model or not measured or model.get("own_delay") is None or not model.get("own_loads"):
             continue
         corner, driver = point["point"]["corner"], point["point"]["driver"]
-        table = model["delay"] / model["own_delay"] - 1
+        table = model["table_delay"] / model["own_delay"] - 1
         found.setdefault((corner, driver, "interpolation"), []).append((point["key"], table))
         found.setdefault((corner, driver, "driver delay"), []).append(
             (point["key"], model["own_delay"] / (measured["delay"] * NANO) - 1))

@@ -32,7 +32,7 @@ PARTS = ("sources", "libraries", "lists", "points")
 # What the run that made the record counted
 RUN = ("points", "renewed", "simulated", "cache_hits", "sim_seconds", "wall_seconds", "workers")
 COLUMNS = ("point", "digest", "error", "delay", "slew", "equivalent", "searched", "time_steps", "receivers",
-           "states", "loads", "ceff", "match", "model_delay", "model_slew", "rule", "detail", "delay_rule",
+           "states", "loads", "ceff", "match", "model_delay", "table_delay", "model_slew", "rule", "detail", "delay_rule",
            "delay_detail", "model_loads", "load_rule", "load_detail", "own_delay", "own_loads", "own_miss")
 # Six significant digits keep a figure to 5e-6 of itself, far inside the bounds and the host tolerance. Each
 # state's delay is the target of its search on a renewal and keeps twelve, so that rounding never moves a
@@ -141,7 +141,8 @@ def _row(outcome, digest):
                 "loads": _pairs(measured.loads, 1e-3)}
     if model:
         row |= {"ceff": _number(model.ceff, FEMTO), "match": _number(model.match, FEMTO),
-                "model_delay": _number(model.delay, PICO), "model_slew": _number(model.slew, PICO),
+                "model_delay": _number(model.delay, PICO), "table_delay": _number(model.table_delay, PICO),
+                "model_slew": _number(model.slew, PICO),
                 "rule": model.rule or "", "detail": model.detail or "",
                 "delay_rule": model.delay_rule or "", "delay_detail": model.delay_detail or "",
                 "model_loads": _pairs([(load["delay"], load["slew"]) for load in model.loads], PICO),
@@ -253,7 +254,7 @@ def _parsed(row):
     parsed["loads"] = _pair_list(row["loads"], 1e-3)
     for name in ("ceff", "match"):
         parsed[name] = _value(row[name], FEMTO)
-    for name in ("model_delay", "model_slew", "own_delay"):
+    for name in ("model_delay", "table_delay", "model_slew", "own_delay"):
         parsed[name] = _value(row[name], PICO)
     parsed["model_loads"] = _pair_list(row["model_loads"], PICO)
     parsed["own_loads"] = _pair_list(row["own_loads"], PICO)
@@ -287,7 +288,8 @@ def outcome_of(point, row):
         for name, loads in (("model", model_loads), ("own", own_loads)):
             if loads and len(loads) != len(pins):
                 raise RecordError(f"{point.key}: {len(loads)} {name} load figures for {len(pins)} receivers")
-        outcome.model = Model(ceff=row["ceff"], delay=row["model_delay"], slew=row["model_slew"],
+        outcome.model = Model(ceff=row["ceff"], delay=row["model_delay"], table_delay=row["table_delay"],
+                              slew=row["model_slew"],
                               match=row["match"], rule=row["rule"] or None, detail=row["detail"] or None,
                               delay_rule=row["delay_rule"] or None, delay_detail=row["delay_detail"] or None,
                               loads=[{"pin": pin, "delay": delay, "slew": slew, "order": 0, "flags": []}
@@ -349,7 +351,8 @@ def figures(outcome):
             values |= {f"direct delay of receiver {number}": delay, f"direct slew of receiver {number}": slew}
     if model:
         values |= {"Ceff": model.ceff, "delay match": model.match, "driver delay": model.delay,
-                   "transition": model.slew, "driver delay on its own": model.own_delay}
+                   "transition": model.slew, "table delay at Ceff": model.table_delay,
+                   "driver delay on its own": model.own_delay}
         for number, load in enumerate(model.loads, start=1):
             values |= {f"delay of receiver {number}": load["delay"], f"slew of receiver {number}": load["slew"]}
         for number, load in enumerate(model.own_loads, start=1):

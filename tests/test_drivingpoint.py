@@ -123,7 +123,8 @@ def test_a_pin_that_does_not_reach_its_threshold_is_a_miss():
 
 def test_an_envelope_group_takes_the_largest_driver_delay_in_both_orders_and_names_a_failed_state():
     def state(name, delay, rule=None):
-        return Model(ceff=20 * FEMTO, delay=delay, slew=30 * PICO, match=20 * FEMTO, pi=(1, 2, 3), state=name,
+        return Model(ceff=20 * FEMTO, delay=delay, slew=30 * PICO, table_delay=45 * PICO, match=20 * FEMTO, pi=(1, 2, 3),
+                     state=name,
                      delay_rule=rule, delay_detail="detail" if rule else None)
     for order in (1, -1):
         made = drive.combine_models([state("A", 40 * PICO), state("B", 41 * PICO)][::order])
