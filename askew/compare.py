@@ -97,9 +97,11 @@ def chooser(same, arc, edge, slew):
 
 
 def errors(record, figures):
-    """Relative errors against the direct run: driver delay, then each load's delay and slew."""
+    """Relative errors against the direct run: driver delay, then each load's delay and slew; a driver delay that
+    the model did not give is None."""
     measured = record["direct"]
-    found = [("driver delay", figures["delay"] / (measured["delay"] * NANO) - 1)]
+    delay = figures["delay"]
+    found = [("driver delay", None if delay is None else delay / (measured["delay"] * NANO) - 1)]
     for (delay, slew), (reference_delay, reference_slew) in zip(figures["loads"], measured["loads"]):
         found.append(("load delay", delay / (reference_delay * NANO) - 1))
         found.append(("load slew", slew / (reference_slew * NANO) - 1))
@@ -157,11 +159,14 @@ def summarise(results):
         group = (point["driver"], point["corner"], point["edge"])
         ours = errors(record, askew_figures(record))
         for key, value in ours:
-            table.setdefault(group + (key, "ASKEW"), []).append((record["key"], value))
+            if value is not None:
+                table.setdefault(group + (key, "ASKEW"), []).append((record["key"], value))
         for calculator, figures in found.items():
             theirs = errors(record, figures)
             for (key, value), (_, mine) in zip(theirs, ours):
                 table.setdefault(group + (key, calculator), []).append((record["key"], value))
+                if mine is None:
+                    continue
                 tally = closer.setdefault((key, calculator), [0, 0])
                 tally[0] += abs(mine) < abs(value)
                 tally[1] += 1

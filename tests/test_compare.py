@@ -164,3 +164,16 @@ def test_the_fixture_section_takes_only_fixture_points_in_both_orders():
         print(section)
         assert f"| {TYP} | Ceff | +2.00%, +2.00% | +25.00%, +25.00% | none | none | none |" in section
         assert f"| {TYP} | driver delay | +1.00%, +1.00% | +20.00%, +20.00% | none | none | none |" in section
+
+
+def test_a_point_without_askews_driver_delay_keeps_its_loads_and_the_calculators_figures():
+    record = {"key": f"{TYP}:sg13g2_inv_2:A/rise:0.25:metal2_1mm",
+              "point": {"driver": "sg13g2_inv_2", "corner": TYP, "edge": "rise"},
+              "model": {"ceff": 10e-15, "delay": None, "loads": [{"delay": 0.21e-9, "slew": 0.1e-9}]},
+              "direct": {"delay": 0.1, "equivalent": 10e-15, "loads": [(0.2, 0.1)]}}
+    figures = {"dmp_ceff_elmore": {"delay": 0.12e-9, "loads": [(0.24e-9, 0.1e-9)]}}
+    table, closer = compare.summarise([(record, figures, None)])
+    group = ("sg13g2_inv_2", TYP, "rise")
+    assert group + ("driver delay", "ASKEW") not in table
+    assert table[group + ("driver delay", "dmp_ceff_elmore")][0][1] == pytest.approx(0.2)
+    assert ("driver delay", "dmp_ceff_elmore") not in closer and closer[("load delay", "dmp_ceff_elmore")] == [1, 1]
