@@ -73,14 +73,16 @@ def test_direct_runs_of_an_envelope_point_take_the_largest_of_each(session, kit,
 def test_models_of_the_states_combine_each_figure_on_its_own():
     print("two states of made-up figures: Ceff of one, delay and slews of the other, in both orders")
     loads = [{"pin": "ld1:A", "delay": 0.2e-9, "slew": 0.3e-9, "order": 2, "flags": []}]
-    first = Model(ceff=10e-15, delay=0.21e-9, slew=0.25e-9, pi=(1, 2, 3), state="!A1&A2", evaluations=3,
-                  loads=loads, own_delay=0.2e-9, own_loads=loads)
-    second = Model(ceff=9e-15, delay=0.20e-9, slew=0.30e-9, pi=(4, 5, 6), state="A1&!A2", evaluations=4,
+    first = Model(ceff=10e-15, delay=0.21e-9, slew=0.25e-9, table_delay=0.20e-9, pi=(1, 2, 3), state="!A1&A2",
+                  evaluations=3, loads=loads, own_delay=0.2e-9, own_loads=loads)
+    second = Model(ceff=9e-15, delay=0.20e-9, slew=0.30e-9, table_delay=0.22e-9, pi=(4, 5, 6), state="A1&!A2",
+                   evaluations=4,
                    loads=[{"pin": "ld1:A", "delay": 0.19e-9, "slew": 0.35e-9, "order": 3, "flags": ["f"]}],
                    own_delay=0.22e-9, own_loads=loads)
     for order in ([first, second], [second, first]):
         made = drive.combine_models(order)
         assert (made.ceff, made.pi, made.delay, made.slew) == (10e-15, (1, 2, 3), 0.21e-9, 0.30e-9)
+        assert made.table_delay == 0.22e-9
         assert made.loads == [{"pin": "ld1:A", "delay": 0.2e-9, "slew": 0.35e-9, "order": 3, "flags": ["f"]}]
         assert made.own_delay == 0.22e-9 and made.evaluations == 7
         assert set(made.states) == {"!A1&A2", "A1&!A2"}
@@ -89,7 +91,7 @@ def test_models_of_the_states_combine_each_figure_on_its_own():
     failed = Model(rule="no bracket", detail="same sign", state="A1&!A2")
     made = drive.combine_models([first, failed])
     assert made.rule == "no bracket" and made.detail == "state A1&!A2: same sign" and made.ceff is None
-    load_failed = Model(ceff=9e-15, delay=0.2e-9, slew=0.3e-9, pi=(4, 5, 6), state="A1&!A2",
+    load_failed = Model(ceff=9e-15, delay=0.2e-9, slew=0.3e-9, table_delay=0.2e-9, pi=(4, 5, 6), state="A1&!A2",
                         load_rule="order", load_detail="no model")
     made = drive.combine_models([load_failed, first])
     assert made.ceff == 10e-15 and made.load_rule == "order" and not made.loads
