@@ -245,12 +245,13 @@ class ReceiverLoads:
     second: dict
 
 
-def receiver_loads(item, estimate):
-    """Every receiver's capacitances at an input slew."""
+def receiver_loads(item, estimates):
+    """Every receiver's capacitances at an input slew, one for all receivers or one for each by its pin."""
     point, cap = item.point, item.written.cap_unit
     made = ReceiverLoads({}, {}, {})
     for receiver in item.receivers:
         cell = item.receiver_cells[receiver.pin]
+        estimate = estimates[receiver.pin] if isinstance(estimates, dict) else estimates
         made.delay[receiver.pin] = Fraction(cell.receiver_capacitance(receiver.input, point.edge, estimate) * cap)
         first, second = window_at(item.windows[receiver.pin], estimate)
         made.first[receiver.pin] = Fraction(first * cap)
@@ -322,6 +323,25 @@ def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges
         figures = waveforms.load_figures(item.net, parts, receiver.pin, pins, edges, shared)
         found.append({"pin": receiver.pin, "delay": figures.delay, "slew": figures.slew, "order": figures.order,
                       "flags": figures.flags})
+    return found
+
+
+def load_delays(item, loads, output, capacitance, delay, slew, vdd, edges, header, fit=None):
+    """Every receiver's delay and PVL order with the receivers at loads, from the pin that load_waveforms takes for
+    the delay."""
+    model = pimodel.reduce_net(item.net, loads).pi
+    if model is None:
+        raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their own slews")
+    table = getattr(output, "table", None)
+    if table is None:
+        pin = present_pin(ceff.fit_source(output, capacitance, delay, slew, vdd, edges), model, edges)
+    else:
+        pin, = follower.pins(item, header, table, [model], capacitance, delay, slew, vdd, edges, fit)
+    shared = waveforms.assembled(item.net, loads)
+    found = []
+    for receiver in item.receivers:
+        waveform, order, _, _ = waveforms.grown_response(item.net, loads, receiver.pin, pin, edges.middle, shared)
+        found.append((waveform.single(edges.middle, f"load {receiver.pin}"), order))
     return found
 
 
@@ -473,12 +493,18 @@ def model_point(item, header, vdd, output):
     except ceff.CeffMiss as miss:
         fit, made.match, made.delay_rule, made.delay_detail = None, None, miss.rule, miss.detail
 
-    # Load waveforms from the current fitted at Ceff
+    # Load waveforms from the current fitted at Ceff, then the delays again with each receiver's
+    # receiver_capacitance1 at its own slew. The slew windows stay at the driver's transition, because at the
+    # receivers' own slews they worsened the slews behind an output stage
     try:
         made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges,
                                     header, fit)
+        own = receiver_loads(item, {load["pin"]: load["slew"] / time for load in made.loads}).delay
+        for load, (delay, order) in zip(made.loads, load_delays(item, own, output, result.ceff, result.delay,
+                                                                 result.slew, vdd, edges, header, fit)):
+            load["delay"], load["order"] = delay, order
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
-        made.load_rule, made.load_detail = miss.rule, miss.detail
+        made.loads, made.load_rule, made.load_detail = [], miss.rule, miss.detail
     return made
 
 

@@ -711,7 +711,7 @@ the driver delay was moved from the table at Ceff onto the current that follows 
 driving-point model. One reviewer saw only the requirements, the plan and the change, and worked cases in
 ngspice 45 with the kit's netlists on lines of 40 half-sections, with ngspice runs into lumped capacitors in
 place of ASKEW's tables. Rows 45, 48 and 49 were settled by what the change already did and the reviewer
-had not been told.
+had not been told. Row 51 and the row after it are the gate's own findings on the written cases.
 
 .. list-table::
    :header-rows: 1
@@ -799,3 +799,10 @@ had not been told.
      - The README gives, for each of the three lines, the share of the record's points whose equivalent
        capacitor lies below near C (135 of 158 on ``line_50kohm``, 41 of 205 on ``line_10kohm``).
      - The README's section Claims on the written cases.
+   * - 51
+     - ``receiver_capacitance1`` was looked up at the driver's transition (0.034 ns), where sg13g2_buf_8's
+       receiver at the end of ``line_20kohm`` takes 1.34 ns, so its load delay came out -5.39%.
+     - major
+     - The load delays are found again at each receiver's own modelled slew (-3.36%).
+     - The claims step on the record;
+       ``tests/test_drivingpoint.py::test_each_receiver_takes_its_capacitances_at_its_own_slew_in_both_orders``.

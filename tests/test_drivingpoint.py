@@ -321,3 +321,21 @@ def test_a_receiver_near_the_pin_of_a_resistive_line_against_a_second_simulation
               f"{made.delay / PICO:.2f} ps against {pin / PICO:.2f} ps")
     assert made.delay == pytest.approx(pin, rel=0.05, abs=0)
     listed_miss("miss:pi_pin:line_50kohm_tap", abs(tap["delay"] - wanted) > max(0.05 * wanted, 2 * PICO), detail)
+
+
+def test_each_receiver_takes_its_capacitances_at_its_own_slew_in_both_orders(kit):
+    point = Point(CORNER, "sg13g2_a21oi_2", "A1", "", "rise", 0.9, "tree_balanced_2")
+    item = drive.setting(kit, WrittenLibrary(), point)
+    cell = item.receiver_cells["ld1:A"]
+    for slews in ({"ld1:A": 0.05, "ld2:A": 1.0}, {"ld1:A": 1.0, "ld2:A": 0.05}):
+        found = drive.receiver_loads(item, slews)
+        for pin, slew in slews.items():
+            first, second = drive.window_at(item.windows[pin], slew)
+            assert float(found.delay[pin]) == pytest.approx(
+                cell.receiver_capacitance("A", "rise", slew) * item.written.cap_unit, rel=1e-12, abs=0)
+            assert (float(found.first[pin]), float(found.second[pin])) == pytest.approx(
+                (first * item.written.cap_unit, second * item.written.cap_unit), rel=1e-12, abs=0)
+        assert found.delay["ld1:A"] != found.delay["ld2:A"]
+    # One slew for all receivers, as the Ceff step takes it
+    same = drive.receiver_loads(item, 0.3)
+    assert same.delay["ld1:A"] == same.delay["ld2:A"]

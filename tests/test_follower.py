@@ -253,3 +253,22 @@ def test_a_stage_table_orders_its_rows_by_the_stage_input_whatever_the_cells_sen
     assert found.current[0][0] == rows - 1 and found.stage == "net1"
     with pytest.raises(CharacterisationError, match="does not hold"):
         follower.read_table(swept(3, 10), Made(), Cell(), "positive_unate", VDD, stage)
+
+
+def test_the_delays_again_at_the_same_loads_are_the_delays_of_the_load_waveforms(kit, tmp_path):
+    point = drive.Point(CORNER, "sg13g2_inv_2", "A", "", "fall", 0.05, "tree_balanced_2")
+    item = drive.setting(kit, WrittenLibrary(), point)
+    header, corner = kit.header(CORNER), kit.corner(CORNER)
+    with Runner(kit, folder=str(tmp_path / "run"), cache_folder=None, workers=1) as runner:
+        output = state_outputs(kit, {0: item}, runner)[0][0]
+    found, reduction = drive.setting_loads(item)
+    edges = drive.thresholds(header, point.edge)
+    written = item.written
+    delay = item.arc.delay(point.edge).at(point.slew, 20e-3) * written.time_unit
+    slew = item.arc.transition(point.edge).at(point.slew, 20e-3) * written.time_unit
+    loads = drive.load_waveforms(item, reduction.pi, found, output, 20 * FEMTO, delay, slew, corner.vdd, edges, header)
+    again = drive.load_delays(item, found.delay, output, 20 * FEMTO, delay, slew, corner.vdd, edges, header)
+    print([(load["delay"], load["order"]) for load in loads], again)
+    # The pins' span follows the slowest pi model stepped with them, so the steps differ slightly
+    assert [load["order"] for load in loads] == [order for _, order in again]
+    assert [load["delay"] for load in loads] == pytest.approx([value for value, _ in again], rel=1e-5, abs=0)
