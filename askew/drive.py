@@ -300,23 +300,27 @@ def load_waveforms(item, pi, found, output, capacitance, delay, slew, vdd, edges
                 raise waveforms.LoadMiss("invalid pi model", "the net with its receivers at their window capacitance")
             models.append(model)
 
-    # Take each distinct pi model's pin once, from the current that follows the input where it may
+    # Take each distinct pin once, from the current that follows the input where it may. The slew's second half
+    # continues the first half's pin from its 50% point, because that current depends on time as well as on the
+    # pin, and a pin that carried the second half's loads from the start would come late and meet more current
     table = getattr(output, "table", None)
     following = [table is not None and (index == 0 or table.stage is None) for index in range(len(models))]
     source = None if all(following) else ceff.fit_source(output, capacitance, delay, slew, vdd, edges)
+    runs = [(models[index], models[1] if index == 2 and following[1] and models[1] is not models[2] else None,
+             following[index]) for index in range(len(models))]
     wanted = {}
-    for index, model in enumerate(models):
-        wanted.setdefault((id(model), following[index]), (model, following[index]))
+    for model, before, follow in runs:
+        wanted.setdefault((id(model), id(before), follow), (model, before, follow))
     found_pins = {}
-    follows = [key for key, (_, follow) in wanted.items() if follow]
+    follows = [key for key, (_, _, follow) in wanted.items() if follow]
     if follows:
-        made = follower.pins(item, header, table, [wanted[key][0] for key in follows], capacitance, delay, slew,
+        made = follower.pins(item, header, table, [wanted[key][:2] for key in follows], capacitance, delay, slew,
                              vdd, edges, fit)
         found_pins.update(zip(follows, made))
-    for key, (model, follow) in wanted.items():
+    for key, (model, _, follow) in wanted.items():
         if not follow:
             found_pins[key] = present_pin(source, model, edges)
-    pins = [found_pins[(id(model), following[index])] for index, model in enumerate(models)]
+    pins = [found_pins[(id(model), id(before), follow)] for model, before, follow in runs]
 
     found, shared = [], {}
     for receiver in item.receivers:

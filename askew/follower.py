@@ -182,16 +182,19 @@ def stepper(pi, vdd, step):
     return (exact[0, 0], exact[0, 1], exact[0, 2], exact[1, 0], exact[1, 1], exact[1, 2])
 
 
-def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
-    """The pin's progress when current(n, pin) drives the pi model from start over span seconds.
+def stepped_pin(current, pi, vdd, start, span, steps=STEPS, before=None, switch=0.5):
+    """The pin's progress when current(n, pin) drives the pi model from start over span seconds; with before,
+    the pin drives that pi model until it reaches switch, and this one from the step after.
 
     Each step is exact for the pi model with the current held at the mean of its value at the step's start and at
-    the predicted end, which keeps the scheme second order in the step.
+    the predicted end, which keeps the scheme second order in the step. The pin and the voltage across the model's
+    resistor carry over where the model changes.
     """
-    if not float(pi.near) > 0:
+    if not all(float(model.near) > 0 for model in (pi, before) if model is not None):
         raise FollowerMiss("pin without capacitance", "a current source cannot drive a pin whose near C is zero")
     step = span / steps
-    pin_pin, pin_lag, pin_in, lag_pin, lag_lag, lag_in = stepper(pi, vdd, step)
+    later = stepper(pi, vdd, step)
+    pin_pin, pin_lag, pin_in, lag_pin, lag_lag, lag_in = later if before is None else stepper(before, vdd, step)
     pin = lag = 0.0
     found = [0.0]
     for number in range(steps):
@@ -200,6 +203,9 @@ def stepped_pin(current, pi, vdd, start, span, steps=STEPS):
         drive = 0.5 * (now + current(number + 1, held + pin_in * now))
         pin, lag = held + pin_in * drive, lag_pin * pin + lag_lag * lag + lag_in * drive
         found.append(pin)
+        if later is not None and before is not None and pin >= switch:
+            pin_pin, pin_lag, pin_in, lag_pin, lag_lag, lag_in = later
+            later = None
     return Waveform(start=start, step=step, progress=np.minimum(np.array(found), 1.0))
 
 
@@ -296,16 +302,22 @@ def fitted(item, header, table, capacitance, delay, slew, vdd, edges):
 
 
 def pins(item, header, table, models, capacitance, delay, slew, vdd, edges, found=None):
-    """The pin's waveform into each pi model from the input-driven source fitted to the table at a capacitor;
-    found, where given, is that fit."""
+    """The pin's waveform from the input-driven source fitted to the table at a capacitor, for each pi model or
+    each pair of a pi model and the one that its pin drives until the pin's 50% point; found, where given, is that
+    fit."""
     found = found or fitted(item, header, table, capacitance, delay, slew, vdd, edges)
     source, start, own = found.source, found.start, found.own
+    pairs = [model if isinstance(model, tuple) else (model, None) for model in models]
+
+    def owned(model):
+        return None if model is None else PiModel(float(model.near) + own, model.resistance, model.far)
 
     # Run well past the table's edge and the slowest net
-    span = found.span + POLE_SPAN * max(float(model.resistance * model.far) for model in models)
+    span = found.span + POLE_SPAN * max(float(model.resistance * model.far) for pair in pairs for model in pair
+                                        if model is not None)
     function = source.function(start + span / STEPS * np.arange(STEPS + 1))
-    pins = [stepped_pin(function, PiModel(float(model.near) + own, model.resistance, model.far), vdd,
-                        start + source.shift, span) for model in models]
+    pins = [stepped_pin(function, owned(model), vdd, start + source.shift, span, before=owned(before),
+                        switch=edges.middle) for model, before in pairs]
     for pin in pins:
         pin.single(edges.middle, "driver pin")
     return pins

@@ -806,3 +806,10 @@ had not been told. Row 51 and the row after it are the gate's own findings on th
      - The load delays are found again at each receiver's own modelled slew (-3.36%).
      - The claims step on the record;
        ``tests/test_drivingpoint.py::test_each_receiver_takes_its_capacitances_at_its_own_slew_in_both_orders``.
+   * - 52
+     - The slew's second half took a pin that carried its loads from the start, so with a slow input it met
+       more current and left a short tail: sg13g2_a21oi_2 A1 rising into ``tree_balanced_2`` at 0.9 ns, -5.93%.
+     - major
+     - The second half's pin continues the first half's from its 50% point.
+     - The claims step on the record; ``tests/test_follower.py``:
+       ``test_a_pin_that_changes_its_load_at_50_percent_against_the_hand_calculation``.

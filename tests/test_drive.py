@@ -153,10 +153,10 @@ def test_a_record_on_a_small_library_then_its_key_claims_and_sample(tmp_path, li
     sample = tmp_path / "sample.csv"
     sample.write_text(LIST + f"{TYP},sg13g2_inv_2,A,,rise,0.25,metal2_100um\n")
     pending = tmp_path / "pending"
-    pending.write_text(f"drive:load_slew:{TYP}:sg13g2_inv_2:A/rise  load slew of clkbuf_3_1__f_clk:A -13.55% at 0.05 "
-                       "ns into mac8.clknet_0_clk (227.69 ps against 263.37 ps in the direct run); 4 of 4 points miss\n"
-                       f"drive:load_slew:{TYP}:sg13g2_inv_2:A/fall  load slew of clkbuf_3_1__f_clk:A -14.10% at 0.9 "
-                       "ns into mac8.clknet_0_clk (316.92 ps against 368.93 ps in the direct run); 3 of 4 points miss\n")
+    pending.write_text(f"drive:load_slew:{TYP}:sg13g2_inv_2:A/rise  load slew of clkbuf_3_1__f_clk:A -14.07% at 0.05 "
+                       "ns into mac8.clknet_0_clk (226.32 ps against 263.37 ps in the direct run); 3 of 4 points miss\n"
+                       f"drive:load_slew:{TYP}:sg13g2_inv_2:A/fall  load slew of clkbuf_3_1__f_clk:A -7.99% at 0.9 "
+                       "ns into mac8.clknet_0_clk (339.45 ps against 368.93 ps in the direct run); 3 of 4 points miss\n")
     saved = tmp_path / "record.csv"
     arguments = ["--ceff-list", str(listed), "--loads-list", str(listed), "--pending", str(pending), "--out",
                  str(tmp_path), "--record", str(saved), "--sample-list", str(sample)] + options(tmp_path, library)

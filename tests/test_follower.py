@@ -272,3 +272,32 @@ def test_the_delays_again_at_the_same_loads_are_the_delays_of_the_load_waveforms
     # The pins' span follows the slowest pi model stepped with them, so the steps differ slightly
     assert [load["order"] for load in loads] == [order for _, order in again]
     assert [load["delay"] for load in loads] == pytest.approx([value for value, _ in again], rel=1e-5, abs=0)
+
+
+def test_a_pin_that_changes_its_load_at_50_percent_against_the_hand_calculation():
+    # 0.2 mA into 20 fF to 50% takes 60 ps, then into 30 fF from 50% to 80% takes 54 ps
+    current, first, second = 0.2e-3, 20 * FEMTO, 30 * FEMTO
+    pin = stepped_pin(lambda number, u: current, PiModel(second, 0.0, 0.0), VDD, 0.0, 200 * PICO, 20000,
+                      before=PiModel(first, 0.0, 0.0), switch=0.5)
+    middle, upper = pin.crossing(0.5), pin.crossing(0.8)
+    print(f"50% at {middle / PICO:.4f} ps, 50% to 80% {(upper - middle) / PICO:.4f} ps")
+    assert middle == pytest.approx(60 * PICO, rel=1e-3, abs=0)
+    assert upper - middle == pytest.approx(54 * PICO, rel=1e-3, abs=0)
+    # Without the change the pin carries the second load from the start
+    plain = stepped_pin(lambda number, u: current, PiModel(second, 0.0, 0.0), VDD, 0.0, 200 * PICO, 20000)
+    assert plain.crossing(0.5) == pytest.approx(90 * PICO, rel=1e-3, abs=0)
+
+
+def test_a_current_that_rises_in_time_gives_the_continued_pin_the_longer_tail():
+    # A current that grows with time drives the second half's load harder the later it starts, so a pin that
+    # carries that load from the start comes late to 50% and leaves it faster than the continued one
+    current, first, second = 0.1e-3, 20 * FEMTO, 30 * FEMTO
+    rising = lambda number, u: current * (1 + number / 1000)
+    continued = stepped_pin(rising, PiModel(second, 0.0, 0.0), VDD, 0.0, 400 * PICO, 4000,
+                            before=PiModel(first, 0.0, 0.0), switch=0.5)
+    plain = stepped_pin(rising, PiModel(second, 0.0, 0.0), VDD, 0.0, 400 * PICO, 4000)
+
+    def tail(pin):
+        return pin.crossing(0.8) - pin.crossing(0.5)
+    print(f"50% to 80%: continued {tail(continued) / PICO:.3f} ps, from the start {tail(plain) / PICO:.3f} ps")
+    assert tail(continued) > 1.05 * tail(plain)

@@ -144,7 +144,7 @@ Direct runs (`askew/direct.py`) drive the full net from the case's SPEF with the
 
 The same current source, fitted at Ceff, drives the pi model of the net, which gives the driver pin's waveform. On each piece of the source's characteristic the current is linear in the pin's progress, so the pi model is a linear system of two states there, and the pin's waveform and its 50% crossing are taken in closed form piece by piece (`askew/piecewise.py`). A waveform of 20001 samples takes about 2 ms and a crossing 0.5 ms, where an LSODA integration with Python callbacks took 60 to 310 ms and 3 to 33 ms; `tests/test_piecewise.py` keeps that integration as the second method, and the two agree to 1.2e-8 on three points of the lists. Each receiver's waveform is the pin's waveform through the PVL model of the voltage transfer from the pin to the receiver, in closed form from its poles and residues for a waveform that is linear between samples. Because the voltage transfer times the driving-point impedance is the transfer impedance, this is the source current through the transfer impedance. The order grows from 2 until two successive orders agree on the load delay within 0.1%, up to 12. A model with a right-half-plane pole is flagged and never used, and the order grows past it. A pi model without near C is refused, and a pin or load waveform that crosses 50% more than once is a miss.
 
-Each receiver takes its `receiver_capacitance1` up to its own 50% point for the delay, looked up at its own slew. The load figures are first found with every receiver at the driver's table transition into the whole net, and the delays are found again with each receiver's `receiver_capacitance1` at the slew that the first pass gave it, because a receiver at the far end of a resistive line sees an edge far slower than the driver's (sg13g2_buf_8 A falling at fast_1p32V_m40C, 0.05 ns into `line_20kohm`: 1.34 ns at the receiver in the direct run, where the driver's table transition is 0.034 ns). The slew is taken from two more responses, each with every receiver at its capacitance over one half of the slew window: from the slew's first threshold to 50% of the swing, and from 50% to its last threshold. The slew is the time from the first threshold to 50% on the first of these and from 50% to the last threshold on the second, on either edge, because ASKEW works in progress along the edge. Each set of loads drives its own pi model, so a receiver close to the pin changes the pin's waveform too. The window capacitances are ASKEW's own data beside the Liberty: `askew windows` runs a ramp into every input pin of every modelled cell in its named receiver state, with its output on the smallest table load, at each edge and input slew of the kit's tables, and writes the input charge over each half of the window divided by that half's swing to `libs/CORNER/windows.csv`. They are looked up at the driver's table transition into the whole net, because at each receiver's own slew they made the slews behind an output stage worse (section Claims on the written cases). `receiver_capacitance2` counts the charge from 50% to 100% of the swing, which the slew does not see: on sg13g2_inv_2 A at typ_1p20V_25C and 0.174 ns the window from 50% to 80% holds 10.56 fF, and an integrator of the input current in a second deck agrees to 0.002 fF on both edges (`tests/test_windows.py`). The study `python -m askew.studies.load_candidates` sets the windows beside `receiver_capacitance1` and `2`, and beside the windows taken at each receiver's own modelled slew, on every point of the record, and writes `reports/load_candidates.md`.
+Each receiver takes its `receiver_capacitance1` up to its own 50% point for the delay, looked up at its own slew. The load figures are first found with every receiver at the driver's table transition into the whole net, and the delays are found again with each receiver's `receiver_capacitance1` at the slew that the first pass gave it, because a receiver at the far end of a resistive line sees an edge far slower than the driver's (sg13g2_buf_8 A falling at fast_1p32V_m40C, 0.05 ns into `line_20kohm`: 1.34 ns at the receiver in the direct run, where the driver's table transition is 0.034 ns). The slew is taken from two more responses, each with every receiver at its capacitance over one half of the slew window: from the slew's first threshold to 50% of the swing, and from 50% to its last threshold. The slew is the time from the first threshold to 50% on the first of these and from 50% to the last threshold on the second, on either edge, because ASKEW works in progress along the edge. Each set of loads drives its own pi model, so a receiver close to the pin changes the pin's waveform too. Where the pin comes from the current that follows the input, the second half's pin continues the first half's from the step where the pin reaches 50%, with the pin and the voltage across the pi model's resistor carried over. That current depends on time as well as on the pin, and a pin that carried the second half's loads from the start would reach 50% late and meet more current there, which made the tail short on small nets at slow inputs (sg13g2_a21oi_2 A1 rising at typ_1p20V_25C, 0.9 ns into `tree_balanced_2`: -5.93%). The window capacitances are ASKEW's own data beside the Liberty: `askew windows` runs a ramp into every input pin of every modelled cell in its named receiver state, with its output on the smallest table load, at each edge and input slew of the kit's tables, and writes the input charge over each half of the window divided by that half's swing to `libs/CORNER/windows.csv`. They are looked up at the driver's table transition into the whole net, because at each receiver's own slew they made the slews behind an output stage worse (section Claims on the written cases). `receiver_capacitance2` counts the charge from 50% to 100% of the swing, which the slew does not see: on sg13g2_inv_2 A at typ_1p20V_25C and 0.174 ns the window from 50% to 80% holds 10.56 fF, and an integrator of the input current in a second deck agrees to 0.002 fF on both edges (`tests/test_windows.py`). The study `python -m askew.studies.load_candidates` sets the windows beside `receiver_capacitance1` and `2`, and beside the windows taken at each receiver's own modelled slew, on every point of the record, and writes `reports/load_candidates.md`.
 
 The pin waveforms come from a current that follows the input (`askew/follower.py`). One nested DC sweep for each arc, side state and edge gives the cell's output current over the switching input's voltage (49 levels) and the output's (241 levels), with the side inputs at the state. The input ramp of the point's slew drives that table. The DC sweep does not see the capacitance that the cell adds to its own output, so the current drives a capacitance of the cell's own beside the near C of each pi model, and that capacitance and a shift in time are fitted so that the current reproduces the written table's slew and delay into Ceff. The fit works by Brent's method on the capacitance as a share of Ceff, from -0.5 to 20, and a slew that no share in that range reaches is a miss.
 
@@ -243,18 +243,18 @@ The split on the loads list (the same report, run at commit 96727bf) drives ASKE
 
 #### Claims on the written cases
 
-The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). The renewal with the driver delay from its delay match into the driving-point model ran no point in ngspice, took its 15,393 runs into Ceff and searches from the cache and wrote every model in 1014 s on eight workers (record key 7646f23562c4b068). The renewal with each receiver's `receiver_capacitance1` at its own slew for the load delays did the same in 1239 s on six workers (record key 2b9a89ead3e74742). The claims held are:
+The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). The renewal with the driver delay from its delay match into the driving-point model ran no point in ngspice, took its 15,393 runs into Ceff and searches from the cache and wrote every model in 1014 s on eight workers (record key 7646f23562c4b068). The renewal with each receiver's `receiver_capacitance1` at its own slew for the load delays did the same in 1239 s on six workers (record key 2b9a89ead3e74742), and the one with the slew's second half continuing the first half's pin in 1017 s on eight workers (record key 840ec19da81cc26c). The claims held are:
 
-| kind | before the written cases, of 138 | with them | with the driver delay's match | with the receivers at their own slews |
-|---|---|---|---|---|
-| Ceff | 6 | 0 | 0 | 0 |
-| driver delay | 26 | 0 | 137 | 137 |
-| load delay | 138 | 137 | 137 | 138 |
-| load slew | 7 | 3 | 3 | 3 |
+| kind | before the written cases, of 138 | with them | with the driver delay's match | with the receivers at their own slews | with the second half's pin continued |
+|---|---|---|---|---|---|
+| Ceff | 6 | 0 | 0 | 0 | 0 |
+| driver delay | 26 | 0 | 137 | 137 | 137 |
+| load delay | 138 | 137 | 137 | 138 | 138 |
+| load slew | 7 | 3 | 3 | 3 | 7 |
 
 Every Ceff claim misses, and each stands in `signoff/pending` with its worst point. The equivalent capacitor lies below the pi model's near C, which bounds the charge balance from below, at 135 of the 158 points into `line_50kohm`, 95 of 183 into `line_20kohm` and 41 of 205 into `line_10kohm`. While the driver delay was the table's at Ceff it followed, by up to +70.70%. Its delay match puts every driver delay of the record within -2.82% to +4.88% of the direct run, where the model ran, and every driver-delay claim that held before the written cases still holds. The one driver-delay claim left out, sg13g2_inv_2 A falling at slow_1p08V_125C, fails at 0.9 ns into the clock root `mac8.clknet_0_clk`, where the cell's own capacitance comes out at -0.29 fF and the pin's node holds none.
 
-With `receiver_capacitance1` at the driver's table transition, sg13g2_buf_8 A falling at fast_1p32V_m40C missed its load delay into `line_20kohm` (-5.39% at 0.05 ns, now -3.36%), and the receivers past max_transition on `line_50kohm` hid 29 more load-delay misses, from -5.01% to -6.36% at 0.05 ns. At each receiver's own slew every load delay on `line_50kohm` lies within -4.01%, so the rule for receivers past max_transition changes no load-delay claim now. Taking the slew windows at the receivers' own slews too held the same 140 load claims, traded two load-slew claims of sg13g2_mux2_2 S falling at slow_1p08V_125C (-5.02% at 0.25 ns into `mac8.clknet_0_clk`) for one at fast_1p32V_m40C, and made 14 load slews that miss worse by more than a tenth (sg13g2_buf_8 A falling at typ_1p20V_25C from +10.94% to +15.93%), so the windows stay at the driver's transition. sg13g2_a21oi_2 A1 and A2 rising miss their load slews into `tree_balanced_2` (down to -5.93% at 0.9 ns).
+With `receiver_capacitance1` at the driver's table transition, sg13g2_buf_8 A falling at fast_1p32V_m40C missed its load delay into `line_20kohm` (-5.39% at 0.05 ns, now -3.36%), and the receivers past max_transition on `line_50kohm` hid 29 more load-delay misses, from -5.01% to -6.36% at 0.05 ns. At each receiver's own slew every load delay on `line_50kohm` lies within -4.01%, so the rule for receivers past max_transition changes no load-delay claim now. Taking the slew windows at the receivers' own slews too held the same 140 load claims, traded two load-slew claims of sg13g2_mux2_2 S falling at slow_1p08V_125C (-5.02% at 0.25 ns into `mac8.clknet_0_clk`) for one at fast_1p32V_m40C, and made 14 load slews that miss worse by more than a tenth (sg13g2_buf_8 A falling at typ_1p20V_25C from +10.94% to +15.93%), so the windows stay at the driver's transition. With the second half's pin continued from the first, sg13g2_a21oi_2 A1 rising at typ_1p20V_25C, A2 rising at typ_1p20V_25C and slow_1p08V_125C, and sg13g2_xnor2_1 A falling with B low at slow_1p08V_125C hold their load slews again, and no claim is lost. Six load slews that still miss grow worse by more than a tenth, the worst being sg13g2_inv_2 A falling at typ_1p20V_25C, from -14.53% to -16.06%. sg13g2_a21oi_2 A1 and A2 rising at fast_1p32V_m40C and A1 rising at slow_1p08V_125C still miss at 0.05 ns into `tree_balanced_2` (-8.62%, -6.53% and -5.93%).
 
 ### OpenSTA beside ASKEW
 
