@@ -4,7 +4,6 @@ import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
-from fractions import Fraction
 from multiprocessing import get_context
 from pathlib import Path
 from statistics import median
@@ -13,7 +12,7 @@ from time import perf_counter
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from .. import ceff, drive, gate, lanczos, record
+from .. import ceff, drive, drivingpoint, gate, lanczos, record
 from .. import loads as waveforms
 from ..gate import BOUND
 from ..gatelist import RESISTIVE
@@ -22,7 +21,6 @@ from ..characterise import OPTIONS, RETRY_OPTIONS
 from ..cli import commit
 from ..kit import Kit
 from ..logic import when_string
-from ..mna import assemble
 from ..ngspice import SpiceError
 from ..points import settings_of, state_outputs
 from ..runner import Runner, default_workers
@@ -35,9 +33,6 @@ HEADING = "## Ceff on the resistive lines, split by cause"
 RESULTS = Path("build/reports/ceff_split.json")
 # The driver's output current is read through a source of zero volts between the cell and the net
 PROBE = "vprobe"
-# A conductance this small at the pin gives the driving-point impedance a pole near zero in place of the
-# floating net's pole at zero, so PVL can expand at zero; it leaks 1 nA at 1 V
-LEAK = 1e9
 FIRST_ORDER, LAST_ORDER = 2, 12
 ORDER_SHARE = 1e-3
 # The rows of the largest errors that the report lists
@@ -211,9 +206,7 @@ def source_against_trace(source, pi, trace, middle, delay, samples=400):
 def driving_point(net, loads, order, s0):
     """Poles and residues of the PVL model of the driving-point impedance, with the pin's leak, expanded at s0:
     at zero the leak's pole near the origin lies many decades from the line's, and the run loses stability."""
-    system = assemble(net, source="norton", source_resistance=Fraction(LEAK), loads=loads)
-    pin = net.nodes.index(net.driver)
-    system.outputs[net.driver] = {pin: Fraction(1)}
+    system = drivingpoint.system_of(net, loads)
     model = lanczos.reduce(system, net.driver, order, s0=s0)
     poles, residues, direct = model.poles_residues()
     if model.unstable_poles:
@@ -386,8 +379,7 @@ class DrivingPoint:
 def driving_point_model(net, loads, order, s0):
     """The net's driving-point model of an order, expanded at s0 (1/s). Expanded at zero, the leak's pole lies
     many decades below the line's and the run loses stability."""
-    system = assemble(net, source="norton", source_resistance=Fraction(LEAK), loads=loads)
-    system.outputs[net.driver] = {net.nodes.index(net.driver): Fraction(1)}
+    system = drivingpoint.system_of(net, loads)
     try:
         model = lanczos.reduce(system, net.driver, order, s0=s0)
     except lanczos.Breakdown as error:
