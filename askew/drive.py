@@ -371,8 +371,9 @@ def own_within(fit, held):
     return fit
 
 
-def matched_delay(item, header, vdd, output, loads, pi, start, edges, limit=ceff.LIMIT):
-    """The driver delay, the capacitor of its delay match and the current fitted at start.
+def matched_delay(item, header, vdd, output, loads, pi, start, edges, delay, slew, limit=ceff.LIMIT):
+    """The driver delay, the capacitor of its delay match and the current fitted at start; delay(C) and slew(C) are
+    the written table's at a load C in F.
 
     The match is the capacitor at which the current that follows the input, fitted to the written table there,
     reaches the pin's 50% point in the net's driving-point model with the receivers at loads at the same time as in
@@ -381,16 +382,6 @@ def matched_delay(item, header, vdd, output, loads, pi, start, edges, limit=ceff
     orders agree on the delay within the order test's share of the bound. Both crossings are stepped alike, so that
     the step's error cancels where the net is nearly lumped.
     """
-    point, written = item.point, item.written
-    time, cap = written.time_unit, written.cap_unit
-    delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
-
-    def delay(load):
-        return delays.at(point.slew, load / cap) * time
-
-    def slew(load):
-        return transitions.at(point.slew, load / cap) * time
-
     # Order of the driving-point model, with the current fitted at the start
     system = drivingpoint.system_of(item.net, loads)
     held = drivingpoint.pin_capacitance(system, item.net)
@@ -461,7 +452,8 @@ def following(item, header, vdd, output, capacitance, delay, slew, edges):
 
 
 def model_point(item, header, vdd, output):
-    """Charge-balance Ceff of a point and its load figures; a failure of the model is a rule and its detail."""
+    """Charge-balance Ceff of a point, its driver delay and its load figures; a failure of the model is a rule and
+    its detail."""
     point, written = item.point, item.written
     time, cap = written.time_unit, written.cap_unit
     delays, transitions = item.arc.delay(point.edge), item.arc.transition(point.edge)
@@ -493,7 +485,8 @@ def model_point(item, header, vdd, output):
 
     # Driver delay by the delay match of the current that follows the input into the driving-point model
     try:
-        made.delay, made.match, fit = matched_delay(item, header, vdd, output, found.delay, pi, result.ceff, edges)
+        made.delay, made.match, fit = matched_delay(item, header, vdd, output, found.delay, pi, result.ceff, edges,
+                                                    delay, transition)
     except ceff.CeffMiss as miss:
         fit, made.match, made.delay_rule, made.delay_detail = None, None, miss.rule, miss.detail
 
@@ -504,9 +497,9 @@ def model_point(item, header, vdd, output):
         made.loads = load_waveforms(item, pi, found, output, result.ceff, result.delay, result.slew, vdd, edges,
                                     header, fit)
         own = receiver_loads(item, {load["pin"]: load["slew"] / time for load in made.loads}).delay
-        for load, (delay, order) in zip(made.loads, load_delays(item, own, output, result.ceff, result.delay,
-                                                                 result.slew, vdd, edges, header, fit)):
-            load["delay"], load["order"] = delay, order
+        again = load_delays(item, own, output, result.ceff, result.delay, result.slew, vdd, edges, header, fit)
+        for load, (value, order) in zip(made.loads, again):
+            load["delay"], load["order"] = value, order
     except (waveforms.LoadMiss, ceff.CeffMiss) as miss:
         made.loads, made.load_rule, made.load_detail = [], miss.rule, miss.detail
     return made
