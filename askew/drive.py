@@ -362,15 +362,6 @@ def driving_point_models(system, driver, expansion):
             yield order, None
 
 
-def own_within(fit, held):
-    """A fitted current whose own capacitance leaves the pin with capacitance of the full net's own; the reduced
-    model's capacitance at high frequency depends on its order, so it cannot decide this."""
-    if fit.own < 0 and not fit.own + held > 0:
-        raise drivingpoint.DrivingPointMiss("pin capacitance", f"the cell's own capacitance of {fit.own:.6g} F "
-                                                               f"takes away the pin's {held:.6g} F")
-    return fit
-
-
 def matched_delay(item, header, vdd, output, loads, pi, start, edges, delay, slew, limit=ceff.LIMIT):
     """The driver delay, the capacitor of its delay match and the current fitted at start; delay(C) and slew(C) are
     the written table's at a load C in F.
@@ -384,8 +375,7 @@ def matched_delay(item, header, vdd, output, loads, pi, start, edges, delay, sle
     """
     # Order of the driving-point model, with the current fitted at the start
     system = drivingpoint.system_of(item.net, loads)
-    held = drivingpoint.pin_capacitance(system, item.net)
-    fit = own_within(following(item, header, vdd, output, start, delay(start), slew(start), edges), held)
+    fit = following(item, header, vdd, output, start, delay(start), slew(start), edges)
     near, total = float(pi.near), float(pi.near + pi.far)
     if float(pi.resistance) == 0 or float(pi.far) == 0:
         return delay(total), total, fit
@@ -401,7 +391,7 @@ def matched_delay(item, header, vdd, output, loads, pi, start, edges, delay, sle
 
     # Match the delay into the model with the delay into a capacitor
     def gap(load):
-        trial = own_within(following(item, header, vdd, output, load, delay(load), slew(load), edges), held)
+        trial = following(item, header, vdd, output, load, delay(load), slew(load), edges)
         return (follower.delay_into(trial, model, vdd, edges.middle)
                 - follower.delay_into(trial, drivingpoint.capacitor(load), vdd, edges.middle))
 

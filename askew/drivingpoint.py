@@ -91,12 +91,6 @@ def system_of(net, loads):
     return system
 
 
-def pin_capacitance(system, net):
-    """The capacitance at the driver pin's own node in the stamped net, in farads."""
-    index = net.nodes.index(net.driver)
-    return float(system.capacitance.get((index, index), 0))
-
-
 def model_of(system, driver, order, s0, factored=None):
     """The PVL model of the pin's impedance of an order, expanded at s0 (1/s).
 

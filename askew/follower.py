@@ -270,11 +270,12 @@ def _solve(excess, low, high, name):
 @dataclass
 class Fitted:
     """The input-driven source fitted to the table at a capacitor: its start and span in the delay frame less its
-    shift, and the cell's own capacitance at its output."""
+    shift, the cell's own capacitance at its output, and the capacitor fitted at."""
     source: InputDriven
     start: float
     span: float
     own: float
+    capacitance: float
 
 
 def fitted(item, header, table, capacitance, delay, slew, vdd, edges):
@@ -298,7 +299,7 @@ def fitted(item, header, table, capacitance, delay, slew, vdd, edges):
         fit_stage(source, capacitance, delay, slew, vdd, edges, span)
         start, own = -0.6 * source.ramp, 0.0
         span += source.ramp
-    return Fitted(source, start, span, own)
+    return Fitted(source, start, span, own, capacitance)
 
 
 def pins(item, header, table, models, capacitance, delay, slew, vdd, edges, found=None):
@@ -362,10 +363,23 @@ def crossing(current, model, vdd, start, span, middle, steps=STEPS):
 
 
 def delay_into(found, model, vdd, middle):
-    """The pin's first middle crossing in the delay frame when the fitted current drives a driving-point model."""
-    source, start = found.source, found.start
+    """The pin's first middle crossing in the delay frame when the fitted current drives a driving-point model.
+
+    A positive own capacitance closes the model at the pin. A negative one would leave a pin that meets a resistor
+    before any capacitance without capacitance, so the current takes it as a gain instead: times C / (C + own), it
+    charges the capacitor C fitted at as the current charges C + own.
+    """
+    source, start, own = found.source, found.start, found.own
     function = source.function(start + found.span / STEPS * np.arange(STEPS + 1))
-    return crossing(function, model.with_capacitor(found.own), vdd, start, found.span, middle) + source.shift
+    if own < 0:
+        if not found.capacitance + own > 0:
+            raise FollowerMiss("input fit", f"an own capacitance of {own:.6g} F takes away the "
+                                            f"{found.capacitance:.6g} F that the current was fitted at")
+        gain, unscaled, own = found.capacitance / (found.capacitance + own), function, 0.0
+
+        def function(number, u):
+            return gain * unscaled(number, u)
+    return crossing(function, model.with_capacitor(own), vdd, start, found.span, middle) + source.shift
 
 
 def driving_delay(found, models, vdd, middle, share, floor=0.0):

@@ -711,7 +711,7 @@ the driver delay was moved from the table at Ceff onto the current that follows 
 driving-point model. One reviewer saw only the requirements, the plan and the change, and worked cases in
 ngspice 45 with the kit's netlists on lines of 40 half-sections, with ngspice runs into lumped capacitors in
 place of ASKEW's tables. Rows 45, 48 and 49 were settled by what the change already did and the reviewer
-had not been told. Row 51 and the row after it are the gate's own findings on the written cases.
+had not been told. Rows 51 to 53 are the gate's own findings on the written cases.
 
 .. list-table::
    :header-rows: 1
@@ -750,9 +750,9 @@ had not been told. Row 51 and the row after it are the gate's own findings on th
        whose capacitance at high frequency depends on its order: -1.76 fF passed at q = 5 on a 10 kohm line
        whose pin node holds 1.25 fF.
      - major
-     - A negative own capacitance must leave the pin's node of the full net with capacitance, checked before
-       any order, at Ceff and at every trial of the match.
-     - ``tests/test_drivingpoint.py::test_an_own_capacitance_that_takes_away_the_pins_own_is_a_miss_at_every_order``.
+     - A negative own capacitance no longer closes the model at the pin: the current takes it as a gain
+       (row 53).
+     - ``tests/test_drivingpoint.py::test_a_negative_own_capacitance_is_a_gain_on_the_current_against_the_hand_calculation``.
    * - 45
      - A receiver past its max_transition is not held, which reaches beyond ``line_50kohm``: nor3_1 A rising
        at slow_1p08V_125C reaches 5.49 ns into ``metal2_3mm``, so five of its nine fixed points leave the
@@ -813,3 +813,9 @@ had not been told. Row 51 and the row after it are the gate's own findings on th
      - The second half's pin continues the first half's from its 50% point.
      - The claims step on the record; ``tests/test_follower.py``:
        ``test_a_pin_that_changes_its_load_at_50_percent_against_the_hand_calculation``.
+   * - 53
+     - Refusing a negative own capacitance left sg13g2_inv_2 A falling at slow_1p08V_125C without a driver
+       delay: -0.29 fF into ``mac8.clknet_0_clk``, whose pin node holds none.
+     - minor
+     - The current takes it as a gain, C / (C + own).
+     - ``tests/test_drivingpoint.py::test_a_pin_node_without_capacitance_takes_a_negative_own_capacitance_and_gives_the_driver_delay``.

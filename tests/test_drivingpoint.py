@@ -84,7 +84,7 @@ class Flat:
 
 
 def fitted(current=0.2e-3, own=0.0, span=2e-9):
-    return follower.Fitted(Flat(current), 0.0, span, own)
+    return follower.Fitted(Flat(current), 0.0, span, own, 100 * FEMTO)
 
 
 def test_the_order_grows_until_the_pins_crossing_settles_on_a_20_kohm_line():
@@ -218,18 +218,40 @@ def test_a_constant_current_through_a_resistor_into_a_capacitor_against_the_hand
         follower.crossing(lambda number, u: 1.0, model, VDD, 0.0, 200 * PICO, 0.5, steps=2000)
 
 
-def test_an_own_capacitance_that_takes_away_the_pins_own_is_a_miss_at_every_order(kit):
-    # line_10kohm holds half of one of its 20 sections, 2.5 fF, at the pin, and the reduced models of every order
-    # would close a smaller capacitance than that without a miss
-    item = drive.setting(kit, WrittenLibrary(), Point(CORNER, "sg13g2_inv_2", "A", "", "rise", 0.05, "line_10kohm"))
-    found, _ = drive.setting_loads(item)
-    system = drivingpoint.system_of(item.net, found.delay)
-    held = drivingpoint.pin_capacitance(system, item.net)
-    assert held == pytest.approx(2.5 * FEMTO, rel=1e-9, abs=0)
-    assert drive.own_within(fitted(own=-2.49 * FEMTO), held).own == -2.49 * FEMTO
-    with pytest.raises(DrivingPointMiss, match="takes away the pin's"):
-        drive.own_within(fitted(own=-2.51 * FEMTO), held)
-    assert drive.own_within(fitted(own=0.0), 0.0).own == 0.0
+def test_a_negative_own_capacitance_is_a_gain_on_the_current_against_the_hand_calculation():
+    resistance, capacitance, current = 1e3, 20 * FEMTO, 0.2e-3
+    (_, model), *_ = models_of(resistor_first(resistance, Fraction(2, 10**14)), last=3)
+
+    def found(own):
+        return follower.Fitted(Flat(current), 0.0, 200 * PICO, own, 10 * FEMTO)
+
+    # Into the capacitor fitted at, the gain charges it as the current charges it with the own capacitance
+    into = drivingpoint.capacitor(10 * FEMTO)
+    for own in (-2 * FEMTO, 2 * FEMTO):
+        wanted = 0.5 * VDD * (10 * FEMTO + own) / current
+        assert follower.delay_into(found(own), into, VDD, 0.5) == pytest.approx(wanted, rel=1e-5, abs=0)
+
+    # Behind 1 kohm, the pin steps by I k R at once, then rises at I k / C, with k = 10 / (10 - 2)
+    gain = 10 / 8
+    wanted = (0.5 * VDD - gain * current * resistance) * capacitance / (gain * current)
+    below = follower.delay_into(found(-2 * FEMTO), model, VDD, 0.5)
+    print(f"crossing {below / PICO:.6f} ps against {wanted / PICO:.6f} ps")
+    assert below == pytest.approx(wanted, rel=1e-5, abs=0)
+
+    # Just either side of zero the two forms meet; a positive own capacitance still closes the model at the pin
+    near_zero = [follower.delay_into(found(own), model, VDD, 0.5) for own in (-1e-21, 0.0, 1e-21)]
+    assert near_zero == pytest.approx([near_zero[1]] * 3, rel=1e-5, abs=0)
+    above = follower.delay_into(found(2 * FEMTO), model, VDD, 0.5)
+    closed = follower.crossing(lambda number, u: current, model.with_capacitor(2 * FEMTO), VDD, 0.0, 200 * PICO,
+                               0.5)
+    assert above == closed and above > below
+
+    # A negative own capacitance that takes away the whole capacitor fitted at is garbled; just short of it, the
+    # gain of 100 still charges the capacitor as the current charges what is left
+    wanted = 0.5 * VDD * 0.1 * FEMTO / current
+    assert follower.delay_into(found(-9.9 * FEMTO), into, VDD, 0.5) == pytest.approx(wanted, rel=1e-4, abs=0)
+    with pytest.raises(FollowerMiss, match="takes away the 1e-14 F"):
+        follower.delay_into(found(-10 * FEMTO), model, VDD, 0.5)
 
 
 def test_the_order_test_holds_the_delay_to_its_share_or_to_that_of_the_floor():
@@ -339,3 +361,24 @@ def test_each_receiver_takes_its_capacitances_at_its_own_slew_in_both_orders(kit
     # One slew for all receivers, as the Ceff step takes it
     same = drive.receiver_loads(item, 0.3)
     assert same.delay["ld1:A"] == same.delay["ld2:A"]
+
+
+def test_a_pin_node_without_capacitance_takes_a_negative_own_capacitance_and_gives_the_driver_delay(kit, tmp_path):
+    # The clock root's capacitance lies behind its first wire resistor, and at 0.9 ns the fit of the current that
+    # follows the input sets sg13g2_inv_2's own capacitance slightly below zero at the slow corner
+    from askew import record
+
+    point = Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.9, "mac8.clknet_0_clk")
+    item = drive.setting(kit, WrittenLibrary(), point)
+    header, corner = kit.header(point.corner), kit.corner(point.corner)
+    found, _ = drive.setting_loads(item)
+    index = item.net.nodes.index(item.net.driver)
+    assert drivingpoint.system_of(item.net, found.delay).capacitance.get((index, index), 0) == 0
+    with Runner(kit, folder=str(tmp_path / "run"), cache_folder=None, workers=1) as runner:
+        output = state_outputs(kit, {0: item}, runner)[0][0]
+    made = drive.model_point(item, header, corner.vdd, output)
+    # The record keeps the direct run's times in ns
+    direct = record.read().rows[point.key][1]["delay"] * 1e-9
+    assert made.delay_rule is None, made.delay_detail
+    print(f"driver delay {made.delay / PICO:.3f} ps against {direct / PICO:.3f} ps in the record's direct run")
+    assert abs(made.delay - direct) <= max(0.05 * direct, 2 * PICO)

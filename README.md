@@ -134,7 +134,7 @@ The tests run `sta` on every case for sg13g2_inv_2 and sg13g2_buf_8. It must rea
 
 Ceff is the single capacitor that the driver sees in place of the net, up to its output's 50% point. The driver is a current source min(I, Idc(u)), where Idc(u) is the cell's own DC output current over the output's progress u (`askew/characteristic.py`: one DC sweep for each arc, side state, edge and corner, with the switching input at its final level and the side inputs at the state, which must be positive over 20% to 80% of the edge). I is fitted so that the source reproduces ASKEW's table slew into a capacitor C, and its start time so that it reproduces the table delay there. The receivers enter the net's pi model at the `receiver_capacitance1` of their pin for the edge, looked up at the driver's table slew into the whole net. Ceff (`askew/ceff.py`) is the root between near C and the total capacitance of the balance between the charge that the source, fitted at C, delivers into the pi model until the pin reaches 50% and C x VDD / 2. It is found by Brent's method on values in fF to 0.01%, in at most 30 evaluations. A net without R or far C is lumped and gets its total capacitance. The transition is the table's value at Ceff, and `ceff.txt` withholds it with Ceff where Ceff is left out. A missed fit, bracket, evaluation limit or crossing is a miss that says which rule missed, never a default. The pi model cannot carry a line many times as resistive as its driver: the equivalent capacitor then lies below the pi model's near C, which bounds the charge balance from below, and the Ceff claims miss there (section Claims on the written cases).
 
-The driver delay is read from the written table at a capacitor of its own, the delay match, which the current that follows the input (section Load delays and slews) finds in the net's driving-point model (`askew/drive.py`, `askew/drivingpoint.py`). The current is fitted to the written table's delay and slew at a trial capacitor, and the match is the capacitor at which it reaches the driver pin's 50% point at the same time in the driving-point model as in the capacitor, where that time is the table's delay. Both crossings are stepped alike, so that the step's error cancels where the net is nearly lumped. The delay into the net lies below the delay into its whole capacitance, so the match is sought from the total capacitance down, halving until the difference changes sign but no lower than a fifth of the pi model's near C, and then by Brent's method to 0.01%, in at most 30 evaluations in all. `ceff.txt` writes it as `match`. A lumped net takes its total capacitance. The driving-point model is the net stamped with every receiver at its `receiver_capacitance1` and driven at the pin by a current behind a leak of 1 Gohm. PVL reduces the impedance from the pin's current to its voltage, expanded at the reciprocal of the table's delay at the net's total capacitance, and each pole and residue gives a mode of the pin's voltage. Where the pin meets a resistor before any capacitance, as on the balanced trees, the model can keep that resistor as a direct term. The cell's own output capacitance is closed in parallel at the pin by updating the modes, and a negative one must leave the pin's node of the full net with capacitance. Each mode is stepped exactly over 8000 steps of the current's span, with the current held at the mean of its value at the step's start and at the predicted end, and behind a direct term the pin's voltage is solved at every step. With the current fitted at Ceff, the order grows from 2 until two successive stable orders agree on the delay within 0.1% of it, or of 40 ps for a shorter delay, and a model with a pole in the right half plane is passed over. An order that does not settle by 12 is a failure of the net's model. `askew drive` writes no driver delay for a point where this model fails, and names the rule. A receiver near the pin of a resistive line is the one case known to set the two pins apart, because the load waveforms still take the pin from the pi model (`signoff/pending`, `miss:pi_pin:line_50kohm_tap`).
+The driver delay is read from the written table at a capacitor of its own, the delay match, which the current that follows the input (section Load delays and slews) finds in the net's driving-point model (`askew/drive.py`, `askew/drivingpoint.py`). The current is fitted to the written table's delay and slew at a trial capacitor, and the match is the capacitor at which it reaches the driver pin's 50% point at the same time in the driving-point model as in the capacitor, where that time is the table's delay. Both crossings are stepped alike, so that the step's error cancels where the net is nearly lumped. The delay into the net lies below the delay into its whole capacitance, so the match is sought from the total capacitance down, halving until the difference changes sign but no lower than a fifth of the pi model's near C, and then by Brent's method to 0.01%, in at most 30 evaluations in all. `ceff.txt` writes it as `match`. A lumped net takes its total capacitance. The driving-point model is the net stamped with every receiver at its `receiver_capacitance1` and driven at the pin by a current behind a leak of 1 Gohm. PVL reduces the impedance from the pin's current to its voltage, expanded at the reciprocal of the table's delay at the net's total capacitance, and each pole and residue gives a mode of the pin's voltage. Where the pin meets a resistor before any capacitance, as on the balanced trees, the model can keep that resistor as a direct term. The cell's own output capacitance is closed in parallel at the pin by updating the modes. A negative one, which the fit allows down to half the capacitor C fitted at, is taken as a gain of C / (C + own) on the current instead, which charges C as the current charges C + own and leaves a pin that meets a resistor first with no negative capacitance. Each mode is stepped exactly over 8000 steps of the current's span, with the current held at the mean of its value at the step's start and at the predicted end, and behind a direct term the pin's voltage is solved at every step. With the current fitted at Ceff, the order grows from 2 until two successive stable orders agree on the delay within 0.1% of it, or of 40 ps for a shorter delay, and a model with a pole in the right half plane is passed over. An order that does not settle by 12 is a failure of the net's model. `askew drive` writes no driver delay for a point where this model fails, and names the rule. A receiver near the pin of a resistive line is the one case known to set the two pins apart, because the load waveforms still take the pin from the pi model (`signoff/pending`, `miss:pi_pin:line_50kohm_tap`).
 
 An envelope group (sg13g2_a21oi_2 B1 without `when`, sg13g2_mux2_2 A0 and A1) has no single state, so every state is modelled on its own, with its own tables from `libs/CORNER/states` and its own characteristic, and every state has its own direct runs and equivalent capacitor. Each figure of the point is then the largest over the states, on its own: Ceff against the largest equivalent capacitor, the driver delay against the largest driver delay, and each receiver's delay and slew against the largest of that receiver. A state whose model fails fails the point, and the rule names the state.
 
@@ -243,16 +243,16 @@ The split on the loads list (the same report, run at commit 96727bf) drives ASKE
 
 #### Claims on the written cases
 
-The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). The renewal with the driver delay from its delay match into the driving-point model ran no point in ngspice, took its 15,393 runs into Ceff and searches from the cache and wrote every model in 1014 s on eight workers (record key 7646f23562c4b068). The renewal with each receiver's `receiver_capacitance1` at its own slew for the load delays did the same in 1239 s on six workers (record key 2b9a89ead3e74742), and the one with the slew's second half continuing the first half's pin in 1017 s on eight workers (record key 840ec19da81cc26c). The claims held are:
+The points into the written cases (`line_10kohm`, `line_20kohm` and `line_50kohm` at 0.05 ns, `tree_balanced_2` at 0.05 and 0.9 ns) added 579 points. Their renewal ran them in ngspice and simulated 16,077 runs in 972 s on eight workers (record key 15d8921dd60e6b4e). The renewal with the driver delay from its delay match into the driving-point model ran no point in ngspice, took its 15,393 runs into Ceff and searches from the cache and wrote every model in 1014 s on eight workers (record key 7646f23562c4b068). The renewal with each receiver's `receiver_capacitance1` at its own slew for the load delays did the same in 1239 s on six workers (record key 2b9a89ead3e74742), the one with the slew's second half continuing the first half's pin in 1017 s on eight workers (record key 840ec19da81cc26c), and the one with a negative own capacitance taken as a gain on the current simulated its 15,393 runs into Ceff and searches afresh, without a cache, in 1964 s on eight workers (record key f4fd070fba992067). With the check that such a gain has a capacitor left to charge, the renewal took the same runs from the cache in 1782 s on eight workers and wrote every row as before (record key 34d8a256ede237ed). The claims held are:
 
-| kind | before the written cases, of 138 | with them | with the driver delay's match | with the receivers at their own slews | with the second half's pin continued |
-|---|---|---|---|---|---|
-| Ceff | 6 | 0 | 0 | 0 | 0 |
-| driver delay | 26 | 0 | 137 | 137 | 137 |
-| load delay | 138 | 137 | 137 | 138 | 138 |
-| load slew | 7 | 3 | 3 | 3 | 7 |
+| kind | before the written cases, of 138 | with them | with the driver delay's match | with the receivers at their own slews | with the second half's pin continued | with a negative own capacitance as a gain |
+|---|---|---|---|---|---|---|
+| Ceff | 6 | 0 | 0 | 0 | 0 | 0 |
+| driver delay | 26 | 0 | 137 | 137 | 137 | 138 |
+| load delay | 138 | 137 | 137 | 138 | 138 | 138 |
+| load slew | 7 | 3 | 3 | 3 | 7 | 7 |
 
-Every Ceff claim misses, and each stands in `signoff/pending` with its worst point. The equivalent capacitor lies below the pi model's near C, which bounds the charge balance from below, at 135 of the 158 points into `line_50kohm`, 95 of 183 into `line_20kohm` and 41 of 205 into `line_10kohm`. While the driver delay was the table's at Ceff it followed, by up to +70.70%. Its delay match puts every driver delay of the record within -2.82% to +4.88% of the direct run, where the model ran, and every driver-delay claim that held before the written cases still holds. The one driver-delay claim left out, sg13g2_inv_2 A falling at slow_1p08V_125C, fails at 0.9 ns into the clock root `mac8.clknet_0_clk`, where the cell's own capacitance comes out at -0.29 fF and the pin's node holds none.
+Every Ceff claim misses, and each stands in `signoff/pending` with its worst point. The equivalent capacitor lies below the pi model's near C, which bounds the charge balance from below, at 135 of the 158 points into `line_50kohm`, 95 of 183 into `line_20kohm` and 41 of 205 into `line_10kohm`. While the driver delay was the table's at Ceff it followed, by up to +70.70%. Its delay match puts every driver delay of the record within -2.82% to +4.88% of the direct run, and every driver-delay claim holds. Into the clock root `mac8.clknet_0_clk`, whose pin node holds no capacitance, the fit gives sg13g2_inv_2 A falling at slow_1p08V_125C and 0.9 ns an own capacitance of -0.29 fF; taken as a gain, it gives 541.66 ps against 542.44 ps in the direct run (-0.14%), and it moves ten other driver delays of the record by at most 0.006% of the direct run.
 
 With `receiver_capacitance1` at the driver's table transition, sg13g2_buf_8 A falling at fast_1p32V_m40C missed its load delay into `line_20kohm` (-5.39% at 0.05 ns, now -3.36%), and the receivers past max_transition on `line_50kohm` hid 29 more load-delay misses, from -5.01% to -6.36% at 0.05 ns. At each receiver's own slew every load delay on `line_50kohm` lies within -4.01%, so the rule for receivers past max_transition changes no load-delay claim now. Taking the slew windows at the receivers' own slews too held the same 140 load claims, traded two load-slew claims of sg13g2_mux2_2 S falling at slow_1p08V_125C (-5.02% at 0.25 ns into `mac8.clknet_0_clk`) for one at fast_1p32V_m40C, and made 14 load slews that miss worse by more than a tenth (sg13g2_buf_8 A falling at typ_1p20V_25C from +10.94% to +15.93%), so the windows stay at the driver's transition. With the second half's pin continued from the first, sg13g2_a21oi_2 A1 rising at typ_1p20V_25C, A2 rising at typ_1p20V_25C and slow_1p08V_125C, and sg13g2_xnor2_1 A falling with B low at slow_1p08V_125C hold their load slews again, and no claim is lost. Six load slews that still miss grow worse by more than a tenth, the worst being sg13g2_inv_2 A falling at typ_1p20V_25C, from -14.53% to -16.06%. sg13g2_a21oi_2 A1 and A2 rising at fast_1p32V_m40C and A1 rising at slow_1p08V_125C still miss at 0.05 ns into `tree_balanced_2` (-8.62%, -6.53% and -5.93%).
 
