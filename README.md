@@ -281,4 +281,4 @@ Results are cached in `build/cache`, one JSON file per key. The key is the SHA-2
 | `plain_solve`: a solve with K where K^T is needed | the reference RLC line | float moments that no longer match the exact ones |
 | `swapped_caps`: near C and far C swapped in the `*R_NET` writer | `line_2kohm` | the pi model that OpenSTA reads back |
 | `kohm`: R written in kohm under `*R_UNIT 1 OHM` | `metal2_1mm` | the Rpi that OpenSTA reads back, 1000 times too small |
- `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. With a negative own capacitance taken as a gain in the delay match, CI took 1826 s on two cores under `taskset -c 0,1` at commit 1342fc2 on a clean clone with an empty HOME (the sample's characterisation 297 s, the gates 1155 s), while a second clean clone ran CI on the other six cores for its first 910 s (characterisation 157 s, gates 414 s). With the driver delay's match, the receivers' own slews for the load delays and the continued second-half pin, CI took 1301 s on two cores under `taskset -c 0,1` at commit c27ed0d on a clean clone with an empty HOME and nothing else running (the sample's characterisation 240 s, the gates 743 s), and 629 s on eight cores at the same commit (characterisation 92 s, gates 250 s). On a clean clone with an empty HOME, CI took 1945 s on two cores under `taskset -c 0,1` at commit 3e156ce, with the progress lines (the sample's characterisation 360 s, the gates 1097 s), with nothing else running. It took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. With every pin of a one-stage cell from the current that follows the input, CI took 2150 s on two cores under `taskset -c 0,1` at commit 96727bf with nothing else running (the sample's characterisation 392 s, the gates 1280 s), and 2830 s at commit 1870c2e while a study ran six workers on the other six cores (characterisation 564 s, gates 1622 s). Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.
+ `signoff/askew.limits.toml` is the locked specification and must not be edited. `signoff/pending` lists every cell, corner, part and fault of the requirements that is not built yet, every claim that is left out (`drive:` rows) and every net that is refused (`reduce:` rows) with its measured error, the arcs left out because their tables still miss the centre check (`arc:` rows), and the failing test cases that are kept as listed misses (`miss:` rows). CI (`.ci/run`) installs everything, runs `make test`, characterises the fixed sample afresh, checks the arc rows of the pending list against it, runs `signoff run signoff/askew.toml`, runs the gates' three steps on the record (`askew gate key claims sample --no-cache`), the report of each corner and the OpenSTA comparison on the sample's points, prints the pending list and then the misses, fails when sign-off or a gate fails, and writes its own timing to `build/reports/ci.json`. It must end within 60 minutes on every machine that the project can be given, and is held to 45 minutes on two cores. With a negative own capacitance taken as a gain in the delay match, CI took 1826 s on two cores under `taskset -c 0,1` at commit 1342fc2 on a clean clone with an empty HOME (the sample's characterisation 297 s, the gates 1155 s), while a second clean clone ran CI on the other six cores for its first 910 s (characterisation 157 s, gates 414 s). Run again with nothing else running, CI took 1655 s on two cores under `taskset -c 0,1` at commit 23c3259 (characterisation 280 s, gates 1003 s); its gates took 260 s longer than at commit c27ed0d, which added no work to them, and that difference was not traced. With the driver delay's match, the receivers' own slews for the load delays and the continued second-half pin, CI took 1301 s on two cores under `taskset -c 0,1` at commit c27ed0d on a clean clone with an empty HOME and nothing else running (the sample's characterisation 240 s, the gates 743 s), and 629 s on eight cores at the same commit (characterisation 92 s, gates 250 s). On a clean clone with an empty HOME, CI took 1945 s on two cores under `taskset -c 0,1` at commit 3e156ce, with the progress lines (the sample's characterisation 360 s, the gates 1097 s), with nothing else running. It took 892 s on eight cores at commit 84cfc5f, with the resistive-line points (the sample's characterisation 164 s, the gates 315 s), and 2153 s on two cores under `taskset -c 0,1` at the same commit (characterisation 477 s, gates 1136 s), while a renewal of the record ran four workers on four other cores. With every pin of a one-stage cell from the current that follows the input, CI took 2150 s on two cores under `taskset -c 0,1` at commit 96727bf with nothing else running (the sample's characterisation 392 s, the gates 1280 s), and 2830 s at commit 1870c2e while a study ran six workers on the other six cores (characterisation 564 s, gates 1622 s). Before them, CI took 940 s on eight cores at commit a243009 (the sample's characterisation 175 s, the gates' three steps with their report 300 s), and 1791 s on two cores under `taskset -c 0,1` at the same commit (characterisation 406 s, gates 968 s), while a study ran two workers on two other cores of the machine. Before the record, CI took 5858 s on two cores at commit a1e6144, with 5129 s of gates.
