@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from askew import drive, drivingpoint, follower, lanczos
+from askew import drive, drivingpoint, follower, gate, lanczos, record
 from askew.cases import uniform_line
 from askew.characterise import nldm_job
 from askew.direct import net_lines
@@ -366,8 +366,6 @@ def test_each_receiver_takes_its_capacitances_at_its_own_slew_in_both_orders(kit
 def test_a_pin_node_without_capacitance_takes_a_negative_own_capacitance_and_gives_the_driver_delay(kit, tmp_path):
     # The clock root's capacitance lies behind its first wire resistor, and at 0.9 ns the fit of the current that
     # follows the input sets sg13g2_inv_2's own capacitance slightly below zero at the slow corner
-    from askew import record
-
     point = Point("slow_1p08V_125C", "sg13g2_inv_2", "A", "", "fall", 0.9, "mac8.clknet_0_clk")
     item = drive.setting(kit, WrittenLibrary(), point)
     header, corner = kit.header(point.corner), kit.corner(point.corner)
@@ -381,4 +379,4 @@ def test_a_pin_node_without_capacitance_takes_a_negative_own_capacitance_and_giv
     direct = record.read().rows[point.key][1]["delay"] * 1e-9
     assert made.delay_rule is None, made.delay_detail
     print(f"driver delay {made.delay / PICO:.3f} ps against {direct / PICO:.3f} ps in the record's direct run")
-    assert abs(made.delay - direct) <= max(0.05 * direct, 2 * PICO)
+    assert abs(made.delay - direct) <= max(gate.BOUND * direct, gate.LOAD_FLOOR)
